@@ -1,0 +1,3 @@
+from kutsizer.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,61 @@
+from dataclasses import dataclass, field
+
+# terminal order of each device kind, as the kit symbols and models take them
+TERMINALS = {
+    "nmos": ("d", "g", "s", "b"),
+    "pmos": ("d", "g", "s", "b"),
+    "res": ("p", "m", "b"),
+    "mim": ("top", "bottom"),
+}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    pins: dict
+    w: float = 0.0
+    l: float = 0.0
+    nf: int = 1
+    role: str = ""
+
+    def __post_init__(self):
+        if self.kind not in TERMINALS:
+            raise ValueError(f"device {self.name}: unknown kind {self.kind}")
+        missing = set(TERMINALS[self.kind]) - set(self.pins)
+        if missing:
+            raise ValueError(f"device {self.name}: pins {sorted(missing)} are not connected")
+        if self.kind in ("nmos", "pmos") and (self.nf < 1 or self.w <= 0 or self.l <= 0):
+            raise ValueError(f"device {self.name}: bad size w={self.w} l={self.l} nf={self.nf}")
+
+    @property
+    def total_width(self):
+        return self.w * self.nf
+
+
+@dataclass
+class Port:
+    name: str
+    direction: str = "inout"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def port_names(self):
+        return [port.name for port in self.ports]
+
+    def nets(self):
+        names = set()
+        for device in self.devices:
+            names.update(device.pins.values())
+        return sorted(names)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)

@@ -1,0 +1,100 @@
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT_DIR = Path(__file__).parent / "kits"
+
+
+class KitError(Exception):
+    pass
+
+
+def known_kits():
+    return sorted(p.stem for p in KIT_DIR.glob("*.toml"))
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder that holds the process kits")
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT={root} is not a folder")
+    return Path(root)
+
+
+@dataclass
+class Kit:
+    name: str
+    data: dict
+    root: Path = field(default_factory=Path)
+
+    def __getitem__(self, key):
+        return self.data[key]
+
+    def get(self, key, default=None):
+        return self.data.get(key, default)
+
+    def path(self, relative):
+        """a path under PDK_ROOT, checked to exist"""
+        full = pdk_root() / relative
+        if not full.exists():
+            raise KitError(f"kit {self.name}: {full} does not exist")
+        return full
+
+    @property
+    def limits_file(self):
+        return self.root / self.data["limits"]
+
+    def corners(self):
+        """the specification's corners, from the locked limits file"""
+        if not self.limits_file.is_file():
+            raise KitError(f"kit {self.name}: limits file {self.limits_file} is missing")
+        with open(self.limits_file, "rb") as handle:
+            limits = tomllib.load(handle)
+        corners = limits.get("corner", [])
+        if not corners:
+            raise KitError(f"{self.limits_file} names no corner")
+        return corners
+
+    def corner(self, name):
+        for corner in self.corners():
+            if corner["name"] == name:
+                return corner
+        raise KitError(f"kit {self.name}: no corner named {name}")
+
+    def device(self, kind):
+        try:
+            return self.data["devices"][kind]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no device of kind {kind}") from None
+
+    def layer(self, name):
+        try:
+            layer, datatype = self.data["layers"][name]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no layer {name}") from None
+        return layer, datatype
+
+    def rule(self, name):
+        try:
+            return self.data["rules"][name]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no rule {name}") from None
+
+
+def load_kit(name, root=None):
+    file = KIT_DIR / f"{name}.toml"
+    if not file.is_file():
+        raise KitError(f"unknown kit '{name}': known kits are {', '.join(known_kits())}")
+    with open(file, "rb") as handle:
+        data = tomllib.load(handle)
+    return Kit(name=name, data=data, root=Path(root) if root else Path.cwd())
+
+
+def build_dir(kit, *parts):
+    folder = kit.root / "build" / kit.name
+    for part in parts:
+        folder = folder / part
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder

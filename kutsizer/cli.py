@@ -1,0 +1,61 @@
+import argparse
+import sys
+
+from kutsizer.kit import KitError, load_kit
+from kutsizer.spice import SpiceError
+
+STEPS = ("tables", "size", "views", "layout")
+
+
+def step_tables(kit, args):
+    from kutsizer import tables
+    tables.build(kit, corners=args.corner or None)
+
+
+def step_size(kit, args):
+    from kutsizer import sizing
+    sizing.run(kit)
+
+
+def step_views(kit, args):
+    from kutsizer import views
+    views.run(kit)
+
+
+def step_layout(kit, args):
+    from kutsizer.layout import cells
+    cells.run(kit)
+
+
+HANDLERS = {
+    "tables": step_tables,
+    "size": step_size,
+    "views": step_views,
+    "layout": step_layout,
+}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="kutsizer", description="sizing tool for single-ion counting front ends")
+    commands = top.add_subparsers(dest="command", required=True)
+    for step in STEPS:
+        command = commands.add_parser(step)
+        command.add_argument("--kit", required=True)
+        if step == "tables":
+            command.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        kit = load_kit(args.kit)
+        HANDLERS[args.command](kit, args)
+    except (KitError, SpiceError, ValueError) as error:
+        print(f"kutsizer {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+import json
+
+import klayout.db as db
+
+from kutsizer import blocks
+from kutsizer.kit import KitError, build_dir
+from kutsizer.layout.place import build_row, label_tracks, route_channel
+from kutsizer.layout.primitives import Canvas
+
+CHANNEL_SPACE = 1.5
+
+# the input device and its cascode sit in a p+ ring inside an n-well ring
+CSA_GROUPS = [
+    {"name": "input", "devices": ["MIN", "MCN"],
+     "rings": [{"kind": "p", "net": "avss"}, {"kind": "n", "net": "avdd"}]},
+    {"name": "switch", "devices": ["MRS", "MDU"], "rings": [{"kind": "p", "net": "avss"}]},
+    {"name": "feedback", "devices": ["RF", "CF"], "rings": []},
+    {"name": "load", "devices": ["MCP", "MSC", "MSB"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
+]
+
+
+def read_sizes(kit):
+    file = build_dir(kit) / "sizes.json"
+    if not file.is_file():
+        raise KitError(f"{file} is missing: run kutsizer size --kit {kit.name} first")
+    return json.loads(file.read_text())
+
+
+def draw_csa(canvas, sizes):
+    cell = blocks.csa_cell(sizes)
+    top = canvas.layout.create_cell("csa")
+    segments = {"RF": int(sizes["csa"]["devices"]["RF"].get("segments", 2))}
+    pins, row_box = build_row(canvas, top, cell, CSA_GROUPS, segments=segments)
+    bottom = max(y for _, _, y in pins) + CHANNEL_SPACE
+    order = [port.name for port in cell.ports] + sorted(set(cell.nets()) - set(cell.port_names()))
+    tracks = route_channel(canvas, top, pins, bottom, order=order)
+    label_tracks(canvas, top, tracks, {name: name for name in cell.port_names()})
+    return top, tracks
+
+
+def draw_channel(canvas, csa, tracks):
+    top = canvas.layout.create_cell("channel")
+    top.insert(db.CellInstArray(csa.cell_index(), db.Trans()))
+    label_tracks(canvas, top, tracks, blocks.CHANNEL_CSA)
+    return top
+
+
+def run(kit):
+    sizes = read_sizes(kit)
+    canvas = Canvas(kit)
+    csa, tracks = draw_csa(canvas, sizes)
+    channel = draw_channel(canvas, csa, tracks)
+    folder = build_dir(kit, "gds")
+    for cell in (csa, channel):
+        options = db.SaveLayoutOptions()
+        options.add_cell(cell.cell_index())
+        canvas.layout.write(str(folder / f"{cell.name}.gds"), options)
+    print(f"layout: wrote {folder}/csa.gds and channel.gds")

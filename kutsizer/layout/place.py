@@ -85,15 +85,27 @@ def route_channel(canvas, cell, pins, bottom, order=None):
     for (net_a, x_a, _), (net_b, x_b, _) in zip(ordered, ordered[1:]):
         if net_a != net_b and x_b - x_a < STUB_PITCH - 1e-6:
             raise RoutingError(f"stubs of {net_a} and {net_b} collide at x={x_a:.3f} and {x_b:.3f}")
+    # left-edge packing: nets whose spans do not overlap share a track
     nets = order or sorted({net for net, _, _ in pins})
-    tracks = {}
-    for index, net in enumerate(nets):
+    spans = {}
+    for net in nets:
         xs = [x for name, x, _ in pins if name == net]
         if not xs:
             raise RoutingError(f"net {net} has no pin in the row")
-        y = bottom + index * TRACK_PITCH
         x1 = min(xs) - PAD / 2
-        x2 = max(max(xs) + PAD / 2, x1 + 2.0)
+        spans[net] = (x1, max(max(xs) + PAD / 2, x1 + 2.0))
+    ends = []
+    tracks = {}
+    for net in sorted(nets, key=lambda name: (spans[name][0], nets.index(name))):
+        x1, x2 = spans[net]
+        for index, end in enumerate(ends):
+            if end + canvas.r("met3_space") + 0.2 <= x1:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = x2
+        y = bottom + index * TRACK_PITCH
         canvas.rect(cell, "met3", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
         tracks[net] = (x1, y, x2)
     for net, x, y in pins:

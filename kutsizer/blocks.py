@@ -1,4 +1,7 @@
-from kutsizer.circuit import Cell, Device, Port
+import json
+
+from kutsizer.circuit import Cell, Device, Instance, Port
+from kutsizer.kit import KitError, build_dir
 
 CSA_PORTS = [
     ("in", "inout"), ("out", "output"), ("vbp", "input"), ("vcp", "input"), ("vcn", "input"),
@@ -18,13 +21,8 @@ CSA_DEVICES = [
     ("CF", "mim", {"top": "in", "bottom": "out"}),
 ]
 
-# ports of the top cell, and what each csa port is tied to there
-CHANNEL_PORTS = [
-    ("in", "inout"), ("csa_out", "output"), ("vbp", "input"), ("vcp", "input"), ("vcn", "input"),
-    ("rst", "input"), ("rstb", "input"), ("avdd", "inout"), ("avss", "inout"),
-]
-CHANNEL_CSA = {"in": "in", "out": "csa_out", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn",
-               "rst": "rst", "rstb": "rstb", "avdd": "avdd", "avss": "avss"}
+# csa port -> channel net, where the two differ
+CHANNEL_NETS = {"out": "csa_out"}
 
 
 def csa_cell(sizes):
@@ -37,3 +35,20 @@ def csa_cell(sizes):
         devices.append(Device(name=name, kind=kind, pins=dict(pins), w=float(size["w"]),
                               l=float(size["l"]), nf=int(size.get("nf", 1))))
     return Cell(name="csa", ports=[Port(name, direction) for name, direction in CSA_PORTS], devices=devices)
+
+
+def channel_cell(csa):
+    """the top cell; it grows a port for every block input that no other block drives yet"""
+    pins = {name: CHANNEL_NETS.get(name, name) for name in csa.port_names()}
+    ports = [Port(pins[port.name], port.direction) for port in csa.ports]
+    return Cell(name="channel", ports=ports, devices=[Instance("xcsa", csa, pins)])
+
+
+def read_sizes(kit):
+    file = build_dir(kit) / "sizes.json"
+    if not file.is_file():
+        raise KitError(f"{file} is missing: run kutsizer size --kit {kit.name} first")
+    try:
+        return json.loads(file.read_text())
+    except json.JSONDecodeError as error:
+        raise KitError(f"{file} is not valid JSON: {error}") from None

@@ -59,3 +59,14 @@ class Cell:
             if device.name == name:
                 return device
         raise KeyError(name)
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: object
+    pins: dict
+
+    @property
+    def cell_name(self):
+        return getattr(self.cell, "name", self.cell)

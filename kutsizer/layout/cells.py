@@ -1,9 +1,7 @@
-import json
-
 import klayout.db as db
 
 from kutsizer import blocks
-from kutsizer.kit import KitError, build_dir
+from kutsizer.kit import build_dir
 from kutsizer.layout.place import build_row, label_tracks, route_channel
 from kutsizer.layout.primitives import Canvas
 
@@ -19,13 +17,6 @@ CSA_GROUPS = [
 ]
 
 
-def read_sizes(kit):
-    file = build_dir(kit) / "sizes.json"
-    if not file.is_file():
-        raise KitError(f"{file} is missing: run kutsizer size --kit {kit.name} first")
-    return json.loads(file.read_text())
-
-
 def draw_csa(canvas, sizes):
     cell = blocks.csa_cell(sizes)
     top = canvas.layout.create_cell("csa")
@@ -38,18 +29,19 @@ def draw_csa(canvas, sizes):
     return top, tracks
 
 
-def draw_channel(canvas, csa, tracks):
-    top = canvas.layout.create_cell("channel")
+def draw_channel(canvas, csa, tracks, channel):
+    top = canvas.layout.create_cell(channel.name)
+    (instance,) = channel.devices
     top.insert(db.CellInstArray(csa.cell_index(), db.Trans()))
-    label_tracks(canvas, top, tracks, blocks.CHANNEL_CSA)
+    label_tracks(canvas, top, tracks, instance.pins)
     return top
 
 
 def run(kit):
-    sizes = read_sizes(kit)
+    sizes = blocks.read_sizes(kit)
     canvas = Canvas(kit)
     csa, tracks = draw_csa(canvas, sizes)
-    channel = draw_channel(canvas, csa, tracks)
+    channel = draw_channel(canvas, csa, tracks, blocks.channel_cell(blocks.csa_cell(sizes)))
     folder = build_dir(kit, "gds")
     for cell in (csa, channel):
         options = db.SaveLayoutOptions()

@@ -1,0 +1,112 @@
+import copy
+import shutil
+import stat
+from pathlib import Path
+
+import pytest
+
+from kutsizer import views
+from kutsizer.circuit import Cell, Device, Port
+from kutsizer.kit import build_dir, load_kit
+from kutsizer.xschem import ViewError, Xschem, read_netlist
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def kit(tmp_path):
+    return load_kit("sky130", root=tmp_path)
+
+
+def pair_cell():
+    return Cell(
+        name="pair",
+        ports=[Port("a", "in"), Port("y", "out"), Port("vdd", "inout"), Port("vss", "inout")],
+        devices=[
+            Device("MN", "nmos", {"d": "y", "g": "a", "s": "vss", "b": "vss"}, w=1.5, l=0.18, nf=3),
+            Device("RL", "res", {"p": "vdd", "m": "y", "b": "vss"}, w=0.35, l=12.5),
+        ],
+    )
+
+
+def test_small_cell_netlist(kit):
+    paths = views.write_views(kit, [], pair_cell())
+    text = paths["pair"].read_text()
+    pair = read_netlist(text)["pair"]
+    assert pair.ports == ["a", "y", "vdd", "vss"]
+
+    transistor = pair.element("XMN")
+    assert transistor.model == "sky130_fd_pr__nfet_01v8"
+    assert transistor.nets == ["y", "a", "vss", "vss"]
+    assert float(transistor.parameters["W"]) == pytest.approx(4.5)
+    assert float(transistor.parameters["L"]) == pytest.approx(0.18)
+    assert transistor.parameters["nf"] == "3"
+
+    # the resistor symbol lists its minus pin first
+    resistor = pair.element("XRL")
+    assert resistor.model == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert resistor.nets == ["y", "vdd", "vss"]
+    assert float(resistor.parameters["L"]) == pytest.approx(12.5)
+
+    folder = paths["pair"].parent
+    assert (folder / "pair.sch").is_file() and (folder / "pair.sym").is_file()
+
+
+def test_channel_holds_csa(kit):
+    folder = build_dir(kit)
+    shutil.copy(CASES / "csa_sizes_sky130.json", folder / "sizes.json")
+    paths = views.run(kit)
+    channel = read_netlist(paths["channel"].read_text())
+    assert channel["channel"].ports == ["in", "csa_out", "vbp", "vcp", "vcn", "rst", "rstb", "avdd", "avss"]
+    instance = channel["channel"].element("xcsa")
+    assert instance.model == "csa" and instance.nets[1] == "csa_out" and not instance.parameters
+    assert len(channel["csa"].elements) == 9
+    capacitor = channel["csa"].element("XCF")
+    assert capacitor.nets == ["in", "out"] and capacitor.model == "sky130_fd_pr__cap_mim_m3_1"
+
+
+def test_unknown_kind_fails(kit):
+    cell = pair_cell()
+    cell.devices[1].kind = "diode"
+    with pytest.raises(ViewError, match="kind diode"):
+        views.write_views(kit, [], cell)
+
+
+def test_missing_symbol_fails(kit):
+    broken = copy.deepcopy(kit)
+    broken.data["devices"]["nmos"]["symbol"] = "sky130_fd_pr/nfet_absent.sym"
+    with pytest.raises(ViewError, match="nfet_absent.sym is not found in XSCHEM_LIBRARY_PATH"):
+        views.write_views(broken, [], pair_cell())
+
+
+def test_xschem_not_found(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(ViewError, match="xschem is not on PATH"):
+        views.write_views(kit, [], pair_cell())
+
+
+def test_garbled_netlist_detected(kit, tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "xschem"
+    fake.write_text(
+        "#!/bin/sh\n"
+        "while [ $# -gt 1 ]; do\n"
+        '  if [ "$1" = -o ]; then out="$2"; fi\n'
+        "  shift\n"
+        "done\n"
+        'printf "** no subcircuit\\nXM1 a b c d sky130_fd_pr__nfet_01v8\\n" > "$out/$(basename "$1" .sch).spice"\n'
+    )
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+
+    schematic = tmp_path / "pair.sch"
+    schematic.write_text("v {xschem version=3.4.5 file_version=1.2}\n")
+    xschem = Xschem(kit.path(kit["xschem"]["rc"]), tmp_path / "work")
+    with pytest.raises(ViewError, match="no .subckt pair"):
+        xschem.netlist(schematic, tmp_path)
+    with pytest.raises(ViewError, match="cannot read line 'XM1"):
+        read_netlist((tmp_path / "pair.spice").read_text())
+    with pytest.raises(ViewError, match="no .subckt found"):
+        read_netlist("** pair\n.end\n")

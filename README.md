@@ -1,0 +1,40 @@
+# kutsizer
+
+kutsizer sizes fast single-ion counting front ends on open PDKs. It builds gm/ID tables from ngspice sweeps, sizes the transistors of a counting channel from them, and writes the views that sign-off reads: xschem schematics netlisted by xschem, and layouts drawn with klayout.db from the project's own device primitives. The channel is proved on SKY130 first, with IHP SG13G2 to follow.
+
+## Commands
+
+On a fresh machine of this project's kind, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: tables, sizing, schematics and layout for every kit, into `build/KIT/` |
+| `make check` | the unit tests, then `make` and `signoff run` for every kit, then the pending list |
+
+`bash .ci/run` installs the Python packages into `build/venv` and runs `make check`, as CI does.
+
+The steps can be run alone:
+
+| step | command | writes |
+|---|---|---|
+| tables | `kutsizer tables --kit sky130` | `build/sky130/tables/{nmos,pmos}_CORNER.npz` |
+| size | `kutsizer size --kit sky130` | `build/sky130/sizes.json`, `build/sky130/sizing.md` |
+| views | `kutsizer views --kit sky130` | `build/sky130/views/CELL.{sch,sym,spice}` |
+| layout | `kutsizer layout --kit sky130` | `build/sky130/gds/CELL.gds` |
+
+## Tools
+
+The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A`). Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
+
+`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `kutsizer/` | the package: kits, tables, sizing, views, layout, command line |
+| `kutsizer/kits/` | one description per kit: models, devices, layers and design rules |
+| `design/channel.toml` | the design choices: detector, pulse, currents and densities |
+| `signoff/` | sign-off configurations, the locked limits and package model, the pending list |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here |
+| `doc/` | the design review table and reports |

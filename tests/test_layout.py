@@ -1,0 +1,111 @@
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kutsizer import blocks
+from kutsizer.kit import KitError, build_dir, load_kit
+from kutsizer.layout import cells
+from kutsizer.layout.place import STUB_PITCH, RoutingError, route_channel
+from kutsizer.layout.primitives import Canvas, mim_cap, mos, poly_resistor
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def kit(tmp_path):
+    return load_kit("sky130", root=tmp_path)
+
+
+def region(canvas, cell, name):
+    return db.Region(cell.begin_shapes_rec(canvas.layers[name]))
+
+
+def test_mos_fingers_and_width(kit):
+    canvas = Canvas(kit)
+    part = mos(canvas, "nmos", 2.0, 0.15, 5)
+    gates = region(canvas, part.cell, "poly") & region(canvas, part.cell, "diff")
+    gates.merge()
+    assert gates.count() == 5
+    for polygon in gates.each():
+        box = polygon.bbox()
+        assert box.width() == 150 and box.height() == 2000
+    assert sorted(pin.terminal for pin in part.pins) == ["d", "g", "s"]
+
+
+def test_resistor_length_counts_the_kit_ends(kit):
+    canvas = Canvas(kit)
+    part = poly_resistor(canvas, 20.0, segments=2)
+    bodies = region(canvas, part.cell, "polyres")
+    lengths = sorted(polygon.bbox().height() * 0.001 for polygon in bodies.each())
+    # drawn body plus 0.08 um into each head, and the kit counts 0.16 um more
+    assert lengths == pytest.approx([10.0 - 0.16 + 0.16] * 2, abs=0.006)
+
+
+def test_resistor_too_short_fails(kit):
+    with pytest.raises(ValueError, match="too short"):
+        poly_resistor(Canvas(kit), 2.0, segments=2)
+
+
+def test_resistor_odd_segments_fail(kit):
+    with pytest.raises(ValueError, match="even"):
+        poly_resistor(Canvas(kit), 20.0, segments=3)
+
+
+def test_mim_plate_area(kit):
+    canvas = Canvas(kit)
+    part = mim_cap(canvas, 6.0, 4.0)
+    plate = region(canvas, part.cell, "capm")
+    assert plate.area() == 6000 * 4000
+    assert {pin.terminal for pin in part.pins} == {"top", "bottom"}
+
+
+def test_stubs_just_inside_pitch_collide(kit):
+    canvas = Canvas(kit)
+    cell = canvas.layout.create_cell("t")
+    pins = [("a", 0.0, 0.0), ("b", STUB_PITCH - 0.005, 0.0)]
+    with pytest.raises(RoutingError, match="collide"):
+        route_channel(canvas, cell, pins, 2.0)
+    pins = [("b", STUB_PITCH - 0.005, 0.0), ("a", 0.0, 0.0)]
+    with pytest.raises(RoutingError, match="collide"):
+        route_channel(canvas, cell, pins, 2.0)
+
+
+def test_stubs_at_pitch_route(kit):
+    canvas = Canvas(kit)
+    cell = canvas.layout.create_cell("t")
+    tracks = route_channel(canvas, cell, [("a", 0.0, 0.0), ("b", STUB_PITCH, 0.0), ("a", 5.0, 0.0)], 2.0)
+    assert tracks["a"][1] != tracks["b"][1]
+
+
+def test_net_without_pin_fails(kit):
+    canvas = Canvas(kit)
+    cell = canvas.layout.create_cell("t")
+    with pytest.raises(RoutingError, match="no pin"):
+        route_channel(canvas, cell, [("a", 0.0, 0.0)], 2.0, order=["a", "b"])
+
+
+def test_layout_labels_every_port(kit):
+    shutil.copy(CASES / "csa_sizes_sky130.json", build_dir(kit) / "sizes.json")
+    cells.run(kit)
+    layout = db.Layout()
+    layout.read(str(build_dir(kit, "gds") / "channel.gds"))
+    top = layout.top_cell()
+    assert top.name == "channel"
+    labels = {shape.text_string for shape in top.shapes(layout.layer(70, 5)).each() if shape.is_text()}
+    sizes = json.loads((CASES / "csa_sizes_sky130.json").read_text())
+    channel = blocks.channel_cell(blocks.csa_cell(sizes))
+    assert labels == set(channel.port_names())
+
+
+def test_missing_sizes_fail(kit):
+    with pytest.raises(KitError, match="missing"):
+        cells.run(kit)
+
+
+def test_garbled_sizes_fail(kit):
+    (build_dir(kit) / "sizes.json").write_text('{"kit": "sky130", "csa": {"devices": ')
+    with pytest.raises(KitError, match="not valid JSON"):
+        cells.run(kit)

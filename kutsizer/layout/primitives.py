@@ -44,8 +44,9 @@ class Canvas:
         return self.rules[name]
 
     def dbu(self, value):
+        # round half up, so a shape keeps its width wherever its centre falls
         units = value / self.layout.dbu
-        return int(round(units / self.grid)) * self.grid
+        return int(math.floor(units / self.grid + 0.5 + 1e-9)) * self.grid
 
     def new_cell(self, prefix):
         self.count += 1

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The channel plan was reviewed before design work began, and a second review of the plan was
+filed later as a list of cases. Each finding below carries its failing case, its severity, the fix
+that the design now follows and the test or run that covers it. Most tests come with blocks and
+benches that are not built yet. Each such finding names the part it waits for, and that part stands
+in ``signoff/pending``.
+
+The figures in the failing cases are the reviewers'. They were not simulated here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - Logic that switches on a hit is supplied from ``avdd``. About 0.45 pC per hit rings
+       ``avss_chip`` by 2.3 mV through the 2 nH wire, and 1 mV of ``avss`` injects 5 fC, so the
+       CSA output moves by 8 mV and the channel retriggers.
+     - high
+     - ``avss`` carries only constant currents. Every gate that switches on a hit or a tick is
+       on ``dvdd`` and ``dvss``. The decoupling is sized through the package model.
+     - ``residue_mv`` of the pair bench at every corner, and the pair and rate rows. Not built
+       yet: the pair and rate benches, the reset loop and the counter are pending
+       (``sky130:cell:reset_loop``, ``sky130:cell:counter``, ``channel_sky130:spec:*``).
+       The CSA cell built so far has only ``avdd`` and ``avss`` devices, all at constant current
+       apart from the reset switch.
+   * - R2
+     - The toggling counter couples into the input through the bond wires. With joined grounds
+       40 % of the counter's return current flows in ``lavss``.
+     - high
+     - ``avss`` and ``dvss`` are separate nets. The NMOS devices of the ``dvdd`` domain sit in an
+       isolated p-well (deep n-well on SKY130, nBuLay on SG13G2). The sizing bounds the ``avss``
+       bounce to a quarter of the threshold.
+     - ``margin_mv`` and ``false_counts`` of the aggressor bench, and a package-only ``.ac``
+       against the tool's decoupling estimate. Not built yet (``sky130:layout:supply_split``,
+       ``channel_sky130:spec:false_counts_aggressor``).
+   * - R3
+     - Without a shaper the CSA's closed-loop pole sets the noise bandwidth, gm cancels, and
+       halving the input width lowers the SNR by only 8 %, so the half-width fault escapes.
+     - high
+     - A shaper with a passive time constant follows the CSA. The noise model includes the CSA
+       pole. The source unit counts follow the input device's fingers, so the half-width patch
+       halves the current too.
+     - The unit counts of both sources are derived from the input fingers in ``kutsizer size``
+       (built). The shaper, the noise sizing, the proof of the half-width SNR and the
+       ``half_input_width`` fault are not built yet (``sky130:cell:shaper``,
+       ``sky130:step:noise_sizing``, ``sky130:proof:half_width``, ``sky130:fault:half_input_width``).
+   * - R4
+     - Sizing for SNR alone picks about 0.17 mA. 70 % of a 6 fC charge is still on the detector
+       when the reset starts, and the residue re-crosses the threshold, so each hit counts twice.
+     - high
+     - The sizing is a joint search over input current, Cf, Rf, shaping time and reset width, and
+       the residue of a 6 fC hit must peak below half the threshold at the slow corner.
+     - A sizing unit case in which noise alone would pick less current than the residue needs,
+       and ``residue_mv`` at slow_hot. Not built yet: the first pass holds the input current at
+       0.5 mA (``sky130:step:noise_sizing``, ``sky130:step:discriminator_sizing``).
+   * - R5
+     - An offset rule of a third of the rms noise needs pair devices of 227 um² and 0.75 pF on the
+       CSA output, which stretches the rise time to 10 ns, and a larger load lowers the target
+       again.
+     - high
+     - The shaper's gain sits ahead of the pair, which is sized for a threshold window: at least
+       5 rms units above the baseline and 3 below the 4 fC peak in the worst mismatch sample.
+       Loads count in the stage before, and the sizing repeats until they settle.
+     - The ``threshold_floor`` and ``threshold_headroom`` rows with 8 mismatch samples on the
+       window bench. Not built yet (``sky130:cell:discriminator``, ``channel_sky130:spec:threshold_*``).
+   * - R6
+     - Long transient benches with 8 mismatch samples on both rows cost at least 70 core-minutes
+       on SKY130 and 120 on SG13G2, beyond the CI budget.
+     - high
+     - Mismatch runs on the short window bench. The rate bench runs 50 hits, the aggressor bench
+       300 ns from a preset counter, the pair bench bisects, and the noise step is 0.25 to 0.5 ns.
+     - ``bash .ci/run`` timed on two cores and a table of CPU time per bench. Not built yet, as
+       no bench exists. The CI time of the present build is given in the closing note of the
+       change that built it.
+   * - R7
+     - A source edge that falls on the ``trnoise`` grid stops ngspice with a time step too small,
+       and signoff voids a run on any ngspice error.
+     - high
+     - The bench writer places every source edge off the noise grid.
+     - A unit test of the bench writer that fails on an edge on the grid, and ``signoff sim`` of
+       the rate and aggressor benches at every corner. Not built yet (``sky130:step:views``
+       covers the testbenches).
+
+Second review
+-------------
+
+The second review gave five cases found by reading the plan. None of them could be simulated yet,
+because each one concerns a block or bench that is not built. Each rule is written into
+``design/channel.toml`` under ``[review]`` and each case stands in ``signoff/pending`` as a
+``kutsizer:miss`` row until the part that carries it is built and the case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Rule
+     - State
+   * - 1
+     - The AC-coupled shaper's baseline sinks by about 21 % of the peak at 70 MHz, but the rate
+       bench ends after 714 ns, when only 7 % of the shift has appeared.
+     - The rate bench starts from the settled 70 MHz baseline, or the shaper is coupled by DC.
+       Step 5 of the sizing subtracts the shift from the headroom.
+     - not built yet: shaper and rate bench (``kutsizer:miss:review_baseline_shift``)
+   * - 2
+     - A channel that counts each ion twice passes every binding row, because surplus edges go to
+       ``extra_counts``, which no row limits.
+     - A pulse counts as efficient only with exactly one ``hit`` edge before the next pulse, and a
+       pair is resolved only with one edge per ion and none after.
+     - not built yet: rate and pair benches (``kutsizer:miss:review_double_count``)
+   * - 3
+     - No bench reads the counter, so a counter that miscounts, or a ``clr`` of the wrong sense,
+       is signed off.
+     - The rate bench clears through ``clr``, and the rate and aggressor benches compare q0 to q7
+       with the start value plus the clock edges.
+     - not built yet: counter, rate and aggressor benches (``kutsizer:miss:review_counter_read``)
+   * - 4
+     - The digisub marker separates the grounds in extraction but adds no junction, so ``dvss``
+       bounce reaches ``avss`` through the silicon.
+     - On SG13G2 the ``dvdd`` domain's p-wells sit on nBuLay closed by an n-well ring. The digisub
+       marker is no alternative.
+     - not built yet: SG13G2 layout (``kutsizer:miss:review_digisub``)
+   * - 5
+     - Each supply may vary by 10 % on its own, but every bench feeds the channel from one
+       ``{vdd}``, so an output inverter on a high ``dvdd`` that never trips is not seen.
+     - The benches take ``avdd`` and ``dvdd`` apart, and the crossings include both opposite
+       extremes, run with the pair and rate benches.
+     - not built yet: discriminator and benches (``kutsizer:miss:review_split_supplies``)

@@ -1,0 +1,232 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from kutsizer.kit import KitError, build_dir
+from kutsizer.tables import load_table
+
+DESIGN_FILE = Path("design") / "channel.toml"
+GM_ID_SCAN = np.arange(4.0, 26.01, 0.25)
+
+
+def read_design(kit, file=None):
+    file = Path(file) if file else kit.root / DESIGN_FILE
+    if not file.is_file():
+        raise KitError(f"design file {file} is missing")
+    try:
+        with open(file, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"design file {file} is not valid TOML: {error}") from None
+
+
+def vdsat(gm_id):
+    """saturation voltage estimate, 2/(gm/ID) in strong inversion, four thermal voltages in weak"""
+    return max(2.0 / gm_id, 0.1)
+
+
+def at_current(table, id_w, l, vds):
+    """operating point of a device that carries id_w (A/um), found along the gm/ID axis"""
+    points = []
+    for gm_id in GM_ID_SCAN:
+        try:
+            points.append(table.lookup(gm_id=float(gm_id), l=l, vds=vds))
+        except ValueError:
+            continue
+    if len(points) < 2:
+        raise ValueError(f"no table points for l={l} vds={vds}")
+    densities = np.array([point["id_w"] for point in points])
+    order = np.argsort(densities)
+    densities = densities[order]
+    if not densities[0] <= id_w <= densities[-1]:
+        raise ValueError(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
+    gm_ids = np.array([points[index]["gm_id"] for index in order])
+    return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds)
+
+
+def size_csa(kit, design, corner="tt"):
+    spec = design["csa"]
+    detector = design["detector"]
+    nmos = load_table(kit, "nmos", corner)
+    pmos = load_table(kit, "pmos", corner)
+    vdd = float(kit.corner(corner)["vdd"])
+    width_n = float(kit.device("nmos")["finger_width"])
+    width_p = float(kit.device("pmos")["finger_width"])
+    share = float(spec["cascode_share"])
+
+    # input device at the chosen density
+    vds_in = float(spec["input_vds"])
+    point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
+    finger_current = point_in["id_w"] * width_n
+    fingers_in = max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
+    v_in = point_in["vgs"]
+
+    # both sources in whole units per input finger
+    point_src = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
+    unit_current = point_src["id_w"] * width_p
+    units_per_finger = finger_current / unit_current
+    units_sb = max(1, round(fingers_in * (1 - share) * units_per_finger))
+    units_sc = max(1, round(fingers_in * share * units_per_finger))
+    current_sc = units_sc * unit_current
+    current_in = (units_sb + units_sc) * unit_current
+
+    # cascodes
+    vds_cn = v_in - vds_in
+    point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn)
+    fingers_cn = max(1, round(current_sc / (point_cn["id_w"] * width_n)))
+    vsd_sc = vdsat(spec["source_gm_id"]) + 0.1
+    n2 = vdd - vsd_sc
+    vsd_cp = cascode_room(n2, v_in, corner)
+    point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp)
+    fingers_cp = max(1, round(current_sc / (point_cp["id_w"] * width_p)))
+
+    return {
+        "corner": corner, "vdd": vdd, "v_in": v_in, "n1": vds_in, "n2": n2,
+        "fingers_in": fingers_in, "units_sb": units_sb, "units_sc": units_sc,
+        "fingers_cn": fingers_cn, "fingers_cp": fingers_cp,
+        "unit_current": unit_current, "current_in": current_in, "current_sc": current_sc,
+        "point_in": point_in, "point_src": point_src, "point_cn": point_cn, "point_cp": point_cp,
+        "vcn": vds_in + point_cn["vgs"], "vcp": n2 - point_cp["vgs"], "vbp": vdd - point_src["vgs"],
+        "detector_pf": detector["capacitance_pf"],
+    }
+
+
+def cascode_room(n2, out, corner):
+    """source-drain voltage left for the pmos cascode"""
+    room = n2 - out
+    if room <= 0:
+        raise ValueError(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
+    return room
+
+
+def worst_swing(rooms):
+    """the corner with the least output swing"""
+    if not rooms:
+        raise ValueError("no corner to judge the swing at")
+    return min(rooms, key=lambda room: room["swing"])
+
+
+def headroom(kit, design, first, corner):
+    """operating points of the sized csa at another corner, with its currents held"""
+    spec = design["csa"]
+    nmos = load_table(kit, "nmos", corner)
+    pmos = load_table(kit, "pmos", corner)
+    vdd = float(kit.corner(corner)["vdd"])
+    width_n = float(kit.device("nmos")["finger_width"])
+    width_p = float(kit.device("pmos")["finger_width"])
+    vds_in = first["n1"]
+    current_sb = first["units_sb"] * first["unit_current"]
+    point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], vds_in)
+    v_in = point_in["vgs"]
+    point_cn = at_current(nmos, first["current_sc"] / (first["fingers_cn"] * width_n),
+                          spec["nmos_cascode_length"], max(v_in - vds_in, 0.1))
+    point_cp = at_current(pmos, first["current_sc"] / (first["fingers_cp"] * width_p),
+                          spec["pmos_cascode_length"], 0.4)
+    point_src = at_current(pmos, current_sb / (first["units_sb"] * width_p), spec["source_length"], vdd - vds_in)
+    sat = {name: vdsat(point["gm_id"]) for name, point in
+           (("MIN", point_in), ("MCN", point_cn), ("MCP", point_cp), ("MSC", point_src))}
+    out_max = vdd - sat["MSC"] - sat["MCP"]
+    return {
+        "corner": corner, "vdd": vdd, "v_in": v_in, "gm_in": point_in["gm_id"] * first["current_in"],
+        "gm_id_in": point_in["gm_id"],
+        "margin": {
+            "MIN": vds_in - sat["MIN"],
+            "MCN": v_in - vds_in - sat["MCN"],
+            "MSB": vdd - vds_in - sat["MSC"],
+        },
+        "out_max": out_max,
+        "swing": out_max - v_in,
+    }
+
+
+def size_feedback(kit, design, first, swing):
+    """cf from the largest charge over the worst swing, rf from the fall time, reset switch from cf"""
+    spec = design["csa"]
+    detector = design["detector"]
+    usable = swing * spec["swing_margin"]
+    if usable <= 0:
+        raise ValueError(f"the csa output has no swing ({swing:.3f} V)")
+    cf = detector["max_fc"] * 1e-15 / usable
+    mim = kit.device("mim")
+    side = math.sqrt(cf * 1e15 / mim["density_ff_um2"]) - mim["grow_um"]
+    side = max(mim["min_side"], round(side / 0.05) * 0.05)
+    cf = mim["density_ff_um2"] * (side + mim["grow_um"]) ** 2 * 1e-15
+
+    rf = spec["fall_ns"] * 1e-9 / cf
+    res = kit.device("res")
+    length = rf / res["ohm_per_um"]
+    segments = 2 * max(1, math.ceil(length / 40.0))
+    length = round(length / 0.05) * 0.05
+
+    nmos = load_table(kit, "nmos", first["corner"])
+    width_n = float(kit.device("nmos")["finger_width"])
+    on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1)
+    ohm_um = 0.1 / on["id_w"]
+    width = ohm_um * cf * spec["reset_settle"] / (spec["reset_ns"] * 1e-9)
+    fingers_rs = max(1, math.ceil(width / width_n))
+    return {"cf": cf, "cf_side": side, "rf": rf, "rf_length": length, "rf_segments": segments,
+            "fingers_rs": fingers_rs, "ron": ohm_um / (fingers_rs * width_n)}
+
+
+def run(kit, design_file=None):
+    design = read_design(kit, design_file)
+    first = size_csa(kit, design, "tt")
+    corners = [corner["name"] for corner in kit.corners()]
+    rooms = [headroom(kit, design, first, name) for name in corners]
+    worst = worst_swing(rooms)
+    feedback = size_feedback(kit, design, first, worst["swing"])
+    spec = design["csa"]
+    width_n = float(kit.device("nmos")["finger_width"])
+    width_p = float(kit.device("pmos")["finger_width"])
+    length_min = float(kit.device("nmos")["min_length"])
+    res = kit.device("res")
+    devices = {
+        "MIN": {"kind": "nmos", "w": width_n, "l": spec["input_length"], "nf": first["fingers_in"]},
+        "MCN": {"kind": "nmos", "w": width_n, "l": spec["nmos_cascode_length"], "nf": first["fingers_cn"]},
+        "MCP": {"kind": "pmos", "w": width_p, "l": spec["pmos_cascode_length"], "nf": first["fingers_cp"]},
+        "MSC": {"kind": "pmos", "w": width_p, "l": spec["source_length"], "nf": first["units_sc"]},
+        "MSB": {"kind": "pmos", "w": width_p, "l": spec["source_length"], "nf": first["units_sb"]},
+        "MRS": {"kind": "nmos", "w": width_n, "l": length_min, "nf": feedback["fingers_rs"]},
+        "MDU": {"kind": "nmos", "w": width_n / 2, "l": length_min, "nf": feedback["fingers_rs"]},
+        "RF": {"kind": "res", "w": res["width"], "l": feedback["rf_length"], "segments": feedback["rf_segments"]},
+        "CF": {"kind": "mim", "w": feedback["cf_side"], "l": feedback["cf_side"]},
+    }
+    figures = {
+        "input_current_ma": first["current_in"] * 1e3,
+        "cascode_current_ua": first["current_sc"] * 1e6,
+        "gm_in_ms": first["point_in"]["gm_id"] * first["current_in"] * 1e3,
+        "gm_id_in": first["point_in"]["gm_id"],
+        "input_gate_pf": first["point_in"]["cgg_w"] * width_n * first["fingers_in"] * 1e12,
+        "cf_ff": feedback["cf"] * 1e15,
+        "rf_kohm": feedback["rf"] * 1e-3,
+        "reset_ron_ohm": feedback["ron"],
+        "vcn": first["vcn"], "vcp": first["vcp"], "vbp": first["vbp"], "out_dc": first["v_in"],
+        "worst_swing_corner": worst["corner"], "worst_swing_v": worst["swing"],
+    }
+    sizes = {"kit": kit.name, "csa": {"devices": devices, "figures": figures, "corners": rooms}}
+    folder = build_dir(kit)
+    (folder / "sizes.json").write_text(json.dumps(sizes, indent=1, default=float) + "\n")
+    (folder / "sizing.md").write_text(report(kit, sizes))
+    print(f"size: wrote {folder}/sizes.json and sizing.md")
+    return sizes
+
+
+def report(kit, sizes):
+    csa = sizes["csa"]
+    lines = [f"# csa sizing, {kit.name}", "", "First pass from the gm/ID tables at tt.", "",
+             "| device | kind | finger w (um) | l (um) | fingers |", "|---|---|---|---|---|"]
+    for name, size in csa["devices"].items():
+        lines.append(f"| {name} | {size['kind']} | {size['w']:g} | {size['l']:g} | {size.get('nf', size.get('segments', 1))} |")
+    lines += ["", "| figure | value |", "|---|---|"]
+    for name, value in csa["figures"].items():
+        lines.append(f"| {name} | {value:.4g} |" if isinstance(value, float) else f"| {name} | {value} |")
+    lines += ["", "Headroom with the tt currents held (V above the saturation estimate 2/(gm/ID), at least 0.1 V).", "",
+              "| corner | vdd | out dc | gm/ID in | MIN | MCN | MSB | out max | swing |", "|---|---|---|---|---|---|---|---|---|"]
+    for room in csa["corners"]:
+        margin = room["margin"]
+        lines.append(f"| {room['corner']} | {room['vdd']:.2f} | {room['v_in']:.3f} | {room['gm_id_in']:.1f} | "
+                     f"{margin['MIN']:.3f} | {margin['MCN']:.3f} | {margin['MSB']:.3f} | {room['out_max']:.3f} | {room['swing']:.3f} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,125 @@
+import math
+import shutil
+
+import pytest
+
+from kutsizer import sizing
+from kutsizer.kit import KitError, build_dir
+from kutsizer.spice import run_ngspice
+
+from conftest import project_copy
+
+
+@pytest.fixture(scope="module")
+def sized(sized_kit):
+    return sizing.run(sized_kit)
+
+
+def spice_value(kit, folder, lines, expression, analysis="op"):
+    lib = kit.path(kit["spice"]["lib"])
+    command = "op" if analysis == "op" else "ac lin 1 1e6 1e6"
+    deck = "\n".join([f"* {expression}", f".lib {lib} tt"] + lines + [
+        ".control", command, f"print {expression}", ".endc", ".end", ""])
+    text = run_ngspice(deck, folder, name="check", spiceinit=kit["spice"]["init"])
+    for line in text.splitlines():
+        if line.strip().startswith(expression) and "=" in line:
+            parts = [float(part) for part in line.split("=")[1].split(",")]
+            return complex(*parts)
+    raise AssertionError(f"no value of {expression} in the ngspice output")
+
+
+def test_sources_follow_the_input_fingers(sized_kit, sized):
+    design = sizing.read_design(sized_kit)
+    first = sizing.size_csa(sized_kit, design)
+    design["csa"]["input_current_ma"] /= 2
+    half = sizing.size_csa(sized_kit, design)
+    ratio = half["fingers_in"] / first["fingers_in"]
+    assert ratio == pytest.approx(0.5, abs=0.05)
+    assert half["units_sb"] / first["units_sb"] == pytest.approx(ratio, rel=0.1)
+    units = sized["csa"]["devices"]
+    assert units["MSB"]["nf"] == first["units_sb"] and units["MIN"]["nf"] == first["fingers_in"]
+
+
+def test_gm_figure_is_gm_id_times_current(sized):
+    figures = sized["csa"]["figures"]
+    assert figures["gm_in_ms"] == pytest.approx(figures["gm_id_in"] * figures["input_current_ma"], rel=1e-9)
+
+
+def test_feedback_capacitor_against_ngspice(sized_kit, sized, tmp_path):
+    side = sized["csa"]["devices"]["CF"]["w"]
+    current = spice_value(sized_kit, tmp_path, [
+        f"xc a 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}", "va a 0 dc 0 ac 1"], "va#branch", analysis="ac")
+    farad = abs(current.imag) / (2 * math.pi * 1e6)
+    assert farad * 1e15 == pytest.approx(sized["csa"]["figures"]["cf_ff"], rel=0.02)
+
+
+def test_feedback_resistor_against_ngspice(sized_kit, sized, tmp_path):
+    length = sized["csa"]["devices"]["RF"]["l"]
+    current = spice_value(sized_kit, tmp_path, [
+        f"xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={length}", "va a 0 dc 1"], "va#branch")
+    ohm = 1 / abs(current.real)
+    assert ohm / 1e3 == pytest.approx(sized["csa"]["figures"]["rf_kohm"], rel=0.03)
+
+
+def test_reset_resistance_against_ngspice(sized_kit, sized, tmp_path):
+    device = sized["csa"]["devices"]["MRS"]
+    figures = sized["csa"]["figures"]
+    vdd = sized_kit.corner("tt")["vdd"]
+    level = figures["out_dc"]
+    current = spice_value(sized_kit, tmp_path, [
+        f"xm d g s 0 sky130_fd_pr__nfet_01v8 w={device['w'] * device['nf']} l={device['l']} nf={device['nf']}",
+        f"vg g 0 {vdd}", f"vs s 0 {level}", f"vd d 0 {level + 0.1}"], "vd#branch")
+    ohm = 0.1 / abs(current.real)
+    assert ohm == pytest.approx(figures["reset_ron_ohm"], rel=0.1)
+
+
+def test_worst_swing_in_both_orders():
+    low = {"corner": "slow_hot", "swing": 0.30}
+    high = {"corner": "fast_cold", "swing": 0.80}
+    assert sizing.worst_swing([low, high])["corner"] == "slow_hot"
+    assert sizing.worst_swing([high, low])["corner"] == "slow_hot"
+
+
+def test_worst_swing_of_nothing_fails():
+    with pytest.raises(ValueError):
+        sizing.worst_swing([])
+
+
+def test_cascode_room_just_past_limit():
+    assert sizing.cascode_room(0.801, 0.8, "tt") == pytest.approx(0.001)
+    with pytest.raises(ValueError, match="no headroom"):
+        sizing.cascode_room(0.799, 0.8, "tt")
+
+
+def test_no_swing_fails(sized_kit, sized):
+    design = sizing.read_design(sized_kit)
+    first = sizing.size_csa(sized_kit, design)
+    with pytest.raises(ValueError, match="no swing"):
+        sizing.size_feedback(sized_kit, design, first, -0.001)
+
+
+def test_current_density_outside_table_fails(sized_kit):
+    from kutsizer.tables import load_table
+    table = load_table(sized_kit, "nmos", "tt")
+    with pytest.raises(ValueError, match="outside the table"):
+        sizing.at_current(table, 1.0, 0.15, 0.4)
+
+
+def test_missing_design_fails(tmp_path):
+    kit = project_copy(tmp_path)
+    (tmp_path / "design" / "channel.toml").unlink()
+    with pytest.raises(KitError, match="missing"):
+        sizing.read_design(kit)
+
+
+def test_garbled_design_fails(tmp_path):
+    kit = project_copy(tmp_path)
+    (tmp_path / "design" / "channel.toml").write_text("[csa\ninput_current_ma = \n")
+    with pytest.raises(KitError, match="not valid TOML"):
+        sizing.read_design(kit)
+
+
+def test_missing_tables_fail(tmp_path):
+    kit = project_copy(tmp_path)
+    with pytest.raises((KitError, ValueError, FileNotFoundError)):
+        sizing.run(kit)

@@ -28,12 +28,12 @@ def vdsat(gm_id):
     return max(2.0 / gm_id, 0.1)
 
 
-def at_current(table, id_w, l, vds):
+def at_current(table, id_w, l, vds, vsb=0.0):
     """operating point of a device that carries id_w (A/um), found along the gm/ID axis"""
     points = []
     for gm_id in GM_ID_SCAN:
         try:
-            points.append(table.lookup(gm_id=float(gm_id), l=l, vds=vds))
+            points.append(table.lookup(gm_id=float(gm_id), l=l, vds=vds, vsb=vsb))
         except ValueError:
             continue
     if len(points) < 2:
@@ -44,7 +44,7 @@ def at_current(table, id_w, l, vds):
     if not densities[0] <= id_w <= densities[-1]:
         raise ValueError(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
     gm_ids = np.array([points[index]["gm_id"] for index in order])
-    return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds)
+    return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
 
 
 def size_csa(kit, design, corner="tt"):
@@ -75,12 +75,12 @@ def size_csa(kit, design, corner="tt"):
 
     # cascodes
     vds_cn = v_in - vds_in
-    point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn)
+    point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn, vsb=vds_in)
     fingers_cn = max(1, round(current_sc / (point_cn["id_w"] * width_n)))
     vsd_sc = vdsat(spec["source_gm_id"]) + 0.1
     n2 = vdd - vsd_sc
     vsd_cp = cascode_room(n2, v_in, corner)
-    point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp)
+    point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp, vsb=vsd_sc)
     fingers_cp = max(1, round(current_sc / (point_cp["id_w"] * width_p)))
 
     return {
@@ -122,9 +122,9 @@ def headroom(kit, design, first, corner):
     point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], vds_in)
     v_in = point_in["vgs"]
     point_cn = at_current(nmos, first["current_sc"] / (first["fingers_cn"] * width_n),
-                          spec["nmos_cascode_length"], max(v_in - vds_in, 0.1))
+                          spec["nmos_cascode_length"], max(v_in - vds_in, 0.1), vsb=vds_in)
     point_cp = at_current(pmos, first["current_sc"] / (first["fingers_cp"] * width_p),
-                          spec["pmos_cascode_length"], 0.4)
+                          spec["pmos_cascode_length"], 0.4, vsb=first["vdd"] - first["n2"])
     point_src = at_current(pmos, current_sb / (first["units_sb"] * width_p), spec["source_length"], vdd - vds_in)
     sat = {name: vdsat(point["gm_id"]) for name, point in
            (("MIN", point_in), ("MCN", point_cn), ("MCP", point_cp), ("MSC", point_src))}
@@ -163,7 +163,8 @@ def size_feedback(kit, design, first, swing):
 
     nmos = load_table(kit, "nmos", first["corner"])
     width_n = float(kit.device("nmos")["finger_width"])
-    on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1)
+    on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
+                     vsb=first["v_in"])
     ohm_um = 0.1 / on["id_w"]
     width = ohm_um * cf * spec["reset_settle"] / (spec["reset_ns"] * 1e-9)
     fingers_rs = max(1, math.ceil(width / width_n))
@@ -204,6 +205,7 @@ def run(kit, design_file=None):
         "rf_kohm": feedback["rf"] * 1e-3,
         "reset_ron_ohm": feedback["ron"],
         "vcn": first["vcn"], "vcp": first["vcp"], "vbp": first["vbp"], "out_dc": first["v_in"],
+        "n1": first["n1"], "n2": first["n2"],
         "worst_swing_corner": worst["corner"], "worst_swing_v": worst["swing"],
     }
     sizes = {"kit": kit.name, "csa": {"devices": devices, "figures": figures, "corners": rooms}}

@@ -123,3 +123,20 @@ def test_missing_tables_fail(tmp_path):
     kit = project_copy(tmp_path)
     with pytest.raises((KitError, ValueError, FileNotFoundError)):
         sizing.run(kit)
+
+
+def test_csa_operating_point_against_ngspice(sized_kit, sized, tmp_path):
+    from kutsizer import blocks, views
+    csa = blocks.csa_cell(sized)
+    netlist = views.write_views(sized_kit, [], csa)["csa"]
+    figures = sized["csa"]["figures"]
+    vdd = sized_kit.corner("tt")["vdd"]
+    lines = [f".include {netlist}", "xcsa in out vbp vcp vcn 0 vdd vdd 0 csa", f"vdd vdd 0 {vdd}",
+             f"vbp vbp 0 {figures['vbp']}", f"vcp vcp 0 {figures['vcp']}", f"vcn vcn 0 {figures['vcn']}"]
+    simulated = {name: spice_value(sized_kit, tmp_path / name, lines, expression).real
+                 for name, expression in (("out", "v(out)"), ("n1", "v(xcsa.n1)"), ("n2", "v(xcsa.n2)"),
+                                          ("idd", "i(vdd)"))}
+    assert simulated["out"] == pytest.approx(figures["out_dc"], abs=0.01)
+    assert -simulated["idd"] * 1e3 == pytest.approx(figures["input_current_ma"], rel=0.03)
+    assert simulated["n1"] == pytest.approx(figures["n1"], abs=0.02)
+    assert simulated["n2"] == pytest.approx(figures["n2"], abs=0.03)

@@ -1,6 +1,3 @@
-"""gm/ID tables: a reduced sweep (tt, two lengths, two VDS, 50 mV VGS steps) checked
-against a separate ngspice run of single devices, plus the failure paths."""
-
 import json
 import re
 import shutil
@@ -13,8 +10,10 @@ from kutsizer.cli import main as cli_main
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import SpiceError, run_ngspice
 
+# reduced sweep at tt
 LENGTHS = [0.15, 1.0]
-VDS = [0.4, 0.9]
+VSB = [0.0, 0.4, 0.8]
+VDS = [0.1, 0.4, 0.9]
 STEP = 0.05
 BOLTZMANN = 1.380649e-23
 
@@ -27,7 +26,8 @@ def kit():
 @pytest.fixture(scope="module")
 def built(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
-    paths = tables.build(kit, corners=["tt"], lengths=LENGTHS, vds=VDS, vgs_step=STEP, out_dir=folder)
+    paths = tables.build(kit, corners=["tt"], lengths=LENGTHS, vds=VDS, vgs_step=STEP, vsb=VSB,
+                         out_dir=folder)
     assert sorted(p.name for p in paths) == ["nmos_tt.npz", "pmos_tt.npz"]
     return folder
 
@@ -39,9 +39,10 @@ def table(kit, built, kind):
 def test_archive_layout(kit, built):
     with np.load(built / "nmos_tt.npz", allow_pickle=False) as data:
         assert list(data["l"]) == LENGTHS
+        assert list(data["vsb"]) == VSB
         assert list(data["vds"]) == VDS
         assert len(data["vgs"]) == round(1.8 / STEP) + 1
-        shape = (len(LENGTHS), len(VDS), len(data["vgs"]))
+        shape = (len(LENGTHS), len(VSB), len(VDS), len(data["vgs"]))
         for key in tables.STORED_KEYS:
             assert data[key].shape == shape, key
             assert np.all(np.isfinite(data[key])), key
@@ -50,39 +51,51 @@ def test_archive_layout(kit, built):
     assert meta["model"] == "sky130_fd_pr__nfet_01v8" and meta["finger_width"] == 4.0
 
 
-# ------------------------------------------------------------ a separate simulation
+# direct simulation of single devices
 
 DIRECT_FREQ = 1.0e5   # neither of the table's noise frequencies
 
 
-def direct_run(kit, kind, length, vgs, vds, folder):
-    """one device, written out by hand: ID at the bias, ID at VGS +- 1 mV, and the
-    drain current noise (0 V sense source, CCVS of 1 ohm) at DIRECT_FREQ"""
+def direct_run(kit, kind, length, vgs, vds, vsb, folder):
+    """ID, gm and gmb by finite differences, and the drain noise at DIRECT_FREQ"""
     model = kit.device(kind)["model"]
     s = -1 if kind == "pmos" else 1
     lib = kit.path(kit["spice"]["lib"])
+
+    # source raised and bulk at 0 V, unlike the tables, which move the bulk
     deck = f"""* direct check of one {kind}
 .lib "{lib}" tt
 .temp 27
-vg g 0 dc {s * vgs} ac 1
-vd d 0 dc {s * vds}
+vg g 0 dc {s * (vsb + vgs)} ac 1
+vd d 0 dc {s * (vsb + vds)}
+vs src 0 dc {s * vsb}
+vb bulk 0 dc 0
 vsense d dd 0
-xm dd g 0 0 {model} l={length} w=4 nf=1
+xm dd g src bulk {model} l={length} w=4 nf=1
 hout out 0 vsense 1
 .control
 op
 let id0 = i(vsense)
 let gmint = @m.xm.m{model}[gm]
 print id0 gmint
-alter vg dc = {s * vgs + 0.001}
+alter vg dc = {s * (vsb + vgs) + 0.001}
 op
 let idup = i(vsense)
 print idup
-alter vg dc = {s * vgs - 0.001}
+alter vg dc = {s * (vsb + vgs) - 0.001}
 op
 let iddown = i(vsense)
 print iddown
-alter vg dc = {s * vgs}
+alter vg dc = {s * (vsb + vgs)}
+alter vb dc = 0.001
+op
+let idbup = i(vsense)
+print idbup
+alter vb dc = -0.001
+op
+let idbdown = i(vsense)
+print idbdown
+alter vb dc = 0
 noise v(out) vg lin 1 {DIRECT_FREQ} {DIRECT_FREQ}
 let sout = onoise_spectrum
 print sout
@@ -91,64 +104,89 @@ print sout
 """
     text = run_ngspice(deck, folder, name="direct", spiceinit=kit["spice"]["init"])
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, flags=re.M))
-    values = {name: float(found[name]) for name in ("id0", "gmint", "idup", "iddown", "sout")}
+    names = ("id0", "gmint", "idup", "iddown", "idbup", "idbdown", "sout")
+    missing = [name for name in names if name not in found]
+    assert not missing, f"ngspice printed no {', '.join(missing)}"
+    values = {name: float(found[name]) for name in names}
     return {
         "id": abs(values["id0"]),
         "gm": abs(values["idup"] - values["iddown"]) / 0.002,
+        "gmb": abs(values["idbup"] - values["idbdown"]) / 0.002,
         "gm_intrinsic": abs(values["gmint"]),
         "noise": values["sout"] ** 2,   # A^2/Hz
     }
 
 
-@pytest.mark.parametrize("kind, length, vgs, vds", [("nmos", 0.15, 0.8, 0.9), ("pmos", 1.0, 1.0, 0.4)])
-def test_point_matches_direct_simulation(kit, built, tmp_path, kind, length, vgs, vds):
+@pytest.mark.parametrize("kind, length, vgs, vds, vsb", [
+    ("nmos", 0.15, 0.8, 0.9, 0.0),
+    ("pmos", 1.0, 1.0, 0.4, 0.0),
+    ("nmos", 0.15, 1.05, 0.1, 0.8),
+    ("pmos", 0.15, 0.9, 0.4, 0.4),
+])
+def test_point_matches_direct_simulation(kit, built, tmp_path, kind, length, vgs, vds, vsb):
     t = table(kit, built, kind)
-    i, j, k = LENGTHS.index(length), VDS.index(vds), int(round(vgs / STEP))
+    i, b, j, k = LENGTHS.index(length), VSB.index(vsb), VDS.index(vds), int(round(vgs / STEP))
     assert t.vgs[k] == pytest.approx(vgs)
     width = t.meta["finger_width"]
-    stored = {key: t.arrays[key][i, j, k] for key in tables.ARRAY_KEYS}
-    direct = direct_run(kit, kind, length, vgs, vds, tmp_path)
+    stored = {key: t.arrays[key][i, b, j, k] for key in tables.ARRAY_KEYS}
+    direct = direct_run(kit, kind, length, vgs, vds, vsb, tmp_path)
     id_table = stored["id_w"] * width
     gm_table = stored["gm_id"] * id_table
     assert id_table == pytest.approx(direct["id"], rel=0.01)
-    # the table holds the terminal gm (with the model's series resistances), which is
-    # the finite difference of the terminal current, a little below ngspice's @m[gm]
+
+    # the table's terminal gm includes the model's series resistances, so it is the
+    # finite difference of the terminal current and a little below ngspice's @m[gm]
     assert gm_table == pytest.approx(direct["gm"], rel=0.01)
     assert 0.9 * direct["gm_intrinsic"] < gm_table <= direct["gm_intrinsic"] * 1.001
+    assert stored["gmb_id"] * id_table == pytest.approx(direct["gmb"], rel=0.02)
+
     f, fref = DIRECT_FREQ, t.meta["flicker_fref"]
     noise_table = stored["sth_w"] * width + stored["sfl_w"] * width / f * (fref / f) ** (stored["ef"] - 1)
     assert noise_table == pytest.approx(direct["noise"], rel=0.02)
 
 
-# ------------------------------------------------------------ noise sanity
+# noise sanity
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("length", LENGTHS)
 def test_thermal_noise_near_long_channel_estimate(kit, built, kind, length):
-    """sth = 4 k T gamma gm in strong inversion with gamma of order one.  The sky130
-    models (BSIM4 tnoimod=1, rnoia 0.94) give gamma near 2 for the nfet and near 1 for
-    the pfet at gm/ID = 8; a wrong width, square or unit would be far outside."""
+    # A wrong width, square or unit would put gamma far from one. BSIM4 tnoimod=1
+    # with rnoia 0.94 gives gamma near 2 for the nfet and near 1 for the pfet here.
     t = table(kit, built, kind)
     point = t.lookup(gm_id=8, l=length, vds=0.9)
     gm_w = point["gm_id"] * point["id_w"]
     gamma = point["sth_w"] / (4 * BOLTZMANN * (27 + 273.15) * gm_w)
     assert gamma == pytest.approx(point["gamma"], rel=0.02)
     assert 0.5 < gamma < 2.5
-    # flicker: positive, and its corner frequency above 1 kHz for these small devices
+
+    # flicker corner above 1 kHz for these small devices
     assert point["sfl_w"] > 0 and 0.7 < point["ef"] < 1.3
     corner = (point["sfl_w"] / point["sth_w"] * t.meta["flicker_fref"] ** (point["ef"] - 1)) ** (1 / point["ef"])
     assert corner > 1e3
 
 
-# ------------------------------------------------------------ lookup
+# body effect
 
-def test_lookup_at_table_point_returns_stored_values(kit, built):
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_body_bias_raises_threshold(kit, built, kind):
+    t = table(kit, built, kind)
+    points = [t.at_vgs(vgs=1.0, l=0.15, vds=0.4, vsb=vsb) for vsb in VSB]
+    assert points[0]["vth"] < points[1]["vth"] < points[2]["vth"]
+    assert points[0]["id_w"] > points[1]["id_w"] > points[2]["id_w"]
+    for point in points:
+        assert 0.05 * point["gm_id"] < point["gmb_id"] < 0.5 * point["gm_id"]
+
+
+# lookup
+
+@pytest.mark.parametrize("b", [0, 2])
+def test_lookup_at_table_point_returns_stored_values(kit, built, b):
     t = table(kit, built, "nmos")
-    i, j = 0, 1
-    k = int(t.branch(i, j)[5])
-    stored = {key: t.arrays[key][i, j, k] for key in tables.ARRAY_KEYS}
-    by_gm_id = t.lookup(gm_id=stored["gm_id"], l=LENGTHS[i], vds=VDS[j])
-    by_vgs = t.at_vgs(vgs=t.vgs[k], l=LENGTHS[i], vds=VDS[j])
+    i, j = 0, 2
+    k = int(t.branch(i, b, j)[5])
+    stored = {key: t.arrays[key][i, b, j, k] for key in tables.ARRAY_KEYS}
+    by_gm_id = t.lookup(gm_id=stored["gm_id"], l=LENGTHS[i], vds=VDS[j], vsb=VSB[b])
+    by_vgs = t.at_vgs(vgs=t.vgs[k], l=LENGTHS[i], vds=VDS[j], vsb=VSB[b])
     for key in tables.LOOKUP_KEYS:
         assert key in by_gm_id and key in by_vgs
         assert by_gm_id[key] == pytest.approx(stored[key], rel=1e-9, abs=1e-30), key
@@ -164,11 +202,26 @@ def test_lookup_between_points_lies_between(kit, built):
     assert mid["gm_id"] == 10
 
 
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_lookup_between_vsb_points_is_linear(kit, built, kind):
+    t = table(kit, built, kind)
+    low = t.at_vgs(vgs=1.0, l=0.5, vds=0.4, vsb=0.4)
+    high = t.at_vgs(vgs=1.0, l=0.5, vds=0.4, vsb=0.8)
+    mid = t.at_vgs(vgs=1.0, l=0.5, vds=0.4, vsb=0.6)
+    for key in ("vth", "gm_id", "gmb_id", "cgg_w"):
+        assert mid[key] == pytest.approx((low[key] + high[key]) / 2, rel=1e-9), key
+    assert t.lookup(gm_id=10, l=0.5, vds=0.4) == t.lookup(gm_id=10, l=0.5, vds=0.4, vsb=0.0)
+    span = t.gm_id_span(l=0.5, vds=0.4, vsb=0.6)
+    assert 0 < span[0] < 10 < span[1]
+
+
 @pytest.mark.parametrize("request_", [
     {"gm_id": 10, "l": 0.1, "vds": 0.4},
     {"gm_id": 10, "l": 1.5, "vds": 0.4},
-    {"gm_id": 10, "l": 0.5, "vds": 0.2},
+    {"gm_id": 10, "l": 0.5, "vds": 0.05},
     {"gm_id": 10, "l": 0.5, "vds": 1.8},
+    {"gm_id": 10, "l": 0.5, "vds": 0.4, "vsb": -0.1},
+    {"gm_id": 10, "l": 0.5, "vds": 0.4, "vsb": 0.9},
     {"gm_id": 60, "l": 0.5, "vds": 0.4},
     {"gm_id": 0.2, "l": 0.5, "vds": 0.4},
     {"gm_id": -3, "l": 0.5, "vds": 0.4},
@@ -184,6 +237,10 @@ def test_at_vgs_outside_range_fails(kit, built):
     t = table(kit, built, "nmos")
     with pytest.raises(ValueError, match="vgs"):
         t.at_vgs(vgs=2.0, l=0.5, vds=0.4)
+    with pytest.raises(ValueError, match="vsb"):
+        t.at_vgs(vgs=1.0, l=0.5, vds=0.4, vsb=1.0)
+    with pytest.raises(ValueError, match="vsb"):
+        t.gm_id_span(l=0.5, vds=0.4, vsb=-0.2)
 
 
 def test_missing_table_fails(kit, tmp_path):
@@ -191,7 +248,17 @@ def test_missing_table_fails(kit, tmp_path):
         tables.load_table(kit, "nmos", "tt", folder=tmp_path)
 
 
-# ------------------------------------------------------------ kit errors
+def test_table_without_vsb_axis_fails(kit, built, tmp_path):
+    with np.load(built / "nmos_tt.npz", allow_pickle=False) as data:
+        arrays = {key: data[key] for key in data.files if key != "vsb"}
+    for key in tables.STORED_KEYS:
+        arrays[key] = arrays[key][:, 0]
+    np.savez_compressed(tmp_path / "nmos_tt.npz", **arrays)
+    with pytest.raises(ValueError, match="vsb"):
+        tables.load_table(kit, "nmos", "tt", folder=tmp_path)
+
+
+# kit errors
 
 def test_unknown_kit_fails(tmp_path):
     with pytest.raises(KitError, match="nokit"):
@@ -206,17 +273,25 @@ def test_unknown_corner_fails(kit, tmp_path):
         tables.build(kit, corners=["typical"], out_dir=tmp_path)
 
 
+@pytest.mark.parametrize("vsb", [[0.4, 0.8], [0.0, 1.9], []])
+def test_bad_vsb_points_fail(kit, tmp_path, vsb):
+    with pytest.raises(ValueError, match="VSB"):
+        tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], vsb=vsb, out_dir=tmp_path)
+    assert not (tmp_path / "run").exists()
+
+
 def test_missing_pdk_root_fails(kit, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
         tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], out_dir=tmp_path)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))   # a folder without the kit
+    # a folder without the kit
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="does not exist"):
         tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], out_dir=tmp_path)
     assert not list(tmp_path.glob("*.npz"))
 
 
-# ------------------------------------------------------------ damaged sweep output
+# damaged sweep output
 
 def damaged_copy(built, tmp_path, name, change):
     source = built / "run" / "tt"
@@ -255,6 +330,7 @@ DAMAGES = {
     "wrong column count": ("ac_d.dat", lambda t: drop_field(t, 11)),
     "not a number": ("noise.dat", lambda t: replace_field(t, 5, 6, "nan")),
     "rows out of order": ("ac_s.dat", lambda t: swap_lines(t, 1, 3)),
+    "wrong bulk bias": ("op.dat", lambda t: replace_field(t, 9, 1, "0.3")),
     "empty file": ("op.dat", lambda t: ""),
 }
 
@@ -281,7 +357,7 @@ def test_missing_output_file_fails(built, tmp_path):
 
 
 def test_failed_ngspice_run_gives_no_table(kit, tmp_path, monkeypatch):
-    """a deck ngspice rejects must raise, and leave no archive behind"""
+    """a deck ngspice rejects raises and leaves no archive"""
     monkeypatch.setattr(tables, "make_deck", lambda plan: "* broken\nxbad 1 2 nosuchmodel\n.op\n.end\n")
     with pytest.raises(SpiceError):
         tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], out_dir=tmp_path)

@@ -69,24 +69,22 @@ class Canvas:
     def label(self, cell, layer, text, x, y):
         cell.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(self.dbu(x), self.dbu(y))))
 
-    def row(self, cell, layer, size, space, x1, x2, y, margin):
-        """centred row of square cuts between x1 and x2 at height y"""
-        usable = x2 - x1 - 2 * margin
+    @staticmethod
+    def centres(size, space, low, high, margin):
+        """centres of a row of square cuts, centred between low and high"""
+        usable = high - low - 2 * margin
         count = max(1, int(math.floor((usable + space) / (size + space) + 1e-9)))
         span = count * size + (count - 1) * space
-        start = (x1 + x2) / 2 - span / 2 + size / 2
-        for index in range(count):
-            self.square(cell, layer, start + index * (size + space), y, size)
-        return count
+        start = (low + high) / 2 - span / 2 + size / 2
+        return [start + index * (size + space) for index in range(count)]
+
+    def row(self, cell, layer, size, space, x1, x2, y, margin):
+        for x in self.centres(size, space, x1, x2, margin):
+            self.square(cell, layer, x, y, size)
 
     def column(self, cell, layer, size, space, x, y1, y2, margin):
-        usable = y2 - y1 - 2 * margin
-        count = max(1, int(math.floor((usable + space) / (size + space) + 1e-9)))
-        span = count * size + (count - 1) * space
-        start = (y1 + y2) / 2 - span / 2 + size / 2
-        for index in range(count):
-            self.square(cell, layer, x, start + index * (size + space), size)
-        return count
+        for y in self.centres(size, space, y1, y2, margin):
+            self.square(cell, layer, x, y, size)
 
     def pin_pad(self, cell, x, y, lower="met1"):
         """met1 (or met3) pad with a via up to a met2 landing, where a router stub starts"""

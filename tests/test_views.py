@@ -110,3 +110,24 @@ def test_garbled_netlist_detected(kit, tmp_path, monkeypatch):
         read_netlist((tmp_path / "pair.spice").read_text())
     with pytest.raises(ViewError, match="no .subckt found"):
         read_netlist("** pair\n.end\n")
+
+
+def pair_netlist(width):
+    return "\n".join([
+        ".subckt pair a y vdd vss",
+        f"XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.18 W={width} nf=3 m=1",
+        "XRL y vdd vss sky130_fd_pr__res_xhigh_po_0p35 L=12.5 mult=1 m=1",
+        ".ends", ""])
+
+
+@pytest.mark.parametrize("width, good", [(4.5, True), (4.5 * (1 + 2e-6), False), (4.5 * (1 - 2e-6), False)])
+def test_netlist_width_tolerance(kit, width, good):
+    checker = views.Views(kit, build_dir(kit, "views"))
+    cell = pair_cell()
+    checker.write(cell)
+    subcircuit = read_netlist(pair_netlist(f"{width:.9g}"))["pair"]
+    if good:
+        checker.check(subcircuit, cell)
+    else:
+        with pytest.raises(ViewError, match="W="):
+            checker.check(subcircuit, cell)

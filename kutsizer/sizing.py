@@ -47,14 +47,19 @@ def at_current(table, id_w, l, vds, vsb=0.0):
     return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
 
 
+def corner_tables(kit, corner):
+    return load_table(kit, "nmos", corner), load_table(kit, "pmos", corner), float(kit.corner(corner)["vdd"])
+
+
+def finger_widths(kit):
+    return float(kit.device("nmos")["finger_width"]), float(kit.device("pmos")["finger_width"])
+
+
 def size_csa(kit, design, corner="tt"):
     spec = design["csa"]
     detector = design["detector"]
-    nmos = load_table(kit, "nmos", corner)
-    pmos = load_table(kit, "pmos", corner)
-    vdd = float(kit.corner(corner)["vdd"])
-    width_n = float(kit.device("nmos")["finger_width"])
-    width_p = float(kit.device("pmos")["finger_width"])
+    nmos, pmos, vdd = corner_tables(kit, corner)
+    width_n, width_p = finger_widths(kit)
     share = float(spec["cascode_share"])
 
     # input device at the chosen density
@@ -112,11 +117,8 @@ def worst_swing(rooms):
 def headroom(kit, design, first, corner):
     """operating points of the sized csa at another corner, with its currents held"""
     spec = design["csa"]
-    nmos = load_table(kit, "nmos", corner)
-    pmos = load_table(kit, "pmos", corner)
-    vdd = float(kit.corner(corner)["vdd"])
-    width_n = float(kit.device("nmos")["finger_width"])
-    width_p = float(kit.device("pmos")["finger_width"])
+    nmos, pmos, vdd = corner_tables(kit, corner)
+    width_n, width_p = finger_widths(kit)
     vds_in = first["n1"]
     current_sb = first["units_sb"] * first["unit_current"]
     point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], vds_in)
@@ -162,7 +164,7 @@ def size_feedback(kit, design, first, swing):
     length = round(length / 0.05) * 0.05
 
     nmos = load_table(kit, "nmos", first["corner"])
-    width_n = float(kit.device("nmos")["finger_width"])
+    width_n, _ = finger_widths(kit)
     on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
                      vsb=first["v_in"])
     ohm_um = 0.1 / on["id_w"]
@@ -180,8 +182,7 @@ def run(kit, design_file=None):
     worst = worst_swing(rooms)
     feedback = size_feedback(kit, design, first, worst["swing"])
     spec = design["csa"]
-    width_n = float(kit.device("nmos")["finger_width"])
-    width_p = float(kit.device("pmos")["finger_width"])
+    width_n, width_p = finger_widths(kit)
     length_min = float(kit.device("nmos")["min_length"])
     res = kit.device("res")
     devices = {

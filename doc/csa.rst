@@ -63,7 +63,7 @@ starting value.
 First pass on SKY130
 --------------------
 
-The values below were made by ``make`` at commit f4dc7e6.
+The values below were made by ``bash .ci/run`` on a clean clone of commit 9efb450.
 
 .. list-table::
    :header-rows: 1
@@ -153,5 +153,5 @@ share one n-well with an n+ ring. Each device brings its terminals to met2 landi
 edge, and a channel above the row carries one met3 track per net, packed by left edge. The ports
 are labelled on their met3 tracks.
 
-The ``signoff`` run of the same commit gave an area of 3095 um² and a wiring capacitance of
+The ``signoff run`` of that CI run gave an area of 3095 um² and a wiring capacitance of
 248 fF for ``csa`` and for ``channel``, with DRC, LVS and extraction passing for both cells.

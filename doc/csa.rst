@@ -149,7 +149,8 @@ Layout
 
 The input device and its cascode sit in a p+ ring tied to ``avss`` inside an n-well ring tied to
 ``avdd``. The reset switch and its dummy have a p+ ring of their own, and the three PMOS devices
-share one n-well with an n+ ring. Each device brings its terminals to met2 landings on its top
+share one n-well with an n+ ring. A p+ tap beside ``RF`` ties the substrate under the feedback
+parts to ``avss``. Each device brings its terminals to met2 landings on its top
 edge, and a channel above the row carries one met3 track per net, packed by left edge. The ports
 are labelled on their met3 tracks.
 

@@ -9,7 +9,7 @@ from kutsizer import blocks
 from kutsizer.kit import KitError, build_dir, load_kit
 from kutsizer.layout import cells
 from kutsizer.layout.place import STUB_PITCH, RoutingError, route_channel
-from kutsizer.layout.primitives import Canvas, mim_cap, mos, poly_resistor
+from kutsizer.layout.primitives import Canvas, mim_cap, mos, poly_resistor, tap
 
 CASES = Path(__file__).parent / "cases"
 
@@ -109,3 +109,29 @@ def test_garbled_sizes_fail(kit):
     (build_dir(kit) / "sizes.json").write_text('{"kit": "sky130", "csa": {"devices": ')
     with pytest.raises(KitError, match="not valid JSON"):
         cells.run(kit)
+
+
+def test_via_stack_cuts_and_pads(kit):
+    canvas = Canvas(kit)
+    cell = canvas.layout.create_cell("t")
+    canvas.via_stack(cell, 1.0, 1.0, "met1", "met4")
+    for cut in ("via1", "via2", "via3"):
+        assert region(canvas, cell, cut).count() == 1
+    assert region(canvas, cell, "mcon").is_empty()
+    assert region(canvas, cell, "met3").area() * 1e-6 >= kit.rule("met3_area")
+
+
+@pytest.mark.parametrize("bottom, top", [("met2", "met2"), ("met3", "met1"), ("met1", "nolayer")])
+def test_via_stack_bad_order_fails(kit, bottom, top):
+    canvas = Canvas(kit)
+    with pytest.raises(ValueError, match="no via stack"):
+        canvas.via_stack(canvas.layout.create_cell("t"), 0, 0, bottom, top)
+
+
+def test_taps_carry_their_implant_and_well(kit):
+    canvas = Canvas(kit)
+    ptap = tap(canvas, "p", 3.0)
+    ntap = tap(canvas, "n", 3.0)
+    assert not region(canvas, ptap.cell, "psdm").is_empty() and region(canvas, ptap.cell, "nwell").is_empty()
+    assert not region(canvas, ntap.cell, "nsdm").is_empty() and not region(canvas, ntap.cell, "nwell").is_empty()
+    assert region(canvas, ptap.cell, "licon").count() == region(canvas, ptap.cell, "mcon").count() > 4

@@ -12,7 +12,7 @@ CSA_GROUPS = [
     {"name": "input", "devices": ["MIN", "MCN"],
      "rings": [{"kind": "p", "net": "avss"}, {"kind": "n", "net": "avdd"}]},
     {"name": "switch", "devices": ["MRS", "MDU"], "rings": [{"kind": "p", "net": "avss"}]},
-    {"name": "feedback", "devices": ["RF", "CF"], "rings": []},
+    {"name": "feedback", "devices": ["RF", "CF"], "taps": [{"kind": "p", "net": "avss"}], "rings": []},
     {"name": "load", "devices": ["MCP", "MSC", "MSB"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
 ]
 

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from kutsizer.layout.primitives import PAD, Part, mim_cap, mos, poly_resistor, ring
+from kutsizer.layout.primitives import PAD, mim_cap, mos, poly_resistor, ring, tap
 
 GROUP_SPACE = 1.5
 DEVICE_SPACE = 1.0
@@ -49,31 +49,33 @@ def build_row(canvas, top, cell, groups, segments=None):
     boxes = []
     for group in groups:
         parts = []
+        for spec in group.get("taps", []):
+            parts.append(({"b": spec["net"]}, tap(canvas, spec["kind"], spec.get("length", 3.0))))
         for name in group["devices"]:
             device = cell.device(name)
-            parts.append((device, device_part(canvas, device, segments.get(name, 2))))
+            parts.append((device.pins, device_part(canvas, device, segments.get(name, 2))))
         rings = group.get("rings", [])
         margin = DEVICE_SPACE
         inside = cursor + sum(RING_MARGIN + 0.41 + (DOUBLE_RING_MARGIN if index else 0) + 0.25
                              for index, _ in enumerate(rings))
         x = inside
         placed = []
-        for device, part in parts:
+        for nets, part in parts:
             dx, dy = place(canvas, top, part, x, 0.0)
             box = (part.box[0] + dx, part.box[1] + dy, part.box[2] + dx, part.box[3] + dy)
             placed.append(box)
             for pin in part.pins:
-                pins.append((device.pins[pin.terminal], pin.x + dx, pin.y + dy))
+                pins.append((nets[pin.terminal], pin.x + dx, pin.y + dy))
             x = box[2] + margin
         outer = union(placed)
         for index, spec in enumerate(rings):
             kind, net = spec["kind"], spec["net"]
             inner = grow(outer, DOUBLE_RING_MARGIN if index else RING_MARGIN)
-            tap = ring(canvas, kind, inner, name=f"ring_{group['name']}", filled=spec.get("filled", False))
-            top.insert(db.CellInstArray(tap.cell.cell_index(), db.Trans()))
-            for pin in tap.pins:
+            guard = ring(canvas, kind, inner, name=f"ring_{group['name']}", filled=spec.get("filled", False))
+            top.insert(db.CellInstArray(guard.cell.cell_index(), db.Trans()))
+            for pin in guard.pins:
                 pins.append((net, pin.x, pin.y))
-            outer = tap.box
+            outer = guard.box
         boxes.append(outer)
         cursor = outer[2] + GROUP_SPACE
     return pins, union(boxes)

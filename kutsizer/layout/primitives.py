@@ -86,15 +86,19 @@ class Canvas:
         for y in self.centres(size, space, y1, y2, margin):
             self.square(cell, layer, x, y, size)
 
-    def pin_pad(self, cell, x, y, lower="met1"):
-        """met1 (or met3) pad with a via up to a met2 landing, where a router stub starts"""
-        if lower == "met1":
-            self.square(cell, "met1", x, y, PAD)
-            self.square(cell, "via1", x, y, self.r("via1_size"))
-        else:
-            self.square(cell, "met3", x, y, PAD)
-            self.square(cell, "via2", x, y, self.r("via2_size"))
-        self.square(cell, "met2", x, y, PAD)
+    def via_stack(self, cell, x, y, bottom, top):
+        """square pads on every metal from bottom to top, with the cuts between them"""
+        metals = self.kit["stack"]["metals"]
+        cuts = self.kit["stack"]["cuts"]
+        if bottom not in metals or top not in metals or metals.index(bottom) >= metals.index(top):
+            raise ValueError(f"no via stack from {bottom} to {top}")
+        low, high = metals.index(bottom), metals.index(top)
+        for index in range(low, high + 1):
+            metal = metals[index]
+            side = max(PAD, math.ceil(math.sqrt(self.r(f"{metal}_area")) / self.r("grid")) * self.r("grid"))
+            self.square(cell, metal, x, y, side)
+            if index < high:
+                self.square(cell, cuts[index], x, y, self.r(f"{cuts[index]}_size"))
 
     def bbox(self, cell):
         box = cell.dbbox()
@@ -158,13 +162,13 @@ def mos(canvas, kind, w, l, nf):
     c.rect(cell, "li", source_x - 0.2, source_bottom, columns[-1] + licon / 2 if nf % 2 == 0 else columns[-2] + licon / 2, source_top)
     c.square(cell, "mcon", source_x, (source_bottom + source_top) / 2, mcon)
     c.rect(cell, "met1", source_x - PAD / 2, source_bottom, source_x + PAD / 2, pin_y + PAD / 2)
-    c.pin_pad(cell, source_x, pin_y)
+    c.via_stack(cell, source_x, pin_y, "met1", "met2")
 
     # drain strap and pin
     c.rect(cell, "met1", drains[0] - 0.145, drain_strap_bottom, drains[-1] + 0.145, drain_strap_top)
     drain_x = drains[len(drains) // 2]
     c.rect(cell, "met1", drain_x - PAD / 2, drain_strap_bottom, drain_x + PAD / 2, pin_y + PAD / 2)
-    c.pin_pad(cell, drain_x, pin_y)
+    c.via_stack(cell, drain_x, pin_y, "met1", "met2")
 
     # gate strap on li to the pin at the right
     gate_x = columns[-1] + 0.7
@@ -172,7 +176,7 @@ def mos(canvas, kind, w, l, nf):
     c.rect(cell, "li", strap_left + 0.05 - 0.08, gate_li_bottom, gate_x + 0.2, gate_li_bottom + licon)
     c.square(cell, "mcon", gate_x, contact_y, mcon)
     c.rect(cell, "met1", gate_x - PAD / 2, contact_y - 0.2, gate_x + PAD / 2, pin_y + PAD / 2)
-    c.pin_pad(cell, gate_x, pin_y)
+    c.via_stack(cell, gate_x, pin_y, "met1", "met2")
 
     if kind == "pmos":
         margin = r("nwell_diff_enclosure") + 0.1
@@ -180,6 +184,26 @@ def mos(canvas, kind, w, l, nf):
 
     pins = [Pin("s", source_x, pin_y), Pin("d", drain_x, pin_y), Pin("g", gate_x, pin_y)]
     return Part(cell=cell, pins=pins, box=c.bbox(cell), name=cell.name)
+
+
+def tap(canvas, kind, length):
+    """contacted tap strip, 'p' on the substrate or 'n' in its own n-well, pin at the top"""
+    c = canvas
+    r = c.r
+    cell = c.new_cell(f"tap_{kind}")
+    width = r("licon_size") + 2 * r("licon_tap_enclosure")
+    grow = r("implant_enclosure")
+    c.rect(cell, "tap", 0, 0, width, length)
+    c.rect(cell, "psdm" if kind == "p" else "nsdm", -grow, -grow, width + grow, length + grow)
+    c.column(cell, "licon", r("licon_size"), 0.33, width / 2, 0, length, 0.1)
+    c.rect(cell, "li", 0.04, 0.04, width - 0.04, length - 0.04)
+    c.column(cell, "mcon", r("mcon_size"), 0.33, width / 2, 0, length, 0.1)
+    pin_y = length + 0.5
+    c.rect(cell, "met1", 0.04, 0.04, width - 0.04, pin_y)
+    c.via_stack(cell, width / 2, pin_y, "met1", "met2")
+    if kind == "n":
+        c.rect(cell, "nwell", -0.25, -0.25, width + 0.25, length + 0.25)
+    return Part(cell=cell, pins=[Pin("b", width / 2, pin_y)], box=c.bbox(cell), name=cell.name)
 
 
 def ring(canvas, kind, inner, name="ring", filled=False):
@@ -225,7 +249,7 @@ def ring(canvas, kind, inner, name="ring", filled=False):
 
     pin_x = x1 - half
     pin_y = y2 + half
-    c.pin_pad(cell, pin_x, pin_y)
+    c.via_stack(cell, pin_x, pin_y, "met1", "met2")
     return Part(cell=cell, pins=[Pin("b", pin_x, pin_y)], box=c.bbox(cell), name=cell.name)
 
 
@@ -281,7 +305,7 @@ def poly_resistor(canvas, length, segments=2):
     pins = []
     for terminal, x in (("p", tops[0]), ("m", tops[-1])):
         c.rect(cell, "met1", x - width / 2, top_y - head, x - width / 2 + PAD, pin_y + PAD / 2)
-        c.pin_pad(cell, x - width / 2 + PAD / 2, pin_y)
+        c.via_stack(cell, x - width / 2 + PAD / 2, pin_y, "met1", "met2")
         pins.append(Pin(terminal, x - width / 2 + PAD / 2, pin_y))
     return Part(cell=cell, pins=pins, box=c.bbox(cell), name=cell.name)
 
@@ -306,13 +330,11 @@ def mim_cap(canvas, w, l):
     pin_y = l + r("capm_unrelated_met3_space") + 0.8
     bottom_x = -enclosure + 0.2
     c.rect(cell, "met3", -enclosure, l, -enclosure + PAD, pin_y + PAD / 2)
-    c.pin_pad(cell, bottom_x, pin_y, lower="met3")
+    c.via_stack(cell, bottom_x, pin_y, "met2", "met3")
 
     # top plate up the right side on met4, down to met3 clear of the capm
     top_x = w - 0.2
     c.rect(cell, "met4", w - PAD, l, w, pin_y + PAD / 2)
-    c.square(cell, "via3", top_x, pin_y, size)
-    c.pin_pad(cell, top_x, pin_y, lower="met3")
-    c.rect(cell, "met3", top_x - PAD / 2, pin_y - PAD / 2, top_x + PAD / 2, pin_y + 0.5)
+    c.via_stack(cell, top_x, pin_y, "met2", "met4")
     pins = [Pin("top", top_x, pin_y), Pin("bottom", bottom_x, pin_y)]
     return Part(cell=cell, pins=pins, box=c.bbox(cell), name=cell.name)

@@ -63,7 +63,7 @@ starting value.
 First pass on SKY130
 --------------------
 
-The values below were made by ``bash .ci/run`` on a clean clone of commit 9efb450.
+The values below were made by ``bash .ci/run`` on two cores, on a clean clone of commit d155aef.
 
 .. list-table::
    :header-rows: 1
@@ -154,5 +154,5 @@ parts to ``avss``. Each device brings its terminals to met2 landings on its top
 edge, and a channel above the row carries one met3 track per net, packed by left edge. The ports
 are labelled on their met3 tracks.
 
-The ``signoff run`` of that CI run gave an area of 3095 um² and a wiring capacitance of
-248 fF for ``csa`` and for ``channel``, with DRC, LVS and extraction passing for both cells.
+The ``signoff run`` of that CI run gave an area of 3141 um² and a wiring capacitance of
+251 fF for ``csa`` and for ``channel``, with DRC, LVS and extraction passing for both cells.

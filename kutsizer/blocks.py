@@ -26,9 +26,14 @@ CHANNEL_NETS = {"out": "csa_out"}
 
 
 def csa_cell(sizes):
-    table = sizes["csa"]["devices"]
+    try:
+        table = sizes["csa"]["devices"]
+    except (KeyError, TypeError):
+        raise KitError("the sizes hold no csa devices") from None
     devices = []
     for name, kind, pins in CSA_DEVICES:
+        if name not in table:
+            raise KitError(f"the sizes give no {name} for the csa")
         size = table[name]
         if size["kind"] != kind:
             raise ValueError(f"sizes give {name} as {size['kind']}, the csa needs {kind}")

@@ -17,7 +17,6 @@ class Device:
     w: float = 0.0
     l: float = 0.0
     nf: int = 1
-    role: str = ""
 
     def __post_init__(self):
         if self.kind not in TERMINALS:

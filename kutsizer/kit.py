@@ -69,13 +69,6 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name}: no device of kind {kind}") from None
 
-    def layer(self, name):
-        try:
-            layer, datatype = self.data["layers"][name]
-        except KeyError:
-            raise KitError(f"kit {self.name}: no layer {name}") from None
-        return layer, datatype
-
     def rule(self, name):
         try:
             return self.data["rules"][name]

@@ -15,15 +15,13 @@ def ngspice_binary():
     return found
 
 
-def run_ngspice(deck_text, folder, name="run", timeout_points=None, spiceinit=None):
-    """runs one deck in batch mode, single threaded, inside its own folder"""
+def run_ngspice(deck_text, folder, spiceinit, name="run"):
+    """runs one deck in batch mode, single threaded, inside its own folder, with the kit's .spiceinit lines"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.cir"
     deck.write_text(deck_text)
-    init = ["set num_threads=1", "set ngbehavior=hsa", "set skywaterpdk"]
-    if spiceinit:
-        init = list(spiceinit)
+    init = ["set num_threads=1"] + [line for line in spiceinit if "num_threads" not in line]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     log = folder / f"{name}.log"

@@ -457,7 +457,7 @@ def run_corner(kit, plan, folder):
     for name in OUTPUT_FILES:
         (folder / name).unlink(missing_ok=True)
     (folder / "plan.json").write_text(json.dumps(plan, indent=1))
-    text = run_ngspice(make_deck(plan), folder, name="sweep", spiceinit=kit["spice"].get("init"))
+    text = run_ngspice(make_deck(plan), folder, name="sweep", spiceinit=kit["spice"]["init"])
     if "kutsizer sweep done" not in text:
         raise SpiceError(f"ngspice stopped before the end of the sweep in {folder}")
     return parse_run(folder, plan)

@@ -135,3 +135,11 @@ def test_taps_carry_their_implant_and_well(kit):
     assert not region(canvas, ptap.cell, "psdm").is_empty() and region(canvas, ptap.cell, "nwell").is_empty()
     assert not region(canvas, ntap.cell, "nsdm").is_empty() and not region(canvas, ntap.cell, "nwell").is_empty()
     assert region(canvas, ptap.cell, "licon").count() == region(canvas, ptap.cell, "mcon").count() > 4
+
+
+def test_sizes_without_a_device_fail(kit):
+    sizes = json.loads((CASES / "csa_sizes_sky130.json").read_text())
+    del sizes["csa"]["devices"]["MDU"]
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(sizes))
+    with pytest.raises(KitError, match="no MDU"):
+        cells.run(kit)

@@ -17,11 +17,10 @@ CSA_GROUPS = [
 ]
 
 
-def draw_csa(canvas, sizes):
-    cell = blocks.csa_cell(sizes)
-    top = canvas.layout.create_cell("csa")
+def draw_csa(canvas, cell, sizes):
+    top = canvas.layout.create_cell(cell.name)
     segments = {"RF": int(sizes["csa"]["devices"]["RF"].get("segments", 2))}
-    pins, row_box = build_row(canvas, top, cell, CSA_GROUPS, segments=segments)
+    pins = build_row(canvas, top, cell, CSA_GROUPS, segments=segments)
     bottom = max(y for _, _, y in pins) + CHANNEL_SPACE
     order = [port.name for port in cell.ports] + sorted(set(cell.nets()) - set(cell.port_names()))
     tracks = route_channel(canvas, top, pins, bottom, order=order)
@@ -40,8 +39,9 @@ def draw_channel(canvas, csa, tracks, channel):
 def run(kit):
     sizes = blocks.read_sizes(kit)
     canvas = Canvas(kit)
-    csa, tracks = draw_csa(canvas, sizes)
-    channel = draw_channel(canvas, csa, tracks, blocks.channel_cell(blocks.csa_cell(sizes)))
+    circuit = blocks.csa_cell(sizes)
+    csa, tracks = draw_csa(canvas, circuit, sizes)
+    channel = draw_channel(canvas, csa, tracks, blocks.channel_cell(circuit))
     folder = build_dir(kit, "gds")
     for cell in (csa, channel):
         options = db.SaveLayoutOptions()

@@ -46,7 +46,6 @@ def build_row(canvas, top, cell, groups, segments=None):
     segments = segments or {}
     pins = []
     cursor = 0.0
-    boxes = []
     for group in groups:
         parts = []
         for spec in group.get("taps", []):
@@ -55,7 +54,6 @@ def build_row(canvas, top, cell, groups, segments=None):
             device = cell.device(name)
             parts.append((device.pins, device_part(canvas, device, segments.get(name, 2))))
         rings = group.get("rings", [])
-        margin = DEVICE_SPACE
         inside = cursor + sum(RING_MARGIN + 0.41 + (DOUBLE_RING_MARGIN if index else 0) + 0.25
                              for index, _ in enumerate(rings))
         x = inside
@@ -66,7 +64,7 @@ def build_row(canvas, top, cell, groups, segments=None):
             placed.append(box)
             for pin in part.pins:
                 pins.append((nets[pin.terminal], pin.x + dx, pin.y + dy))
-            x = box[2] + margin
+            x = box[2] + DEVICE_SPACE
         outer = union(placed)
         for index, spec in enumerate(rings):
             kind, net = spec["kind"], spec["net"]
@@ -76,9 +74,8 @@ def build_row(canvas, top, cell, groups, segments=None):
             for pin in guard.pins:
                 pins.append((net, pin.x, pin.y))
             outer = guard.box
-        boxes.append(outer)
         cursor = outer[2] + GROUP_SPACE
-    return pins, union(boxes)
+    return pins
 
 
 def route_channel(canvas, cell, pins, bottom, order=None):

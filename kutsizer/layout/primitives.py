@@ -18,15 +18,6 @@ class Part:
     cell: object
     pins: list = field(default_factory=list)
     box: tuple = (0.0, 0.0, 0.0, 0.0)
-    name: str = ""
-
-    @property
-    def width(self):
-        return self.box[2] - self.box[0]
-
-    @property
-    def height(self):
-        return self.box[3] - self.box[1]
 
 
 class Canvas:
@@ -159,7 +150,7 @@ def mos(canvas, kind, w, l, nf):
 
     # source strap on li, up to the pin on met1 at the left
     source_x = -0.6
-    c.rect(cell, "li", source_x - 0.2, source_bottom, columns[-1] + licon / 2 if nf % 2 == 0 else columns[-2] + licon / 2, source_top)
+    c.rect(cell, "li", source_x - 0.2, source_bottom, columns[0::2][-1] + licon / 2, source_top)
     c.square(cell, "mcon", source_x, (source_bottom + source_top) / 2, mcon)
     c.rect(cell, "met1", source_x - PAD / 2, source_bottom, source_x + PAD / 2, pin_y + PAD / 2)
     c.via_stack(cell, source_x, pin_y, "met1", "met2")
@@ -183,7 +174,7 @@ def mos(canvas, kind, w, l, nf):
         c.rect(cell, "nwell", -margin, -margin, length + margin, w + margin)
 
     pins = [Pin("s", source_x, pin_y), Pin("d", drain_x, pin_y), Pin("g", gate_x, pin_y)]
-    return Part(cell=cell, pins=pins, box=c.bbox(cell), name=cell.name)
+    return Part(cell=cell, pins=pins, box=c.bbox(cell))
 
 
 def tap(canvas, kind, length):
@@ -203,7 +194,7 @@ def tap(canvas, kind, length):
     c.via_stack(cell, width / 2, pin_y, "met1", "met2")
     if kind == "n":
         c.rect(cell, "nwell", -0.25, -0.25, width + 0.25, length + 0.25)
-    return Part(cell=cell, pins=[Pin("b", width / 2, pin_y)], box=c.bbox(cell), name=cell.name)
+    return Part(cell=cell, pins=[Pin("b", width / 2, pin_y)], box=c.bbox(cell))
 
 
 def ring(canvas, kind, inner, name="ring", filled=False):
@@ -250,7 +241,7 @@ def ring(canvas, kind, inner, name="ring", filled=False):
     pin_x = x1 - half
     pin_y = y2 + half
     c.via_stack(cell, pin_x, pin_y, "met1", "met2")
-    return Part(cell=cell, pins=[Pin("b", pin_x, pin_y)], box=c.bbox(cell), name=cell.name)
+    return Part(cell=cell, pins=[Pin("b", pin_x, pin_y)], box=c.bbox(cell))
 
 
 def poly_resistor(canvas, length, segments=2):
@@ -307,7 +298,7 @@ def poly_resistor(canvas, length, segments=2):
         c.rect(cell, "met1", x - width / 2, top_y - head, x - width / 2 + PAD, pin_y + PAD / 2)
         c.via_stack(cell, x - width / 2 + PAD / 2, pin_y, "met1", "met2")
         pins.append(Pin(terminal, x - width / 2 + PAD / 2, pin_y))
-    return Part(cell=cell, pins=pins, box=c.bbox(cell), name=cell.name)
+    return Part(cell=cell, pins=pins, box=c.bbox(cell))
 
 
 def mim_cap(canvas, w, l):
@@ -337,4 +328,4 @@ def mim_cap(canvas, w, l):
     c.rect(cell, "met4", w - PAD, l, w, pin_y + PAD / 2)
     c.via_stack(cell, top_x, pin_y, "met2", "met4")
     pins = [Pin("top", top_x, pin_y), Pin("bottom", bottom_x, pin_y)]
-    return Part(cell=cell, pins=pins, box=c.bbox(cell), name=cell.name)
+    return Part(cell=cell, pins=pins, box=c.bbox(cell))

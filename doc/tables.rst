@@ -82,4 +82,4 @@ gm/ID on the branch above the gm/ID peak. ``id_w``, ``ft``, ``sth_w`` and ``sfl_
 interpolated on a log scale. A request outside any swept range raises an error, and nothing is
 extrapolated. Note that the SKY130 pfet has a second gm/ID maximum in moderate inversion, so its
 usable gm/ID range ends near 15 at the shortest length (15.0 to 15.2 at tt over the VDS axis, in the
-tables built by ``make`` at commit d155aef).
+tables built by the kutsizer steps at commit a530b38).

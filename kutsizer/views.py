@@ -4,24 +4,28 @@ from kutsizer.kit import build_dir
 from kutsizer.xschem import (LABEL, PORT_SYMBOLS, Sheet, ViewError, Xschem, check_name, direction,
                              read_netlist, read_symbol, write_symbol)
 
-# device terminal -> pin name on the kit symbol
-SYMBOL_PINS = {
-    "nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
-    "pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
-    "res": {"p": "P", "m": "M", "b": "B"},
-    "mim": {"top": "c0", "bottom": "c1"},
-}
-
 TOLERANCE = 1e-6
 COLUMNS = 5
+QUANTITIES = ("width", "length", "total_width", "fingers")
 
 
 # instance attributes
 
+def symbol_terminals(kit, kind):
+    """device terminal -> symbol pin, and terminal -> attribute that names its net"""
+    spec = kit.device(kind)
+    pins = spec.get("pins")
+    if not pins:
+        raise ViewError(f"kit {kit.name}: device kind {kind} names no symbol pins")
+    return dict(pins), dict(spec.get("body", {}))
+
+
 def model_attribute(kit, kind, symbol):
     """the model attribute that makes the symbol print the kit model"""
     model = kit.device(kind)["model"]
-    template = symbol.properties.get("lvs_format") or symbol.properties.get("format", "")
+    template = symbol.properties.get("format", "")
+    if kit["xschem"]["lvs_netlist"]:
+        template = symbol.properties.get("lvs_format") or template
     for token in template.split():
         if "@model" in token:
             prefix = token.split("@model")[0]
@@ -31,22 +35,36 @@ def model_attribute(kit, kind, symbol):
     raise ViewError(f"{symbol.path.name} has no @model in its format")
 
 
+def quantity(kit, device, name):
+    """a size of the device in the symbol's unit"""
+    if name == "fingers":
+        return device.nf
+    value = {"width": device.w, "length": device.l, "total_width": device.total_width}.get(name)
+    if value is None:
+        raise ViewError(f"kit {kit.name}: unknown size quantity '{name}' for {device.kind}")
+    if value <= 0:
+        raise ViewError(f"device {device.name}: bad {name} {value}")
+    return value * float(kit.device(device.kind).get("scale", 1.0))
+
+
+def sizes(kit, device, key):
+    """parameter -> value from the kit's attributes or netlist table"""
+    table = kit.device(device.kind).get(key)
+    if not table:
+        raise ViewError(f"kit {kit.name}: device kind {device.kind} has no {key} table")
+    return {name: quantity(kit, device, value) if isinstance(value, str) else value
+            for name, value in table.items()}
+
+
 def device_values(kit, device, symbol):
+    width = kit.device(device.kind).get("width")
+    if device.kind == "res" and width and abs(device.w - width) > TOLERANCE:
+        raise ViewError(f"device {device.name}: width {device.w} differs from the model's {width}")
     values = {"name": device.name}
-    if device.kind in ("nmos", "pmos"):
-        # the fet symbols take the total width and divide by nf themselves
-        values.update(L=device.l, W=device.total_width, nf=device.nf, mult=1)
-    elif device.kind == "res":
-        width = kit.device("res").get("width")
-        if device.w and width and abs(device.w - width) > TOLERANCE:
-            raise ViewError(f"device {device.name}: width {device.w} differs from the model's {width}")
-        if device.l <= 0:
-            raise ViewError(f"device {device.name}: bad length {device.l}")
-        values.update(L=device.l, mult=1)
-    elif device.kind == "mim":
-        if device.w <= 0 or device.l <= 0:
-            raise ViewError(f"device {device.name}: bad size w={device.w} l={device.l}")
-        values.update(W=device.w, L=device.l, MF=1)
+    values.update(sizes(kit, device, "attributes"))
+    _, body = symbol_terminals(kit, device.kind)
+    for terminal, attribute in body.items():
+        values[attribute] = device.pins[terminal]
     values["model"] = model_attribute(kit, device.kind, symbol)
     return values
 
@@ -57,7 +75,9 @@ class Views:
     def __init__(self, kit, folder):
         self.kit = kit
         self.folder = folder
-        self.xschem = Xschem(kit.path(kit["xschem"]["rc"]), build_dir(kit) / "xschem", library=[folder])
+        # the kit's xschemrc picks its paths from PDK
+        self.xschem = Xschem(kit.path(kit["xschem"]["rc"]), build_dir(kit) / "xschem", library=[folder],
+                             environment={"PDK": kit["pdk"]})
         self.symbols = {}
         self.cells = {}
 
@@ -67,13 +87,14 @@ class Views:
         return self.symbols[reference]
 
     def device_symbol(self, device):
-        if device.kind not in SYMBOL_PINS:
+        if device.kind not in self.kit["devices"]:
             raise ViewError(f"device {device.name}: kind {device.kind} has no schematic view")
         reference = self.kit.device(device.kind).get("symbol")
         if not reference:
             raise ViewError(f"kit {self.kit.name}: device kind {device.kind} names no symbol")
         symbol = self.symbol(reference)
-        expected = sorted(SYMBOL_PINS[device.kind].values())
+        pins, _ = symbol_terminals(self.kit, device.kind)
+        expected = sorted(pins.values())
         if sorted(symbol.pin_names()) != expected:
             raise ViewError(f"{reference} has pins {symbol.pin_names()}, expected {expected}")
         return symbol
@@ -94,10 +115,11 @@ class Views:
             reference = f"{child.name}.sym"
             return reference, self.symbol(reference), {"name": member.name}, dict(member.pins)
         symbol = self.device_symbol(member)
-        extra = set(member.pins) - set(SYMBOL_PINS[member.kind])
+        pins, body = symbol_terminals(self.kit, member.kind)
+        extra = set(member.pins) - set(pins) - set(body)
         if extra:
             raise ViewError(f"cell {cell.name}: device {member.name} has unknown terminals {sorted(extra)}")
-        nets = {SYMBOL_PINS[member.kind][terminal]: net for terminal, net in member.pins.items()}
+        nets = {pins[terminal]: net for terminal, net in member.pins.items() if terminal in pins}
         return self.kit.device(member.kind)["symbol"], symbol, device_values(self.kit, member, symbol), nets
 
     def write(self, cell):
@@ -173,25 +195,20 @@ class Views:
         if element.model != model:
             raise ViewError(f"{where} uses model {element.model}, expected {model}")
         symbol = self.device_symbol(device)
-        pin_terminal = {pin: terminal for terminal, pin in SYMBOL_PINS[device.kind].items()}
+        pins, body = symbol_terminals(self.kit, device.kind)
+        pin_terminal = {pin: terminal for terminal, pin in pins.items()}
         nets = [device.pins[pin_terminal[pin]] for pin in symbol.pin_names()]
+        nets += [device.pins[terminal] for terminal in body]
         if element.nets != nets:
             raise ViewError(f"{where} connects {element.nets}, expected {nets}")
 
-        if device.kind in ("nmos", "pmos"):
-            sizes = {"W": device.total_width, "L": device.l, "nf": device.nf}
-        elif device.kind == "res":
-            sizes = {"L": device.l}
-        else:
-            sizes = {"W": device.w, "L": device.l}
-        sizes["m"] = 1
-        for key, value in sizes.items():
+        for key, value in sizes(self.kit, device, "netlist").items():
             text = element.parameters.get(key)
             try:
                 found = float(text)
             except (TypeError, ValueError):
                 raise ViewError(f"{where} has {key}={text}, expected {value:g}") from None
-            if abs(found - value) > TOLERANCE * max(1.0, abs(value)):
+            if abs(found - value) > TOLERANCE * max(abs(value), 1e-30):
                 raise ViewError(f"{where} has {key}={text}, expected {value:g}")
 
 
@@ -205,8 +222,10 @@ def write_views(kit, cells, top):
 
     # one xschem run at a time, as runs started together can fail
     netlists = {}
+    mode = 1 if kit["xschem"]["lvs_netlist"] else 0
+    settings = [f"set lvs_netlist {mode}", "set top_is_subckt 1"]
     for cell in ordered:
-        path = views.xschem.netlist(folder / f"{cell.name}.sch", folder)
+        path = views.xschem.netlist(folder / f"{cell.name}.sch", folder, extra=settings)
         subcircuits = read_netlist(path.read_text(), path.name)
         for name, subcircuit in subcircuits.items():
             if name not in views.cells:

@@ -347,7 +347,7 @@ def read_netlist(text, source="netlist"):
 # running xschem
 
 class Xschem:
-    def __init__(self, rcfile, workdir, library=()):
+    def __init__(self, rcfile, workdir, library=(), environment=None):
         found = shutil.which("xschem")
         if not found:
             raise ViewError("xschem is not on PATH")
@@ -358,7 +358,7 @@ class Xschem:
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.library = [Path(folder).resolve() for folder in library]
-        self.environment = dict(os.environ)
+        self.environment = dict(os.environ, **(environment or {}))
 
         # xschem wants a writable HOME holding .xschem, which CI does not give
         home = os.environ.get("HOME", "")
@@ -405,7 +405,7 @@ class Xschem:
         raise ViewError(f"symbol {reference} is not found in XSCHEM_LIBRARY_PATH "
                         f"({':'.join(str(folder) for folder in self.search_path())})")
 
-    def netlist(self, schematic, folder, extra=("set lvs_netlist 1",)):
+    def netlist(self, schematic, folder, extra=()):
         """writes folder/NAME.spice from NAME.sch and returns its path"""
         schematic = Path(schematic).resolve()
         folder = Path(folder).resolve()

@@ -53,9 +53,12 @@ def test_small_cell_netlist(kit):
     assert (folder / "pair.sch").is_file() and (folder / "pair.sym").is_file()
 
 
-def test_channel_holds_csa(kit):
+@pytest.mark.parametrize("kit_name, capacitor_model", [
+    ("sky130", "sky130_fd_pr__cap_mim_m3_1"), ("sg13g2", "cap_cmim")])
+def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
+    kit = load_kit(kit_name, root=tmp_path)
     folder = build_dir(kit)
-    shutil.copy(CASES / "csa_sizes_sky130.json", folder / "sizes.json")
+    shutil.copy(CASES / f"csa_sizes_{kit_name}.json", folder / "sizes.json")
     paths = views.run(kit)
     channel = read_netlist(paths["channel"].read_text())
     assert channel["channel"].ports == ["in", "csa_out", "vbp", "vcp", "vcn", "rst", "rstb", "avdd", "avss"]
@@ -63,7 +66,25 @@ def test_channel_holds_csa(kit):
     assert instance.model == "csa" and instance.nets[1] == "csa_out" and not instance.parameters
     assert len(channel["csa"].elements) == 9
     capacitor = channel["csa"].element("XCF")
-    assert capacitor.nets == ["in", "out"] and capacitor.model == "sky130_fd_pr__cap_mim_m3_1"
+    assert capacitor.nets == ["in", "out"] and capacitor.model == capacitor_model
+
+
+def test_sg13g2_sizes_in_metres_and_body_net(tmp_path):
+    kit = load_kit("sg13g2", root=tmp_path)
+    shutil.copy(CASES / "csa_sizes_sg13g2.json", build_dir(kit) / "sizes.json")
+    csa = read_netlist(views.run(kit)["csa"].read_text())["csa"]
+    transistor = csa.element("XMIN")
+    assert transistor.model == "sg13_lv_nmos"
+    assert float(transistor.parameters["w"]) == pytest.approx(96e-6)
+    assert float(transistor.parameters["l"]) == pytest.approx(0.13e-6)
+    assert transistor.parameters["ng"] == "24"
+
+    # rhigh takes its body net from an attribute, after the two pins
+    resistor = csa.element("XRF")
+    assert resistor.nets == ["out", "in", "avss"]
+    assert float(resistor.parameters["w"]) == pytest.approx(0.5e-6)
+    assert float(resistor.parameters["l"]) == pytest.approx(20e-6)
+    assert resistor.parameters["b"] == "0"
 
 
 def test_unknown_kind_fails(kit):
@@ -131,3 +152,33 @@ def test_netlist_width_tolerance(kit, width, good):
     else:
         with pytest.raises(ViewError, match="W="):
             checker.check(subcircuit, cell)
+
+
+@pytest.mark.parametrize("length, good", [(0.13e-6, True), (0.13e-6 * (1 + 2e-6), False), (0.13e-6 * (1 - 2e-6), False)])
+def test_sg13g2_netlist_length_tolerance(tmp_path, length, good):
+    kit = load_kit("sg13g2", root=tmp_path)
+    checker = views.Views(kit, build_dir(kit, "views"))
+    cell = Cell(name="one", ports=[Port("a", "in"), Port("y", "out"), Port("vss", "inout")],
+                devices=[Device("MN", "nmos", {"d": "y", "g": "a", "s": "vss", "b": "vss"}, w=2.0, l=0.13, nf=2)])
+    checker.write(cell)
+    text = f".subckt one a y vss\nXMN y a vss vss sg13_lv_nmos w=4e-06 l={length:.9g} ng=2 m=1\n.ends\n"
+    subcircuit = read_netlist(text)["one"]
+    if good:
+        checker.check(subcircuit, cell)
+    else:
+        with pytest.raises(ViewError, match="has l="):
+            checker.check(subcircuit, cell)
+
+
+def test_unknown_size_quantity_fails(kit):
+    broken = copy.deepcopy(kit)
+    broken.data["devices"]["nmos"]["attributes"]["W"] = "girth"
+    with pytest.raises(ViewError, match="unknown size quantity 'girth'"):
+        views.write_views(broken, [], pair_cell())
+
+
+def test_kind_without_symbol_pins_fails(kit):
+    broken = copy.deepcopy(kit)
+    del broken.data["devices"]["nmos"]["pins"]
+    with pytest.raises(ViewError, match="names no symbol pins"):
+        views.write_views(broken, [], pair_cell())

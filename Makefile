@@ -1,4 +1,4 @@
-KITS := sky130
+KITS := sky130 sg13g2
 PYTHON ?= python3
 KUTSIZER := $(PYTHON) -m kutsizer
 

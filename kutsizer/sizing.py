@@ -13,14 +13,44 @@ GM_ID_SCAN = np.arange(4.0, 26.01, 0.25)
 
 
 def read_design(kit, file=None):
+    """the design choices, with the kit's own values from [kits.NAME] over the common ones"""
     file = Path(file) if file else kit.root / DESIGN_FILE
     if not file.is_file():
         raise KitError(f"design file {file} is missing")
     try:
         with open(file, "rb") as handle:
-            return tomllib.load(handle)
+            design = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"design file {file} is not valid TOML: {error}") from None
+    own = design.pop("kits", {}).get(kit.name, {})
+    for section, values in own.items():
+        if section not in design or not isinstance(values, dict):
+            raise KitError(f"design file {file}: [kits.{kit.name}.{section}] overrides no common section")
+        unknown = set(values) - set(design[section])
+        if unknown:
+            raise KitError(f"design file {file}: [kits.{kit.name}.{section}] sets unknown keys {sorted(unknown)}")
+        design[section] = {**design[section], **values}
+    return design
+
+
+def mim_side(mim, farad):
+    """side of a square mim of this capacitance, on the kit's 0.05 um size step"""
+    area = float(mim["density_ff_um2"])
+    grow = float(mim.get("grow_um", 0.0))
+    edge = float(mim.get("perimeter_ff_um", 0.0))
+
+    # area * (s + grow)^2 + 4 * edge * s = C
+    target = farad * 1e15
+    a, b, c = area, 2 * area * grow + 4 * edge, area * grow ** 2 - target
+    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return max(float(mim["min_side"]), round(side / 0.05) * 0.05)
+
+
+def mim_farad(mim, side):
+    area = float(mim["density_ff_um2"])
+    grow = float(mim.get("grow_um", 0.0))
+    edge = float(mim.get("perimeter_ff_um", 0.0))
+    return (area * (side + grow) ** 2 + 4 * edge * side) * 1e-15
 
 
 def vdsat(gm_id):
@@ -151,15 +181,13 @@ def size_feedback(kit, design, first, swing):
     usable = swing * spec["swing_margin"]
     if usable <= 0:
         raise ValueError(f"the csa output has no swing ({swing:.3f} V)")
-    cf = detector["max_fc"] * 1e-15 / usable
     mim = kit.device("mim")
-    side = math.sqrt(cf * 1e15 / mim["density_ff_um2"]) - mim["grow_um"]
-    side = max(mim["min_side"], round(side / 0.05) * 0.05)
-    cf = mim["density_ff_um2"] * (side + mim["grow_um"]) ** 2 * 1e-15
+    side = mim_side(mim, detector["max_fc"] * 1e-15 / usable)
+    cf = mim_farad(mim, side)
 
     rf = spec["fall_ns"] * 1e-9 / cf
     res = kit.device("res")
-    length = rf / res["ohm_per_um"]
+    length = (rf - float(res.get("head_ohm", 0.0))) / res["ohm_per_um"]
     segments = 2 * max(1, math.ceil(length / 40.0))
     length = round(length / 0.05) * 0.05
 

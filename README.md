@@ -1,6 +1,6 @@
 # kutsizer
 
-kutsizer sizes fast single-ion counting front ends on open PDKs. It builds gm/ID tables from ngspice sweeps, sizes the transistors of a counting channel from them, and writes the views that sign-off reads: xschem schematics netlisted by xschem, and layouts drawn with klayout.db from the project's own device primitives. The channel is proved on SKY130 first, with IHP SG13G2 to follow.
+kutsizer sizes fast single-ion counting front ends on open PDKs. It builds gm/ID tables from ngspice sweeps, sizes the transistors of a counting channel from them, and writes the views that sign-off reads: xschem schematics netlisted by xschem, and layouts drawn with klayout.db from the project's own device primitives. The channel is built on SKY130 and on IHP SG13G2 from one description-driven flow.
 
 ## Commands
 
@@ -13,18 +13,18 @@ On a fresh machine of this project's kind, from the repository root:
 
 `bash .ci/run` installs the Python packages into `build/venv` and runs `make check`, as CI does.
 
-The steps can be run alone:
+The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 
 | step | command | writes |
 |---|---|---|
-| tables | `kutsizer tables --kit sky130` | `build/sky130/tables/{nmos,pmos}_CORNER.npz` |
-| size | `kutsizer size --kit sky130` | `build/sky130/sizes.json`, `build/sky130/sizing.md` |
-| views | `kutsizer views --kit sky130` | `build/sky130/views/CELL.{sch,sym,spice}` |
-| layout | `kutsizer layout --kit sky130` | `build/sky130/gds/CELL.gds` |
+| tables | `kutsizer tables --kit KIT` | `build/KIT/tables/{nmos,pmos}_CORNER.npz` |
+| size | `kutsizer size --kit KIT` | `build/KIT/sizes.json`, `build/KIT/sizing.md` |
+| views | `kutsizer views --kit KIT` | `build/KIT/views/CELL.{sch,sym,spice}` |
+| layout | `kutsizer layout --kit KIT` | `build/KIT/gds/CELL.gds` |
 
 ## Tools
 
-The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A`). Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
+The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A` and `ihp-sg13g2`). The SG13G2 transistor models are compiled Verilog-A (PSP 103), which ngspice loads from the kit's OSDI files through the `.spiceinit` that kutsizer writes into each run folder. Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
 
 `signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 

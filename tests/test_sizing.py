@@ -140,3 +140,39 @@ def test_csa_operating_point_against_ngspice(sized_kit, sized, tmp_path):
     assert -simulated["idd"] * 1e3 == pytest.approx(figures["input_current_ma"], rel=0.03)
     assert simulated["n1"] == pytest.approx(figures["n1"], abs=0.02)
     assert simulated["n2"] == pytest.approx(figures["n2"], abs=0.03)
+
+
+def test_kit_values_override_common_ones(tmp_path):
+    kit = project_copy(tmp_path)
+    file = tmp_path / "design" / "channel.toml"
+    file.write_text("[csa]\ninput_length = 0.15\ninput_vds = 0.25\n"
+                    "[kits.sky130.csa]\ninput_length = 0.18\n[kits.nokit.csa]\ninput_length = 1.0\n")
+    design = sizing.read_design(kit)
+    assert design["csa"] == {"input_length": 0.18, "input_vds": 0.25}
+    assert "kits" not in design
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[csa]\ninput_length = 0.15\n[kits.sky130.csa]\ninput_lenght = 0.18\n", "unknown keys"),
+    ("[csa]\ninput_length = 0.15\n[kits.sky130.shaper]\ngain = 4\n", "overrides no common section"),
+])
+def test_bad_kit_override_fails(tmp_path, text, message):
+    kit = project_copy(tmp_path)
+    (tmp_path / "design" / "channel.toml").write_text(text)
+    with pytest.raises(KitError, match=message):
+        sizing.read_design(kit)
+
+
+def test_mim_side_with_perimeter_against_hand_calculation():
+    # 1.5 fF/um2 and 0.04 fF/um: 500 fF gives s = (-0.16 + sqrt(0.16^2 + 4 * 1.5 * 500)) / 3 = 18.204 um
+    mim = {"density_ff_um2": 1.5, "perimeter_ff_um": 0.04, "min_side": 1.14}
+    assert sizing.mim_side(mim, 500e-15) == pytest.approx(18.2)
+    assert sizing.mim_farad(mim, 18.2) * 1e15 == pytest.approx(1.5 * 18.2 ** 2 + 0.16 * 18.2)
+    assert sizing.mim_side(mim, 1e-15) == 1.14
+
+
+def test_mim_side_with_grown_edges_against_hand_calculation():
+    # sky130 form: 2 fF/um2 over (s + 0.15)^2, so 500 fF gives s = sqrt(250) - 0.15 = 15.66 um
+    mim = {"density_ff_um2": 2.0, "grow_um": 0.15, "min_side": 2.0}
+    assert sizing.mim_side(mim, 500e-15) == pytest.approx(15.65)
+    assert sizing.mim_farad(mim, 15.65) * 1e15 == pytest.approx(2.0 * 15.8 ** 2)

@@ -10,22 +10,42 @@ parallel, one single-threaded ngspice process each, in ``build/KIT/tables/run/CO
 Sweep
 -----
 
-The device is one finger of the kit's finger width (4 um on SKY130). The grid is VSB by VDS by
-VGS for every length of the kit.
+The device is one finger of the kit's finger width (4 um on both kits). The grid is VSB by VDS by
+VGS for every length of the kit. The axes are the ``table_*`` keys of the kit's ``[spice]`` table.
 
 .. list-table::
    :header-rows: 1
 
    * - Axis
      - SKY130 values
+     - SG13G2 values
    * - ``l``
      - 0.15, 0.18, 0.25, 0.5 and 1 um
+     - 0.13, 0.18, 0.25, 0.5 and 1 um
    * - ``vsb``
      - 0, 0.4 and 0.8 V
+     - 0, 0.2, 0.4, 0.6 and 0.8 V
    * - ``vds``
      - 0.1, 0.2 and 0.4 V, and 0.5 and 1 times the corner's supply
+     - 0.05, 0.06, 0.07, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8 and
+       1 V, and the corner's supply
    * - ``vgs``
      - 0 V to the corner's supply in 20 mV steps
+     - the same
+
+The SG13G2 corners are tt (1.2 V, 27 C, ``mos_tt``), slow_hot (1.08 V, 85 C, ``mos_ss``) and
+fast_cold (1.32 V, -40 C, ``mos_ff``), from ``signoff/channel_sg13g2.limits.toml``.
+
+The SG13G2 VDS points close in towards 0 V, where the weak-inversion knee (a few kT/q) and the
+strong-inversion knee bend the drain current most. Against a sweep in 10 mV VDS steps of every
+length at all three corners (VSB 0), linear interpolation between the points (on a log scale for
+ID) stays within 0.9 % in ID and 1.6 % in gm at a fixed VGS, and within 1.4 % in ID, and so in gm,
+at a fixed gm/ID of 4 to 22, from 0.05 V to the supply. The SKY130 set of five points is up to 7 %
+off in ID and 12 % in gm on the same devices. Between the SG13G2 VSB points, 0.2 V apart, ID and gm
+stay within 1.3 % at a fixed VGS (at 0.4 V apart, as on SKY130: 4.8 %).
+
+The SG13G2 sweep of one corner takes about a minute with one ngspice thread, and the three corners
+run side by side in about the same time.
 
 Every point gets an operating point, three AC solutions at 1 MHz with the gate, the drain and the
 source excited in turn, and a noise analysis at 1 kHz and 100 MHz. The small-signal values are
@@ -71,7 +91,47 @@ Arrays are shaped (length, VSB, VDS, VGS).
 
 The flicker drain current density of a device of total width W (um) is
 S(f) = ``sfl_w`` W / f (1 MHz / f)^(``ef`` - 1). The exponent is fitted from the two noise
-frequencies because the SKY130 bins use values from 0.84 to 1.2.
+frequencies because the SKY130 bins use values from 0.84 to 1.2. The SG13G2 PSP cards have
+exponent 1.
+
+The white noise is every noise part of the device but the flicker ones. For the SG13G2 PSP devices
+that is mostly the channel part ``idid``, the part ``igig`` of the noise node of the induced gate
+noise that also reaches the drain, and the gate resistance ``rgate``; PSP's two flicker parts
+(channel and edge transistor) are both named ``flicker``.
+
+Kit descriptions
+----------------
+
+Everything kit-specific of the sweep is in the kit's ``[spice]`` table, and a device's own table
+may override a key:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - SKY130
+     - SG13G2
+   * - ``model_path``, the device inside the subcircuit, for ``@...[vth]``
+     - ``m.{device}.m{model}`` (BSIM4)
+     - ``n.{device}.n{model}`` (PSP through OSDI)
+   * - ``instance_sizes``, with ``{l}`` and the total width ``{w}`` in um
+     - ``l={l} w={w} nf={fingers}`` (the library scales by 1u)
+     - ``w={w}u l={l}u ng={fingers}``
+   * - ``noise_total``, ``noise_part``
+     - ``onoise.{path}``, ``onoise.{path}.{part}``
+     - ``onoise_{path}``, ``onoise_{path}_{part}``
+   * - ``noise_flicker``
+     - ``1overf``
+     - ``flicker``
+   * - ``osdi``
+     - none
+     - ``psp103``, ``psp103_nqs`` and ``r3_cmc``
+
+The ``osdi`` files are paths under PDK_ROOT. Each run folder's ``.spiceinit`` loads them with
+``osdi '/absolute/path'`` lines, resolved when the run starts, after the kit's ``init`` lines; a
+missing file stops the step before ngspice starts. The PDK's own ``.spiceinit`` names them through
+``$PDK_ROOT/$PDK``, which kutsizer neither reads nor needs. ``psp103_nqs`` is there only because
+the MOS library also defines the ``_rf`` cards, which ngspice would report as an unknown model type.
 
 Lookup
 ------

@@ -63,6 +63,33 @@ class Kit:
                 return corner
         raise KitError(f"kit {self.name}: no corner named {name}")
 
+    def spice(self, key):
+        """a required key of the kit's [spice] table"""
+        try:
+            return self.data["spice"][key]
+        except KeyError:
+            raise KitError(f"kit {self.name}: the [spice] table has no {key}") from None
+
+    def osdi_files(self):
+        """absolute paths of the compiled Verilog-A models the kit's netlists need"""
+        found = []
+        for relative in self.data.get("spice", {}).get("osdi", []):
+            full = pdk_root() / relative
+            if not full.is_file():
+                raise KitError(f"kit {self.name}: OSDI model file {full} is missing "
+                               f"(listed in the kit's [spice] osdi)")
+            found.append(full.absolute())
+        return found
+
+    def spice_init(self):
+        """.spiceinit lines of the kit: its [spice] init lines, then one osdi line per OSDI file"""
+        lines = list(self.data.get("spice", {}).get("init", []))
+        for path in self.osdi_files():
+            if "'" in str(path):
+                raise KitError(f"kit {self.name}: OSDI path {path} holds a quote")
+            lines.append(f"osdi '{path}'")
+        return lines
+
     def device(self, kind):
         try:
             return self.data["devices"][kind]

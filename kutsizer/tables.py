@@ -75,10 +75,43 @@ def device_name(kind, index):
     return f"x{kind[0]}{index}"
 
 
+def spice_key(kit, kind, key):
+    """a [spice] key of the kit, which the device's own table may override"""
+    value = kit.device(kind).get(key)
+    return value if value is not None else kit.spice(key)
+
+
+def fill(kit, key, template, **values):
+    try:
+        return template.format(**values)
+    except (KeyError, IndexError, ValueError) as error:
+        raise KitError(f"kit {kit.name}: bad [spice] {key} template {template!r}: {error!r}") from None
+
+
 def model_path(kit, kind, index):
-    """ngspice path of the model card inside the kit's subcircuit"""
+    """ngspice path of the device inside the kit's subcircuit, from the kit's model_path template"""
     model = kit.device(kind)["model"]
-    return f"m.{device_name(kind, index)}.m{model}".lower()
+    return fill(kit, "model_path", spice_key(kit, kind, "model_path"),
+                device=device_name(kind, index), model=model).lower()
+
+
+def instance_sizes(kit, kind, length, width, fingers=1):
+    """the size parameters of the subcircuit instance line; l and the total w in um"""
+    return fill(kit, "instance_sizes", spice_key(kit, kind, "instance_sizes"),
+                l=number(length), w=number(width), fingers=int(fingers))
+
+
+def noise_names(kit, kind):
+    """templates of ngspice's noise vectors of one device, and the parts that are flicker noise"""
+    total = spice_key(kit, kind, "noise_total")
+    part = spice_key(kit, kind, "noise_part")
+    flicker = spice_key(kit, kind, "noise_flicker")
+    if part.count("{part}") != 1 or not part.endswith("{part}") or "{path}" not in total:
+        raise KitError(f"kit {kit.name}: noise_part {part!r} must end in {{part}} and noise_total "
+                       f"{total!r} must hold {{path}}")
+    if isinstance(flicker, str) or not flicker:
+        raise KitError(f"kit {kit.name}: noise_flicker must be a list of noise part names")
+    return {"total": total, "part": part, "flicker": [str(name) for name in flicker]}
 
 
 def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, vsb=None):
@@ -103,11 +136,14 @@ def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, v
         chosen = [float(x) for x in (lengths if lengths is not None else spec["lengths"])]
         if not chosen:
             raise ValueError(f"no length given for {kind}")
+        width = float(spec["finger_width"])
         devices[kind] = {
             "model": spec["model"],
             "lengths": chosen,
-            "width": float(spec["finger_width"]),
+            "width": width,
             "paths": [model_path(kit, kind, i) for i in range(len(chosen))],
+            "sizes": [instance_sizes(kit, kind, length, width) for length in chosen],
+            "noise": noise_names(kit, kind),
         }
     freqs = [float(f) for f in setting(kit, "table_noise_freqs")]
     if len(freqs) != 2 or not 0 < freqs[0] < freqs[1]:
@@ -120,6 +156,7 @@ def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, v
         "temp": float(corner["temp"]),
         "vdd": vdd,
         "lib": str(kit.path(kit["spice"]["lib"])),
+        "spiceinit": kit.spice_init(),
         "vgs": vgs_axis(vdd, step).tolist(),
         "vds": vds_list.tolist(),
         "vsb": vsb_list.tolist(),
@@ -166,7 +203,7 @@ def make_deck(plan):
                 f"{sense('d', kind, i)} bd{k} d{k}{i} 0",
                 f"{sense('s', kind, i)} bs{k} s{k}{i} 0",
                 f"{device_name(kind, i)} d{k}{i} g{k}{i} s{k}{i} bb{k} {device['model']} "
-                f"l={number(length)} w={number(device['width'])} nf=1",
+                f"{device['sizes'][i]}",
             ]
             outputs.append(sense("d", kind, i))
 
@@ -381,21 +418,26 @@ def parse_run(folder, plan):
             if np.any(cgg <= 0):
                 raise ValueError(f"{folder}: {kind} L={device['lengths'][i]} has a gate capacitance <= 0")
 
-            # noise parts in A/sqrt(Hz)
-            prefix = f"onoise.{mpath}."
-            parts = {name[len(prefix):]: noise[:, idx[0]] for name, idx in columns(noise_header).items()
-                     if name.startswith(prefix)}
-            if "1overf" not in parts or len(parts) < 2:
-                raise ValueError(f"{path}: no noise contributions for {mpath}")
-            white_both = sum(v ** 2 for name, v in parts.items() if name != "1overf")
-            total = pick(noise_header, noise, f"onoise.{mpath}", path)[0] ** 2
-            if not np.allclose(white_both + parts["1overf"] ** 2, total, rtol=1e-4, atol=0):
+            # noise parts in A^2/Hz; PSP names its two flicker parts (channel and edge)
+            # alike, so parts of one name are summed
+            names = device["noise"]
+            prefix = names["part"].format(path=mpath, part="")
+            parts = {name[len(prefix):]: sum(noise[:, k] ** 2 for k in idx)
+                     for name, idx in columns(noise_header).items() if name.startswith(prefix)}
+            flicker_names = [name for name in names["flicker"] if name in parts]
+            if not flicker_names or len(parts) < 2:
+                raise ValueError(f"{path}: no noise contributions for {mpath} "
+                                 f"(no column {prefix}{names['flicker'][0]})")
+            white_both = sum(v for name, v in parts.items() if name not in flicker_names)
+            flicker = sum(parts[name] for name in flicker_names)
+            total = pick(noise_header, noise, names["total"].format(path=mpath), path)[0] ** 2
+            if not np.allclose(white_both + flicker, total, rtol=1e-4, atol=0):
                 raise ValueError(f"{path}: the noise parts of {mpath} do not add up to its total")
             white = white_both[0::2]
 
             # the sky130 bins have flicker exponents of 0.84 to 1.2, so ef is fitted
             # from the two frequencies and sfl_w is referred to flicker_fref
-            fl1, fl2 = parts["1overf"][0::2] ** 2, parts["1overf"][1::2] ** 2
+            fl1, fl2 = flicker[0::2], flicker[1::2]
             with np.errstate(divide="ignore", invalid="ignore"):
                 ef = np.where((fl1 > 0) & (fl2 > 0), np.log(fl1 / np.where(fl2 > 0, fl2, 1)) / math.log(f2 / f1), 1.0)
             s_ref = fl1 * (f1 / fref) ** ef
@@ -457,7 +499,7 @@ def run_corner(kit, plan, folder):
     for name in OUTPUT_FILES:
         (folder / name).unlink(missing_ok=True)
     (folder / "plan.json").write_text(json.dumps(plan, indent=1))
-    text = run_ngspice(make_deck(plan), folder, name="sweep", spiceinit=kit["spice"]["init"])
+    text = run_ngspice(make_deck(plan), folder, name="sweep", spiceinit=plan["spiceinit"])
     if "kutsizer sweep done" not in text:
         raise SpiceError(f"ngspice stopped before the end of the sweep in {folder}")
     return parse_run(folder, plan)

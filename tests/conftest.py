@@ -24,3 +24,27 @@ def sized_kit(tmp_path_factory):
     kit = project_copy(tmp_path_factory.mktemp("sized"))
     tables.build(kit, lengths=[0.15, 0.5, 1.0])
     return kit
+
+
+# reduced sweeps at tt that the table tests of both kits share
+REDUCED = {
+    "sky130": {"lengths": [0.15, 1.0], "vsb": [0.0, 0.4, 0.8], "vds": [0.1, 0.4, 0.9], "vgs_step": 0.05},
+    "sg13g2": {"lengths": [0.13, 1.0], "vsb": [0.0, 0.4, 0.8], "vds": [0.1, 0.3, 0.6], "vgs_step": 0.05},
+}
+
+
+@pytest.fixture(scope="session")
+def reduced_tables(tmp_path_factory):
+    """kit name -> (kit, folder) of the kit's reduced tt tables, each built once a session on first use"""
+    built = {}
+
+    def get(name):
+        if name not in built:
+            kit = load_kit(name)
+            folder = tmp_path_factory.mktemp(f"tables_{name}")
+            paths = tables.build(kit, corners=["tt"], out_dir=folder, **REDUCED[name])
+            assert sorted(p.name for p in paths) == ["nmos_tt.npz", "pmos_tt.npz"]
+            built[name] = (kit, folder)
+        return built[name]
+
+    return get

@@ -1,3 +1,4 @@
+import copy
 import json
 import re
 import shutil
@@ -7,15 +8,18 @@ import pytest
 
 from kutsizer import tables
 from kutsizer.cli import main as cli_main
-from kutsizer.kit import KitError, load_kit
+from kutsizer.kit import Kit, KitError, load_kit
 from kutsizer.spice import SpiceError, run_ngspice
 
+from conftest import REDUCED
+
 # reduced sweep at tt
-LENGTHS = [0.15, 1.0]
-VSB = [0.0, 0.4, 0.8]
-VDS = [0.1, 0.4, 0.9]
-STEP = 0.05
+LENGTHS = REDUCED["sky130"]["lengths"]
+VSB = REDUCED["sky130"]["vsb"]
+VDS = REDUCED["sky130"]["vds"]
+STEP = REDUCED["sky130"]["vgs_step"]
 BOLTZMANN = 1.380649e-23
+KITS = sorted(REDUCED)
 
 
 @pytest.fixture(scope="module")
@@ -24,12 +28,14 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def built(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tables")
-    paths = tables.build(kit, corners=["tt"], lengths=LENGTHS, vds=VDS, vgs_step=STEP, vsb=VSB,
-                         out_dir=folder)
-    assert sorted(p.name for p in paths) == ["nmos_tt.npz", "pmos_tt.npz"]
-    return folder
+def built(reduced_tables):
+    return reduced_tables("sky130")[1]
+
+
+@pytest.fixture(params=KITS)
+def any_built(request, reduced_tables):
+    """(kit, folder) of either kit's reduced tables"""
+    return reduced_tables(request.param)
 
 
 def table(kit, built, kind):
@@ -260,12 +266,14 @@ def test_table_without_vsb_axis_fails(kit, built, tmp_path):
 
 # kit errors
 
-def test_unknown_kit_fails(tmp_path):
-    with pytest.raises(KitError, match="nokit"):
+def test_unknown_kit_fails(tmp_path, capsys):
+    message = "unknown kit 'nokit': known kits are sg13g2, sky130"
+    with pytest.raises(KitError, match=message):
         tables.build("nokit", out_dir=tmp_path)
-    with pytest.raises(KitError, match="nokit"):
+    with pytest.raises(KitError, match=message):
         tables.load_table("nokit", "nmos", "tt")
     assert cli_main(["tables", "--kit", "nokit"]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_unknown_corner_fails(kit, tmp_path):
@@ -280,15 +288,54 @@ def test_bad_vsb_points_fail(kit, tmp_path, vsb):
     assert not (tmp_path / "run").exists()
 
 
-def test_missing_pdk_root_fails(kit, tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", KITS)
+def test_missing_pdk_root_fails(name, tmp_path, monkeypatch):
+    kit = load_kit(name)
+    length = REDUCED[name]["lengths"][0]
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
-        tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], out_dir=tmp_path)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        tables.build(kit, corners=["tt"], lengths=[length], vds=[0.4], out_dir=tmp_path)
     # a folder without the kit
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="does not exist"):
-        tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], out_dir=tmp_path)
+        tables.build(kit, corners=["tt"], lengths=[length], vds=[0.4], out_dir=tmp_path)
     assert not list(tmp_path.glob("*.npz"))
+    assert not (tmp_path / "run").exists()
+
+
+def kit_with_spice(kit, **changes):
+    """a copy of the kit with changed [spice] keys, a value of None removes the key"""
+    data = copy.deepcopy(kit.data)
+    for key, value in changes.items():
+        if value is None:
+            data["spice"].pop(key, None)
+        else:
+            data["spice"][key] = value
+    return Kit(name=kit.name, data=data, root=kit.root)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_missing_osdi_file_fails(name, tmp_path):
+    kit = load_kit(name)
+    osdi = kit["spice"].get("osdi", []) + ["ihp-sg13g2/libs.tech/ngspice/osdi/nosuch.osdi"]
+    broken = kit_with_spice(kit, osdi=osdi)
+    with pytest.raises(KitError, match=r"OSDI model file .*nosuch\.osdi is missing"):
+        tables.build(broken, corners=["tt"], lengths=[REDUCED[name]["lengths"][0]], vds=[0.4],
+                     out_dir=tmp_path)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("key", ["model_path", "instance_sizes", "noise_total", "noise_part", "noise_flicker"])
+def test_missing_spice_name_fails(key, tmp_path):
+    broken = kit_with_spice(load_kit("sg13g2"), **{key: None})
+    with pytest.raises(KitError, match=f"no {key}"):
+        tables.build(broken, corners=["tt"], lengths=[0.13], vds=[0.4], out_dir=tmp_path)
+
+
+def test_bad_spice_template_fails(tmp_path):
+    broken = kit_with_spice(load_kit("sg13g2"), instance_sizes="w={width}u l={l}u ng=1")
+    with pytest.raises(KitError, match="instance_sizes template"):
+        tables.build(broken, corners=["tt"], lengths=[0.13], vds=[0.4], out_dir=tmp_path)
 
 
 # damaged sweep output
@@ -323,42 +370,61 @@ def swap_lines(text, a, b):
     return "".join(lines)
 
 
+def drop_noise_part(text, part):
+    """the noise file without the columns of one noise part name"""
+    lines = text.splitlines(keepends=True)
+    header = lines[0].split()
+    keep = [i for i, name in enumerate(header) if not name.endswith(part)]
+    return "".join(" ".join(line.split()[i] for i in keep) + "\n" for line in lines)
+
+
+# file, change, message
 DAMAGES = {
-    "garbled field": ("op.dat", lambda t: replace_field(t, 7, 3, "1.2e-0x5")),
-    "missing rows": ("noise.dat", lambda t: "".join(t.splitlines(keepends=True)[:-6])),
-    "cut mid-line": ("ac_g.dat", lambda t: t[: len(t) - 40]),
-    "wrong column count": ("ac_d.dat", lambda t: drop_field(t, 11)),
-    "not a number": ("noise.dat", lambda t: replace_field(t, 5, 6, "nan")),
-    "rows out of order": ("ac_s.dat", lambda t: swap_lines(t, 1, 3)),
-    "wrong bulk bias": ("op.dat", lambda t: replace_field(t, 9, 1, "0.3")),
-    "empty file": ("op.dat", lambda t: ""),
+    "garbled field": ("op.dat", lambda t: replace_field(t, 7, 3, "1.2e-0x5"), "is not a number"),
+    "missing rows": ("noise.dat", lambda t: "".join(t.splitlines(keepends=True)[:-6]),
+                     "rows where the sweep has"),
+    "cut mid-line": ("ac_g.dat", lambda t: t[: len(t) - 40], r"cut off \(truncated output\)"),
+    "wrong column count": ("ac_d.dat", lambda t: drop_field(t, 11), "fields where the header names"),
+    "not a number": ("noise.dat", lambda t: replace_field(t, 5, 6, "nan"), "not finite"),
+    "rows out of order": ("ac_s.dat", lambda t: swap_lines(t, 1, 3), "rows missing or out of order"),
+    "wrong bulk bias": ("op.dat", lambda t: replace_field(t, 9, 1, "0.3"), r"vsb=0\.3, .* expected vsb=0,"),
+    "empty file": ("op.dat", lambda t: "", "no data rows"),
+    "no flicker noise": ("noise.dat", None, "no noise contributions"),
 }
 
 
-def test_undamaged_output_parses(built):
+def test_undamaged_output_parses(any_built):
+    kit, built = any_built
     plan = json.loads((built / "run" / "tt" / "plan.json").read_text())
     arrays = tables.parse_run(built / "run" / "tt", plan)
     assert set(arrays) == {"nmos", "pmos"}
 
 
 @pytest.mark.parametrize("damage", sorted(DAMAGES))
-def test_damaged_output_fails(built, tmp_path, damage):
-    name, change = DAMAGES[damage]
+def test_damaged_output_fails(any_built, tmp_path, damage):
+    kit, built = any_built
+    name, change, message = DAMAGES[damage]
+    if change is None:
+        flicker = kit["spice"]["noise_flicker"][0]
+        change = lambda t: drop_noise_part(t, flicker)   # noqa: E731
     folder, plan = damaged_copy(built, tmp_path, name, change)
-    with pytest.raises((ValueError, SpiceError)):
+    with pytest.raises((ValueError, SpiceError), match=message):
         tables.parse_run(folder, plan)
 
 
-def test_missing_output_file_fails(built, tmp_path):
+def test_missing_output_file_fails(any_built, tmp_path):
+    kit, built = any_built
     folder, plan = damaged_copy(built, tmp_path, "op.dat", lambda t: t)
     (folder / "noise.dat").unlink()
-    with pytest.raises(SpiceError, match="noise.dat"):
+    with pytest.raises(SpiceError, match="wrote no noise.dat"):
         tables.parse_run(folder, plan)
 
 
-def test_failed_ngspice_run_gives_no_table(kit, tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", KITS)
+def test_failed_ngspice_run_gives_no_table(name, tmp_path, monkeypatch):
     """a deck ngspice rejects raises and leaves no archive"""
+    kit = load_kit(name)
     monkeypatch.setattr(tables, "make_deck", lambda plan: "* broken\nxbad 1 2 nosuchmodel\n.op\n.end\n")
-    with pytest.raises(SpiceError):
-        tables.build(kit, corners=["tt"], lengths=[0.15], vds=[0.4], out_dir=tmp_path)
+    with pytest.raises(SpiceError, match="corner tt: ngspice"):
+        tables.build(kit, corners=["tt"], lengths=[REDUCED[name]["lengths"][0]], vds=[0.4], out_dir=tmp_path)
     assert not list(tmp_path.glob("*.npz"))

@@ -18,13 +18,14 @@ The steps can be run alone:
 | step | command | writes |
 |---|---|---|
 | tables | `kutsizer tables --kit sky130` | `build/sky130/tables/{nmos,pmos}_CORNER.npz` |
+| tables | `kutsizer tables --kit sg13g2` | `build/sg13g2/tables/{nmos,pmos}_CORNER.npz` |
 | size | `kutsizer size --kit sky130` | `build/sky130/sizes.json`, `build/sky130/sizing.md` |
 | views | `kutsizer views --kit sky130` | `build/sky130/views/CELL.{sch,sym,spice}` |
 | layout | `kutsizer layout --kit sky130` | `build/sky130/gds/CELL.gds` |
 
 ## Tools
 
-The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A`). Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
+The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A`, `ihp-sg13g2`). The SG13G2 PSP models are compiled Verilog-A (OSDI) files; kutsizer loads the ones the kit description lists by absolute path from each run folder's `.spiceinit`, so no PDK variable or `~/.spiceinit` is needed. Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
 
 `signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 

@@ -36,16 +36,18 @@ VGS for every length of the kit. The axes are the ``table_*`` keys of the kit's 
 The SG13G2 corners are tt (1.2 V, 27 C, ``mos_tt``), slow_hot (1.08 V, 85 C, ``mos_ss``) and
 fast_cold (1.32 V, -40 C, ``mos_ff``), from ``signoff/channel_sg13g2.limits.toml``.
 
-The SG13G2 VDS points close in towards 0 V, where the weak-inversion knee (a few kT/q) and the
-strong-inversion knee bend the drain current most. Against a sweep in 10 mV VDS steps of every
-length at all three corners (VSB 0), linear interpolation between the points (on a log scale for
-ID) stays within 0.9 % in ID and 1.6 % in gm at a fixed VGS, and within 1.4 % in ID, and so in gm,
-at a fixed gm/ID of 4 to 22, from 0.05 V to the supply. The SKY130 set of five points is up to 7 %
-off in ID and 12 % in gm on the same devices. Between the SG13G2 VSB points, 0.2 V apart, ID and gm
-stay within 1.3 % at a fixed VGS (at 0.4 V apart, as on SKY130: 4.8 %).
+The SG13G2 VDS points are dense near 0 V, where the weak-inversion knee (a few kT/q) and the
+strong-inversion knee bend the drain current most. A one-off comparison, run outside the repository
+on the tables of commit 17d4730 against a sweep in 10 mV VDS steps of every length at all three
+corners (VSB 0), found linear interpolation between the points (on a log scale for ID) within
+0.9 % in ID and 1.6 % in gm at a fixed VGS, and within 1.4 % in ID at a fixed gm/ID of 4 to 22,
+from 0.05 V to the supply. The SKY130 set of five points was up to 7 % off in ID and 12 % in gm on
+the same devices. Between the SG13G2 VSB points, 0.2 V apart, ID and gm stayed within 1.3 % at a
+fixed VGS (4.8 % at 0.4 V apart, as on SKY130). The test against random points that would hold
+these figures in CI is not built yet.
 
-The SG13G2 sweep of one corner takes about a minute with one ngspice thread, and the three corners
-run side by side in about the same time.
+On this 8-core machine the SG13G2 sweep of one corner took 54 s with one ngspice thread, and the
+three corners side by side 61 s (commit 17d4730).
 
 Every point gets an operating point, three AC solutions at 1 MHz with the gate, the drain and the
 source excited in turn, and a noise analysis at 1 kHz and 100 MHz. The small-signal values are

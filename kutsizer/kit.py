@@ -90,6 +90,21 @@ class Kit:
             lines.append(f"osdi '{path}'")
         return lines
 
+    def library_lines(self, corner):
+        """.lib lines of a corner: the transistors by process, each passive by its own corner key"""
+        if isinstance(corner, str):
+            corner = self.corner(corner)
+        sections = self.spice("sections")
+        if corner["process"] not in sections:
+            raise KitError(f"kit {self.name}: no .lib section for process {corner['process']}")
+        lines = [f'.lib "{self.path(self.spice("lib"))}" {sections[corner["process"]]}']
+        for key, passive in self.data["spice"].get("passives", {}).items():
+            level = corner.get(key, "typ")
+            if level not in passive["sections"]:
+                raise KitError(f"kit {self.name}: no {key} section for {level}")
+            lines.append(f'.lib "{self.path(passive["lib"])}" {passive["sections"][level]}')
+        return lines
+
     def device(self, kind):
         try:
             return self.data["devices"][kind]

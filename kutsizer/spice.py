@@ -23,12 +23,10 @@ def run_ngspice(deck_text, folder, spiceinit, name="run"):
     deck.write_text(deck_text)
     init = ["set num_threads=1"] + [line for line in spiceinit if "num_threads" not in line]
     for line in init:
-        # the run has no PDK variables, so paths must be resolved before
         if "$PDK" in line:
             raise SpiceError(f"the .spiceinit line {line!r} uses a $PDK variable: give the absolute path")
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    # ngspice reads the first .spiceinit it finds, and SPICE_USERINIT_DIR comes before the
-    # working folder
+    # SPICE_USERINIT_DIR would win over the run folder's .spiceinit
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     env.pop("SPICE_USERINIT_DIR", None)
     log = folder / f"{name}.log"

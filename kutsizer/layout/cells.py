@@ -2,17 +2,15 @@ import klayout.db as db
 
 from kutsizer import blocks
 from kutsizer.kit import build_dir
-from kutsizer.layout.place import build_row, label_tracks, route_channel
+from kutsizer.layout.place import build_row, channel_bottom, label_tracks, route_channel
 from kutsizer.layout.primitives import Canvas
-
-CHANNEL_SPACE = 1.5
 
 # the input device and its cascode sit in a p+ ring inside an n-well ring
 CSA_GROUPS = [
     {"name": "input", "devices": ["MIN", "MCN"],
      "rings": [{"kind": "p", "net": "avss"}, {"kind": "n", "net": "avdd"}]},
     {"name": "switch", "devices": ["MRS", "MDU"], "rings": [{"kind": "p", "net": "avss"}]},
-    {"name": "feedback", "devices": ["RF", "CF"], "taps": [{"kind": "p", "net": "avss"}], "rings": []},
+    {"name": "feedback", "devices": ["RF", "CF"], "taps": [{"kind": "p", "net": "avss", "length": 3.0}], "rings": []},
     {"name": "load", "devices": ["MCP", "MSC", "MSB"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
 ]
 
@@ -21,7 +19,7 @@ def draw_csa(canvas, cell, sizes):
     top = canvas.layout.create_cell(cell.name)
     segments = {"RF": int(sizes["csa"]["devices"]["RF"].get("segments", 2))}
     pins = build_row(canvas, top, cell, CSA_GROUPS, segments=segments)
-    bottom = max(y for _, _, y in pins) + CHANNEL_SPACE
+    bottom = channel_bottom(canvas, pins)
     order = [port.name for port in cell.ports] + sorted(set(cell.nets()) - set(cell.port_names()))
     tracks = route_channel(canvas, top, pins, bottom, order=order)
     label_tracks(canvas, top, tracks, {name: name for name in cell.port_names()})

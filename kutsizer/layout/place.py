@@ -1,18 +1,36 @@
 import klayout.db as db
 
-from kutsizer.layout.primitives import PAD, mim_cap, mos, poly_resistor, ring, tap
+from kutsizer.layout.primitives import mim_cap, mos, poly_resistor, ring, tap
 
-GROUP_SPACE = 1.5
-DEVICE_SPACE = 1.0
-RING_MARGIN = 0.5
-DOUBLE_RING_MARGIN = 0.8
-TRACK_PITCH = 1.0
-TRACK_WIDTH = 0.4
-STUB_PITCH = PAD + 0.14
+# pins land on the stub metal, and each net runs on a track one metal higher
+STUB = "route2"
+TRACK = "route3"
 
 
 class RoutingError(Exception):
     pass
+
+
+class Spacing:
+    """distances of the placement and the channel, all from the kit's rules"""
+
+    def __init__(self, canvas):
+        c = canvas
+        r = c.r
+        edge_spaces = [r("active_space"), r("implant_space"), r("poly_space"), r("local_space"),
+                       r("route1_space"), r("route2_space")]
+        self.device = c.snap_up(max(edge_spaces))
+        self.ring = c.snap_up(r("implant_enclosure") + max(edge_spaces + [r("implant_gate_space")]))
+        self.double_ring = max(self.ring, c.snap_up(c.tap_well_margin() + r("well_ptap_space")))
+        self.group = max(self.ring, self.device, c.snap_up(r("well_space")))
+        self.track_width = max(c.pad, c.pad_side(TRACK, area=False))
+        self.track_space = r(f"{TRACK}_space")
+
+        # tracks sit a track width apart beyond the space rule, which keeps the coupling
+        # between neighbours (in and out above all) small against the feedback capacitor
+        self.track_pitch = c.snap_up(2 * self.track_width + self.track_space)
+        self.track_length = c.snap_up(max(2 * c.pad, r(f"{TRACK}_area") / self.track_width))
+        self.channel = c.snap_up(max(c.pad_side(TRACK), c.pad) / 2 + self.track_space + self.track_width / 2)
 
 
 def device_part(canvas, device, segments=2):
@@ -44,18 +62,23 @@ def union(boxes):
 def build_row(canvas, top, cell, groups, segments=None):
     """places groups of devices in one row, with their rings; returns pins as (net, x, y)"""
     segments = segments or {}
+    spacing = Spacing(canvas)
+    width = canvas.tap_width()
     pins = []
     cursor = 0.0
     for group in groups:
         parts = []
         for spec in group.get("taps", []):
-            parts.append(({"b": spec["net"]}, tap(canvas, spec["kind"], spec.get("length", 3.0))))
+            parts.append(({"b": spec["net"]}, tap(canvas, spec["kind"], spec["length"])))
         for name in group["devices"]:
             device = cell.device(name)
             parts.append((device.pins, device_part(canvas, device, segments.get(name, 2))))
         rings = group.get("rings", [])
-        inside = cursor + sum(RING_MARGIN + 0.41 + (DOUBLE_RING_MARGIN if index else 0) + 0.25
-                             for index, _ in enumerate(rings))
+        inside = cursor
+        for index, spec in enumerate(rings):
+            inside += (spacing.double_ring if index else spacing.ring) + width + canvas.pad
+            if spec["kind"] == "n":
+                inside += canvas.tap_well_margin()
         x = inside
         placed = []
         for nets, part in parts:
@@ -64,26 +87,34 @@ def build_row(canvas, top, cell, groups, segments=None):
             placed.append(box)
             for pin in part.pins:
                 pins.append((nets[pin.terminal], pin.x + dx, pin.y + dy))
-            x = box[2] + DEVICE_SPACE
+            x = box[2] + spacing.device
         outer = union(placed)
         for index, spec in enumerate(rings):
             kind, net = spec["kind"], spec["net"]
-            inner = grow(outer, DOUBLE_RING_MARGIN if index else RING_MARGIN)
+            inner = grow(outer, spacing.double_ring if index else spacing.ring)
             guard = ring(canvas, kind, inner, name=f"ring_{group['name']}", filled=spec.get("filled", False))
             top.insert(db.CellInstArray(guard.cell.cell_index(), db.Trans()))
             for pin in guard.pins:
                 pins.append((net, pin.x, pin.y))
             outer = guard.box
-        cursor = outer[2] + GROUP_SPACE
+        cursor = outer[2] + spacing.group
     return pins
 
 
+def channel_bottom(canvas, pins):
+    """height of the first track: clear of every pad that the pins leave on the track metal"""
+    return max(y for _, _, y in pins) + Spacing(canvas).channel
+
+
 def route_channel(canvas, cell, pins, bottom, order=None):
-    """one met3 track per net above the row, met2 stubs up from every pin"""
+    """one track per net above the row, stubs up from every pin"""
+    spacing = Spacing(canvas)
+    pad = canvas.pad
     ordered = sorted(pins, key=lambda item: item[1])
     for (net_a, x_a, _), (net_b, x_b, _) in zip(ordered, ordered[1:]):
-        if net_a != net_b and x_b - x_a < STUB_PITCH - 1e-6:
+        if net_a != net_b and x_b - x_a < canvas.pin_pitch - 1e-6:
             raise RoutingError(f"stubs of {net_a} and {net_b} collide at x={x_a:.3f} and {x_b:.3f}")
+
     # left-edge packing: nets whose spans do not overlap share a track
     nets = order or sorted({net for net, _, _ in pins})
     spans = {}
@@ -91,34 +122,37 @@ def route_channel(canvas, cell, pins, bottom, order=None):
         xs = [x for name, x, _ in pins if name == net]
         if not xs:
             raise RoutingError(f"net {net} has no pin in the row")
-        x1 = min(xs) - PAD / 2
-        spans[net] = (x1, max(max(xs) + PAD / 2, x1 + 2.0))
+        x1 = min(xs) - pad / 2
+        spans[net] = (x1, max(max(xs) + pad / 2, x1 + spacing.track_length))
     ends = []
     tracks = {}
     for net in sorted(nets, key=lambda name: (spans[name][0], nets.index(name))):
         x1, x2 = spans[net]
         for index, end in enumerate(ends):
-            if end + canvas.r("met3_space") + 0.2 <= x1:
+            if end + spacing.track_space <= x1 + 1e-9:
                 break
         else:
             index = len(ends)
             ends.append(None)
         ends[index] = x2
-        y = bottom + index * TRACK_PITCH
-        canvas.rect(cell, "met3", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+        y = bottom + index * spacing.track_pitch
+        half = spacing.track_width / 2
+        canvas.rect(cell, TRACK, x1, y - half, x2, y + half)
         tracks[net] = (x1, y, x2)
+    cut = canvas.cuts[canvas.metals.index(STUB)]
     for net, x, y in pins:
         track_y = tracks[net][1]
-        canvas.rect(cell, "met2", x - PAD / 2, y - PAD / 2, x + PAD / 2, track_y + PAD / 2)
-        canvas.square(cell, "via2", x, track_y, canvas.r("via2_size"))
+        canvas.rect(cell, STUB, x - pad / 2, y - pad / 2, x + pad / 2, track_y + pad / 2)
+        canvas.square(cell, cut, x, track_y, canvas.r(f"{cut}_size"))
     return tracks
 
 
 def label_tracks(canvas, cell, tracks, names):
-    """labels the tracks of the nets in names (track net -> label text) on met3"""
+    """labels the tracks of the nets in names (track net -> label text), with a pin shape under each"""
+    half = Spacing(canvas).track_width / 2
     for net, text in names.items():
         if net not in tracks:
             raise RoutingError(f"no track for port {net}")
         x1, y, _ = tracks[net]
-        canvas.label(cell, "met3_label", text, x1 + PAD / 2, y)
-        canvas.rect(cell, "met3_pin", x1, y - TRACK_WIDTH / 2, x1 + PAD, y + TRACK_WIDTH / 2)
+        canvas.label(cell, f"{TRACK}_label", text, x1 + canvas.pad / 2, y)
+        canvas.rect(cell, f"{TRACK}_pin", x1, y - half, x1 + canvas.pad, y + half)

@@ -3,7 +3,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-PAD = 0.4
+from kutsizer.kit import KitError
+
+# roles that a kit may lack; shapes on them are left out there
+OPTIONAL_ROLES = {"n_implant", "p_implant", "poly_contact_mark", "res_implant", "res_n_implant",
+                  "salicide_block", "extraction_block"}
 
 
 @dataclass
@@ -23,42 +27,71 @@ class Part:
 class Canvas:
     def __init__(self, kit):
         self.kit = kit
-        self.rules = kit["rules"]
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.layers = {name: self.layout.layer(number, datatype)
-                       for name, (number, datatype) in kit["layers"].items()}
-        self.grid = round(self.rules["grid"] / self.layout.dbu)
+        self.layers = {}
+        for role, pair in kit.get("layers", {}).items():
+            if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(value, int) for value in pair)):
+                raise KitError(f"kit {kit.name}: layer {role} must be [number, datatype], not {pair!r}")
+            self.layers[role] = self.layout.layer(*pair)
+        stack = kit.get("stack", {})
+        self.metals = list(stack.get("metals", []))
+        self.cuts = list(stack.get("cuts", []))
+        if len(self.metals) < 4 or len(self.cuts) != len(self.metals) - 1:
+            raise KitError(f"kit {kit.name}: the stack needs at least four metals and one cut between each pair")
+        for role in self.metals + self.cuts + [stack.get("mim_bottom"), stack.get("mim_top")]:
+            if role not in self.layers:
+                raise KitError(f"kit {kit.name}: the stack names {role}, which has no layer")
+        self.stack = stack
+        self.grid = round(self.r("grid") / self.layout.dbu)
         self.count = 0
 
+        # landing pad of a pin, and the pitch at which two pins stay apart on every metal
+        self.pad = max(self.pad_side(metal) for metal in self.metals[1:3])
+        self.pin_pitch = self.snap_up(self.pad + max(self.r(f"{metal}_space") for metal in self.metals[1:3]))
+
     def r(self, name):
-        return self.rules[name]
+        value = self.kit.rule(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise KitError(f"kit {self.kit.name}: rule {name} is not a number: {value!r}")
+        return float(value)
+
+    def has(self, role):
+        return role in self.layers
 
     def dbu(self, value):
         # round half up, so a shape keeps its width wherever its centre falls
         units = value / self.layout.dbu
         return int(math.floor(units / self.grid + 0.5 + 1e-9)) * self.grid
 
+    def snap_up(self, value):
+        step = self.grid * self.layout.dbu
+        return math.ceil(value / step - 1e-6) * step
+
     def new_cell(self, prefix):
         self.count += 1
         return self.layout.create_cell(f"{prefix}_{self.count}")
 
-    def rect(self, cell, layer, x1, y1, x2, y2):
+    def rect(self, cell, role, x1, y1, x2, y2):
+        if role not in self.layers:
+            if role in OPTIONAL_ROLES:
+                return
+            raise KitError(f"kit {self.kit.name} has no layer for the role {role}")
         if x2 < x1:
             x1, x2 = x2, x1
         if y2 < y1:
             y1, y2 = y2, y1
         box = db.Box(self.dbu(x1), self.dbu(y1), self.dbu(x2), self.dbu(y2))
         if box.width() <= 0 or box.height() <= 0:
-            raise ValueError(f"empty {layer} box at {x1},{y1}")
-        cell.shapes(self.layers[layer]).insert(box)
+            raise ValueError(f"empty {role} box at {x1},{y1}")
+        cell.shapes(self.layers[role]).insert(box)
 
-    def square(self, cell, layer, x, y, size):
+    def square(self, cell, role, x, y, size):
         half = size / 2
-        self.rect(cell, layer, x - half, y - half, x + half, y + half)
+        self.rect(cell, role, x - half, y - half, x + half, y + half)
 
-    def label(self, cell, layer, text, x, y):
-        cell.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(self.dbu(x), self.dbu(y))))
+    def label(self, cell, role, text, x, y):
+        cell.shapes(self.layers[role]).insert(db.Text(text, db.Trans(self.dbu(x), self.dbu(y))))
 
     @staticmethod
     def centres(size, space, low, high, margin):
@@ -69,27 +102,57 @@ class Canvas:
         start = (low + high) / 2 - span / 2 + size / 2
         return [start + index * (size + space) for index in range(count)]
 
-    def row(self, cell, layer, size, space, x1, x2, y, margin):
-        for x in self.centres(size, space, x1, x2, margin):
-            self.square(cell, layer, x, y, size)
+    def row(self, cell, role, size, space, x1, x2, y, margin):
+        centres = self.centres(size, space, x1, x2, margin)
+        for x in centres:
+            self.square(cell, role, x, y, size)
+        return centres
 
-    def column(self, cell, layer, size, space, x, y1, y2, margin):
-        for y in self.centres(size, space, y1, y2, margin):
-            self.square(cell, layer, x, y, size)
+    def column(self, cell, role, size, space, x, y1, y2, margin):
+        centres = self.centres(size, space, y1, y2, margin)
+        for y in centres:
+            self.square(cell, role, x, y, size)
+        return centres
+
+    def pad_side(self, metal, area=True):
+        """least square pad on metal that holds the cuts below and above it"""
+        index = self.metals.index(metal)
+        needs = [self.r(f"{metal}_width")]
+        if area:
+            needs.append(math.sqrt(self.r(f"{metal}_area")))
+        if index > 0:
+            cut = self.cuts[index - 1]
+            needs.append(self.r(f"{cut}_size") + 2 * self.r(f"{cut}_top_enclosure"))
+        if index < len(self.cuts):
+            cut = self.cuts[index]
+            needs.append(self.r(f"{cut}_size") + 2 * self.r(f"{cut}_enclosure"))
+        return self.snap_up(max(needs))
 
     def via_stack(self, cell, x, y, bottom, top):
         """square pads on every metal from bottom to top, with the cuts between them"""
-        metals = self.kit["stack"]["metals"]
-        cuts = self.kit["stack"]["cuts"]
-        if bottom not in metals or top not in metals or metals.index(bottom) >= metals.index(top):
+        if bottom not in self.metals or top not in self.metals or self.metals.index(bottom) >= self.metals.index(top):
             raise ValueError(f"no via stack from {bottom} to {top}")
-        low, high = metals.index(bottom), metals.index(top)
+        low, high = self.metals.index(bottom), self.metals.index(top)
         for index in range(low, high + 1):
-            metal = metals[index]
-            side = max(PAD, math.ceil(math.sqrt(self.r(f"{metal}_area")) / self.r("grid")) * self.r("grid"))
-            self.square(cell, metal, x, y, side)
+            metal = self.metals[index]
+            self.square(cell, metal, x, y, max(self.pad, self.pad_side(metal)))
             if index < high:
-                self.square(cell, cuts[index], x, y, self.r(f"{cuts[index]}_size"))
+                cut = self.cuts[index]
+                self.square(cell, cut, x, y, self.r(f"{cut}_size"))
+
+    def tap_width(self):
+        r = self.r
+        return self.snap_up(max(r("contact_size") + 2 * r("contact_tap_enclosure"),
+                                r("cut1_size") + 2 * max(r("cut1_enclosure"), r("cut1_top_enclosure")),
+                                r("local_width"), r("route1_width"), r("active_width")))
+
+    def tap_cut_pitch(self):
+        r = self.r
+        return self.snap_up(max(r("contact_size") + r("contact_space"), r("cut1_size") + r("cut1_space")))
+
+    def tap_well_margin(self):
+        # the well around a tap strip keeps its own minimum width
+        return self.snap_up(max(self.r("well_tap_enclosure"), (self.r("well_width") - self.tap_width()) / 2))
 
     def bbox(self, cell):
         box = cell.dbbox()
@@ -97,235 +160,353 @@ class Canvas:
 
 
 def mos(canvas, kind, w, l, nf):
-    """multi-finger transistor, sources on the left strap, drains on a met1 strap above the gate"""
+    """multi-finger transistor: gates strapped on poly above the active, sources on a local strap
+    below it, drains on a route1 strap; pins on route2 along the top"""
     c = canvas
     r = c.r
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"no transistor of kind {kind}")
+    if nf < 1:
+        raise ValueError(f"a transistor needs at least one finger, not {nf}")
     cell = c.new_cell(f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))
-    licon = r("licon_size")
-    mcon = r("mcon_size")
-    gap = r("licon_gate_space")
-    sd = 2 * gap + licon
-    end = r("licon_diff_enclosure") + licon + gap
-    pitch = l + sd
-    length = 2 * end + nf * l + (nf - 1) * sd
-    implant = "nsdm" if kind == "nmos" else "psdm"
+    contact = r("contact_size")
+    cut = r("cut1_size")
+    active_margin = r("contact_active_enclosure")
+    local_column = c.snap_up(max(r("local_width"), contact, cut + 2 * r("cut1_enclosure")))
+    route_column = c.snap_up(max(r("route1_width"), cut + 2 * r("cut1_top_enclosure")))
+    local_strap = c.snap_up(max(r("local_width"), contact, cut + 2 * r("cut1_enclosure")))
+    overhang = max(0.0, r("local_contact_enclosure") - active_margin)
 
-    # diffusion and implant
-    c.rect(cell, "diff", 0, 0, length, w)
-    c.rect(cell, implant, -r("implant_enclosure"), -r("implant_enclosure"),
-           length + r("implant_enclosure"), w + r("implant_enclosure"))
-
-    # gate fingers and the poly strap above the diffusion
-    strap_bottom = w + 0.3
-    strap_top = strap_bottom + licon + 2 * r("licon_poly_enclosure")
+    # finger pitch; the source-drain gap is kept to whole grid steps either side of its centre
+    gap = max(2 * r("contact_gate_space") + contact, local_column + r("local_space") - l, r("poly_space"))
+    gap = 2 * c.snap_up(gap / 2)
+    pitch = l + gap
+    end = c.snap_up(max(active_margin + contact / 2 + gap / 2, r("gate_extension")))
+    length = 2 * end + nf * l + (nf - 1) * gap
     gates = [end + index * pitch for index in range(nf)]
+    columns = [end - gap / 2 + index * pitch for index in range(nf + 1)]
+
+    # active, implant and well
+    c.rect(cell, "active", 0, 0, length, w)
+    grow_x = r("implant_enclosure")
+    grow_y = max(grow_x, r("implant_gate_enclosure"))
+    c.rect(cell, "n_implant" if kind == "nmos" else "p_implant", -grow_x, -grow_y, length + grow_x, w + grow_y)
+    if kind == "pmos":
+        margin = r("well_active_enclosure")
+        c.rect(cell, "well", -margin, -margin, length + margin, w + margin)
+
+    # gate contacts clear the gate ends, the active and the local columns below
+    lift = max(r("gate_endcap") + r("contact_poly_enclosure"), r("poly_contact_active_space"),
+               overhang + r("local_space") + (local_strap - contact) / 2)
+    if c.has("poly_contact_mark"):
+        lift = max(lift, r("poly_contact_mark_gate_space") + r("poly_contact_mark_enclosure"))
+    contact_bottom = w + c.snap_up(lift)
+    contact_y = contact_bottom + contact / 2
+    strap_bottom = contact_bottom - r("contact_poly_enclosure")
+    strap_top = contact_bottom + contact + r("contact_poly_enclosure")
     for x in gates:
-        c.rect(cell, "poly", x, -r("poly_endcap"), x + l, strap_top)
-    strap_left = min(gates[0], gates[0] + l / 2 - 0.25)
-    strap_right = max(gates[-1] + l, gates[-1] + l / 2 + 0.25)
+        c.rect(cell, "poly", x, -r("gate_endcap"), x + l, strap_top)
+    strap_left, strap_right = gates[0], gates[-1] + l
+    shortfall = contact + 2 * r("contact_poly_enclosure") - (strap_right - strap_left)
+    if shortfall > 0:
+        strap_left -= c.snap_up(shortfall / 2)
+        strap_right += c.snap_up(shortfall / 2)
     c.rect(cell, "poly", strap_left, strap_bottom, strap_right, strap_top)
-    contact_y = (strap_bottom + strap_top) / 2
-    c.row(cell, "licon", licon, r("licon_space") + 0.02, strap_left, strap_right, contact_y, 0.05)
-    c.rect(cell, "npc", strap_left - 0.1, strap_bottom - 0.02, strap_right + 0.1, strap_top + 0.1)
+    poly_contacts = c.row(cell, "contact", contact, r("contact_space"), strap_left, strap_right, contact_y,
+                          r("contact_poly_enclosure"))
+    mark = r("poly_contact_mark_enclosure") if c.has("poly_contact_mark") else 0.0
+    c.rect(cell, "poly_contact_mark", poly_contacts[0] - contact / 2 - mark, contact_bottom - mark,
+           poly_contacts[-1] + contact / 2 + mark, contact_bottom + contact + mark)
 
     # source and drain columns
-    columns = [end - gap - licon / 2 + index * pitch for index in range(nf + 1)]
-    diff_margin = r("licon_diff_enclosure")
-    source_bottom = -0.58
-    source_top = -0.25
-    drain_strap_bottom = w + 0.75
-    drain_strap_top = w + 1.05
-    pin_y = w + 1.45
+    source_top = -overhang - r("local_space")
+    source_bottom = source_top - local_strap
+    drain_bottom = contact_y - route_column / 2
+    drain_top = contact_y + route_column / 2
+    cut_margin = max(r("cut1_enclosure"), r("cut1_top_enclosure"))
     drains = []
     for index, x in enumerate(columns):
-        c.column(cell, "licon", licon, r("licon_space") + 0.02, x, 0, w, diff_margin)
-        top = w + 0.04
+        c.column(cell, "contact", contact, r("contact_space"), x, 0, w, active_margin)
         if index % 2 == 0:
-            c.rect(cell, "li", x - licon / 2, source_bottom, x + licon / 2, top)
+            c.rect(cell, "local", x - local_column / 2, source_bottom, x + local_column / 2, w + overhang)
         else:
-            c.rect(cell, "li", x - licon / 2, -0.04, x + licon / 2, top)
-            c.column(cell, "mcon", mcon, r("mcon_space") + 0.02, x, diff_margin, w - diff_margin, 0.02)
-            c.rect(cell, "met1", x - 0.145, diff_margin - 0.04, x + 0.145, drain_strap_top)
+            c.rect(cell, "local", x - local_column / 2, -overhang, x + local_column / 2, w + overhang)
+            c.column(cell, "cut1", cut, r("cut1_space"), x, -overhang, w + overhang, cut_margin)
+            c.rect(cell, "route1", x - route_column / 2, -overhang, x + route_column / 2, drain_top)
             drains.append(x)
 
-    # source strap on li, up to the pin on met1 at the left
-    source_x = -0.6
-    c.rect(cell, "li", source_x - 0.2, source_bottom, columns[0::2][-1] + licon / 2, source_top)
-    c.square(cell, "mcon", source_x, (source_bottom + source_top) / 2, mcon)
-    c.rect(cell, "met1", source_x - PAD / 2, source_bottom, source_x + PAD / 2, pin_y + PAD / 2)
-    c.via_stack(cell, source_x, pin_y, "met1", "met2")
+    # pins along the top, a pin pitch apart and clear of the drain strap on route1
+    pin_y = c.snap_up(max(strap_top, drain_top) + c.pad / 2)
+    drain_x = drains[len(drains) // 2]
+    clear = route_column / 2 + r("route1_space") + c.pad / 2
+    source_x = min(drains[0] - clear, drain_x - c.pin_pitch)
+    gate_x = max(drains[-1] + clear, drain_x + c.pin_pitch)
+    local_pad = c.snap_up(cut + 2 * r("cut1_enclosure"))
+
+    # source strap on local, up to its pin on route1
+    source_y = (source_bottom + source_top) / 2
+    c.rect(cell, "local", min(source_x - local_pad / 2, columns[0] - local_column / 2), source_bottom,
+           columns[0::2][-1] + local_column / 2, source_top)
+    c.square(cell, "cut1", source_x, source_y, cut)
+    c.rect(cell, "route1", source_x - c.pad / 2, source_y - c.pad / 2, source_x + c.pad / 2, pin_y + c.pad / 2)
+    c.via_stack(cell, source_x, pin_y, "route1", "route2")
 
     # drain strap and pin
-    c.rect(cell, "met1", drains[0] - 0.145, drain_strap_bottom, drains[-1] + 0.145, drain_strap_top)
-    drain_x = drains[len(drains) // 2]
-    c.rect(cell, "met1", drain_x - PAD / 2, drain_strap_bottom, drain_x + PAD / 2, pin_y + PAD / 2)
-    c.via_stack(cell, drain_x, pin_y, "met1", "met2")
+    c.rect(cell, "route1", drains[0] - route_column / 2, drain_bottom, drains[-1] + route_column / 2, drain_top)
+    c.rect(cell, "route1", drain_x - c.pad / 2, drain_bottom, drain_x + c.pad / 2, pin_y + c.pad / 2)
+    c.via_stack(cell, drain_x, pin_y, "route1", "route2")
 
-    # gate strap on li to the pin at the right
-    gate_x = columns[-1] + 0.7
-    gate_li_bottom = contact_y - licon / 2
-    c.rect(cell, "li", strap_left + 0.05 - 0.08, gate_li_bottom, gate_x + 0.2, gate_li_bottom + licon)
-    c.square(cell, "mcon", gate_x, contact_y, mcon)
-    c.rect(cell, "met1", gate_x - PAD / 2, contact_y - 0.2, gate_x + PAD / 2, pin_y + PAD / 2)
-    c.via_stack(cell, gate_x, pin_y, "met1", "met2")
-
-    if kind == "pmos":
-        margin = r("nwell_diff_enclosure") + 0.1
-        c.rect(cell, "nwell", -margin, -margin, length + margin, w + margin)
+    # gate strap on local, out to its pin at the right
+    c.rect(cell, "local", poly_contacts[0] - contact / 2 - r("local_contact_enclosure"), contact_y - local_strap / 2,
+           max(gate_x + local_pad / 2, poly_contacts[-1] + contact / 2 + r("local_contact_enclosure")),
+           contact_y + local_strap / 2)
+    c.square(cell, "cut1", gate_x, contact_y, cut)
+    c.rect(cell, "route1", gate_x - c.pad / 2, contact_y - c.pad / 2, gate_x + c.pad / 2, pin_y + c.pad / 2)
+    c.via_stack(cell, gate_x, pin_y, "route1", "route2")
 
     pins = [Pin("s", source_x, pin_y), Pin("d", drain_x, pin_y), Pin("g", gate_x, pin_y)]
     return Part(cell=cell, pins=pins, box=c.bbox(cell))
 
 
-def tap(canvas, kind, length):
-    """contacted tap strip, 'p' on the substrate or 'n' in its own n-well, pin at the top"""
+def _cover_taps(canvas, cell, kind, x, y, width, height):
+    """a tap patch with its implant, its contacts and cut1s, and local and route1 over it"""
     c = canvas
     r = c.r
-    cell = c.new_cell(f"tap_{kind}")
-    width = r("licon_size") + 2 * r("licon_tap_enclosure")
+    c.rect(cell, "tap", x, y, x + width, y + height)
     grow = r("implant_enclosure")
-    c.rect(cell, "tap", 0, 0, width, length)
-    c.rect(cell, "psdm" if kind == "p" else "nsdm", -grow, -grow, width + grow, length + grow)
-    c.column(cell, "licon", r("licon_size"), 0.33, width / 2, 0, length, 0.1)
-    c.rect(cell, "li", 0.04, 0.04, width - 0.04, length - 0.04)
-    c.column(cell, "mcon", r("mcon_size"), 0.33, width / 2, 0, length, 0.1)
-    pin_y = length + 0.5
-    c.rect(cell, "met1", 0.04, 0.04, width - 0.04, pin_y)
-    c.via_stack(cell, width / 2, pin_y, "met1", "met2")
+    c.rect(cell, "p_implant" if kind == "p" else "n_implant", x - grow, y - grow, x + width + grow, y + height + grow)
+    c.rect(cell, "local", x, y, x + width, y + height)
+    c.rect(cell, "route1", x, y, x + width, y + height)
+
+
+def tap(canvas, kind, length):
+    """contacted tap strip, 'p' on the substrate or 'n' in its own well, pin at the top"""
+    c = canvas
+    r = c.r
+    if kind not in ("p", "n"):
+        raise ValueError(f"no tap of kind {kind}")
+    cell = c.new_cell(f"tap_{kind}")
+    width = c.tap_width()
+    pitch = c.tap_cut_pitch()
+    _cover_taps(c, cell, kind, 0, 0, width, length)
+    c.column(cell, "contact", r("contact_size"), pitch - r("contact_size"), width / 2, 0, length, pitch / 2)
+    c.column(cell, "cut1", r("cut1_size"), pitch - r("cut1_size"), width / 2, 0, length, pitch / 2)
+    pin_y = c.snap_up(length + c.pad)
+    c.rect(cell, "route1", 0, 0, width, pin_y)
+    c.via_stack(cell, width / 2, pin_y, "route1", "route2")
     if kind == "n":
-        c.rect(cell, "nwell", -0.25, -0.25, width + 0.25, length + 0.25)
+        margin = c.tap_well_margin()
+        c.rect(cell, "well", -margin, -margin, width + margin, length + margin)
     return Part(cell=cell, pins=[Pin("b", width / 2, pin_y)], box=c.bbox(cell))
 
 
 def ring(canvas, kind, inner, name="ring", filled=False):
-    """contacted tap ring around the box inner; kind 'p' (substrate) or 'n' (n-well)"""
+    """contacted tap ring around the box inner; kind 'p' (substrate) or 'n' (well)"""
     c = canvas
     r = c.r
-    cell = c.new_cell(f"{name}_{kind}")
+    if kind not in ("p", "n"):
+        raise ValueError(f"no ring of kind {kind}")
     x1, y1, x2, y2 = inner
-    width = r("licon_size") + 2 * r("licon_tap_enclosure")
-    implant = "psdm" if kind == "p" else "nsdm"
+    if x2 <= x1 or y2 <= y1:
+        raise ValueError(f"a ring needs a box with area inside, not {inner}")
+    cell = c.new_cell(f"{name}_{kind}")
+    width = c.tap_width()
     sides = [
         (x1 - width, y1 - width, x2 + width, y1),
         (x1 - width, y2, x2 + width, y2 + width),
         (x1 - width, y1, x1, y2),
         (x2, y1, x2 + width, y2),
     ]
-    grow = r("implant_enclosure")
-    for index, (sx1, sy1, sx2, sy2) in enumerate(sides):
-        c.rect(cell, "tap", sx1, sy1, sx2, sy2)
-        c.rect(cell, implant, sx1 - grow, sy1 - grow, sx2 + grow, sy2 + grow)
-        if index >= 2:
-            sy1, sy2 = y1 - width, y2 + width
-        c.rect(cell, "li", sx1 + 0.04, sy1 + 0.04, sx2 - 0.04, sy2 - 0.04)
-        c.rect(cell, "met1", sx1 + 0.04, sy1 + 0.04, sx2 - 0.04, sy2 - 0.04)
+    for sx1, sy1, sx2, sy2 in sides:
+        _cover_taps(c, cell, kind, sx1, sy1, sx2 - sx1, sy2 - sy1)
 
     # cuts along each side, clear of the corners
-    licon = r("licon_size")
+    pitch = c.tap_cut_pitch()
     half = width / 2
-    for y in (y1 - half, y2 + half):
-        c.row(cell, "licon", licon, 0.33, x1, x2, y, 0.1)
-        c.row(cell, "mcon", r("mcon_size"), 0.33, x1, x2, y, 0.1)
-    for x in (x1 - half, x2 + half):
-        c.column(cell, "licon", licon, 0.33, x, y1, y2, 0.1)
-        c.column(cell, "mcon", r("mcon_size"), 0.33, x, y1, y2, 0.1)
+    for role in ("contact", "cut1"):
+        size = r(f"{role}_size")
+        for y in (y1 - half, y2 + half):
+            c.row(cell, role, size, pitch - size, x1, x2, y, pitch / 2)
+        for x in (x1 - half, x2 + half):
+            c.column(cell, role, size, pitch - size, x, y1, y2, pitch / 2)
 
     if kind == "n":
-        margin = 0.25
+        margin = c.tap_well_margin()
         if filled:
-            c.rect(cell, "nwell", x1 - width - margin, y1 - width - margin, x2 + width + margin, y2 + width + margin)
+            c.rect(cell, "well", x1 - width - margin, y1 - width - margin, x2 + width + margin, y2 + width + margin)
         else:
             for sx1, sy1, sx2, sy2 in sides:
-                c.rect(cell, "nwell", sx1 - margin, sy1 - margin, sx2 + margin, sy2 + margin)
+                c.rect(cell, "well", sx1 - margin, sy1 - margin, sx2 + margin, sy2 + margin)
 
     pin_x = x1 - half
     pin_y = y2 + half
-    c.via_stack(cell, pin_x, pin_y, "met1", "met2")
+    c.via_stack(cell, pin_x, pin_y, "route1", "route2")
     return Part(cell=cell, pins=[Pin("b", pin_x, pin_y)], box=c.bbox(cell))
 
 
-def poly_resistor(canvas, length, segments=2):
-    """precision poly resistor in series segments, both ends at the top"""
+def isolated_well(canvas, inner, name="iso"):
+    """p-well cut off from the substrate: a p+ ring ties it, the kit's isolation layer lies under it,
+    and a well ring with its own n+ ring closes it at the sides"""
     c = canvas
     r = c.r
-    if segments % 2:
+    x1, y1, x2, y2 = inner
+    if x2 <= x1 or y2 <= y1:
+        raise ValueError(f"an isolated well needs a box with area inside, not {inner}")
+    cell = c.new_cell(name)
+    width = c.tap_width()
+    clearance = r("implant_enclosure") + max(r("active_space"), r("implant_space"), r("implant_gate_space"))
+    tie_inner = _grow(inner, c.snap_up(clearance))
+    tie = ring(c, "p", tie_inner, name=f"{name}_tie")
+    cell.insert(db.CellInstArray(tie.cell.cell_index(), db.Trans()))
+
+    # the isolation reaches under the well ring, and far enough past every active inside
+    actives = _grow(tie_inner, width)
+    space = max(r("isolation_active_space"), r("well_ptap_space"))
+    reach = c.snap_up(max(space + r("isolation_well_inside"), r("isolation_active_enclosure")))
+    isolation = _grow(actives, reach)
+    short = r("isolation_width") - min(isolation[2] - isolation[0], isolation[3] - isolation[1])
+    if short > 0:
+        isolation = _grow(isolation, c.snap_up(short / 2))
+    c.rect(cell, "isolation", *isolation)
+
+    # the well ring overlaps the isolation edge, wide enough for its tap ring
+    well_inner = _grow(isolation, -r("isolation_well_inside"))
+    ring_width = c.snap_up(max(r("isolation_well_inside") + r("isolation_well_outside"), r("well_width"),
+                               width + 2 * r("well_tap_enclosure")))
+    well_outer = _grow(well_inner, ring_width)
+    for side in _frame(well_inner, well_outer):
+        c.rect(cell, "well", *side)
+    closure = ring(c, "n", _grow(well_inner, (ring_width - width) / 2), name=f"{name}_closure")
+    cell.insert(db.CellInstArray(closure.cell.cell_index(), db.Trans()))
+
+    pins = [Pin("pwell", tie.pins[0].x, tie.pins[0].y), Pin("nwell", closure.pins[0].x, closure.pins[0].y)]
+    return Part(cell=cell, pins=pins, box=c.bbox(cell))
+
+
+def _grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def _frame(inner, outer):
+    """four boxes between inner and outer"""
+    return [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+            (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+
+
+def poly_resistor(canvas, length, segments=2):
+    """poly resistor in series segments, both ends at the top; the resistor mark of each segment is
+    length / segments long, which is the l that extraction reports"""
+    c = canvas
+    r = c.r
+    if segments < 2 or segments % 2:
         raise ValueError("the resistor needs an even number of segments to end at the top")
-    cell = c.new_cell("res")
-    width = canvas.kit.device("res")["width"]
-    head = r("res_contact_length") + 2 * r("res_head_enclosure")
-    # the kit's l counts 0.16 um beyond each drawn body
-    segment = length / segments - 0.16
-    if segment < 1.0:
+    device = c.kit.device("res")
+    width = float(device["width"])
+    mark = length / segments
+    if mark < float(device["min_segment"]) - 1e-9:
         raise ValueError(f"resistor length {length} is too short for {segments} segments")
-    pitch = 1.2
-    enclosure = r("res_head_enclosure")
-    bottoms, tops = [], []
+    table = c.kit.get("resistor", {})
+    body_roles, cover = table.get("body", []), table.get("cover", {})
+    if not body_roles:
+        raise KitError(f"kit {c.kit.name}: [resistor] names no body layers")
+    cell = c.new_cell("res")
+
+    # head: contact a fixed space from the mark, poly around it
+    across = width - 2 * r("res_head_enclosure")
+    along = r("res_contact_along")
+    head = r("res_contact_mark_space") + along + r("res_head_enclosure")
+    top_y = 2 * head + mark
+    cut = r("cut1_size")
+    cut_margin = max(r("cut1_enclosure"), r("cut1_top_enclosure"))
+    blocked = c.has("salicide_block")
+    spread = 2 * r("res_block_extension") + r("res_block_space") if blocked else 0.0
+    pitch = c.snap_up(width + max(r("res_space"), spread, c.pin_pitch - width))
+
+    metal = []
     for index in range(segments):
         x = index * pitch
-        body_bottom = head
-        body_top = head + segment
-        c.rect(cell, "poly", x, 0, x + width, body_top + head)
-        c.rect(cell, "polyres", x, body_bottom - enclosure, x + width, body_top + enclosure)
-        for y in (0, body_top):
-            cx = x + width / 2
-            c.rect(cell, "licon", cx - r("res_contact_width") / 2, y + enclosure,
-                   cx + r("res_contact_width") / 2, y + enclosure + r("res_contact_length"))
-            c.rect(cell, "li", x, y, x + width, y + head)
-            c.column(cell, "mcon", r("mcon_size"), r("mcon_space") + 0.02, cx, y, y + head, 0.1)
-            c.rect(cell, "met1", x, y, x + width, y + head)
-        bottoms.append(x + width / 2)
-        tops.append(x + width / 2)
+        cx = x + width / 2
+        for role in body_roles:
+            c.rect(cell, role, x, head, x + width, head + mark)
+        if blocked:
+            extension = r("res_block_extension")
+            c.rect(cell, "salicide_block", x - extension, head, x + width + extension, head + mark)
+        boxes = []
+        for bottom, outward in ((0.0, -1), (head + mark, 1)):
+            c.rect(cell, "poly", x, bottom, x + width, bottom + head)
+            low = head + mark + r("res_contact_mark_space") if outward > 0 else r("res_head_enclosure")
+            c.rect(cell, "contact", cx - across / 2, low, cx + across / 2, low + along)
 
-    # serpentine jumpers
-    top_y = 2 * head + segment
+            # local and route1 over the contact, tall enough for the cut1s above it
+            middle = low + along / 2
+            reach = max(along / 2 + r("local_contact_enclosure"), cut / 2 + cut_margin)
+            box = (x, middle - reach, x + width, middle + reach)
+            c.rect(cell, "local", *box)
+            c.rect(cell, "route1", *box)
+            xs = c.centres(cut, r("cut1_space"), cx - across / 2, cx + across / 2, 0)
+            ys = c.centres(cut, r("cut1_space"), low, low + along, 0)
+            for cut_x in xs:
+                for cut_y in ys:
+                    c.square(cell, "cut1", cut_x, cut_y, cut)
+            boxes.append(box)
+        metal.append(boxes)
+
+    # serpentine jumpers on route1, alternately at the bottom and the top
     for index in range(segments - 1):
-        x_left = index * pitch
-        if index % 2 == 0:
-            c.rect(cell, "met1", x_left, 0, x_left + pitch + width, 0.35)
-        else:
-            c.rect(cell, "met1", x_left, top_y - 0.35, x_left + pitch + width, top_y)
+        box = metal[index][index % 2]
+        c.rect(cell, "route1", box[0], box[1], (index + 1) * pitch + width, box[3])
 
-    total_right = (segments - 1) * pitch + width
-    grow = r("res_npc_enclosure") + 0.005
-    c.rect(cell, "npc", -grow, -grow, total_right + grow, top_y + grow)
-    grow = r("res_implant_enclosure")
-    c.rect(cell, "psdm", -grow, -grow, total_right + grow, top_y + grow)
-    c.rect(cell, "res_implant", -grow, -grow, total_right + grow, top_y + grow)
+    right = (segments - 1) * pitch + width
+    for role, rule in cover.items():
+        grow = r(rule)
+        c.rect(cell, role, -grow, -grow, right + grow, top_y + grow)
 
-    pin_y = top_y + 0.5
+    pin_y = c.snap_up(max(box[3] for _, box in metal) + c.pad)
     pins = []
-    for terminal, x in (("p", tops[0]), ("m", tops[-1])):
-        c.rect(cell, "met1", x - width / 2, top_y - head, x - width / 2 + PAD, pin_y + PAD / 2)
-        c.via_stack(cell, x - width / 2 + PAD / 2, pin_y, "met1", "met2")
-        pins.append(Pin(terminal, x - width / 2 + PAD / 2, pin_y))
+    for terminal, index in (("p", 0), ("m", segments - 1)):
+        box = metal[index][1]
+        x = box[0] + c.pad / 2
+        c.rect(cell, "route1", box[0], box[1], box[0] + c.pad, pin_y + c.pad / 2)
+        c.via_stack(cell, x, pin_y, "route1", "route2")
+        pins.append(Pin(terminal, x, pin_y))
     return Part(cell=cell, pins=pins, box=c.bbox(cell))
 
 
 def mim_cap(canvas, w, l):
-    """mim capacitor, bottom plate on met3, top plate through via3 to met4"""
+    """mim capacitor: the plate on the mim_bottom metal, reached from the mim_top metal through mim_cut"""
     c = canvas
     r = c.r
+    side = max(float(c.kit.device("mim")["min_side"]), r("mim_width"))
+    if min(w, l) < side - 1e-9:
+        raise ValueError(f"mim capacitor {w} x {l} is under the least side of {side}")
+    bottom, top = c.stack["mim_bottom"], c.stack["mim_top"]
     cell = c.new_cell("mim")
-    enclosure = r("capm_met3_enclosure")
-    c.rect(cell, "capm", 0, 0, w, l)
-    c.rect(cell, "met3", -enclosure, -enclosure, w + enclosure, l + enclosure)
-    inset = r("capm_via3_enclosure") + 0.06
-    size = r("via3_size")
-    y = inset + size / 2
-    while y + size / 2 <= l - inset + 1e-9:
-        c.row(cell, "via3", size, 0.4, 0, w, y, inset)
-        y += size + 0.4
-    c.rect(cell, "met4", 0, 0, w, l)
+    enclosure = r("mim_bottom_enclosure")
+    c.rect(cell, "mim", 0, 0, w, l)
+    c.rect(cell, bottom, -enclosure, -enclosure, w + enclosure, l + enclosure)
 
-    # bottom plate tongue up the left side
-    pin_y = l + r("capm_unrelated_met3_space") + 0.8
-    bottom_x = -enclosure + 0.2
-    c.rect(cell, "met3", -enclosure, l, -enclosure + PAD, pin_y + PAD / 2)
-    c.via_stack(cell, bottom_x, pin_y, "met2", "met3")
+    size, space, inset = r("mim_cut_size"), r("mim_cut_space"), r("mim_cut_enclosure")
+    xs = c.centres(size, space, 0, w, inset)
+    ys = c.centres(size, space, 0, l, inset)
+    for x in xs:
+        for y in ys:
+            c.square(cell, "mim_cut", x, y, size)
+    reach = size / 2 + r("mim_top_cut_enclosure")
+    plate = (min(0.0, xs[0] - reach), min(0.0, ys[0] - reach), max(w, xs[-1] + reach), max(l, ys[-1] + reach))
+    c.rect(cell, top, *plate)
 
-    # top plate up the right side on met4, down to met3 clear of the capm
-    top_x = w - 0.2
-    c.rect(cell, "met4", w - PAD, l, w, pin_y + PAD / 2)
-    c.via_stack(cell, top_x, pin_y, "met2", "met4")
+    # both plates rise to pins above; the top plate's stack keeps clear of the bottom one
+    stack_bottom = c.metals[2]
+    bottom_side = max(c.pad, c.pad_side(bottom))
+    top_side = max(c.pad, c.pad_side(top))
+    pin_y = c.snap_up(l + enclosure + r("mim_bottom_space") + bottom_side / 2)
+    bottom_x = -enclosure + bottom_side / 2
+    c.rect(cell, bottom, -enclosure, l, -enclosure + bottom_side, pin_y + bottom_side / 2)
+    c.via_stack(cell, bottom_x, pin_y, stack_bottom, bottom)
+    top_x = plate[2] - top_side / 2
+    c.rect(cell, top, plate[2] - top_side, l, plate[2], pin_y + top_side / 2)
+    c.via_stack(cell, top_x, pin_y, stack_bottom, top)
+    if top_x - bottom_x < c.pin_pitch + (top_side + bottom_side) / 2:
+        raise ValueError(f"mim capacitor {w} x {l} is too narrow for both pins")
     pins = [Pin("top", top_x, pin_y), Pin("bottom", bottom_x, pin_y)]
     return Part(cell=cell, pins=pins, box=c.bbox(cell))

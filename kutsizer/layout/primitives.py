@@ -174,7 +174,8 @@ def mos(canvas, kind, w, l, nf):
     active_margin = r("contact_active_enclosure")
     local_column = c.snap_up(max(r("local_width"), contact, cut + 2 * r("cut1_enclosure")))
     route_column = c.snap_up(max(r("route1_width"), cut + 2 * r("cut1_top_enclosure")))
-    local_strap = c.snap_up(max(r("local_width"), contact, cut + 2 * r("cut1_enclosure")))
+
+    # local ends reach past the last contact of a column by the endcap rule (li.5, M1.c1)
     overhang = max(0.0, r("local_contact_enclosure") - active_margin)
 
     # finger pitch; the source-drain gap is kept to whole grid steps either side of its centre
@@ -197,7 +198,7 @@ def mos(canvas, kind, w, l, nf):
 
     # gate contacts clear the gate ends, the active and the local columns below
     lift = max(r("gate_endcap") + r("contact_poly_enclosure"), r("poly_contact_active_space"),
-               overhang + r("local_space") + (local_strap - contact) / 2)
+               overhang + r("local_space") + (local_column - contact) / 2)
     if c.has("poly_contact_mark"):
         lift = max(lift, r("poly_contact_mark_gate_space") + r("poly_contact_mark_enclosure"))
     contact_bottom = w + c.snap_up(lift)
@@ -220,7 +221,7 @@ def mos(canvas, kind, w, l, nf):
 
     # source and drain columns
     source_top = -overhang - r("local_space")
-    source_bottom = source_top - local_strap
+    source_bottom = source_top - local_column
     drain_bottom = contact_y - route_column / 2
     drain_top = contact_y + route_column / 2
     cut_margin = max(r("cut1_enclosure"), r("cut1_top_enclosure"))
@@ -257,9 +258,9 @@ def mos(canvas, kind, w, l, nf):
     c.via_stack(cell, drain_x, pin_y, "route1", "route2")
 
     # gate strap on local, out to its pin at the right
-    c.rect(cell, "local", poly_contacts[0] - contact / 2 - r("local_contact_enclosure"), contact_y - local_strap / 2,
+    c.rect(cell, "local", poly_contacts[0] - contact / 2 - r("local_contact_enclosure"), contact_y - local_column / 2,
            max(gate_x + local_pad / 2, poly_contacts[-1] + contact / 2 + r("local_contact_enclosure")),
-           contact_y + local_strap / 2)
+           contact_y + local_column / 2)
     c.square(cell, "cut1", gate_x, contact_y, cut)
     c.rect(cell, "route1", gate_x - c.pad / 2, contact_y - c.pad / 2, gate_x + c.pad / 2, pin_y + c.pad / 2)
     c.via_stack(cell, gate_x, pin_y, "route1", "route2")
@@ -364,6 +365,7 @@ def isolated_well(canvas, inner, name="iso"):
     space = max(r("isolation_active_space"), r("well_ptap_space"))
     reach = c.snap_up(max(space + r("isolation_well_inside"), r("isolation_active_enclosure")))
     isolation = _grow(actives, reach)
+    # a small well still gets the least isolation width (dnwell.2, NBL.a)
     short = r("isolation_width") - min(isolation[2] - isolation[0], isolation[3] - isolation[1])
     if short > 0:
         isolation = _grow(isolation, c.snap_up(short / 2))
@@ -437,10 +439,12 @@ def poly_resistor(canvas, length, segments=2):
             low = head + mark + r("res_contact_mark_space") if outward > 0 else r("res_head_enclosure")
             c.rect(cell, "contact", cx - across / 2, low, cx + across / 2, low + along)
 
-            # local and route1 over the contact, tall enough for the cut1s above it
+            # local and route1 over the contact, tall enough for the cut1s above it; a contact bar
+            # needs local round it on every side (CntB.h1), not only at its ends
             middle = low + along / 2
             reach = max(along / 2 + r("local_contact_enclosure"), cut / 2 + cut_margin)
-            box = (x, middle - reach, x + width, middle + reach)
+            side = max(width / 2, across / 2 + r("local_contact_enclosure"))
+            box = (cx - side, middle - reach, cx + side, middle + reach)
             c.rect(cell, "local", *box)
             c.rect(cell, "route1", *box)
             xs = c.centres(cut, r("cut1_space"), cx - across / 2, cx + across / 2, 0)

@@ -150,9 +150,25 @@ Layout
 The input device and its cascode sit in a p+ ring tied to ``avss`` inside an n-well ring tied to
 ``avdd``. The reset switch and its dummy have a p+ ring of their own, and the three PMOS devices
 share one n-well with an n+ ring. A p+ tap beside ``RF`` ties the substrate under the feedback
-parts to ``avss``. Each device brings its terminals to met2 landings on its top
-edge, and a channel above the row carries one met3 track per net, packed by left edge. The ports
-are labelled on their met3 tracks.
+parts to ``avss``. Each device brings its terminals to landings on route2 (met2 on SKY130,
+Metal3 on SG13G2) on its top edge, and a channel above the row carries one route3 track per
+net, packed by left edge. The ports are labelled on their tracks. The primitives and the layer
+roles are described in ``layout.rst``.
 
-The ``signoff run`` of that CI run gave an area of 3141 um² and a wiring capacitance of
-251 fF for ``csa`` and for ``channel``, with DRC, LVS and extraction passing for both cells.
+The figures below were made by ``signoff run`` on commit 76373be of the layout branch on one
+machine, after ``kutsizer tables``, ``size``, ``views`` and ``layout`` for SKY130, and after
+``kutsizer views`` and ``layout`` with ``tests/cases/csa_sizes_sg13g2.json`` as the sizes for
+SG13G2. DRC, LVS and extraction passed for ``csa`` and ``channel`` on both kits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Area (um²)
+     - Wiring capacitance (fF)
+   * - SKY130
+     - 2676
+     - 233
+   * - SG13G2
+     - 1597
+     - 152

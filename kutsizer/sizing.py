@@ -145,33 +145,58 @@ def worst_swing(rooms):
 
 
 def headroom(kit, design, first, corner):
-    """operating points of the sized csa at another corner, with its currents held"""
+    """node voltages and saturation margins of the sized csa at a corner, with its currents held"""
     spec = design["csa"]
     nmos, pmos, vdd = corner_tables(kit, corner)
     width_n, width_p = finger_widths(kit)
-    vds_in = first["n1"]
-    current_sb = first["units_sb"] * first["unit_current"]
-    point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], vds_in)
+
+    # the bias holds n1, and n2 at a fixed drop below the supply
+    n1 = first["n1"]
+    vsd_source = first["vdd"] - first["n2"]
+    n2 = vdd - vsd_source
+    point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], n1)
     v_in = point_in["vgs"]
-    point_cn = at_current(nmos, first["current_sc"] / (first["fingers_cn"] * width_n),
-                          spec["nmos_cascode_length"], max(v_in - vds_in, 0.1), vsb=vds_in)
-    point_cp = at_current(pmos, first["current_sc"] / (first["fingers_cp"] * width_p),
-                          spec["pmos_cascode_length"], 0.4, vsb=first["vdd"] - first["n2"])
-    point_src = at_current(pmos, current_sb / (first["units_sb"] * width_p), spec["source_length"], vdd - vds_in)
-    sat = {name: vdsat(point["gm_id"]) for name, point in
-           (("MIN", point_in), ("MCN", point_cn), ("MCP", point_cp), ("MSC", point_src))}
-    out_max = vdd - sat["MSC"] - sat["MCP"]
+    voltages = {"MIN": n1, "MCN": v_in - n1, "MCP": n2 - v_in, "MSC": vsd_source, "MSB": vdd - n1}
+    for name, value in voltages.items():
+        if value <= 0:
+            raise ValueError(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
+
+    unit = first["unit_current"] / width_p
+    points = {
+        "MIN": point_in,
+        "MCN": at_current(nmos, first["current_sc"] / (first["fingers_cn"] * width_n), spec["nmos_cascode_length"],
+                          voltages["MCN"], vsb=n1),
+        "MCP": at_current(pmos, first["current_sc"] / (first["fingers_cp"] * width_p), spec["pmos_cascode_length"],
+                          voltages["MCP"], vsb=vsd_source),
+        "MSC": at_current(pmos, unit, spec["source_length"], voltages["MSC"]),
+        "MSB": at_current(pmos, unit, spec["source_length"], voltages["MSB"]),
+    }
+    sat = {name: vdsat(point["gm_id"]) for name, point in points.items()}
+    out_max = n2 - sat["MCP"]
     return {
-        "corner": corner, "vdd": vdd, "v_in": v_in, "gm_in": point_in["gm_id"] * first["current_in"],
-        "gm_id_in": point_in["gm_id"],
-        "margin": {
-            "MIN": vds_in - sat["MIN"],
-            "MCN": v_in - vds_in - sat["MCN"],
-            "MSB": vdd - vds_in - sat["MSC"],
-        },
+        "corner": corner, "vdd": vdd, "v_in": v_in, "n1": n1, "n2": n2,
+        "gm_in": point_in["gm_id"] * first["current_in"], "gm_id_in": point_in["gm_id"],
+        "vds": voltages,
+        "margin": {name: voltages[name] - sat[name] for name in voltages},
         "out_max": out_max,
         "swing": out_max - v_in,
     }
+
+
+def least_margin(rooms):
+    """(corner, device, margin) of the smallest saturation margin over the corners"""
+    found = [(room["corner"], name, value) for room in rooms for name, value in room["margin"].items()]
+    if not found:
+        raise ValueError("no headroom to judge")
+    return min(found, key=lambda item: item[2])
+
+
+def check_headroom(rooms):
+    corner, name, value = least_margin(rooms)
+    if value <= 0:
+        raise ValueError(f"{name} is out of saturation at {corner}: {value * 1e3:.0f} mV below "
+                         f"its saturation estimate")
+    return corner, name, value
 
 
 def size_feedback(kit, design, first, swing):
@@ -207,6 +232,7 @@ def run(kit, design_file=None):
     first = size_csa(kit, design, "tt")
     corners = [corner["name"] for corner in kit.corners()]
     rooms = [headroom(kit, design, first, name) for name in corners]
+    least = check_headroom(rooms)
     worst = worst_swing(rooms)
     feedback = size_feedback(kit, design, first, worst["swing"])
     spec = design["csa"]
@@ -236,6 +262,7 @@ def run(kit, design_file=None):
         "vcn": first["vcn"], "vcp": first["vcp"], "vbp": first["vbp"], "out_dc": first["v_in"],
         "n1": first["n1"], "n2": first["n2"],
         "worst_swing_corner": worst["corner"], "worst_swing_v": worst["swing"],
+        "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
     sizes = {"kit": kit.name, "csa": {"devices": devices, "figures": figures, "corners": rooms}}
     folder = build_dir(kit)
@@ -254,10 +281,15 @@ def report(kit, sizes):
     lines += ["", "| figure | value |", "|---|---|"]
     for name, value in csa["figures"].items():
         lines.append(f"| {name} | {value:.4g} |" if isinstance(value, float) else f"| {name} | {value} |")
-    lines += ["", "Headroom with the tt currents held (V above the saturation estimate 2/(gm/ID), at least 0.1 V).", "",
-              "| corner | vdd | out dc | gm/ID in | MIN | MCN | MSB | out max | swing |", "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Headroom with the tt currents held, n1 held and n2 at a fixed drop below the supply. Each margin "
+              "is the drain-source voltage above the saturation estimate 2/(gm/ID), at least 0.1 V, in V. The "
+              "output swing runs from the DC level to n2 less the saturation estimate of MCP.", "",
+              "| corner | vdd | out dc | n1 | n2 | gm/ID in | MIN | MCN | MCP | MSC | MSB | out max | swing |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for room in csa["corners"]:
         margin = room["margin"]
-        lines.append(f"| {room['corner']} | {room['vdd']:.2f} | {room['v_in']:.3f} | {room['gm_id_in']:.1f} | "
-                     f"{margin['MIN']:.3f} | {margin['MCN']:.3f} | {margin['MSB']:.3f} | {room['out_max']:.3f} | {room['swing']:.3f} |")
+        lines.append(f"| {room['corner']} | {room['vdd']:.2f} | {room['v_in']:.3f} | {room['n1']:.3f} | "
+                     f"{room['n2']:.3f} | {room['gm_id_in']:.1f} | "
+                     + " | ".join(f"{margin[name]:.3f}" for name in ("MIN", "MCN", "MCP", "MSC", "MSB"))
+                     + f" | {room['out_max']:.3f} | {room['swing']:.3f} |")
     return "\n".join(lines) + "\n"

@@ -18,11 +18,15 @@ def project_copy(folder, kit_name="sky130"):
     return load_kit(kit_name, root=folder)
 
 
-@pytest.fixture(scope="session")
-def sized_kit(tmp_path_factory):
-    """sky130 tables of every corner over the lengths the design uses"""
-    kit = project_copy(tmp_path_factory.mktemp("sized"))
-    tables.build(kit, lengths=[0.15, 0.5, 1.0])
+# the lengths that each kit's csa design uses
+SIZED_LENGTHS = {"sky130": [0.15, 0.5, 1.0], "sg13g2": [0.13, 0.25, 1.0]}
+
+
+@pytest.fixture(scope="session", params=sorted(SIZED_LENGTHS))
+def sized_kit(request, tmp_path_factory):
+    """tables of every corner over the lengths the kit's design uses"""
+    kit = project_copy(tmp_path_factory.mktemp(f"sized_{request.param}"), request.param)
+    tables.build(kit, lengths=SIZED_LENGTHS[request.param])
     return kit
 
 

@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from kutsizer import sizing
+from kutsizer import sizing, views
+from kutsizer.circuit import Device
 from kutsizer.kit import KitError, build_dir
 from kutsizer.spice import run_ngspice
 
@@ -16,16 +17,24 @@ def sized(sized_kit):
 
 
 def spice_value(kit, folder, lines, expression, analysis="op"):
-    lib = kit.path(kit["spice"]["lib"])
     command = "op" if analysis == "op" else "ac lin 1 1e6 1e6"
-    deck = "\n".join([f"* {expression}", f".lib {lib} tt"] + lines + [
+    deck = "\n".join([f"* {expression}"] + kit.library_lines("tt") + lines + [
         ".control", command, f"print {expression}", ".endc", ".end", ""])
-    text = run_ngspice(deck, folder, name="check", spiceinit=kit["spice"]["init"])
+    text = run_ngspice(deck, folder, name="check", spiceinit=kit.spice_init())
     for line in text.splitlines():
         if line.strip().startswith(expression) and "=" in line:
             parts = [float(part) for part in line.split("=")[1].split(",")]
             return complex(*parts)
     raise AssertionError(f"no value of {expression} in the ngspice output")
+
+
+def element(kit, name, nets, size):
+    """an instance line of one sized device, written as the schematic netlist writes it"""
+    pins = {"nmos": "dgsb", "pmos": "dgsb", "res": "pmb", "mim": ("top", "bottom")}[size["kind"]]
+    device = Device(name, size["kind"], dict(zip(pins, nets)), w=float(size["w"]), l=float(size["l"]),
+                    nf=int(size.get("nf", 1)))
+    parameters = " ".join(f"{key}={value:.9g}" for key, value in views.sizes(kit, device, "netlist").items())
+    return f"x{name} {' '.join(nets)} {kit.device(size['kind'])['model']} {parameters}"
 
 
 def test_sources_follow_the_input_fingers(sized_kit, sized):
@@ -46,18 +55,17 @@ def test_gm_figure_is_gm_id_times_current(sized):
 
 
 def test_feedback_capacitor_against_ngspice(sized_kit, sized, tmp_path):
-    side = sized["csa"]["devices"]["CF"]["w"]
     current = spice_value(sized_kit, tmp_path, [
-        f"xc a 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}", "va a 0 dc 0 ac 1"], "va#branch", analysis="ac")
+        element(sized_kit, "c", ["a", "0"], sized["csa"]["devices"]["CF"]), "va a 0 dc 0 ac 1"],
+        "va#branch", analysis="ac")
     farad = abs(current.imag) / (2 * math.pi * 1e6)
     assert farad * 1e15 == pytest.approx(sized["csa"]["figures"]["cf_ff"], rel=0.02)
 
 
 def test_feedback_resistor_against_ngspice(sized_kit, sized, tmp_path):
-    length = sized["csa"]["devices"]["RF"]["l"]
     current = spice_value(sized_kit, tmp_path, [
-        f"xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={length}", "va a 0 dc 1"], "va#branch")
-    ohm = 1 / abs(current.real)
+        element(sized_kit, "r", ["a", "0", "0"], sized["csa"]["devices"]["RF"]), "va a 0 dc 0.1"], "va#branch")
+    ohm = 0.1 / abs(current.real)
     assert ohm / 1e3 == pytest.approx(sized["csa"]["figures"]["rf_kohm"], rel=0.03)
 
 
@@ -67,8 +75,7 @@ def test_reset_resistance_against_ngspice(sized_kit, sized, tmp_path):
     vdd = sized_kit.corner("tt")["vdd"]
     level = figures["out_dc"]
     current = spice_value(sized_kit, tmp_path, [
-        f"xm d g s 0 sky130_fd_pr__nfet_01v8 w={device['w'] * device['nf']} l={device['l']} nf={device['nf']}",
-        f"vg g 0 {vdd}", f"vs s 0 {level}", f"vd d 0 {level + 0.1}"], "vd#branch")
+        element(sized_kit, "m", ["d", "g", "s", "0"], device), f"vg g 0 {vdd}", f"vs s 0 {level}", f"vd d 0 {level + 0.1}"], "vd#branch")
     ohm = 0.1 / abs(current.real)
     assert ohm == pytest.approx(figures["reset_ron_ohm"], rel=0.1)
 
@@ -83,6 +90,37 @@ def test_worst_swing_in_both_orders():
 def test_worst_swing_of_nothing_fails():
     with pytest.raises(ValueError):
         sizing.worst_swing([])
+
+
+def test_least_margin_in_both_orders():
+    tight = {"corner": "slow_hot", "margin": {"MIN": 0.09, "MCP": 0.03}}
+    loose = {"corner": "fast_cold", "margin": {"MIN": 0.2, "MCP": 0.04}}
+    assert sizing.least_margin([tight, loose]) == ("slow_hot", "MCP", 0.03)
+    assert sizing.least_margin([loose, tight]) == ("slow_hot", "MCP", 0.03)
+    swapped = {"corner": "slow_hot", "margin": {"MCP": 0.03, "MIN": 0.09}}
+    assert sizing.least_margin([swapped])[1] == "MCP"
+
+
+def test_headroom_just_past_zero_fails():
+    assert sizing.check_headroom([{"corner": "tt", "margin": {"MCN": 0.001}}])[1] == "MCN"
+    with pytest.raises(ValueError, match="MCN is out of saturation at slow_hot"):
+        sizing.check_headroom([{"corner": "tt", "margin": {"MCN": 0.05}},
+                               {"corner": "slow_hot", "margin": {"MCN": -0.001}}])
+    with pytest.raises(ValueError, match="MSC is out of saturation"):
+        sizing.check_headroom([{"corner": "tt", "margin": {"MSC": 0.0}}])
+
+
+def test_headroom_of_nothing_fails():
+    with pytest.raises(ValueError, match="no headroom to judge"):
+        sizing.least_margin([])
+
+
+def test_cascode_without_voltage_fails(sized_kit, sized):
+    design = sizing.read_design(sized_kit)
+    first = sizing.size_csa(sized_kit, design)
+    first["n1"] = first["v_in"] + 0.05
+    with pytest.raises(ValueError, match="MCN has no drain-source voltage"):
+        sizing.headroom(sized_kit, design, first, "tt")
 
 
 def test_cascode_room_just_past_limit():

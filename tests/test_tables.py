@@ -108,7 +108,7 @@ print sout
 .endc
 .end
 """
-    text = run_ngspice(deck, folder, name="direct", spiceinit=kit["spice"]["init"])
+    text = run_ngspice(deck, folder, name="direct", spiceinit=kit.spice_init())
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, flags=re.M))
     names = ("id0", "gmint", "idup", "iddown", "idbup", "idbdown", "sout")
     missing = [name for name in names if name not in found]

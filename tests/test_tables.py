@@ -173,10 +173,16 @@ def test_thermal_noise_near_long_channel_estimate(kit, built, kind, length):
 
 # body effect
 
+# gate bias, length and vds of the body-effect case on each kit
+BODY_BIAS = {"sky130": (1.0, 0.15, 0.4), "sg13g2": (0.7, 0.13, 0.3)}
+
+
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_body_bias_raises_threshold(kit, built, kind):
-    t = table(kit, built, kind)
-    points = [t.at_vgs(vgs=1.0, l=0.15, vds=0.4, vsb=vsb) for vsb in VSB]
+def test_body_bias_raises_threshold(any_built, kind):
+    kit, folder = any_built
+    t = tables.load_table(kit, kind, "tt", folder=folder)
+    vgs, length, vds = BODY_BIAS[kit.name]
+    points = [t.at_vgs(vgs=vgs, l=length, vds=vds, vsb=vsb) for vsb in REDUCED[kit.name]["vsb"]]
     assert points[0]["vth"] < points[1]["vth"] < points[2]["vth"]
     assert points[0]["id_w"] > points[1]["id_w"] > points[2]["id_w"]
     for point in points:

@@ -1,6 +1,3 @@
-"""gm/ID tables of the IHP SG13G2 PSP devices, and what both kits share: a table point against a
-direct ngspice op and AC analysis of one device, the OSDI set-up and the kit's spice names"""
-
 import json
 import math
 import os
@@ -222,16 +219,6 @@ def test_noise_near_long_channel_estimate(kit, built, kind, length):
     assert point["sfl_w"] > 0 and point["ef"] == pytest.approx(1.0, abs=0.01)
     corner = point["sfl_w"] / point["sth_w"]
     assert corner > 1e3
-
-
-@pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_body_bias_raises_threshold(kit, built, kind):
-    t = table(kit, built, kind)
-    points = [t.at_vgs(vgs=0.7, l=0.13, vds=0.3, vsb=vsb) for vsb in SG["vsb"]]
-    assert points[0]["vth"] < points[1]["vth"] < points[2]["vth"]
-    assert points[0]["id_w"] > points[1]["id_w"] > points[2]["id_w"]
-    for point in points:
-        assert 0.05 * point["gm_id"] < point["gmb_id"] < 0.5 * point["gm_id"]
 
 
 def test_gm_id_span_at_shortest_length(kit, built):

@@ -6,7 +6,7 @@ NMOS whose drain is cascoded by ``MCN``, and the output is loaded by the PMOS ca
 its source ``MSC``. This cascode branch carries about a tenth of the input current. The second
 branch source ``MSB`` feeds the rest of the input current straight into the input device's drain
 (node ``n1``), which raises the input device's gm without lowering the output resistance. ``RF``
-(``res_xhigh_po_0p35``) sets the DC level of ``in`` and ``out`` and discharges ``CF`` slowly.
+(a high-resistance poly resistor) sets the DC level of ``in`` and ``out`` and discharges ``CF`` slowly.
 The reset switch ``MRS`` shorts ``CF``, and the half-width dummy ``MDU`` on the input side, driven
 by ``rstb``, takes back the charge that the switch injects.
 
@@ -49,100 +49,173 @@ is a whole number of fingers at the chosen gm/ID and length, for an input curren
 0.5 mA. Both PMOS sources are whole numbers of unit fingers at a low gm/ID, and their counts are
 derived from the input device's finger count, so a change of the input width carries through to
 its current. The cascodes are sized for the cascode branch current, with the source-bulk voltage
-of their operating point. The headroom of every device is then checked at each corner with the
-typical currents held.
+of their operating point.
+
+The headroom is then judged at every corner with the typical currents held. The bias is taken to
+hold ``n1`` and to hold ``n2`` at a fixed drop below ``avdd``, so the DC level of ``in`` and
+``out`` is the input device's gate voltage at that corner, and the drain-source voltage of each of
+the five devices follows from these node voltages. Each device's margin is that voltage above the
+saturation estimate 2/(gm/ID) (at least 0.1 V), taken from the tables at the device's own bias.
+A margin at or below zero stops the step with the device and the corner named. The output swing
+runs from the DC level up to ``n2`` less the saturation estimate of ``MCP``.
 
 ``CF`` is set by the largest charge of the specification (120 fC) over the output swing at the
-worst corner, with a margin. ``RF`` gives a fall time constant of 20 ns with ``CF``. The reset
-switch is sized so that its on-resistance times ``CF`` is a tenth of the reset pulse.
+worst corner, with a margin of 0.8. ``RF`` gives a fall time constant of 20 ns with ``CF``, using
+each kit's resistance per length and, on SG13G2, the resistance of the two contact heads. The
+reset switch is sized so that its on-resistance times ``CF`` is a tenth of the reset pulse.
+
+The design choices are in ``design/channel.toml``, and a kit can override them in a table of its
+own. SG13G2 runs at 1.2 V, where the SKY130 choices leave only 23 mV of output swing at slow_hot.
+Its input device is 0.25 um long, because the SG13G2 NMOS threshold falls with length, so it sits
+at about 0.38 V instead of 0.5 V at 0.13 um. The sources and the PMOS cascode are biased at a
+gm/ID of 9 and 16, nearer weak inversion than on SKY130.
 
 The noise sizing, the open-loop gain against the charge loss and the joint search over current,
 ``CF``, shaping time and reset width are not built yet, so the input current stays at the plan's
 starting value.
 
-First pass on SKY130
---------------------
+First pass
+----------
 
-The values below were made by ``bash .ci/run`` on two cores, on a clean clone of commit d155aef.
+The values below were made by ``bash .ci/run`` on a clean clone of commit 3b564db on an 8-core
+machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Kind
      - Finger width (um)
-     - Length (um)
-     - Fingers
+     - SKY130 length (um)
+     - SKY130 fingers
+     - SG13G2 length (um)
+     - SG13G2 fingers
    * - MIN
-     - nfet_01v8
      - 4
      - 0.15
      - 23
+     - 0.25
+     - 45
    * - MCN
-     - nfet_01v8
      - 4
      - 0.15
      - 2
+     - 0.13
+     - 2
    * - MCP
-     - pfet_01v8
      - 4
      - 0.5
      - 8
+     - 0.25
+     - 9
    * - MSC
-     - pfet_01v8
      - 4
      - 1
      - 3
+     - 1
+     - 7
    * - MSB
-     - pfet_01v8
      - 4
      - 1
      - 31
+     - 1
+     - 63
    * - MRS
-     - nfet_01v8
      - 4
      - 0.15
-     - 5
+     - 6
+     - 0.13
+     - 4
    * - MDU
-     - nfet_01v8
      - 2
      - 0.15
-     - 5
+     - 6
+     - 0.13
+     - 4
    * - RF
-     - res_xhigh_po_0p35
-     - 0.35
-     - 5.5
+     - 0.35 (SKY130), 0.5 (SG13G2)
+     - 4.4
+     - 2 segments
+     - 8.8
      - 2 segments
    * - CF
-     - cap_mim_m3_1
-     - 15.55
-     - 15.55
+     - square, side as length
+     - 17.45
      - 1
+     - 21.45
+     - 1
+
+``RF`` is ``res_xhigh_po_0p35`` on SKY130 and ``rhigh`` on SG13G2, and ``CF`` is ``cap_mim_m3_1``
+and ``cap_cmim``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - SKY130
+     - SG13G2
    * - input current
      - 0.493 mA
+     - 0.497 mA
    * - cascode branch current
      - 43.5 uA
+     - 49.7 uA
    * - gm of the input device
      - 7.89 mS at gm/ID 16
+     - 8.94 mS at gm/ID 18
+   * - input gate capacitance
+     - 0.11 pF
+     - 0.38 pF
    * - CF
-     - 493 fF
+     - 620 fF
+     - 694 fF
    * - RF
-     - 40.6 kOhm
+     - 32.3 kOhm
+     - 28.8 kOhm
    * - reset switch on-resistance
-     - 178 Ohm
+     - 149 Ohm
+     - 134 Ohm
    * - DC level of ``in`` and ``out``
-     - 0.754 V
+     - 0.755 V
+     - 0.382 V
    * - output swing at slow_hot
-     - 0.305 V
+     - 0.242 V
+     - 0.216 V
 
-``tests/test_sizing.py`` compares the DC levels, the supply current, ``CF``, ``RF`` and the reset
-switch resistance with separate ngspice runs.
+The headroom at slow_hot, in V above the saturation estimate, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - vdd
+     - out dc
+     - MIN
+     - MCN
+     - MCP
+     - MSC
+     - MSB
+   * - SKY130
+     - 1.62
+     - 0.754
+     - 0.112
+     - 0.368
+     - 0.242
+     - 0.044
+     - 1.000
+   * - SG13G2
+     - 1.08
+     - 0.399
+     - 0.074
+     - 0.059
+     - 0.216
+     - 0.066
+     - 0.630
+
+The least margin over all corners is that of ``MSC`` at slow_hot on SKY130 (44 mV) and of ``MCN``
+at fast_cold on SG13G2 (46 mV). The margins rest on the estimate 2/(gm/ID) and are not compared
+with a simulation at slow_hot. ``tests/test_sizing.py`` compares the DC levels of ``out``, ``n1``
+and ``n2``, the supply current, ``CF``, ``RF`` and the reset switch resistance with separate
+ngspice runs at tt on both kits.
 
 Layout
 ------
@@ -153,12 +226,10 @@ share one n-well with an n+ ring. A p+ tap beside ``RF`` ties the substrate unde
 parts to ``avss``. Each device brings its terminals to landings on route2 (met2 on SKY130,
 Metal3 on SG13G2) on its top edge, and a channel above the row carries one route3 track per
 net, packed by left edge. The ports are labelled on their tracks. The primitives and the layer
-roles are described in ``layout.rst``.
+roles are described in the layout primitives document.
 
-The figures below were made by ``signoff run`` on commit 76373be of the layout branch on one
-machine, after ``kutsizer tables``, ``size``, ``views`` and ``layout`` for SKY130, and after
-``kutsizer views`` and ``layout`` with ``tests/cases/csa_sizes_sg13g2.json`` as the sizes for
-SG13G2. DRC, LVS and extraction passed for ``csa`` and ``channel`` on both kits.
+The ``signoff run`` of the CI run named above (commit 3b564db) passed DRC, LVS and extraction for
+``csa`` and ``channel`` on both kits, and gave these figures, the same for both cells.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +238,11 @@ SG13G2. DRC, LVS and extraction passed for ``csa`` and ``channel`` on both kits.
      - Area (um²)
      - Wiring capacitance (fF)
    * - SKY130
-     - 2676
-     - 233
+     - 2928
+     - 244
    * - SG13G2
-     - 1597
-     - 152
+     - 5645
+     - 299
+
+The SG13G2 cell is the larger because its input device has 45 fingers at 0.25 um and its
+second-branch source 63 fingers at 1 um, for the headroom at 1.08 V.

@@ -130,7 +130,9 @@ because each one concerns a block or bench that is not built. Each rule is writt
        bounce reaches ``avss`` through the silicon.
      - On SG13G2 the ``dvdd`` domain's p-wells sit on nBuLay closed by an n-well ring. The digisub
        marker is no alternative.
-     - not built yet: SG13G2 layout (``kutsizer:miss:review_digisub``)
+     - partly built: the ``isolated_well`` primitive draws nBuLay closed by an NWell ring, and
+       ``tests/test_layout.py`` checks its layers; the ``dvdd`` domain and the layout check that
+       every NMOS of it lies inside the ring are not built yet (``kutsizer:miss:review_digisub``)
    * - 5
      - Each supply may vary by 10 % on its own, but every bench feeds the channel from one
        ``{vdd}``, so an output inverter on a high ``dvdd`` that never trips is not seen.

@@ -42,19 +42,28 @@ def table(kit, built, kind):
     return tables.load_table(kit, kind, "tt", folder=built)
 
 
-def test_archive_layout(kit, built):
-    with np.load(built / "nmos_tt.npz", allow_pickle=False) as data:
-        assert list(data["l"]) == LENGTHS
-        assert list(data["vsb"]) == VSB
-        assert list(data["vds"]) == VDS
-        assert len(data["vgs"]) == round(1.8 / STEP) + 1
-        shape = (len(LENGTHS), len(VSB), len(VDS), len(data["vgs"]))
+# models of each kit's reduced tables: (kind, model, vdd, .lib section)
+ARCHIVES = {"sky130": ("nmos", "sky130_fd_pr__nfet_01v8", 1.8, "tt"),
+            "sg13g2": ("pmos", "sg13_lv_pmos", 1.2, "mos_tt")}
+
+
+def test_archive_layout(any_built):
+    kit, folder = any_built
+    kind, model, vdd, section = ARCHIVES[kit.name]
+    sweep = REDUCED[kit.name]
+    with np.load(folder / f"{kind}_tt.npz", allow_pickle=False) as data:
+        assert list(data["l"]) == sweep["lengths"]
+        assert list(data["vsb"]) == sweep["vsb"]
+        assert list(data["vds"]) == sweep["vds"]
+        assert len(data["vgs"]) == round(vdd / sweep["vgs_step"]) + 1 and data["vgs"][-1] == vdd
+        shape = (len(sweep["lengths"]), len(sweep["vsb"]), len(sweep["vds"]), len(data["vgs"]))
         for key in tables.STORED_KEYS:
             assert data[key].shape == shape, key
             assert np.all(np.isfinite(data[key])), key
         meta = json.loads(str(data["meta"]))
-    assert meta["kit"] == "sky130" and meta["corner"] == "tt" and meta["temp"] == 27
-    assert meta["model"] == "sky130_fd_pr__nfet_01v8" and meta["finger_width"] == 4.0
+    assert meta["kit"] == kit.name and meta["corner"] == "tt" and meta["section"] == section
+    assert meta["temp"] == 27 and meta["vdd"] == vdd
+    assert meta["model"] == model and meta["finger_width"] == 4.0
 
 
 # direct simulation of single devices

@@ -33,22 +33,6 @@ def table(kit, built, kind):
     return tables.load_table(kit, kind, "tt", folder=built)
 
 
-def test_archive_layout(kit, built):
-    with np.load(built / "pmos_tt.npz", allow_pickle=False) as data:
-        assert list(data["l"]) == SG["lengths"]
-        assert list(data["vsb"]) == SG["vsb"]
-        assert list(data["vds"]) == SG["vds"]
-        assert len(data["vgs"]) == round(1.2 / SG["vgs_step"]) + 1 and data["vgs"][-1] == 1.2
-        shape = (len(SG["lengths"]), len(SG["vsb"]), len(SG["vds"]), len(data["vgs"]))
-        for key in tables.STORED_KEYS:
-            assert data[key].shape == shape, key
-            assert np.all(np.isfinite(data[key])), key
-        meta = json.loads(str(data["meta"]))
-    assert meta["kit"] == "sg13g2" and meta["corner"] == "tt" and meta["section"] == "mos_tt"
-    assert meta["temp"] == 27 and meta["vdd"] == 1.2
-    assert meta["model"] == "sg13_lv_pmos" and meta["finger_width"] == 4.0
-
-
 # the kit's spice set-up
 
 def test_run_folder_loads_the_osdi_files_by_absolute_path(kit, built):

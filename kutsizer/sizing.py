@@ -173,8 +173,11 @@ def headroom(kit, design, first, corner):
     }
     sat = {name: vdsat(point["gm_id"]) for name, point in points.items()}
     out_max = n2 - sat["MCP"]
+
+    # gate voltages that hold these currents, for the bias block
+    bias = {"vbp": vdd - points["MSB"]["vgs"], "vcn": n1 + points["MCN"]["vgs"], "vcp": n2 - points["MCP"]["vgs"]}
     return {
-        "corner": corner, "vdd": vdd, "v_in": v_in, "n1": n1, "n2": n2,
+        "corner": corner, "vdd": vdd, "v_in": v_in, "n1": n1, "n2": n2, "bias": bias,
         "gm_in": point_in["gm_id"] * first["current_in"], "gm_id_in": point_in["gm_id"],
         "vds": voltages,
         "margin": {name: voltages[name] - sat[name] for name in voltages},
@@ -292,4 +295,8 @@ def report(kit, sizes):
                      f"{room['n2']:.3f} | {room['gm_id_in']:.1f} | "
                      + " | ".join(f"{margin[name]:.3f}" for name in ("MIN", "MCN", "MCP", "MSC", "MSB"))
                      + f" | {room['out_max']:.3f} | {room['swing']:.3f} |")
+    lines += ["", "Gate voltages that hold the tt currents, in V.", "", "| corner | vbp | vcp | vcn |", "|---|---|---|---|"]
+    for room in csa["corners"]:
+        bias = room["bias"]
+        lines.append(f"| {room['corner']} | {bias['vbp']:.3f} | {bias['vcp']:.3f} | {bias['vcn']:.3f} |")
     return "\n".join(lines) + "\n"

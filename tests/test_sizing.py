@@ -16,9 +16,10 @@ def sized(sized_kit):
     return sizing.run(sized_kit)
 
 
-def spice_value(kit, folder, lines, expression, analysis="op"):
+def spice_value(kit, folder, lines, expression, analysis="op", corner="tt"):
     command = "op" if analysis == "op" else "ac lin 1 1e6 1e6"
-    deck = "\n".join([f"* {expression}"] + kit.library_lines("tt") + lines + [
+    temp = f".temp {kit.corner(corner)['temp']}"
+    deck = "\n".join([f"* {expression}", temp] + kit.library_lines(corner) + lines + [
         ".control", command, f"print {expression}", ".endc", ".end", ""])
     text = run_ngspice(deck, folder, name="check", spiceinit=kit.spice_init())
     for line in text.splitlines():
@@ -163,21 +164,39 @@ def test_missing_tables_fail(tmp_path):
         sizing.run(kit)
 
 
-def test_csa_operating_point_against_ngspice(sized_kit, sized, tmp_path):
-    from kutsizer import blocks, views
-    csa = blocks.csa_cell(sized)
-    netlist = views.write_views(sized_kit, [], csa)["csa"]
-    figures = sized["csa"]["figures"]
-    vdd = sized_kit.corner("tt")["vdd"]
+def csa_operating_point(kit, sizes, folder, corner, bias):
+    from kutsizer import blocks
+    netlist = views.write_views(kit, [], blocks.csa_cell(sizes))["csa"]
+    vdd = kit.corner(corner)["vdd"]
     lines = [f".include {netlist}", "xcsa in out vbp vcp vcn 0 vdd vdd 0 csa", f"vdd vdd 0 {vdd}",
-             f"vbp vbp 0 {figures['vbp']}", f"vcp vcp 0 {figures['vcp']}", f"vcn vcn 0 {figures['vcn']}"]
-    simulated = {name: spice_value(sized_kit, tmp_path / name, lines, expression).real
-                 for name, expression in (("out", "v(out)"), ("n1", "v(xcsa.n1)"), ("n2", "v(xcsa.n2)"),
-                                          ("idd", "i(vdd)"))}
+             f"vbp vbp 0 {bias['vbp']}", f"vcp vcp 0 {bias['vcp']}", f"vcn vcn 0 {bias['vcn']}"]
+    return {name: spice_value(kit, folder / name, lines, expression, corner=corner).real
+            for name, expression in (("out", "v(out)"), ("n1", "v(xcsa.n1)"), ("n2", "v(xcsa.n2)"),
+                                     ("idd", "i(vdd)"))}
+
+
+def test_csa_operating_point_against_ngspice(sized_kit, sized, tmp_path):
+    figures = sized["csa"]["figures"]
+    simulated = csa_operating_point(sized_kit, sized, tmp_path, "tt", figures)
     assert simulated["out"] == pytest.approx(figures["out_dc"], abs=0.01)
     assert -simulated["idd"] * 1e3 == pytest.approx(figures["input_current_ma"], rel=0.03)
     assert simulated["n1"] == pytest.approx(figures["n1"], abs=0.02)
     assert simulated["n2"] == pytest.approx(figures["n2"], abs=0.03)
+
+
+def test_slow_hot_headroom_against_ngspice(sized_kit, sized, tmp_path):
+    # the node voltages behind every margin, with the bias that the headroom step says holds the currents
+    (room,) = [room for room in sized["csa"]["corners"] if room["corner"] == "slow_hot"]
+    simulated = csa_operating_point(sized_kit, sized, tmp_path, "slow_hot", room["bias"])
+    assert -simulated["idd"] * 1e3 == pytest.approx(sized["csa"]["figures"]["input_current_ma"], rel=0.03)
+    assert simulated["out"] == pytest.approx(room["v_in"], abs=0.015)
+    assert simulated["n1"] == pytest.approx(room["n1"], abs=0.02)
+    assert simulated["n2"] == pytest.approx(room["n2"], abs=0.03)
+    voltages = {"MIN": simulated["n1"], "MCN": simulated["out"] - simulated["n1"],
+                "MCP": simulated["n2"] - simulated["out"], "MSC": room["vdd"] - simulated["n2"],
+                "MSB": room["vdd"] - simulated["n1"]}
+    for name, value in voltages.items():
+        assert value == pytest.approx(room["vds"][name], abs=0.035), name
 
 
 def test_kit_values_override_common_ones(tmp_path):

@@ -212,10 +212,16 @@ The headroom at slow_hot, in V above the saturation estimate, from the same run:
      - 0.630
 
 The least margin over all corners is that of ``MSC`` at slow_hot on SKY130 (44 mV) and of ``MCN``
-at fast_cold on SG13G2 (46 mV). The margins rest on the estimate 2/(gm/ID) and are not compared
-with a simulation at slow_hot. ``tests/test_sizing.py`` compares the DC levels of ``out``, ``n1``
-and ``n2``, the supply current, ``CF``, ``RF`` and the reset switch resistance with separate
-ngspice runs at tt on both kits.
+at fast_cold on SG13G2 (46 mV).
+
+The sizing report also gives, for every corner, the gate voltages ``vbp``, ``vcp`` and ``vcn``
+that hold the typical currents. With those at slow_hot, an ngspice operating point of the
+schematic netlist (run by hand at commit 5dd40dc) put ``out`` at 0.750 V against 0.754 V
+predicted on SKY130 and at 0.399 V against 0.399 V on SG13G2, and ``n2`` at 1.183 V against
+1.187 V and at 0.756 V against 0.758 V. ``tests/test_sizing.py`` holds these node voltages, and
+so the drain-source voltage behind every margin, within 35 mV of ngspice at slow_hot, and the DC
+levels, the supply current, ``CF``, ``RF`` and the reset switch resistance at tt, on both kits.
+The saturation estimate 2/(gm/ID) itself is not compared with the models.
 
 Layout
 ------

@@ -182,3 +182,14 @@ def test_kind_without_symbol_pins_fails(kit):
     del broken.data["devices"]["nmos"]["pins"]
     with pytest.raises(ViewError, match="names no symbol pins"):
         views.write_views(broken, [], pair_cell())
+
+
+@pytest.mark.parametrize("width, good", [(0.35, True), (0.35 + 2e-6, False), (0.35 - 2e-6, False)])
+def test_resistor_width_must_be_the_models(kit, width, good):
+    cell = pair_cell()
+    cell.devices[1].w = width
+    if good:
+        views.write_views(kit, [], cell)
+    else:
+        with pytest.raises(ViewError, match="differs from the model's 0.35"):
+            views.write_views(kit, [], cell)

@@ -101,7 +101,8 @@ that is mostly the channel part ``idid``, the part ``igig`` of the noise node of
 noise that also reaches the drain, and the gate resistance ``rgate``; PSP's two flicker parts
 (channel and edge transistor) are both named ``flicker``.
 The SG13G2 pmos card scales its thermal noise by ``fnto = 1.85`` (the nmos card by 1), so its
-``gamma`` is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every length).
+``gamma`` is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every length, in
+the tables built by ``kutsizer tables --kit sg13g2`` at commit 17d4730).
 
 Kit descriptions
 ----------------

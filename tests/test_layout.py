@@ -9,7 +9,7 @@ import pytest
 from kutsizer import blocks
 from kutsizer.kit import Kit, KitError, build_dir, load_kit
 from kutsizer.layout import cells
-from kutsizer.layout.place import TRACK, RoutingError, route_channel
+from kutsizer.layout.place import TRACK, RoutingError, Spacing, route_channel
 from kutsizer.layout.primitives import Canvas, isolated_well, mim_cap, mos, poly_resistor, ring, tap
 
 CASES = Path(__file__).parent / "cases"
@@ -147,6 +147,17 @@ def test_stubs_at_pitch_route(kit):
     pins = [("a", 0.0, 0.0), ("b", canvas.pin_pitch, 0.0), ("a", 5.0, 0.0)]
     tracks = route_channel(canvas, cell, pins, 2.0)
     assert tracks["a"][1] != tracks["b"][1]
+
+
+@pytest.mark.parametrize("offset, shared", [(0.0, True), (-0.005, False)])
+def test_tracks_shared_only_at_the_space_rule(kit, offset, shared):
+    canvas = Canvas(kit)
+    spacing = Spacing(canvas)
+    end = -canvas.pad / 2 + spacing.track_length
+    b = end + spacing.track_space + canvas.pad / 2 + offset
+    for pins in ([("a", 0.0, 0.0), ("b", b, 0.0)], [("b", b, 0.0), ("a", 0.0, 0.0)]):
+        tracks = route_channel(canvas, canvas.layout.create_cell("t"), pins, 2.0)
+        assert (tracks["a"][1] == tracks["b"][1]) == shared
 
 
 def test_net_without_pin_fails(kit):

@@ -69,3 +69,21 @@ class Instance:
     @property
     def cell_name(self):
         return getattr(self.cell, "name", self.cell)
+
+
+@dataclass(frozen=True)
+class Block:
+    """a block of the channel. cell(sizes) builds its Cell, draw(canvas, cell, sizes, drawn) gives its layout
+    cell and tracks, size(kit, design) its entry in sizes.json and report(kit, entry) its part of sizing.md"""
+    name: str
+    cell: object
+    draw: object
+    ports: tuple = ()
+    devices: tuple = ()
+    groups: tuple = ()
+    size: object = None
+    report: object = None
+
+    def __post_init__(self):
+        if (self.size is None) != (self.report is None):
+            raise ValueError(f"block {self.name}: a sizing step and its report come together")

@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from kutsizer.blocks import REGISTRY
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import SpiceError
 
@@ -14,17 +15,17 @@ def step_tables(kit, args):
 
 def step_size(kit, args):
     from kutsizer import sizing
-    sizing.run(kit)
+    sizing.run(kit, REGISTRY)
 
 
 def step_views(kit, args):
     from kutsizer import views
-    views.run(kit)
+    views.run(kit, REGISTRY)
 
 
 def step_layout(kit, args):
     from kutsizer.layout import cells
-    cells.run(kit)
+    cells.run(kit, REGISTRY)
 
 
 HANDLERS = {

@@ -1,6 +1,6 @@
-from kutsizer import blocks
 from kutsizer.circuit import Instance
 from kutsizer.kit import build_dir
+from kutsizer.sizing import read_sizes
 from kutsizer.xschem import (LABEL, PORT_SYMBOLS, Sheet, ViewError, Xschem, check_name, direction,
                              read_netlist, read_symbol, write_symbol)
 
@@ -238,9 +238,10 @@ def write_views(kit, cells, top):
     return netlists
 
 
-def run(kit):
-    csa = blocks.csa_cell(blocks.read_sizes(kit))
-    netlists = write_views(kit, [csa], blocks.channel_cell(csa))
+def run(kit, registry):
+    sizes = read_sizes(kit)
+    *cells, top = [block.cell(sizes) for block in registry.values()]
+    netlists = write_views(kit, cells, top)
     for name, path in netlists.items():
         print(f"{name}: {path}")
     return netlists

@@ -6,7 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kutsizer import blocks
+from kutsizer.blocks import REGISTRY
+from kutsizer.blocks.channel import channel_cell
+from kutsizer.blocks.csa import csa_cell
 from kutsizer.kit import Kit, KitError, build_dir, load_kit
 from kutsizer.layout import cells
 from kutsizer.layout.place import TRACK, RoutingError, Spacing, route_channel
@@ -170,26 +172,26 @@ def test_net_without_pin_fails(kit):
 def test_layout_labels_every_port(kit):
     case = CASES / f"csa_sizes_{kit.name}.json"
     shutil.copy(case, build_dir(kit) / "sizes.json")
-    cells.run(kit)
+    cells.run(kit, REGISTRY)
     layout = db.Layout()
     layout.read(str(build_dir(kit, "gds") / "channel.gds"))
     top = layout.top_cell()
     assert top.name == "channel"
     number, datatype = kit["layers"][f"{TRACK}_label"]
     labels = {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
-    channel = blocks.channel_cell(blocks.csa_cell(json.loads(case.read_text())))
+    channel = channel_cell(csa_cell(json.loads(case.read_text())))
     assert labels == set(channel.port_names())
 
 
 def test_missing_sizes_fail(kit):
     with pytest.raises(KitError, match="missing"):
-        cells.run(kit)
+        cells.run(kit, REGISTRY)
 
 
 def test_garbled_sizes_fail(kit):
     (build_dir(kit) / "sizes.json").write_text('{"kit": "sky130", "csa": {"devices": ')
     with pytest.raises(KitError, match="not valid JSON"):
-        cells.run(kit)
+        cells.run(kit, REGISTRY)
 
 
 def test_sizes_without_a_device_fail(kit):
@@ -197,7 +199,7 @@ def test_sizes_without_a_device_fail(kit):
     del sizes["csa"]["devices"]["MDU"]
     (build_dir(kit) / "sizes.json").write_text(json.dumps(sizes))
     with pytest.raises(KitError, match="no MDU"):
-        cells.run(kit)
+        cells.run(kit, REGISTRY)
 
 
 def test_via_stack_cuts_and_pads(kit):

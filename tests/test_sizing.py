@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from kutsizer import sizing, views
+from kutsizer.blocks import REGISTRY, csa
 from kutsizer.circuit import Device
 from kutsizer.kit import KitError, build_dir
 from kutsizer.spice import run_ngspice
@@ -13,7 +14,7 @@ from conftest import project_copy
 
 @pytest.fixture(scope="module")
 def sized(sized_kit):
-    return sizing.run(sized_kit)
+    return sizing.run(sized_kit, REGISTRY)
 
 
 def spice_value(kit, folder, lines, expression, analysis="op", corner="tt"):
@@ -40,9 +41,9 @@ def element(kit, name, nets, size):
 
 def test_sources_follow_the_input_fingers(sized_kit, sized):
     design = sizing.read_design(sized_kit)
-    first = sizing.size_csa(sized_kit, design)
+    first = csa.size_csa(sized_kit, design)
     design["csa"]["input_current_ma"] /= 2
-    half = sizing.size_csa(sized_kit, design)
+    half = csa.size_csa(sized_kit, design)
     ratio = half["fingers_in"] / first["fingers_in"]
     assert ratio == pytest.approx(0.5, abs=0.05)
     assert half["units_sb"] / first["units_sb"] == pytest.approx(ratio, rel=0.1)
@@ -118,23 +119,23 @@ def test_headroom_of_nothing_fails():
 
 def test_cascode_without_voltage_fails(sized_kit, sized):
     design = sizing.read_design(sized_kit)
-    first = sizing.size_csa(sized_kit, design)
+    first = csa.size_csa(sized_kit, design)
     first["n1"] = first["v_in"] + 0.05
     with pytest.raises(ValueError, match="MCN has no drain-source voltage"):
-        sizing.headroom(sized_kit, design, first, "tt")
+        csa.headroom(sized_kit, design, first, "tt")
 
 
 def test_cascode_room_just_past_limit():
-    assert sizing.cascode_room(0.801, 0.8, "tt") == pytest.approx(0.001)
+    assert csa.cascode_room(0.801, 0.8, "tt") == pytest.approx(0.001)
     with pytest.raises(ValueError, match="no headroom"):
-        sizing.cascode_room(0.799, 0.8, "tt")
+        csa.cascode_room(0.799, 0.8, "tt")
 
 
 def test_no_swing_fails(sized_kit, sized):
     design = sizing.read_design(sized_kit)
-    first = sizing.size_csa(sized_kit, design)
+    first = csa.size_csa(sized_kit, design)
     with pytest.raises(ValueError, match="no swing"):
-        sizing.size_feedback(sized_kit, design, first, -0.001)
+        csa.size_feedback(sized_kit, design, first, -0.001)
 
 
 def test_current_density_outside_table_fails(sized_kit):
@@ -161,12 +162,11 @@ def test_garbled_design_fails(tmp_path):
 def test_missing_tables_fail(tmp_path):
     kit = project_copy(tmp_path)
     with pytest.raises((KitError, ValueError, FileNotFoundError)):
-        sizing.run(kit)
+        sizing.run(kit, REGISTRY)
 
 
 def csa_operating_point(kit, sizes, folder, corner, bias):
-    from kutsizer import blocks
-    netlist = views.write_views(kit, [], blocks.csa_cell(sizes))["csa"]
+    netlist = views.write_views(kit, [], csa.csa_cell(sizes))["csa"]
     vdd = kit.corner(corner)["vdd"]
     lines = [f".include {netlist}", "xcsa in out vbp vcp vcn 0 vdd vdd 0 csa", f"vdd vdd 0 {vdd}",
              f"vbp vbp 0 {bias['vbp']}", f"vcp vcp 0 {bias['vcp']}", f"vcn vcn 0 {bias['vcn']}"]

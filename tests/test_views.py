@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from kutsizer import views
+from kutsizer.blocks import REGISTRY
 from kutsizer.circuit import Cell, Device, Port
 from kutsizer.kit import build_dir, load_kit
 from kutsizer.xschem import ViewError, Xschem, read_netlist
@@ -59,7 +60,7 @@ def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
     kit = load_kit(kit_name, root=tmp_path)
     folder = build_dir(kit)
     shutil.copy(CASES / f"csa_sizes_{kit_name}.json", folder / "sizes.json")
-    paths = views.run(kit)
+    paths = views.run(kit, REGISTRY)
     channel = read_netlist(paths["channel"].read_text())
     assert channel["channel"].ports == ["in", "csa_out", "vbp", "vcp", "vcn", "rst", "rstb", "avdd", "avss"]
     instance = channel["channel"].element("xcsa")
@@ -72,7 +73,7 @@ def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
 def test_sg13g2_sizes_in_metres_and_body_net(tmp_path):
     kit = load_kit("sg13g2", root=tmp_path)
     shutil.copy(CASES / "csa_sizes_sg13g2.json", build_dir(kit) / "sizes.json")
-    csa = read_netlist(views.run(kit)["csa"].read_text())["csa"]
+    csa = read_netlist(views.run(kit, REGISTRY)["csa"].read_text())["csa"]
     transistor = csa.element("XMIN")
     assert transistor.model == "sg13_lv_nmos"
     assert float(transistor.parameters["w"]) == pytest.approx(96e-6)

@@ -51,9 +51,13 @@ def test_sources_follow_the_input_fingers(sized_kit, sized):
     assert units["MSB"]["nf"] == first["units_sb"] and units["MIN"]["nf"] == first["fingers_in"]
 
 
-def test_gm_figure_is_gm_id_times_current(sized):
+def test_input_gm_against_ngspice(sized_kit, sized, tmp_path):
+    # gm from the drain current that a 1 V gate signal drives, as the models' own gm can be off
     figures = sized["csa"]["figures"]
-    assert figures["gm_in_ms"] == pytest.approx(figures["gm_id_in"] * figures["input_current_ma"], rel=1e-9)
+    current = spice_value(sized_kit, tmp_path, [
+        element(sized_kit, "m", ["d", "g", "0", "0"], sized["csa"]["devices"]["MIN"]),
+        f"vg g 0 dc {figures['out_dc']} ac 1", f"vd d 0 dc {figures['n1']}"], "vd#branch", analysis="ac")
+    assert abs(current.real) * 1e3 == pytest.approx(figures["gm_in_ms"], rel=0.05)
 
 
 def test_feedback_capacitor_against_ngspice(sized_kit, sized, tmp_path):

@@ -378,12 +378,7 @@ class Xschem:
     def run(self, arguments, cwd, extra=()):
         command = [self.binary, "-x", "-q", "-r", "--rcfile", str(self.rcfile),
                    "--tcl", "; ".join(self.settings() + list(extra)), *arguments]
-        try:
-            result = subprocess.run(command, cwd=cwd, env=self.environment,
-                                    capture_output=True, text=True, timeout=300)
-        except subprocess.TimeoutExpired:
-            raise ViewError(f"xschem timed out: {' '.join(command)}") from None
-        return result
+        return subprocess.run(command, cwd=cwd, env=self.environment, capture_output=True, text=True)
 
     def search_path(self):
         if self._search_path is None:

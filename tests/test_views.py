@@ -1,4 +1,5 @@
 import copy
+import os
 import shutil
 import stat
 from pathlib import Path
@@ -108,8 +109,11 @@ def test_xschem_not_found(kit, tmp_path, monkeypatch):
         views.write_views(kit, [], pair_cell())
 
 
-def test_garbled_netlist_detected(kit, tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
+def fake_xschem(folder, monkeypatch, netlist):
+    """an xschem on PATH that writes the given netlist for any schematic"""
+    body = folder / "netlist.txt"
+    body.write_text(netlist)
+    bin_folder = folder / "bin"
     bin_folder.mkdir()
     fake = bin_folder / "xschem"
     fake.write_text(
@@ -118,13 +122,17 @@ def test_garbled_netlist_detected(kit, tmp_path, monkeypatch):
         '  if [ "$1" = -o ]; then out="$2"; fi\n'
         "  shift\n"
         "done\n"
-        'printf "** no subcircuit\\nXM1 a b c d sky130_fd_pr__nfet_01v8\\n" > "$out/$(basename "$1" .sch).spice"\n'
+        f'cp "{body}" "$out/$(basename "$1" .sch).spice"\n'
     )
     fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
-
-    schematic = tmp_path / "pair.sch"
+    monkeypatch.setenv("PATH", os.pathsep.join([str(bin_folder), os.environ["PATH"]]))
+    schematic = folder / "pair.sch"
     schematic.write_text("v {xschem version=3.4.5 file_version=1.2}\n")
+    return schematic
+
+
+def test_garbled_netlist_detected(kit, tmp_path, monkeypatch):
+    schematic = fake_xschem(tmp_path, monkeypatch, "** no subcircuit\nXM1 a b c d sky130_fd_pr__nfet_01v8\n")
     xschem = Xschem(kit.path(kit["xschem"]["rc"]), tmp_path / "work")
     with pytest.raises(ViewError, match="no .subckt pair"):
         xschem.netlist(schematic, tmp_path)
@@ -132,6 +140,18 @@ def test_garbled_netlist_detected(kit, tmp_path, monkeypatch):
         read_netlist((tmp_path / "pair.spice").read_text())
     with pytest.raises(ViewError, match="no .subckt found"):
         read_netlist("** pair\n.end\n")
+
+
+@pytest.mark.parametrize("marker, good", [("IS MISS", True), ("IS MISSING", False)])
+def test_missing_symbol_marker_in_netlist(kit, tmp_path, monkeypatch, marker, good):
+    text = f".subckt pair a y vdd vss\n* devices/absent.sym {marker}\n.ends\n"
+    schematic = fake_xschem(tmp_path, monkeypatch, text)
+    xschem = Xschem(kit.path(kit["xschem"]["rc"]), tmp_path / "work")
+    if good:
+        assert xschem.netlist(schematic, tmp_path).read_text() == text
+    else:
+        with pytest.raises(ViewError, match="could not resolve a symbol in pair.sch: .*absent.sym IS MISSING"):
+            xschem.netlist(schematic, tmp_path)
 
 
 def pair_netlist(width):

@@ -223,6 +223,12 @@ so the drain-source voltage behind every margin, within 35 mV of ngspice at slow
 levels, the supply current, ``CF``, ``RF`` and the reset switch resistance at tt, on both kits.
 The saturation estimate 2/(gm/ID) itself is not compared with the models.
 
+The input device's gm is compared with ngspice on ``MIN`` alone, biased at the sized gate voltage
+and ``n1`` at tt, from the drain current that a 1 V gate signal drives at 1 MHz. That deck, run by
+hand at commit 463055d, gave 8.15 mS against the sizing's 7.89 mS on SKY130 and 9.01 mS against
+8.94 mS on SG13G2. The SKY130 gap of 3.3 % comes from the current, because at that gate voltage the
+23 input fingers carry 0.509 mA, while the sources give 0.493 mA in whole units. The test allows 5 %.
+
 Layout
 ------
 

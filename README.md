@@ -28,11 +28,13 @@ The project needs these tools on PATH, as the machine image provides them: ngspi
 
 `signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 
-## Layout
+## Repository
 
 | path | contents |
 |---|---|
-| `kutsizer/` | the package: kits, tables, sizing, views, layout, command line |
+| `kutsizer/` | the package: kits, tables, generic sizing helpers, views, command line |
+| `kutsizer/blocks/` | one module a block (`csa.py`, `channel.py`) with its ports, devices, sizing and layout groups, and the registry that the steps walk |
+| `kutsizer/layout/` | device primitives, placement and channel routing, and the GDS writer |
 | `kutsizer/kits/` | one description per kit: models, devices, layers and design rules |
 | `design/channel.toml` | the design choices: detector, pulse, currents and densities |
 | `signoff/` | sign-off configurations, the locked limits and package model, the pending list |

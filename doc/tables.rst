@@ -26,7 +26,8 @@ VGS for every length of the kit. The axes are the ``table_*`` keys of the kit's 
      - 0, 0.4 and 0.8 V
      - 0, 0.2, 0.4, 0.6 and 0.8 V
    * - ``vds``
-     - 0.1, 0.2 and 0.4 V, and 0.5 and 1 times the corner's supply
+     - 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.2,
+       1.4 and 1.6 V, and the corner's supply
      - 0.05, 0.06, 0.07, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8 and
        1 V, and the corner's supply
    * - ``vgs``
@@ -36,15 +37,12 @@ VGS for every length of the kit. The axes are the ``table_*`` keys of the kit's 
 The SG13G2 corners are tt (1.2 V, 27 C, ``mos_tt``), slow_hot (1.08 V, 85 C, ``mos_ss``) and
 fast_cold (1.32 V, -40 C, ``mos_ff``), from ``signoff/channel_sg13g2.limits.toml``.
 
-The SG13G2 VDS points are dense near 0 V, where the weak-inversion knee (a few kT/q) and the
-strong-inversion knee bend the drain current most. A one-off comparison, run outside the repository
-on the tables of commit 17d4730 against a sweep in 10 mV VDS steps of every length at all three
-corners (VSB 0), found linear interpolation between the points (on a log scale for ID) within
-0.9 % in ID and 1.6 % in gm at a fixed VGS, and within 1.4 % in ID at a fixed gm/ID of 4 to 22,
-from 0.05 V to the supply. The SKY130 set of five points was up to 7 % off in ID and 12 % in gm on
-the same devices. Between the SG13G2 VSB points, 0.2 V apart, ID and gm stayed within 1.3 % at a
-fixed VGS (4.8 % at 0.4 V apart, as on SKY130). The test against random points that would hold
-these figures in CI is not built yet.
+The VDS points of both kits are dense near 0 V, where the weak-inversion knee (a few kT/q) and
+the strong-inversion knee bend the drain current most. SKY130 had five points (0.1, 0.2, 0.4, 0.9
+and 1.8 V at tt) up to issue 7, whose review found lookups up to 11 % low in gm between 0.4 and
+0.9 V.
+
+ACCURACY_PLACEHOLDER
 
 On this 8-core machine the SG13G2 sweep of one corner took 54 s with one ngspice thread, and the
 three corners side by side 61 s (commit 17d4730).
@@ -87,21 +85,22 @@ Arrays are shaped (length, VSB, VDS, VGS).
    * - ``ef``
      - 1
      - fitted flicker exponent
-   * - ``vth``, ``gamma``
-     - V, 1
-     - model threshold, and sth / (4 k T gm)
+   * - ``vth``
+     - V
+     - model threshold
 
 The flicker drain current density of a device of total width W (um) is
 S(f) = ``sfl_w`` W / f (1 MHz / f)^(``ef`` - 1). The exponent is fitted from the two noise
-frequencies because the SKY130 bins use values from 0.84 to 1.2. The SG13G2 PSP cards have
-exponent 1.
+frequencies because it differs from 1 on SKY130. EF_PLACEHOLDER The SG13G2 PSP cards have
+exponent 1. A white or flicker part that is not positive at any point stops the step, because it
+can only come from damaged output.
 
 The white noise is every noise part of the device but the flicker ones. For the SG13G2 PSP devices
 that is mostly the channel part ``idid``, the part ``igig`` of the noise node of the induced gate
 noise that also reaches the drain, and the gate resistance ``rgate``; PSP's two flicker parts
 (channel and edge transistor) are both named ``flicker``.
 The SG13G2 pmos card scales its thermal noise by ``fnto = 1.85`` (the nmos card by 1), so its
-``gamma`` is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every length, in
+``gamma`` (below) is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every length, in
 the tables built by ``kutsizer tables --kit sg13g2`` at commit 17d4730).
 
 Kit descriptions
@@ -142,9 +141,14 @@ Lookup
 ------
 
 ``load_table(kit, kind, corner)`` returns a table with ``lookup(gm_id, l, vds, vsb=0)`` and
-``at_vgs(vgs, l, vds, vsb=0)``. Both interpolate linearly in length, VSB and VDS, and along VGS in
-gm/ID on the branch above the gm/ID peak. ``id_w``, ``ft``, ``sth_w`` and ``sfl_w`` are
-interpolated on a log scale. A request outside any swept range raises an error, and nothing is
+``at_vgs(vgs, l, vds, vsb=0)``. Both interpolate linearly in length, VSB and VDS, and ``lookup``
+moves along VGS in gm/ID on the branch above the gm/ID peak. ``id_w``, ``ft``, ``sth_w`` and
+``sfl_w`` are interpolated on a log scale. Between two VGS points ``at_vgs`` takes ln ID as the cubic
+whose slopes at both points are the stored gm/ID, and gm/ID as its slope, because linear gm/ID
+reads off in gm where gm/ID changes fast below threshold. A one-off comparison, run by hand on the
+tables of issue 7, found the SKY130 pfet (L 1 um, VGS 0.371 V, VDS 0.575 V) 3.3 % high in gm with
+linear gm/ID and 0.1 % high with the cubic. Each lookup also returns
+``gamma``, sth / (4 k T gm), which is not a number where gm is not positive. A request outside any swept range raises an error, and nothing is
 extrapolated. Note that the SKY130 pfet has a second gm/ID maximum in moderate inversion, so its
 usable gm/ID range ends near 15 at the shortest length (15.0 to 15.2 at tt over the VDS axis, in the
 tables built by the kutsizer steps at commit a530b38).

@@ -39,7 +39,7 @@ def run_ngspice(deck_text, folder, spiceinit, name="run"):
     if result.returncode != 0:
         raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode}): {tail(text)}")
     for line in text.splitlines():
-        lowered = line.lower()
+        lowered = line.strip().lower()
         if lowered.startswith("error") or "fatal" in lowered:
             raise SpiceError(f"ngspice reported an error in {folder}: {line.strip()}")
     return text

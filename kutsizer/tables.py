@@ -25,7 +25,7 @@ DEFAULTS = {
 }
 
 LOOKUP_KEYS = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "ft", "sth_w", "sfl_w", "vgs")
-EXTRA_KEYS = ("vth", "ef", "gamma")
+EXTRA_KEYS = ("vth", "ef")
 ARRAY_KEYS = LOOKUP_KEYS + EXTRA_KEYS
 # vgs is stored as an axis only
 STORED_KEYS = tuple(key for key in ARRAY_KEYS if key != "vgs")
@@ -34,7 +34,6 @@ UNITS = {
     "l": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V",
     "gmb_id": "1/V", "cgg_w": "F/um", "cgs_w": "F/um", "cgd_w": "F/um", "ft": "Hz", "sth_w": "A^2/Hz/um",
     "sfl_w": "A^2/um (PSD = sfl_w*W/f at f = flicker_fref)", "vth": "V", "ef": "1",
-    "gamma": "1 (sth / (4 k T gm))",
 }
 # relative gm/ID ripple a lookup branch may cross
 BRANCH_TOLERANCE = 0.01
@@ -96,7 +95,7 @@ def model_path(kit, kind, index):
 
 
 def instance_sizes(kit, kind, length, width, fingers=1):
-    """the size parameters of the subcircuit instance line; l and the total w in um"""
+    """size parameters of the instance line, with l and the total w in um"""
     return fill(kit, "instance_sizes", spice_key(kit, kind, "instance_sizes"),
                 l=number(length), w=number(width), fingers=int(fingers))
 
@@ -189,20 +188,20 @@ def make_deck(plan):
     ]
     outputs = []
     for kind, device in plan["devices"].items():
-        k = kind[0]
+        letter = kind[0]
         sign = -1.0 if kind == "pmos" else 1.0
         lines += [
-            f"{bus('g', kind)} bg{k} 0 dc 0",
-            f"{bus('d', kind)} bd{k} 0 dc {number(sign * plan['vds'][0])}",
-            f"{bus('s', kind)} bs{k} 0 dc 0",
-            f"{bus('b', kind)} bb{k} 0 dc {number(-sign * plan['vsb'][0])}",
+            f"{bus('g', kind)} bg{letter} 0 dc 0",
+            f"{bus('d', kind)} bd{letter} 0 dc {number(sign * plan['vds'][0])}",
+            f"{bus('s', kind)} bs{letter} 0 dc 0",
+            f"{bus('b', kind)} bb{letter} 0 dc {number(-sign * plan['vsb'][0])}",
         ]
         for i, length in enumerate(device["lengths"]):
             lines += [
-                f"{sense('g', kind, i)} bg{k} g{k}{i} 0",
-                f"{sense('d', kind, i)} bd{k} d{k}{i} 0",
-                f"{sense('s', kind, i)} bs{k} s{k}{i} 0",
-                f"{device_name(kind, i)} d{k}{i} g{k}{i} s{k}{i} bb{k} {device['model']} "
+                f"{sense('g', kind, i)} bg{letter} g{letter}{i} 0",
+                f"{sense('d', kind, i)} bd{letter} d{letter}{i} 0",
+                f"{sense('s', kind, i)} bs{letter} s{letter}{i} 0",
+                f"{device_name(kind, i)} d{letter}{i} g{letter}{i} s{letter}{i} bb{letter} {device['model']} "
                 f"{device['sizes'][i]}",
             ]
             outputs.append(sense("d", kind, i))
@@ -366,9 +365,8 @@ def parse_run(folder, plan):
     """per-kind arrays from one corner's ngspice output"""
     folder = Path(folder)
     shape = (len(plan["vsb"]), len(plan["vds"]), len(plan["vgs"]))
-    temp_k = plan["temp"] + 273.15
     omega = 2 * math.pi * plan["ac_freq"]
-    f1, f2 = plan["noise_freqs"]
+    low_freq, high_freq = plan["noise_freqs"]
     fref = plan["flicker_fref"]
 
     op_path = folder / "op.dat"
@@ -382,32 +380,32 @@ def parse_run(folder, plan):
         check_bias(path, header, data, plan, 1)
         ac[terminal] = (header, data, path)
 
-    path = folder / "noise.dat"
-    noise_header, noise = read_wrdata(path)
-    check_bias(path, noise_header, noise, plan, 2)
+    noise_path = folder / "noise.dat"
+    noise_header, noise = read_wrdata(noise_path)
+    check_bias(noise_path, noise_header, noise, plan, 2)
     freq = noise[:, 0]
-    if not (np.allclose(freq[0::2], f1, rtol=1e-6) and np.allclose(freq[1::2], f2, rtol=1e-6)):
-        raise ValueError(f"{path}: the noise frequencies are not {f1} and {f2} Hz in turn")
+    if not (np.allclose(freq[0::2], low_freq, rtol=1e-6) and np.allclose(freq[1::2], high_freq, rtol=1e-6)):
+        raise ValueError(f"{noise_path}: the noise frequencies are not {low_freq} and {high_freq} Hz in turn")
 
     def complex_current(terminal, name):
-        header, data, p = ac[terminal]
-        re_, im_ = pick(header, data, name, p, parts=2)
-        return re_ + 1j * im_
+        header, data, path = ac[terminal]
+        real, imag = pick(header, data, name, path, parts=2)
+        return real + 1j * imag
 
     results = {}
     for kind, device in plan["devices"].items():
         width = device["width"]
-        arrays = {key: np.empty((len(device["lengths"]),) + shape) for key in ARRAY_KEYS}
-        for i, mpath in enumerate(device["paths"]):
+        arrays = {key: np.empty((len(device["lengths"]),) + shape) for key in STORED_KEYS}
+        for i, path in enumerate(device["paths"]):
+            where = f"{kind} L={device['lengths'][i]}"
             drain = pick(op_header, op, f"i({sense('d', kind, i)})", op_path)[0]
-            ident = np.abs(drain)
-            if np.any(ident <= 0):
-                raise ValueError(f"{op_path}: {kind} L={device['lengths'][i]} has zero drain current")
+            current = np.abs(drain)
+            if np.any(current <= 0):
+                raise ValueError(f"{op_path}: {where} has zero drain current")
             vth = np.abs(pick(op_header, op, f"vth_{kind[0]}{i}", op_path)[0])
 
-            # ngspice's @m[gm] is taken inside the model's series resistances and @m[cgg]
-            # leaves out the overlap, so gm and the capacitances come from the AC
-            # terminal currents. The signs are the same for the pfet.
+            # @m[gm] is taken inside the series resistances and @m[cgg] leaves out the
+            # overlap, so both come from the terminal currents instead
             gm = complex_current("g", f"i({sense('d', kind, i)})").real
             cgg = complex_current("g", f"i({sense('g', kind, i)})").imag / omega
             gds = complex_current("d", f"i({sense('d', kind, i)})").real
@@ -416,53 +414,52 @@ def parse_run(folder, plan):
             # a source step moves vgs, vds and vbs together
             gmb = -complex_current("s", f"i({sense('d', kind, i)})").real - gm - gds
             if np.any(cgg <= 0):
-                raise ValueError(f"{folder}: {kind} L={device['lengths'][i]} has a gate capacitance <= 0")
+                raise ValueError(f"{folder}: {where} has a gate capacitance <= 0")
 
-            # noise parts in A^2/Hz; PSP names its two flicker parts (channel and edge)
-            # alike, so parts of one name are summed
+            # PSP names its channel and edge flicker parts alike, so parts of one name add
             names = device["noise"]
-            prefix = names["part"].format(path=mpath, part="")
-            parts = {name[len(prefix):]: sum(noise[:, k] ** 2 for k in idx)
-                     for name, idx in columns(noise_header).items() if name.startswith(prefix)}
+            prefix = names["part"].format(path=path, part="")
+            parts = {name[len(prefix):]: sum(noise[:, k] ** 2 for k in index)
+                     for name, index in columns(noise_header).items() if name.startswith(prefix)}
             flicker_names = [name for name in names["flicker"] if name in parts]
             if not flicker_names or len(parts) < 2:
-                raise ValueError(f"{path}: no noise contributions for {mpath} "
+                raise ValueError(f"{noise_path}: no noise contributions for {path} "
                                  f"(no column {prefix}{names['flicker'][0]})")
-            white_both = sum(v for name, v in parts.items() if name not in flicker_names)
+            white_both = sum(value for name, value in parts.items() if name not in flicker_names)
             flicker = sum(parts[name] for name in flicker_names)
-            total = pick(noise_header, noise, names["total"].format(path=mpath), path)[0] ** 2
+            for name, values in (("white", white_both), ("flicker", flicker)):
+                bad = int(np.count_nonzero(values <= 0))
+                if bad:
+                    raise ValueError(f"{noise_path}: the {name} noise of {where} is not positive in "
+                                     f"{bad} of {len(values)} rows")
+            total = pick(noise_header, noise, names["total"].format(path=path), noise_path)[0] ** 2
             if not np.allclose(white_both + flicker, total, rtol=1e-4, atol=0):
-                raise ValueError(f"{path}: the noise parts of {mpath} do not add up to its total")
+                raise ValueError(f"{noise_path}: the noise parts of {path} do not add up to its total")
             white = white_both[0::2]
 
-            # the sky130 bins have flicker exponents of 0.84 to 1.2, so ef is fitted
-            # from the two frequencies and sfl_w is referred to flicker_fref
-            fl1, fl2 = flicker[0::2], flicker[1::2]
-            with np.errstate(divide="ignore", invalid="ignore"):
-                ef = np.where((fl1 > 0) & (fl2 > 0), np.log(fl1 / np.where(fl2 > 0, fl2, 1)) / math.log(f2 / f1), 1.0)
-            s_ref = fl1 * (f1 / fref) ** ef
+            # exponent from the two frequencies, density referred to flicker_fref
+            flicker_low, flicker_high = flicker[0::2], flicker[1::2]
+            exponent = np.log(flicker_low / flicker_high) / math.log(high_freq / low_freq)
+            at_fref = flicker_low * (low_freq / fref) ** exponent
 
             values = {
-                "id_w": ident / width,
-                "gm_id": gm / ident,
-                "gds_id": gds / ident,
-                "gmb_id": gmb / ident,
+                "id_w": current / width,
+                "gm_id": gm / current,
+                "gds_id": gds / current,
+                "gmb_id": gmb / current,
                 "cgg_w": cgg / width,
                 "cgs_w": cgs / width,
                 "cgd_w": cgd / width,
                 "ft": gm / (2 * math.pi * cgg),
                 "sth_w": white / width,
-                "sfl_w": s_ref * fref / width,
-                "vgs": np.tile(plan["vgs"], shape[0] * shape[1]),
+                "sfl_w": at_fref * fref / width,
                 "vth": vth,
-                "ef": ef,
-                "gamma": white / (4 * BOLTZMANN * temp_k * np.where(gm > 0, gm, np.nan)),
+                "ef": exponent,
             }
-            values["gamma"] = np.nan_to_num(values["gamma"], nan=0.0)
-            for key in ARRAY_KEYS:
+            for key in STORED_KEYS:
                 array = np.asarray(values[key], dtype=float).reshape(shape)
                 if not np.all(np.isfinite(array)):
-                    raise ValueError(f"{folder}: {kind} L={device['lengths'][i]}: {key} is not finite")
+                    raise ValueError(f"{folder}: {where}: {key} is not finite")
                 arrays[key][i] = array
         results[kind] = arrays
     return results
@@ -610,10 +607,9 @@ class Table:
         if key not in self._branches:
             g = self.arrays["gm_id"][i, b, j]
 
-            # Walk down from the top of VGS until gm/ID drops BRANCH_TOLERANCE below the
-            # best so far. The sky130 pfet has a second gm/ID hump of a few per cent in
-            # moderate inversion at short L, and the branch ends at its top. Smaller
-            # ripples are crossed and thinned so that gm/ID falls strictly.
+            # the sky130 pfet has a second gm/ID hump of a few per cent in moderate
+            # inversion at short L, so the branch ends at its top; smaller ripples are
+            # crossed and thinned until gm/ID falls strictly
             k = len(g) - 1
             best = g[k]
             while k > 0 and g[k - 1] >= best * (1 - BRANCH_TOLERANCE) and g[k - 1] > 0:
@@ -645,8 +641,13 @@ class Table:
 
     def _curve_at_vgs(self, i, b, j, vgs):
         k0, k1, t = self._bracket(self.vgs, vgs, "vgs")
-        return {key: self._mix(self.arrays[key][i, b, j, k0], self.arrays[key][i, b, j, k1], t, key)
-                for key in ARRAY_KEYS}
+        values = {key: self._mix(self.arrays[key][i, b, j, k0], self.arrays[key][i, b, j, k1], t, key)
+                  for key in ARRAY_KEYS}
+        if 0.0 < t < 1.0:
+            values["id_w"], values["gm_id"] = hermite(
+                self.arrays["id_w"][i, b, j, [k0, k1]], self.arrays["gm_id"][i, b, j, [k0, k1]],
+                self.vgs[k1] - self.vgs[k0], t)
+        return values
 
     def _neighbours(self, l, vsb, vds):
         return (self._bracket(self.l, l, "l"), self._bracket(self.vsb, vsb, "vsb"),
@@ -671,6 +672,11 @@ class Table:
                 return self._mix(at_vds(i, b0), at_vds(i, b1), tb, key)
 
             out[key] = float(self._mix(at_vsb(i0), at_vsb(i1), tl, key))
+
+        # undefined where the device is off and gm is not positive
+        gm_w = out["gm_id"] * out["id_w"]
+        kelvin = float(self.meta["temp"]) + 273.15
+        out["gamma"] = out["sth_w"] / (4 * BOLTZMANN * kelvin * gm_w) if gm_w > 0 else math.nan
         return out
 
     def lookup(self, gm_id, l, vds, vsb=0.0):
@@ -687,6 +693,16 @@ class Table:
         return self._blend(l, vsb, vds, lambda i, b, j: self._curve_at_vgs(i, b, j, vgs))
 
 
+def hermite(current, slope, step, t):
+    """ln ID between two points as a cubic with gm/ID as its slope, and its slope"""
+    y0, y1 = math.log(current[0]), math.log(current[1])
+    m0, m1 = slope[0] * step, slope[1] * step
+    t2, t3 = t * t, t * t * t
+    value = (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * m0 + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * m1
+    rate = (6 * t2 - 6 * t) * y0 + (3 * t2 - 4 * t + 1) * m0 + (6 * t - 6 * t2) * y1 + (3 * t2 - 2 * t) * m1
+    return math.exp(value), rate / step
+
+
 def load_table(kit, kind, corner, folder=None):
     if isinstance(kit, str):
         kit = load_kit(kit)
@@ -701,3 +717,70 @@ def load_table(kit, kind, corner, folder=None):
         raise ValueError(f"{path} holds kit {table.meta.get('kit')}, {table.meta.get('kind')}, "
                          f"corner {table.meta.get('corner')}, not {kit.name}, {kind}, {corner}")
     return table
+
+
+def point_deck(kit, corner, kind, points, width):
+    """one device per bias point, each on its own gate, drain and source"""
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    model = kit.device(kind)["model"]
+    sign = -1.0 if kind == "pmos" else 1.0
+    freq = float(setting(kit, "table_ac_freq"))
+    lines = [f"* kutsizer direct points: kit {kit.name}, {kind}, corner {corner['name']}"]
+    lines += kit.library_lines(corner)
+    lines.append(f".temp {number(float(corner['temp']))}")
+    for n, point in enumerate(points):
+        vgs, vds, vsb = (float(point[key]) for key in ("vgs", "vds", "vsb"))
+        sizes = instance_sizes(kit, kind, point["l"], width)
+        lines += [
+            f"vg{n} g{n} 0 dc {number(sign * vgs)} ac 1",
+            f"vd{n} d{n} 0 dc {number(sign * vds)}",
+            f"vb{n} b{n} 0 dc {number(-sign * vsb)}",
+            f"xp{n} d{n} g{n} 0 b{n} {model} {sizes}",
+        ]
+    count = len(points)
+    currents = " ".join(f"i(vd{n})" for n in range(count))
+    gates = " ".join(f"i(vg{n})" for n in range(count))
+    lines += [
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "op",
+        f"wrdata points_op.dat {currents}",
+        f"ac lin 1 {number(freq)} {number(freq)}",
+        f"wrdata points_ac.dat {currents} {gates}",
+        "echo kutsizer points done",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_points(kit, corner, kind, points, folder):
+    """ID, gm and cgg of single devices at the given bias points, from their terminal currents"""
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind {kind}: use one of {', '.join(KINDS)}")
+    if not points:
+        raise ValueError("no bias point to simulate")
+    width = float(kit.device(kind)["finger_width"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("points_op.dat", "points_ac.dat"):
+        (folder / name).unlink(missing_ok=True)
+    text = run_ngspice(point_deck(kit, corner, kind, points, width), folder, name="points",
+                       spiceinit=kit.spice_init())
+    if "kutsizer points done" not in text:
+        raise SpiceError(f"ngspice stopped before the end of the point run in {folder}")
+    omega = 2 * math.pi * float(setting(kit, "table_ac_freq"))
+    op_path, ac_path = folder / "points_op.dat", folder / "points_ac.dat"
+    op_header, op = read_wrdata(op_path)
+    ac_header, ac = read_wrdata(ac_path)
+    if len(op) != 1 or len(ac) != 1:
+        raise ValueError(f"{folder}: the point run wrote {len(op)} op and {len(ac)} ac rows, expected one each")
+    results = []
+    for n in range(len(points)):
+        drain = pick(op_header, op, f"i(vd{n})", op_path)[0][0]
+        drain_real, _ = (part[0] for part in pick(ac_header, ac, f"i(vd{n})", ac_path, parts=2))
+        _, gate_imag = (part[0] for part in pick(ac_header, ac, f"i(vg{n})", ac_path, parts=2))
+        results.append({"id": abs(drain), "gm": abs(drain_real), "cgg": abs(gate_imag) / omega, "w": width})
+    return results

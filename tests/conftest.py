@@ -52,3 +52,21 @@ def reduced_tables(tmp_path_factory):
         return built[name]
 
     return get
+
+
+def listed_misses(prefix):
+    """names of the kutsizer:miss rows of signoff/pending that start with prefix"""
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    names = [row.split()[0][len("kutsizer:miss:"):] for row in rows if row.startswith("kutsizer:miss:")]
+    return {name for name in names if name.startswith(prefix)}
+
+
+# figures that tests hand to the summary at the end of the run
+FIGURES = []
+
+
+def pytest_terminal_summary(terminalreporter):
+    if FIGURES:
+        terminalreporter.section("figures")
+        for line in FIGURES:
+            terminalreporter.write_line(line)

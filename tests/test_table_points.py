@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from kutsizer import tables
+
+from conftest import FIGURES, SIZED_LENGTHS, listed_misses
+
+LIMITS = {"id": 0.02, "gm": 0.02, "cgg": 0.05}
+COUNT = 20
+SEEDS = {("sky130", "nmos"): 130, ("sky130", "pmos"): 131, ("sg13g2", "nmos"): 1320, ("sg13g2", "pmos"): 1321}
+
+
+def bias_points(kit, kind):
+    """random points off the grid at tt: VGS 0.35 to 1.5 V, VDS 0.15 to 1.6 V, both at most vdd"""
+    vdd = float(kit.corner("tt")["vdd"])
+    rng = np.random.default_rng(SEEDS[(kit.name, kind)])
+    return [{"l": float(rng.choice(SIZED_LENGTHS[kit.name])), "vgs": float(rng.uniform(0.35, min(1.5, vdd))),
+             "vds": float(rng.uniform(0.15, min(1.6, vdd))), "vsb": 0.0} for _ in range(COUNT)]
+
+
+def gm_id_points(table, kit, kind):
+    """random gm/ID of 5 to 20 at random L and VDS, each where the curve reaches it"""
+    vdd = float(kit.corner("tt")["vdd"])
+    rng = np.random.default_rng(SEEDS[(kit.name, kind)] + 7)
+    points = []
+    while len(points) < COUNT:
+        length = float(rng.choice(SIZED_LENGTHS[kit.name]))
+        vds = float(rng.uniform(0.15, min(1.6, vdd)))
+        gm_id = float(rng.uniform(5.0, 20.0))
+        low, high = table.gm_id_span(l=length, vds=vds)
+        if low <= gm_id <= high:
+            point = table.lookup(gm_id=gm_id, l=length, vds=vds)
+            points.append(({"l": length, "vgs": point["vgs"], "vds": vds, "vsb": 0.0}, point))
+    return points
+
+
+def errors(predicted, simulated):
+    width = simulated["w"]
+    current = predicted["id_w"] * width
+    return {"id": current / simulated["id"] - 1,
+            "gm": predicted["gm_id"] * current / simulated["gm"] - 1,
+            "cgg": predicted["cgg_w"] * width / simulated["cgg"] - 1}
+
+
+def judge(name, kit, kind, pairs, figures=FIGURES):
+    """misses must be exactly the listed ones, and the worst figures go to the summary"""
+    worst = {key: 0.0 for key in LIMITS}
+    missed = set()
+    lines = []
+    for n, (bias, predicted, simulated) in enumerate(pairs):
+        error = errors(predicted, simulated)
+        for key, value in error.items():
+            if abs(value) > abs(worst[key]):
+                worst[key] = value
+        if any(abs(error[key]) > LIMITS[key] for key in LIMITS):
+            label = f"{name}_{n:02d}"
+            missed.add(label)
+            lines.append(f"{label} at L={bias['l']:g} VGS={bias['vgs']:.3f} VDS={bias['vds']:.3f}: "
+                         + ", ".join(f"{key} {value:+.2%}" for key, value in error.items()))
+    figures.append(f"table points {kit.name} {kind} {name.split('_')[-1]}: worst "
+                   + ", ".join(f"{key} {worst[key]:+.2%}" for key in LIMITS)
+                   + f" over {len(pairs)} points, {len(missed)} missed")
+    listed = listed_misses(f"{name}_")
+    assert missed == listed, ("points past the limits that signoff/pending does not list, or listed points "
+                              "that now pass: " + "; ".join(lines) + f" (listed: {sorted(listed)})")
+
+
+@pytest.mark.parametrize("kind", tables.KINDS)
+def test_random_bias_points_match_ngspice(sized_kit, kind, tmp_path):
+    table = tables.load_table(sized_kit, kind, "tt")
+    points = bias_points(sized_kit, kind)
+    simulated = tables.simulate_points(sized_kit, "tt", kind, points, tmp_path)
+    predicted = [table.at_vgs(**point) for point in points]
+    judge(f"table_{sized_kit.name}_{kind}_vgs", sized_kit, kind, list(zip(points, predicted, simulated)))
+
+
+@pytest.mark.parametrize("kind", tables.KINDS)
+def test_random_gm_id_points_match_ngspice(sized_kit, kind, tmp_path):
+    table = tables.load_table(sized_kit, kind, "tt")
+    drawn = gm_id_points(table, sized_kit, kind)
+    simulated = tables.simulate_points(sized_kit, "tt", kind, [bias for bias, _ in drawn], tmp_path)
+    judge(f"table_{sized_kit.name}_{kind}_gmid", sized_kit, kind,
+          [(bias, point, result) for (bias, point), result in zip(drawn, simulated)])
+
+
+def made_up(id_error=0.0, gm_error=0.0, cgg_error=0.0):
+    simulated = {"id": 1.0, "gm": 1.0, "cgg": 1.0, "w": 1.0}
+    predicted = {"id_w": 1.0 + id_error, "gm_id": (1.0 + gm_error) / (1.0 + id_error), "cgg_w": 1.0 + cgg_error}
+    return ({"l": 1.0, "vgs": 1.0, "vds": 1.0}, predicted, simulated)
+
+
+class MadeUpKit:
+    name = "nokit"
+
+
+@pytest.mark.parametrize("errors_", [{"id_error": 0.0201}, {"id_error": -0.0201}, {"gm_error": 0.0201},
+                                     {"gm_error": -0.0201}, {"cgg_error": 0.0501}, {"cgg_error": -0.0501}])
+def test_point_just_past_a_limit_is_a_miss(errors_):
+    pairs = [made_up(), made_up(**errors_)]
+    with pytest.raises(AssertionError, match=r"table_nokit_nmos_check_01 at L=1"):
+        judge("table_nokit_nmos_check", MadeUpKit, "nmos", pairs, figures=[])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_points_just_inside_the_limits_pass(order):
+    figures = []
+    pairs = [made_up(id_error=0.0199, gm_error=-0.015), made_up(cgg_error=-0.0499), made_up(gm_error=0.0199)]
+    judge("table_nokit_nmos_check", MadeUpKit, "nmos", pairs[::order], figures=figures)
+    assert figures == ["table points nokit nmos check: worst id +1.99%, gm +1.99%, cgg -4.99% over 3 points, "
+                       "0 missed"]

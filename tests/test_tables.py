@@ -236,21 +236,21 @@ def test_lookup_between_vsb_points_is_linear(kit, built, kind):
     assert 0 < span[0] < 10 < span[1]
 
 
-@pytest.mark.parametrize("request_", [
-    {"gm_id": 10, "l": 0.1, "vds": 0.4},
-    {"gm_id": 10, "l": 1.5, "vds": 0.4},
-    {"gm_id": 10, "l": 0.5, "vds": 0.05},
-    {"gm_id": 10, "l": 0.5, "vds": 1.8},
-    {"gm_id": 10, "l": 0.5, "vds": 0.4, "vsb": -0.1},
-    {"gm_id": 10, "l": 0.5, "vds": 0.4, "vsb": 0.9},
-    {"gm_id": 60, "l": 0.5, "vds": 0.4},
-    {"gm_id": 0.2, "l": 0.5, "vds": 0.4},
-    {"gm_id": -3, "l": 0.5, "vds": 0.4},
-    {"gm_id": float("nan"), "l": 0.5, "vds": 0.4},
+@pytest.mark.parametrize("request_, message", [
+    ({"gm_id": 10, "l": 0.1, "vds": 0.4}, "l=0.1 is outside"),
+    ({"gm_id": 10, "l": 1.5, "vds": 0.4}, "l=1.5 is outside"),
+    ({"gm_id": 10, "l": 0.5, "vds": 0.05}, "vds=0.05 is outside"),
+    ({"gm_id": 10, "l": 0.5, "vds": 1.8}, "vds=1.8 is outside"),
+    ({"gm_id": 10, "l": 0.5, "vds": 0.4, "vsb": -0.1}, "vsb=-0.1 is outside"),
+    ({"gm_id": 10, "l": 0.5, "vds": 0.4, "vsb": 0.9}, "vsb=0.9 is outside"),
+    ({"gm_id": 60, "l": 0.5, "vds": 0.4}, "gm/ID=60 1/V is not reached"),
+    ({"gm_id": 0.2, "l": 0.5, "vds": 0.4}, "gm/ID=0.2 1/V is not reached"),
+    ({"gm_id": -3, "l": 0.5, "vds": 0.4}, "must be a positive number"),
+    ({"gm_id": float("nan"), "l": 0.5, "vds": 0.4}, "must be a positive number"),
 ])
-def test_lookup_outside_range_fails(kit, built, request_):
+def test_lookup_outside_range_fails(kit, built, request_, message):
     t = table(kit, built, "nmos")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=message):
         t.lookup(**request_)
 
 

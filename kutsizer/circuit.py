@@ -73,8 +73,11 @@ class Instance:
 
 @dataclass(frozen=True)
 class Block:
-    """a block of the channel. cell(sizes) builds its Cell, draw(canvas, cell, sizes, drawn) gives its layout
-    cell and tracks, size(kit, design) its entry in sizes.json and report(kit, entry) its part of sizing.md"""
+    """a block of the channel and its builders
+
+    cell(sizes) builds the Cell, draw(canvas, cell, sizes, drawn) the layout cell and its tracks,
+    size(kit, design) the entry in sizes.json and report(kit, entry) the part of sizing.md.
+    """
     name: str
     cell: object
     draw: object

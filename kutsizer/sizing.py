@@ -34,7 +34,7 @@ def read_design(kit, file=None):
 
 
 def mim_side(mim, farad):
-    """side of a square mim of this capacitance, on the kit's 0.05 um size step"""
+    """side of a square mim of this capacitance, on the kit's size step"""
     area = float(mim["density_ff_um2"])
     grow = float(mim.get("grow_um", 0.0))
     edge = float(mim.get("perimeter_ff_um", 0.0))
@@ -43,7 +43,10 @@ def mim_side(mim, farad):
     target = farad * 1e15
     a, b, c = area, 2 * area * grow + 4 * edge, area * grow ** 2 - target
     side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    return max(float(mim["min_side"]), round(side / 0.05) * 0.05)
+    if "size_step" not in mim:
+        raise KitError("the kit's mim device gives no size_step")
+    step = float(mim["size_step"])
+    return max(float(mim["min_side"]), round(side / step) * step)
 
 
 def mim_farad(mim, side):

@@ -608,8 +608,8 @@ class Table:
             g = self.arrays["gm_id"][i, b, j]
 
             # the sky130 pfet has a second gm/ID hump of a few per cent in moderate
-            # inversion at short L, so the branch ends at its top; smaller ripples are
-            # crossed and thinned until gm/ID falls strictly
+            # inversion at short L, so the branch ends at its top, and smaller ripples
+            # are crossed and thinned until gm/ID falls strictly
             k = len(g) - 1
             best = g[k]
             while k > 0 and g[k - 1] >= best * (1 - BRANCH_TOLERANCE) and g[k - 1] > 0:

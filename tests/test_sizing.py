@@ -94,7 +94,7 @@ def test_worst_swing_in_both_orders():
 
 
 def test_worst_swing_of_nothing_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="no corner to judge the swing at"):
         sizing.worst_swing([])
 
 
@@ -165,7 +165,7 @@ def test_garbled_design_fails(tmp_path):
 
 def test_missing_tables_fail(tmp_path):
     kit = project_copy(tmp_path)
-    with pytest.raises((KitError, ValueError, FileNotFoundError)):
+    with pytest.raises(ValueError, match="no table .*nmos_tt.npz: run 'kutsizer tables --kit sky130' first"):
         sizing.run(kit, REGISTRY)
 
 
@@ -226,7 +226,7 @@ def test_bad_kit_override_fails(tmp_path, text, message):
 
 def test_mim_side_with_perimeter_against_hand_calculation():
     # 1.5 fF/um2 and 0.04 fF/um: 500 fF gives s = (-0.16 + sqrt(0.16^2 + 4 * 1.5 * 500)) / 3 = 18.204 um
-    mim = {"density_ff_um2": 1.5, "perimeter_ff_um": 0.04, "min_side": 1.14}
+    mim = {"density_ff_um2": 1.5, "perimeter_ff_um": 0.04, "min_side": 1.14, "size_step": 0.05}
     assert sizing.mim_side(mim, 500e-15) == pytest.approx(18.2)
     assert sizing.mim_farad(mim, 18.2) * 1e15 == pytest.approx(1.5 * 18.2 ** 2 + 0.16 * 18.2)
     assert sizing.mim_side(mim, 1e-15) == 1.14
@@ -234,6 +234,11 @@ def test_mim_side_with_perimeter_against_hand_calculation():
 
 def test_mim_side_with_grown_edges_against_hand_calculation():
     # sky130 form: 2 fF/um2 over (s + 0.15)^2, so 500 fF gives s = sqrt(250) - 0.15 = 15.66 um
-    mim = {"density_ff_um2": 2.0, "grow_um": 0.15, "min_side": 2.0}
+    mim = {"density_ff_um2": 2.0, "grow_um": 0.15, "min_side": 2.0, "size_step": 0.05}
     assert sizing.mim_side(mim, 500e-15) == pytest.approx(15.65)
     assert sizing.mim_farad(mim, 15.65) * 1e15 == pytest.approx(2.0 * 15.8 ** 2)
+
+
+def test_mim_without_size_step_fails():
+    with pytest.raises(KitError, match="gives no size_step"):
+        sizing.mim_side({"density_ff_um2": 2.0, "min_side": 2.0}, 500e-15)

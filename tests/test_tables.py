@@ -165,8 +165,8 @@ def test_point_matches_direct_simulation(kit, built, tmp_path, kind, length, vgs
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("length", LENGTHS)
 def test_thermal_noise_near_long_channel_estimate(kit, built, kind, length):
-    # A wrong width, square or unit would put gamma far from one. BSIM4 tnoimod=1
-    # with rnoia 0.94 gives gamma near 2 for the nfet and near 1 for the pfet here.
+    # a wrong width, square or unit would put gamma far from one, and BSIM4 tnoimod=1
+    # with rnoia 0.94 gives about 2 for the nfet and 1 for the pfet
     t = table(kit, built, kind)
     point = t.lookup(gm_id=8, l=length, vds=0.9)
     gm_w = point["gm_id"] * point["id_w"]

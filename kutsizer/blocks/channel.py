@@ -9,7 +9,7 @@ CHANNEL_NETS = {"out": "csa_out"}
 
 
 def channel_cell(csa):
-    """the top cell; it grows a port for every block input that no other block drives yet"""
+    """the top cell, with a port for every block input that no other block drives yet"""
     pins = {name: CHANNEL_NETS.get(name, name) for name in csa.port_names()}
     ports = [Port(pins[port.name], port.direction) for port in csa.ports]
     return Cell(name="channel", ports=ports, devices=[Instance("xcsa", csa, pins)])

@@ -164,8 +164,9 @@ def size_feedback(kit, design, first, swing):
     rf = spec["fall_ns"] * 1e-9 / cf
     res = kit.device("res")
     length = (rf - float(res.get("head_ohm", 0.0))) / res["ohm_per_um"]
-    segments = 2 * max(1, math.ceil(length / 40.0))
-    length = round(length / 0.05) * 0.05
+    segments = 2 * max(1, math.ceil(length / float(res["max_segment"])))
+    step = float(res["size_step"])
+    length = round(length / step) * step
 
     nmos = load_table(kit, "nmos", first["corner"])
     width_n, _ = finger_widths(kit)

@@ -15,22 +15,21 @@ class Spacing:
     """distances of the placement and the channel, all from the kit's rules"""
 
     def __init__(self, canvas):
-        c = canvas
-        r = c.r
-        edge_spaces = [r("active_space"), r("implant_space"), r("poly_space"), r("local_space"),
-                       r("route1_space"), r("route2_space")]
-        self.device = c.snap_up(max(edge_spaces))
-        self.ring = c.snap_up(r("implant_enclosure") + max(edge_spaces + [r("implant_gate_space")]))
-        self.double_ring = max(self.ring, c.snap_up(c.tap_well_margin() + r("well_ptap_space")))
-        self.group = max(self.ring, self.device, c.snap_up(r("well_space")))
-        self.track_width = max(c.pad, c.pad_side(TRACK, area=False))
-        self.track_space = r(f"{TRACK}_space")
+        rule = canvas.rule
+        edge_spaces = [rule("active_space"), rule("implant_space"), rule("poly_space"), rule("local_space"),
+                       rule("route1_space"), rule("route2_space")]
+        self.device = canvas.snap_up(max(edge_spaces))
+        self.ring = canvas.snap_up(rule("implant_enclosure") + max(edge_spaces + [rule("implant_gate_space")]))
+        self.double_ring = max(self.ring, canvas.snap_up(canvas.tap_well_margin() + rule("well_ptap_space")))
+        self.group = max(self.ring, self.device, canvas.snap_up(rule("well_space")))
+        self.track_width = max(canvas.pad, canvas.pad_side(TRACK, area=False))
+        self.track_space = rule(f"{TRACK}_space")
 
         # tracks sit a track width apart beyond the space rule, which keeps the coupling
         # between neighbours (in and out above all) small against the feedback capacitor
-        self.track_pitch = c.snap_up(2 * self.track_width + self.track_space)
-        self.track_length = c.snap_up(max(2 * c.pad, r(f"{TRACK}_area") / self.track_width))
-        self.channel = c.snap_up(max(c.pad_side(TRACK), c.pad) / 2 + self.track_space + self.track_width / 2)
+        self.track_pitch = canvas.snap_up(2 * self.track_width + self.track_space)
+        self.track_length = canvas.snap_up(max(2 * canvas.pad, rule(f"{TRACK}_area") / self.track_width))
+        self.channel = canvas.snap_up(max(canvas.pad_side(TRACK), canvas.pad) / 2 + self.track_space + self.track_width / 2)
 
 
 def device_part(canvas, device, segments=2):
@@ -44,7 +43,7 @@ def device_part(canvas, device, segments=2):
 
 
 def place(canvas, top, part, x, y):
-    """places part with its box's lower left corner at x, y; returns the offset"""
+    """place part with its lower left corner at x, y and return the offset"""
     dx = x - part.box[0]
     dy = y - part.box[1]
     top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(canvas.dbu(dx), canvas.dbu(dy))))
@@ -60,7 +59,7 @@ def union(boxes):
 
 
 def build_row(canvas, top, cell, groups, segments=None):
-    """places groups of devices in one row, with their rings; returns pins as (net, x, y)"""
+    """place groups of devices in one row with their rings, and return the pins as (net, x, y)"""
     segments = segments or {}
     spacing = Spacing(canvas)
     width = canvas.tap_width()
@@ -143,7 +142,7 @@ def route_channel(canvas, cell, pins, bottom, order=None):
     for net, x, y in pins:
         track_y = tracks[net][1]
         canvas.rect(cell, STUB, x - pad / 2, y - pad / 2, x + pad / 2, track_y + pad / 2)
-        canvas.square(cell, cut, x, track_y, canvas.r(f"{cut}_size"))
+        canvas.square(cell, cut, x, track_y, canvas.rule(f"{cut}_size"))
     return tracks
 
 

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from kutsizer.kit import KitError
 
-# roles that a kit may lack; shapes on them are left out there
+# roles a kit may lack, drawn only where it has them
 OPTIONAL_ROLES = {"n_implant", "p_implant", "poly_contact_mark", "res_implant", "res_n_implant",
                   "salicide_block", "extraction_block"}
 
@@ -43,14 +43,14 @@ class Canvas:
             if role not in self.layers:
                 raise KitError(f"kit {kit.name}: the stack names {role}, which has no layer")
         self.stack = stack
-        self.grid = round(self.r("grid") / self.layout.dbu)
+        self.grid = round(self.rule("grid") / self.layout.dbu)
         self.count = 0
 
         # landing pad of a pin, and the pitch at which two pins stay apart on every metal
         self.pad = max(self.pad_side(metal) for metal in self.metals[1:3])
-        self.pin_pitch = self.snap_up(self.pad + max(self.r(f"{metal}_space") for metal in self.metals[1:3]))
+        self.pin_pitch = self.snap_up(self.pad + max(self.rule(f"{metal}_space") for metal in self.metals[1:3]))
 
-    def r(self, name):
+    def rule(self, name):
         value = self.kit.rule(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise KitError(f"kit {self.kit.name}: rule {name} is not a number: {value!r}")
@@ -117,15 +117,15 @@ class Canvas:
     def pad_side(self, metal, area=True):
         """least square pad on metal that holds the cuts below and above it"""
         index = self.metals.index(metal)
-        needs = [self.r(f"{metal}_width")]
+        needs = [self.rule(f"{metal}_width")]
         if area:
-            needs.append(math.sqrt(self.r(f"{metal}_area")))
+            needs.append(math.sqrt(self.rule(f"{metal}_area")))
         if index > 0:
             cut = self.cuts[index - 1]
-            needs.append(self.r(f"{cut}_size") + 2 * self.r(f"{cut}_top_enclosure"))
+            needs.append(self.rule(f"{cut}_size") + 2 * self.rule(f"{cut}_top_enclosure"))
         if index < len(self.cuts):
             cut = self.cuts[index]
-            needs.append(self.r(f"{cut}_size") + 2 * self.r(f"{cut}_enclosure"))
+            needs.append(self.rule(f"{cut}_size") + 2 * self.rule(f"{cut}_enclosure"))
         return self.snap_up(max(needs))
 
     def via_stack(self, cell, x, y, bottom, top):
@@ -138,21 +138,21 @@ class Canvas:
             self.square(cell, metal, x, y, max(self.pad, self.pad_side(metal)))
             if index < high:
                 cut = self.cuts[index]
-                self.square(cell, cut, x, y, self.r(f"{cut}_size"))
+                self.square(cell, cut, x, y, self.rule(f"{cut}_size"))
 
     def tap_width(self):
-        r = self.r
-        return self.snap_up(max(r("contact_size") + 2 * r("contact_tap_enclosure"),
-                                r("cut1_size") + 2 * max(r("cut1_enclosure"), r("cut1_top_enclosure")),
-                                r("local_width"), r("route1_width"), r("active_width")))
+        rule = self.rule
+        return self.snap_up(max(rule("contact_size") + 2 * rule("contact_tap_enclosure"),
+                                rule("cut1_size") + 2 * max(rule("cut1_enclosure"), rule("cut1_top_enclosure")),
+                                rule("local_width"), rule("route1_width"), rule("active_width")))
 
     def tap_cut_pitch(self):
-        r = self.r
-        return self.snap_up(max(r("contact_size") + r("contact_space"), r("cut1_size") + r("cut1_space")))
+        rule = self.rule
+        return self.snap_up(max(rule("contact_size") + rule("contact_space"), rule("cut1_size") + rule("cut1_space")))
 
     def tap_well_margin(self):
         # the well around a tap strip keeps its own minimum width
-        return self.snap_up(max(self.r("well_tap_enclosure"), (self.r("well_width") - self.tap_width()) / 2))
+        return self.snap_up(max(self.rule("well_tap_enclosure"), (self.rule("well_width") - self.tap_width()) / 2))
 
     def bbox(self, cell):
         box = cell.dbbox()
@@ -162,156 +162,152 @@ class Canvas:
 def mos(canvas, kind, w, l, nf):
     """multi-finger transistor: gates strapped on poly above the active, sources on a local strap
     below it, drains on a route1 strap; pins on route2 along the top"""
-    c = canvas
-    r = c.r
+    rule = canvas.rule
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"no transistor of kind {kind}")
     if nf < 1:
         raise ValueError(f"a transistor needs at least one finger, not {nf}")
-    cell = c.new_cell(f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))
-    contact = r("contact_size")
-    cut = r("cut1_size")
-    active_margin = r("contact_active_enclosure")
-    local_column = c.snap_up(max(r("local_width"), contact, cut + 2 * r("cut1_enclosure")))
-    route_column = c.snap_up(max(r("route1_width"), cut + 2 * r("cut1_top_enclosure")))
+    cell = canvas.new_cell(f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))
+    contact = rule("contact_size")
+    cut = rule("cut1_size")
+    active_margin = rule("contact_active_enclosure")
+    local_column = canvas.snap_up(max(rule("local_width"), contact, cut + 2 * rule("cut1_enclosure")))
+    route_column = canvas.snap_up(max(rule("route1_width"), cut + 2 * rule("cut1_top_enclosure")))
 
     # local ends reach past the last contact of a column by the endcap rule (li.5, M1.c1)
-    overhang = max(0.0, r("local_contact_enclosure") - active_margin)
+    overhang = max(0.0, rule("local_contact_enclosure") - active_margin)
 
-    # finger pitch; the source-drain gap is kept to whole grid steps either side of its centre
-    gap = max(2 * r("contact_gate_space") + contact, local_column + r("local_space") - l, r("poly_space"))
-    gap = 2 * c.snap_up(gap / 2)
+    # finger pitch, with the source-drain gap in whole grid steps either side of its centre
+    gap = max(2 * rule("contact_gate_space") + contact, local_column + rule("local_space") - l, rule("poly_space"))
+    gap = 2 * canvas.snap_up(gap / 2)
     pitch = l + gap
-    end = c.snap_up(max(active_margin + contact / 2 + gap / 2, r("gate_extension")))
+    end = canvas.snap_up(max(active_margin + contact / 2 + gap / 2, rule("gate_extension")))
     length = 2 * end + nf * l + (nf - 1) * gap
     gates = [end + index * pitch for index in range(nf)]
     columns = [end - gap / 2 + index * pitch for index in range(nf + 1)]
 
     # active, implant and well
-    c.rect(cell, "active", 0, 0, length, w)
-    grow_x = r("implant_enclosure")
-    grow_y = max(grow_x, r("implant_gate_enclosure"))
-    c.rect(cell, "n_implant" if kind == "nmos" else "p_implant", -grow_x, -grow_y, length + grow_x, w + grow_y)
+    canvas.rect(cell, "active", 0, 0, length, w)
+    grow_x = rule("implant_enclosure")
+    grow_y = max(grow_x, rule("implant_gate_enclosure"))
+    canvas.rect(cell, "n_implant" if kind == "nmos" else "p_implant", -grow_x, -grow_y, length + grow_x, w + grow_y)
     if kind == "pmos":
-        margin = r("well_active_enclosure")
-        c.rect(cell, "well", -margin, -margin, length + margin, w + margin)
+        margin = rule("well_active_enclosure")
+        canvas.rect(cell, "well", -margin, -margin, length + margin, w + margin)
 
     # gate contacts clear the gate ends, the active and the local columns below
-    lift = max(r("gate_endcap") + r("contact_poly_enclosure"), r("poly_contact_active_space"),
-               overhang + r("local_space") + (local_column - contact) / 2)
-    if c.has("poly_contact_mark"):
-        lift = max(lift, r("poly_contact_mark_gate_space") + r("poly_contact_mark_enclosure"))
-    contact_bottom = w + c.snap_up(lift)
+    lift = max(rule("gate_endcap") + rule("contact_poly_enclosure"), rule("poly_contact_active_space"),
+               overhang + rule("local_space") + (local_column - contact) / 2)
+    if canvas.has("poly_contact_mark"):
+        lift = max(lift, rule("poly_contact_mark_gate_space") + rule("poly_contact_mark_enclosure"))
+    contact_bottom = w + canvas.snap_up(lift)
     contact_y = contact_bottom + contact / 2
-    strap_bottom = contact_bottom - r("contact_poly_enclosure")
-    strap_top = contact_bottom + contact + r("contact_poly_enclosure")
+    strap_bottom = contact_bottom - rule("contact_poly_enclosure")
+    strap_top = contact_bottom + contact + rule("contact_poly_enclosure")
     for x in gates:
-        c.rect(cell, "poly", x, -r("gate_endcap"), x + l, strap_top)
+        canvas.rect(cell, "poly", x, -rule("gate_endcap"), x + l, strap_top)
     strap_left, strap_right = gates[0], gates[-1] + l
-    shortfall = contact + 2 * r("contact_poly_enclosure") - (strap_right - strap_left)
+    shortfall = contact + 2 * rule("contact_poly_enclosure") - (strap_right - strap_left)
     if shortfall > 0:
-        strap_left -= c.snap_up(shortfall / 2)
-        strap_right += c.snap_up(shortfall / 2)
-    c.rect(cell, "poly", strap_left, strap_bottom, strap_right, strap_top)
-    poly_contacts = c.row(cell, "contact", contact, r("contact_space"), strap_left, strap_right, contact_y,
-                          r("contact_poly_enclosure"))
-    mark = r("poly_contact_mark_enclosure") if c.has("poly_contact_mark") else 0.0
-    c.rect(cell, "poly_contact_mark", poly_contacts[0] - contact / 2 - mark, contact_bottom - mark,
+        strap_left -= canvas.snap_up(shortfall / 2)
+        strap_right += canvas.snap_up(shortfall / 2)
+    canvas.rect(cell, "poly", strap_left, strap_bottom, strap_right, strap_top)
+    poly_contacts = canvas.row(cell, "contact", contact, rule("contact_space"), strap_left, strap_right, contact_y,
+                          rule("contact_poly_enclosure"))
+    mark = rule("poly_contact_mark_enclosure") if canvas.has("poly_contact_mark") else 0.0
+    canvas.rect(cell, "poly_contact_mark", poly_contacts[0] - contact / 2 - mark, contact_bottom - mark,
            poly_contacts[-1] + contact / 2 + mark, contact_bottom + contact + mark)
 
     # source and drain columns
-    source_top = -overhang - r("local_space")
+    source_top = -overhang - rule("local_space")
     source_bottom = source_top - local_column
     drain_bottom = contact_y - route_column / 2
     drain_top = contact_y + route_column / 2
-    cut_margin = max(r("cut1_enclosure"), r("cut1_top_enclosure"))
+    cut_margin = max(rule("cut1_enclosure"), rule("cut1_top_enclosure"))
     drains = []
     for index, x in enumerate(columns):
-        c.column(cell, "contact", contact, r("contact_space"), x, 0, w, active_margin)
+        canvas.column(cell, "contact", contact, rule("contact_space"), x, 0, w, active_margin)
         if index % 2 == 0:
-            c.rect(cell, "local", x - local_column / 2, source_bottom, x + local_column / 2, w + overhang)
+            canvas.rect(cell, "local", x - local_column / 2, source_bottom, x + local_column / 2, w + overhang)
         else:
-            c.rect(cell, "local", x - local_column / 2, -overhang, x + local_column / 2, w + overhang)
-            c.column(cell, "cut1", cut, r("cut1_space"), x, -overhang, w + overhang, cut_margin)
-            c.rect(cell, "route1", x - route_column / 2, -overhang, x + route_column / 2, drain_top)
+            canvas.rect(cell, "local", x - local_column / 2, -overhang, x + local_column / 2, w + overhang)
+            canvas.column(cell, "cut1", cut, rule("cut1_space"), x, -overhang, w + overhang, cut_margin)
+            canvas.rect(cell, "route1", x - route_column / 2, -overhang, x + route_column / 2, drain_top)
             drains.append(x)
 
     # pins along the top, a pin pitch apart and clear of the drain strap on route1
-    pin_y = c.snap_up(max(strap_top, drain_top) + c.pad / 2)
+    pin_y = canvas.snap_up(max(strap_top, drain_top) + canvas.pad / 2)
     drain_x = drains[len(drains) // 2]
-    clear = route_column / 2 + r("route1_space") + c.pad / 2
-    source_x = min(drains[0] - clear, drain_x - c.pin_pitch)
-    gate_x = max(drains[-1] + clear, drain_x + c.pin_pitch)
-    local_pad = c.snap_up(cut + 2 * r("cut1_enclosure"))
+    clear = route_column / 2 + rule("route1_space") + canvas.pad / 2
+    source_x = min(drains[0] - clear, drain_x - canvas.pin_pitch)
+    gate_x = max(drains[-1] + clear, drain_x + canvas.pin_pitch)
+    local_pad = canvas.snap_up(cut + 2 * rule("cut1_enclosure"))
 
     # source strap on local, up to its pin on route1
     source_y = (source_bottom + source_top) / 2
-    c.rect(cell, "local", min(source_x - local_pad / 2, columns[0] - local_column / 2), source_bottom,
+    canvas.rect(cell, "local", min(source_x - local_pad / 2, columns[0] - local_column / 2), source_bottom,
            columns[0::2][-1] + local_column / 2, source_top)
-    c.square(cell, "cut1", source_x, source_y, cut)
-    c.rect(cell, "route1", source_x - c.pad / 2, source_y - c.pad / 2, source_x + c.pad / 2, pin_y + c.pad / 2)
-    c.via_stack(cell, source_x, pin_y, "route1", "route2")
+    canvas.square(cell, "cut1", source_x, source_y, cut)
+    canvas.rect(cell, "route1", source_x - canvas.pad / 2, source_y - canvas.pad / 2, source_x + canvas.pad / 2, pin_y + canvas.pad / 2)
+    canvas.via_stack(cell, source_x, pin_y, "route1", "route2")
 
     # drain strap and pin
-    c.rect(cell, "route1", drains[0] - route_column / 2, drain_bottom, drains[-1] + route_column / 2, drain_top)
-    c.rect(cell, "route1", drain_x - c.pad / 2, drain_bottom, drain_x + c.pad / 2, pin_y + c.pad / 2)
-    c.via_stack(cell, drain_x, pin_y, "route1", "route2")
+    canvas.rect(cell, "route1", drains[0] - route_column / 2, drain_bottom, drains[-1] + route_column / 2, drain_top)
+    canvas.rect(cell, "route1", drain_x - canvas.pad / 2, drain_bottom, drain_x + canvas.pad / 2, pin_y + canvas.pad / 2)
+    canvas.via_stack(cell, drain_x, pin_y, "route1", "route2")
 
     # gate strap on local, out to its pin at the right
-    c.rect(cell, "local", poly_contacts[0] - contact / 2 - r("local_contact_enclosure"), contact_y - local_column / 2,
-           max(gate_x + local_pad / 2, poly_contacts[-1] + contact / 2 + r("local_contact_enclosure")),
+    canvas.rect(cell, "local", poly_contacts[0] - contact / 2 - rule("local_contact_enclosure"), contact_y - local_column / 2,
+           max(gate_x + local_pad / 2, poly_contacts[-1] + contact / 2 + rule("local_contact_enclosure")),
            contact_y + local_column / 2)
-    c.square(cell, "cut1", gate_x, contact_y, cut)
-    c.rect(cell, "route1", gate_x - c.pad / 2, contact_y - c.pad / 2, gate_x + c.pad / 2, pin_y + c.pad / 2)
-    c.via_stack(cell, gate_x, pin_y, "route1", "route2")
+    canvas.square(cell, "cut1", gate_x, contact_y, cut)
+    canvas.rect(cell, "route1", gate_x - canvas.pad / 2, contact_y - canvas.pad / 2, gate_x + canvas.pad / 2, pin_y + canvas.pad / 2)
+    canvas.via_stack(cell, gate_x, pin_y, "route1", "route2")
 
     pins = [Pin("s", source_x, pin_y), Pin("d", drain_x, pin_y), Pin("g", gate_x, pin_y)]
-    return Part(cell=cell, pins=pins, box=c.bbox(cell))
+    return Part(cell=cell, pins=pins, box=canvas.bbox(cell))
 
 
 def _cover_taps(canvas, cell, kind, x, y, width, height):
     """a tap patch with its implant, its contacts and cut1s, and local and route1 over it"""
-    c = canvas
-    r = c.r
-    c.rect(cell, "tap", x, y, x + width, y + height)
-    grow = r("implant_enclosure")
-    c.rect(cell, "p_implant" if kind == "p" else "n_implant", x - grow, y - grow, x + width + grow, y + height + grow)
-    c.rect(cell, "local", x, y, x + width, y + height)
-    c.rect(cell, "route1", x, y, x + width, y + height)
+    rule = canvas.rule
+    canvas.rect(cell, "tap", x, y, x + width, y + height)
+    grow = rule("implant_enclosure")
+    canvas.rect(cell, "p_implant" if kind == "p" else "n_implant", x - grow, y - grow, x + width + grow, y + height + grow)
+    canvas.rect(cell, "local", x, y, x + width, y + height)
+    canvas.rect(cell, "route1", x, y, x + width, y + height)
 
 
 def tap(canvas, kind, length):
     """contacted tap strip, 'p' on the substrate or 'n' in its own well, pin at the top"""
-    c = canvas
-    r = c.r
+    rule = canvas.rule
     if kind not in ("p", "n"):
         raise ValueError(f"no tap of kind {kind}")
-    cell = c.new_cell(f"tap_{kind}")
-    width = c.tap_width()
-    pitch = c.tap_cut_pitch()
-    _cover_taps(c, cell, kind, 0, 0, width, length)
-    c.column(cell, "contact", r("contact_size"), pitch - r("contact_size"), width / 2, 0, length, pitch / 2)
-    c.column(cell, "cut1", r("cut1_size"), pitch - r("cut1_size"), width / 2, 0, length, pitch / 2)
-    pin_y = c.snap_up(length + c.pad)
-    c.rect(cell, "route1", 0, 0, width, pin_y)
-    c.via_stack(cell, width / 2, pin_y, "route1", "route2")
+    cell = canvas.new_cell(f"tap_{kind}")
+    width = canvas.tap_width()
+    pitch = canvas.tap_cut_pitch()
+    _cover_taps(canvas, cell, kind, 0, 0, width, length)
+    canvas.column(cell, "contact", rule("contact_size"), pitch - rule("contact_size"), width / 2, 0, length, pitch / 2)
+    canvas.column(cell, "cut1", rule("cut1_size"), pitch - rule("cut1_size"), width / 2, 0, length, pitch / 2)
+    pin_y = canvas.snap_up(length + canvas.pad)
+    canvas.rect(cell, "route1", 0, 0, width, pin_y)
+    canvas.via_stack(cell, width / 2, pin_y, "route1", "route2")
     if kind == "n":
-        margin = c.tap_well_margin()
-        c.rect(cell, "well", -margin, -margin, width + margin, length + margin)
-    return Part(cell=cell, pins=[Pin("b", width / 2, pin_y)], box=c.bbox(cell))
+        margin = canvas.tap_well_margin()
+        canvas.rect(cell, "well", -margin, -margin, width + margin, length + margin)
+    return Part(cell=cell, pins=[Pin("b", width / 2, pin_y)], box=canvas.bbox(cell))
 
 
 def ring(canvas, kind, inner, name="ring", filled=False):
-    """contacted tap ring around the box inner; kind 'p' (substrate) or 'n' (well)"""
-    c = canvas
-    r = c.r
+    """contacted tap ring around the box inner, of kind p (substrate) or n (well)"""
+    rule = canvas.rule
     if kind not in ("p", "n"):
         raise ValueError(f"no ring of kind {kind}")
     x1, y1, x2, y2 = inner
     if x2 <= x1 or y2 <= y1:
         raise ValueError(f"a ring needs a box with area inside, not {inner}")
-    cell = c.new_cell(f"{name}_{kind}")
-    width = c.tap_width()
+    cell = canvas.new_cell(f"{name}_{kind}")
+    width = canvas.tap_width()
     sides = [
         (x1 - width, y1 - width, x2 + width, y1),
         (x1 - width, y2, x2 + width, y2 + width),
@@ -319,70 +315,69 @@ def ring(canvas, kind, inner, name="ring", filled=False):
         (x2, y1, x2 + width, y2),
     ]
     for sx1, sy1, sx2, sy2 in sides:
-        _cover_taps(c, cell, kind, sx1, sy1, sx2 - sx1, sy2 - sy1)
+        _cover_taps(canvas, cell, kind, sx1, sy1, sx2 - sx1, sy2 - sy1)
 
     # cuts along each side, clear of the corners
-    pitch = c.tap_cut_pitch()
+    pitch = canvas.tap_cut_pitch()
     half = width / 2
     for role in ("contact", "cut1"):
-        size = r(f"{role}_size")
+        size = rule(f"{role}_size")
         for y in (y1 - half, y2 + half):
-            c.row(cell, role, size, pitch - size, x1, x2, y, pitch / 2)
+            canvas.row(cell, role, size, pitch - size, x1, x2, y, pitch / 2)
         for x in (x1 - half, x2 + half):
-            c.column(cell, role, size, pitch - size, x, y1, y2, pitch / 2)
+            canvas.column(cell, role, size, pitch - size, x, y1, y2, pitch / 2)
 
     if kind == "n":
-        margin = c.tap_well_margin()
+        margin = canvas.tap_well_margin()
         if filled:
-            c.rect(cell, "well", x1 - width - margin, y1 - width - margin, x2 + width + margin, y2 + width + margin)
+            canvas.rect(cell, "well", x1 - width - margin, y1 - width - margin, x2 + width + margin, y2 + width + margin)
         else:
             for sx1, sy1, sx2, sy2 in sides:
-                c.rect(cell, "well", sx1 - margin, sy1 - margin, sx2 + margin, sy2 + margin)
+                canvas.rect(cell, "well", sx1 - margin, sy1 - margin, sx2 + margin, sy2 + margin)
 
     pin_x = x1 - half
     pin_y = y2 + half
-    c.via_stack(cell, pin_x, pin_y, "route1", "route2")
-    return Part(cell=cell, pins=[Pin("b", pin_x, pin_y)], box=c.bbox(cell))
+    canvas.via_stack(cell, pin_x, pin_y, "route1", "route2")
+    return Part(cell=cell, pins=[Pin("b", pin_x, pin_y)], box=canvas.bbox(cell))
 
 
 def isolated_well(canvas, inner, name="iso"):
     """p-well cut off from the substrate: a p+ ring ties it, the kit's isolation layer lies under it,
     and a well ring with its own n+ ring closes it at the sides"""
-    c = canvas
-    r = c.r
+    rule = canvas.rule
     x1, y1, x2, y2 = inner
     if x2 <= x1 or y2 <= y1:
         raise ValueError(f"an isolated well needs a box with area inside, not {inner}")
-    cell = c.new_cell(name)
-    width = c.tap_width()
-    clearance = r("implant_enclosure") + max(r("active_space"), r("implant_space"), r("implant_gate_space"))
-    tie_inner = _grow(inner, c.snap_up(clearance))
-    tie = ring(c, "p", tie_inner, name=f"{name}_tie")
+    cell = canvas.new_cell(name)
+    width = canvas.tap_width()
+    clearance = rule("implant_enclosure") + max(rule("active_space"), rule("implant_space"), rule("implant_gate_space"))
+    tie_inner = _grow(inner, canvas.snap_up(clearance))
+    tie = ring(canvas, "p", tie_inner, name=f"{name}_tie")
     cell.insert(db.CellInstArray(tie.cell.cell_index(), db.Trans()))
 
     # the isolation reaches under the well ring, and far enough past every active inside
     actives = _grow(tie_inner, width)
-    space = max(r("isolation_active_space"), r("well_ptap_space"))
-    reach = c.snap_up(max(space + r("isolation_well_inside"), r("isolation_active_enclosure")))
+    space = max(rule("isolation_active_space"), rule("well_ptap_space"))
+    reach = canvas.snap_up(max(space + rule("isolation_well_inside"), rule("isolation_active_enclosure")))
     isolation = _grow(actives, reach)
     # a small well still gets the least isolation width (dnwell.2, NBL.a)
-    short = r("isolation_width") - min(isolation[2] - isolation[0], isolation[3] - isolation[1])
+    short = rule("isolation_width") - min(isolation[2] - isolation[0], isolation[3] - isolation[1])
     if short > 0:
-        isolation = _grow(isolation, c.snap_up(short / 2))
-    c.rect(cell, "isolation", *isolation)
+        isolation = _grow(isolation, canvas.snap_up(short / 2))
+    canvas.rect(cell, "isolation", *isolation)
 
     # the well ring overlaps the isolation edge, wide enough for its tap ring
-    well_inner = _grow(isolation, -r("isolation_well_inside"))
-    ring_width = c.snap_up(max(r("isolation_well_inside") + r("isolation_well_outside"), r("well_width"),
-                               width + 2 * r("well_tap_enclosure")))
+    well_inner = _grow(isolation, -rule("isolation_well_inside"))
+    ring_width = canvas.snap_up(max(rule("isolation_well_inside") + rule("isolation_well_outside"), rule("well_width"),
+                               width + 2 * rule("well_tap_enclosure")))
     well_outer = _grow(well_inner, ring_width)
     for side in _frame(well_inner, well_outer):
-        c.rect(cell, "well", *side)
-    closure = ring(c, "n", _grow(well_inner, (ring_width - width) / 2), name=f"{name}_closure")
+        canvas.rect(cell, "well", *side)
+    closure = ring(canvas, "n", _grow(well_inner, (ring_width - width) / 2), name=f"{name}_closure")
     cell.insert(db.CellInstArray(closure.cell.cell_index(), db.Trans()))
 
     pins = [Pin("pwell", tie.pins[0].x, tie.pins[0].y), Pin("nwell", closure.pins[0].x, closure.pins[0].y)]
-    return Part(cell=cell, pins=pins, box=c.bbox(cell))
+    return Part(cell=cell, pins=pins, box=canvas.bbox(cell))
 
 
 def _grow(box, margin):
@@ -396,121 +391,121 @@ def _frame(inner, outer):
 
 
 def poly_resistor(canvas, length, segments=2):
-    """poly resistor in series segments, both ends at the top; the resistor mark of each segment is
-    length / segments long, which is the l that extraction reports"""
-    c = canvas
-    r = c.r
+    """poly resistor in series segments with both ends at the top
+
+    The resistor mark of each segment is length / segments long, the l that extraction reports.
+    """
+    rule = canvas.rule
     if segments < 2 or segments % 2:
         raise ValueError("the resistor needs an even number of segments to end at the top")
-    device = c.kit.device("res")
+    device = canvas.kit.device("res")
     width = float(device["width"])
     mark = length / segments
     if mark < float(device["min_segment"]) - 1e-9:
         raise ValueError(f"resistor length {length} is too short for {segments} segments")
-    table = c.kit.get("resistor", {})
+    table = canvas.kit.get("resistor", {})
     body_roles, cover = table.get("body", []), table.get("cover", {})
     if not body_roles:
-        raise KitError(f"kit {c.kit.name}: [resistor] names no body layers")
-    cell = c.new_cell("res")
+        raise KitError(f"kit {canvas.kit.name}: [resistor] names no body layers")
+    cell = canvas.new_cell("res")
 
     # head: contact a fixed space from the mark, poly around it
-    across = width - 2 * r("res_head_enclosure")
-    along = r("res_contact_along")
-    head = r("res_contact_mark_space") + along + r("res_head_enclosure")
+    across = width - 2 * rule("res_head_enclosure")
+    along = rule("res_contact_along")
+    head = rule("res_contact_mark_space") + along + rule("res_head_enclosure")
     top_y = 2 * head + mark
-    cut = r("cut1_size")
-    cut_margin = max(r("cut1_enclosure"), r("cut1_top_enclosure"))
-    blocked = c.has("salicide_block")
-    spread = 2 * r("res_block_extension") + r("res_block_space") if blocked else 0.0
-    pitch = c.snap_up(width + max(r("res_space"), spread, c.pin_pitch - width))
+    cut = rule("cut1_size")
+    cut_margin = max(rule("cut1_enclosure"), rule("cut1_top_enclosure"))
+    blocked = canvas.has("salicide_block")
+    spread = 2 * rule("res_block_extension") + rule("res_block_space") if blocked else 0.0
+    pitch = canvas.snap_up(width + max(rule("res_space"), spread, canvas.pin_pitch - width))
 
     metal = []
     for index in range(segments):
         x = index * pitch
         cx = x + width / 2
         for role in body_roles:
-            c.rect(cell, role, x, head, x + width, head + mark)
+            canvas.rect(cell, role, x, head, x + width, head + mark)
         if blocked:
-            extension = r("res_block_extension")
-            c.rect(cell, "salicide_block", x - extension, head, x + width + extension, head + mark)
+            extension = rule("res_block_extension")
+            canvas.rect(cell, "salicide_block", x - extension, head, x + width + extension, head + mark)
         boxes = []
         for bottom, outward in ((0.0, -1), (head + mark, 1)):
-            c.rect(cell, "poly", x, bottom, x + width, bottom + head)
-            low = head + mark + r("res_contact_mark_space") if outward > 0 else r("res_head_enclosure")
-            c.rect(cell, "contact", cx - across / 2, low, cx + across / 2, low + along)
+            canvas.rect(cell, "poly", x, bottom, x + width, bottom + head)
+            low = head + mark + rule("res_contact_mark_space") if outward > 0 else rule("res_head_enclosure")
+            canvas.rect(cell, "contact", cx - across / 2, low, cx + across / 2, low + along)
 
-            # local and route1 over the contact, tall enough for the cut1s above it; a contact bar
-            # needs local round it on every side (CntB.h1), not only at its ends
+            # local and route1 over the contact, tall enough for the cut1s above it, and local
+            # round a contact bar on every side (CntB.h1), not only at its ends
             middle = low + along / 2
-            reach = max(along / 2 + r("local_contact_enclosure"), cut / 2 + cut_margin)
-            side = max(width / 2, across / 2 + r("local_contact_enclosure"))
+            reach = max(along / 2 + rule("local_contact_enclosure"), cut / 2 + cut_margin)
+            side = max(width / 2, across / 2 + rule("local_contact_enclosure"))
             box = (cx - side, middle - reach, cx + side, middle + reach)
-            c.rect(cell, "local", *box)
-            c.rect(cell, "route1", *box)
-            xs = c.centres(cut, r("cut1_space"), cx - across / 2, cx + across / 2, 0)
-            ys = c.centres(cut, r("cut1_space"), low, low + along, 0)
+            canvas.rect(cell, "local", *box)
+            canvas.rect(cell, "route1", *box)
+            xs = canvas.centres(cut, rule("cut1_space"), cx - across / 2, cx + across / 2, 0)
+            ys = canvas.centres(cut, rule("cut1_space"), low, low + along, 0)
             for cut_x in xs:
                 for cut_y in ys:
-                    c.square(cell, "cut1", cut_x, cut_y, cut)
+                    canvas.square(cell, "cut1", cut_x, cut_y, cut)
             boxes.append(box)
         metal.append(boxes)
 
     # serpentine jumpers on route1, alternately at the bottom and the top
     for index in range(segments - 1):
         box = metal[index][index % 2]
-        c.rect(cell, "route1", box[0], box[1], (index + 1) * pitch + width, box[3])
+        canvas.rect(cell, "route1", box[0], box[1], (index + 1) * pitch + width, box[3])
 
     right = (segments - 1) * pitch + width
     for role, rule in cover.items():
-        grow = r(rule)
-        c.rect(cell, role, -grow, -grow, right + grow, top_y + grow)
+        grow = rule(rule)
+        canvas.rect(cell, role, -grow, -grow, right + grow, top_y + grow)
 
-    pin_y = c.snap_up(max(box[3] for _, box in metal) + c.pad)
+    pin_y = canvas.snap_up(max(box[3] for _, box in metal) + canvas.pad)
     pins = []
     for terminal, index in (("p", 0), ("m", segments - 1)):
         box = metal[index][1]
-        x = box[0] + c.pad / 2
-        c.rect(cell, "route1", box[0], box[1], box[0] + c.pad, pin_y + c.pad / 2)
-        c.via_stack(cell, x, pin_y, "route1", "route2")
+        x = box[0] + canvas.pad / 2
+        canvas.rect(cell, "route1", box[0], box[1], box[0] + canvas.pad, pin_y + canvas.pad / 2)
+        canvas.via_stack(cell, x, pin_y, "route1", "route2")
         pins.append(Pin(terminal, x, pin_y))
-    return Part(cell=cell, pins=pins, box=c.bbox(cell))
+    return Part(cell=cell, pins=pins, box=canvas.bbox(cell))
 
 
 def mim_cap(canvas, w, l):
     """mim capacitor: the plate on the mim_bottom metal, reached from the mim_top metal through mim_cut"""
-    c = canvas
-    r = c.r
-    side = max(float(c.kit.device("mim")["min_side"]), r("mim_width"))
+    rule = canvas.rule
+    side = max(float(canvas.kit.device("mim")["min_side"]), rule("mim_width"))
     if min(w, l) < side - 1e-9:
         raise ValueError(f"mim capacitor {w} x {l} is under the least side of {side}")
-    bottom, top = c.stack["mim_bottom"], c.stack["mim_top"]
-    cell = c.new_cell("mim")
-    enclosure = r("mim_bottom_enclosure")
-    c.rect(cell, "mim", 0, 0, w, l)
-    c.rect(cell, bottom, -enclosure, -enclosure, w + enclosure, l + enclosure)
+    bottom, top = canvas.stack["mim_bottom"], canvas.stack["mim_top"]
+    cell = canvas.new_cell("mim")
+    enclosure = rule("mim_bottom_enclosure")
+    canvas.rect(cell, "mim", 0, 0, w, l)
+    canvas.rect(cell, bottom, -enclosure, -enclosure, w + enclosure, l + enclosure)
 
-    size, space, inset = r("mim_cut_size"), r("mim_cut_space"), r("mim_cut_enclosure")
-    xs = c.centres(size, space, 0, w, inset)
-    ys = c.centres(size, space, 0, l, inset)
+    size, space, inset = rule("mim_cut_size"), rule("mim_cut_space"), rule("mim_cut_enclosure")
+    xs = canvas.centres(size, space, 0, w, inset)
+    ys = canvas.centres(size, space, 0, l, inset)
     for x in xs:
         for y in ys:
-            c.square(cell, "mim_cut", x, y, size)
-    reach = size / 2 + r("mim_top_cut_enclosure")
+            canvas.square(cell, "mim_cut", x, y, size)
+    reach = size / 2 + rule("mim_top_cut_enclosure")
     plate = (min(0.0, xs[0] - reach), min(0.0, ys[0] - reach), max(w, xs[-1] + reach), max(l, ys[-1] + reach))
-    c.rect(cell, top, *plate)
+    canvas.rect(cell, top, *plate)
 
-    # both plates rise to pins above; the top plate's stack keeps clear of the bottom one
-    stack_bottom = c.metals[2]
-    bottom_side = max(c.pad, c.pad_side(bottom))
-    top_side = max(c.pad, c.pad_side(top))
-    pin_y = c.snap_up(l + enclosure + r("mim_bottom_space") + bottom_side / 2)
+    # both plates rise to pins above, the top plate's stack clear of the bottom one
+    stack_bottom = canvas.metals[2]
+    bottom_side = max(canvas.pad, canvas.pad_side(bottom))
+    top_side = max(canvas.pad, canvas.pad_side(top))
+    pin_y = canvas.snap_up(l + enclosure + rule("mim_bottom_space") + bottom_side / 2)
     bottom_x = -enclosure + bottom_side / 2
-    c.rect(cell, bottom, -enclosure, l, -enclosure + bottom_side, pin_y + bottom_side / 2)
-    c.via_stack(cell, bottom_x, pin_y, stack_bottom, bottom)
+    canvas.rect(cell, bottom, -enclosure, l, -enclosure + bottom_side, pin_y + bottom_side / 2)
+    canvas.via_stack(cell, bottom_x, pin_y, stack_bottom, bottom)
     top_x = plate[2] - top_side / 2
-    c.rect(cell, top, plate[2] - top_side, l, plate[2], pin_y + top_side / 2)
-    c.via_stack(cell, top_x, pin_y, stack_bottom, top)
-    if top_x - bottom_x < c.pin_pitch + (top_side + bottom_side) / 2:
+    canvas.rect(cell, top, plate[2] - top_side, l, plate[2], pin_y + top_side / 2)
+    canvas.via_stack(cell, top_x, pin_y, stack_bottom, top)
+    if top_x - bottom_x < canvas.pin_pitch + (top_side + bottom_side) / 2:
         raise ValueError(f"mim capacitor {w} x {l} is too narrow for both pins")
     pins = [Pin("top", top_x, pin_y), Pin("bottom", bottom_x, pin_y)]
-    return Part(cell=cell, pins=pins, box=c.bbox(cell))
+    return Part(cell=cell, pins=pins, box=canvas.bbox(cell))

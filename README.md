@@ -38,5 +38,5 @@ The project needs these tools on PATH, as the machine image provides them: ngspi
 | `kutsizer/kits/` | one description per kit: models, devices, layers and design rules |
 | `design/channel.toml` | the design choices: detector, pulse, currents and densities |
 | `signoff/` | sign-off configurations, the locked limits and package model, the pending list |
-| `tests/` | unit tests; `tests/cases/` holds inputs written here |
+| `tests/` | unit tests, with the inputs written here in `tests/cases/` |
 | `doc/` | the design review table and reports |

@@ -457,8 +457,8 @@ def poly_resistor(canvas, length, segments=2):
         canvas.rect(cell, "route1", box[0], box[1], (index + 1) * pitch + width, box[3])
 
     right = (segments - 1) * pitch + width
-    for role, rule in cover.items():
-        grow = rule(rule)
+    for role, name in cover.items():
+        grow = rule(name)
         canvas.rect(cell, role, -grow, -grow, right + grow, top_y + grow)
 
     pin_y = canvas.snap_up(max(box[3] for _, box in metal) + canvas.pad)

@@ -42,7 +42,77 @@ the strong-inversion knee bend the drain current most. SKY130 had five points (0
 and 1.8 V at tt) up to issue 7, whose review found lookups up to 11 % low in gm between 0.4 and
 0.9 V.
 
-ACCURACY_PLACEHOLDER
+``tests/test_table_points.py`` holds the lookups against ngspice at random points off the grid at
+tt, with VSB at 0. For each kit and device kind it draws 20 points at a fixed seed, with L among the
+lengths of the sized design, VGS from 0.35 to 1.5 V and VDS from 0.15 to 1.6 V, both at most the
+supply, and compares ``at_vgs`` with a direct ngspice run of a single device
+(``tables.simulate_points``: DC drain current, and gm and cgg from the terminal currents at 1 MHz).
+A second draw of 20 points takes gm/ID from 5 to 20 and compares ``lookup`` at the VGS that it
+returns. The limits are 2 % in ID and gm and 5 % in cgg. A point past a limit must be listed in
+``signoff/pending`` as ``kutsizer:miss:table_KIT_KIND_DRAW_NN``, and a listed point that passes
+fails the test. No point misses. The worst errors, from the CI run of commit b758509:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Kind
+     - Draw
+     - ID
+     - gm
+     - cgg
+   * - SKY130
+     - nmos
+     - VGS
+     - -0.13 %
+     - -0.32 %
+     - +0.15 %
+   * - SKY130
+     - pmos
+     - VGS
+     - -1.05 %
+     - -0.98 %
+     - -0.06 %
+   * - SKY130
+     - nmos
+     - gm/ID
+     - -0.41 %
+     - -0.37 %
+     - +0.04 %
+   * - SKY130
+     - pmos
+     - gm/ID
+     - -0.24 %
+     - -0.27 %
+     - +0.03 %
+   * - SG13G2
+     - nmos
+     - VGS
+     - -0.62 %
+     - -0.74 %
+     - +0.06 %
+   * - SG13G2
+     - pmos
+     - VGS
+     - -0.32 %
+     - -0.58 %
+     - +0.33 %
+   * - SG13G2
+     - nmos
+     - gm/ID
+     - -0.44 %
+     - -0.38 %
+     - -0.14 %
+   * - SG13G2
+     - pmos
+     - gm/ID
+     - -0.57 %
+     - -0.70 %
+     - -0.15 %
+
+VSB is not drawn. A one-off comparison, run outside the repository on the SG13G2 tables of commit
+17d4730, found ID and gm within 1.3 % at a fixed VGS between VSB points 0.2 V apart, and within
+4.8 % at 0.4 V apart, as SKY130 still has.
 
 On this 8-core machine the SG13G2 sweep of one corner took 54 s with one ngspice thread, and the
 three corners side by side 61 s (commit 17d4730).
@@ -91,16 +161,18 @@ Arrays are shaped (length, VSB, VDS, VGS).
 
 The flicker drain current density of a device of total width W (um) is
 S(f) = ``sfl_w`` W / f (1 MHz / f)^(``ef`` - 1). The exponent is fitted from the two noise
-frequencies because it differs from 1 on SKY130. EF_PLACEHOLDER The SG13G2 PSP cards have
-exponent 1. A white or flicker part that is not positive at any point stops the step, because it
-can only come from damaged output.
+frequencies because it differs from 1 on SKY130. The fit gives 0.84 for the nfet and 1.00 for the
+pfet at every point and corner, in the tables built by the CI run of commit b758509. The SG13G2 PSP
+cards have exponent 1. A white or flicker part that is not positive at any point stops the step,
+because it can only come from damaged output.
 
 The white noise is every noise part of the device but the flicker ones. For the SG13G2 PSP devices
 that is mostly the channel part ``idid``, the part ``igig`` of the noise node of the induced gate
 noise that also reaches the drain, and the gate resistance ``rgate``; PSP's two flicker parts
 (channel and edge transistor) are both named ``flicker``.
 The SG13G2 pmos card scales its thermal noise by ``fnto = 1.85`` (the nmos card by 1), so its
-``gamma`` (below) is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every length, in
+``gamma`` (below) is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every
+length, in
 the tables built by ``kutsizer tables --kit sg13g2`` at commit 17d4730).
 
 Kit descriptions
@@ -143,12 +215,14 @@ Lookup
 ``load_table(kit, kind, corner)`` returns a table with ``lookup(gm_id, l, vds, vsb=0)`` and
 ``at_vgs(vgs, l, vds, vsb=0)``. Both interpolate linearly in length, VSB and VDS, and ``lookup``
 moves along VGS in gm/ID on the branch above the gm/ID peak. ``id_w``, ``ft``, ``sth_w`` and
-``sfl_w`` are interpolated on a log scale. Between two VGS points ``at_vgs`` takes ln ID as the cubic
+``sfl_w`` are interpolated on a log scale. Between two VGS points ``at_vgs`` takes ln ID as the
+cubic
 whose slopes at both points are the stored gm/ID, and gm/ID as its slope, because linear gm/ID
 reads off in gm where gm/ID changes fast below threshold. A one-off comparison, run by hand on the
 tables of issue 7, found the SKY130 pfet (L 1 um, VGS 0.371 V, VDS 0.575 V) 3.3 % high in gm with
-linear gm/ID and 0.1 % high with the cubic. Each lookup also returns
-``gamma``, sth / (4 k T gm), which is not a number where gm is not positive. A request outside any swept range raises an error, and nothing is
-extrapolated. Note that the SKY130 pfet has a second gm/ID maximum in moderate inversion, so its
+linear gm/ID and 0.1 % high with the cubic. Each lookup also returns ``gamma``,
+sth / (4 k T gm), which is not a number where gm is not positive. A request outside any swept
+range raises an error, and nothing is extrapolated. Note that the SKY130 pfet has a second gm/ID
+maximum in moderate inversion, so its
 usable gm/ID range ends near 15 at the shortest length (15.0 to 15.2 at tt over the VDS axis, in the
 tables built by the kutsizer steps at commit a530b38).

@@ -149,6 +149,23 @@ def test_current_density_outside_table_fails(sized_kit):
         sizing.at_current(table, 1.0, 0.15, 0.4)
 
 
+def test_current_density_just_past_the_table_fails(sized_kit):
+    from kutsizer.tables import load_table
+    table = load_table(sized_kit, "nmos", "tt")
+    densities = []
+    for gm_id in sizing.GM_ID_SCAN:
+        try:
+            densities.append(table.lookup(gm_id=float(gm_id), l=0.5, vds=0.4)["id_w"])
+        except ValueError:
+            continue
+    low, high = min(densities), max(densities)
+    for inside in (low * 1.001, high * 0.999):
+        assert sizing.at_current(table, inside, 0.5, 0.4)["id_w"] == pytest.approx(inside, rel=0.01)
+    for outside in (low * 0.999, high * 1.001):
+        with pytest.raises(ValueError, match="outside the table at l=0.5"):
+            sizing.at_current(table, outside, 0.5, 0.4)
+
+
 def test_missing_design_fails(tmp_path):
     kit = project_copy(tmp_path)
     (tmp_path / "design" / "channel.toml").unlink()

@@ -76,7 +76,8 @@ class Block:
     """a block of the channel and its builders
 
     cell(sizes) builds the Cell, draw(canvas, cell, sizes, drawn) the layout cell and its tracks,
-    size(kit, design) the entry in sizes.json and report(kit, entry) the part of sizing.md.
+    size(kit, design, sized) the entry in sizes.json from the blocks sized before it, and
+    report(kit, entry) the part of sizing.md.
     """
     name: str
     cell: object

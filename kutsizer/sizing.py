@@ -118,7 +118,7 @@ def run(kit, registry, design_file=None):
     reports = []
     for block in registry.values():
         if block.size:
-            sizes[block.name] = block.size(kit, design)
+            sizes[block.name] = block.size(kit, design, sizes)
             reports.append(block.report(kit, sizes[block.name]))
     folder = build_dir(kit)
     (folder / "sizes.json").write_text(json.dumps(sizes, indent=1, default=float) + "\n")

@@ -31,7 +31,7 @@ def test_csa_record_matches_its_cell():
     assert sorted(grouped) == sorted(device.name for device in cell.devices)
 
 
-@pytest.mark.parametrize("size, report", [(lambda kit, design: {}, None), (None, lambda kit, entry: "")])
+@pytest.mark.parametrize("size, report", [(lambda kit, design, sized: {}, None), (None, lambda kit, entry: "")])
 def test_sizing_step_without_its_report_fails(size, report):
     with pytest.raises(ValueError, match="block half: a sizing step and its report come together"):
         Block(name="half", cell=None, draw=None, size=size, report=report)

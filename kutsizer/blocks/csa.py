@@ -179,7 +179,7 @@ def size_feedback(kit, design, first, swing):
             "fingers_rs": fingers_rs, "ron": ohm_um / (fingers_rs * width_n)}
 
 
-def size(kit, design):
+def size(kit, design, sized=None):
     first = size_csa(kit, design, "tt")
     corners = [corner["name"] for corner in kit.corners()]
     rooms = [headroom(kit, design, first, name) for name in corners]

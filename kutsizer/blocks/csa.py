@@ -2,7 +2,7 @@ import math
 
 from kutsizer.circuit import Block, Cell, Device, Port
 from kutsizer.kit import KitError
-from kutsizer.layout.place import build_row, channel_bottom, label_tracks, route_channel
+from kutsizer.layout.place import build_row, route_block
 from kutsizer.sizing import (at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side, vdsat,
                              worst_swing)
 from kutsizer.tables import load_table
@@ -251,11 +251,7 @@ def draw_csa(canvas, cell, sizes, drawn):
     top = canvas.layout.create_cell(cell.name)
     segments = {"RF": int(sizes["csa"]["devices"]["RF"].get("segments", 2))}
     pins = build_row(canvas, top, cell, CSA_GROUPS, segments=segments)
-    bottom = channel_bottom(canvas, pins)
-    order = [port.name for port in cell.ports] + sorted(set(cell.nets()) - set(cell.port_names()))
-    tracks = route_channel(canvas, top, pins, bottom, order=order)
-    label_tracks(canvas, top, tracks, {name: name for name in cell.port_names()})
-    return top, tracks
+    return top, route_block(canvas, top, cell, pins)
 
 
 BLOCK = Block(name="csa", cell=csa_cell, draw=draw_csa, ports=CSA_PORTS, devices=CSA_DEVICES, groups=CSA_GROUPS,

@@ -105,24 +105,39 @@ def channel_bottom(canvas, pins):
     return max(y for _, _, y in pins) + Spacing(canvas).channel
 
 
-def route_channel(canvas, cell, pins, bottom, order=None):
-    """one track per net above the row, stubs up from every pin"""
+def route_channel(canvas, cell, pins, bottom, order=None, exits=None):
+    """one track per net above the row, stubs up from every pin
+
+    A net in exits (net -> x) runs on to its exit column, where a cut drops to a pad on the stub metal.
+    """
     spacing = Spacing(canvas)
     pad = canvas.pad
-    ordered = sorted(pins, key=lambda item: item[1])
-    for (net_a, x_a, _), (net_b, x_b, _) in zip(ordered, ordered[1:]):
+    exits = exits or {}
+    if exits and pins:
+        right = max(x for _, x, _ in pins)
+        for net, x in exits.items():
+            if x < right + canvas.pin_pitch - 1e-6:
+                raise RoutingError(f"exit of {net} at x={x:.3f} is not a pin pitch right of every pin (x={right:.3f})")
+    columns = [("stub", net, x) for net, x, _ in pins] + [("exit", net, x) for net, x in exits.items()]
+    columns.sort(key=lambda item: item[2])
+    for (kind_a, net_a, x_a), (kind_b, net_b, x_b) in zip(columns, columns[1:]):
         if net_a != net_b and x_b - x_a < canvas.pin_pitch - 1e-6:
-            raise RoutingError(f"stubs of {net_a} and {net_b} collide at x={x_a:.3f} and {x_b:.3f}")
+            raise RoutingError(f"{kind_a} of {net_a} and {kind_b} of {net_b} collide at x={x_a:.3f} and {x_b:.3f}")
 
-    # left-edge packing: nets whose spans do not overlap share a track
+    # left-edge packing: nets whose spans do not overlap share a track, and an exit is part of its span
     nets = order or sorted({net for net, _, _ in pins})
     spans = {}
     for net in nets:
         xs = [x for name, x, _ in pins if name == net]
         if not xs:
             raise RoutingError(f"net {net} has no pin in the row")
+        if net in exits:
+            xs.append(exits[net])
         x1 = min(xs) - pad / 2
         spans[net] = (x1, max(max(xs) + pad / 2, x1 + spacing.track_length))
+    for net in exits:
+        if net not in spans:
+            raise RoutingError(f"exit of {net}, which has no pin in the row")
     ends = []
     tracks = {}
     for net in sorted(nets, key=lambda name: (spans[name][0], nets.index(name))):
@@ -143,15 +158,77 @@ def route_channel(canvas, cell, pins, bottom, order=None):
         track_y = tracks[net][1]
         canvas.rect(cell, STUB, x - pad / 2, y - pad / 2, x + pad / 2, track_y + pad / 2)
         canvas.square(cell, cut, x, track_y, canvas.rule(f"{cut}_size"))
+    for net, x in exits.items():
+        track_y = tracks[net][1]
+        canvas.square(cell, STUB, x, track_y, pad)
+        canvas.square(cell, cut, x, track_y, canvas.rule(f"{cut}_size"))
     return tracks
 
 
-def label_tracks(canvas, cell, tracks, names):
-    """labels the tracks of the nets in names (track net -> label text), with a pin shape under each"""
+def exit_columns(canvas, pins, ports):
+    """port -> x of its exit, a pin pitch apart from the first one a pin pitch right of every pin"""
+    right = max(x for _, x, _ in pins)
+    return {port: canvas.snap_up(right + index * canvas.pin_pitch) for index, port in enumerate(ports, start=1)}
+
+
+def route_block(canvas, top, cell, pins):
+    """the block's tracks above its row, every port out to its exit at the right and labelled there"""
+    ports = cell.port_names()
+    exits = exit_columns(canvas, pins, ports)
+    order = ports + sorted(set(cell.nets()) - set(ports))
+    tracks = route_channel(canvas, top, pins, channel_bottom(canvas, pins), order=order, exits=exits)
+    for port, x in exits.items():
+        y = tracks[port][1]
+        canvas.label(top, f"{STUB}_label", port, x, y)
+        canvas.square(top, f"{STUB}_pin", x, y, canvas.pad)
+    return tracks
+
+
+def block_exits(canvas, cell, ports):
+    """port -> (x, y) of each exit of a drawn block, read back from its labels on the stub metal"""
+    found = {}
+    for shape in cell.shapes(canvas.layers[f"{STUB}_label"]).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            found.setdefault(shape.text_string, []).append(point)
+    metal = db.Region(cell.begin_shapes_rec(canvas.layers[STUB]))
+    metal.merge()
+    box = cell.bbox()
+    half = canvas.dbu(canvas.pad / 2)
+    space = canvas.dbu(canvas.rule(f"{STUB}_space"))
+
+    exits = {}
+    for port in ports:
+        points = found.get(port, [])
+        if not points:
+            raise RoutingError(f"block {cell.name}: port {port} has no exit")
+        if len(points) > 1:
+            raise RoutingError(f"block {cell.name}: port {port} has {len(points)} exits")
+        (point,) = points
+        if not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))):
+            raise RoutingError(f"block {cell.name}: exit of {port} lies on no {STUB} metal")
+
+        # the stub from the level above rises from the exit pad, so nothing else may come within a space of it
+        corridor = db.Box(point.x - half - space + 1, point.y + half, point.x + half + space - 1, max(box.top, point.y + half + 1))
+        if not (metal & db.Region(corridor)).is_empty():
+            raise RoutingError(f"block {cell.name}: exit of {port} is blocked on {STUB} above it")
+        exits[port] = (point.x * canvas.layout.dbu, point.y * canvas.layout.dbu)
+
+    ordered = sorted(exits.items(), key=lambda item: item[1][0])
+    for (port_a, (x_a, _)), (port_b, (x_b, _)) in zip(ordered, ordered[1:]):
+        if x_b - x_a < canvas.pin_pitch - 1e-6:
+            raise RoutingError(f"block {cell.name}: exits of {port_a} and {port_b} are {x_b - x_a:.3f} apart, "
+                               f"under the pin pitch {canvas.pin_pitch:.3f}")
+    return exits
+
+
+def label_tracks(canvas, cell, tracks, names, pin=True):
+    """labels the tracks of the nets in names (track net -> label text), with a pin shape under each unless pin is false"""
     half = Spacing(canvas).track_width / 2
     for net, text in names.items():
         if net not in tracks:
             raise RoutingError(f"no track for port {net}")
         x1, y, _ = tracks[net]
         canvas.label(cell, f"{TRACK}_label", text, x1 + canvas.pad / 2, y)
-        canvas.rect(cell, f"{TRACK}_pin", x1, y - half, x1 + canvas.pad, y + half)
+        if pin:
+            canvas.rect(cell, f"{TRACK}_pin", x1, y - half, x1 + canvas.pad, y + half)

@@ -179,7 +179,7 @@ def test_layout_labels_every_port(kit):
     assert top.name == "channel"
     number, datatype = kit["layers"][f"{TRACK}_label"]
     labels = {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
-    channel = channel_cell(csa_cell(json.loads(case.read_text())))
+    channel = channel_cell([csa_cell(json.loads(case.read_text()))])
     assert labels == set(channel.port_names())
 
 

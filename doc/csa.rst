@@ -237,24 +237,41 @@ The input device and its cascode sit in a p+ ring tied to ``avss`` inside an n-w
 share one n-well with an n+ ring. A p+ tap beside ``RF`` ties the substrate under the feedback
 parts to ``avss``. Each device brings its terminals to landings on route2 (met2 on SKY130,
 Metal3 on SG13G2) on its top edge, and a channel above the row carries one route3 track per
-net, packed by left edge. The ports are labelled on their tracks. The primitives and the layer
-roles are described in the layout primitives document.
+net, packed by left edge. Each port's track runs on to an exit at the right edge of the cell,
+where the port is labelled on route2. The primitives, the exits and the layer roles are described
+in the layout primitives document.
 
-The ``signoff run`` of the CI run named above (commit 3b564db) passed DRC, LVS and extraction for
-``csa`` and ``channel`` on both kits, and gave these figures, the same for both cells.
+``signoff run signoff/channel_KIT.toml`` at commit e69dc64 passed DRC, LVS and extraction for
+``csa`` and ``channel`` on both kits, and gave these figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
+     - Cell
      - Area (um²)
      - Wiring capacitance (fF)
    * - SKY130
-     - 2928
-     - 244
+     - csa
+     - 3605
+     - 293
+   * - SKY130
+     - channel
+     - 3925
+     - 301
    * - SG13G2
-     - 5645
-     - 299
+     - csa
+     - 6504
+     - 392
+   * - SG13G2
+     - channel
+     - 6810
+     - 401
+
+The exits cost a track row for every port, and lengthen the ``in`` and ``out`` tracks, which run
+side by side to the right edge. In the same runs the extracted capacitance between ``in`` and
+``out`` of ``csa`` is 38.6 fF on SKY130 and 21.4 fF on SG13G2, against a Cf of 620 fF and 694 fF.
+The layout of commit f8f236e, without exits and extracted the same way, gave 34.7 fF and 12.0 fF.
 
 The SG13G2 cell is the larger because its input device has 45 fingers at 0.25 um and its
 second-branch source 63 fingers at 1 um, for the headroom at 1.08 V.

@@ -110,8 +110,68 @@ and EXTBlock out of the GDS that it writes for rhigh, so the primitive draws bot
 The isolated p-well is nBuLay closed by an NWell ring on SG13G2 and deep n-well closed by an
 n-well ring on SKY130. A substrate marker alone adds no junction and is not used.
 
+Block cells and the channel
+---------------------------
+
+A block cell is one row of device groups, each group in its rings, with the block's own tracks
+on route3 above the row and a route2 stub up from every device pin (``build_row`` and
+``route_block`` in ``kutsizer/layout/place.py``). Tracks are packed by left edge. Every port's
+track runs on to an exit at the right edge of the block. The exits are one column per port, in
+port order and a pin pitch apart, and the first lies a pin pitch right of the rightmost device
+pin. At each exit a cut drops from the track to a route2 pad, which carries the port's label and
+pin shape. An exit is part of its track's span in the packing, so no net that shares a track row
+can meet an extension. Every port therefore takes a track row of its own.
+
+The top cell ``channel`` holds one instance of every block cell of the registry, in registry
+order. The blocks sit side by side in one row with their bottoms aligned. The gap between two
+blocks is the largest of the group spacing and the space rules of the metals. The channel's own
+tracks run on route3 above the tallest block, and a route2 stub rises from every exit to its
+net's track. The stub passes over the block on route2, so nothing of the block may come within a
+route2 space of the column above an exit.
+
+The channel finds the exits of each block from the route2 labels of the block cell, not from the
+code that drew it. It fails when a port has no exit or two, when an exit lies on no route2
+metal, when two exits are less than a pin pitch apart, when route2 metal of the block blocks the
+column above an exit, and when a net inside the channel reaches fewer than two exits.
+
+Channel nets
+------------
+
+``CHANNEL_NETS`` in ``kutsizer/blocks/channel.py`` maps block ports to channel nets where the two
+names differ. Every other port joins the channel net of its own name, which covers the supplies
+and the bias nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block port
+     - Channel net
+   * - ``csa.out``
+     - ``csa_out``
+   * - ``shaper.in``
+     - ``csa_out``
+   * - ``shaper.out``
+     - ``shaper_out``
+
+A net that one block drives (a port of direction output) and another block reads is internal,
+unless ``CHANNEL_PORTS`` lists it as a port of the channel in the architecture (``hit`` is
+one). Every other net is a port of the channel, so that an input that no block drives yet and an
+output that no block reads yet stay reachable. With the csa alone, ``csa_out``, ``vbp``, ``vcp``
+and ``vcn`` are therefore ports. A net that two blocks drive is an error. The ports keep the
+order in which the blocks first name them.
+
+Ports are labelled on their channel tracks with a route3 pin shape. Internal nets are labelled
+on their tracks with text alone, so that the extracted netlist keeps their names and a bench can
+probe them under a layout fault too.
+
 Checks
 ------
 
-``tests/test_layout.py`` runs the primitive tests on both kits. The isolated well is not part of
-a signed-off cell yet.
+``tests/test_layout.py`` runs the primitive tests on both kits. ``tests/test_channel.py`` tests the
+exits, the channel ports and a channel of the csa and two small cells on both kits, whose tracks,
+stubs, cuts and labels it checks with region operations. The isolated well is not part of a
+signed-off cell yet.
+
+``signoff run --only drc,lvs,pex`` with a configuration in ``build/`` passed DRC, LVS and
+extraction for that three-block channel (the csa, and two cells of two transistors each) on both
+kits at commit 17a56c3. Its area was 5095 um² on SKY130 and 8235 um² on SG13G2.

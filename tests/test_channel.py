@@ -17,7 +17,8 @@ KITS = ["sky130", "sg13g2"]
 CSA_PORTS = ["in", "csa_out", "vbp", "vcp", "vcn", "rst", "rstb", "avdd", "avss"]
 
 # csa, then an amplifier that reads its output, then a buffer after the amplifier
-NETS = {"csa": {"out": "csa_out"}, "amp": {"in": "csa_out", "out": "amp_out"}, "buf": {"in": "amp_out", "out": "buf_out"}}
+NETS = {"csa": {"out": "csa_out"}, "amp": {"in": "csa_out", "out": "amp_out"},
+        "buf": {"in": "amp_out", "out": "buf_out"}}
 
 
 @pytest.fixture(params=KITS)

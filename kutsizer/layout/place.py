@@ -208,8 +208,9 @@ def block_exits(canvas, cell, ports):
         if not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))):
             raise RoutingError(f"block {cell.name}: exit of {port} lies on no {STUB} metal")
 
-        # the stub from the level above rises from the exit pad, so nothing else may come within a space of it
-        corridor = db.Box(point.x - half - space + 1, point.y + half, point.x + half + space - 1, max(box.top, point.y + half + 1))
+        # the stub of the level above rises from the exit pad, so nothing else may come within a space of it
+        corridor = db.Box(point.x - half - space + 1, point.y + half, point.x + half + space - 1,
+                          max(box.top, point.y + half + 1))
         if not (metal & db.Region(corridor)).is_empty():
             raise RoutingError(f"block {cell.name}: exit of {port} is blocked on {STUB} above it")
         exits[port] = (point.x * canvas.layout.dbu, point.y * canvas.layout.dbu)
@@ -223,7 +224,7 @@ def block_exits(canvas, cell, ports):
 
 
 def label_tracks(canvas, cell, tracks, names, pin=True):
-    """labels the tracks of the nets in names (track net -> label text), with a pin shape under each unless pin is false"""
+    """labels the tracks of the nets in names (track net -> label text), with a pin shape under each if pin"""
     half = Spacing(canvas).track_width / 2
     for net, text in names.items():
         if net not in tracks:

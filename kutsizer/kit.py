@@ -28,6 +28,7 @@ class Kit:
     name: str
     data: dict
     root: Path = field(default_factory=Path)
+    corner_cache: tuple = field(default=None, repr=False, compare=False)
 
     def __getitem__(self, key):
         return self.data[key]
@@ -50,12 +51,17 @@ class Kit:
         """the specification's corners, from the locked limits file"""
         if not self.limits_file.is_file():
             raise KitError(f"kit {self.name}: limits file {self.limits_file} is missing")
-        with open(self.limits_file, "rb") as handle:
-            limits = tomllib.load(handle)
-        corners = limits.get("corner", [])
+
+        # read once per change of the file, because the sizing search asks for the corners often
+        stat = self.limits_file.stat()
+        stamp = (stat.st_mtime_ns, stat.st_size)
+        if self.corner_cache is None or self.corner_cache[0] != stamp:
+            with open(self.limits_file, "rb") as handle:
+                self.corner_cache = (stamp, tomllib.load(handle))
+        corners = self.corner_cache[1].get("corner", [])
         if not corners:
             raise KitError(f"{self.limits_file} names no corner")
-        return corners
+        return [dict(corner) for corner in corners]
 
     def corner(self, name):
         for corner in self.corners():

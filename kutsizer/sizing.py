@@ -63,20 +63,15 @@ def vdsat(gm_id):
 
 def at_current(table, id_w, l, vds, vsb=0.0):
     """operating point of a device that carries id_w (A/um), found along the gm/ID axis"""
-    points = []
-    for gm_id in GM_ID_SCAN:
-        try:
-            points.append(table.lookup(gm_id=float(gm_id), l=l, vds=vds, vsb=vsb))
-        except ValueError:
-            continue
-    if len(points) < 2:
+    densities = table.densities(GM_ID_SCAN, l, vds, vsb)
+    found = ~np.isnan(densities)
+    if np.count_nonzero(found) < 2:
         raise ValueError(f"no table points for l={l} vds={vds}")
-    densities = np.array([point["id_w"] for point in points])
-    order = np.argsort(densities)
-    densities = densities[order]
+    order = np.argsort(densities[found])
+    densities = densities[found][order]
     if not densities[0] <= id_w <= densities[-1]:
         raise ValueError(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
-    gm_ids = np.array([points[index]["gm_id"] for index in order])
+    gm_ids = GM_ID_SCAN[found][order]
     return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
 
 

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -551,7 +552,11 @@ class Table:
 
     def __init__(self, path):
         self.path = Path(path)
-        with np.load(self.path, allow_pickle=False) as data:
+        try:
+            archive = np.load(self.path, allow_pickle=False)
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise ValueError(f"{self.path} is not a readable table ({error}): run 'kutsizer tables' again") from None
+        with archive as data:
             missing = [k for k in AXES + ("meta",) + STORED_KEYS if k not in data]
             if missing:
                 raise ValueError(f"{self.path}: missing arrays {', '.join(missing)} "
@@ -692,6 +697,44 @@ class Table:
         """every stored quantity at this VGS, L (um), VDS and VSB (V)"""
         return self._blend(l, vsb, vds, lambda i, b, j: self._curve_at_vgs(i, b, j, vgs))
 
+    def densities(self, gm_ids, l, vds, vsb=0.0):
+        """id_w at many gm/ID values at once, as lookup gives it, and NaN where lookup would fail"""
+        gm_ids = np.asarray(gm_ids, dtype=float)
+        (i0, i1, tl), (b0, b1, tb), (j0, j1, tv) = self._neighbours(l, vsb, vds)
+
+        def curve(i, b, j):
+            points = self.branch(i, b, j)
+            values = self.arrays["gm_id"][i, b, j][points]
+            current = self.arrays["id_w"][i, b, j][points]
+            if len(points) < 2:
+                return np.full(gm_ids.shape, np.nan)
+            n = np.clip(np.searchsorted(-values, -gm_ids, side="right") - 1, 0, len(points) - 2)
+            t = np.clip((values[n] - gm_ids) / (values[n] - values[n + 1]), 0.0, 1.0)
+            found = mix(current[n], current[n + 1], t)
+            tol = 1e-9 * values[0]
+            return np.where((gm_ids >= values[-1] - tol) & (gm_ids <= values[0] + tol), found, np.nan)
+
+        # lookup fails when any neighbour curve misses the gm/ID, even one with no weight
+        curves = {(i, b, j): curve(i, b, j) for i in {i0, i1} for b in {b0, b1} for j in {j0, j1}}
+        missed = np.any([np.isnan(values) for values in curves.values()], axis=0)
+
+        def at_vds(i, b):
+            return mix(curves[(i, b, j0)], curves[(i, b, j1)], tv)
+
+        def at_vsb(i):
+            return mix(at_vds(i, b0), at_vds(i, b1), tb)
+
+        return np.where(missed, np.nan, mix(at_vsb(i0), at_vsb(i1), tl))
+
+
+def mix(a, b, t):
+    """the log blend of Table._mix for arrays of positive values"""
+    if np.isscalar(t) and t in (0.0, 1.0):
+        return a if t == 0.0 else b
+    with np.errstate(invalid="ignore"):
+        blend = np.exp((1 - t) * np.log(a) + t * np.log(b))
+    return np.where(t == 0.0, a, np.where(t == 1.0, b, blend))
+
 
 def hermite(current, slope, step, t):
     """ln ID between two points as a cubic with gm/ID as its slope, and its slope"""
@@ -703,6 +746,10 @@ def hermite(current, slope, step, t):
     return math.exp(value), rate / step
 
 
+# tables read so far, by file with its time stamp, because the sizing search reads them many times
+LOADED = {}
+
+
 def load_table(kit, kind, corner, folder=None):
     if isinstance(kit, str):
         kit = load_kit(kit)
@@ -712,7 +759,12 @@ def load_table(kit, kind, corner, folder=None):
     path = table_path(folder, kind, corner)
     if not path.is_file():
         raise ValueError(f"no table {path}: run 'kutsizer tables --kit {kit.name}' first")
-    table = Table(path)
+    stat = path.stat()
+    stamp = (stat.st_mtime_ns, stat.st_size)
+    key = str(path.resolve())
+    if key not in LOADED or LOADED[key][0] != stamp:
+        LOADED[key] = (stamp, Table(path))
+    table = LOADED[key][1]
     if table.meta.get("kit") != kit.name or table.meta.get("kind") != kind or table.meta.get("corner") != corner:
         raise ValueError(f"{path} holds kit {table.meta.get('kit')}, {table.meta.get('kind')}, "
                          f"corner {table.meta.get('corner')}, not {kit.name}, {kind}, {corner}")

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from kutsizer import tables
+from kutsizer import sizing, tables
+from kutsizer.blocks import REGISTRY
 from kutsizer.kit import load_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,8 +19,8 @@ def project_copy(folder, kit_name="sky130"):
     return load_kit(kit_name, root=folder)
 
 
-# the lengths that each kit's csa design uses
-SIZED_LENGTHS = {"sky130": [0.15, 0.5, 1.0], "sg13g2": [0.13, 0.25, 1.0]}
+# the lengths that each kit's csa design and its noise search use
+SIZED_LENGTHS = {"sky130": [0.15, 0.25, 0.5, 1.0], "sg13g2": [0.13, 0.25, 0.5, 1.0]}
 
 
 @pytest.fixture(scope="session", params=sorted(SIZED_LENGTHS))
@@ -28,6 +29,12 @@ def sized_kit(request, tmp_path_factory):
     kit = project_copy(tmp_path_factory.mktemp(f"sized_{request.param}"), request.param)
     tables.build(kit, lengths=SIZED_LENGTHS[request.param])
     return kit
+
+
+@pytest.fixture(scope="session")
+def sized(sized_kit):
+    """the sizes of every block on the sized kit's tables"""
+    return sizing.run(sized_kit, REGISTRY)
 
 
 # reduced sweeps at tt that the table tests of both kits share

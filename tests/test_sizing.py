@@ -12,11 +12,6 @@ from kutsizer.spice import run_ngspice
 from conftest import project_copy
 
 
-@pytest.fixture(scope="module")
-def sized(sized_kit):
-    return sizing.run(sized_kit, REGISTRY)
-
-
 def spice_value(kit, folder, lines, expression, analysis="op", corner="tt"):
     command = "op" if analysis == "op" else "ac lin 1 1e6 1e6"
     temp = f".temp {kit.corner(corner)['temp']}"
@@ -39,8 +34,15 @@ def element(kit, name, nets, size):
     return f"x{name} {' '.join(nets)} {kit.device(size['kind'])['model']} {parameters}"
 
 
+def chosen_design(kit, sized):
+    """the design file with the csa values that the noise search chose"""
+    choice = dict(sized["csa"]["noise"]["choice"])
+    choice.pop("cf_scale")
+    return csa.with_csa(sizing.read_design(kit), **choice)
+
+
 def test_sources_follow_the_input_fingers(sized_kit, sized):
-    design = sizing.read_design(sized_kit)
+    design = chosen_design(sized_kit, sized)
     first = csa.size_csa(sized_kit, design)
     design["csa"]["input_current_ma"] /= 2
     half = csa.size_csa(sized_kit, design)

@@ -1,5 +1,6 @@
 import math
 
+from kutsizer import noise
 from kutsizer.circuit import Block, Cell, Device, Port
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, channel_bottom, label_tracks, route_channel
@@ -56,7 +57,8 @@ def csa_cell(sizes):
 
 # sizing
 
-def size_csa(kit, design, corner="tt"):
+def size_csa(kit, design, corner="tt", fingers=None):
+    """the csa at one corner from the gm/ID tables, with the input finger count given or from the current"""
     spec = design["csa"]
     detector = design["detector"]
     nmos, pmos, vdd = corner_tables(kit, corner)
@@ -67,12 +69,15 @@ def size_csa(kit, design, corner="tt"):
     vds_in = float(spec["input_vds"])
     point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
     finger_current = point_in["id_w"] * width_n
-    fingers_in = max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
+    fingers_in = fingers or max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
     v_in = point_in["vgs"]
 
-    # both sources in whole units per input finger
-    point_src = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
-    unit_current = point_src["id_w"] * width_p
+    # both sources in whole units per input finger, each unit a small fraction of ibias
+    guess = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
+    ibias = float(design["noise"]["ibias_ua"]) * 1e-6
+    ratio = unit_ratio(guess["id_w"] * width_p, ibias, int(design["noise"]["ratio_denominator_max"]))
+    unit_current = ibias * ratio[0] / ratio[1]
+    point_src = at_current(pmos, unit_current / width_p, spec["source_length"], vdd - vds_in)
     units_per_finger = finger_current / unit_current
     units_sb = max(1, round(fingers_in * (1 - share) * units_per_finger))
     units_sc = max(1, round(fingers_in * share * units_per_finger))
@@ -83,7 +88,7 @@ def size_csa(kit, design, corner="tt"):
     vds_cn = v_in - vds_in
     point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn, vsb=vds_in)
     fingers_cn = max(1, round(current_sc / (point_cn["id_w"] * width_n)))
-    vsd_sc = vdsat(spec["source_gm_id"]) + 0.1
+    vsd_sc = vdsat(point_src["gm_id"]) + 0.1
     n2 = vdd - vsd_sc
     vsd_cp = cascode_room(n2, v_in, corner)
     point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp, vsb=vsd_sc)
@@ -93,11 +98,24 @@ def size_csa(kit, design, corner="tt"):
         "corner": corner, "vdd": vdd, "v_in": v_in, "n1": vds_in, "n2": n2,
         "fingers_in": fingers_in, "units_sb": units_sb, "units_sc": units_sc,
         "fingers_cn": fingers_cn, "fingers_cp": fingers_cp,
-        "unit_current": unit_current, "current_in": current_in, "current_sc": current_sc,
+        "unit_current": unit_current, "ibias_ratio": ratio, "current_in": current_in, "current_sc": current_sc,
         "point_in": point_in, "point_src": point_src, "point_cn": point_cn, "point_cp": point_cp,
         "vcn": vds_in + point_cn["vgs"], "vcp": n2 - point_cp["vgs"], "vbp": vdd - point_src["vgs"],
         "detector_pf": detector["capacitance_pf"],
     }
+
+
+def unit_ratio(current, reference, largest):
+    """(p, q) with q at most largest, for the p/q of reference nearest to current on a log scale"""
+    if not current > 0 or not reference > 0:
+        raise ValueError(f"no unit ratio of {current:g} A to {reference:g} A")
+    best = None
+    for q in range(1, largest + 1):
+        for p in {max(1, math.floor(current / reference * q)), max(1, math.ceil(current / reference * q))}:
+            distance = abs(math.log(p * reference / (q * current)))
+            if best is None or distance < best[0] - 1e-12:
+                best = (distance, p, q)
+    return best[1], best[2]
 
 
 def cascode_room(n2, out, corner):
@@ -147,18 +165,19 @@ def headroom(kit, design, first, corner):
         "margin": {name: voltages[name] - sat[name] for name in voltages},
         "out_max": out_max,
         "swing": out_max - v_in,
+        "points": points,
     }
 
 
-def size_feedback(kit, design, first, swing):
-    """cf from the largest charge over the worst swing, rf from the fall time, reset switch from cf"""
+def size_feedback(kit, design, first, swing, scale=1.0):
+    """cf from the largest charge over the worst swing, times scale, rf from the fall time, reset switch from cf"""
     spec = design["csa"]
     detector = design["detector"]
     usable = swing * spec["swing_margin"]
     if usable <= 0:
         raise ValueError(f"the csa output has no swing ({swing:.3f} V)")
     mim = kit.device("mim")
-    side = mim_side(mim, detector["max_fc"] * 1e-15 / usable)
+    side = mim_side(mim, scale * detector["max_fc"] * 1e-15 / usable)
     cf = mim_farad(mim, side)
 
     rf = spec["fall_ns"] * 1e-9 / cf
@@ -175,17 +194,217 @@ def size_feedback(kit, design, first, swing):
     ohm_um = 0.1 / on["id_w"]
     width = ohm_um * cf * spec["reset_settle"] / (spec["reset_ns"] * 1e-9)
     fingers_rs = max(1, math.ceil(width / width_n))
-    return {"cf": cf, "cf_side": side, "rf": rf, "rf_length": length, "rf_segments": segments,
+    return {"cf": cf, "cf_side": side, "scale": scale, "rf": rf, "rf_length": length, "rf_segments": segments,
             "fingers_rs": fingers_rs, "ron": ohm_um / (fingers_rs * width_n)}
 
 
-def size(kit, design, sized=None):
-    first = size_csa(kit, design, "tt")
+# noise search
+
+def with_csa(design, **values):
+    return {**design, "csa": {**design["csa"], **values}}
+
+
+def shaper_gain(design):
+    """the shaper section's gain once that section exists, the stand-in of the noise section until then"""
+    if "gain" in design.get("shaper", {}):
+        return float(design["shaper"]["gain"])
+    return float(design["noise"]["shaper_gain"])
+
+
+def snr_target(design):
+    spec = design["noise"]
+    return float(spec["snr_spec"]) * (1 + float(spec["design_margin"]))
+
+
+def detector_pulse(design):
+    detector = design["detector"]
+    return {"rise": float(detector["rise_ns"]) * 1e-9, "fall": float(detector["fall_ns"]) * 1e-9}
+
+
+def noise_stage(kit, design, first, room, feedback):
+    """the small-signal record of the sized csa at one corner, for the noise model"""
+    width_n, width_p = finger_widths(kit)
+    nmos, pmos, _ = corner_tables(kit, room["corner"])
+    tables = {"nmos": nmos, "pmos": pmos}
+    counts = {"MIN": first["fingers_in"], "MCN": first["fingers_cn"], "MCP": first["fingers_cp"],
+              "MSC": first["units_sc"], "MSB": first["units_sb"]}
+    currents = {"MIN": first["current_in"], "MCN": first["current_sc"], "MCP": first["current_sc"],
+                "MSC": first["current_sc"], "MSB": first["current_in"] - first["current_sc"]}
+    devices = {}
+    for name, kind, pins in CSA_DEVICES:
+        if name in counts:
+            devices[name] = {"pins": pins, "point": room["points"][name], "current": currents[name],
+                             "width": counts[name] * (width_n if kind == "nmos" else width_p),
+                             "fref": float(tables[kind].meta["flicker_fref"])}
+    spec = design["noise"]
+    detector = design["detector"]
+    return {"devices": devices, "cdet": float(detector["capacitance_pf"]) * 1e-12, "cf": feedback["cf"],
+            "rf": feedback["rf"], "c_out": (float(spec["shaper_input_ff"]) + float(spec["wiring_ff"])) * 1e-15,
+            "leakage": float(detector["leakage_na"]) * 1e-9,
+            "kelvin": float(kit.corner(room["corner"])["temp"]) + 273.15}
+
+
+def corner_row(design, corner, response, loss, tau):
+    """the predicted noise figures of one corner for a 4 fC hit and the shaper time constant tau"""
+    hit = float(design["detector"]["hit_fc"]) * 1e-15
+    density = (float(design["noise"]["shaper_noise_nv"]) * 1e-9) ** 2
+    row = noise.figures(response, tau, shaper_gain(design), density, hit)
+    return {"corner": corner, "snr_4fc": row.pop("snr"), **row, "charge_loss": loss}
+
+
+def predict(kit, design, first, rooms, feedback, tau):
+    """noise figures of a sized csa and shaper at every corner"""
+    rows = []
+    for room in rooms:
+        stage = noise_stage(kit, design, first, room, feedback)
+        response = noise.csa_response(stage, detector_pulse(design))
+        rows.append(corner_row(design, room["corner"], response, noise.charge_loss(stage), tau))
+    return rows
+
+
+def worst_snr(rows):
+    """the corner row with the least predicted snr"""
+    if not rows:
+        raise ValueError("no corner to judge the snr at")
+    return min(rows, key=lambda row: row["snr_4fc"])
+
+
+def half_width(kit, design, first):
+    """the sized csa with half its input fingers, and every count that is derived from them"""
+    return size_csa(kit, design, fingers=max(1, first["fingers_in"] // 2))
+
+
+def cascode_options(design):
+    spec = design["noise"]
+    return [(float(n), float(p)) for n in spec["nmos_cascode_lengths"] for p in spec["pmos_cascode_lengths"]]
+
+
+def settle_cascodes(kit, design, corners, tally):
+    """the shortest cascodes that hold the headroom and the charge loss, with the cf steps that do
+
+    Returns the design with those lengths, its sizing at tt, the corner rooms and a list of
+    (feedback, stages, losses) for every cf step whose charge loss stays below the limit at
+    every corner, or None.
+    """
+    spec = design["noise"]
+    for nmos_length, pmos_length in cascode_options(design):
+        trial = with_csa(design, nmos_cascode_length=nmos_length, pmos_cascode_length=pmos_length)
+        try:
+            first = size_csa(kit, trial)
+            rooms = [headroom(kit, trial, first, corner) for corner in corners]
+            check_headroom(rooms)
+        except ValueError:
+            tally["headroom"] += 1
+            continue
+        swing = worst_swing(rooms)["swing"]
+        steps = []
+        for scale in spec["cf_scales"]:
+            try:
+                feedback = size_feedback(kit, trial, first, swing, float(scale))
+            except ValueError:
+                tally["feedback"] += 1
+                continue
+            stages = [noise_stage(kit, trial, first, room, feedback) for room in rooms]
+            losses = [noise.charge_loss(stage) for stage in stages]
+            if max(losses) < float(spec["charge_loss_max"]):
+                steps.append((feedback, stages, losses))
+        if steps:
+            return trial, first, rooms, steps
+        tally["charge_loss"] += 1
+    return None
+
+
+def shaper_options(design, rooms, steps, tally):
+    """(feedback, tau, corner rows) of every cf step and shaper time constant within the peaking time"""
+    peaking_max = float(design["noise"]["peaking_max_ns"])
+    pulse = detector_pulse(design)
+    options = []
+    for feedback, stages, losses in steps:
+        kept = {float(tau) * 1e-9: [] for tau in design["noise"]["tau_s_ns"]}
+
+        # a corner past the peaking time for every tau ends the step before the other corners
+        for room, stage, loss in zip(rooms, stages, losses):
+            response = noise.csa_response(stage, pulse)
+            for tau in list(kept):
+                row = corner_row(design, room["corner"], response, loss, tau)
+                if row["peaking_ns"] > peaking_max:
+                    del kept[tau]
+                else:
+                    kept[tau].append(row)
+            if not kept:
+                tally["peaking"] += 1
+                break
+        options += [(feedback, tau, rows) for tau, rows in kept.items()]
+    return options
+
+
+def search(kit, design):
+    """the least input current that meets the snr target at every corner, over the grids of [noise]
+
+    Candidates are taken in rising order of the current that their whole source units give, and the
+    search ends after the last candidate of the first current that passes, so its run time depends
+    on where that lies. Among candidates of that current the one with the largest worst-corner snr
+    wins, and so does its cf step and shaper time constant.
+    """
+    spec = design["noise"]
     corners = [corner["name"] for corner in kit.corners()]
-    rooms = [headroom(kit, design, first, name) for name in corners]
+    target = snr_target(design)
+
+    # a missing table stops the search here, not as a candidate outside the tables
+    for corner in corners:
+        corner_tables(kit, corner)
+
+    candidates = []
+    for current in spec["input_currents_ma"]:
+        for gm_id in spec["input_gm_ids"]:
+            for length in spec["input_lengths"]:
+                trial = with_csa(design, input_current_ma=float(current), input_gm_id=float(gm_id),
+                                 input_length=float(length))
+                try:
+                    first = size_csa(kit, trial)
+                except ValueError:
+                    continue
+                candidates.append((first["current_in"], len(candidates), trial))
+    if not candidates:
+        raise ValueError("no candidate of the noise search lies inside the tables")
+    candidates.sort(key=lambda candidate: candidate[:2])
+
+    tally = {"evaluated": 0, "headroom": 0, "feedback": 0, "charge_loss": 0, "peaking": 0, "snr": 0}
+    best = None
+    closest = None
+    for current, _, trial in candidates:
+        if best is not None and current > best["first"]["current_in"] * (1 + 1e-9):
+            break
+        tally["evaluated"] += 1
+        settled = settle_cascodes(kit, trial, corners, tally)
+        if settled is None:
+            continue
+        trial, first, rooms, steps = settled
+        for feedback, tau, rows in shaper_options(trial, rooms, steps, tally):
+            low = worst_snr(rows)
+            if closest is None or low["snr_4fc"] > closest["snr_4fc"]:
+                closest = {**low, "current_ma": current * 1e3}
+            if low["snr_4fc"] < target:
+                tally["snr"] += 1
+                continue
+            if best is None or low["snr_4fc"] > worst_snr(best["rows"])["snr_4fc"]:
+                best = {"design": trial, "first": first, "rooms": rooms, "feedback": feedback, "tau": tau,
+                        "rows": rows}
+    if best is None:
+        reached = ("no candidate met the headroom, charge loss and peaking time" if closest is None else
+                   f"the best reached {closest['snr_4fc']:.2f} at {closest['corner']} with "
+                   f"{closest['current_ma']:.3f} mA")
+        raise ValueError(f"no candidate of the noise search reaches an snr of {target:.2f} at every corner: "
+                         f"{reached}")
+    best["tally"] = {**tally, "candidates": len(candidates)}
+    return best
+
+
+def size(kit, design, sized=None):
+    found = search(kit, design)
+    design, first, rooms, feedback = found["design"], found["first"], found["rooms"], found["feedback"]
     least = check_headroom(rooms)
     worst = worst_swing(rooms)
-    feedback = size_feedback(kit, design, first, worst["swing"])
     spec = design["csa"]
     width_n, width_p = finger_widths(kit)
     length_min = float(kit.device("nmos")["min_length"])
@@ -204,8 +423,11 @@ def size(kit, design, sized=None):
     figures = {
         "input_current_ma": first["current_in"] * 1e3,
         "cascode_current_ua": first["current_sc"] * 1e6,
+        "unit_current_ua": first["unit_current"] * 1e6,
+        "ibias_ratio": list(first["ibias_ratio"]),
         "gm_in_ms": first["point_in"]["gm_id"] * first["current_in"] * 1e3,
         "gm_id_in": first["point_in"]["gm_id"],
+        "source_gm_id": first["point_src"]["gm_id"],
         "input_gate_pf": first["point_in"]["cgg_w"] * width_n * first["fingers_in"] * 1e12,
         "cf_ff": feedback["cf"] * 1e15,
         "rf_kohm": feedback["rf"] * 1e-3,
@@ -215,11 +437,31 @@ def size(kit, design, sized=None):
         "worst_swing_corner": worst["corner"], "worst_swing_v": worst["swing"],
         "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
-    return {"devices": devices, "figures": figures, "corners": rooms}
+
+    half = half_width(kit, design, first)
+    half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
+    half_rows = predict(kit, design, half, half_rooms, feedback, found["tau"])
+    tally = found["tally"]
+    return {
+        "devices": devices, "figures": figures,
+        "corners": [{key: value for key, value in room.items() if key != "points"} for room in rooms],
+        "noise": {"tau_s_ns": found["tau"] * 1e9, "shaper_gain": shaper_gain(design),
+                  "snr_target": snr_target(design),
+                  "choice": {key: spec[key] for key in ("input_current_ma", "input_gm_id", "input_length",
+                                                        "nmos_cascode_length", "pmos_cascode_length")}
+                  | {"cf_scale": feedback["scale"]},
+                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "corners": found["rows"]},
+        "half_width": {"input_current_ma": half["current_in"] * 1e3,
+                       "fingers": {"MIN": half["fingers_in"], "MCN": half["fingers_cn"], "MCP": half["fingers_cp"],
+                                   "MSC": half["units_sc"], "MSB": half["units_sb"]},
+                       "corners": [{"corner": row["corner"], "snr_4fc": row["snr_4fc"], "enc_e": row["enc_e"]}
+                                   for row in half_rows]},
+    }
 
 
 def report(kit, csa):
-    lines = [f"# csa sizing, {kit.name}", "", "First pass from the gm/ID tables at tt.", "",
+    lines = [f"# csa sizing, {kit.name}", "",
+             "Sizes from the gm/ID tables at tt, chosen by the noise search over the corners.", "",
              "| device | kind | finger w (um) | l (um) | fingers |", "|---|---|---|---|---|"]
     for name, device in csa["devices"].items():
         count = device.get("nf", device.get("segments", 1))
@@ -242,6 +484,25 @@ def report(kit, csa):
     for room in csa["corners"]:
         bias = room["bias"]
         lines.append(f"| {room['corner']} | {bias['vbp']:.3f} | {bias['vcp']:.3f} | {bias['vcn']:.3f} |")
+
+    found = csa["noise"]
+    lines += ["", f"Predicted noise of a 4 fC hit at the shaper output, with a shaper gain of "
+              f"{found['shaper_gain']:g} and a time constant of {found['tau_s_ns']:g} ns, against an snr target "
+              f"of {found['snr_target']:g}. The search evaluated {found['evaluated']} of {found['candidates']} "
+              f"candidates.", "",
+              "| corner | snr | enc (e) | enc (fC) | noise (mV) | amplitude (mV) | charge loss | peaking (ns) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for row in found["corners"]:
+        lines.append(f"| {row['corner']} | {row['snr_4fc']:.2f} | {row['enc_e']:.0f} | {row['enc_fc']:.3f} | "
+                     f"{row['noise_mv']:.3f} | {row['amplitude_mv']:.2f} | {row['charge_loss']:.3f} | "
+                     f"{row['peaking_ns']:.2f} |")
+    half = csa["half_width"]
+    counts = ", ".join(f"{name} {count}" for name, count in half["fingers"].items())
+    lines += ["", f"Predicted snr of the copy with half the input fingers and every count derived from them "
+              f"({counts}, {half['input_current_ma']:.3f} mA), with the same feedback and shaper.", "",
+              "| corner | snr | enc (e) |", "|---|---|---|"]
+    for row in half["corners"]:
+        lines.append(f"| {row['corner']} | {row['snr_4fc']:.2f} | {row['enc_e']:.0f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -220,6 +220,15 @@ class Response:
         return rms, wave / self.step
 
 
+def shares(response, tau, gain, shaper_density):
+    """source name -> its part of the output noise power of a one-pole shaper, the shaper's own as 'shaper'"""
+    pole = gain ** 2 / (1 + (2 * math.pi * response.freqs * tau) ** 2)
+    powers = {name: integrate(response.freqs, pole * density) for name, density in response.parts.items()}
+    powers["shaper"] = integrate(response.freqs, pole * shaper_density)
+    total = sum(powers.values())
+    return {name: power / total for name, power in powers.items()}
+
+
 def charge_gain(network, input="in", output="out"):
     """output step per coulomb taken from the input node, from the transfer at the bottom of the band"""
     omega = 2 * math.pi * NOISE_LOW

@@ -80,6 +80,19 @@ def test_shaper_noise_against_hand_calculation():
     assert rms ** 2 == pytest.approx(gain ** 2 * shaper * pole_band(tau), rel=2e-3)
 
 
+def test_noise_shares_against_hand_calculation():
+    ohm, farad, gain, density, shaper = 2e3, 1e-12, 4.5, 1e-23, (10e-9) ** 2
+    tau = ohm * farad
+    network = buffered_pole(ohm, farad)
+    network.current_noise("in", "gnd", noise.white(density), "parallel")
+    parts = noise.shares(noise.Response(network, DELTA, record=40 * tau), tau, gain, shaper)
+    parallel = density * ohm ** 2 * pole_band(tau, power=2)
+    own = shaper * pole_band(tau)
+    assert parts["parallel"] == pytest.approx(parallel / (parallel + own), rel=3e-3)
+    assert parts["shaper"] == pytest.approx(own / (parallel + own), rel=3e-3)
+    assert sum(parts.values()) == pytest.approx(1.0)
+
+
 @pytest.mark.parametrize("first, second", [(1e-9, 4e-9), (4e-9, 1e-9)])
 def test_swapped_time_constants_against_hand_calculation(first, second):
     # R||C of tau1 and a shaper of tau2 peak at tau1 tau2 ln(tau1 / tau2) / (tau1 - tau2) in either
@@ -199,6 +212,7 @@ def test_sizes_hold_the_noise_figures(sized_kit, sized):
         assert row["charge_loss"] < design["noise"]["charge_loss_max"]
         assert row["peaking_ns"] <= design["noise"]["peaking_max_ns"]
         assert row["enc_fc"] == pytest.approx(4.0 / row["snr_4fc"])
+        assert sum(row["shares"].values()) == pytest.approx(1.0)
     figures = entry["figures"]
     p, q = figures["ibias_ratio"]
     assert q <= 4 and figures["unit_current_ua"] == pytest.approx(10.0 * p / q)
@@ -410,11 +424,20 @@ def test_model_against_ngspice_at_tt(sized_kit, sized, tmp_path):
                        spiceinit=sized_kit.spice_init())
     simulated = spice_figures(text)
     (row,) = [row for row in sized["csa"]["noise"]["corners"] if row["corner"] == "tt"]
+
+    # the csa's own part, without the shaper noise, which reaches the output of both alike
+    design = sizing.read_design(sized_kit)
+    entry = sized["csa"]["noise"]
+    shaper = (design["noise"]["shaper_noise_nv"] * 1e-6 * entry["shaper_gain"]) ** 2 * pole_band(
+        entry["tau_s_ns"] * 1e-9)
+    own = row["noise_mv"] * math.sqrt(1 - row["shares"]["shaper"])
+    own_simulated = math.sqrt(simulated["noise_mv"] ** 2 - shaper)
     FIGURES.append(f"noise model {sized_kit.name} tt: rms {row['noise_mv']:.3f} mV against "
-                   f"{simulated['noise_mv']:.3f} mV, peak {row['amplitude_mv']:.2f} mV against "
-                   f"{simulated['amplitude_mv']:.2f} mV, at {row['peaking_ns']:.2f} ns against "
-                   f"{simulated['peaking_ns']:.2f} ns")
+                   f"{simulated['noise_mv']:.3f} mV (csa alone {own:.3f} against {own_simulated:.3f}), peak "
+                   f"{row['amplitude_mv']:.2f} mV against {simulated['amplitude_mv']:.2f} mV, at "
+                   f"{row['peaking_ns']:.2f} ns against {simulated['peaking_ns']:.2f} ns")
     assert row["noise_mv"] == pytest.approx(simulated["noise_mv"], rel=0.1)
+    assert own == pytest.approx(own_simulated, rel=0.1)
     assert row["amplitude_mv"] == pytest.approx(simulated["amplitude_mv"], rel=0.1)
     assert row["peaking_ns"] == pytest.approx(simulated["peaking_ns"], abs=0.5)
 

@@ -252,13 +252,16 @@ def corner_row(design, corner, response, loss, tau):
     return {"corner": corner, "snr_4fc": row.pop("snr"), **row, "charge_loss": loss}
 
 
-def predict(kit, design, first, rooms, feedback, tau):
-    """noise figures of a sized csa and shaper at every corner"""
+def predict(kit, design, first, rooms, feedback, tau, parts=False):
+    """noise figures of a sized csa and shaper at every corner, with each source's share of the power if asked"""
     rows = []
+    density = (float(design["noise"]["shaper_noise_nv"]) * 1e-9) ** 2
     for room in rooms:
         stage = noise_stage(kit, design, first, room, feedback)
         response = noise.csa_response(stage, detector_pulse(design))
         rows.append(corner_row(design, room["corner"], response, noise.charge_loss(stage), tau))
+        if parts:
+            rows[-1]["shares"] = noise.shares(response, tau, shaper_gain(design), density)
     return rows
 
 
@@ -438,6 +441,7 @@ def size(kit, design, sized=None):
         "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
 
+    rows = predict(kit, design, first, rooms, feedback, found["tau"], parts=True)
     half = half_width(kit, design, first)
     half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
     half_rows = predict(kit, design, half, half_rooms, feedback, found["tau"])
@@ -450,7 +454,7 @@ def size(kit, design, sized=None):
                   "choice": {key: spec[key] for key in ("input_current_ma", "input_gm_id", "input_length",
                                                         "nmos_cascode_length", "pmos_cascode_length")}
                   | {"cf_scale": feedback["scale"]},
-                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "corners": found["rows"]},
+                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "corners": rows},
         "half_width": {"input_current_ma": half["current_in"] * 1e3,
                        "fingers": {"MIN": half["fingers_in"], "MCN": half["fingers_cn"], "MCP": half["fingers_cp"],
                                    "MSC": half["units_sc"], "MSB": half["units_sb"]},
@@ -496,6 +500,11 @@ def report(kit, csa):
         lines.append(f"| {row['corner']} | {row['snr_4fc']:.2f} | {row['enc_e']:.0f} | {row['enc_fc']:.3f} | "
                      f"{row['noise_mv']:.3f} | {row['amplitude_mv']:.2f} | {row['charge_loss']:.3f} | "
                      f"{row['peaking_ns']:.2f} |")
+    names = list(found["corners"][0]["shares"])
+    lines += ["", "Share of the output noise power by source, in %.", "",
+              "| corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for row in found["corners"]:
+        lines.append(f"| {row['corner']} | " + " | ".join(f"{100 * row['shares'][name]:.0f}" for name in names) + " |")
     half = csa["half_width"]
     counts = ", ".join(f"{name} {count}" for name, count in half["fingers"].items())
     lines += ["", f"Predicted snr of the copy with half the input fingers and every count derived from them "

@@ -45,11 +45,12 @@ Sizing
 ------
 
 ``kutsizer size`` takes every size from the gm/ID tables at the typical corner. The input device
-is a whole number of fingers at the chosen gm/ID and length, for an input current of about
-0.5 mA. Both PMOS sources are whole numbers of unit fingers at a low gm/ID, and their counts are
-derived from the input device's finger count, so a change of the input width carries through to
-its current. The cascodes are sized for the cascode branch current, with the source-bulk voltage
-of their operating point.
+is a whole number of fingers at the chosen gm/ID and length, for the chosen input current. Both
+PMOS sources are whole numbers of unit fingers, and their counts are derived from the input
+device's finger count, so a change of the input width carries through to its current. The unit
+current is a fraction of ``ibias`` with a denominator of at most 4 (3/2 of 10 uA on SKY130, 3/4
+on SG13G2), and the source gm/ID is moved slightly from its design value to give it. The cascodes
+are sized for the cascode branch current, with the source-bulk voltage of their operating point.
 
 The headroom is then judged at every corner with the typical currents held. The bias is taken to
 hold ``n1`` and to hold ``n2`` at a fixed drop below ``avdd``, so the DC level of ``in`` and
@@ -59,26 +60,26 @@ saturation estimate 2/(gm/ID) (at least 0.1 V), taken from the tables at the dev
 A margin at or below zero stops the step with the device and the corner named. The output swing
 runs from the DC level up to ``n2`` less the saturation estimate of ``MCP``.
 
-``CF`` is set by the largest charge of the specification (120 fC) over the output swing at the
-worst corner, with a margin of 0.8. ``RF`` gives a fall time constant of 20 ns with ``CF``, using
-each kit's resistance per length and, on SG13G2, the resistance of the two contact heads. The
+The least ``CF`` is set by the largest charge of the specification (120 fC) over the output swing
+at the worst corner, with a margin of 0.8. ``RF`` gives a fall time constant of 20 ns with
+``CF``, using each kit's resistance per length and, on SG13G2, the resistance of the two contact heads. The
 reset switch is sized so that its on-resistance times ``CF`` is a tenth of the reset pulse.
 
 The design choices are in ``design/channel.toml``, and a kit can override them in a table of its
 own. SG13G2 runs at 1.2 V, where the SKY130 choices leave only 23 mV of output swing at slow_hot.
-Its input device is 0.25 um long, because the SG13G2 NMOS threshold falls with length, so it sits
+Its input device is at least 0.25 um long, because the SG13G2 NMOS threshold falls with length, so it sits
 at about 0.38 V instead of 0.5 V at 0.13 um. The sources and the PMOS cascode are biased at a
 gm/ID of 9 and 16, nearer weak inversion than on SKY130.
 
-The noise sizing, the open-loop gain against the charge loss and the joint search over current,
-``CF``, shaping time and reset width are not built yet, so the input current stays at the plan's
-starting value.
+The input current, the input gm/ID and length, the ``MCN`` length, ``CF`` (from 1 to 1.5 times its
+least value) and the shaper's time constant are chosen by the noise search, which is described in
+the noise sizing document. The reset width is not part of the search yet.
 
-First pass
-----------
+Sizes
+-----
 
-The values below were made by ``bash .ci/run`` on a clean clone of commit 3b564db on an 8-core
-machine.
+The values below were made by ``kutsizer size`` at commit 17ac687 on the tables built by
+``kutsizer tables`` at commit f8f236e.
 
 .. list-table::
    :header-rows: 1
@@ -91,57 +92,57 @@ machine.
      - SG13G2 fingers
    * - MIN
      - 4
-     - 0.15
-     - 23
      - 0.25
-     - 45
+     - 81
+     - 0.25
+     - 94
    * - MCN
      - 4
      - 0.15
      - 2
      - 0.13
-     - 2
+     - 3
    * - MCP
      - 4
      - 0.5
      - 8
      - 0.25
-     - 9
+     - 12
    * - MSC
      - 4
      - 1
      - 3
      - 1
-     - 7
+     - 9
    * - MSB
      - 4
      - 1
-     - 31
+     - 27
      - 1
-     - 63
+     - 84
    * - MRS
      - 4
      - 0.15
-     - 6
+     - 5
      - 0.13
      - 4
    * - MDU
      - 2
      - 0.15
-     - 6
+     - 5
      - 0.13
      - 4
    * - RF
      - 0.35 (SKY130), 0.5 (SG13G2)
-     - 4.4
+     - 3.85
      - 2 segments
-     - 8.8
+     - 7.6
      - 2 segments
    * - CF
      - square, side as length
-     - 17.45
+     - 18.6
      - 1
-     - 21.45
+     - 23.05
      - 1
 
 ``RF`` is ``res_xhigh_po_0p35`` on SKY130 and ``rhigh`` on SG13G2, and ``CF`` is ``cap_mim_m3_1``
@@ -154,32 +155,32 @@ and ``cap_cmim``.
      - SKY130
      - SG13G2
    * - input current
-     - 0.493 mA
-     - 0.497 mA
+     - 0.450 mA
+     - 0.698 mA
    * - cascode branch current
-     - 43.5 uA
-     - 49.7 uA
+     - 45.0 uA
+     - 67.5 uA
    * - gm of the input device
-     - 7.89 mS at gm/ID 16
-     - 8.94 mS at gm/ID 18
+     - 9.00 mS at gm/ID 20
+     - 13.95 mS at gm/ID 20
    * - input gate capacitance
-     - 0.11 pF
-     - 0.38 pF
+     - 0.55 pF
+     - 0.76 pF
    * - CF
-     - 620 fF
-     - 694 fF
+     - 703 fF
+     - 801 fF
    * - RF
-     - 32.3 kOhm
-     - 28.8 kOhm
+     - 28.4 kOhm
+     - 25.0 kOhm
    * - reset switch on-resistance
-     - 149 Ohm
-     - 134 Ohm
+     - 128 Ohm
+     - 120 Ohm
    * - DC level of ``in`` and ``out``
-     - 0.755 V
-     - 0.382 V
+     - 0.688 V
+     - 0.361 V
    * - output swing at slow_hot
-     - 0.242 V
-     - 0.216 V
+     - 0.320 V
+     - 0.234 V
 
 The headroom at slow_hot, in V above the saturation estimate, from the same run:
 
@@ -196,27 +197,27 @@ The headroom at slow_hot, in V above the saturation estimate, from the same run:
      - MSB
    * - SKY130
      - 1.62
-     - 0.754
-     - 0.112
-     - 0.368
-     - 0.242
-     - 0.044
-     - 1.000
+     - 0.671
+     - 0.135
+     - 0.284
+     - 0.320
+     - 0.045
+     - 0.994
    * - SG13G2
      - 1.08
-     - 0.399
-     - 0.074
-     - 0.059
-     - 0.216
+     - 0.376
+     - 0.087
+     - 0.039
+     - 0.234
      - 0.066
-     - 0.630
+     - 0.624
 
-The least margin over all corners is that of ``MSC`` at slow_hot on SKY130 (44 mV) and of ``MCN``
-at fast_cold on SG13G2 (46 mV).
+The least margin over all corners is that of ``MSC`` at slow_hot on SKY130 (45 mV) and of ``MCN``
+at tt on SG13G2 (31 mV).
 
 The sizing report also gives, for every corner, the gate voltages ``vbp``, ``vcp`` and ``vcn``
 that hold the typical currents. With those at slow_hot, an ngspice operating point of the
-schematic netlist (run by hand at commit 5dd40dc) put ``out`` at 0.750 V against 0.754 V
+schematic netlist of the first-pass sizes (run by hand at commit 5dd40dc) put ``out`` at 0.750 V against 0.754 V
 predicted on SKY130 and at 0.399 V against 0.399 V on SG13G2, and ``n2`` at 1.183 V against
 1.187 V and at 0.756 V against 0.758 V. ``tests/test_sizing.py`` holds these node voltages, and
 so the drain-source voltage behind every margin, within 35 mV of ngspice at slow_hot, and the DC
@@ -225,7 +226,7 @@ The saturation estimate 2/(gm/ID) itself is not compared with the models.
 
 The input device's gm is compared with ngspice on ``MIN`` alone, biased at the sized gate voltage
 and ``n1`` at tt, from the drain current that a 1 V gate signal drives at 1 MHz. That deck, run by
-hand at commit 463055d, gave 8.15 mS against the sizing's 7.89 mS on SKY130 and 9.01 mS against
+hand on the first-pass sizes at commit 463055d, gave 8.15 mS against the sizing's 7.89 mS on SKY130 and 9.01 mS against
 8.94 mS on SG13G2. The SKY130 gap of 3.3 % comes from the current, because at that gate voltage the
 23 input fingers carry 0.509 mA, while the sources give 0.493 mA in whole units. The test allows 5 %.
 
@@ -240,8 +241,9 @@ Metal3 on SG13G2) on its top edge, and a channel above the row carries one route
 net, packed by left edge. The ports are labelled on their tracks. The primitives and the layer
 roles are described in the layout primitives document.
 
-The ``signoff run`` of the CI run named above (commit 3b564db) passed DRC, LVS and extraction for
-``csa`` and ``channel`` on both kits, and gave these figures, the same for both cells.
+The ``signoff run`` of the CI run of commit 3b564db, on the first-pass sizes, passed DRC, LVS and
+extraction for ``csa`` and ``channel`` on both kits, and gave these figures, the same for both
+cells. The sizes of the noise search have not been through ``signoff`` yet.
 
 .. list-table::
    :header-rows: 1
@@ -256,5 +258,5 @@ The ``signoff run`` of the CI run named above (commit 3b564db) passed DRC, LVS a
      - 5645
      - 299
 
-The SG13G2 cell is the larger because its input device has 45 fingers at 0.25 um and its
+The SG13G2 cell was the larger because its input device had 45 fingers at 0.25 um and its
 second-branch source 63 fingers at 1 um, for the headroom at 1.08 V.

@@ -211,6 +211,11 @@ def shaper_gain(design):
     return float(design["noise"]["shaper_gain"])
 
 
+def shaper_density(kit, design, corner):
+    """white input noise of the shaper (V^2/Hz), from the stand-in of the noise section"""
+    return (float(design["noise"]["shaper_noise_nv"]) * 1e-9) ** 2
+
+
 def snr_target(design):
     spec = design["noise"]
     return float(spec["snr_spec"]) * (1 + float(spec["design_margin"]))
@@ -244,24 +249,23 @@ def noise_stage(kit, design, first, room, feedback):
             "kelvin": float(kit.corner(room["corner"])["temp"]) + 273.15}
 
 
-def corner_row(design, corner, response, loss, tau):
+def corner_row(kit, design, corner, response, loss, tau):
     """the predicted noise figures of one corner for a 4 fC hit and the shaper time constant tau"""
     hit = float(design["detector"]["hit_fc"]) * 1e-15
-    density = (float(design["noise"]["shaper_noise_nv"]) * 1e-9) ** 2
-    row = noise.figures(response, tau, shaper_gain(design), density, hit)
+    row = noise.figures(response, tau, shaper_gain(design), shaper_density(kit, design, corner), hit)
     return {"corner": corner, "snr_4fc": row.pop("snr"), **row, "charge_loss": loss}
 
 
 def predict(kit, design, first, rooms, feedback, tau, parts=False):
     """noise figures of a sized csa and shaper at every corner, with each source's share of the power if asked"""
     rows = []
-    density = (float(design["noise"]["shaper_noise_nv"]) * 1e-9) ** 2
     for room in rooms:
         stage = noise_stage(kit, design, first, room, feedback)
         response = noise.csa_response(stage, detector_pulse(design))
-        rows.append(corner_row(design, room["corner"], response, noise.charge_loss(stage), tau))
+        rows.append(corner_row(kit, design, room["corner"], response, noise.charge_loss(stage), tau))
         if parts:
-            rows[-1]["shares"] = noise.shares(response, tau, shaper_gain(design), density)
+            rows[-1]["shares"] = noise.shares(response, tau, shaper_gain(design),
+                                              shaper_density(kit, design, room["corner"]))
     return rows
 
 
@@ -317,7 +321,7 @@ def settle_cascodes(kit, design, corners, tally):
     return None
 
 
-def shaper_options(design, rooms, steps, tally):
+def shaper_options(kit, design, rooms, steps, tally):
     """(feedback, tau, corner rows) of every cf step and shaper time constant within the peaking time"""
     peaking_max = float(design["noise"]["peaking_max_ns"])
     pulse = detector_pulse(design)
@@ -329,7 +333,7 @@ def shaper_options(design, rooms, steps, tally):
         for room, stage, loss in zip(rooms, stages, losses):
             response = noise.csa_response(stage, pulse)
             for tau in list(kept):
-                row = corner_row(design, room["corner"], response, loss, tau)
+                row = corner_row(kit, design, room["corner"], response, loss, tau)
                 if row["peaking_ns"] > peaking_max:
                     del kept[tau]
                 else:
@@ -383,7 +387,7 @@ def search(kit, design):
         if settled is None:
             continue
         trial, first, rooms, steps = settled
-        for feedback, tau, rows in shaper_options(trial, rooms, steps, tally):
+        for feedback, tau, rows in shaper_options(kit, trial, rooms, steps, tally):
             low = worst_snr(rows)
             if closest is None or low["snr_4fc"] > closest["snr_4fc"]:
                 closest = {**low, "current_ma": current * 1e3}

@@ -241,9 +241,9 @@ Metal3 on SG13G2) on its top edge, and a channel above the row carries one route
 net, packed by left edge. The ports are labelled on their tracks. The primitives and the layer
 roles are described in the layout primitives document.
 
-The ``signoff run`` of the CI run of commit 3b564db, on the first-pass sizes, passed DRC, LVS and
-extraction for ``csa`` and ``channel`` on both kits, and gave these figures, the same for both
-cells. The sizes of the noise search have not been through ``signoff`` yet.
+After ``kutsizer views`` and ``kutsizer layout`` of the sizes above, a ``signoff run`` of both
+configurations (by hand at commit 391b262) passed DRC, LVS and extraction for ``csa`` and
+``channel`` on both kits, and gave these figures, the same for both cells.
 
 .. list-table::
    :header-rows: 1
@@ -252,11 +252,11 @@ cells. The sizes of the noise search have not been through ``signoff`` yet.
      - Area (um²)
      - Wiring capacitance (fF)
    * - SKY130
-     - 2928
-     - 244
+     - 3883
+     - 305
    * - SG13G2
-     - 5645
-     - 299
+     - 8076
+     - 407
 
-The SG13G2 cell was the larger because its input device had 45 fingers at 0.25 um and its
-second-branch source 63 fingers at 1 um, for the headroom at 1.08 V.
+The SG13G2 cell is the larger because its input device has 94 fingers and its second-branch
+source 84 fingers at 1 um, for an input current of 0.70 mA against 0.45 mA on SKY130.

@@ -249,7 +249,8 @@ the 8-core machine, and evaluated 80 and 130 of 190 candidates.
      - 14.75
 
 On both kits the peaking time binds, not the SNR: at the least current that peaks within 5 ns the
-worst SNR is already above 12.5. The half-width copy carries 0.210 mA (SKY130) and 0.353 mA
+worst SNR is already above 12.5. With a limit of 6 ns the same search, run by hand at commit
+17ac687, picks 0.345 mA on SKY130 and 0.450 mA on SG13G2, with an SNR at slow_hot of 14.3 and 13.2. The half-width copy carries 0.210 mA (SKY130) and 0.353 mA
 (SG13G2) and stays above the 10 of the specification at every corner, so the SNR row alone cannot
 catch the half-width fault.
 

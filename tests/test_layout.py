@@ -59,6 +59,17 @@ def test_mos_pins_a_pin_pitch_apart(kit):
         assert min(b - a for a, b in zip(xs, xs[1:])) >= canvas.pin_pitch - 1e-9
 
 
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_source_cut_lies_on_its_strap(kit, kind):
+    # with one finger the source pin sits past the source column
+    for nf in (1, 2):
+        canvas = Canvas(kit)
+        part = mos(canvas, kind, 4.0, 1.0, nf)
+        cuts = region(canvas, part.cell, "cut1")
+        strap = region(canvas, part.cell, "local")
+        assert (cuts - strap).is_empty(), nf
+
+
 def test_mos_without_fingers_fails(kit):
     with pytest.raises(ValueError, match="at least one finger"):
         mos(Canvas(kit), "nmos", 1.0, 0.5, 0)

@@ -243,10 +243,11 @@ def mos(canvas, kind, w, l, nf):
     gate_x = max(drains[-1] + clear, drain_x + canvas.pin_pitch)
     local_pad = canvas.snap_up(cut + 2 * rule("cut1_enclosure"))
 
-    # source strap on local, up to its pin on route1
+    # source strap on local, up to its pin on route1; with one finger the pin lies past the last
+    # source column, so the strap reaches out to it
     source_y = (source_bottom + source_top) / 2
     canvas.rect(cell, "local", min(source_x - local_pad / 2, columns[0] - local_column / 2), source_bottom,
-           columns[0::2][-1] + local_column / 2, source_top)
+           max(source_x + local_pad / 2, columns[0::2][-1] + local_column / 2), source_top)
     canvas.square(cell, "cut1", source_x, source_y, cut)
     canvas.rect(cell, "route1", source_x - canvas.pad / 2, source_y - canvas.pad / 2, source_x + canvas.pad / 2, pin_y + canvas.pad / 2)
     canvas.via_stack(cell, source_x, pin_y, "route1", "route2")

@@ -12,6 +12,8 @@ from kutsizer.blocks.csa import csa_cell
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import run_ngspice
 
+from conftest import project_copy
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -286,3 +288,19 @@ def test_bias_against_ngspice_at_tt(sized_kit, sized, tmp_path):
     FIGURES.append(f"bias {sized_kit.name} tt: csa {-simulated['csa'] * 1e3:.4f} mA against "
                    f"{room['csa']['current_ma']:.4f} predicted, worst node "
                    f"{max(abs(simulated[n] - predicted[n]) for n in ('out', 'n1', 'n2', 'vbp', 'vcp', 'vcn', 'vbn')) * 1e3:.1f} mV")
+
+
+def test_sg13g2_resistor_corners_against_ngspice(tmp_path):
+    # the kit's corner decks carry the sg13g2 passive corners; the sky130 ones keep them typical
+    kit = project_copy(tmp_path, "sg13g2")
+    factors = sizing.read_design(kit)["bias"]["resistor_corner"]
+    ohms = {}
+    for corner in kit.corners():
+        deck = "\n".join(["* rhigh at a corner", f".temp {corner['temp']}"] + kit.library_lines(corner) + [
+            "xr a 0 0 rhigh w=0.5e-6 l=20e-6 b=0 m=1", "va a 0 0.3", ".control", "op", "print -0.3/i(va)",
+            ".endc", ".end", ""])
+        text = run_ngspice(deck, tmp_path / corner["name"], name="r", spiceinit=kit.spice_init())
+        (line,) = [line for line in text.splitlines() if line.strip().startswith("-0.3/i(va)")]
+        ohms[corner["name"]] = float(line.split("=")[1])
+    for name, factor in factors.items():
+        assert ohms[name] / ohms["tt"] == pytest.approx(factor, rel=0.005), name

@@ -1,0 +1,316 @@
+Bias generator
+==============
+
+The bias block turns the 10 uA reference current into the gate voltages of the CSA, so that the
+CSA current follows ``ibias`` over the corners instead of the threshold voltages. ``ibias`` flows
+into a diode-connected NMOS reference. NMOS mirror units of the reference sink the current of a
+diode-connected PMOS made of the CSA's own source unit (the kind, length and finger width of
+``MSB`` and ``MSC``), so each CSA source unit carries the same current as that diode. A second
+branch of source units feeds an NMOS diode that sits on a resistor, and gives ``vcn``. ``vcp`` is
+either held at ``avss`` or taken a resistor drop below a PMOS diode of its own, depending on the
+kit. Each mirror gate line leaves the block through a 500 kOhm poly resistor onto a 1 pF MIM
+capacitor, which keeps the noise of the small bias devices out of the CSA.
+
+Every branch current is a whole number of mirror units. The CSA source unit current is a ratio
+p/q of ``ibias`` with q at most 4. The reference has q fingers, and each sink has p fingers for
+every source unit that its diode holds.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ibias``
+     - input
+     - reference current, 10 uA into the chip
+   * - ``vbp``
+     - output
+     - gate of the CSA sources ``MSB`` and ``MSC``, filtered against ``avdd``
+   * - ``vcp``
+     - output
+     - gate of the PMOS cascode ``MCP``
+   * - ``vcn``
+     - output
+     - gate of the NMOS cascode ``MCN``, filtered against ``avss``
+   * - ``vbn``
+     - output
+     - gate line of the NMOS mirrors, filtered against ``avss``
+   * - ``avdd``, ``avss``
+     - supply
+     - analog supply and ground
+
+A block that asks for a bias of its own (see below) adds one output port for each request.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+   * - ``MREF``
+     - reference diode, q fingers at ``ibias``/q each
+   * - ``MREFC``
+     - cascode diode on top of the reference (SG13G2 only); its gate and drain are the ``ibias`` pin
+   * - ``MNP``, ``MNPC``
+     - sink of the ``vbp`` branch, p fingers, and its cascode (SG13G2 only)
+   * - ``MBP``
+     - ``vbp`` diode, one CSA source unit
+   * - ``MPC``, ``MCB``, ``RCN``
+     - ``vcn`` branch: one source unit feeds a diode of the length of ``MCN`` that sits on ``RCN``
+   * - ``MTL``
+     - tie that holds ``vcp`` at ``avss`` (SKY130)
+   * - ``MBQ``, ``RCP``, ``MNQ``
+     - ``vcp`` branch: a source unit diode, the drop ``RCP`` below it and its sink (SG13G2)
+   * - ``RBN``, ``RBP``, ``RCF``
+     - 500 kOhm filter resistors into ``vbn``, ``vbp`` and ``vcn``
+   * - ``CBN``, ``CBP``, ``CCN``
+     - 1 pF filter capacitors, ``CBP`` to ``avdd`` and the others to ``avss``
+
+The two kits differ in the design file, each choice with its reason beside it. On SKY130 the PMOS
+threshold is near 1 V, so the gate voltage that holds the CSA's ``n2`` at slow_hot lies 71 mV above
+``avss``. A sink at that node would leave saturation, so ``vcp`` is tied to ``avss`` through
+``MTL`` (an NMOS with its gate on ``avdd``). The PMOS cascode then sits at ``n2`` equal to its own
+source-gate voltage, which leaves 118 mV of margin on ``MSC`` at slow_hot against 46 mV with the
+CSA's own assumption, at the cost of output swing (see the limits below).
+
+On SG13G2 the NMOS at 1 um loses 6 to 9 % of its current for every 0.1 V of drain voltage in weak
+inversion, where the 2.5 uA reference fingers sit. The ``vbp`` sink is therefore cascoded, with the
+cascode gates on the ``ibias`` pin above the cascode diode ``MREFC``, and its drain is held at the
+reference's drain voltage. ``vcp`` has its own branch, because the cascoded sink cannot reach down
+to ``vcp``. The current of that branch moves by -11 % to +13 % from its tt value over the corners,
+which the prediction carries, and ``vcp`` stays within 9 mV of the gate voltage that the CSA needs.
+The sinks of other blocks' PMOS needs are cascoded in the same way.
+
+Sizing
+------
+
+``kutsizer size`` sizes the bias block after the CSA, from ``sizes["csa"]`` and the
+``[bias]`` section of ``design/channel.toml``. The CSA unit current and its ratio come from
+``unit_current_ua`` and ``ibias_ratio`` in the CSA figures. Where the CSA gives no ratio, the unit
+current is the cascode branch current over the fingers of ``MSC``, and the ratio is the nearest
+fraction with q at most 4 (3/2 of 10 uA against 14.54 uA on SKY130, and 3/4 against 7.10 uA on
+SG13G2).
+
+The operating point of every branch is solved from the gm/ID tables at each corner, with each
+device at its own drain and source-bulk voltage, so channel-length modulation and body effect are
+part of the prediction. The resistors are scaled to each corner by ``resistor_corner``, which was
+taken from an ngspice operating point of a 20 um resistor with each corner's passive models and
+temperature (1.150 and 0.850 on SKY130, 1.091 and 0.874 on SG13G2, at slow_hot and fast_cold).
+
+``RCN`` is chosen so that ``n1`` of the CSA lands where the CSA sizing put it at tt, and ``RCP``
+so that ``n2`` does. Both are solved at tt with the source currents that the generated ``vbp``
+gives, and then rounded to the resistor's size step. The CSA is then solved at every corner on
+the generated gate voltages: the source currents at their own drain voltages, ``in`` and ``out``
+at the input device's gate voltage for that current, and ``n1`` and ``n2`` where the cascodes
+carry the cascode branch current. Each device's margin is its drain-source voltage above the
+saturation estimate 2/(gm/ID), at least 0.1 V, as in the CSA headroom table. The bias devices that
+must stay saturated (the sinks, their cascodes and the source units that feed diodes) are judged
+the same way. A margin at or below zero stops the step with the device and the corner named.
+
+The sizing report in ``build/KIT/sizing.md`` lists the devices with their terminals, the gate
+voltages against those that hold the CSA's tt currents, the branch currents, the total current
+with and without ``ibias``, and the CSA node voltages and margins at every corner.
+
+Bias needs of other blocks
+--------------------------
+
+A block that needs a bias current lists it in its sizes entry as ``bias_needs``, each with the
+gate net, the kind (``nmos`` or ``pmos``), the length, the finger width and the current per
+finger. For each need, the block places a diode-connected device of that kind, length and finger
+width whose gate is the named net, and feeds it from mirror units. An NMOS diode is fed by CSA
+source units off ``vbp``, and a PMOS diode by reference fingers off ``vbn``. The diode fingers and
+the mirror units are the least whole numbers whose currents agree within 2 %, and a need that no
+such pair serves stops the step. A need at ``vbn`` must equal the reference (NMOS, 1 um, ``ibias``/q
+a finger) and reuses ``vbn`` without a new device. The finger width must be the table's 4 um.
+
+Predicted and simulated operating points
+----------------------------------------
+
+The predictions below come from ``kutsizer size`` at commit bde3b02, on the tables that ``make``
+built. The simulation is a deck of ``build/KIT/views/bias.spice`` driving ``csa.spice`` (both
+written by ``kutsizer views``), with 10 uA into ``ibias``, each block on a supply source of its
+own and an ``op`` at each corner. On SKY130 the resistor and capacitor corners were swapped into
+the ``ss`` and ``ff`` sections of the model library, as signoff does, because the kit's own
+``.lib`` sections keep the passives typical. It was run by hand. ``tests/test_bias.py`` holds the
+tt case on both kits, within 5 % in current and 30 mV in node voltages.
+
+.. list-table:: SKY130, ratio 3/2, ``vcp`` tied to ``avss``
+   :header-rows: 1
+
+   * - Corner
+     - CSA current (mA)
+     - ``n1`` (V)
+     - ``n2`` (V)
+     - ``out`` (V)
+     - ``vcn`` (V)
+     - ``vbp`` (V)
+     - Bias current with ``ibias`` (uA)
+   * - tt
+     - 0.5003 / 0.5003
+     - 0.250 / 0.247
+     - 1.219 / 1.217
+     - 0.753 / 0.754
+     - 1.024 / 1.021
+     - 0.484 / 0.484
+     - 39.2 / 39.2
+   * - slow_hot
+     - 0.4912 / 0.4943
+     - 0.282 / 0.281
+     - 1.128 / 1.127
+     - 0.751 / 0.749
+     - 1.071 / 1.068
+     - 0.354 / 0.354
+     - 38.6 / 38.6
+   * - fast_cold
+     - 0.5072 / 0.5033
+     - 0.217 / 0.213
+     - 1.317 / 1.316
+     - 0.754 / 0.757
+     - 0.967 / 0.964
+     - 0.608 / 0.608
+     - 39.6 / 39.5
+
+.. list-table:: SG13G2, ratio 3/4, cascoded ``vbp`` sink, ``vcp`` from its own branch
+   :header-rows: 1
+
+   * - Corner
+     - CSA current (mA)
+     - ``n1`` (V)
+     - ``n2`` (V)
+     - ``out`` (V)
+     - ``vcn`` (V)
+     - ``vcp`` (V)
+     - Bias current with ``ibias`` (uA)
+   * - tt
+     - 0.5361 / 0.5348
+     - 0.200 / 0.200
+     - 0.878 / 0.877
+     - 0.386 / 0.386
+     - 0.743 / 0.742
+     - 0.369 / 0.369
+     - 33.1 / 33.1
+   * - slow_hot
+     - 0.5283 / 0.5278
+     - 0.212 / 0.211
+     - 0.764 / 0.764
+     - 0.402 / 0.402
+     - 0.778 / 0.778
+     - 0.237 / 0.237
+     - 32.0 / 32.0
+   * - fast_cold
+     - 0.5444 / 0.5430
+     - 0.180 / 0.180
+     - 1.008 / 1.007
+     - 0.376 / 0.375
+     - 0.700 / 0.699
+     - 0.522 / 0.522
+     - 34.3 / 34.3
+
+Each cell gives the prediction, then ngspice. The CSA current stays within 2 % of its tt value
+over the corners on both kits, against 0.21 to 1.0 mA with fixed gate voltages. At tt it lies
+above the CSA's own figure (0.494 and 0.497 mA). The rounded ratio adds 3.2 % on SKY130 and 5.7 %
+on SG13G2. On SKY130 the uncascoded sink, at a lower drain voltage than the reference, takes 2.1 %
+back. On SG13G2 the CSA sources, at a larger drain voltage than the ``vbp`` diode, add 2.7 %. The
+same deck on the netlist that ``signoff extract`` writes for ``bias``, in place of the schematic
+netlist, moved no node by more than 8 mV.
+
+The saturation margins from the same sizing run, least over the three corners, in V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - MIN
+     - MCN
+     - MCP
+     - MSC
+     - MSB
+     - least bias device
+   * - SKY130
+     - 0.105 (fast_cold)
+     - 0.334 (slow_hot)
+     - 0.187 (slow_hot)
+     - 0.118 (slow_hot)
+     - 0.968 (slow_hot)
+     - ``MPC`` 0.176 (slow_hot)
+   * - SG13G2
+     - 0.080 (fast_cold)
+     - 0.049 (slow_hot)
+     - 0.219 (slow_hot)
+     - 0.057 (slow_hot)
+     - 0.611 (slow_hot)
+     - ``MPC`` 0.043 (slow_hot)
+
+With the CSA's own assumption of held ``n1`` and ``n2`` the least margins were 46 mV (``MSC`` at
+slow_hot on SKY130, ``MCN`` at fast_cold on SG13G2). ``MPC``, the source unit that feeds the
+``vcn`` diode, is the thinnest device on SG13G2 because ``vcn`` rises to 0.778 V at slow_hot.
+
+Noise
+-----
+
+The filters put the pole of each bias line near 0.3 MHz, far below the shaper band. A hand run of
+``.noise`` at the CSA output at tt, with the 5 pF detector and the output spectrum weighted by an
+ideal CR-RC of 2 ns, compared the CSA on the bias block with the CSA on ideal sources at the same
+gate voltages. The weighted noise over the weighted gain, both as rms over the same weighting,
+changed by +0.3 % on SKY130 and -1.8 % on SG13G2. SG13G2's ``rhigh`` gives its full thermal noise in ``.noise`` (91 nV/sqrt(Hz) for
+500 kOhm). SKY130's ``res_xhigh_po`` gives almost none, so the SKY130 run leaves out the filter
+resistors. An estimate of their share through the ``vbp`` filter, with about 2 pF on the line,
+is below 0.3 % of the input device's noise power.
+
+On SG13G2 the CSA gain falls by 2 % at 30 MHz and 8 % at 300 MHz against ideal sources, and
+with an ideal source on ``vbp`` alone it returns to within 1 %. The 70 source units put about
+130 fF of gate-drain capacitance from ``n1`` and ``n2`` on the ``vbp`` line, against 1 pF of
+``CBP`` and 2.5 pF of their own gates, so the line follows the drains by about 4 % at high
+frequency. On SKY130 the same capacitance is about 10 fF.
+
+Layout
+------
+
+The NMOS devices sit in one p+ ring tied to ``avss`` and the PMOS devices in one n-well with an
+n+ ring tied to ``avdd``, each group with its matched diodes and mirror units side by side. Every
+resistor and capacitor is a group of its own, because the group space clears the resistor implant
+spacing and the MIM plate spacing, which the device space does not. A p+ tap beside the first
+resistor ties the substrate under the passives. The tracks, stubs and port labels follow the CSA
+layout.
+
+The ``signoff run`` of both configurations at commit bde3b02 passed DRC, LVS and extraction for
+``bias``, ``csa`` and ``channel`` and ended OPEN on the listed specification rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Area (um²)
+     - Wiring capacitance (fF)
+   * - SKY130
+     - 3723
+     - 258
+   * - SG13G2
+     - 6684
+     - 286
+
+The three MIM capacitors and the three 500 kOhm resistors take most of the area, above all on
+SG13G2, where ``rhigh`` has less than half the resistance per length of SKY130's
+``res_xhigh_po_0p35``.
+
+Limits
+------
+
+The CSA sizes ``CF`` from the output swing that it predicts with held ``n1`` and ``n2``. With
+``vcp`` tied to ``avss`` the SKY130 swing at slow_hot is 0.187 V against the 0.243 V that ``CF``
+was sized for, so the 120 fC stretch point would clip there. SG13G2 keeps 0.219 V against 0.216 V.
+The CSA does not read the bias block's swing yet.
+
+The ``resistor_corner`` factors are kit facts kept in the design file. ``tests/test_bias.py`` checks
+the SG13G2 ones against ngspice within 0.5 %. The SKY130 ones were measured by hand with the
+passive corners swapped in as above, and no test checks them.
+
+The project's own SKY130 corner decks keep the passives typical, while signoff applies the
+resistor and capacitor corners, so ``kutsizer`` runs on SKY130 at slow_hot and fast_cold see
+resistors 15 % off those that signoff simulates.

@@ -7,8 +7,7 @@ import klayout.db as db
 import pytest
 
 from kutsizer.blocks import REGISTRY
-from kutsizer.blocks.channel import channel_cell
-from kutsizer.blocks.csa import csa_cell
+from kutsizer.blocks.channel import registry_cell
 from kutsizer.kit import Kit, KitError, build_dir, load_kit
 from kutsizer.layout import cells
 from kutsizer.layout.place import TRACK, RoutingError, Spacing, route_channel
@@ -190,8 +189,8 @@ def test_layout_labels_every_port(kit):
     assert top.name == "channel"
     number, datatype = kit["layers"][f"{TRACK}_label"]
     labels = {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
-    channel = channel_cell([csa_cell(json.loads(case.read_text()))])
-    assert labels == set(channel.port_names())
+    channel = registry_cell(json.loads(case.read_text()))
+    assert labels == set(channel.port_names()) | set(channel.nets()) and "csa_out" in labels
 
 
 def test_missing_sizes_fail(kit):

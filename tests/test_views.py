@@ -1,4 +1,5 @@
 import copy
+import json
 import os
 import shutil
 import stat
@@ -8,6 +9,7 @@ import pytest
 
 from kutsizer import views
 from kutsizer.blocks import REGISTRY
+from kutsizer.blocks.channel import registry_cell
 from kutsizer.circuit import Cell, Device, Port
 from kutsizer.kit import build_dir, load_kit
 from kutsizer.xschem import ViewError, Xschem, read_netlist
@@ -63,7 +65,10 @@ def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
     shutil.copy(CASES / f"csa_sizes_{kit_name}.json", folder / "sizes.json")
     paths = views.run(kit, REGISTRY)
     channel = read_netlist(paths["channel"].read_text())
-    assert channel["channel"].ports == ["in", "csa_out", "vbp", "vcp", "vcn", "rst", "rstb", "avdd", "avss"]
+    expected = registry_cell(json.loads((CASES / f"csa_sizes_{kit_name}.json").read_text()))
+    assert channel["channel"].ports == expected.port_names()
+    assert {"in", "csa_out", "ibias", "rst", "rstb", "avdd", "avss"} <= set(expected.port_names())
+    assert not {"vbp", "vcp", "vcn"} & set(expected.port_names())
     instance = channel["channel"].element("xcsa")
     assert instance.model == "csa" and instance.nets[1] == "csa_out" and not instance.parameters
     assert len(channel["csa"].elements) == 9

@@ -1,0 +1,156 @@
+import math
+
+from kutsizer.circuit import Instance
+from kutsizer.kit import KitError, build_dir
+
+ELEMENTARY_CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+# chip pins that the package model carries, in its subcircuit's order
+PACKAGE_PINS = ("in", "avss", "avdd", "dvdd", "dvss")
+
+# the net that the noise bench measures, labelled in the top cell
+PROBE = "shaper_out"
+
+# hit start, off any round time step
+HIT_START_NS = 5.0137
+
+
+class BenchError(ValueError):
+    pass
+
+
+def hit_current(charge_fc, rise_ns, fall_ns):
+    """peak of the triangular detector current that carries this charge, in A"""
+    if charge_fc <= 0 or rise_ns <= 0 or fall_ns <= 0:
+        raise BenchError(f"a hit needs a positive charge, rise and fall, not {charge_fc} fC, {rise_ns} ns, {fall_ns} ns")
+    return 2 * charge_fc * 1e-15 / ((rise_ns + fall_ns) * 1e-9)
+
+
+def node(net, path, nets):
+    """deck node of a net inside the instance at path, nets mapping the parent's names"""
+    if net in nets:
+        return nets[net]
+    return f"{path}.{net}"
+
+
+def resistor_ohms(kit, device):
+    """tt resistance, as the sizing counts it"""
+    res = kit.device("res")
+    return float(res["ohm_per_um"]) * device.l + float(res.get("head_ohm", 0.0))
+
+
+def quiet_resistors(kit, cell, path, nets):
+    """(name, node p, node m, ohms) of every poly resistor whose model gives no thermal noise"""
+    if kit.device("res").get("model_noise", True):
+        return []
+    found = []
+    for member in cell.devices:
+        if isinstance(member, Instance):
+            inner = {port: node(net, path, nets) for port, net in member.pins.items()}
+            found += quiet_resistors(kit, member.cell, f"{path}.{member.name}", inner)
+        elif member.kind == "res":
+            found.append((f"{path}.{member.name}".replace(".", "_"), node(member.pins["p"], path, nets),
+                          node(member.pins["m"], path, nets), resistor_ohms(kit, member)))
+    return found
+
+
+def noise_injection(name, plus, minus, ohms):
+    """4kT/R between two nodes: a resistor's noise current, carried across a 0 V source and copied"""
+    if ohms <= 0:
+        raise BenchError(f"resistor {name} has no resistance ({ohms} ohm)")
+    return [
+        f"rq_{name} q_{name} 0 {ohms:.6g}",
+        f"vq_{name} q_{name} 0 dc 0",
+        f"fq_{name} {plus} {minus} vq_{name} 1",
+    ]
+
+
+def stimulus(port, design, vref):
+    """board-side source of a channel pin other than the package's"""
+    if port == "ibias":
+        current = design.get("bias", {}).get("ibias_ua")
+        if current is None:
+            raise BenchError("the design gives no [bias] ibias_ua")
+        return [f"iibias 0 ibias_board dc {float(current):.6g}u"]
+    if port == "vref":
+        return [f"vvref vref_board 0 dc {vref:.6g}"]
+    if port == "rst":
+        return ["vrst rst_board 0 dc 0"]
+    if port == "rstb":
+        return ["vrstb rstb_board 0 dc {vdd}"]
+    raise BenchError(f"the noise bench has no stimulus for the channel port {port}")
+
+
+def noise_deck(kit, design, channel, vref):
+    """the noise testbench of the channel: .op, .noise at the shaper output and one hit"""
+    detector = design["detector"]
+    ports = channel.port_names()
+    for required in ("in", "avdd", "avss"):
+        if required not in ports:
+            raise BenchError(f"the channel has no port {required}")
+    if PROBE not in channel.nets():
+        raise BenchError(f"the channel has no net {PROBE} to measure")
+
+    charge = float(detector["hit_fc"])
+    peak = hit_current(charge, float(detector["rise_ns"]), float(detector["fall_ns"]))
+    start = HIT_START_NS
+    rise = start + float(detector["rise_ns"])
+    end = rise + float(detector["fall_ns"])
+
+    lines = [
+        f"* kutsizer noise bench, {kit.name} channel, {charge:g} fC hit",
+        "",
+        "* package: every chip pin reaches the board through it",
+        "xpkg " + " ".join(f"{pin}_chip {pin}_board" for pin in PACKAGE_PINS) + " package",
+    ]
+    chip = {}
+    for port in ports:
+        chip[port] = f"{port}_chip"
+        if port not in PACKAGE_PINS:
+            lines.append(f"xbw_{port} {port}_chip {port}_board bondwire")
+    lines += ["", "* supplies and references",
+              "vavdd avdd_board 0 dc {vdd}", "vavss avss_board 0 dc 0",
+              "vdvdd dvdd_board 0 dc {vdd}", "vdvss dvss_board 0 dc 0"]
+    for port in ports:
+        if port not in PACKAGE_PINS:
+            lines += stimulus(port, design, vref)
+    lines += [
+        "",
+        "* detector at the board side of the input wire",
+        f"cdet in_board 0 {float(detector['capacitance_pf']):.6g}p",
+        f"ileak in_board 0 dc {float(detector['leakage_na']):.6g}n",
+        f"ihit in_board 0 dc 0 ac 1 pwl(0 0 {start:.4f}n 0 {rise:.4f}n {peak:.6g} {end:.4f}n 0)",
+        "",
+        "xdut " + " ".join(chip[port] for port in ports) + f" {channel.name}",
+    ]
+    quiet = quiet_resistors(kit, channel, "xdut", {net: chip[net] for net in ports})
+    if quiet:
+        lines += ["", "* thermal noise of the poly resistors, which the kit model leaves out"]
+        for name, plus, minus, ohms in quiet:
+            lines += noise_injection(name, plus, minus, ohms)
+    probe = f"v(xdut.{PROBE})"
+    lines += [
+        "",
+        ".control",
+        "op",
+        "noise " + probe + " ihit dec 40 1k 10g",
+        "tran 5p 60n",
+        f"let amplitude = vecmax({probe}) - {probe}[0]",
+        "let noise_rms = noise2.onoise_total",
+        f"let snr_4fc = amplitude / noise_rms",
+        f"let enc_fc = {charge:g} * noise_rms / amplitude",
+        "let noise_mv = 1000 * noise_rms",
+        "let amplitude_mv = 1000 * amplitude",
+        "print snr_4fc enc_fc noise_mv amplitude_mv",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write(kit, design, channel, vref):
+    folder = build_dir(kit, "benches")
+    path = folder / "noise.sp"
+    path.write_text(noise_deck(kit, design, channel, vref))
+    return path

@@ -86,10 +86,11 @@ def noise_deck(kit, design, channel, vref):
     """the noise testbench of the channel: .op, .noise at the shaper output and one hit"""
     detector = design["detector"]
     ports = channel.port_names()
+    outputs = {port.name for port in channel.ports if port.direction in ("out", "output")}
     for required in ("in", "avdd", "avss"):
         if required not in ports:
             raise BenchError(f"the channel has no port {required}")
-    if PROBE not in channel.nets():
+    if PROBE not in channel.nets() and PROBE not in ports:
         raise BenchError(f"the channel has no net {PROBE} to measure")
 
     charge = float(detector["hit_fc"])
@@ -104,16 +105,17 @@ def noise_deck(kit, design, channel, vref):
         "* package: every chip pin reaches the board through it",
         "xpkg " + " ".join(f"{pin}_chip {pin}_board" for pin in PACKAGE_PINS) + " package",
     ]
+    # an output that nothing reads yet is probed at the pad, with no wire
     chip = {}
     for port in ports:
         chip[port] = f"{port}_chip"
-        if port not in PACKAGE_PINS:
+        if port not in PACKAGE_PINS and port not in outputs:
             lines.append(f"xbw_{port} {port}_chip {port}_board bondwire")
     lines += ["", "* supplies and references",
               "vavdd avdd_board 0 dc {vdd}", "vavss avss_board 0 dc 0",
               "vdvdd dvdd_board 0 dc {vdd}", "vdvss dvss_board 0 dc 0"]
     for port in ports:
-        if port not in PACKAGE_PINS:
+        if port not in PACKAGE_PINS and port not in outputs:
             lines += stimulus(port, design, vref)
     lines += [
         "",
@@ -129,7 +131,7 @@ def noise_deck(kit, design, channel, vref):
         lines += ["", "* thermal noise of the poly resistors, which the kit model leaves out"]
         for name, plus, minus, ohms in quiet:
             lines += noise_injection(name, plus, minus, ohms)
-    probe = f"v(xdut.{PROBE})"
+    probe = f"v({chip[PROBE]})" if PROBE in ports else f"v(xdut.{PROBE})"
     lines += [
         "",
         ".control",

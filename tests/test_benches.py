@@ -149,3 +149,13 @@ def test_resistor_noise_flag_against_ngspice(name, expected, tmp_path):
     full = math.sqrt(BOLTZMANN * 300.15 / 1e-12)
     assert (value > 0.9 * full) == expected
     assert bool(res["model_noise"]) == expected
+
+
+def test_output_port_is_probed_at_the_pad():
+    amplifier = stand_in().devices[0].cell
+    cell = Cell("channel", [Port(name) for name in PORTS] + [Port("shaper_out", "output")],
+                [Instance("xamp", amplifier, {"a": "in", "y": "shaper_out", "vss": "avss"})])
+    deck = benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=0.9)
+    assert "noise v(shaper_out_chip) ihit" in deck
+    assert "xbw_shaper_out" not in deck and "shaper_out_board" not in deck
+    assert deck.splitlines()[[line.startswith("xdut ") for line in deck.splitlines()].index(True)].split()[-2] == "shaper_out_chip"

@@ -4,9 +4,13 @@ from dataclasses import dataclass, field
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
     "pmos": ("d", "g", "s", "b"),
+    "pmos_lvt": ("d", "g", "s", "b"),
     "res": ("p", "m", "b"),
     "mim": ("top", "bottom"),
 }
+
+# transistor kinds and the channel type of each; a kit may lack the kinds past nmos and pmos
+POLARITY = {"nmos": "nmos", "pmos": "pmos", "pmos_lvt": "pmos"}
 
 
 @dataclass
@@ -24,7 +28,7 @@ class Device:
         missing = set(TERMINALS[self.kind]) - set(self.pins)
         if missing:
             raise ValueError(f"device {self.name}: pins {sorted(missing)} are not connected")
-        if self.kind in ("nmos", "pmos") and (self.nf < 1 or self.w <= 0 or self.l <= 0):
+        if self.kind in POLARITY and (self.nf < 1 or self.w <= 0 or self.l <= 0):
             raise ValueError(f"device {self.name}: bad size w={self.w} l={self.l} nf={self.nf}")
 
     @property

@@ -56,6 +56,16 @@ def mim_farad(mim, side):
     return (area * (side + grow) ** 2 + 4 * edge * side) * 1e-15
 
 
+def passive_scale(kit, kind, corner):
+    """value of a passive device at a corner over its tt value"""
+    if corner == "tt":
+        return 1.0
+    scale = kit.device(kind).get("corner_scale", {})
+    if corner not in scale:
+        raise KitError(f"kit {kit.name}: the {kind} device gives no corner_scale at {corner}")
+    return float(scale[corner])
+
+
 def vdsat(gm_id):
     """saturation voltage estimate, 2/(gm/ID) in strong inversion, four thermal voltages in weak"""
     return max(2.0 / gm_id, 0.1)

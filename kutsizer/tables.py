@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kutsizer.circuit import POLARITY
 from kutsizer.kit import Kit, KitError, build_dir, load_kit
 from kutsizer.spice import SpiceError, run_ngspice
 
@@ -70,8 +71,24 @@ def vsb_axis(vdd, values):
     return np.array(values)
 
 
+def polarity(kind):
+    if kind not in POLARITY:
+        raise ValueError(f"unknown device kind {kind}: use one of {', '.join(POLARITY)}")
+    return POLARITY[kind]
+
+
+def tag(kind):
+    """short name of a kind in the sweep's node and source names"""
+    return kind[0] if kind in KINDS else "".join(part[0] for part in kind.split("_"))
+
+
+def kit_kinds(kit):
+    """the transistor kinds that the kit describes"""
+    return tuple(kind for kind in POLARITY if kind in kit.get("devices", {}))
+
+
 def device_name(kind, index):
-    return f"x{kind[0]}{index}"
+    return f"x{tag(kind)}{index}"
 
 
 def spice_key(kit, kind, key):
@@ -129,10 +146,10 @@ def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, v
     vsb_list = vsb_axis(vdd, vsb if vsb is not None else setting(kit, "table_vsb"))
     devices = {}
     for kind in kinds:
-        if kind not in KINDS:
-            raise ValueError(f"unknown device kind {kind}: use one of {', '.join(KINDS)}")
+        polarity(kind)
         spec = kit.device(kind)
-        chosen = [float(x) for x in (lengths if lengths is not None else spec["lengths"])]
+        given = lengths.get(kind) if isinstance(lengths, dict) else lengths
+        chosen = [float(x) for x in (given if given is not None else spec["lengths"])]
         if not chosen:
             raise ValueError(f"no length given for {kind}")
         width = float(spec["finger_width"])
@@ -171,11 +188,11 @@ def number(value):
 
 
 def sense(terminal, kind, index):
-    return f"v{terminal}{kind[0]}{index}"
+    return f"v{terminal}{tag(kind)}{index}"
 
 
 def bus(terminal, kind):
-    return f"vb{terminal}{kind[0]}"
+    return f"vb{terminal}{tag(kind)}"
 
 
 def make_deck(plan):
@@ -188,8 +205,8 @@ def make_deck(plan):
     ]
     outputs = []
     for kind, device in plan["devices"].items():
-        letter = kind[0]
-        sign = -1.0 if kind == "pmos" else 1.0
+        letter = tag(kind)
+        sign = -1.0 if polarity(kind) == "pmos" else 1.0
         lines += [
             f"{bus('g', kind)} bg{letter} 0 dc 0",
             f"{bus('d', kind)} bd{letter} 0 dc {number(sign * plan['vds'][0])}",
@@ -221,8 +238,8 @@ def make_deck(plan):
     for kind, device in plan["devices"].items():
         for i, path in enumerate(device["paths"]):
             op_vectors.append(f"i({sense('d', kind, i)})")
-            lets.append(f"let vth_{kind[0]}{i} = @{path}[vth]")
-            op_vectors.append(f"vth_{kind[0]}{i}")
+            lets.append(f"let vth_{tag(kind)}{i} = @{path}[vth]")
+            op_vectors.append(f"vth_{tag(kind)}{i}")
     ac_vectors = bias + [
         f"i({sense(t, kind, i)})"
         for kind, device in plan["devices"].items()
@@ -241,15 +258,15 @@ def make_deck(plan):
     ]
     # the bulk moves, the source stays at 0 V
     for kind in plan["devices"]:
-        sign = "" if kind == "pmos" else "-"
+        sign = "" if polarity(kind) == "pmos" else "-"
         control.append(f"alter {bus('b', kind)} dc = {sign}$vb")
     control.append(f"foreach vd {' '.join(number(v) for v in plan['vds'])}")
     for kind in plan["devices"]:
-        sign = "-" if kind == "pmos" else ""
+        sign = "-" if polarity(kind) == "pmos" else ""
         control.append(f"alter {bus('d', kind)} dc = {sign}$vd")
     control.append(f"foreach vg {' '.join(number(v) for v in plan['vgs'])}")
     for kind in plan["devices"]:
-        sign = "-" if kind == "pmos" else ""
+        sign = "-" if polarity(kind) == "pmos" else ""
         control.append(f"alter {bus('g', kind)} dc = {sign}$vg")
 
     control += ["op"] + bias_lets + lets
@@ -402,7 +419,7 @@ def parse_run(folder, plan):
             current = np.abs(drain)
             if np.any(current <= 0):
                 raise ValueError(f"{op_path}: {where} has zero drain current")
-            vth = np.abs(pick(op_header, op, f"vth_{kind[0]}{i}", op_path)[0])
+            vth = np.abs(pick(op_header, op, f"vth_{tag(kind)}{i}", op_path)[0])
 
             # @m[gm] is taken inside the series resistances and @m[cgg] leaves out the
             # overlap, so both come from the terminal currents instead
@@ -476,7 +493,7 @@ def write_table(path, plan, kind, arrays):
         "process": plan["process"], "section": plan["section"], "temp": plan["temp"], "vdd": plan["vdd"],
         "finger_width": device["width"], "nf": 1, "ac_freq": plan["ac_freq"],
         "noise_freqs": plan["noise_freqs"], "flicker_fref": plan["flicker_fref"],
-        "magnitudes": kind == "pmos", "units": UNITS,
+        "magnitudes": polarity(kind) == "pmos", "units": UNITS,
     }
     tmp = Path(path).with_suffix(".tmp.npz")
     np.savez_compressed(
@@ -502,13 +519,19 @@ def run_corner(kit, plan, folder):
     return parse_run(folder, plan)
 
 
-def build(kit, corners=None, kinds=KINDS, lengths=None, vds=None, vgs_step=None, out_dir=None, jobs=None,
+def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, out_dir=None, jobs=None,
           vsb=None):
-    """write the tables of the given corners, all by default, and return their paths"""
+    """write the tables of the given corners, all by default, and return their paths
+
+    Without kinds, every transistor kind of the kit is swept, or only nmos and pmos where one list
+    of lengths is given, as a kind of its own may not take those lengths.
+    """
     if isinstance(kit, str):
         kit = load_kit(kit)
     if not isinstance(kit, Kit):
         raise KitError(f"not a kit: {kit!r}")
+    if kinds is None:
+        kinds = KINDS if isinstance(lengths, (list, tuple)) else kit_kinds(kit)
     all_corners = kit.corners()
     names = [c["name"] for c in all_corners]
     chosen = list(corners) if corners else names
@@ -706,8 +729,7 @@ def hermite(current, slope, step, t):
 def load_table(kit, kind, corner, folder=None):
     if isinstance(kit, str):
         kit = load_kit(kit)
-    if kind not in KINDS:
-        raise ValueError(f"unknown device kind {kind}: use one of {', '.join(KINDS)}")
+    polarity(kind)
     folder = Path(folder) if folder else kit.root / "build" / kit.name / "tables"
     path = table_path(folder, kind, corner)
     if not path.is_file():
@@ -723,7 +745,7 @@ def point_deck(kit, corner, kind, points, width):
     """one device per bias point, each on its own gate, drain and source"""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     model = kit.device(kind)["model"]
-    sign = -1.0 if kind == "pmos" else 1.0
+    sign = -1.0 if polarity(kind) == "pmos" else 1.0
     freq = float(setting(kit, "table_ac_freq"))
     lines = [f"* kutsizer direct points: kit {kit.name}, {kind}, corner {corner['name']}"]
     lines += kit.library_lines(corner)
@@ -758,8 +780,7 @@ def point_deck(kit, corner, kind, points, width):
 
 def simulate_points(kit, corner, kind, points, folder):
     """ID, gm and cgg of single devices at the given bias points, from their terminal currents"""
-    if kind not in KINDS:
-        raise ValueError(f"unknown device kind {kind}: use one of {', '.join(KINDS)}")
+    polarity(kind)
     if not points:
         raise ValueError("no bias point to simulate")
     width = float(kit.device(kind)["finger_width"])

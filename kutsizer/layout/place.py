@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from kutsizer.circuit import POLARITY
 from kutsizer.layout.primitives import mim_cap, mos, poly_resistor, ring, tap
 
 # pins land on the stub metal, and each net runs on a track one metal higher
@@ -22,6 +23,7 @@ class Spacing:
         self.ring = canvas.snap_up(rule("implant_enclosure") + max(edge_spaces + [rule("implant_gate_space")]))
         self.double_ring = max(self.ring, canvas.snap_up(canvas.tap_well_margin() + rule("well_ptap_space")))
         self.group = max(self.ring, self.device, canvas.snap_up(rule("well_space")))
+        self.resistor = max(self.device, canvas.snap_up(rule("res_cover_space")))
         self.track_width = max(canvas.pad, canvas.pad_side(TRACK, area=False))
         self.track_space = rule(f"{TRACK}_space")
 
@@ -33,7 +35,7 @@ class Spacing:
 
 
 def device_part(canvas, device, segments=2):
-    if device.kind in ("nmos", "pmos"):
+    if device.kind in POLARITY:
         return mos(canvas, device.kind, device.w, device.l, device.nf)
     if device.kind == "res":
         return poly_resistor(canvas, device.l, segments=segments)
@@ -68,10 +70,10 @@ def build_row(canvas, top, cell, groups, segments=None):
     for group in groups:
         parts = []
         for spec in group.get("taps", []):
-            parts.append(({"b": spec["net"]}, tap(canvas, spec["kind"], spec["length"])))
+            parts.append(({"b": spec["net"]}, tap(canvas, spec["kind"], spec["length"]), "tap"))
         for name in group["devices"]:
             device = cell.device(name)
-            parts.append((device.pins, device_part(canvas, device, segments.get(name, 2))))
+            parts.append((device.pins, device_part(canvas, device, segments.get(name, 2)), device.kind))
         rings = group.get("rings", [])
         inside = cursor
         for index, spec in enumerate(rings):
@@ -80,7 +82,12 @@ def build_row(canvas, top, cell, groups, segments=None):
                 inside += canvas.tap_well_margin()
         x = inside
         placed = []
-        for nets, part in parts:
+        previous = None
+        for nets, part, kind in parts:
+            # neighbouring resistors keep their covers apart
+            if previous == "res" and kind == "res":
+                x += spacing.resistor - spacing.device
+            previous = kind
             dx, dy = place(canvas, top, part, x, 0.0)
             box = (part.box[0] + dx, part.box[1] + dy, part.box[2] + dx, part.box[3] + dy)
             placed.append(box)

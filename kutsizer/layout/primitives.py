@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from kutsizer.circuit import POLARITY
 from kutsizer.kit import KitError
 
 # roles a kit may lack, drawn only where it has them
@@ -163,8 +164,9 @@ def mos(canvas, kind, w, l, nf):
     """multi-finger transistor: gates strapped on poly above the active, sources on a local strap
     below it, drains on a route1 strap; pins on route2 along the top"""
     rule = canvas.rule
-    if kind not in ("nmos", "pmos"):
+    if kind not in POLARITY:
         raise ValueError(f"no transistor of kind {kind}")
+    polarity = POLARITY[kind]
     if nf < 1:
         raise ValueError(f"a transistor needs at least one finger, not {nf}")
     cell = canvas.new_cell(f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))
@@ -190,10 +192,16 @@ def mos(canvas, kind, w, l, nf):
     canvas.rect(cell, "active", 0, 0, length, w)
     grow_x = rule("implant_enclosure")
     grow_y = max(grow_x, rule("implant_gate_enclosure"))
-    canvas.rect(cell, "n_implant" if kind == "nmos" else "p_implant", -grow_x, -grow_y, length + grow_x, w + grow_y)
-    if kind == "pmos":
+    canvas.rect(cell, "n_implant" if polarity == "nmos" else "p_implant", -grow_x, -grow_y, length + grow_x, w + grow_y)
+    if polarity == "pmos":
         margin = rule("well_active_enclosure")
         canvas.rect(cell, "well", -margin, -margin, length + margin, w + margin)
+
+    # a threshold implant of the kind covers the whole active
+    implant = canvas.kit.device(kind).get("implant")
+    if implant:
+        margin = rule(f"{implant}_gate_enclosure")
+        canvas.rect(cell, implant, -margin, -margin, length + margin, w + margin)
 
     # gate contacts clear the gate ends, the active and the local columns below
     lift = max(rule("gate_endcap") + rule("contact_poly_enclosure"), rule("poly_contact_active_space"),

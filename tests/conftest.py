@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -7,6 +8,15 @@ from kutsizer import tables
 from kutsizer.kit import load_kit
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def case_sizes(kit_name):
+    """the sizes of every block's case for the kit, as one sizes.json holds them"""
+    sizes = {"kit": kit_name}
+    for path in sorted(CASES.glob(f"*_sizes_{kit_name}.json")):
+        sizes.update(json.loads(path.read_text()))
+    return sizes
 
 
 def project_copy(folder, kit_name="sky130"):
@@ -18,15 +28,17 @@ def project_copy(folder, kit_name="sky130"):
     return load_kit(kit_name, root=folder)
 
 
-# the lengths that each kit's csa design uses
-SIZED_LENGTHS = {"sky130": [0.15, 0.5, 1.0], "sg13g2": [0.13, 0.25, 1.0]}
+# the lengths that each kit's csa and shaper designs use
+SIZED_LENGTHS = {"sky130": [0.15, 0.5, 1.0], "sg13g2": [0.13, 0.25, 0.5, 1.0]}
+OWN_LENGTHS = {"sky130": {"pmos_lvt": [0.35, 0.5]}, "sg13g2": {}}
 
 
 @pytest.fixture(scope="session", params=sorted(SIZED_LENGTHS))
 def sized_kit(request, tmp_path_factory):
     """tables of every corner over the lengths the kit's design uses"""
     kit = project_copy(tmp_path_factory.mktemp(f"sized_{request.param}"), request.param)
-    tables.build(kit, lengths=SIZED_LENGTHS[request.param])
+    lengths = dict.fromkeys(tables.KINDS, SIZED_LENGTHS[request.param]) | OWN_LENGTHS[request.param]
+    tables.build(kit, lengths=lengths)
     return kit
 
 

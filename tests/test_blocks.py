@@ -6,11 +6,13 @@ import pytest
 from kutsizer.blocks import REGISTRY
 from kutsizer.circuit import Block, Instance
 
+from conftest import case_sizes
+
 CASES = Path(__file__).parent / "cases"
 
 
 def test_every_instance_is_built_before_its_parent():
-    sizes = json.loads((CASES / "csa_sizes_sky130.json").read_text())
+    sizes = case_sizes("sky130")
     built = []
     for name, block in REGISTRY.items():
         cell = block.cell(sizes)

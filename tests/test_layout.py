@@ -1,6 +1,5 @@
 import copy
 import json
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +12,8 @@ from kutsizer.kit import Kit, KitError, build_dir, load_kit
 from kutsizer.layout import cells
 from kutsizer.layout.place import TRACK, RoutingError, Spacing, route_channel
 from kutsizer.layout.primitives import Canvas, isolated_well, mim_cap, mos, poly_resistor, ring, tap
+
+from conftest import case_sizes
 
 CASES = Path(__file__).parent / "cases"
 KITS = ["sky130", "sg13g2"]
@@ -171,7 +172,7 @@ def test_net_without_pin_fails(kit):
 
 def test_layout_labels_every_port(kit):
     case = CASES / f"csa_sizes_{kit.name}.json"
-    shutil.copy(case, build_dir(kit) / "sizes.json")
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes(kit.name)))
     cells.run(kit, REGISTRY)
     layout = db.Layout()
     layout.read(str(build_dir(kit, "gds") / "channel.gds"))
@@ -195,7 +196,7 @@ def test_garbled_sizes_fail(kit):
 
 
 def test_sizes_without_a_device_fail(kit):
-    sizes = json.loads((CASES / f"csa_sizes_{kit.name}.json").read_text())
+    sizes = case_sizes(kit.name)
     del sizes["csa"]["devices"]["MDU"]
     (build_dir(kit) / "sizes.json").write_text(json.dumps(sizes))
     with pytest.raises(KitError, match="no MDU"):

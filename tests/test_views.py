@@ -1,6 +1,6 @@
 import copy
+import json
 import os
-import shutil
 import stat
 from pathlib import Path
 
@@ -11,6 +11,8 @@ from kutsizer.blocks import REGISTRY
 from kutsizer.circuit import Cell, Device, Port
 from kutsizer.kit import build_dir, load_kit
 from kutsizer.xschem import ViewError, Xschem, read_netlist
+
+from conftest import case_sizes
 
 
 CASES = Path(__file__).parent / "cases"
@@ -60,7 +62,7 @@ def test_small_cell_netlist(kit):
 def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
     kit = load_kit(kit_name, root=tmp_path)
     folder = build_dir(kit)
-    shutil.copy(CASES / f"csa_sizes_{kit_name}.json", folder / "sizes.json")
+    (folder / "sizes.json").write_text(json.dumps(case_sizes(kit_name)))
     paths = views.run(kit, REGISTRY)
     channel = read_netlist(paths["channel"].read_text())
     assert channel["channel"].ports == ["in", "csa_out", "vbp", "vcp", "vcn", "rst", "rstb", "avdd", "avss"]
@@ -73,7 +75,7 @@ def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
 
 def test_sg13g2_sizes_in_metres_and_body_net(tmp_path):
     kit = load_kit("sg13g2", root=tmp_path)
-    shutil.copy(CASES / "csa_sizes_sg13g2.json", build_dir(kit) / "sizes.json")
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes("sg13g2")))
     csa = read_netlist(views.run(kit, REGISTRY)["csa"].read_text())["csa"]
     transistor = csa.element("XMIN")
     assert transistor.model == "sg13_lv_nmos"

@@ -1,4 +1,4 @@
-from kutsizer.blocks import channel, csa
+from kutsizer.blocks import channel, csa, shaper
 
 # in build order, the top cell last
-REGISTRY = {block.name: block for block in (csa.BLOCK, channel.BLOCK)}
+REGISTRY = {block.name: block for block in (csa.BLOCK, shaper.BLOCK, channel.BLOCK)}

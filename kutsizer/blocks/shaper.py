@@ -1,0 +1,483 @@
+import math
+
+from kutsizer.circuit import POLARITY, Block, Cell, Device, Port
+from kutsizer.kit import KitError
+from kutsizer.layout.place import build_row, channel_bottom, label_tracks, route_channel
+from kutsizer.sizing import (at_current, corner_tables, finger_widths, least_margin, mim_farad, mim_side,
+                             passive_scale, vdsat)
+from kutsizer.tables import BOLTZMANN, load_table
+
+SHAPER_PORTS = [
+    ("in", "input"), ("vref", "input"), ("out", "output"), ("vbp", "input"), ("vbt", "input"), ("vcn", "input"),
+    ("avdd", "inout"), ("avss", "inout"),
+]
+
+# both resistors are parallel units of one length, so their ratio holds at every corner
+LOAD_UNITS = 2
+DEGENERATION_UNITS = 16
+
+# device, kind, terminals; the pair takes the design's pmos kind
+SHAPER_DEVICES = [
+    ("M1", "pmos", {"d": "d1", "g": "in", "s": "s1", "b": "avdd"}),
+    ("M2", "pmos", {"d": "out", "g": "ref", "s": "s2", "b": "avdd"}),
+    ("MT1", "pmos", {"d": "s1", "g": "vbt", "s": "avdd", "b": "avdd"}),
+    ("MT2", "pmos", {"d": "s2", "g": "vbt", "s": "avdd", "b": "avdd"}),
+    ("MM1", "nmos", {"d": "d1", "g": "d1", "s": "avss", "b": "avss"}),
+    ("MM2", "nmos", {"d": "out", "g": "d1", "s": "avss", "b": "avss"}),
+    *[(f"RS{index}", "res", {"p": "s1", "m": "s2", "b": "avss"}) for index in range(DEGENERATION_UNITS)],
+    *[(f"RL{index}", "res", {"p": "out", "m": "vref", "b": "avss"}) for index in range(LOAD_UNITS)],
+    ("C2", "mim", {"top": "out", "bottom": "vref"}),
+    ("MRI", "nmos", {"d": "n1", "g": "ref", "s": "avss", "b": "avss"}),
+    ("MRC", "nmos", {"d": "ref", "g": "vcn", "s": "n1", "b": "avss"}),
+    ("MRS", "pmos", {"d": "ref", "g": "vbp", "s": "avdd", "b": "avdd"}),
+]
+
+SHAPER_GROUPS = [
+    {"name": "pair", "devices": ["M1", "M2"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
+    {"name": "sources", "devices": ["MT1", "MT2", "MRS"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
+    {"name": "nmos", "devices": ["MM1", "MM2", "MRI", "MRC"], "rings": [{"kind": "p", "net": "avss"}]},
+    {"name": "load", "devices": [f"RS{index}" for index in range(DEGENERATION_UNITS)]
+     + [f"RL{index}" for index in range(LOAD_UNITS)] + ["C2"],
+     "taps": [{"kind": "p", "net": "avss", "length": 3.0}], "rings": []},
+]
+
+CORNER_ITERATIONS = 6
+
+
+# circuit
+
+def shaper_cell(sizes):
+    try:
+        table = sizes["shaper"]["devices"]
+    except (KeyError, TypeError):
+        raise KitError("the sizes hold no shaper devices") from None
+    devices = []
+    for name, kind, pins in SHAPER_DEVICES:
+        if name not in table:
+            raise KitError(f"the sizes give no {name} for the shaper")
+        size = table[name]
+        if POLARITY.get(size["kind"], size["kind"]) != kind:
+            raise ValueError(f"sizes give {name} as {size['kind']}, the shaper needs {kind}")
+        devices.append(Device(name=name, kind=size["kind"], pins=dict(pins), w=float(size["w"]),
+                              l=float(size["l"]), nf=int(size.get("nf", 1))))
+    return Cell(name="shaper", ports=[Port(name, direction) for name, direction in SHAPER_PORTS], devices=devices)
+
+
+# sizing
+
+def need(mapping, *keys):
+    for key in keys:
+        if not isinstance(mapping, dict) or key not in mapping:
+            raise KitError(f"the csa sizes lack {'/'.join(keys)}, which the shaper copies")
+        mapping = mapping[key]
+    return mapping
+
+
+def csa_facts(csa):
+    """the sizes of the csa that the replica and the tails copy"""
+    devices, figures, corners = need(csa, "devices"), need(csa, "figures"), need(csa, "corners")
+    for room in corners:
+        for keys in (("corner",), ("vdd",), ("v_in",), ("n1",), ("bias", "vbp"), ("bias", "vcn"), ("vds", "MSC")):
+            need(room, *keys)
+    try:
+        facts = {
+            "fingers_in": int(devices["MIN"]["nf"]), "l_in": float(devices["MIN"]["l"]),
+            "w_in": float(devices["MIN"]["w"]),
+            "fingers_cn": int(devices["MCN"]["nf"]), "l_cn": float(devices["MCN"]["l"]),
+            "units_sb": int(devices["MSB"]["nf"]), "units_sc": int(devices["MSC"]["nf"]),
+            "l_src": float(devices["MSB"]["l"]), "w_src": float(devices["MSB"]["w"]),
+            "cascode_current": float(figures["cascode_current_ua"]) * 1e-6,
+        }
+        unit = figures.get("unit_current_ua")
+        facts["unit_current"] = (float(unit) * 1e-6 if unit is not None
+                                 else facts["cascode_current"] / facts["units_sc"])
+    except (KeyError, TypeError) as error:
+        raise KitError(f"the csa sizes lack {error}, which the shaper copies") from None
+    facts["corners"] = {room["corner"]: room for room in corners}
+    return facts
+
+
+def replica_ratio(fingers, units, match):
+    """smallest (input fingers, source units) whose units per finger lie within match of the csa's"""
+    ratio = units / fingers
+    for count in range(1, fingers + 1):
+        copies = max(1, round(count * ratio))
+        if abs(copies / (count * ratio) - 1) <= match + 1e-12:
+            return count, copies
+    raise ValueError(f"no replica within {match:.0%} of {units} units over {fingers} fingers")
+
+
+def mirror_point(nmos, current, fingers, width, length):
+    """operating point of the diode-connected mirror input, which sets its own drain voltage"""
+    vds = 0.5
+    for _ in range(CORNER_ITERATIONS):
+        point = at_current(nmos, current / (fingers * width), length, vds)
+        vds = point["vgs"]
+    return point
+
+
+def pair_point(table, current, fingers, width, length, gate, drain, vdd):
+    """operating point of a pair device whose source sits one source-gate voltage above its gate"""
+    source = gate + 0.5
+    for _ in range(CORNER_ITERATIONS):
+        vsd = source - drain
+        if vsd <= 0:
+            raise ValueError(f"the shaper pair has no source-drain voltage ({vsd:.3f} V)")
+        point = at_current(table, current / (fingers * width), length, vsd, vsb=max(vdd - source, 0.0))
+        source = gate + point["vgs"]
+    return point, source
+
+
+def replica_point(kit, facts, replica, room, corner):
+    """ref and the csa's own dc level at a corner, each from the tables at its own current and drain voltage"""
+    nmos, pmos, vdd = corner_tables(kit, corner)
+    width_n, _ = finger_widths(kit)
+    n1, vbp, vcn = room["n1"], room["bias"]["vbp"], room["bias"]["vcn"]
+
+    # a source unit's current follows its own drain voltage; the csa's second branch sets the unit
+    def unit_share(vsd):
+        point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vsd)
+        held = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - n1)
+        return point["id_w"] / held["id_w"]
+
+    unit = facts["unit_current"]
+    csa_current = unit * (facts["units_sb"] + facts["units_sc"] * unit_share(room["vds"]["MSC"]))
+    out_dc = at_current(nmos, csa_current / (facts["fingers_in"] * width_n), facts["l_in"], n1)["vgs"]
+
+    ref, n1_replica = out_dc, n1
+    for _ in range(CORNER_ITERATIONS):
+        current = replica["units"] * unit * unit_share(vdd - ref)
+        cascode = at_current(nmos, current / (replica["fingers_cn"] * width_n), facts["l_cn"],
+                             max(ref - n1_replica, 0.05), vsb=n1_replica)
+        n1_replica = vcn - cascode["vgs"]
+        if n1_replica <= 0:
+            raise ValueError(f"the replica input device has no drain voltage at {corner} ({n1_replica:.3f} V)")
+        point = at_current(nmos, current / (replica["fingers_in"] * width_n), facts["l_in"], n1_replica)
+        ref = point["vgs"]
+    source_point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - ref)
+
+    # ref carries the noise of the replica's input device and its sources, over the input's gm
+    noise = (point["sth_w"] * replica["fingers_in"] * width_n + source_point["sth_w"] * replica["units"]
+             * facts["w_src"]) / (point["gm_id"] * current) ** 2
+    return {"ref": ref, "out_dc": out_dc, "n1": n1_replica, "current": current, "noise": noise,
+            "gm_id_in": point["gm_id"], "gm_id_cn": cascode["gm_id"], "gm_id_src": source_point["gm_id"]}
+
+
+def evaluate(kit, design, facts, devices, values, corner):
+    """every predicted figure of the sized shaper at one corner, with the tail and unit currents held"""
+    spec = design["shaper"]
+    nmos, pmos, vdd = corner_tables(kit, corner)
+    pair = load_table(kit, devices["M1"]["kind"], corner)
+    room = facts["corners"][corner]
+    vref = float(spec["vref"])
+    tail_unit = float(spec["tail_unit_ua"]) * 1e-6
+    replica = {"fingers_in": devices["MRI"]["nf"], "fingers_cn": devices["MRC"]["nf"], "units": devices["MRS"]["nf"]}
+    copy = replica_point(kit, facts, replica, room, corner)
+
+    # the bias block copies the tail unit from a diode of its own kind, so the tails carry the unit
+    # current at their own drain voltage
+    diode = at_current(pmos, tail_unit / devices["MT1"]["w"], devices["MT1"]["l"], 0.5)
+    for _ in range(CORNER_ITERATIONS):
+        diode = at_current(pmos, tail_unit / devices["MT1"]["w"], devices["MT1"]["l"], diode["vgs"])
+    current = devices["MT1"]["nf"] * tail_unit
+    for _ in range(CORNER_ITERATIONS):
+        mirror = mirror_point(nmos, current, devices["MM1"]["nf"], devices["MM1"]["w"], devices["MM1"]["l"])
+        d1 = mirror["vgs"]
+        point, source = pair_point(pair, current, devices["M1"]["nf"], devices["M1"]["w"], devices["M1"]["l"],
+                                   room["v_in"], d1, vdd)
+        tail = pmos.at_vgs(vgs=diode["vgs"], l=devices["MT1"]["l"], vds=vdd - source)
+        current = tail["id_w"] * devices["MT1"]["w"] * devices["MT1"]["nf"]
+    gm = point["gm_id"] * current
+    source_conductance = (point["gm_id"] + point["gmb_id"] + point["gds_id"]) * current
+
+    # both halves apart: the mirror output and M2 sit at vref, the mirror input and M1 at d1
+    vsg = source - room["v_in"]
+    pair_out = pair.at_vgs(vgs=vsg, l=devices["M2"]["l"], vds=source - vref, vsb=vdd - source)
+    pair_in = pair.at_vgs(vgs=vsg, l=devices["M1"]["l"], vds=source - d1, vsb=vdd - source)
+    mirror_out = nmos.at_vgs(vgs=d1, l=devices["MM2"]["l"], vds=vref)
+    pair_skew = pair_out["id_w"] / pair_in["id_w"] - 1
+    mirror_skew = mirror_out["id_w"] / mirror["id_w"] - 1
+
+    # passives at the corner; out sees r2 beside both drains, M2's raised by its degenerated source
+    rs = values["rs"] * passive_scale(kit, "res", corner)
+    r2 = values["r2"] * passive_scale(kit, "res", corner)
+    drains = output_conductance(mirror_out["gds_id"] * current, pair_out["gds_id"] * current, source_conductance, rs)
+    r_out = r2 / (1 + r2 * drains)
+    # the mirror copies the current through MM2's gate-drain capacitance back onto out; half the
+    # signal passes the mirror's own pole at d1
+    width_m = devices["MM1"]["w"] * devices["MM1"]["nf"]
+    c_out = (pair_out["cgd_w"] * devices["M2"]["w"] * devices["M2"]["nf"] + 2 * mirror_out["cgd_w"] * width_m)
+    c_d1 = 2 * mirror["cgg_w"] * width_m + pair_in["cgd_w"] * devices["M1"]["w"] * devices["M1"]["nf"]
+    tau_mirror = c_d1 / (mirror["gm_id"] * current)
+    c2 = values["c2"] * passive_scale(kit, "mim", corner)
+    transconductance = 2 * gm / (2 + source_conductance * rs)
+    gain = transconductance * r_out
+    tau = r_out * (c2 + c_out)
+
+    # baseline: the replica's error and the drain voltages of both halves apart, as an input offset
+    # of the pair and an error current of the mirror
+    replica_error = copy["ref"] - copy["out_dc"]
+    baseline = gain * (pair_skew / point["gm_id"] - replica_error) - r_out * current * mirror_skew
+
+    # white noise at the input: pair, degeneration, tails, mirror, load and ref; a current at out is
+    # referred through the transconductance, one at a source through the share that crosses rs
+    kelvin = float(kit.corner(corner)["temp"]) + 273.15
+    thermal = 4 * BOLTZMANN * kelvin
+    transfer = 1 / transconductance
+    crossing = source_conductance * rs / (2 * gm)
+    parts = {
+        "pair": 2 * point["sth_w"] * devices["M1"]["w"] * devices["M1"]["nf"] / gm ** 2,
+        "rs": thermal / rs * (2 * crossing) ** 2,
+        "tail": 2 * tail["sth_w"] * devices["MT1"]["w"] * devices["MT1"]["nf"] * crossing ** 2,
+        "mirror": 2 * mirror["sth_w"] * devices["MM1"]["w"] * devices["MM1"]["nf"] * transfer ** 2,
+        "r2": thermal / r2 * transfer ** 2,
+        "replica": copy["noise"],
+    }
+
+    sat_pair = vdsat(point["gm_id"])
+    sat_mirror = vdsat(mirror["gm_id"])
+    margin = {
+        "MT": vdd - source - vdsat(tail["gm_id"]),
+        "M1": source - d1 - sat_pair,
+        "M2": source - vref - sat_pair,
+        "MM2": vref - sat_mirror,
+        "MRI": copy["n1"] - vdsat(copy["gm_id_in"]),
+        "MRC": copy["ref"] - copy["n1"] - vdsat(copy["gm_id_cn"]),
+        "MRS": vdd - copy["ref"] - vdsat(copy["gm_id_src"]),
+    }
+    return {
+        "corner": corner, "vdd": vdd, "in": room["v_in"], "ref": copy["ref"], "replica_error": replica_error,
+        "source": source, "d1": d1, "gm": gm, "gm_id_pair": point["gm_id"], "gm_id_tail": tail["gm_id"],
+        "tau_mirror": tau_mirror, "f3db": corner_frequency(tau, tau_mirror),
+        "rs": rs, "r2": r2, "r_out": r_out, "gds_mirror": mirror_out["gds_id"] * current,
+        "gds_pair": pair_out["gds_id"] * current, "source_conductance": source_conductance, "c2": c2, "c_out": c_out, "gain": gain, "tau": tau,
+        "baseline": baseline, "noise": sum(parts.values()), "noise_parts": parts,
+        "current": 2 * current + copy["current"], "pair_current": current, "replica_current": copy["current"],
+        "input_cap": point["cgg_w"] * devices["M1"]["w"] * devices["M1"]["nf"],
+        "margin": margin, "swing_up": source - sat_pair - vref,
+    }
+
+
+def corner_frequency(tau, tau_mirror):
+    """-3 dB frequency of out's pole with half the signal through the mirror's pole"""
+    def loss(frequency):
+        omega = 2 * math.pi * frequency
+        through = (1 + 1 / complex(1, omega * tau_mirror)) / 2
+        return abs(through / complex(1, omega * tau)) ** 2 - 0.5
+
+    low, high = 0.0, 1 / (2 * math.pi * tau)
+    while loss(high) > 0:
+        high *= 2
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if loss(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+def output_conductance(mirror_gds, pair_gds, source_conductance, rs):
+    """conductance of both drains on out; a current through M2's channel reaches out twice, once
+    through the mirror, after the tails and rs have taken their share"""
+    return mirror_gds + 2 * pair_gds / (2 + source_conductance * rs)
+
+
+def load_for_gain(gain, gm, source_conductance, conductance, ratio):
+    """r2 that gives the gain with rs = r2 / ratio and the drains' conductance beside r2"""
+    # gain * (2 + k * r2 / ratio) * (1 + g * r2) = 2 * gm * r2, the root that holds without g
+    k, g = source_conductance, conductance
+    a = gain * k * g / ratio
+    b = 2 * gain * g + gain * k / ratio - 2 * gm
+    c = 2 * gain
+    if a == 0:
+        root = -c / b if b < 0 else -1.0
+    else:
+        discriminant = b * b - 4 * a * c
+        root = (-b - math.sqrt(discriminant)) / (2 * a) if discriminant >= 0 and b < 0 else -1.0
+    if root <= 0:
+        raise ValueError(f"no load resistance gives a gain of {gain:g} with rs at 1/{ratio:g} of it "
+                         f"and {conductance * 1e6:.1f} uS on out")
+    return root
+
+
+def resistor_unit(kit, r2):
+    """length and segments of the resistor unit, LOAD_UNITS of which in parallel make r2"""
+    res = kit.device("res")
+    head = float(res.get("head_ohm", 0.0))
+    length = (r2 * LOAD_UNITS - head) / float(res["ohm_per_um"])
+    step = float(res["size_step"])
+    length = round(length / step) * step
+    segments = 2 * max(1, math.ceil(length / float(res["max_segment"])))
+    if length / segments < float(res["min_segment"]) - 1e-9:
+        raise ValueError(f"the shaper's resistor unit of {length:.2f} um is too short for {segments} segments of "
+                         f"at least {res['min_segment']} um: raise the load resistance")
+    return length, segments, float(res["ohm_per_um"]) * length + head
+
+
+def size(kit, design, sized):
+    spec = design["shaper"]
+    gain_low, gain_high = (float(value) for value in spec["gain_range"])
+    if not gain_low <= float(spec["gain"]) <= gain_high:
+        raise ValueError(f"the shaper gain {spec['gain']} lies outside {gain_low:g} to {gain_high:g}")
+    if not sized or "csa" not in sized:
+        raise KitError("the shaper is sized after the csa, and the sizes hold no csa")
+    facts = csa_facts(sized["csa"])
+    kind = spec["pair_kind"]
+    if POLARITY.get(kind) != "pmos":
+        raise KitError(f"the shaper pair kind {kind} is no pmos kind")
+    nmos, pmos, vdd = corner_tables(kit, "tt")
+    pair = load_table(kit, kind, "tt")
+    width_n, width_p = finger_widths(kit)
+    width_pair = float(kit.device(kind)["finger_width"])
+    room = facts["corners"]["tt"]
+
+    # replica of the csa input branch
+    count, copies = replica_ratio(facts["fingers_in"], facts["units_sb"] + facts["units_sc"],
+                                  float(spec["replica_match"]))
+    cascode_density = facts["cascode_current"] / facts["fingers_cn"]
+    fingers_rc = max(1, round(copies * facts["unit_current"] / cascode_density))
+
+    # tails, mirror and pair at the tail current
+    current = int(spec["tail_units"]) * float(spec["tail_unit_ua"]) * 1e-6
+    point_m = nmos.lookup(gm_id=spec["mirror_gm_id"], l=spec["mirror_length"], vds=0.5)
+    for _ in range(CORNER_ITERATIONS):
+        point_m = nmos.lookup(gm_id=spec["mirror_gm_id"], l=spec["mirror_length"], vds=point_m["vgs"])
+    fingers_m = max(1, round(current / (point_m["id_w"] * width_n)))
+    d1 = point_m["vgs"]
+    source = room["v_in"] + 0.5
+    for _ in range(CORNER_ITERATIONS):
+        point_p = pair.lookup(gm_id=spec["pair_gm_id"], l=spec["pair_length"], vds=source - d1, vsb=vdd - source)
+        source = room["v_in"] + point_p["vgs"]
+    fingers_p = max(1, round(current / (point_p["id_w"] * width_pair)))
+
+    devices = {
+        "M1": {"kind": kind, "w": width_pair, "l": spec["pair_length"], "nf": fingers_p},
+        "M2": {"kind": kind, "w": width_pair, "l": spec["pair_length"], "nf": fingers_p},
+        "MT1": {"kind": "pmos", "w": width_p, "l": spec["tail_length"], "nf": int(spec["tail_units"])},
+        "MT2": {"kind": "pmos", "w": width_p, "l": spec["tail_length"], "nf": int(spec["tail_units"])},
+        "MM1": {"kind": "nmos", "w": width_n, "l": spec["mirror_length"], "nf": fingers_m},
+        "MM2": {"kind": "nmos", "w": width_n, "l": spec["mirror_length"], "nf": fingers_m},
+        "MRI": {"kind": "nmos", "w": facts["w_in"], "l": facts["l_in"], "nf": count},
+        "MRC": {"kind": "nmos", "w": width_n, "l": facts["l_cn"], "nf": fingers_rc},
+        "MRS": {"kind": "pmos", "w": facts["w_src"], "l": facts["l_src"], "nf": copies},
+    }
+
+    # r2 from the gain at the tt gm, rs a fixed fraction of it, c2 from the time constant
+    ratio = DEGENERATION_UNITS / LOAD_UNITS
+    probe = evaluate(kit, design, facts, devices, {"rs": 1.0, "r2": 1.0, "c2": 0.0}, "tt")
+    gm = probe["gm"]
+    source_conductance = probe["source_conductance"]
+    r2_target = load_for_gain(float(spec["gain"]), gm, source_conductance, 0.0, ratio)
+    for _ in range(CORNER_ITERATIONS):
+        conductance = output_conductance(probe["gds_mirror"], probe["gds_pair"], source_conductance,
+                                         r2_target / ratio)
+        r2_target = load_for_gain(float(spec["gain"]), gm, source_conductance, conductance, ratio)
+    length, segments, unit_ohm = resistor_unit(kit, r2_target)
+    res = kit.device("res")
+    for index in range(DEGENERATION_UNITS):
+        devices[f"RS{index}"] = {"kind": "res", "w": res["width"], "l": length, "segments": segments}
+    for index in range(LOAD_UNITS):
+        devices[f"RL{index}"] = {"kind": "res", "w": res["width"], "l": length, "segments": segments}
+    values = {"rs": unit_ohm / DEGENERATION_UNITS, "r2": unit_ohm / LOAD_UNITS, "c2": 0.0}
+    typical = evaluate(kit, design, facts, devices, values, "tt")
+    drains = typical["c_out"]
+    mim = kit.device("mim")
+    c2 = float(spec["tau_ns"]) * 1e-9 / typical["r_out"] - drains
+    if c2 <= 0:
+        raise ValueError(f"the drain capacitance on out ({drains * 1e15:.0f} fF) alone exceeds the time constant")
+    side = mim_side(mim, c2)
+    devices["C2"] = {"kind": "mim", "w": side, "l": side}
+    values["c2"] = mim_farad(mim, side)
+
+    corners = [evaluate(kit, design, facts, devices, values, corner["name"]) for corner in kit.corners()]
+    check(corners, gain_low, gain_high)
+    typical = next(entry for entry in corners if entry["corner"] == "tt")
+    least = least_margin(corners)
+    figures = {
+        "gain": typical["gain"], "tau_ns": typical["tau"] * 1e9, "mirror_tau_ns": typical["tau_mirror"] * 1e9,
+        "f3db_mhz": typical["f3db"] * 1e-6,
+        "rs_ohm": values["rs"], "r2_ohm": values["r2"], "c2_ff": values["c2"] * 1e15, "out_drain_ff": drains * 1e15,
+        "pair_current_ua": current * 1e6, "replica_current_ua": typical["replica_current"] * 1e6,
+        "supply_current_ua": typical["current"] * 1e6, "gm_pair_ms": typical["gm"] * 1e3,
+        "gm_id_pair": typical["gm_id_pair"], "degeneration": typical["gm"] * values["rs"] / 2,
+        "input_cap_ff": typical["input_cap"] * 1e15, "vref": float(spec["vref"]),
+        "replica_fingers": count, "replica_units": copies,
+        "replica_error_mv": typical["replica_error"] * 1e3, "baseline_mv": typical["baseline"] * 1e3,
+        "input_noise_nv": math.sqrt(typical["noise"]) * 1e9,
+        "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
+    }
+    needs = [{"net": "vbt", "kind": "pmos", "l": float(spec["tail_length"]), "w": width_p, "unit_current": current
+              / int(spec["tail_units"])}]
+    return {"devices": devices, "figures": figures, "corners": corners, "bias_needs": needs}
+
+
+def check(corners, gain_low, gain_high):
+    for entry in corners:
+        if not gain_low <= entry["gain"] <= gain_high:
+            raise ValueError(f"the shaper gain is {entry['gain']:.2f} at {entry['corner']}, outside "
+                             f"{gain_low:g} to {gain_high:g}")
+    corner, name, value = least_margin(corners)
+    if value <= 0:
+        raise ValueError(f"the shaper has no headroom for {name} at {corner}: {value * 1e3:.0f} mV below "
+                         f"its saturation estimate")
+
+
+def input_noise(kit, design, corner, sized=None):
+    """white noise density of the shaper referred to its input, in V^2/Hz"""
+    if sized is None:
+        from kutsizer.blocks import csa
+        sized = {"csa": csa.size(kit, design)}
+    entry = size(kit, design, sized)
+    for item in entry["corners"]:
+        if item["corner"] == corner:
+            return item["noise"]
+    raise KitError(f"kit {kit.name}: no corner named {corner}")
+
+
+def report(kit, entry):
+    lines = [f"# shaper sizing, {kit.name}", "",
+             "| device | kind | finger w (um) | l (um) | fingers |", "|---|---|---|---|---|"]
+    for name, device in entry["devices"].items():
+        count = device.get("nf", device.get("segments", 1))
+        lines.append(f"| {name} | {device['kind']} | {device['w']:g} | {device['l']:g} | {count} |")
+    lines += ["", "| figure | value |", "|---|---|"]
+    for name, value in entry["figures"].items():
+        lines.append(f"| {name} | {value:.4g} |" if isinstance(value, float) else f"| {name} | {value} |")
+    lines += ["", "Bias needs: " + ", ".join(
+        f"{need['net']} ({need['kind']}, l {need['l']:g} um, {need['unit_current'] * 1e6:g} uA per finger)"
+        for need in entry["bias_needs"]), "",
+        "Per corner, with the tail and source unit currents held. Noise is the white density at the input. "
+        "The baseline is the output DC level less vref. Margins are drain-source voltages above 2/(gm/ID), "
+        "at least 0.1 V.", "",
+        "| corner | in dc | ref | ref error (mV) | gain | tau (ns) | baseline (mV) | noise (nV/rtHz) | "
+        "current (uA) | least margin | swing up (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for item in entry["corners"]:
+        name, value = min(item["margin"].items(), key=lambda pair: pair[1])
+        lines.append(f"| {item['corner']} | {item['in']:.3f} | {item['ref']:.3f} | "
+                     f"{item['replica_error'] * 1e3:.1f} | {item['gain']:.2f} | {item['tau'] * 1e9:.2f} | "
+                     f"{item['baseline'] * 1e3:.1f} | {math.sqrt(item['noise']) * 1e9:.2f} | "
+                     f"{item['current'] * 1e6:.0f} | {name} {value:.3f} | {item['swing_up']:.3f} |")
+    lines += ["", "Input noise parts, in nV/rtHz.", "",
+              "| corner | pair | rs | tail | mirror | r2 | replica |", "|---|---|---|---|---|---|---|"]
+    for item in entry["corners"]:
+        parts = item["noise_parts"]
+        lines.append(f"| {item['corner']} | " + " | ".join(
+            f"{math.sqrt(parts[key]) * 1e9:.2f}" for key in ("pair", "rs", "tail", "mirror", "r2", "replica")) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# layout
+
+def draw_shaper(canvas, cell, sizes, drawn):
+    top = canvas.layout.create_cell(cell.name)
+    segments = {name: int(device.get("segments", 2)) for name, device in sizes["shaper"]["devices"].items()
+                if device["kind"] == "res"}
+    pins = build_row(canvas, top, cell, SHAPER_GROUPS, segments=segments)
+    bottom = channel_bottom(canvas, pins)
+    order = [port.name for port in cell.ports] + sorted(set(cell.nets()) - set(cell.port_names()))
+    tracks = route_channel(canvas, top, pins, bottom, order=order)
+    label_tracks(canvas, top, tracks, {name: name for name in cell.port_names()})
+    return top, tracks
+
+
+BLOCK = Block(name="shaper", cell=shaper_cell, draw=draw_shaper, ports=SHAPER_PORTS, devices=SHAPER_DEVICES,
+              groups=SHAPER_GROUPS, size=size, report=report)

@@ -218,7 +218,8 @@ def test_sized_shaper_against_ngspice(sized_kit, sized, tmp_path):
     text = run_ngspice(bench(sized_kit, sized), tmp_path, sized_kit.spice_init(), name="shaper")
     typical = next(entry for entry in sized["shaper"]["corners"] if entry["corner"] == "tt")
     assert measured(text, "gain") == pytest.approx(typical["gain"], rel=0.10)
-    assert 1 / measured(text, "corner") == pytest.approx(1 / typical["f3db"], rel=0.15)
+    schematic = sized["shaper"]["figures"]["schematic_f3db_mhz"] * 1e6
+    assert 1 / measured(text, "corner") == pytest.approx(1 / schematic, rel=0.15)
     baseline = measured(text, "baseline")
     assert abs(baseline) < 5e-3 and baseline == pytest.approx(typical["baseline"], abs=3e-3)
 

@@ -1,5 +1,6 @@
 import math
 
+from kutsizer.blocks import csa
 from kutsizer.circuit import POLARITY, Block, Cell, Device, Port
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, channel_bottom, label_tracks, route_channel
@@ -41,7 +42,7 @@ SHAPER_GROUPS = [
      "taps": [{"kind": "p", "net": "avss", "length": 3.0}], "rings": []},
 ]
 
-CORNER_ITERATIONS = 6
+CORNER_ITERATIONS = 5
 
 
 # circuit
@@ -73,9 +74,9 @@ def need(mapping, *keys):
     return mapping
 
 
-def csa_facts(csa):
-    """the sizes of the csa that the replica and the tails copy"""
-    devices, figures, corners = need(csa, "devices"), need(csa, "figures"), need(csa, "corners")
+def csa_facts(entry):
+    """the sizes of the csa that the replica copies"""
+    devices, figures, corners = need(entry, "devices"), need(entry, "figures"), need(entry, "corners")
     for room in corners:
         for keys in (("corner",), ("vdd",), ("v_in",), ("n1",), ("bias", "vbp"), ("bias", "vcn"), ("vds", "MSC")):
             need(room, *keys)
@@ -105,27 +106,6 @@ def replica_ratio(fingers, units, match):
         if abs(copies / (count * ratio) - 1) <= match + 1e-12:
             return count, copies
     raise ValueError(f"no replica within {match:.0%} of {units} units over {fingers} fingers")
-
-
-def mirror_point(nmos, current, fingers, width, length):
-    """operating point of the diode-connected mirror input, which sets its own drain voltage"""
-    vds = 0.5
-    for _ in range(CORNER_ITERATIONS):
-        point = at_current(nmos, current / (fingers * width), length, vds)
-        vds = point["vgs"]
-    return point
-
-
-def pair_point(table, current, fingers, width, length, gate, drain, vdd):
-    """operating point of a pair device whose source sits one source-gate voltage above its gate"""
-    source = gate + 0.5
-    for _ in range(CORNER_ITERATIONS):
-        vsd = source - drain
-        if vsd <= 0:
-            raise ValueError(f"the shaper pair has no source-drain voltage ({vsd:.3f} V)")
-        point = at_current(table, current / (fingers * width), length, vsd, vsb=max(vdd - source, 0.0))
-        source = gate + point["vgs"]
-    return point, source
 
 
 def replica_point(kit, facts, replica, room, corner):
@@ -179,12 +159,19 @@ def evaluate(kit, design, facts, devices, values, corner):
     diode = at_current(pmos, tail_unit / devices["MT1"]["w"], devices["MT1"]["l"], 0.5)
     for _ in range(CORNER_ITERATIONS):
         diode = at_current(pmos, tail_unit / devices["MT1"]["w"], devices["MT1"]["l"], diode["vgs"])
+
+    # mirror, pair and tails settle together: the mirror sets its own drain, the pair's source sits
+    # one source-gate voltage above the csa level, and the tails' current follows that source
     current = devices["MT1"]["nf"] * tail_unit
+    d1, source = 0.5, room["v_in"] + 0.5
     for _ in range(CORNER_ITERATIONS):
-        mirror = mirror_point(nmos, current, devices["MM1"]["nf"], devices["MM1"]["w"], devices["MM1"]["l"])
+        mirror = at_current(nmos, current / (devices["MM1"]["nf"] * devices["MM1"]["w"]), devices["MM1"]["l"], d1)
         d1 = mirror["vgs"]
-        point, source = pair_point(pair, current, devices["M1"]["nf"], devices["M1"]["w"], devices["M1"]["l"],
-                                   room["v_in"], d1, vdd)
+        if source - d1 <= 0:
+            raise ValueError(f"the shaper pair has no source-drain voltage at {corner} ({source - d1:.3f} V)")
+        point = at_current(pair, current / (devices["M1"]["nf"] * devices["M1"]["w"]), devices["M1"]["l"],
+                           source - d1, vsb=max(vdd - source, 0.0))
+        source = room["v_in"] + point["vgs"]
         tail = pmos.at_vgs(vgs=diode["vgs"], l=devices["MT1"]["l"], vds=vdd - source)
         current = tail["id_w"] * devices["MT1"]["w"] * devices["MT1"]["nf"]
     gm = point["gm_id"] * current
@@ -201,8 +188,10 @@ def evaluate(kit, design, facts, devices, values, corner):
     # passives at the corner; out sees r2 beside both drains, M2's raised by its degenerated source
     rs = values["rs"] * passive_scale(kit, "res", corner)
     r2 = values["r2"] * passive_scale(kit, "res", corner)
-    drains = output_conductance(mirror_out["gds_id"] * current, pair_out["gds_id"] * current, source_conductance, rs)
+    drains = output_conductance(mirror_out["gds_id"] * current, pair_out["gds_id"] * current,
+                                source_conductance, rs)
     r_out = r2 / (1 + r2 * drains)
+
     # the mirror copies the current through MM2's gate-drain capacitance back onto out; half the
     # signal passes the mirror's own pole at d1
     width_m = devices["MM1"]["w"] * devices["MM1"]["nf"]
@@ -212,7 +201,7 @@ def evaluate(kit, design, facts, devices, values, corner):
     c2 = values["c2"] * passive_scale(kit, "mim", corner)
     transconductance = 2 * gm / (2 + source_conductance * rs)
     gain = transconductance * r_out
-    tau = r_out * (c2 + c_out)
+    tau = r_out * (c2 + c_out + values.get("wiring", 0.0))
 
     # baseline: the replica's error and the drain voltages of both halves apart, as an input offset
     # of the pair and an error current of the mirror
@@ -250,7 +239,8 @@ def evaluate(kit, design, facts, devices, values, corner):
         "source": source, "d1": d1, "gm": gm, "gm_id_pair": point["gm_id"], "gm_id_tail": tail["gm_id"],
         "tau_mirror": tau_mirror, "f3db": corner_frequency(tau, tau_mirror),
         "rs": rs, "r2": r2, "r_out": r_out, "gds_mirror": mirror_out["gds_id"] * current,
-        "gds_pair": pair_out["gds_id"] * current, "source_conductance": source_conductance, "c2": c2, "c_out": c_out, "gain": gain, "tau": tau,
+        "gds_pair": pair_out["gds_id"] * current, "source_conductance": source_conductance,
+        "c2": c2, "c_out": c_out, "gain": gain, "tau": tau,
         "baseline": baseline, "noise": sum(parts.values()), "noise_parts": parts,
         "current": 2 * current + copy["current"], "pair_current": current, "replica_current": copy["current"],
         "input_cap": point["cgg_w"] * devices["M1"]["w"] * devices["M1"]["nf"],
@@ -376,13 +366,15 @@ def size(kit, design, sized):
         devices[f"RS{index}"] = {"kind": "res", "w": res["width"], "l": length, "segments": segments}
     for index in range(LOAD_UNITS):
         devices[f"RL{index}"] = {"kind": "res", "w": res["width"], "l": length, "segments": segments}
-    values = {"rs": unit_ohm / DEGENERATION_UNITS, "r2": unit_ohm / LOAD_UNITS, "c2": 0.0}
+    wiring = float(spec["out_wiring_ff"]) * 1e-15
+    values = {"rs": unit_ohm / DEGENERATION_UNITS, "r2": unit_ohm / LOAD_UNITS, "c2": 0.0, "wiring": wiring}
     typical = evaluate(kit, design, facts, devices, values, "tt")
     drains = typical["c_out"]
     mim = kit.device("mim")
-    c2 = float(spec["tau_ns"]) * 1e-9 / typical["r_out"] - drains
+    c2 = float(spec["tau_ns"]) * 1e-9 / typical["r_out"] - drains - wiring
     if c2 <= 0:
-        raise ValueError(f"the drain capacitance on out ({drains * 1e15:.0f} fF) alone exceeds the time constant")
+        raise ValueError(f"the drain and wiring capacitance on out ({(drains + wiring) * 1e15:.0f} fF) alone "
+                         f"exceeds the time constant")
     side = mim_side(mim, c2)
     devices["C2"] = {"kind": "mim", "w": side, "l": side}
     values["c2"] = mim_farad(mim, side)
@@ -390,11 +382,13 @@ def size(kit, design, sized):
     corners = [evaluate(kit, design, facts, devices, values, corner["name"]) for corner in kit.corners()]
     check(corners, gain_low, gain_high)
     typical = next(entry for entry in corners if entry["corner"] == "tt")
+    schematic = evaluate(kit, design, facts, devices, values | {"wiring": 0.0}, "tt")
     least = least_margin(corners)
     figures = {
         "gain": typical["gain"], "tau_ns": typical["tau"] * 1e9, "mirror_tau_ns": typical["tau_mirror"] * 1e9,
-        "f3db_mhz": typical["f3db"] * 1e-6,
+        "f3db_mhz": typical["f3db"] * 1e-6, "schematic_f3db_mhz": schematic["f3db"] * 1e-6,
         "rs_ohm": values["rs"], "r2_ohm": values["r2"], "c2_ff": values["c2"] * 1e15, "out_drain_ff": drains * 1e15,
+        "out_wiring_ff": wiring * 1e15,
         "pair_current_ua": current * 1e6, "replica_current_ua": typical["replica_current"] * 1e6,
         "supply_current_ua": typical["current"] * 1e6, "gm_pair_ms": typical["gm"] * 1e3,
         "gm_id_pair": typical["gm_id_pair"], "degeneration": typical["gm"] * values["rs"] / 2,
@@ -422,14 +416,11 @@ def check(corners, gain_low, gain_high):
 
 def input_noise(kit, design, corner, sized=None):
     """white noise density of the shaper referred to its input, in V^2/Hz"""
+    kit.corner(corner)
     if sized is None:
-        from kutsizer.blocks import csa
         sized = {"csa": csa.size(kit, design)}
     entry = size(kit, design, sized)
-    for item in entry["corners"]:
-        if item["corner"] == corner:
-            return item["noise"]
-    raise KitError(f"kit {kit.name}: no corner named {corner}")
+    return next(item["noise"] for item in entry["corners"] if item["corner"] == corner)
 
 
 def report(kit, entry):

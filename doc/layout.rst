@@ -101,6 +101,11 @@ Primitives
    * - ``Canvas.via_stack``
      - Square pads and cuts from one metal of the stack to another.
 
+A transistor kind with a threshold implant in the kit (SKY130 ``pmos_lvt`` under lvtn) gets that
+implant over its whole active, grown by the implant's gate enclosure. Two resistors side by side in
+a row are placed the kit's ``res_cover_space`` apart, so that their implant and salicide-block
+covers keep their spacing.
+
 The resistor mark of each segment is exactly ``l / segments`` long, which is the length that
 Magic extracts. On SG13G2 the body is drawn on PolyRes alone and GatPoly forms only the heads,
 as in the kit's rhigh. The contact sits 0.2 um from the mark, which equals SalBlock there

@@ -1,10 +1,11 @@
 gm/ID tables
 ============
 
-``kutsizer tables --kit KIT`` sweeps the kit's core NMOS and PMOS in ngspice and stores the
-results as compressed NumPy archives, ``build/KIT/tables/KIND_CORNER.npz``, one for each device
-kind and corner of the specification. Each corner is swept by one ngspice start that covers both
-kinds and every length, so the model files are loaded once per corner. The corners run in
+``kutsizer tables --kit KIT`` sweeps the kit's core NMOS and PMOS in ngspice, and on SKY130 also
+the low-threshold PMOS (kind ``pmos_lvt``) at its own lengths of 0.35, 0.5 and 1 um. It stores
+the results as compressed NumPy archives, ``build/KIT/tables/KIND_CORNER.npz``, one for each
+device kind and corner of the specification. Each corner is swept by one ngspice start that covers
+every kind and length, so the model files are loaded once per corner. The corners run in
 parallel, one single-threaded ngspice process each, in ``build/KIT/tables/run/CORNER``.
 
 Sweep

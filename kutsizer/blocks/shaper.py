@@ -17,7 +17,7 @@ SHAPER_PORTS = [
 LOAD_UNITS = 2
 DEGENERATION_UNITS = 16
 
-# device, kind, terminals; the pair takes the design's pmos kind
+# device, kind, terminals (the pair takes the pmos kind of the design)
 SHAPER_DEVICES = [
     ("M1", "pmos", {"d": "d1", "g": "in", "s": "s1", "b": "avdd"}),
     ("M2", "pmos", {"d": "out", "g": "ref", "s": "s2", "b": "avdd"}),
@@ -114,7 +114,7 @@ def replica_point(kit, facts, replica, room, corner):
     width_n, _ = finger_widths(kit)
     n1, vbp, vcn = room["n1"], room["bias"]["vbp"], room["bias"]["vcn"]
 
-    # a source unit's current follows its own drain voltage; the csa's second branch sets the unit
+    # a source unit's current follows its own drain voltage, and the csa's second branch sets the unit
     def unit_share(vsd):
         point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vsd)
         held = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - n1)
@@ -160,8 +160,8 @@ def evaluate(kit, design, facts, devices, values, corner):
     for _ in range(CORNER_ITERATIONS):
         diode = at_current(pmos, tail_unit / devices["MT1"]["w"], devices["MT1"]["l"], diode["vgs"])
 
-    # mirror, pair and tails settle together: the mirror sets its own drain, the pair's source sits
-    # one source-gate voltage above the csa level, and the tails' current follows that source
+    # mirror, pair and tails settle together. The mirror sets its own drain, the pair's source sits
+    # one source-gate voltage above the csa level, and the tails' current follows that source.
     current = devices["MT1"]["nf"] * tail_unit
     d1, source = 0.5, room["v_in"] + 0.5
     for _ in range(CORNER_ITERATIONS):
@@ -177,7 +177,7 @@ def evaluate(kit, design, facts, devices, values, corner):
     gm = point["gm_id"] * current
     source_conductance = (point["gm_id"] + point["gmb_id"] + point["gds_id"]) * current
 
-    # both halves apart: the mirror output and M2 sit at vref, the mirror input and M1 at d1
+    # both halves apart, with the mirror output and M2 at vref and the mirror input and M1 at d1
     vsg = source - room["v_in"]
     pair_out = pair.at_vgs(vgs=vsg, l=devices["M2"]["l"], vds=source - vref, vsb=vdd - source)
     pair_in = pair.at_vgs(vgs=vsg, l=devices["M1"]["l"], vds=source - d1, vsb=vdd - source)
@@ -185,15 +185,15 @@ def evaluate(kit, design, facts, devices, values, corner):
     pair_skew = pair_out["id_w"] / pair_in["id_w"] - 1
     mirror_skew = mirror_out["id_w"] / mirror["id_w"] - 1
 
-    # passives at the corner; out sees r2 beside both drains, M2's raised by its degenerated source
+    # passives at the corner, and both drains beside r2 on out, M2's raised by its degenerated source
     rs = values["rs"] * passive_scale(kit, "res", corner)
     r2 = values["r2"] * passive_scale(kit, "res", corner)
     drains = output_conductance(mirror_out["gds_id"] * current, pair_out["gds_id"] * current,
                                 source_conductance, rs)
     r_out = r2 / (1 + r2 * drains)
 
-    # the mirror copies the current through MM2's gate-drain capacitance back onto out; half the
-    # signal passes the mirror's own pole at d1
+    # The mirror copies the current through MM2's gate-drain capacitance back onto out. Half the
+    # signal passes the mirror's own pole at d1.
     width_m = devices["MM1"]["w"] * devices["MM1"]["nf"]
     c_out = (pair_out["cgd_w"] * devices["M2"]["w"] * devices["M2"]["nf"] + 2 * mirror_out["cgd_w"] * width_m)
     c_d1 = 2 * mirror["cgg_w"] * width_m + pair_in["cgd_w"] * devices["M1"]["w"] * devices["M1"]["nf"]
@@ -203,13 +203,13 @@ def evaluate(kit, design, facts, devices, values, corner):
     gain = transconductance * r_out
     tau = r_out * (c2 + c_out + values.get("wiring", 0.0))
 
-    # baseline: the replica's error and the drain voltages of both halves apart, as an input offset
-    # of the pair and an error current of the mirror
+    # baseline from the replica's error, and from the drain voltages of both halves apart as an
+    # input offset of the pair and an error current of the mirror
     replica_error = copy["ref"] - copy["out_dc"]
     baseline = gain * (pair_skew / point["gm_id"] - replica_error) - r_out * current * mirror_skew
 
-    # white noise at the input: pair, degeneration, tails, mirror, load and ref; a current at out is
-    # referred through the transconductance, one at a source through the share that crosses rs
+    # White noise at the input. A current at out is referred through the transconductance, one at
+    # a source through the share that crosses rs, and ref adds the replica's own noise.
     kelvin = float(kit.corner(corner)["temp"]) + 273.15
     thermal = 4 * BOLTZMANN * kelvin
     transfer = 1 / transconductance

@@ -1,0 +1,350 @@
+Shaping amplifier
+=================
+
+The shaper amplifies the CSA output by about 4.5 and band-limits it with one pole of about
+2 ns, set by a poly resistor and a MIM capacitor. It is DC-coupled to the CSA, and its output
+rests at ``vref`` when no charge arrives.
+
+The amplifier is a degenerated transconductor with a passive load. The PMOS pair ``M1`` and ``M2``
+has a tail source on each side (``MT1``, ``MT2``) and the degeneration resistor Rs between the two
+sources, so no DC current flows in Rs. ``in`` drives the gate of ``M1`` only, so the CSA's
+open-loop gain is not loaded. The NMOS mirror ``MM1`` and ``MM2`` turns the pair's output into a
+single-ended current on ``out``, where R2 in parallel with ``C2`` returns to ``vref``. When the CSA
+output rises, ``out`` rises. At low frequency the gain is
+
+.. math::
+
+   A = \frac{2 g_m}{2 + (g_m + g_{mb} + g_{ds}) R_s} \, R_{out},
+   \qquad R_{out} = R_2 \parallel \frac{1}{g_{ds,MM2} + 2 g_{ds,M2} / \left(2 + (g_m + g_{mb} + g_{ds}) R_s\right)}
+
+and the pole is R_out times the capacitance on ``out``. Half of the signal also passes the
+mirror's own pole at ``d1``, a few tenths of a nanosecond.
+
+Rs and R2 are made of one resistor unit of the kit's poly resistor: R2 is two units in parallel
+and Rs sixteen, so their ratio is 8 at every corner. Both kits' poly resistors are too resistive
+for single devices of 1 to 2 kOhm. The MIM capacitor's bottom plate is on ``vref``.
+
+The gate of ``M2`` is ``ref``, a net inside the cell. It is made by a replica of the CSA input
+branch: input fingers ``MRI`` of the CSA's input type and length, an NMOS cascode ``MRC`` of
+``MCN``'s type at ``vcn``, and PMOS source units ``MRS`` of the CSA's type at ``vbp``. The cascode's
+drain is tied to the input device's gate, so ``ref`` settles at the gate voltage that carries the
+CSA's current per input finger, which is the CSA's output DC level. The output baseline is therefore
+``vref`` plus the gain times the replica's error.
+
+Pair per kit
+------------
+
+The pair is PMOS on both kits. The plan's NMOS pair on SKY130 has no room for its tail: the CSA
+output sits near 0.75 V, which is the gate voltage of the CSA's own ``nfet_01v8`` input, and a pair
+of that device at gm/ID 18 and L = 1 um needs 0.64 V (tt) to 0.70 V (fast_cold) of gate voltage,
+which leaves 0.11 V and 0.05 V for the tail. A pair of ``nfet_01v8_lvt`` at L = 0.5 um leaves
+0.15 V and 0.10 V, and a ``pfet_01v8`` pair would need a source above the supply. SKY130 therefore
+uses ``pfet_01v8_lvt`` (kind ``pmos_lvt``), whose source sits about 0.56 V above its gate and
+leaves 0.31 V for the tail at slow_hot. SG13G2 uses ``sg13_lv_pmos`` as planned. The choice is ``pair_kind`` in
+``[shaper]`` and ``[kits.sky130.shaper]`` of ``design/channel.toml``.
+
+The tails are PMOS units of 2.5 uA each at the gate net ``vbt``, which the sizing lists as a bias
+need. They are not the CSA's source units at ``vbp``, because those need 0.22 V (SG13G2) and 0.33 V
+(SKY130) of drain voltage, more than the pair leaves at slow_hot on SG13G2.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``in``
+     - input
+     - CSA output (channel net ``csa_out``), a gate only
+   * - ``vref``
+     - input
+     - output baseline, and the return of R2 and ``C2``
+   * - ``out``
+     - output
+     - shaper output (channel net ``shaper_out``)
+   * - ``vbp``
+     - input
+     - gate of the replica's source units, the CSA's ``vbp``
+   * - ``vbt``
+     - input
+     - gate of the tail units, from the bias block
+   * - ``vcn``
+     - input
+     - gate of the replica's cascode, the CSA's ``vcn``
+   * - ``avdd``, ``avss``
+     - supply
+     - analog supply and ground
+
+The bias need is given in ``sizes["shaper"]["bias_needs"]``: net ``vbt``, kind ``pmos``, length
+0.5 um, finger width 4 um and 2.5 uA per finger (a quarter of ``ibias``).
+
+Sizing
+------
+
+``kutsizer size`` sizes the shaper after the CSA, from the CSA's sizes and the gm/ID tables.
+
+1. Replica. The smallest number of input fingers whose nearest whole number of source units lies
+   within 2 % of the CSA's source units per input finger: 2 fingers and 3 units on SKY130
+   (34 units over 23 fingers), 7 fingers and 11 units on SG13G2 (70 over 45). The cascode gets
+   the finger count that gives it ``MCN``'s current per finger.
+2. Pair and mirror. The pair current is the tail units times 2.5 uA (28 units, 70 uA). The pair's
+   finger count follows from its gm/ID, the mirror's from its own gm/ID at L = 1 um.
+3. R2 and Rs. R2 is solved from the gain at tt with the drain conductances on ``out`` and with
+   Rs at an eighth of it, and the unit length is rounded to the kit's step.
+4. ``C2``. The time constant over R_out, less the drain capacitance from the tables and the
+   wiring that the extraction puts on ``out`` (``out_wiring_ff``: 45 fF on SKY130, 53 fF on
+   SG13G2, from the signoff extraction of this cell).
+5. Corners. At every corner the tail and source unit currents are held, each unit at its own
+   drain voltage against a diode-connected unit, and the passives take the kit's ``corner_scale``.
+   The sizing predicts the gain, the time constant and the corner frequency, the replica's error
+   ``ref`` less the CSA output (each device at its own current and drain voltage), the
+   baseline, the current, the saturation margins and the white input noise.
+
+The baseline prediction adds the replica's error times the gain, an input offset from the pair's
+two drain voltages and an error current of the mirror. The latter two vanish when ``vref`` equals
+the mirror's gate voltage ``d1``, so ``vref`` is set there at tt (0.79 V on SKY130, 0.42 V on
+SG13G2), and the mirror runs at the gm/ID where ``d1`` moves least over the corners (9 and 10).
+
+The white input noise adds the pair, Rs, the tails, the mirror, R2 and the replica. A noise current
+at ``out`` is referred to the input through the transconductance, one at a tail through the share
+that crosses Rs, and ``ref`` carries the replica's noise directly. The thermal noise of Rs and R2 is
+counted as 4kT/R at the corner's temperature. ``input_noise(kit, design, corner)`` returns this
+density in V²/Hz for the noise sizing.
+
+The step stops with a message when the design gain lies outside 4 to 5, when a predicted gain at
+any corner lies outside that range, when any margin is at or below zero, when no R2 reaches the
+gain, or when the resistor unit is shorter than two segments of the kit's least length.
+
+Predicted figures
+-----------------
+
+From ``kutsizer size`` at commit edeedd9. The baseline is ``out`` less ``vref``. Noise is the white
+input density.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - Gain
+     - Time constant (ns)
+     - Baseline (mV)
+     - ``ref`` error (mV)
+     - Noise (nV/√Hz)
+     - Current (uA)
+     - Least margin (V)
+   * - SKY130 tt
+     - 4.52
+     - 2.01
+     - -3.2
+     - 0.4
+     - 19.9
+     - 174
+     - 0.126 (``MRI``)
+   * - SKY130 slow_hot
+     - 4.51
+     - 2.49
+     - -1.8
+     - 0.3
+     - 23.7
+     - 173
+     - 0.113 (``MRI``)
+   * - SKY130 fast_cold
+     - 4.63
+     - 1.58
+     - -3.2
+     - 0.5
+     - 15.7
+     - 174
+     - 0.139 (``MRI``)
+   * - SG13G2 tt
+     - 4.49
+     - 2.00
+     - -2.4
+     - 0.6
+     - 11.6
+     - 215
+     - 0.049 (``MRC``)
+   * - SG13G2 slow_hot
+     - 4.37
+     - 2.35
+     - 4.9
+     - 0.5
+     - 13.4
+     - 210
+     - 0.060 (``MRC``)
+   * - SG13G2 fast_cold
+     - 4.58
+     - 1.63
+     - -10.0
+     - 0.6
+     - 9.5
+     - 220
+     - 0.046 (``MRC``)
+
+The mirror gives most of the SKY130 noise (15.3 of 19.9 nV/√Hz at tt), because the SKY130 NMOS
+drain noise is about twice 4kT·gm in the tables. The other shares at tt lie between 2.5 and
+7 nV/√Hz on SKY130 and between 2 and 6 nV/√Hz on SG13G2. The pair loads the CSA output with 118 fF (SKY130) and 158 fF
+(SG13G2).
+
+Simulated figures
+-----------------
+
+The circuit was run in ngspice with scratch decks outside the repository, on the schematic
+netlists written by ``kutsizer views`` and on the netlists of the signoff extraction, all at
+commit edeedd9. ``vbp``, ``vcp`` and ``vcn`` were ideal sources at the CSA's sized gate voltages
+for each corner, and ``vbt`` a diode-connected tail unit fed by an ideal 2.5 uA source. The
+models were loaded as signoff loads them, with the passive corner sections. The gain is read at
+100 kHz from a source at the CSA's predicted DC level, and the baseline with the CSA itself driving
+``in`` from a 5 pF detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - Gain (schematic)
+     - -3 dB (MHz), schematic / predicted
+     - -3 dB (MHz), extracted / predicted
+     - Baseline (mV), extracted
+     - Input noise at 200 MHz (nV/√Hz), extracted
+   * - SKY130 tt
+     - 4.46
+     - 93.4 / 102.2
+     - 69.2 / 78.4
+     - -2.6
+     - 18.7
+   * - SKY130 slow_hot
+     - 4.47
+     - 72.6
+     - 55.2 / 63.3
+     - -1.2
+     - 22.0
+   * - SKY130 fast_cold
+     - 4.56
+     - 123.6
+     - 88.8 / 99.6
+     - -2.7
+     - 15.1
+   * - SG13G2 tt
+     - 4.40
+     - 85.4 / 92.8
+     - 72.5 / 77.8
+     - -2.9
+     - 11.8
+   * - SG13G2 slow_hot
+     - 4.28
+     - 72.1
+     - 61.7 / 66.3
+     - 4.7
+     - 13.6
+   * - SG13G2 fast_cold
+     - 4.49
+     - 105.7
+     - 88.9 / 95.6
+     - -10.3
+     - 9.7
+
+The gain lies 1 to 2 % below the prediction. The corner frequency lies 7 to 13 % below it,
+because the tables hold no drain junction capacitance and the prediction leaves out the wiring on
+``d1`` and on the sources. The extracted baselines lie within 0.6 mV of the prediction, while
+the schematic CSA with the schematic shaper gave -7.5 mV at SKY130 slow_hot and 3.2 mV at fast_cold,
+against -1.8 mV and -3.2 mV predicted. The SKY130 noise in ngspice leaves out Rs and R2 (see below),
+and lies within 4 % of the prediction without them. On SG13G2 it lies within 2 % of the whole
+prediction.
+
+The input range was found by sweeping ``in`` and ``ref`` together on the schematic, with ``ref``
+driven from outside: the baseline stays within 5 mV and the gain within 10 % of their values at the
+CSA's level from 0.55 to 1.0 V on SKY130 (slow_hot; 0.4 to 1.4 V at fast_cold) and from 0.15 to
+0.55 V on SG13G2 (slow_hot; 0.1 to 0.85 V at fast_cold). The CSA output sits at 0.75 V and 0.40 V.
+
+The same decks gave the cost of the shaper's noise. With the extracted CSA and shaper, a 4 fC
+hit of 0.2 ns rise and 1.3 ns fall and ``.noise`` integrated from 1 kHz to 10 GHz at ``out``, the
+peak over the rms noise was 13.9 at tt and 12.8 at slow_hot on SKY130, and 21.3 and 18.6 on
+SG13G2. A noiseless copy of the CSA output with the same gain and a single pole at the shaper's
+measured corner frequency gave 21.2, 20.5, 29.0 and 26.0. These runs have no package model and no
+leakage, and SKY130's ``res_xhigh_po`` adds no noise in them, so they are not the SNR row. They show
+that the shaper's noise is about as large as the CSA's on SKY130 and about half of it on SG13G2.
+
+Resistor noise in ngspice
+-------------------------
+
+A 20 um resistor fed by 1 uA DC and 1 A AC gave these ``.noise`` densities at 0.1 to 10 MHz and
+27 C, against sqrt(4kTR) from its own DC resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - R (kOhm)
+     - ngspice (nV/√Hz)
+     - sqrt(4kTR) (nV/√Hz)
+   * - SG13G2 ``rhigh``, w 0.5 um
+     - 65.1
+     - 32.9 to 33.1
+     - 32.9
+   * - SG13G2 ``rppd``, w 0.5 um
+     - 10.3
+     - 13.06
+     - 13.06
+   * - SKY130 ``res_xhigh_po_0p35``
+     - 147.3
+     - 1.93
+     - 49.4
+   * - SKY130 ``res_high_po_0p35``
+     - 20.9
+     - 18.60
+     - 18.60
+
+The SG13G2 resistors carry their thermal noise (``rhigh`` a little more at 100 kHz, from its
+flicker part). SKY130's ``res_xhigh_po``, the kit resistor of both blocks, gives almost none, so a
+SKY130 bench must add the thermal noise of ``RF``, Rs and R2 itself. ``res_high_po`` gives it.
+
+Layout
+------
+
+The cell is one row of groups drawn with ``build_row`` and routed with ``route_channel``: the
+pair in a filled n-well with an n+ ring on ``avdd``, the tails and the replica's source units in a
+second such well, the mirror and the replica's NMOS devices in a p+ ring on ``avss``, and the
+resistor units, ``C2`` and a p+ tap in the last group. On SKY130 the pair lies under lvtn, which
+the transistor primitive draws over the whole active of a ``pmos_lvt`` device with 0.18 um to
+spare. Neighbouring resistor units keep their covers 0.84 um (urpm.2) or 0.42 um (Sal.b) apart.
+All ports are labelled on their tracks.
+
+The ``signoff run --only drc,lvs,pex`` of commit edeedd9 passed DRC, LVS and extraction for
+``shaper`` on both kits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Area (um²)
+     - Wiring capacitance (fF)
+     - Of which on ``out`` (fF)
+   * - SKY130
+     - 2913
+     - 325
+     - 45
+   * - SG13G2
+     - 3952
+     - 306
+     - 52
+
+The pair is drawn as two devices side by side, not interleaved, and the replica's input fingers
+are not placed beside the CSA's input device, so neither is drawn for matching yet.
+
+Open items
+----------
+
+- Mismatch is not predicted. The replica's input device is 2 fingers on SKY130 and 7 on SG13G2,
+  and its threshold mismatch against the CSA's input device reaches the baseline times the gain.
+  The window rows will show it with their mismatch samples.
+- The baseline moves with ``d1`` over the corners on SG13G2, from 4.9 mV at slow_hot to -10.0 mV
+  at fast_cold.
+- The white input noise is 20 to 24 nV/√Hz on SKY130, most of it from the mirror. Degenerating
+  the mirror with resistor units would cut its share to about a third, at the cost of a ``d1``
+  that follows the resistor corners. A low-pass on ``ref`` would remove the replica's share.
+- ``C2`` takes the wiring on ``out`` from an earlier extraction, by hand. The corner frequency of
+  the drawn cell still lies 7 to 13 % below the prediction.
+- The shaper is not placed in ``channel`` yet.

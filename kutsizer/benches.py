@@ -82,6 +82,12 @@ def stimulus(port, design, vref):
     raise BenchError(f"the noise bench has no stimulus for the channel port {port}")
 
 
+# widest distance of the shaper output from vref at the operating point, and of the csa output from
+# either rail, that the bench takes for a channel at its working point
+BASELINE_LIMIT = 0.1
+RAIL_LIMIT = 0.05
+
+
 def noise_deck(kit, design, channel, vref):
     """the noise testbench of the channel: .op, .noise at the shaper output and one hit"""
     detector = design["detector"]
@@ -132,15 +138,24 @@ def noise_deck(kit, design, channel, vref):
         for name, plus, minus, ohms in quiet:
             lines += noise_injection(name, plus, minus, ohms)
     probe = f"v({chip[PROBE]})" if PROBE in ports else f"v(xdut.{PROBE})"
+    csa_out = f"v({chip['csa_out']})" if "csa_out" in ports else "v(xdut.csa_out)"
+
+    # gmin stepping can land the operating point in a second, unphysical solution with the csa input
+    # below avss and nodes above the supply (extracted sky130 channel at fast_cold); source stepping
+    # ramps the supplies as a power-up does and finds the working point
+    lines += ["", ".options gminsteps=0"]
     lines += [
         "",
         ".control",
         "op",
+        f"let op_ok = ({csa_out} gt {RAIL_LIMIT}) and ({csa_out} lt v(avdd_board) - {RAIL_LIMIT})"
+        f" and (abs({probe} - v(vref_chip)) lt {BASELINE_LIMIT})",
+        "print op_ok",
         "noise " + probe + " ihit dec 40 1k 10g",
         "tran 5p 60n",
         f"let amplitude = vecmax({probe}) - {probe}[0]",
         "let noise_rms = noise2.onoise_total",
-        f"let snr_4fc = amplitude / noise_rms",
+        "let snr_4fc = op1.op_ok * amplitude / noise_rms",
         f"let enc_fc = {charge:g} * noise_rms / amplitude",
         "let noise_mv = 1000 * noise_rms",
         "let amplitude_mv = 1000 * amplitude",

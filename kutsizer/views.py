@@ -1,6 +1,7 @@
+from kutsizer import benches
 from kutsizer.circuit import Instance
-from kutsizer.kit import build_dir
-from kutsizer.sizing import read_sizes
+from kutsizer.kit import KitError, build_dir
+from kutsizer.sizing import read_design, read_sizes
 from kutsizer.xschem import (LABEL, PORT_SYMBOLS, Sheet, ViewError, Xschem, check_name, direction,
                              read_netlist, read_symbol, write_symbol)
 
@@ -244,4 +245,10 @@ def run(kit, registry):
     netlists = write_views(kit, cells, top)
     for name, path in netlists.items():
         print(f"{name}: {path}")
+    try:
+        vref = float(sizes["shaper"]["figures"]["vref"])
+    except (KeyError, TypeError):
+        raise KitError("the sizes give no shaper vref for the noise bench") from None
+    bench = benches.write(kit, read_design(kit), top, vref)
+    print(f"noise bench: {bench}")
     return netlists

@@ -21,25 +21,28 @@ DESIGN = {
 
 
 def stand_in(resistor_um=None):
-    """a channel of ideal parts: in loaded by 1 Mohm, shaper_out at -1000 times in through a 1 ns pole"""
-    amplifier = Cell("amp", [Port("a"), Port("y"), Port("vss")],
+    """a channel of ideal parts: in loaded by 1 Mohm, csa_out following in, shaper_out at -1000 times in
+    through a 1 ns pole"""
+    amplifier = Cell("amp", [Port("a"), Port("c"), Port("y"), Port("vss")],
                      [Device("RA", "res", {"p": "a", "m": "vss", "b": "vss"}, w=0.35, l=resistor_um or 1.0)])
-    members = [Instance("xamp", amplifier, {"a": "in", "y": "shaper_out", "vss": "avss"})]
+    members = [Instance("xamp", amplifier, {"a": "in", "c": "csa_out", "y": "shaper_out", "vss": "avss"})]
     return Cell("channel", [Port(name) for name in PORTS], members)
 
 
-def subcircuits(ohms):
+def subcircuits(ohms, csa_level=0.9):
     """the stand-in's netlist: a noiseless resistor (a B source) where the cell has a poly resistor"""
     return "\n".join([
-        ".subckt amp a y vss",
+        ".subckt amp a c y vss",
         f"bra a vss i = v(a, vss) / {ohms:.6g}",
+        f"vlevel c follow {csa_level:.6g}",
+        "efollow follow vss a vss 1",
         "ebuf buf vss a vss 1",
         "bfilter buf mid i = v(buf, mid) / 1k",
         "cfilter mid vss 1p",
         "ey y vss mid vss -1000",
         ".ends",
         ".subckt channel " + " ".join(PORTS),
-        "xamp in shaper_out avss amp",
+        "xamp in csa_out shaper_out avss amp",
         "rbig vref avss 1meg",
         "ribias ibias avss 10k",
         "rreset rst rstb 1meg",
@@ -47,12 +50,12 @@ def subcircuits(ohms):
     ])
 
 
-def run(deck, extra, folder):
+def run(deck, extra, folder, names=("snr_4fc", "enc_fc", "noise_mv", "amplitude_mv")):
     text = deck.replace(".control", f'.param vdd = 1.8\n.include "{ROOT / "signoff" / "package.spice"}"\n'
                         + extra + "\n.control", 1)
     output = run_ngspice(text, folder, name="noise", spiceinit=["set ngbehavior=hsa"])
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", output, flags=re.M))
-    return {name: float(found[name]) for name in ("snr_4fc", "enc_fc", "noise_mv", "amplitude_mv")}
+    return {name: float(found[name]) for name in names}
 
 
 def test_figures_against_hand_calculation(tmp_path):
@@ -61,7 +64,7 @@ def test_figures_against_hand_calculation(tmp_path):
     kit = load_kit("sky130")
     resistor = 1.0e6
     length = (resistor - float(kit.device("res").get("head_ohm", 0.0))) / float(kit.device("res")["ohm_per_um"])
-    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=0.9)
+    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=1.0)
     figures = run(deck, subcircuits(resistor), tmp_path)
     capacitance = 5e-12
     noise = 1000 * math.sqrt(BOLTZMANN * 300.15 / capacitance) * math.sqrt(1 - 2 / math.pi * math.atan(1e3 * 2 * math.pi * resistor * capacitance))
@@ -78,7 +81,7 @@ def test_deck_without_the_resistor_noise_reads_far_less(tmp_path):
     data["devices"]["res"]["model_noise"] = True
     noisy = type(kit)(name=kit.name, data=data, root=kit.root)
     length = 1.0e6 / float(kit.device("res")["ohm_per_um"])
-    figures = run(benches.noise_deck(noisy, DESIGN, stand_in(length), vref=0.9), subcircuits(1.0e6), tmp_path)
+    figures = run(benches.noise_deck(noisy, DESIGN, stand_in(length), vref=1.0), subcircuits(1.0e6), tmp_path)
     assert figures["noise_mv"] < 3.0
 
 
@@ -90,7 +93,7 @@ def test_hit_carries_its_charge():
 
 
 def test_hit_is_drawn_from_the_input_off_the_grid():
-    deck = benches.noise_deck(load_kit("sky130"), DESIGN, stand_in(), vref=0.9)
+    deck = benches.noise_deck(load_kit("sky130"), DESIGN, stand_in(), vref=1.0)
     line = next(line for line in deck.splitlines() if line.startswith("ihit"))
     assert line.startswith("ihit in_board 0 ")
     times = [float(value[:-1]) for value in re.findall(r"(\d+\.\d+n)", line)]
@@ -109,7 +112,7 @@ def test_quiet_resistors_follow_the_kit():
 def test_inner_nets_take_the_instance_path():
     amplifier = stand_in().devices[0].cell
     inner = Cell("channel", [Port("in"), Port("avss")],
-                 [Instance("xamp", amplifier, {"a": "in", "y": "shaper_out", "vss": "avss"}),
+                 [Instance("xamp", amplifier, {"a": "in", "c": "csa_out", "y": "shaper_out", "vss": "avss"}),
                   Device("RB", "res", {"p": "shaper_out", "m": "mid", "b": "avss"}, w=0.35, l=2.0)])
     quiet = benches.quiet_resistors(load_kit("sky130"), inner, "xdut", {"in": "in_chip", "avss": "avss_chip"})
     assert [(plus, minus) for _, plus, minus, _ in quiet] == [("in_chip", "avss_chip"),
@@ -120,19 +123,19 @@ def test_unknown_port_fails():
     cell = stand_in()
     cell.ports.append(Port("tick"))
     with pytest.raises(benches.BenchError, match="no stimulus for the channel port tick"):
-        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=0.9)
+        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0)
 
 
 def test_channel_without_probe_fails():
     cell = Cell("channel", [Port(name) for name in PORTS],
                 [Device("RA", "res", {"p": "in", "m": "avss", "b": "avss"}, w=0.35, l=1.0)])
     with pytest.raises(benches.BenchError, match="no net shaper_out"):
-        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=0.9)
+        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0)
 
 
 def test_missing_bias_current_fails():
     with pytest.raises(benches.BenchError, match="no \\[bias\\] ibias_ua"):
-        benches.noise_deck(load_kit("sky130"), {"detector": DESIGN["detector"]}, stand_in(), vref=0.9)
+        benches.noise_deck(load_kit("sky130"), {"detector": DESIGN["detector"]}, stand_in(), vref=1.0)
 
 
 @pytest.mark.parametrize("name, expected", [("sky130", False), ("sg13g2", True)])
@@ -154,8 +157,23 @@ def test_resistor_noise_flag_against_ngspice(name, expected, tmp_path):
 def test_output_port_is_probed_at_the_pad():
     amplifier = stand_in().devices[0].cell
     cell = Cell("channel", [Port(name) for name in PORTS] + [Port("shaper_out", "output")],
-                [Instance("xamp", amplifier, {"a": "in", "y": "shaper_out", "vss": "avss"})])
-    deck = benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=0.9)
+                [Instance("xamp", amplifier, {"a": "in", "c": "csa_out", "y": "shaper_out", "vss": "avss"})])
+    deck = benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0)
     assert "noise v(shaper_out_chip) ihit" in deck
     assert "xbw_shaper_out" not in deck and "shaper_out_board" not in deck
     assert deck.splitlines()[[line.startswith("xdut ") for line in deck.splitlines()].index(True)].split()[-2] == "shaper_out_chip"
+
+
+# the shaper output sits 1.000 V above avss and csa_out 1 mV below the level source, from the leakage
+
+@pytest.mark.parametrize("vref, csa_level, passes", [
+    (0.9011, 0.9, True), (0.8989, 0.9, False), (1.0989, 0.9, True), (1.1011, 0.9, False),
+    (1.0, 0.0511, True), (1.0, 0.0489, False), (1.0, 1.7489, True), (1.0, 1.7511, False),
+])
+def test_operating_point_check_just_past_its_limits(tmp_path, vref, csa_level, passes):
+    kit = load_kit("sky130")
+    length = 1.0e6 / float(kit.device("res")["ohm_per_um"])
+    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=vref)
+    figures = run(deck, subcircuits(1.0e6, csa_level), tmp_path, names=("op_ok", "snr_4fc"))
+    assert figures["op_ok"] == (1.0 if passes else 0.0)
+    assert (figures["snr_4fc"] > 20) == passes

@@ -12,7 +12,7 @@ from kutsizer.blocks.csa import csa_cell
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import run_ngspice
 
-from conftest import project_copy
+from conftest import case_sizes, project_copy
 
 CASES = Path(__file__).parent / "cases"
 
@@ -23,7 +23,7 @@ def sized(sized_kit):
 
 
 def case(kit_name):
-    return json.loads((CASES / f"csa_sizes_{kit_name}.json").read_text())
+    return case_sizes(kit_name)
 
 
 # the record and its cell
@@ -253,14 +253,17 @@ def test_report_has_every_corner(sized_kit, sized):
 
 def operating_point(kit, sizes, folder, corner="tt"):
     """the bias netlist driving the csa netlist, with 10 uA into ibias"""
-    netlists = views.write_views(kit, [csa_cell(sizes)], bias.bias_cell(sizes))
+    cell = bias.bias_cell(sizes)
+    netlists = views.write_views(kit, [csa_cell(sizes)], cell)
     vdd = kit.corner(corner)["vdd"]
+    nets = {"avdd": "vddb", "avss": "0"}
+    pins = " ".join(nets.get(port, port) for port in cell.port_names())
     probes = {"out": "v(out)", "n1": "v(xcsa.n1)", "n2": "v(xcsa.n2)", "csa": "i(vddc)", "bias": "i(vddb)",
               "vbp": "v(vbp)", "vcp": "v(vcp)", "vcn": "v(vcn)", "vbn": "v(vbn)"}
     deck = "\n".join(["* bias block driving the csa", f".temp {kit.corner(corner)['temp']}"]
                      + kit.library_lines(corner) + [
         f".include {netlists['csa']}", f".include {netlists['bias']}",
-        "xbias ibias vbp vcp vcn vbn vddb 0 bias", "xcsa in out vbp vcp vcn 0 vddc vddc 0 csa",
+        f"xbias {pins} bias", "xcsa in out vbp vcp vcn 0 vddc vddc 0 csa",
         f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}", "iib 0 ibias 10u",
         ".control", "op", "print " + " ".join(probes.values()), ".endc", ".end", ""])
     text = run_ngspice(deck, folder, name="op", spiceinit=kit.spice_init())

@@ -181,7 +181,6 @@ def test_net_without_pin_fails(kit):
 
 
 def test_layout_labels_every_port(kit):
-    case = CASES / f"csa_sizes_{kit.name}.json"
     (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes(kit.name)))
     cells.run(kit, REGISTRY)
     layout = db.Layout()
@@ -190,7 +189,7 @@ def test_layout_labels_every_port(kit):
     assert top.name == "channel"
     number, datatype = kit["layers"][f"{TRACK}_label"]
     labels = {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
-    channel = registry_cell(json.loads(case.read_text()))
+    channel = registry_cell(case_sizes(kit.name))
     assert labels == set(channel.port_names()) | set(channel.nets()) and "csa_out" in labels
 
 

@@ -194,7 +194,7 @@ def chosen(kit, sized):
     """the design, the tt sizing, the corner rooms and the feedback of the search's choice"""
     choice = dict(sized["csa"]["noise"]["choice"])
     scale = choice.pop("cf_scale")
-    design = csa.with_csa(sizing.read_design(kit), **choice)
+    design = csa.joined(csa.with_csa(sizing.read_design(kit), **choice), sized["csa"]["noise"])
     first = csa.size_csa(kit, design)
     rooms = [csa.headroom(kit, design, first, corner["name"]) for corner in kit.corners()]
     feedback = csa.size_feedback(kit, design, first, sizing.worst_swing(rooms)["swing"], scale)
@@ -216,7 +216,7 @@ def test_sizes_hold_the_noise_figures(sized_kit, sized):
     figures = entry["figures"]
     p, q = figures["ibias_ratio"]
     assert q <= 4 and figures["unit_current_ua"] == pytest.approx(10.0 * p / q)
-    assert figures["cascode_current_ua"] / figures["unit_current_ua"] == entry["devices"]["MSC"]["nf"]
+    assert figures["cascode_current_ua"] / figures["unit_current_ua"] == pytest.approx(entry["devices"]["MSC"]["nf"])
     report = csa.report(sized_kit, entry)
     assert "| slow_hot | " in report and "half the input fingers" in report
 
@@ -356,11 +356,11 @@ def check_deck(kit, netlist, sized, corner="tt"):
     across a 0 V source whose current a CCCS drives from in to out.
     """
     entry = sized["csa"]
-    design = sizing.read_design(kit)
+    design = csa.joined(sizing.read_design(kit), entry["noise"])
     (room,) = [room for room in entry["corners"] if room["corner"] == corner]
     spec = kit.corner(corner)
     kelvin = float(spec["temp"]) + 273.15
-    shaper_ohm = (design["noise"]["shaper_noise_nv"] * 1e-9) ** 2 / (4 * noise.BOLTZMANN * kelvin)
+    shaper_ohm = design["noise"]["shaper_noise"][corner] / (4 * noise.BOLTZMANN * kelvin)
     tau = entry["noise"]["tau_s_ns"] * 1e-9
     detector = design["detector"]
     rise, fall = detector["rise_ns"] * 1e-9, detector["fall_ns"] * 1e-9
@@ -426,9 +426,8 @@ def test_model_against_ngspice_at_tt(sized_kit, sized, tmp_path):
     (row,) = [row for row in sized["csa"]["noise"]["corners"] if row["corner"] == "tt"]
 
     # the csa's own part, without the shaper noise, which reaches the output of both alike
-    design = sizing.read_design(sized_kit)
     entry = sized["csa"]["noise"]
-    shaper = (design["noise"]["shaper_noise_nv"] * 1e-6 * entry["shaper_gain"]) ** 2 * pole_band(
+    shaper = (entry["shaper_noise_nv"]["tt"] * 1e-6 * entry["shaper_gain"]) ** 2 * pole_band(
         entry["tau_s_ns"] * 1e-9)
     own = row["noise_mv"] * math.sqrt(1 - row["shares"]["shaper"])
     own_simulated = math.sqrt(simulated["noise_mv"] ** 2 - shaper)

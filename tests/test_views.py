@@ -13,7 +13,7 @@ from kutsizer.circuit import Cell, Device, Port
 from kutsizer.kit import build_dir, load_kit
 from kutsizer.xschem import ViewError, Xschem, read_netlist
 
-from conftest import case_sizes
+from conftest import case_sizes, project_copy
 
 
 CASES = Path(__file__).parent / "cases"
@@ -61,14 +61,16 @@ def test_small_cell_netlist(kit):
 @pytest.mark.parametrize("kit_name, capacitor_model", [
     ("sky130", "sky130_fd_pr__cap_mim_m3_1"), ("sg13g2", "cap_cmim")])
 def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
-    kit = load_kit(kit_name, root=tmp_path)
+    kit = project_copy(tmp_path, kit_name)
     folder = build_dir(kit)
     (folder / "sizes.json").write_text(json.dumps(case_sizes(kit_name)))
     paths = views.run(kit, REGISTRY)
     channel = read_netlist(paths["channel"].read_text())
-    expected = registry_cell(json.loads((CASES / f"csa_sizes_{kit_name}.json").read_text()))
+    expected = registry_cell(case_sizes(kit_name))
     assert channel["channel"].ports == expected.port_names()
-    assert {"in", "csa_out", "ibias", "rst", "rstb", "avdd", "avss"} <= set(expected.port_names())
+    assert {"in", "vref", "ibias", "rst", "rstb", "avdd", "avss", "shaper_out"} <= set(expected.port_names())
+    assert "csa_out" not in expected.port_names() and "csa_out" in expected.nets()
+    assert (folder / "benches" / "noise.sp").is_file()
     assert not {"vbp", "vcp", "vcn"} & set(expected.port_names())
     instance = channel["channel"].element("xcsa")
     assert instance.model == "csa" and instance.nets[1] == "csa_out" and not instance.parameters
@@ -78,20 +80,21 @@ def test_channel_holds_csa(tmp_path, kit_name, capacitor_model):
 
 
 def test_sg13g2_sizes_in_metres_and_body_net(tmp_path):
-    kit = load_kit("sg13g2", root=tmp_path)
+    kit = project_copy(tmp_path, "sg13g2")
     (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes("sg13g2")))
     csa = read_netlist(views.run(kit, REGISTRY)["csa"].read_text())["csa"]
+    size = case_sizes("sg13g2")["csa"]["devices"]["MIN"]
     transistor = csa.element("XMIN")
     assert transistor.model == "sg13_lv_nmos"
-    assert float(transistor.parameters["w"]) == pytest.approx(96e-6)
-    assert float(transistor.parameters["l"]) == pytest.approx(0.13e-6)
-    assert transistor.parameters["ng"] == "24"
+    assert float(transistor.parameters["w"]) == pytest.approx(size["w"] * size["nf"] * 1e-6)
+    assert float(transistor.parameters["l"]) == pytest.approx(size["l"] * 1e-6)
+    assert transistor.parameters["ng"] == str(size["nf"])
 
     # rhigh takes its body net from an attribute, after the two pins
     resistor = csa.element("XRF")
     assert resistor.nets == ["out", "in", "avss"]
     assert float(resistor.parameters["w"]) == pytest.approx(0.5e-6)
-    assert float(resistor.parameters["l"]) == pytest.approx(20e-6)
+    assert float(resistor.parameters["l"]) == pytest.approx(case_sizes("sg13g2")["csa"]["devices"]["RF"]["l"] * 1e-6)
     assert resistor.parameters["b"] == "0"
 
 

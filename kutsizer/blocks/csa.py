@@ -212,7 +212,12 @@ def shaper_gain(design):
 
 
 def shaper_density(kit, design, corner):
-    """white input noise of the shaper (V^2/Hz), from the stand-in of the noise section"""
+    """white input noise of the shaper (V^2/Hz), the shaper block's own once joined, the stand-in until then"""
+    joined = design["noise"].get("shaper_noise")
+    if joined is not None:
+        if corner not in joined:
+            raise KitError(f"the joined shaper noise has no corner {corner}")
+        return float(joined[corner])
     return (float(design["noise"]["shaper_noise_nv"]) * 1e-9) ** 2
 
 
@@ -407,8 +412,41 @@ def search(kit, design):
     return best
 
 
+def join_shaper(kit, design, entry):
+    """the design with the shaper's own input noise and input capacitance in place of the stand-ins
+
+    The shaper is sized against the first pass of the csa at its own design time constant, because
+    its noise and input capacitance hardly depend on either.
+    """
+    from kutsizer.blocks import shaper
+
+    first_pass = {key: value for key, value in entry.items() if key != "noise"}
+    own = shaper.size(kit, design, {"csa": first_pass})
+    spec = {**design["noise"], "shaper_noise": {row["corner"]: row["noise"] for row in own["corners"]},
+            "shaper_input_ff": own["figures"]["input_cap_ff"]}
+    return {**design, "noise": spec}
+
+
+def joined(design, found):
+    """the design with the shaper figures that a sized entry's noise record holds"""
+    spec = {**design["noise"],
+            "shaper_noise": {corner: (value * 1e-9) ** 2 for corner, value in found["shaper_noise_nv"].items()},
+            "shaper_input_ff": found["shaper_input_ff"]}
+    return {**design, "noise": spec}
+
+
 def size(kit, design, sized=None):
-    found = search(kit, design)
+    first_pass = entry(kit, search(kit, design))
+    joined = join_shaper(kit, design, first_pass)
+    sized_entry = entry(kit, search(kit, joined))
+    sized_entry["noise"]["shaper_noise_nv"] = {corner: math.sqrt(value) * 1e9
+                                               for corner, value in joined["noise"]["shaper_noise"].items()}
+    sized_entry["noise"]["shaper_input_ff"] = joined["noise"]["shaper_input_ff"]
+    return sized_entry
+
+
+def entry(kit, found):
+    """the sizes.json entry of a search result"""
     design, first, rooms, feedback = found["design"], found["first"], found["rooms"], found["feedback"]
     least = check_headroom(rooms)
     worst = worst_swing(rooms)
@@ -494,9 +532,12 @@ def report(kit, csa):
         lines.append(f"| {room['corner']} | {bias['vbp']:.3f} | {bias['vcp']:.3f} | {bias['vcn']:.3f} |")
 
     found = csa["noise"]
+    shaper_noise = ", ".join(f"{corner} {value:.1f}" for corner, value in found["shaper_noise_nv"].items())
     lines += ["", f"Predicted noise of a 4 fC hit at the shaper output, with a shaper gain of "
               f"{found['shaper_gain']:g} and a time constant of {found['tau_s_ns']:g} ns, against an snr target "
-              f"of {found['snr_target']:g}. The search evaluated {found['evaluated']} of {found['candidates']} "
+              f"of {found['snr_target']:g}. The shaper's own input noise (nV/sqrt(Hz): {shaper_noise}) and "
+              f"input capacitance ({found['shaper_input_ff']:.0f} fF) come from the shaper sized against a first "
+              f"pass of the search. The search evaluated {found['evaluated']} of {found['candidates']} "
               f"candidates.", "",
               "| corner | snr | enc (e) | enc (fC) | noise (mV) | amplitude (mV) | charge loss | peaking (ns) |",
               "|---|---|---|---|---|---|---|---|"]

@@ -98,10 +98,11 @@ def csa_facts(entry):
     return facts
 
 
-def replica_ratio(fingers, units, match):
-    """smallest (input fingers, source units) whose units per finger lie within match of the csa's"""
+def replica_ratio(fingers, units, match, least=1):
+    """smallest (input fingers, source units) of at least least fingers whose units per finger lie within
+    match of the csa's"""
     ratio = units / fingers
-    for count in range(1, fingers + 1):
+    for count in range(min(least, fingers), fingers + 1):
         copies = max(1, round(count * ratio))
         if abs(copies / (count * ratio) - 1) <= match + 1e-12:
             return count, copies
@@ -321,7 +322,7 @@ def size(kit, design, sized):
 
     # replica of the csa input branch
     count, copies = replica_ratio(facts["fingers_in"], facts["units_sb"] + facts["units_sc"],
-                                  float(spec["replica_match"]))
+                                  float(spec["replica_match"]), int(spec["replica_fingers_min"]))
     cascode_density = facts["cascode_current"] / facts["fingers_cn"]
     fingers_rc = max(1, round(copies * facts["unit_current"] / cascode_density))
 
@@ -371,7 +372,9 @@ def size(kit, design, sized):
     typical = evaluate(kit, design, facts, devices, values, "tt")
     drains = typical["c_out"]
     mim = kit.device("mim")
-    c2 = float(spec["tau_ns"]) * 1e-9 / typical["r_out"] - drains - wiring
+    # the time constant that the csa's noise search chose, the design's own before that
+    tau = float(sized["csa"].get("noise", {}).get("tau_s_ns", spec["tau_ns"])) * 1e-9
+    c2 = tau / typical["r_out"] - drains - wiring
     if c2 <= 0:
         raise ValueError(f"the drain and wiring capacitance on out ({(drains + wiring) * 1e15:.0f} fF) alone "
                          f"exceeds the time constant")

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from kutsizer.kit import KitError
+
 # terminal order of each device kind, as the kit symbols and models take them
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
@@ -95,3 +97,21 @@ class Block:
     def __post_init__(self):
         if (self.size is None) != (self.report is None):
             raise ValueError(f"block {self.name}: a sizing step and its report come together")
+
+
+def sized_cell(name, ports, members, sizes):
+    """the Cell of a block from its port and device lists and its entry in sizes.json"""
+    try:
+        table = sizes[name]["devices"]
+    except (KeyError, TypeError):
+        raise KitError(f"the sizes hold no {name} devices") from None
+    devices = []
+    for device, kind, pins in members:
+        if device not in table:
+            raise KitError(f"the sizes give no {device} for the {name}")
+        size = table[device]
+        if POLARITY.get(size["kind"], size["kind"]) != kind:
+            raise ValueError(f"sizes give {device} as {size['kind']}, the {name} needs {kind}")
+        devices.append(Device(name=device, kind=size["kind"], pins=dict(pins), w=float(size["w"]),
+                              l=float(size["l"]), nf=int(size.get("nf", 1))))
+    return Cell(name=name, ports=[Port(port, direction) for port, direction in ports], devices=devices)

@@ -5,6 +5,7 @@ import pytest
 
 from kutsizer import noise, sizing, views
 from kutsizer.blocks import csa
+from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import run_ngspice
 from kutsizer.tables import Table, load_table
 
@@ -446,3 +447,14 @@ def test_check_output_without_its_figures_fails():
         spice_figures("onoise_total = 1e-3\n")
     with pytest.raises(ValueError, match="printed no top, when"):
         spice_figures("onoise_total = 1e-3\nbase = 1.0\nkutsizer check done\n")
+
+
+def test_joined_shaper_noise_by_corner():
+    kit = load_kit("sky130")
+    stand_in = {"noise": {"shaper_noise_nv": 10.0}}
+    assert csa.shaper_density(kit, stand_in, "tt") == pytest.approx(1e-16)
+    joined = csa.joined(stand_in, {"shaper_noise_nv": {"tt": 20.0}, "shaper_input_ff": 120.0})
+    assert csa.shaper_density(kit, joined, "tt") == pytest.approx(4e-16)
+    assert joined["noise"]["shaper_input_ff"] == 120.0
+    with pytest.raises(KitError, match="the joined shaper noise has no corner slow_hot"):
+        csa.shaper_density(kit, joined, "slow_hot")

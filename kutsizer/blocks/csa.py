@@ -1,7 +1,7 @@
 import math
 
 from kutsizer import noise
-from kutsizer.circuit import Block, Cell, Device, Port
+from kutsizer.circuit import Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
 from kutsizer.sizing import (at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side, vdsat,
@@ -39,20 +39,7 @@ CSA_GROUPS = [
 # circuit
 
 def csa_cell(sizes):
-    try:
-        table = sizes["csa"]["devices"]
-    except (KeyError, TypeError):
-        raise KitError("the sizes hold no csa devices") from None
-    devices = []
-    for name, kind, pins in CSA_DEVICES:
-        if name not in table:
-            raise KitError(f"the sizes give no {name} for the csa")
-        size = table[name]
-        if size["kind"] != kind:
-            raise ValueError(f"sizes give {name} as {size['kind']}, the csa needs {kind}")
-        devices.append(Device(name=name, kind=kind, pins=dict(pins), w=float(size["w"]),
-                              l=float(size["l"]), nf=int(size.get("nf", 1))))
-    return Cell(name="csa", ports=[Port(name, direction) for name, direction in CSA_PORTS], devices=devices)
+    return sized_cell("csa", CSA_PORTS, CSA_DEVICES, sizes)
 
 
 # sizing

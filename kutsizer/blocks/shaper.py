@@ -1,7 +1,7 @@
 import math
 
 from kutsizer.blocks import csa
-from kutsizer.circuit import POLARITY, Block, Cell, Device, Port
+from kutsizer.circuit import POLARITY, Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
 from kutsizer.sizing import (at_current, corner_tables, finger_widths, least_margin, mim_farad, mim_side,
@@ -48,20 +48,7 @@ CORNER_ITERATIONS = 5
 # circuit
 
 def shaper_cell(sizes):
-    try:
-        table = sizes["shaper"]["devices"]
-    except (KeyError, TypeError):
-        raise KitError("the sizes hold no shaper devices") from None
-    devices = []
-    for name, kind, pins in SHAPER_DEVICES:
-        if name not in table:
-            raise KitError(f"the sizes give no {name} for the shaper")
-        size = table[name]
-        if POLARITY.get(size["kind"], size["kind"]) != kind:
-            raise ValueError(f"sizes give {name} as {size['kind']}, the shaper needs {kind}")
-        devices.append(Device(name=name, kind=size["kind"], pins=dict(pins), w=float(size["w"]),
-                              l=float(size["l"]), nf=int(size.get("nf", 1))))
-    return Cell(name="shaper", ports=[Port(name, direction) for name, direction in SHAPER_PORTS], devices=devices)
+    return sized_cell("shaper", SHAPER_PORTS, SHAPER_DEVICES, sizes)
 
 
 # sizing

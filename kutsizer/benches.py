@@ -137,6 +137,7 @@ def noise_deck(kit, design, channel, vref):
         lines += ["", "* thermal noise of the poly resistors, which the kit model leaves out"]
         for name, plus, minus, ohms in quiet:
             lines += noise_injection(name, plus, minus, ohms)
+    ibias_ma = float(design.get("bias", {}).get("ibias_ua", 0.0)) * 1e-3 if "ibias" in ports else 0.0
     probe = f"v({chip[PROBE]})" if PROBE in ports else f"v(xdut.{PROBE})"
     csa_out = f"v({chip['csa_out']})" if "csa_out" in ports else "v(xdut.csa_out)"
 
@@ -151,6 +152,8 @@ def noise_deck(kit, design, channel, vref):
         f"let op_ok = ({csa_out} gt {RAIL_LIMIT}) and ({csa_out} lt v(avdd_board) - {RAIL_LIMIT})"
         f" and (abs({probe} - v(vref_chip)) lt {BASELINE_LIMIT})",
         "print op_ok",
+        f"let idd_ma = -1000 * (i(vavdd) + i(vdvdd)) + {ibias_ma:.6g}",
+        "print idd_ma",
         "noise " + probe + " ihit dec 40 1k 10g",
         "tran 5p 60n",
         f"let amplitude = vecmax({probe}) - {probe}[0]",

@@ -44,6 +44,7 @@ def subcircuits(ohms, csa_level=0.9):
         ".subckt channel " + " ".join(PORTS),
         "xamp in csa_out shaper_out avss amp",
         "rbig vref avss 1meg",
+        "rload avdd avss 1.8k",
         "ribias ibias avss 10k",
         "rreset rst rstb 1meg",
         ".ends",
@@ -177,3 +178,12 @@ def test_operating_point_check_just_past_its_limits(tmp_path, vref, csa_level, p
     figures = run(deck, subcircuits(1.0e6, csa_level), tmp_path, names=("op_ok", "snr_4fc"))
     assert figures["op_ok"] == (1.0 if passes else 0.0)
     assert (figures["snr_4fc"] > 20) == passes
+
+
+def test_supply_current_against_hand_calculation(tmp_path):
+    # 1.8 V over the stand-in's 1.8 kOhm load, and the 10 uA into ibias
+    kit = load_kit("sky130")
+    length = 1.0e6 / float(kit.device("res")["ohm_per_um"])
+    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=1.0)
+    figures = run(deck, subcircuits(1.0e6), tmp_path, names=("idd_ma",))
+    assert figures["idd_ma"] == pytest.approx(1.0 + 0.01, rel=1e-3)

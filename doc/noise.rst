@@ -19,13 +19,14 @@ by the bias, ``n1`` is held, and ``n2`` sits at a fixed drop below the supply. S
 gain follows from the input device's gm and the output resistance of both cascodes, and the
 closed-loop pole of the CSA is part of the response. The input node carries the 5 pF detector,
 and ``CF`` and ``RF`` run from ``in`` to ``out``. The output node is loaded by the shaper input and
-the wiring (``[noise] shaper_input_ff`` and ``wiring_ff``, 150 fF together) on top of the device
-capacitances.
+50 fF of wiring (``[noise] wiring_ff``) on top of the device capacitances.
 
-The shaper is a gain G with one pole at tau_s. It is DC-coupled, so the only differentiation is
-the ``RF`` ``CF`` decay of the CSA (20 ns). The shaper's white input noise is added at its input.
-Until the shaper block gives its own gain and noise, the model takes ``[noise] shaper_gain`` (4.5)
-and ``shaper_noise_nv`` (10 nV/sqrt(Hz)), and ``[shaper] gain`` wins once that section exists.
+The shaper is a gain G (``[shaper] gain``, 4.5) with one pole at tau_s. It is DC-coupled, so the
+only differentiation is the ``RF`` ``CF`` decay of the CSA (20 ns). The shaper's white input
+noise is added at its input. Its density at each corner and its input capacitance are the shaper
+block's own, from a shaper sized against a first pass of the search (see below). The first
+pass uses the stand-ins ``[noise] shaper_noise_nv`` (10 nV/sqrt(Hz)) and ``shaper_input_ff``
+(100 fF). G and tau_s are the same at every corner.
 
 .. list-table:: Noise sources
    :header-rows: 1
@@ -44,12 +45,13 @@ and ``shaper_noise_nv`` (10 nV/sqrt(Hz)), and ``[shaper] gain`` wins once that s
      - 2qI
    * - shaper
      - shaper input
-     - ``shaper_noise_nv`` squared
+     - the shaper block's white input density at the corner
 
 The ``MSB`` noise enters ``n1`` and adds to the input device's, and the ``MSC`` noise reaches
 ``out`` through ``MCP``. The model leaves out the drain and source junction capacitances (the
 tables hold none), the off reset switch and its dummy, the parasitics of ``RF`` and ``CF``, gate
-noise, and the impedance and noise of the bias lines.
+noise, the impedance and noise of the bias lines, and the shaper's own corner spread of gain and
+time constant.
 
 The output noise density is integrated from 1 kHz to 10 GHz on a log grid of 40 points a decade.
 The detector current is a triangle of 0.2 ns rise and 1.3 ns fall drawn from ``in``, and the pulse
@@ -90,8 +92,8 @@ The SKY130 ``res_xhigh_po_0p35`` model takes its resistance from the node voltag
 at tt, made by hand with the kit models, gave 1.9 nV/sqrt(Hz) for 32.2 kOhm on SKY130, where 4kTR is
 23.1 nV/sqrt(Hz). The SG13G2
 ``rhigh`` model (``r3_cmc``) gave 21.9 nV/sqrt(Hz) for 28.8 kOhm, which is 4kTR. The resistor table
-of each kit records this as ``model_noise``. The noise model always counts 4kT/``RF``, and a
-bench on SKY130 must add it.
+of each kit records this as ``model_noise``. The noise model always counts 4kT/``RF``, and the
+noise bench adds it on SKY130 (see the testbench document).
 
 Search
 ------
@@ -115,7 +117,7 @@ time limit.
    * - ``RF``
      - follows ``CF`` for a fall time constant of 20 ns
    * - tau_s
-     - 0.5, 0.75, 1, 1.5, 2 and 3 ns
+     - 1.25, 1.5, 2, 2.5 and 3 ns (SG13G2), 2, 2.5 and 3 ns (SKY130)
    * - cascode lengths
      - ``MCN`` 0.15 then 0.25 um (0.13 then 0.25 um on SG13G2), ``MCP`` as in ``[csa]``
 
@@ -123,16 +125,34 @@ Each combination of current, gm/ID and input length is sized at tt as before, an
 are taken in rising order of the current that their whole source units give. For each, the
 shortest cascodes whose headroom holds at every corner and whose charge loss stays below 10 % at
 every corner for some ``CF`` step are kept. Every ``CF`` step and tau_s is then judged at every
-corner. A candidate passes when the shaped pulse peaks within 5 ns and the SNR at the worst corner
+corner. A candidate passes when the shaped pulse peaks within 7 ns and the SNR at the worst corner
 is at least 12.5 (the 10 of the specification with the design margin of 25 %). The search stops
 after the last candidate of the first current that passes, and among those the largest worst-corner
 SNR wins. When nothing passes, the step fails and names the best SNR that was reached, with its
 corner and current.
 
-The peaking limit is a design choice. The reset starts about 1 ns after the threshold crossing, and
-a peak within half of the 10 ns pair spacing leaves the other half for the reset and for the fall
-below the threshold before the second hit. tau_s stops at 0.5 ns, because below it the shaper
-amplifier's own pole would no longer sit well above 1/tau_s at a gain of 4.5.
+``size()`` in ``kutsizer/blocks/csa.py`` runs the search twice. The first pass takes the stand-in
+shaper noise and input capacitance. The shaper is then sized against the first-pass CSA at its own
+``[shaper] tau_ns`` of 2 ns (``join_shaper``), and its white input density at each corner and its
+input capacitance replace the stand-ins for the second pass (``joined``). The second pass gives
+the sizes, and the sizing report prints the joined shaper noise per corner. The channel's shaper is
+sized once more against the second pass at the tau_s that it chose, so its own figures differ a
+little from the joined ones (19.32 against 19.66 nV/sqrt(Hz) at tt on SKY130, 12.49 against
+12.13 on SG13G2, in the CI run of commit d024824).
+
+The tau_s grid holds only time constants that the shaper can make. The drain and wiring
+capacitance on the shaper output sits behind its load resistor, which is larger on SKY130
+(14.4 kOhm against 8.6 kOhm), and sets its least time constant. The tables hold no drain junction
+capacitance, so the shaper sizing alone accepts time constants down to 0.75 ns on both kits (a
+hand run of ``shaper.size`` at commit d024824 on the sizes of its CI run), while the drawn shaper
+already reads a -3 dB frequency 24 % under the prediction at 1.25 ns on SG13G2 (see the shaping
+amplifier document).
+
+The peaking limit is a design choice. The reset starts about 1 ns after the threshold crossing,
+which a 6 fC pulse reaches well before its peak. With the least time constants of the grid, a
+limit of 6 ns leaves no candidate on SKY130 and needs 0.89 mA on SG13G2 (a hand run of the second
+pass at commit d024824 on the tables of its CI run), so the limit is 7 ns on both kits. The pair
+bench, not built yet, decides whether this choice holds the 10 ns pair resolution.
 
 The source unit is a fraction p/q of the 10 uA ``ibias`` with q at most 4, so the bias block can
 mirror it exactly. The fraction nearest to the unit current at the source gm/ID of ``[csa]`` is
@@ -146,9 +166,8 @@ feedback and shaper. Its bias again holds its own currents.
 Predicted figures
 -----------------
 
-The figures below were made by ``kutsizer size`` at commit 17ac687, on the tables built by
-``kutsizer tables`` at commit f8f236e. The search took 3.6 s on SKY130 and 5.1 s on SG13G2 on
-the 8-core machine, and evaluated 80 and 130 of 190 candidates.
+The figures below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, on the tables
+built in the same run. The second pass evaluated 129 (SKY130) and 90 (SG13G2) of 190 candidates.
 
 .. list-table:: Chosen design
    :header-rows: 1
@@ -157,29 +176,35 @@ the 8-core machine, and evaluated 80 and 130 of 190 candidates.
      - SKY130
      - SG13G2
    * - input current
-     - 0.450 mA
-     - 0.698 mA
+     - 0.705 mA
+     - 0.503 mA
    * - input gm/ID at tt
-     - 20
+     - 18
      - 20
    * - ``MIN`` length and fingers
-     - 0.25 um, 81
-     - 0.25 um, 94
+     - 0.25 um, 66
+     - 0.25 um, 67
    * - ``MCN`` length and fingers
-     - 0.15 um, 2
+     - 0.15 um, 3
      - 0.13 um, 3
    * - source unit
      - 15 uA (3/2 of ``ibias``)
      - 7.5 uA (3/4 of ``ibias``)
    * - ``CF``
-     - 703 fF (1.5 times the bound)
-     - 801 fF (1.25 times the bound)
+     - 531 fF (1.0 times the bound)
+     - 794 fF (1.25 times the bound)
    * - ``RF``
-     - 28.4 kOhm
-     - 25.0 kOhm
+     - 37.6 kOhm
+     - 25.2 kOhm
    * - tau_s
-     - 0.5 ns
-     - 0.5 ns
+     - 2 ns
+     - 1.25 ns
+   * - shaper input noise, tt / slow_hot / fast_cold (nV/sqrt(Hz))
+     - 19.7 / 23.5 / 15.5
+     - 12.1 / 14.0 / 9.9
+   * - shaper input capacitance
+     - 118 fF
+     - 158 fF
 
 .. list-table:: Predicted figures for 4 fC
    :header-rows: 1
@@ -195,67 +220,70 @@ the 8-core machine, and evaluated 80 and 130 of 190 candidates.
      - Half-width SNR
    * - SKY130
      - tt
-     - 14.49
-     - 1722
-     - 1.467
-     - 21.26
-     - 0.021
-     - 4.67
-     - 12.81
+     - 18.54
+     - 1347
+     - 1.376
+     - 25.50
+     - 0.026
+     - 6.79
+     - 16.45
    * - SKY130
      - slow_hot
-     - 13.49
-     - 1850
-     - 1.559
-     - 21.04
-     - 0.016
-     - 5.00
-     - 11.85
+     - 15.99
+     - 1561
+     - 1.598
+     - 25.55
+     - 0.021
+     - 6.98
+     - 14.24
    * - SKY130
      - fast_cold
-     - 15.81
-     - 1580
-     - 1.360
-     - 21.49
-     - 0.026
-     - 4.31
-     - 14.07
+     - 22.43
+     - 1113
+     - 1.134
+     - 25.44
+     - 0.032
+     - 6.61
+     - 19.72
    * - SG13G2
      - tt
-     - 14.56
-     - 1715
-     - 1.208
-     - 17.59
-     - 0.088
-     - 4.69
-     - 13.62
+     - 17.18
+     - 1453
+     - 0.980
+     - 16.83
+     - 0.077
+     - 6.62
+     - 15.35
    * - SG13G2
      - slow_hot
-     - 13.76
-     - 1815
-     - 1.251
-     - 17.21
-     - 0.097
-     - 5.00
-     - 12.77
+     - 14.77
+     - 1690
+     - 1.116
+     - 16.48
+     - 0.086
+     - 6.97
+     - 13.07
    * - SG13G2
      - fast_cold
-     - 15.60
-     - 1600
-     - 1.161
-     - 18.12
-     - 0.072
-     - 4.35
-     - 14.75
+     - 21.07
+     - 1185
+     - 0.820
+     - 17.29
+     - 0.061
+     - 6.23
+     - 19.00
 
-On both kits the peaking time binds, not the SNR: at the least current that peaks within 5 ns the
-worst SNR is already above 12.5. With a limit of 6 ns the same search, run by hand at commit
-17ac687, picks 0.345 mA on SKY130 and 0.450 mA on SG13G2, with an SNR at slow_hot of 14.3 and 13.2. The half-width copy carries 0.210 mA (SKY130) and 0.353 mA
-(SG13G2) and stays above the 10 of the specification at every corner, so the SNR row alone cannot
-catch the half-width fault.
+On both kits the peaking time binds, not the SNR. A hand run of both passes at commit d024824 on
+the tables of its CI run chose the same design in each pass. The first pass, with the stand-in
+shaper, predicted a worst SNR of 21.64 (SKY130) and 18.54 (SG13G2) at slow_hot. In the second pass
+the SNR target turned away 2 (SKY130) and 1 (SG13G2) of the options that met the peaking time.
 
-The shaper's stand-in noise of 10 nV/sqrt(Hz) is the largest source at every corner but the SKY130
-slow corner.
+The half-width copy carries 0.345 mA (SKY130) and 0.240 mA (SG13G2). Its SNR lies 10 to 12 % under
+the full design at every corner, and it stays above the 10 of the specification, so the SNR row
+alone cannot catch the half-width fault.
+
+The shaper's own noise is the largest source at every corner on both kits, with 47 to 54 % of the
+output noise power on SKY130 and 59 to 63 % on SG13G2.
 
 .. list-table:: Share of the output noise power at tt, in %
    :header-rows: 1
@@ -268,38 +296,43 @@ slow corner.
      - ``RF``
      - shaper
    * - SKY130
-     - 41
+     - 35
      - 1
      - 1
-     - 6
-     - 5
-     - 46
+     - 4
+     - 7
+     - 51
    * - SG13G2
-     - 11
-     - 2
-     - 5
-     - 9
-     - 6
-     - 68
+     - 13
+     - 1
+     - 4
+     - 10
+     - 10
+     - 62
 
-``MCP`` and the leakage give less than 0.5 %. The SG13G2 input device has a gamma of 0.73 against
-1.65 for SKY130 at its operating point, and a larger gm.
+``MCP`` and the leakage give less than 0.5 %.
+
+Earlier figures, at commit 17ac687, came from the stand-in shaper of 10 nV/sqrt(Hz), a peaking
+limit of 5 ns and a tau_s grid from 0.5 ns. That search chose 0.450 mA (SKY130) and 0.698 mA
+(SG13G2) at tau_s = 0.5 ns, and the stand-in was the largest source at every corner but the SKY130
+slow corner. None of these figures holds for the present design.
 
 Comparison with ngspice
 -----------------------
 
-The model was compared at tt with an ngspice run of the sized schematic netlist
+The model is compared at tt with an ngspice run of the sized schematic netlist
 (``build/KIT/views/csa.spice``). The deck drives the bias gates with ideal sources at the voltages
-that the headroom step gives for tt, puts an ideal 5 pF detector and the 150 fF load on the CSA,
-and shapes ``out`` with a VCVS of gain 4.5 into a noiseless RC of 0.5 ns. The shaper noise is the
-thermal noise of a resistor in series with the VCVS input. On SKY130 a noise-only copy of ``RF``
-(a resistor across a 0 V source whose current a CCCS drives from ``in`` to ``out``) adds the
-missing thermal noise. ``.noise`` runs from 1 kHz to 10 GHz at 40 points a decade, and one 4 fC
-hit runs in ``.tran``.
+that the headroom step gives for tt, puts an ideal 5 pF detector and the joined shaper input
+capacitance plus 50 fF on the CSA, and shapes ``out`` with a VCVS of gain 4.5 into a noiseless RC
+of tau_s. The shaper noise is the thermal noise of a resistor in series with the VCVS input, sized
+to the joined density at tt. On SKY130 a noise-only copy of ``RF`` (a resistor across a 0 V source
+whose current a CCCS drives from ``in`` to ``out``) adds the missing thermal noise. ``.noise`` runs
+from 1 kHz to 10 GHz at 40 points a decade, and one 4 fC hit runs in ``.tran``.
 
-The figures below are from ``test_model_against_ngspice_at_tt`` in ``tests/test_noise.py`` at
-commit 17ac687, which sizes on tables of the design's lengths only and chose the same designs.
-The CSA's own noise is the total less the shaper's part, which reaches both outputs alike.
+The figures below are those that ``test_model_against_ngspice_at_tt`` in ``tests/test_noise.py``
+printed in the CI run of commit d024824. The test sizes on tables of the design's lengths only,
+and chose the same designs. The CSA's own noise is the total less the shaper's part, which reaches
+both outputs alike.
 
 .. list-table:: Model against ngspice at tt
    :header-rows: 1
@@ -310,25 +343,87 @@ The CSA's own noise is the total less the shaper's part, which reaches both outp
      - SG13G2 model
      - SG13G2 ngspice
    * - rms noise (mV)
-     - 1.467
-     - 1.479
-     - 1.208
-     - 1.208
+     - 1.376
+     - 1.382
+     - 0.980
+     - 0.978
    * - rms noise of the CSA alone (mV)
-     - 1.076
-     - 1.094
-     - 0.684
-     - 0.683
+     - 0.959
+     - 0.968
+     - 0.607
+     - 0.605
    * - 4 fC peak (mV)
-     - 21.26
-     - 21.38
-     - 17.59
-     - 17.86
+     - 25.50
+     - 25.52
+     - 16.83
+     - 16.99
    * - peaking time (ns)
-     - 4.67
-     - 4.66
-     - 4.69
-     - 4.58
+     - 6.79
+     - 6.80
+     - 6.62
+     - 6.58
 
 The test allows 10 % in the rms noise, in the CSA's own rms and in the peak, and 0.5 ns in the
 peaking time. The other corners and the half-width copy were not compared with ngspice.
+
+After extraction
+----------------
+
+Sign-off runs the noise bench on the extracted channel at every corner (see the testbench
+document). The channel there carries the drawn shaper and the bias block, and reaches the board
+through the package model. The predicted figures are from ``build/KIT/sizing.md`` and the
+extracted ones from ``build/signoff/channel_KIT/spec/``, both of the CI run of commit d024824.
+
+.. list-table:: Predicted against extracted, 4 fC
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - SNR, predicted
+     - SNR, extracted
+     - Noise (mV), predicted / extracted
+     - Peak (mV), predicted / extracted
+   * - SKY130
+     - tt
+     - 18.54
+     - 17.17
+     - 1.376 / 1.313
+     - 25.50 / 22.55
+   * - SKY130
+     - slow_hot
+     - 15.99
+     - 15.00
+     - 1.598 / 1.353
+     - 25.55 / 20.30
+   * - SKY130
+     - fast_cold
+     - 22.43
+     - 20.25
+     - 1.134 / 1.266
+     - 25.44 / 25.65
+   * - SG13G2
+     - tt
+     - 17.18
+     - 17.24
+     - 0.980 / 0.871
+     - 16.83 / 15.02
+   * - SG13G2
+     - slow_hot
+     - 14.77
+     - 14.90
+     - 1.116 / 0.899
+     - 16.48 / 13.39
+   * - SG13G2
+     - fast_cold
+     - 21.07
+     - 20.84
+     - 0.820 / 0.816
+     - 17.29 / 17.01
+
+The SNR row (at least 10) is met at every corner, least at slow_hot with 15.00 (SKY130) and 14.90
+(SG13G2). On SG13G2 the extracted SNR lies within 1.1 % of the prediction, although noise and peak
+both lie up to 19 % under it at slow_hot. On SKY130 it reads 6 to 10 % low. The model holds the
+shaper's gain and time constant at every corner, while the shaper sizing predicts the longest time
+constant at slow_hot (2.47 ns on SKY130, 1.43 ns on SG13G2), where the extracted peak falls
+furthest under the prediction. The SKY130 bench adds the poly resistor noise at the tt resistance.
+No run has separated these causes.

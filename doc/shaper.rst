@@ -1,9 +1,10 @@
 Shaping amplifier
 =================
 
-The shaper amplifies the CSA output by about 4.5 and band-limits it with one pole of about
-2 ns, set by a poly resistor and a MIM capacitor. It is DC-coupled to the CSA, and its output
-rests at ``vref`` when no charge arrives.
+The shaper amplifies the CSA output by about 4.5 and band-limits it with one pole, set by a poly
+resistor and a MIM capacitor. The time constant is chosen by the noise search (2 ns on SKY130 and
+1.25 ns on SG13G2). The shaper is DC-coupled to the CSA, and its output rests at ``vref`` when no
+charge arrives.
 
 The amplifier is a degenerated transconductor with a passive load. The PMOS pair ``M1`` and ``M2``
 has a tail source on each side (``MT1``, ``MT2``) and the degeneration resistor Rs between the two
@@ -64,7 +65,7 @@ Ports
      - output baseline, and the return of R2 and ``C2``
    * - ``out``
      - output
-     - shaper output (channel net ``shaper_out``)
+     - shaper output (channel net ``shaper_out``, a port of ``channel``)
    * - ``vbp``
      - input
      - gate of the replica's source units, the CSA's ``vbp``
@@ -86,17 +87,21 @@ Sizing
 
 ``kutsizer size`` sizes the shaper after the CSA, from the CSA's sizes and the gm/ID tables.
 
-1. Replica. The smallest number of input fingers whose nearest whole number of source units lies
-   within 2 % of the CSA's source units per input finger: 2 fingers and 3 units on SKY130
-   (34 units over 23 fingers), 7 fingers and 11 units on SG13G2 (70 over 45). The cascode gets
-   the finger count that gives it ``MCN``'s current per finger.
+1. Replica. The smallest number of input fingers, at least ``replica_fingers_min`` (4), whose
+   nearest whole number of source units lies within 2 % of the CSA's source units per input
+   finger: 7 fingers and 5 units on SKY130 (47 units over 66 fingers), 4 fingers and 4 units on
+   SG13G2 (67 over 67). The cascode gets the finger count that gives it ``MCN``'s current per
+   finger.
 2. Pair and mirror. The pair current is the tail units times 2.5 uA (28 units, 70 uA). The pair's
    finger count follows from its gm/ID, the mirror's from its own gm/ID at L = 1 um.
 3. R2 and Rs. R2 is solved from the gain at tt with the drain conductances on ``out`` and with
    Rs at an eighth of it, and the unit length is rounded to the kit's step.
 4. ``C2``. The time constant over R_out, less the drain capacitance from the tables and the
    wiring that the extraction puts on ``out`` (``out_wiring_ff``: 45 fF on SKY130, 53 fF on
-   SG13G2, from the signoff extraction of this cell).
+   SG13G2, from an earlier signoff extraction of this cell). The time constant is the one that
+   the noise search chose (``tau_s_ns`` in the CSA's noise record). The search's first pass
+   sizes the shaper at ``[shaper] tau_ns`` (2 ns), because the CSA sizes hold no time constant
+   yet.
 5. Corners. At every corner the tail and source unit currents are held, each unit at its own
    drain voltage against a diode-connected unit, and the passives take the kit's ``corner_scale``.
    The sizing predicts the gain, the time constant and the corner frequency, the replica's error
@@ -114,6 +119,13 @@ that crosses Rs, and ``ref`` carries the replica's noise directly. The thermal n
 counted as 4kT/R at the corner's temperature. ``input_noise(kit, design, corner)`` returns this
 density in V²/Hz for the noise sizing.
 
+The replica has at least four input fingers, because its noise reaches the pair's reference input
+unfiltered. With the least finger count that meets the 2 % match, SG13G2 would take one finger and
+one unit, and the replica's part would be 12.3 nV/√Hz at tt, the largest of the shaper, for a total
+of 16.4 against 12.5 nV/√Hz with four fingers (a hand run of ``shaper.size`` at commit d024824 on
+the sizes of its CI run). SKY130 needs seven fingers for the match and is not changed by the
+rule.
+
 The step stops with a message when the design gain lies outside 4 to 5, when a predicted gain at
 any corner lies outside that range, when any margin is at or below zero, when no R2 reaches the
 gain, or when the resistor unit is shorter than two segments of the kit's least length.
@@ -121,8 +133,8 @@ gain, or when the resistor unit is shorter than two segments of the kit's least 
 Predicted figures
 -----------------
 
-From ``kutsizer size`` at commit edeedd9. The baseline is ``out`` less ``vref``. Noise is the white
-input density.
+From ``build/KIT/sizing.md`` of the CI run of commit d024824. The baseline is ``out`` less
+``vref``. Noise is the white input density.
 
 .. list-table::
    :header-rows: 1
@@ -136,61 +148,103 @@ input density.
      - Current (uA)
      - Least margin (V)
    * - SKY130 tt
-     - 4.52
-     - 2.01
-     - -3.2
-     - 0.4
-     - 19.9
-     - 174
-     - 0.126 (``MRI``)
+     - 4.50
+     - 2.00
+     - -0.5
+     - -0.2
+     - 19.3
+     - 206
+     - 0.140 (``MRI``)
    * - SKY130 slow_hot
-     - 4.51
-     - 2.49
-     - -1.8
-     - 0.3
-     - 23.7
-     - 173
-     - 0.113 (``MRI``)
+     - 4.48
+     - 2.47
+     - 1.3
+     - -0.3
+     - 23.1
+     - 204
+     - 0.124 (``MRI``)
    * - SKY130 fast_cold
      - 4.63
      - 1.58
-     - -3.2
-     - 0.5
-     - 15.7
-     - 174
-     - 0.139 (``MRI``)
+     - -0.6
+     - -0.1
+     - 15.3
+     - 205
+     - 0.150 (``MRI``)
    * - SG13G2 tt
-     - 4.49
-     - 2.00
-     - -2.4
-     - 0.6
-     - 11.6
-     - 215
-     - 0.049 (``MRC``)
+     - 4.50
+     - 1.25
+     - 3.2
+     - -0.7
+     - 12.5
+     - 168
+     - 0.037 (``MRC``)
    * - SG13G2 slow_hot
-     - 4.37
-     - 2.35
-     - 4.9
-     - 0.5
-     - 13.4
-     - 210
-     - 0.060 (``MRC``)
+     - 4.38
+     - 1.43
+     - 11.3
+     - -0.9
+     - 14.4
+     - 164
+     - 0.045 (``MRC``)
    * - SG13G2 fast_cold
-     - 4.58
-     - 1.63
-     - -10.0
-     - 0.6
-     - 9.5
-     - 220
-     - 0.046 (``MRC``)
+     - 4.59
+     - 1.04
+     - -5.3
+     - -0.4
+     - 10.2
+     - 173
+     - 0.037 (``MRC``)
 
-The mirror gives most of the SKY130 noise (15.3 of 19.9 nV/√Hz at tt), because the SKY130 NMOS
-drain noise is about twice 4kT·gm in the tables. The other shares at tt lie between 2.5 and
-7 nV/√Hz on SKY130 and between 2 and 6 nV/√Hz on SG13G2. The pair loads the CSA output with 118 fF (SKY130) and 158 fF
-(SG13G2).
+The mirror gives most of the SKY130 noise (15.2 of 19.3 nV/√Hz at tt), because the SKY130 NMOS
+drain noise is about twice 4kT·gm in the tables. The other parts at tt lie between 2.5 and
+6.7 nV/√Hz on SKY130 and between 2.0 and 6.2 nV/√Hz on SG13G2, where the replica's part is the
+largest. The pair loads the CSA output with 118 fF (SKY130) and 158 fF (SG13G2). The predicted
+-3 dB frequency at tt is 102.8 MHz (SKY130) and 160.5 MHz (SG13G2) without the wiring on ``out``,
+and 78.9 MHz and 121.1 MHz with it.
 
-Simulated figures
------------------
+Against ngspice
+---------------
+
+``test_sized_shaper_against_ngspice`` in ``tests/test_shaper.py`` runs the sized CSA and shaper in
+ngspice at tt on the schematic netlists, with ideal sources on ``vbp``, ``vcp``, ``vcn`` and
+``vref`` and a diode-connected tail unit for ``vbt``. The CSA drives one shaper from a 5 pF
+detector for the baseline, and a source at the CSA's DC level drives a copy for the gain, the
+-3 dB frequency and the input noise at 200 MHz. The test holds the gain within 10 %, the baseline
+within 5 mV of zero and within 3 mV of the prediction, the noise within 10 % (on SKY130 without
+Rs and R2, whose model gives no noise), and the -3 dB frequency within 15 %.
+
+The tables hold no drain junction capacitance, which weighs most at the shortest time constant.
+At 1.25 ns the SG13G2 prediction of the -3 dB frequency lies 31 % above the simulation, so the test
+keeps it as the listed miss ``kutsizer:miss:shaper_f3db_sg13g2`` in ``signoff/pending``. The test
+fails when a miss is not listed, and when a listed miss passes. The figures below are from the same
+deck, run by hand on the sizes of the CI run of commit d024824.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Gain, predicted / ngspice
+     - -3 dB (MHz), predicted / ngspice
+     - Baseline (mV), predicted / ngspice
+     - Test
+   * - SKY130
+     - 4.50 / 4.45
+     - 102.8 / 95.1
+     - -0.5 / 0.5
+     - passes (8 %)
+   * - SG13G2
+     - 4.50 / 4.40
+     - 160.5 / 122.8
+     - 3.2 / 2.8
+     - listed miss (31 %)
+
+Simulated figures at commit edeedd9
+-----------------------------------
+
+The figures in this section belong to the shaper of commit edeedd9, sized at 2 ns on both kits
+against the CSA of that branch (23 input fingers on SKY130, 45 on SG13G2), before the noise search
+chose the present design. They were not repeated on the present sizes.
 
 The circuit was run in ngspice with scratch decks outside the repository, on the schematic
 netlists written by ``kutsizer views`` and on the netlists of the signoff extraction, all at
@@ -312,8 +366,9 @@ the transistor primitive draws over the whole active of a ``pmos_lvt`` device wi
 spare. Neighbouring resistor units keep their covers 0.84 um (urpm.2) or 0.42 um (Sal.b) apart.
 All ports are labelled on their tracks.
 
-The ``signoff run --only drc,lvs,pex`` of commit edeedd9 passed DRC, LVS and extraction for
-``shaper`` on both kits.
+The sign-off of the CI run of commit d024824 passed DRC, LVS (28 devices and 8 ports) and
+extraction for ``shaper`` on both kits. The wiring on ``out`` is the sum of the extracted
+capacitors on that net in ``build/signoff/channel_KIT/netlists/shaper.spice`` of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -323,13 +378,13 @@ The ``signoff run --only drc,lvs,pex`` of commit edeedd9 passed DRC, LVS and ext
      - Wiring capacitance (fF)
      - Of which on ``out`` (fF)
    * - SKY130
-     - 2913
-     - 325
-     - 45
+     - 3645
+     - 385
+     - 48.0
    * - SG13G2
-     - 3952
-     - 306
-     - 52
+     - 3460
+     - 325
+     - 48.8
 
 The pair is drawn as two devices side by side, not interleaved, and the replica's input fingers
 are not placed beside the CSA's input device, so neither is drawn for matching yet.
@@ -337,14 +392,16 @@ are not placed beside the CSA's input device, so neither is drawn for matching y
 Open items
 ----------
 
-- Mismatch is not predicted. The replica's input device is 2 fingers on SKY130 and 7 on SG13G2,
+- Mismatch is not predicted. The replica's input device is 7 fingers on SKY130 and 4 on SG13G2,
   and its threshold mismatch against the CSA's input device reaches the baseline times the gain.
   The window rows will show it with their mismatch samples.
-- The baseline moves with ``d1`` over the corners on SG13G2, from 4.9 mV at slow_hot to -10.0 mV
+- The baseline moves with ``d1`` over the corners on SG13G2, from 11.3 mV at slow_hot to -5.3 mV
   at fast_cold.
-- The white input noise is 20 to 24 nV/√Hz on SKY130, most of it from the mirror. Degenerating
+- The white input noise is 15 to 23 nV/√Hz on SKY130, most of it from the mirror. Degenerating
   the mirror with resistor units would cut its share to about a third, at the cost of a ``d1``
   that follows the resistor corners. A low-pass on ``ref`` would remove the replica's share.
-- ``C2`` takes the wiring on ``out`` from an earlier extraction, by hand. The corner frequency of
-  the drawn cell still lies 7 to 13 % below the prediction.
-- The shaper is not placed in ``channel`` yet.
+- ``C2`` takes the wiring on ``out`` from an earlier extraction, by hand (45 and 53 fF, against
+  48.0 and 48.8 fF in the CI run of commit d024824).
+- The SG13G2 -3 dB frequency at 1.25 ns lies 24 % under its prediction, because the tables hold no
+  drain junction capacitance (``kutsizer:miss:shaper_f3db_sg13g2``).
+- ``shaper_out`` is an output port of ``channel`` until the discriminator reads it.

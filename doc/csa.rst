@@ -6,9 +6,9 @@ NMOS whose drain is cascoded by ``MCN``, and the output is loaded by the PMOS ca
 its source ``MSC``. This cascode branch carries about a tenth of the input current. The second
 branch source ``MSB`` feeds the rest of the input current straight into the input device's drain
 (node ``n1``), which raises the input device's gm without lowering the output resistance. ``RF``
-(a high-resistance poly resistor) sets the DC level of ``in`` and ``out`` and discharges ``CF`` slowly.
-The reset switch ``MRS`` shorts ``CF``, and the half-width dummy ``MDU`` on the input side, driven
-by ``rstb``, takes back the charge that the switch injects.
+(a high-resistance poly resistor) sets the DC level of ``in`` and ``out`` and discharges ``CF``
+slowly. The reset switch ``MRS`` shorts ``CF``, and the half-width dummy ``MDU`` on the input side,
+driven by ``rstb``, takes back the charge that the switch injects.
 
 Ports
 -----
@@ -38,8 +38,8 @@ Ports
      - supply
      - analog supply and ground
 
-The bias voltages come from the bias block, which is not built yet. Until then they are ports of
-``channel``.
+The bias voltages come from the bias block. In ``channel`` the CSA output (``csa_out``) and the
+bias nets ``vbp``, ``vcp`` and ``vcn`` are internal nets, labelled in the top cell.
 
 Sizing
 ------
@@ -62,14 +62,15 @@ runs from the DC level up to ``n2`` less the saturation estimate of ``MCP``.
 
 The least ``CF`` is set by the largest charge of the specification (120 fC) over the output swing
 at the worst corner, with a margin of 0.8. ``RF`` gives a fall time constant of 20 ns with
-``CF``, using each kit's resistance per length and, on SG13G2, the resistance of the two contact heads. The
-reset switch is sized so that its on-resistance times ``CF`` is a tenth of the reset pulse.
+``CF``, using each kit's resistance per length and, on SG13G2, the resistance of the two contact
+heads. The reset switch is sized so that its on-resistance times ``CF`` is a tenth of the reset
+pulse.
 
 The design choices are in ``design/channel.toml``, and a kit can override them in a table of its
 own. SG13G2 runs at 1.2 V, where the SKY130 choices leave only 23 mV of output swing at slow_hot.
-Its input device is at least 0.25 um long, because the SG13G2 NMOS threshold falls with length, so it sits
-at about 0.38 V instead of 0.5 V at 0.13 um. The sources and the PMOS cascode are biased at a
-gm/ID of 9 and 16, nearer weak inversion than on SKY130.
+Its input device is at least 0.25 um long, because the SG13G2 NMOS threshold falls with length, so
+it sits at about 0.38 V instead of 0.5 V at 0.13 um. The sources and the PMOS cascode are biased at
+a gm/ID of 9 and 16, nearer weak inversion than on SKY130.
 
 The input current, the input gm/ID and length, the ``MCN`` length, ``CF`` (from 1 to 1.5 times its
 least value) and the shaper's time constant are chosen by the noise search, which is described in
@@ -78,8 +79,8 @@ the noise sizing document. The reset width is not part of the search yet.
 Sizes
 -----
 
-The values below were made by ``kutsizer size`` at commit 17ac687 on the tables built by
-``kutsizer tables`` at commit f8f236e.
+The values below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, where the noise
+search set the input current, the input device, ``MCN``'s length, ``CF`` and ``RF``.
 
 .. list-table::
    :header-rows: 1
@@ -93,56 +94,56 @@ The values below were made by ``kutsizer size`` at commit 17ac687 on the tables 
    * - MIN
      - 4
      - 0.25
-     - 81
+     - 66
      - 0.25
-     - 94
+     - 67
    * - MCN
      - 4
      - 0.15
-     - 2
+     - 3
      - 0.13
      - 3
    * - MCP
      - 4
      - 0.5
-     - 8
+     - 14
      - 0.25
-     - 12
+     - 10
    * - MSC
      - 4
      - 1
-     - 3
+     - 5
      - 1
-     - 9
+     - 7
    * - MSB
      - 4
      - 1
-     - 27
+     - 42
      - 1
-     - 84
+     - 60
    * - MRS
      - 4
      - 0.15
-     - 5
+     - 4
      - 0.13
      - 4
    * - MDU
      - 2
      - 0.15
-     - 5
+     - 4
      - 0.13
      - 4
    * - RF
      - 0.35 (SKY130), 0.5 (SG13G2)
-     - 3.85
+     - 5.1
      - 2 segments
-     - 7.6
+     - 7.7
      - 2 segments
    * - CF
      - square, side as length
-     - 18.6
+     - 16.15
      - 1
-     - 23.05
+     - 22.95
      - 1
 
 ``RF`` is ``res_xhigh_po_0p35`` on SKY130 and ``rhigh`` on SG13G2, and ``CF`` is ``cap_mim_m3_1``
@@ -155,32 +156,32 @@ and ``cap_cmim``.
      - SKY130
      - SG13G2
    * - input current
-     - 0.450 mA
-     - 0.698 mA
+     - 0.705 mA
+     - 0.503 mA
    * - cascode branch current
-     - 45.0 uA
-     - 67.5 uA
+     - 75.0 uA
+     - 52.5 uA
    * - gm of the input device
-     - 9.00 mS at gm/ID 20
-     - 13.95 mS at gm/ID 20
+     - 12.69 mS at gm/ID 18
+     - 10.05 mS at gm/ID 20
    * - input gate capacitance
-     - 0.55 pF
-     - 0.76 pF
+     - 0.46 pF
+     - 0.54 pF
    * - CF
-     - 703 fF
-     - 801 fF
+     - 531 fF
+     - 794 fF
    * - RF
-     - 28.4 kOhm
-     - 25.0 kOhm
+     - 37.6 kOhm
+     - 25.2 kOhm
    * - reset switch on-resistance
-     - 128 Ohm
+     - 187 Ohm
      - 120 Ohm
-   * - DC level of ``in`` and ``out``
-     - 0.688 V
+   * - DC level of ``in`` and ``out`` at tt
+     - 0.723 V
      - 0.361 V
    * - output swing at slow_hot
-     - 0.320 V
-     - 0.234 V
+     - 0.283 V
+     - 0.236 V
 
 The headroom at slow_hot, in V above the saturation estimate, from the same run:
 
@@ -197,38 +198,40 @@ The headroom at slow_hot, in V above the saturation estimate, from the same run:
      - MSB
    * - SKY130
      - 1.62
-     - 0.671
-     - 0.135
-     - 0.284
+     - 0.710
+     - 0.123
      - 0.320
+     - 0.283
      - 0.045
      - 0.994
    * - SG13G2
      - 1.08
      - 0.376
-     - 0.087
-     - 0.039
-     - 0.234
+     - 0.086
+     - 0.049
+     - 0.236
      - 0.066
      - 0.624
 
 The least margin over all corners is that of ``MSC`` at slow_hot on SKY130 (45 mV) and of ``MCN``
-at tt on SG13G2 (31 mV).
+at fast_cold on SG13G2 (40 mV). These margins take ``n1`` and ``n2`` as held. On the gate voltages
+that the bias block makes they change, as the bias generator document shows.
 
 The sizing report also gives, for every corner, the gate voltages ``vbp``, ``vcp`` and ``vcn``
 that hold the typical currents. With those at slow_hot, an ngspice operating point of the
-schematic netlist of the first-pass sizes (run by hand at commit 5dd40dc) put ``out`` at 0.750 V against 0.754 V
-predicted on SKY130 and at 0.399 V against 0.399 V on SG13G2, and ``n2`` at 1.183 V against
-1.187 V and at 0.756 V against 0.758 V. ``tests/test_sizing.py`` holds these node voltages, and
+schematic netlist of the first-pass sizes (run by hand at commit 5dd40dc) put ``out`` at 0.750 V
+against 0.754 V predicted on SKY130 and at 0.399 V against 0.399 V on SG13G2, and ``n2`` at
+1.183 V against 1.187 V and at 0.756 V against 0.758 V. ``tests/test_sizing.py`` holds these node voltages, and
 so the drain-source voltage behind every margin, within 35 mV of ngspice at slow_hot, and the DC
 levels, the supply current, ``CF``, ``RF`` and the reset switch resistance at tt, on both kits.
 The saturation estimate 2/(gm/ID) itself is not compared with the models.
 
 The input device's gm is compared with ngspice on ``MIN`` alone, biased at the sized gate voltage
 and ``n1`` at tt, from the drain current that a 1 V gate signal drives at 1 MHz. That deck, run by
-hand on the first-pass sizes at commit 463055d, gave 8.15 mS against the sizing's 7.89 mS on SKY130 and 9.01 mS against
-8.94 mS on SG13G2. The SKY130 gap of 3.3 % comes from the current, because at that gate voltage the
-23 input fingers carry 0.509 mA, while the sources give 0.493 mA in whole units. The test allows 5 %.
+hand on the first-pass sizes at commit 463055d, gave 8.15 mS against the sizing's 7.89 mS on
+SKY130 and 9.01 mS against 8.94 mS on SG13G2. The SKY130 gap of 3.3 % comes from the current,
+because at that gate voltage the 23 input fingers carry 0.509 mA, while the sources give 0.493 mA
+in whole units. The test allows 5 %.
 
 Layout
 ------
@@ -242,13 +245,43 @@ net, packed by left edge. Each port's track runs on to an exit at the right edge
 where the port is labelled on route2. The primitives, the exits and the layer roles are described
 in the layout primitives document.
 
-CSA_LAYOUT_FIGURES
+The sign-off of the CI run of commit d024824 passed DRC, LVS and extraction for every cell on both
+kits. Areas and extracted wiring capacitance from its ``report.json``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - SKY130 area (um²)
+     - SKY130 wiring (fF)
+     - SG13G2 area (um²)
+     - SG13G2 wiring (fF)
+   * - ``csa``
+     - 4644
+     - 387
+     - 7189
+     - 416
+   * - ``shaper``
+     - 3645
+     - 385
+     - 3460
+     - 325
+   * - ``bias``
+     - 4282
+     - 320
+     - 7471
+     - 390
+   * - ``channel``
+     - 18960
+     - 1273
+     - 26075
+     - 1386
 
 The exits cost a track row for every port, and lengthen the ``in`` and ``out`` tracks, which run
-side by side to the right edge. The extracted capacitance between ``in`` and ``out`` of ``csa`` was
-38.6 fF on SKY130 and 21.4 fF on SG13G2 in a ``signoff run`` at commit e69dc64, against a Cf of
-620 fF and 694 fF at that commit. The layout of commit f8f236e, without exits and extracted the
-same way, gave 34.7 fF and 12.0 fF.
+side by side to the right edge. In the extracted ``csa`` of the CI run of commit d024824 the
+capacitance between ``in`` and ``out`` is 35.1 fF on SKY130 and 21.4 fF on SG13G2, against a
+``CF`` of 531 fF and 794 fF. The layout of commit f8f236e, without exits, gave 34.7 fF and 12.0 fF.
 
-The SG13G2 cell is the larger because its input device has 94 fingers and its second-branch
-source 84 fingers at 1 um, for an input current of 0.70 mA against 0.45 mA on SKY130.
+The SG13G2 cell is the larger, with 60 second-branch source fingers at 1 um against 42 and a
+``CF`` of 794 fF against 531 fF, although its input current is the smaller (0.503 mA against
+0.705 mA).

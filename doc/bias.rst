@@ -67,25 +67,30 @@ Circuit
      - tie that holds ``vcp`` at ``avss`` (SKY130)
    * - ``MBQ``, ``RCP``, ``MNQ``
      - ``vcp`` branch: a source unit diode, the drop ``RCP`` below it and its sink (SG13G2)
+   * - ``MNN1``, ``MNC1``, ``MDP1``
+     - the shaper's ``vbt``: a sink off ``vbn`` (cascoded by ``MNC1`` on SG13G2) feeds a PMOS diode
+       of the tail unit's length
    * - ``RBN``, ``RBP``, ``RCF``
      - 500 kOhm filter resistors into ``vbn``, ``vbp`` and ``vcn``
    * - ``CBN``, ``CBP``, ``CCN``
      - 1 pF filter capacitors, ``CBP`` to ``avdd`` and the others to ``avss``
 
 The two kits differ in the design file, each choice with its reason beside it. On SKY130 the PMOS
-threshold is near 1 V, so the gate voltage that holds the CSA's ``n2`` at slow_hot lies 71 mV above
-``avss``. A sink at that node would leave saturation, so ``vcp`` is tied to ``avss`` through
-``MTL`` (an NMOS with its gate on ``avdd``). The PMOS cascode then sits at ``n2`` equal to its own
-source-gate voltage, which leaves 118 mV of margin on ``MSC`` at slow_hot against 46 mV with the
-CSA's own assumption, at the cost of output swing (see the limits below).
+threshold is near 1 V, so the gate voltage that holds the CSA's ``n2`` at slow_hot lies 67 mV
+above ``avss`` (CI run of commit d024824). A sink at that node would leave saturation, so ``vcp``
+is tied to ``avss`` through ``MTL`` (an NMOS with its gate on ``avdd``). The PMOS cascode then
+sits at ``n2`` equal to its own source-gate voltage, which leaves 122 mV of margin on ``MSC`` at
+slow_hot in the same run, against 45 mV with the CSA's own assumption, at the cost of output swing
+(see the limits below).
 
 On SG13G2 the NMOS at 1 um loses 6 to 9 % of its current for every 0.1 V of drain voltage in weak
 inversion, where the 2.5 uA reference fingers sit. The ``vbp`` sink is therefore cascoded, with the
 cascode gates on the ``ibias`` pin above the cascode diode ``MREFC``, and its drain is held at the
 reference's drain voltage. ``vcp`` has its own branch, because the cascoded sink cannot reach down
-to ``vcp``. The current of that branch moves by -11 % to +13 % from its tt value over the corners,
-which the prediction carries, and ``vcp`` stays within 9 mV of the gate voltage that the CSA needs.
-The sinks of other blocks' PMOS needs are cascoded in the same way.
+to ``vcp``. In the CI run of commit d024824 the current of that branch moves by -11 % to +13 % from
+its tt value over the corners, which the prediction carries, and ``vcp`` stays within 13 mV of the
+gate voltage that the CSA needs. The sinks of other blocks' PMOS needs are cascoded in the same
+way.
 
 Sizing
 ------
@@ -94,8 +99,7 @@ Sizing
 ``[bias]`` section of ``design/channel.toml``. The CSA unit current and its ratio come from
 ``unit_current_ua`` and ``ibias_ratio`` in the CSA figures. Where the CSA gives no ratio, the unit
 current is the cascode branch current over the fingers of ``MSC``, and the ratio is the nearest
-fraction with q at most 4 (3/2 of 10 uA against 14.54 uA on SKY130, and 3/4 against 7.10 uA on
-SG13G2).
+fraction with q at most 4. The noise search always gives the ratio.
 
 The operating point of every branch is solved from the gm/ID tables at each corner, with each
 device at its own drain and source-bulk voltage, so channel-length modulation and body effect are
@@ -129,16 +133,134 @@ the mirror units are the least whole numbers whose currents agree within 2 %, an
 such pair serves stops the step. A need at ``vbn`` must equal the reference (NMOS, 1 um, ``ibias``/q
 a finger) and reuses ``vbn`` without a new device. The finger width must be the table's 4 um.
 
-Predicted and simulated operating points
-----------------------------------------
+Predicted operating points
+--------------------------
 
-The predictions below come from ``kutsizer size`` at commit bde3b02, on the tables that ``make``
-built. The simulation is a deck of ``build/KIT/views/bias.spice`` driving ``csa.spice`` (both
-written by ``kutsizer views``), with 10 uA into ``ibias``, each block on a supply source of its
-own and an ``op`` at each corner. On SKY130 the resistor and capacitor corners were swapped into
-the ``ss`` and ``ff`` sections of the model library, as signoff does, because the kit's own
-``.lib`` sections keep the passives typical. It was run by hand. ``tests/test_bias.py`` holds the
-tt case on both kits, within 5 % in current and 30 mV in node voltages.
+The predictions below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, for the
+CSA that the noise search chose.
+
+.. list-table:: SKY130, ratio 3/2, ``vcp`` tied to ``avss``
+   :header-rows: 1
+
+   * - Corner
+     - CSA current (mA)
+     - ``n1`` (V)
+     - ``n2`` (V)
+     - ``out`` (V)
+     - ``vcn`` (V)
+     - ``vbp`` (V)
+     - Bias current with ``ibias`` (uA)
+   * - tt
+     - 0.6913
+     - 0.248
+     - 1.215
+     - 0.721
+     - 1.030
+     - 0.484
+     - 44.2
+   * - slow_hot
+     - 0.6787
+     - 0.280
+     - 1.124
+     - 0.707
+     - 1.078
+     - 0.354
+     - 43.6
+   * - fast_cold
+     - 0.7008
+     - 0.216
+     - 1.314
+     - 0.745
+     - 0.972
+     - 0.608
+     - 44.7
+
+.. list-table:: SG13G2, ratio 3/4, cascoded ``vbp`` sink, ``vcp`` from its own branch
+   :header-rows: 1
+
+   * - Corner
+     - CSA current (mA)
+     - ``n1`` (V)
+     - ``n2`` (V)
+     - ``out`` (V)
+     - ``vcn`` (V)
+     - ``vcp`` (V)
+     - Bias current with ``ibias`` (uA)
+   * - tt
+     - 0.5131
+     - 0.200
+     - 0.873
+     - 0.362
+     - 0.719
+     - 0.370
+     - 35.6
+   * - slow_hot
+     - 0.5056
+     - 0.211
+     - 0.758
+     - 0.375
+     - 0.753
+     - 0.238
+     - 34.5
+   * - fast_cold
+     - 0.5210
+     - 0.180
+     - 1.003
+     - 0.355
+     - 0.678
+     - 0.523
+     - 36.9
+
+The CSA current stays within 2 % of its tt value over the corners on both kits. At tt it lies
+1.9 % under the CSA's own figure on SKY130 (0.705 mA) and 2.1 % over it on SG13G2 (0.503 mA).
+``test_bias_against_ngspice_at_tt`` in ``tests/test_bias.py`` runs the tt case in ngspice and
+holds it within 5 % in current and 30 mV in node voltages. In the CI run of commit d024824 it
+printed a CSA current of 0.6913 mA against 0.6913 mA predicted on SKY130 and 0.5119 mA against
+0.5131 mA on SG13G2, with the worst node 3.1 mV and 0.8 mV off.
+
+The saturation margins from the same sizing run, least over the three corners, in V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - MIN
+     - MCN
+     - MCP
+     - MSC
+     - MSB
+     - least bias device
+   * - SKY130
+     - 0.116 (fast_cold)
+     - 0.289 (slow_hot)
+     - 0.231 (slow_hot)
+     - 0.122 (slow_hot)
+     - 0.970 (slow_hot)
+     - ``MPC`` 0.169 (slow_hot)
+   * - SG13G2
+     - 0.080 (fast_cold)
+     - 0.038 (slow_hot)
+     - 0.244 (slow_hot)
+     - 0.063 (slow_hot)
+     - 0.612 (slow_hot)
+     - ``MPC`` 0.068 (slow_hot)
+
+With the CSA's own assumption of held ``n1`` and ``n2`` the least margins are 45 mV (``MSC`` at
+slow_hot on SKY130) and 40 mV (``MCN`` at fast_cold on SG13G2). On SG13G2 ``MCN`` keeps the least
+margin, 38 mV at slow_hot. ``MPC``, the source unit that feeds the ``vcn`` diode, is the thinnest
+bias device because ``vcn`` rises to 0.753 V at slow_hot.
+
+Operating points against ngspice at commit bde3b02
+--------------------------------------------------
+
+The tables below belong to the first-pass CSA of commit bde3b02, before the noise search, and
+were not repeated on the present sizes. The predictions come from ``kutsizer size`` at that
+commit, on the tables that ``make`` built. The simulation is a deck of
+``build/KIT/views/bias.spice`` driving ``csa.spice`` (both written by ``kutsizer views``), with
+10 uA into ``ibias``, each block on a supply source of its own and an ``op`` at each corner. On
+SKY130 the resistor and capacitor corners were swapped into the ``ss`` and ``ff`` sections of the
+model library, as signoff does, because the kit's own ``.lib`` sections keep the passives typical.
+It was run by hand.
 
 .. list-table:: SKY130, ratio 3/2, ``vcp`` tied to ``avss``
    :header-rows: 1
@@ -220,51 +342,22 @@ back. On SG13G2 the CSA sources, at a larger drain voltage than the ``vbp`` diod
 same deck on the netlist that ``signoff extract`` writes for ``bias``, in place of the schematic
 netlist, moved no node by more than 8 mV.
 
-The saturation margins from the same sizing run, least over the three corners, in V:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Kit
-     - MIN
-     - MCN
-     - MCP
-     - MSC
-     - MSB
-     - least bias device
-   * - SKY130
-     - 0.105 (fast_cold)
-     - 0.334 (slow_hot)
-     - 0.187 (slow_hot)
-     - 0.118 (slow_hot)
-     - 0.968 (slow_hot)
-     - ``MPC`` 0.176 (slow_hot)
-   * - SG13G2
-     - 0.080 (fast_cold)
-     - 0.049 (slow_hot)
-     - 0.219 (slow_hot)
-     - 0.057 (slow_hot)
-     - 0.611 (slow_hot)
-     - ``MPC`` 0.043 (slow_hot)
-
-With the CSA's own assumption of held ``n1`` and ``n2`` the least margins were 46 mV (``MSC`` at
-slow_hot on SKY130, ``MCN`` at fast_cold on SG13G2). ``MPC``, the source unit that feeds the
-``vcn`` diode, is the thinnest device on SG13G2 because ``vcn`` rises to 0.778 V at slow_hot.
-
 Noise
 -----
 
 The filters put the pole of each bias line near 0.3 MHz, far below the shaper band. A hand run of
-``.noise`` at the CSA output at tt, with the 5 pF detector and the output spectrum weighted by an
-ideal CR-RC of 2 ns, compared the CSA on the bias block with the CSA on ideal sources at the same
-gate voltages. The weighted noise over the weighted gain, both as rms over the same weighting,
-changed by +0.3 % on SKY130 and -1.8 % on SG13G2. SG13G2's ``rhigh`` gives its full thermal noise in ``.noise`` (91 nV/sqrt(Hz) for
-500 kOhm). SKY130's ``res_xhigh_po`` gives almost none, so the SKY130 run leaves out the filter
-resistors. An estimate of their share through the ``vbp`` filter, with about 2 pF on the line,
-is below 0.3 % of the input device's noise power.
+``.noise`` at the CSA output at tt, on the sizes of commit bde3b02, with the 5 pF detector and
+the output spectrum weighted by an ideal CR-RC of 2 ns, compared the CSA on the bias block with
+the CSA on ideal sources at the same gate voltages. The weighted noise over the weighted gain,
+both as rms over the same weighting, changed by +0.3 % on SKY130 and -1.8 % on SG13G2. SG13G2's
+``rhigh`` gives its full thermal noise in ``.noise`` (91 nV/sqrt(Hz) for 500 kOhm). SKY130's
+``res_xhigh_po`` gives almost none, so the SKY130 run leaves out the filter resistors. An estimate
+of their share through the ``vbp`` filter, with about 2 pF on the line, is below 0.3 % of the
+input device's noise power.
 
 On SG13G2 the CSA gain falls by 2 % at 30 MHz and 8 % at 300 MHz against ideal sources, and
-with an ideal source on ``vbp`` alone it returns to within 1 %. The 70 source units put about
+with an ideal source on ``vbp`` alone it returns to within 1 %. The 70 source units of that
+commit put about
 130 fF of gate-drain capacitance from ``n1`` and ``n2`` on the ``vbp`` line, against 1 pF of
 ``CBP`` and 2.5 pF of their own gates, so the line follows the drains by about 4 % at high
 frequency. On SKY130 the same capacitance is about 10 fF.
@@ -279,8 +372,8 @@ spacing and the MIM plate spacing, which the device space does not. A p+ tap bes
 resistor ties the substrate under the passives. The tracks, stubs and port labels follow the CSA
 layout.
 
-The ``signoff run`` of both configurations at commit bde3b02 passed DRC, LVS and extraction for
-``bias``, ``csa`` and ``channel`` and ended OPEN on the listed specification rows.
+The sign-off of the CI run of commit d024824 passed DRC, LVS (15 devices on SKY130 and 20 on
+SG13G2, 8 ports) and extraction for ``bias``.
 
 .. list-table::
    :header-rows: 1
@@ -289,11 +382,11 @@ The ``signoff run`` of both configurations at commit bde3b02 passed DRC, LVS and
      - Area (um²)
      - Wiring capacitance (fF)
    * - SKY130
-     - 3723
-     - 258
+     - 4282
+     - 320
    * - SG13G2
-     - 6684
-     - 286
+     - 7471
+     - 390
 
 The three MIM capacitors and the three 500 kOhm resistors take most of the area, above all on
 SG13G2, where ``rhigh`` has less than half the resistance per length of SKY130's
@@ -302,10 +395,10 @@ SG13G2, where ``rhigh`` has less than half the resistance per length of SKY130's
 Limits
 ------
 
-The CSA sizes ``CF`` from the output swing that it predicts with held ``n1`` and ``n2``. With
-``vcp`` tied to ``avss`` the SKY130 swing at slow_hot is 0.187 V against the 0.243 V that ``CF``
-was sized for, so the 120 fC stretch point would clip there. SG13G2 keeps 0.219 V against 0.216 V.
-The CSA does not read the bias block's swing yet.
+The CSA sizes ``CF`` from the output swing that it predicts with held ``n1`` and ``n2``. In the CI
+run of commit d024824, with ``vcp`` tied to ``avss``, the SKY130 swing at slow_hot is 0.231 V
+against the 0.283 V that ``CF`` was sized for, so the 120 fC stretch point would clip there.
+SG13G2 keeps 0.244 V against 0.236 V. The CSA does not read the bias block's swing yet.
 
 The ``resistor_corner`` factors are kit facts kept in the design file. ``tests/test_bias.py`` checks
 the SG13G2 ones against ngspice within 0.5 %. The SKY130 ones were measured by hand with the

@@ -6,11 +6,14 @@ with the sizes and references that the size step chose. Each bench is a plain ng
 instantiates ``channel`` by name as ``xdut`` and prints its figures as ``name = number``. The
 models, the temperature, the supply ``{vdd}`` and the channel netlist (the schematic, or the
 extracted netlist in sign-off) are supplied by ``signoff``, which runs every bench at the three
-corners of the specification.
+corners of the specification. Both sign-off configurations list the noise bench as
+``[[bench]] noise`` and load the package model through ``[spice] include``.
 
 Every chip pin reaches the board through the locked package model. The five pins that the model
 carries (``in``, ``avss``, ``avdd``, ``dvdd``, ``dvss``) go through its ``package`` subcircuit, with
-the coupled bond wires, and every other pin through one ``bondwire``. The board side is ideal.
+the coupled bond wires, and every other input pin through one ``bondwire``. The board side is
+ideal. An output port that no block reads yet (``shaper_out`` and ``vbn``) has no wire and no load,
+and the bench probes ``shaper_out`` at its pad.
 
 .. list-table:: Board-side sources
    :header-rows: 1
@@ -37,7 +40,7 @@ It starts at 5.0137 ns, off any round time step.
 Noise bench
 -----------
 
-The noise bench (``noise.sp``) runs ``.op``, a ``.noise`` analysis of ``v(xdut.shaper_out)`` from
+The noise bench (``noise.sp``) runs ``.op``, a ``.noise`` analysis of the shaper output from
 1 kHz to 10 GHz at 40 points a decade, and a transient of 60 ns with one 4 fC hit.
 
 .. list-table::
@@ -45,14 +48,56 @@ The noise bench (``noise.sp``) runs ``.op``, a ``.noise`` analysis of ``v(xdut.s
 
    * - Figure
      - Meaning
+   * - ``op_ok``
+     - 1 when the channel sits at its working point (see below), else 0
    * - ``snr_4fc``
-     - the hit's peak above the starting level, over the rms noise
+     - the hit's peak above the starting level, over the rms noise, times ``op_ok``
    * - ``enc_fc``
      - the noise as input charge, 4 fC times the rms noise over the peak
    * - ``noise_mv``
      - rms noise at the shaper output, integrated over the ``.noise`` band
    * - ``amplitude_mv``
      - the hit's peak above the starting level
+
+Operating point
+---------------
+
+The bench sets ``.options gminsteps=0``, so ngspice skips gmin stepping and finds the operating
+point by source stepping, which ramps the supplies as a power-up does. Gmin stepping landed the
+extracted SKY130 channel at fast_cold in a second, unphysical solution, with the CSA input below
+``avss`` and ``csa_out`` above the supply, where the bench read an SNR far above any real one. On
+the channel of commit d024824 a hand run of that corner with gmin stepping left on found the
+working point (SNR 20.16, against 20.25 in the CI run). The check below guards every run against
+such a solution.
+
+``op_ok`` is 1 when, at the operating point, ``csa_out`` lies more than 0.05 V above ``avss`` and
+more than 0.05 V below ``avdd`` at the board, and the shaper output lies within 0.1 V of ``vref``
+at its pin. Otherwise it is 0, and ``snr_4fc`` with it, so a channel off its working point fails
+the SNR row. ``test_operating_point_check_just_past_its_limits`` in ``tests/test_benches.py`` holds
+each limit on the stand-in channel described below, with its shaper output at 1.000 V and its
+``csa_out`` at a level source on a 1.8 V supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Passes
+     - Fails
+   * - ``vref`` under the shaper output
+     - 0.9011 V
+     - 0.8989 V
+   * - ``vref`` over the shaper output
+     - 1.0989 V
+     - 1.1011 V
+   * - ``csa_out`` level near ``avss``
+     - 0.0511 V
+     - 0.0489 V
+   * - ``csa_out`` level near ``avdd``
+     - 1.7489 V
+     - 1.7511 V
+
+Resistor noise
+--------------
 
 The SKY130 poly resistor model computes its resistance from the node voltages, so ngspice's
 ``.noise`` gives it no thermal noise (a one-resistor run gave 2.5 uV rms into 1 pF, where kT/C is
@@ -71,3 +116,67 @@ pole. The hand calculation gives 28.50 mV rms (kT/C of the 5 pF detector, less t
 1 kHz) and a peak of 800 mV (Q/C times 1000). The bench printed 28.52 mV, 798.6 mV and an SNR of
 28.00 against 28.07 (pytest at commit daf5ae1). Without the added source the same stand-in reads
 under 3 mV, the package wires alone.
+
+Extracted figures
+-----------------
+
+``signoff run`` runs the noise bench on the extracted ``channel`` (``csa``, ``shaper`` and ``bias``)
+at every corner. The figures below are from ``build/signoff/channel_KIT/spec/noise/CORNER/run.log``
+of the CI run of commit d024824. The SNR row (at least 10) is met on both kits, so its pending rows
+are gone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - ``op_ok``
+     - ``snr_4fc``
+     - ``enc_fc``
+     - ``noise_mv``
+     - ``amplitude_mv``
+   * - SKY130
+     - tt
+     - 1
+     - 17.17
+     - 0.233
+     - 1.313
+     - 22.55
+   * - SKY130
+     - slow_hot
+     - 1
+     - 15.00
+     - 0.267
+     - 1.353
+     - 20.30
+   * - SKY130
+     - fast_cold
+     - 1
+     - 20.25
+     - 0.198
+     - 1.266
+     - 25.65
+   * - SG13G2
+     - tt
+     - 1
+     - 17.24
+     - 0.232
+     - 0.871
+     - 15.02
+   * - SG13G2
+     - slow_hot
+     - 1
+     - 14.90
+     - 0.268
+     - 0.899
+     - 13.39
+   * - SG13G2
+     - fast_cold
+     - 1
+     - 20.84
+     - 0.192
+     - 0.816
+     - 17.01
+
+The spec check took 38.5 s (SKY130) and 37.5 s (SG13G2) of that run. The noise sizing document
+sets these figures against the prediction.

@@ -31,8 +31,8 @@ First review
      - ``residue_mv`` of the pair bench at every corner, and the pair and rate rows. Not built
        yet: the pair and rate benches, the reset loop and the counter are pending
        (``sky130:cell:reset_loop``, ``sky130:cell:counter``, ``channel_sky130:spec:*``).
-       The CSA cell built so far has only ``avdd`` and ``avss`` devices, all at constant current
-       apart from the reset switch.
+       The CSA, shaper and bias cells built so far have only ``avdd`` and ``avss`` devices, all at
+       constant current apart from the reset switch.
    * - R2
      - The toggling counter couples into the input through the bond wires. With joined grounds
        40 % of the counter's return current flows in ``lavss``.
@@ -50,10 +50,15 @@ First review
      - A shaper with a passive time constant follows the CSA. The noise model includes the CSA
        pole. The source unit counts follow the input device's fingers, so the half-width patch
        halves the current too.
-     - The unit counts of both sources are derived from the input fingers in ``kutsizer size``
-       (built). The shaper, the noise sizing, the proof of the half-width SNR and the
-       ``half_input_width`` fault are not built yet (``sky130:cell:shaper``,
-       ``sky130:step:noise_sizing``, ``sky130:proof:half_width``, ``sky130:fault:half_input_width``).
+     - Built: the unit counts of both sources follow the input fingers, the shaper block and the
+       noise sizing with the CSA pole in its model.
+       ``test_halving_the_input_current_lowers_the_snr`` in ``tests/test_noise.py`` holds that
+       halving the input current lowers the predicted SNR by more than 3 % at every corner, and
+       that the half-width copy lies under the full design.
+       The sizing report prints the half-width SNR per corner (14.24 against 15.99 at slow_hot on
+       SKY130, 13.07 against 14.77 on SG13G2, in the CI run of commit d024824), which stays above
+       the row's 10. Not built yet: the proof of the half-width SNR in ngspice and the
+       ``half_input_width`` fault (``sky130:proof:half_width``, ``sky130:fault:half_input_width``).
    * - R4
      - Sizing for SNR alone picks about 0.17 mA. 70 % of a 6 fC charge is still on the detector
        when the reset starts, and the residue re-crosses the threshold, so each hit counts twice.
@@ -61,8 +66,11 @@ First review
      - The sizing is a joint search over input current, Cf, Rf, shaping time and reset width, and
        the residue of a 6 fC hit must peak below half the threshold at the slow corner.
      - A sizing unit case in which noise alone would pick less current than the residue needs,
-       and ``residue_mv`` at slow_hot. Not built yet: the first pass holds the input current at
-       0.5 mA (``sky130:step:noise_sizing``, ``sky130:step:discriminator_sizing``).
+       and ``residue_mv`` at slow_hot. Partly built: the noise search chooses the input current,
+       ``CF`` (``RF`` follows) and the shaping time, with a peaking time within 7 ns as the stand-in
+       for the residue, and picks 0.705 mA (SKY130) and 0.503 mA (SG13G2) in the CI run of commit
+       d024824. The reset width, the residue and the unit case are not built yet
+       (``sky130:step:discriminator_sizing``, ``channel_sky130:spec:two_pulse_6fc``).
    * - R5
      - An offset rule of a third of the rms noise needs pair devices of 227 um² and 0.75 pF on the
        CSA output, which stretches the rise time to 10 ns, and a larger load lowers the target
@@ -72,30 +80,34 @@ First review
        5 rms units above the baseline and 3 below the 4 fC peak in the worst mismatch sample.
        Loads count in the stage before, and the sizing repeats until they settle.
      - The ``threshold_floor`` and ``threshold_headroom`` rows with 8 mismatch samples on the
-       window bench. Not built yet (``sky130:cell:discriminator``, ``channel_sky130:spec:threshold_*``).
+       window bench. The shaper (gain 4.5) is built. The pair and the window bench are not built
+       yet (``sky130:cell:discriminator``, ``channel_sky130:spec:threshold_*``).
    * - R6
      - Long transient benches with 8 mismatch samples on both rows cost at least 70 core-minutes
        on SKY130 and 120 on SG13G2, beyond the CI budget.
      - high
      - Mismatch runs on the short window bench. The rate bench runs 50 hits, the aggressor bench
        300 ns from a preset counter, the pair bench bisects, and the noise step is 0.25 to 0.5 ns.
-     - ``bash .ci/run`` timed on two cores and a table of CPU time per bench. Not built yet, as
-       no bench exists. The CI time of the present build is given in the closing note of the
-       change that built it.
+     - ``bash .ci/run`` timed on two cores and a table of CPU time per bench. Only the noise bench
+       exists. Its spec check took about 38 s per kit at three corners in the CI run of commit
+       d024824, which took 9 min 0 s on the 8-core machine with other work running. The other
+       benches and the two-core timing are not built yet.
    * - R7
      - A source edge that falls on the ``trnoise`` grid stops ngspice with a time step too small,
        and signoff voids a run on any ngspice error.
      - high
      - The bench writer places every source edge off the noise grid.
      - A unit test of the bench writer that fails on an edge on the grid, and ``signoff sim`` of
-       the rate and aggressor benches at every corner. Not built yet (``sky130:step:views``
-       covers the testbenches).
+       the rate and aggressor benches at every corner. Partly built: the noise bench starts its
+       hit at 5.0137 ns, which ``test_hit_is_drawn_from_the_input_off_the_grid`` in
+       ``tests/test_benches.py`` holds. It runs no ``trnoise``. The rate and aggressor benches are
+       not built yet (``sky130:step:views`` covers the testbenches).
 
 Second review
 -------------
 
-The second review gave five cases found by reading the plan. None of them could be simulated yet,
-because each one concerns a block or bench that is not built. Each rule is written into
+The second review gave five cases found by reading the plan. None of them has been simulated yet,
+because each one needs a block or bench that is not built. Each rule is written into
 ``design/channel.toml`` under ``[review]`` and each case stands in ``signoff/pending`` as a
 ``kutsizer:miss`` row until the part that carries it is built and the case is run.
 
@@ -112,7 +124,13 @@ because each one concerns a block or bench that is not built. Each rule is writt
        bench ends after 714 ns, when only 7 % of the shift has appeared.
      - The rate bench starts from the settled 70 MHz baseline, or the shaper is coupled by DC.
        Step 5 of the sizing subtracts the shift from the headroom.
-     - not built yet: shaper and rate bench (``kutsizer:miss:review_baseline_shift``)
+     - partly built: the shaper is DC-coupled, with a replica of the CSA input branch as its
+       reference, in ``kutsizer/blocks/shaper.py``. In ``tests/test_shaper.py``,
+       ``test_sized_shaper_against_ngspice`` holds the baseline with the CSA driving the shaper
+       within 5 mV of ``vref`` and within 3 mV of the prediction at tt, and
+       ``test_replica_ratio_of_both_kits`` and ``test_replica_ratio_just_past_the_match`` hold the
+       replica's match to the CSA's current per input finger. The rate bench is not built yet
+       (``kutsizer:miss:review_baseline_shift``)
    * - 2
      - A channel that counts each ion twice passes every binding row, because surplus edges go to
        ``extra_counts``, which no row limits.

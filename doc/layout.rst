@@ -161,9 +161,40 @@ and the bias nets.
 A net that one block drives (a port of direction output) and another block reads is internal,
 unless ``CHANNEL_PORTS`` lists it as a port of the channel in the architecture (``hit`` is
 one). Every other net is a port of the channel, so that an input that no block drives yet and an
-output that no block reads yet stay reachable. With the csa alone, ``csa_out``, ``vbp``, ``vcp``
-and ``vcn`` are therefore ports. A net that two blocks drive is an error. The ports keep the
-order in which the blocks first name them.
+output that no block reads yet stay reachable. A net that two blocks drive is an error. The ports
+keep the order in which the blocks first name them.
+
+In the channel of ``csa``, ``shaper`` and ``bias``, ``csa_out`` and the bias outputs ``vbp``,
+``vcp``, ``vcn`` and ``vbt`` are internal nets. ``shaper_out`` stays an output port until the
+discriminator reads it, and ``vbn`` is an output port that nothing reads yet.
+
+.. list-table:: Ports of ``channel``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Block ports
+   * - ``in``
+     - inout
+     - ``csa.in``
+   * - ``rst``, ``rstb``
+     - input
+     - ``csa.rst``, ``csa.rstb``
+   * - ``vref``
+     - input
+     - ``shaper.vref``
+   * - ``ibias``
+     - input
+     - ``bias.ibias``
+   * - ``shaper_out``
+     - output
+     - ``shaper.out``
+   * - ``vbn``
+     - output
+     - ``bias.vbn``
+   * - ``avdd``, ``avss``
+     - inout
+     - the supplies of every block
 
 Ports are labelled on their channel tracks with a route3 pin shape. Internal nets are labelled
 on their tracks with text alone, so that the extracted netlist keeps their names and a bench can
@@ -174,9 +205,12 @@ Checks
 
 ``tests/test_layout.py`` runs the primitive tests on both kits. ``tests/test_channel.py`` tests the
 exits, the channel ports and a channel of the csa and two small cells on both kits, whose tracks,
-stubs, cuts and labels it checks with region operations. The isolated well is not part of a
-signed-off cell yet.
+stubs, cuts and labels it checks with region operations. The isolated well is not part of any
+block cell yet.
 
 ``signoff run --only drc,lvs,pex`` with a configuration in ``build/`` passed DRC, LVS and
 extraction for that three-block channel (the csa, and two cells of two transistors each) on both
-kits at commit 17a56c3. Its area was 5095 um² on SKY130 and 8235 um² on SG13G2.
+kits at commit 17a56c3. Its area was 5095 um² on SKY130 and 8235 um² on SG13G2. The channel of
+``csa``, ``shaper`` and ``bias`` passed DRC, LVS (9 ports) and extraction in the sign-off of the CI
+run of commit d024824, at 18960 um² on SKY130 and 26075 um² on SG13G2 (the CSA document gives
+every cell's area and wiring).

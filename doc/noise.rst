@@ -144,9 +144,9 @@ The tau_s grid holds only time constants that the shaper can make. The drain and
 capacitance on the shaper output sits behind its load resistor, which is larger on SKY130
 (14.4 kOhm against 8.6 kOhm), and sets its least time constant. The tables hold no drain junction
 capacitance, so the shaper sizing alone accepts time constants down to 0.75 ns on both kits (a
-hand run of ``shaper.size`` at commit d024824 on the sizes of its CI run), while the drawn shaper
-already reads a -3 dB frequency 24 % under the prediction at 1.25 ns on SG13G2 (see the shaping
-amplifier document).
+hand run of ``shaper.size`` at commit d024824 on the sizes of its CI run), while the schematic
+shaper in ngspice already reads a -3 dB frequency 24 % under the prediction at 1.25 ns on SG13G2
+(see the shaping amplifier document).
 
 The peaking limit is a design choice. The reset starts about 1 ns after the threshold crossing,
 which a 6 fC pulse reaches well before its peak. With the least time constants of the grid, a

@@ -58,6 +58,12 @@ The noise bench (``noise.sp``) runs ``.op``, a ``.noise`` analysis of the shaper
      - rms noise at the shaper output, integrated over the ``.noise`` band
    * - ``amplitude_mv``
      - the hit's peak above the starting level
+   * - ``idd_ma``
+     - the current of both supplies at the operating point, plus the 10 uA of ``ibias``
+
+``idd_ma`` is no figure of this bench's rows, and sign-off only prints it. The supply current row
+is judged on the rate bench, which is not built yet. ``tests/test_benches.py`` holds it against
+1.8 V over a 1.8 kOhm load on the stand-in channel (1.01 mA).
 
 Operating point
 ---------------

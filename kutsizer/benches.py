@@ -142,8 +142,8 @@ def noise_deck(kit, design, channel, vref):
     csa_out = f"v({chip['csa_out']})" if "csa_out" in ports else "v(xdut.csa_out)"
 
     # gmin stepping can land the operating point in a second, unphysical solution with the csa input
-    # below avss and nodes above the supply (extracted sky130 channel at fast_cold); source stepping
-    # ramps the supplies as a power-up does and finds the working point
+    # below avss and nodes above the supply (seen on an intermediate extracted sky130 channel at
+    # fast_cold); source stepping ramps the supplies as a power-up does and finds the working point
     lines += ["", ".options gminsteps=0"]
     lines += [
         "",

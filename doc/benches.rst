@@ -62,8 +62,9 @@ The noise bench (``noise.sp``) runs ``.op``, a ``.noise`` analysis of the shaper
      - the current of both supplies at the operating point, plus the 10 uA of ``ibias``
 
 ``idd_ma`` is no figure of this bench's rows, and sign-off only prints it. The supply current row
-is judged on the rate bench, which is not built yet. ``tests/test_benches.py`` holds it against
-1.8 V over a 1.8 kOhm load on the stand-in channel (1.01 mA).
+is judged on the rate bench, which is not built yet. ``tests/test_benches.py`` holds it within
+0.1 % of the 1.01 mA that 1.8 V over a 1.8 kOhm load and the 10 uA of ``ibias`` give on the
+stand-in channel.
 
 Operating point
 ---------------

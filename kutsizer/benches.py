@@ -1,10 +1,5 @@
-import math
-
 from kutsizer.circuit import Instance
-from kutsizer.kit import KitError, build_dir
-
-ELEMENTARY_CHARGE = 1.602176634e-19
-BOLTZMANN = 1.380649e-23
+from kutsizer.kit import build_dir
 
 # chip pins that the package model carries, in its subcircuit's order
 PACKAGE_PINS = ("in", "avss", "avdd", "dvdd", "dvss")

@@ -1,7 +1,6 @@
 import copy
 import math
 import re
-import shutil
 
 import pytest
 

@@ -1,5 +1,4 @@
 import copy
-import json
 import re
 from fractions import Fraction
 from pathlib import Path

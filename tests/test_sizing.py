@@ -1,12 +1,11 @@
 import math
-import shutil
 
 import pytest
 
 from kutsizer import sizing, views
 from kutsizer.blocks import REGISTRY, csa
 from kutsizer.circuit import Device
-from kutsizer.kit import KitError, build_dir
+from kutsizer.kit import KitError
 from kutsizer.spice import run_ngspice
 
 from conftest import project_copy

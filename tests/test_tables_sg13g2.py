@@ -1,10 +1,8 @@
-import json
 import math
 import os
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from kutsizer import tables

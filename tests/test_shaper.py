@@ -110,6 +110,14 @@ def test_replica_ratio_just_past_the_match():
     assert shaper.replica_ratio(50, 51, 0.0195)[0] > 1
 
 
+def test_replica_takes_its_least_size():
+    # 1 finger and 1 unit would match 51 units over 50 fingers; the least size asks for 4 and 4
+    assert shaper.replica_ratio(50, 51, 0.0197, least=4) == (4, 4)
+    assert shaper.replica_ratio(50, 51, 0.0197, least=3) == (3, 3)
+    # a csa with fewer fingers than the least size is copied whole
+    assert shaper.replica_ratio(2, 3, 0.02, least=4) == (2, 3)
+
+
 # limits of the sizing
 
 def made_up_corner(name, gain=4.5, margin=0.05):

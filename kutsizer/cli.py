@@ -5,7 +5,7 @@ from kutsizer.blocks import REGISTRY
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import SpiceError
 
-STEPS = ("tables", "size", "views", "layout")
+STEPS = ("tables", "size", "views", "layout", "proof")
 
 
 def step_tables(kit, args):
@@ -28,11 +28,21 @@ def step_layout(kit, args):
     cells.run(kit, REGISTRY)
 
 
+def step_proof(kit, args):
+    from kutsizer import proof
+    result = proof.run(kit, REGISTRY, half_width=args.half_width)
+    if not result["passed"]:
+        raise proof.ProofError("the proof failed: " + "; ".join(line for line in result["verdicts"]
+                                                                 if "FAILED" in line or "remove" in line
+                                                                 or "does not make" in line))
+
+
 HANDLERS = {
     "tables": step_tables,
     "size": step_size,
     "views": step_views,
     "layout": step_layout,
+    "proof": step_proof,
 }
 
 
@@ -44,6 +54,8 @@ def parser():
         command.add_argument("--kit", required=True)
         if step == "tables":
             command.add_argument("--corner", action="append", help="only this corner (repeatable)")
+        if step == "proof":
+            command.add_argument("--half-width", help="root of the half-width copy (default build/KIT/half_width)")
     return top
 
 

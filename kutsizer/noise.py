@@ -210,19 +210,53 @@ class Response:
         current = triangle_spectrum(self.pulse_freqs, 1.0, detector["rise"], detector["fall"])
         self.pulse = -current * network.transfer(output, self.pulse_freqs)[:, network.index(input)]
 
-    def shaped(self, tau, gain, shaper_density):
-        """(rms noise in V, pulse per coulomb in V/C over time) at the output of a one-pole shaper"""
-        if not tau > 0 or not gain > 0:
-            raise ValueError(f"the shaper needs a positive time constant and gain, not {tau} and {gain}")
-        pole = gain ** 2 / (1 + (2 * math.pi * self.freqs * tau) ** 2)
+    def shaped(self, tau, gain, shaper_density, tau_mirror=0.0):
+        """(rms noise in V, pulse per coulomb in V/C over time) at the output of the shaper"""
+        pole = np.abs(shaper_transfer(self.freqs, tau, gain, tau_mirror)) ** 2
         rms = math.sqrt(integrate(self.freqs, pole * (self.density + shaper_density)))
-        wave = np.fft.irfft(self.pulse * gain / (1 + 2j * math.pi * self.pulse_freqs * tau), n=len(self.times))
+        wave = np.fft.irfft(self.pulse * shaper_transfer(self.pulse_freqs, tau, gain, tau_mirror), n=len(self.times))
         return rms, wave / self.step
+
+
+def shaper_transfer(freqs, tau, gain, tau_mirror=0.0):
+    """the shaper's voltage gain: one pole on out, with half the signal through the mirror's own pole"""
+    if not tau > 0 or not gain > 0 or not tau_mirror >= 0:
+        raise ValueError(f"the shaper needs a positive time constant and gain, not {tau} and {gain}, and a mirror "
+                         f"time constant of at least 0, not {tau_mirror}")
+    s = 2j * math.pi * np.asarray(freqs, dtype=float)
+    return gain * (1 + 1 / (1 + s * tau_mirror)) / 2 / (1 + s * tau)
+
+
+def minus_3db(freqs, magnitude):
+    """the first frequency at which a magnitude falls 3 dB under its value at the bottom of the grid"""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if freqs.ndim != 1 or len(freqs) < 2 or magnitude.shape != freqs.shape:
+        raise ValueError("the response does not match its frequency grid")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0 or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise ValueError("the response needs a rising grid above 0 Hz and finite magnitudes above 0")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if not len(below):
+        raise ValueError(f"the response does not fall 3 dB below {freqs[-1]:.3g} Hz")
+    k = int(below[0])
+
+    # straight in log magnitude over log frequency between the two samples
+    t = math.log(magnitude[k - 1] / level) / math.log(magnitude[k - 1] / magnitude[k])
+    return float(math.exp(math.log(freqs[k - 1]) + t * math.log(freqs[k] / freqs[k - 1])))
+
+
+def csa_bandwidth(network, cf, rf, input="in", output="out", freqs=None):
+    """-3 dB frequency of the csa's transimpedance over that of an ideal RF parallel to CF"""
+    freqs = log_grid() if freqs is None else np.asarray(freqs, dtype=float)
+    impedance = np.abs(network.transfer(output, freqs)[:, network.index(input)])
+    ideal = 1 / np.abs(1 / rf + 2j * math.pi * freqs * cf)
+    return minus_3db(freqs, impedance / ideal)
 
 
 def shares(response, tau, gain, shaper_density):
     """source name -> its part of the output noise power of a one-pole shaper, the shaper's own as 'shaper'"""
-    pole = gain ** 2 / (1 + (2 * math.pi * response.freqs * tau) ** 2)
+    pole = np.abs(shaper_transfer(response.freqs, tau, gain)) ** 2
     powers = {name: integrate(response.freqs, pole * density) for name, density in response.parts.items()}
     powers["shaper"] = integrate(response.freqs, pole * shaper_density)
     total = sum(powers.values())
@@ -257,9 +291,9 @@ def peak(times, wave):
     return at - 0.25 * (before - after) * shift, times[k] + shift * step
 
 
-def figures(response, tau, gain, shaper_density, charge):
+def figures(response, tau, gain, shaper_density, charge, tau_mirror=0.0):
     """snr, enc and the other noise figures of one shaper setting for a hit of the given charge"""
-    rms, wave = response.shaped(tau, gain, shaper_density)
+    rms, wave = response.shaped(tau, gain, shaper_density, tau_mirror)
     amplitude, when = peak(response.times, wave * charge)
     if not amplitude > 0 or not rms > 0:
         raise ValueError(f"no usable pulse or noise: peak {amplitude:g} V, rms {rms:g} V")

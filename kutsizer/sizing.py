@@ -85,6 +85,27 @@ def at_current(table, id_w, l, vds, vsb=0.0):
     return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
 
 
+def operating_point(point, current):
+    """drain current, gm and gds of a device that carries current (A) at a table point"""
+    return {"id": float(current), "gm": float(point["gm_id"]) * current, "gds": float(point["gds_id"]) * current,
+            "gm_id": float(point["gm_id"])}
+
+
+# a device that the sizing sets as a switch, with no small-signal prediction
+SWITCH = {"role": "switch"}
+
+
+def junction(point, width, fingers):
+    """drain junction capacitance of a device of this total width and finger count
+
+    The table's unit device has one finger and a drain of its own. Fingers share their drains in
+    pairs, so a device of n fingers has ceil(n/2) drains.
+    """
+    if fingers < 1 or width <= 0:
+        raise ValueError(f"no junction of {fingers} fingers and {width} um")
+    return max(point["cdd_w"] - point["cgd_w"], 0.0) * width * math.ceil(fingers / 2) / fingers
+
+
 def corner_tables(kit, corner):
     return load_table(kit, "nmos", corner), load_table(kit, "pmos", corner), float(kit.corner(corner)["vdd"])
 

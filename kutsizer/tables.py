@@ -26,7 +26,8 @@ DEFAULTS = {
     "table_flicker_fref": 1.0e6,
 }
 
-LOOKUP_KEYS = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "ft", "sth_w", "sfl_w", "vgs")
+LOOKUP_KEYS = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "ft", "sth_w", "sfl_w",
+               "vgs")
 EXTRA_KEYS = ("vth", "ef")
 ARRAY_KEYS = LOOKUP_KEYS + EXTRA_KEYS
 # vgs is stored as an axis only
@@ -34,7 +35,8 @@ STORED_KEYS = tuple(key for key in ARRAY_KEYS if key != "vgs")
 AXES = ("l", "vsb", "vds", "vgs")
 UNITS = {
     "l": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V",
-    "gmb_id": "1/V", "cgg_w": "F/um", "cgs_w": "F/um", "cgd_w": "F/um", "ft": "Hz", "sth_w": "A^2/Hz/um",
+    "gmb_id": "1/V", "cgg_w": "F/um", "cgs_w": "F/um", "cgd_w": "F/um", "cdd_w": "F/um",
+    "ft": "Hz", "sth_w": "A^2/Hz/um",
     "sfl_w": "A^2/um (PSD = sfl_w*W/f at f = flicker_fref)", "vth": "V", "ef": "1",
 }
 # relative gm/ID ripple a lookup branch may cross
@@ -429,6 +431,8 @@ def parse_run(folder, plan):
             gds = complex_current("d", f"i({sense('d', kind, i)})").real
             cgd = -complex_current("d", f"i({sense('g', kind, i)})").imag / omega
             cgs = -complex_current("s", f"i({sense('g', kind, i)})").imag / omega
+            # the drain's own capacitance, with the junction of the unit device's one drain
+            cdd = complex_current("d", f"i({sense('d', kind, i)})").imag / omega
             # a source step moves vgs, vds and vbs together
             gmb = -complex_current("s", f"i({sense('d', kind, i)})").real - gm - gds
             if np.any(cgg <= 0):
@@ -468,6 +472,7 @@ def parse_run(folder, plan):
                 "cgg_w": cgg / width,
                 "cgs_w": cgs / width,
                 "cgd_w": cgd / width,
+                "cdd_w": cdd / width,
                 "ft": gm / (2 * math.pi * cgg),
                 "sth_w": white / width,
                 "sfl_w": at_fref * fref / width,

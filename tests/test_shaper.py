@@ -12,7 +12,7 @@ from kutsizer.layout.place import build_row
 from kutsizer.layout.primitives import Canvas
 from kutsizer.spice import run_ngspice
 
-from conftest import case_sizes, listed_misses
+from conftest import FIGURES, case_sizes, listed_misses
 
 # ngspice gives the sky130 high-resistance poly no thermal noise, so its share is left out there
 SPICE_RESISTOR_NOISE = {"sky130": False, "sg13g2": True}
@@ -233,6 +233,14 @@ def test_sized_shaper_against_ngspice(sized_kit, sized, tmp_path):
     listed = f"shaper_f3db_{sized_kit.name}" in listed_misses("shaper_f3db_")
     assert missed == listed, (f"the -3 dB frequency is {error:+.1%} off the prediction, and signoff/pending "
                               f"{'lists' if listed else 'does not list'} kutsizer:miss:shaper_f3db_{sized_kit.name}")
+    # the small-signal network holds ref on the replica alone, and so counts the feedback through
+    # M2's gate-drain capacitance that the one-pole estimate leaves out
+    network = sized["shaper"]["figures"]["schematic_network_f3db_mhz"] * 1e6
+    FIGURES.append(f"shaper -3 dB {sized_kit.name} tt: network {network * 1e-6:.1f} MHz, one pole "
+                   f"{schematic * 1e-6:.1f} MHz, ngspice {measured(text, 'corner') * 1e-6:.1f} MHz")
+    assert network == pytest.approx(measured(text, "corner"), rel=0.15)
+    assert sized["shaper"]["figures"]["network_gain"] == pytest.approx(measured(text, "gain"), rel=0.03)
+
     baseline = measured(text, "baseline")
     assert abs(baseline) < 5e-3 and baseline == pytest.approx(typical["baseline"], abs=3e-3)
 

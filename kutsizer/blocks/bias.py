@@ -4,7 +4,8 @@ from fractions import Fraction
 from kutsizer.circuit import Block, Cell, Device, Port
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
-from kutsizer.sizing import check_headroom, corner_tables, finger_widths, mim_farad, mim_side, vdsat
+from kutsizer.sizing import (SWITCH, check_headroom, corner_tables, finger_widths, mim_farad, mim_side,
+                             operating_point, vdsat)
 
 BIAS_PORTS = [
     ("ibias", "input"), ("vbp", "output"), ("vcp", "output"), ("vcn", "output"), ("vbn", "output"),
@@ -359,8 +360,14 @@ def bias_point(kit, spec, plan, corner):
     margins = {}
 
     # reference, with its cascode diode on top
-    vbn = gate_voltage(nmos, density, l_mirror, what="MREF")["vgs"]
-    pin = vbn + gate_voltage(nmos, density, l_mirror, vsb=vbn, what="MREFC")["vgs"] if plan["cascode"] else vbn
+    reference = gate_voltage(nmos, density, l_mirror, what="MREF")
+    vbn = reference["vgs"]
+    devices = {"MREF": operating_point(reference, plan["ibias"])}
+    pin = vbn
+    if plan["cascode"]:
+        upper = gate_voltage(nmos, density, l_mirror, vsb=vbn, what="MREFC")
+        devices["MREFC"] = operating_point(upper, plan["ibias"])
+        pin += upper["vgs"]
     gates = {"ibias": pin, "vbn": vbn}
 
     # vbp diode over its sink
@@ -376,8 +383,12 @@ def bias_point(kit, spec, plan, corner):
     sink, lower, upper = sink_point(nmos, plan, gates, pd, "MNP", "MNPC")
     current_bp = fingers * width_n * lower["id_w"]
     margins["MNP"] = sink - vdsat(lower["gm_id"])
+    devices["MNP"] = operating_point(lower, current_bp)
     if upper:
         margins["MNPC"] = pd - sink - vdsat(upper["gm_id"])
+        devices["MNPC"] = operating_point(upper, current_bp)
+    diode = gate_voltage(pmos, current_bp / (plan["units"]["vbp"] * width_p), l_source, what="MBP")
+    devices["MBP"] = operating_point(diode, current_bp)
     vbp = pd
 
     # vcp, a drop below a diode of its own
@@ -396,8 +407,12 @@ def bias_point(kit, spec, plan, corner):
         point = drain_current(nmos, vbn, l_mirror, vcp, what="MNQ")
         currents["vcp"] = fingers_q * width_n * point["id_w"]
         margins["MNQ"] = vcp - vdsat(point["gm_id"])
+        diode = gate_voltage(pmos, currents["vcp"] / (plan["units"]["vcp"] * width_p), l_source, what="MBQ")
+        devices["MNQ"] = operating_point(point, currents["vcp"])
+        devices["MBQ"] = operating_point(diode, currents["vcp"])
     else:
         vcp = 0.0
+        devices["MTL"] = SWITCH
 
     # vcn, a diode over its resistor, fed by source units
     rcn = plan["rcn_ohm"] * factor
@@ -415,15 +430,22 @@ def bias_point(kit, spec, plan, corner):
     point = drain_current(pmos, vdd - vbp, l_source, vdd - vcn, what="MPC")
     currents["vcn"] = plan["units"]["vcn"] * width_p * point["id_w"]
     margins["MPC"] = vdd - vcn - vdsat(point["gm_id"])
+    diode = gate_voltage(nmos, currents["vcn"] / (plan["vcn_fingers"] * width_n), plan["vcn_length"],
+                         vsb=currents["vcn"] * rcn, what="MCB")
+    devices["MPC"] = operating_point(point, currents["vcn"])
+    devices["MCB"] = operating_point(diode, currents["vcn"])
 
     gates.update(vbp=vbp, vcp=vcp, vcn=vcn)
     for index, need in enumerate(plan["needs"], start=1):
         if not need["reuse"]:
-            gate, current, margin = need_point((nmos, pmos, vdd), (width_n, width_p), plan, need, index, gates, corner)
+            gate, current, margin, points = need_point((nmos, pmos, vdd), (width_n, width_p), plan, need, index,
+                                                       gates, corner)
             gates[need["net"]], currents[need["net"]] = gate, current
             margins.update(margin)
+            devices.update(points)
     return {"corner": corner, "vdd": vdd, "gates": gates, "currents": currents, "margin": margins,
-            "supply_ua": sum(value for name, value in currents.items() if name != "ibias") * 1e6}
+            "supply_ua": sum(value for name, value in currents.items() if name != "ibias") * 1e6,
+            "devices": devices}
 
 
 def need_point(tables, widths, plan, need, index, gates, corner):
@@ -460,11 +482,15 @@ def need_point(tables, widths, plan, need, index, gates, corner):
 
     (gate,) = settle(branch, (vdd / 2,), f"the {need['net']} branch at {corner}")
     point = source(gate)
+    current = need["units"] * width * point["id_w"]
     margins = {mirror: room(gate) - vdsat(point["gm_id"])}
+    held = gate_voltage(diode_table, current / (need["fingers"] * need["w"]), need["l"], what=diode)
+    points = {mirror: operating_point(point, current), diode: operating_point(held, current)}
     if need["kind"] == "pmos" and plan["cascode"]:
         drain, lower, upper = sink_point(nmos, plan, gates, gate, mirror, f"MNC{index}")
         margins = {mirror: drain - vdsat(lower["gm_id"]), f"MNC{index}": gate - drain - vdsat(upper["gm_id"])}
-    return gate, need["units"] * width * point["id_w"], margins
+        points[f"MNC{index}"] = operating_point(upper, current)
+    return gate, current, margins, points
 
 
 # the csa on these gate voltages
@@ -628,7 +654,10 @@ def size(kit, design, sized=None):
         "filter_kohm": float(spec["filter_kohm"]), "filter_pf": mim_farad(kit.device("mim"), side) * 1e12,
         "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
-    return {"devices": devices, "ports": [list(port) for port in ports], "figures": figures, "corners": corners,
+    typical = next(room for room in corners if room["corner"] == "tt")
+    return {"devices": devices, "ports": [list(port) for port in ports], "figures": figures,
+            "operating_point": typical["devices"],
+            "corners": [{key: value for key, value in room.items() if key != "devices"} for room in corners],
             "needs": plan["needs"]}
 
 

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from kutsizer.circuit import Block, Cell, Instance, Port
+from kutsizer.kit import KitError
 from kutsizer.layout.place import STUB, Spacing, RoutingError, block_exits, label_tracks, route_channel
 
 # block port -> channel net, where the two differ; every other port joins the channel net of its own name
@@ -94,4 +95,41 @@ def draw_channel(canvas, channel, sizes, drawn):
     return top, tracks
 
 
-BLOCK = Block(name="channel", cell=registry_cell, draw=draw_channel)
+# sizing
+
+def size(kit, design, sized):
+    """the figures that the proof holds against the schematic netlist, of the design and of its half-width copy"""
+    from kutsizer.blocks import csa
+
+    for name in ("csa", "shaper"):
+        if name not in (sized or {}):
+            raise KitError(f"the channel prediction needs the {name} sizes first")
+    try:
+        half = int(sized["csa"]["half_width"]["fingers"]["MIN"])
+    except (KeyError, TypeError, ValueError):
+        raise KitError("the csa sizes give no half-width finger count") from None
+    return {"predicted": {"design": csa.schematic_prediction(kit, design, sized),
+                          "half_width": csa.schematic_prediction(kit, design, sized, fingers=half)}}
+
+
+REPORTED = [("input_current_ma", "input current (mA)", ".3f"), ("input_fingers", "input fingers", "d"),
+            ("snr_4fc", "snr, 4 fC", ".2f"), ("enc_e", "enc (e)", ".0f"), ("noise_mv", "noise (mV rms)", ".3f"),
+            ("amplitude_mv", "peak (mV)", ".2f"), ("peaking_ns", "peaking (ns)", ".2f"),
+            ("csa_f3db_mhz", "csa -3 dB (MHz)", ".1f"), ("shaper_f3db_mhz", "shaper -3 dB (MHz)", ".1f"),
+            ("shaper_gain", "shaper gain", ".3f"), ("shaper_tau_ns", "shaper tau (ns)", ".3f")]
+
+
+def report(kit, entry):
+    design, half = entry["predicted"]["design"], entry["predicted"]["half_width"]
+    lines = [f"# channel prediction, {kit.name}", "",
+             "Predicted at tt for the schematic netlist of the channel, with no wiring on the csa and shaper "
+             "outputs: the csa with the shaper's own input capacitance as its load, and the shaper's own gain, "
+             "input noise and poles. The half-width copy has half the input fingers and the source units derived "
+             "from them, with the same feedback and shaper. `kutsizer proof` holds these figures against ngspice.",
+             "", "| figure | design | half width |", "|---|---|---|"]
+    for key, label, form in REPORTED:
+        lines.append(f"| {label} | {design[key]:{form}} | {half[key]:{form}} |")
+    return "\n".join(lines) + "\n"
+
+
+BLOCK = Block(name="channel", cell=registry_cell, draw=draw_channel, size=size, report=report)

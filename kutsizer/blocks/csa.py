@@ -1,11 +1,12 @@
 import math
 
+
 from kutsizer import noise
 from kutsizer.circuit import Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
-from kutsizer.sizing import (at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side, vdsat,
-                             worst_swing)
+from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side,
+                             operating_point, vdsat, worst_swing)
 from kutsizer.tables import load_table
 
 CSA_PORTS = [
@@ -218,6 +219,11 @@ def detector_pulse(design):
     return {"rise": float(detector["rise_ns"]) * 1e-9, "fall": float(detector["fall_ns"]) * 1e-9}
 
 
+def branch_currents(first):
+    return {"MIN": first["current_in"], "MCN": first["current_sc"], "MCP": first["current_sc"],
+            "MSC": first["current_sc"], "MSB": first["current_in"] - first["current_sc"]}
+
+
 def noise_stage(kit, design, first, room, feedback):
     """the small-signal record of the sized csa at one corner, for the noise model"""
     width_n, width_p = finger_widths(kit)
@@ -225,8 +231,7 @@ def noise_stage(kit, design, first, room, feedback):
     tables = {"nmos": nmos, "pmos": pmos}
     counts = {"MIN": first["fingers_in"], "MCN": first["fingers_cn"], "MCP": first["fingers_cp"],
               "MSC": first["units_sc"], "MSB": first["units_sb"]}
-    currents = {"MIN": first["current_in"], "MCN": first["current_sc"], "MCP": first["current_sc"],
-                "MSC": first["current_sc"], "MSB": first["current_in"] - first["current_sc"]}
+    currents = branch_currents(first)
     devices = {}
     for name, kind, pins in CSA_DEVICES:
         if name in counts:
@@ -271,6 +276,54 @@ def worst_snr(rows):
 def half_width(kit, design, first):
     """the sized csa with half its input fingers, and every count that is derived from them"""
     return size_csa(kit, design, fingers=max(1, first["fingers_in"] // 2))
+
+
+CHOICE_KEYS = ("input_current_ma", "input_gm_id", "input_length", "nmos_cascode_length", "pmos_cascode_length")
+
+
+def rebuild(kit, design, entry, fingers=None):
+    """the design and the tt record of a sized entry, from the search's choice and the entry's own input
+    fingers or the given count"""
+    try:
+        choice = entry["noise"]["choice"]
+        devices = entry["devices"]
+        trial = with_csa(design, **{key: float(choice[key]) for key in CHOICE_KEYS})
+        count = int(devices["MIN"]["nf"])
+    except (KeyError, TypeError) as error:
+        raise KitError(f"the csa sizes lack {error}, which the prediction rebuilds from") from None
+    first = size_csa(kit, trial, fingers=fingers or count)
+    if fingers is None:
+        found = {"MIN": first["fingers_in"], "MCN": first["fingers_cn"], "MCP": first["fingers_cp"],
+                 "MSC": first["units_sc"], "MSB": first["units_sb"]}
+        drift = [name for name, value in found.items() if int(devices[name]["nf"]) != value]
+        if drift:
+            raise ValueError(f"the csa sizes of {', '.join(drift)} do not follow from the search's choice")
+    return trial, first
+
+
+def schematic_prediction(kit, design, sized, fingers=None):
+    """noise, pulse and bandwidths at tt of the csa and shaper as the schematic netlist joins them,
+    with no wiring on either output; fingers gives the input device another finger count"""
+    entry, shaper_entry = sized["csa"], sized["shaper"]
+    trial, first = rebuild(kit, joined(design, entry["noise"]), entry, fingers)
+    room = headroom(kit, trial, first, "tt")
+    typical = next((item for item in shaper_entry["corners"] if item["corner"] == "tt"), None)
+    if typical is None:
+        raise KitError("the shaper sizes hold no tt corner")
+    spec = {**trial["noise"], "shaper_input_ff": float(shaper_entry["figures"]["input_cap_ff"]), "wiring_ff": 0.0}
+    feedback = {"cf": float(entry["figures"]["cf_ff"]) * 1e-15, "rf": float(entry["figures"]["rf_kohm"]) * 1e3}
+    stage = noise_stage(kit, {**trial, "noise": spec}, first, room, feedback)
+    response = noise.csa_response(stage, detector_pulse(trial))
+
+    # the shaper's own pole without the wiring that its layout adds
+    tau = typical["r_out"] * (typical["c2"] + typical["c_out"])
+    hit = float(trial["detector"]["hit_fc"]) * 1e-15
+    row = noise.figures(response, tau, typical["gain"], typical["noise"], hit, tau_mirror=typical["tau_mirror"])
+    return {"input_current_ma": first["current_in"] * 1e3, "input_fingers": first["fingers_in"],
+            "snr_4fc": row.pop("snr"), **row,
+            "csa_f3db_mhz": noise.csa_bandwidth(noise.csa_network(stage), feedback["cf"], feedback["rf"]) * 1e-6,
+            "shaper_f3db_mhz": float(shaper_entry["figures"]["schematic_network_f3db_mhz"]),
+            "shaper_gain": typical["gain"], "shaper_tau_ns": tau * 1e9}
 
 
 def cascode_options(design):
@@ -470,13 +523,18 @@ def entry(kit, found):
         "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
 
+    typical = next(room for room in rooms if room["corner"] == "tt")
+    currents = branch_currents(first)
+    operating = {name: operating_point(typical["points"][name], currents[name]) for name in currents}
+    operating.update(MRS=SWITCH, MDU=SWITCH)
+
     rows = predict(kit, design, first, rooms, feedback, found["tau"], parts=True)
     half = half_width(kit, design, first)
     half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
     half_rows = predict(kit, design, half, half_rooms, feedback, found["tau"])
     tally = found["tally"]
     return {
-        "devices": devices, "figures": figures,
+        "devices": devices, "figures": figures, "operating_point": operating,
         "corners": [{key: value for key, value in room.items() if key != "points"} for room in rooms],
         "noise": {"tau_s_ns": found["tau"] * 1e9, "shaper_gain": shaper_gain(design),
                   "snr_target": snr_target(design),

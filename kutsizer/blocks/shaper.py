@@ -1,11 +1,14 @@
 import math
 
+import numpy as np
+
+from kutsizer import noise
 from kutsizer.blocks import csa
 from kutsizer.circuit import POLARITY, Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
-from kutsizer.sizing import (at_current, corner_tables, finger_widths, least_margin, mim_farad, mim_side,
-                             passive_scale, vdsat)
+from kutsizer.sizing import (at_current, corner_tables, finger_widths, junction, least_margin, mim_farad,
+                             mim_side, operating_point, passive_scale, vdsat)
 from kutsizer.tables import BOLTZMANN, load_table
 
 SHAPER_PORTS = [
@@ -128,7 +131,10 @@ def replica_point(kit, facts, replica, room, corner):
     noise = (point["sth_w"] * replica["fingers_in"] * width_n + source_point["sth_w"] * replica["units"]
              * facts["w_src"]) / (point["gm_id"] * current) ** 2
     return {"ref": ref, "out_dc": out_dc, "n1": n1_replica, "current": current, "noise": noise,
-            "gm_id_in": point["gm_id"], "gm_id_cn": cascode["gm_id"], "gm_id_src": source_point["gm_id"]}
+            "gm_id_in": point["gm_id"], "gm_id_cn": cascode["gm_id"], "gm_id_src": source_point["gm_id"],
+            "devices": {"MRI": operating_point(point, current), "MRC": operating_point(cascode, current),
+                        "MRS": operating_point(source_point, current)},
+            "points": {"MRI": point, "MRC": cascode, "MRS": source_point}}
 
 
 def evaluate(kit, design, facts, devices, values, corner):
@@ -183,8 +189,12 @@ def evaluate(kit, design, facts, devices, values, corner):
     # The mirror copies the current through MM2's gate-drain capacitance back onto out. Half the
     # signal passes the mirror's own pole at d1.
     width_m = devices["MM1"]["w"] * devices["MM1"]["nf"]
-    c_out = (pair_out["cgd_w"] * devices["M2"]["w"] * devices["M2"]["nf"] + 2 * mirror_out["cgd_w"] * width_m)
-    c_d1 = 2 * mirror["cgg_w"] * width_m + pair_in["cgd_w"] * devices["M1"]["w"] * devices["M1"]["nf"]
+    width_pair = devices["M1"]["w"] * devices["M1"]["nf"]
+    c_out = (pair_out["cgd_w"] * width_pair + 2 * mirror_out["cgd_w"] * width_m
+             + junction(pair_out, width_pair, devices["M2"]["nf"])
+             + junction(mirror_out, width_m, devices["MM2"]["nf"]))
+    c_d1 = (2 * mirror["cgg_w"] * width_m + pair_in["cgd_w"] * width_pair
+            + junction(pair_in, width_pair, devices["M1"]["nf"]) + junction(mirror, width_m, devices["MM1"]["nf"]))
     tau_mirror = c_d1 / (mirror["gm_id"] * current)
     c2 = values["c2"] * passive_scale(kit, "mim", corner)
     transconductance = 2 * gm / (2 + source_conductance * rs)
@@ -211,6 +221,15 @@ def evaluate(kit, design, facts, devices, values, corner):
         "replica": copy["noise"],
     }
 
+    # the whole small-signal network, with ref held by the replica alone
+    members = {"M1": (point, current), "M2": (pair_out, current), "MT1": (tail, current), "MT2": (tail, current),
+               "MM1": (mirror, current), "MM2": (mirror_out, current),
+               **{name: (copy["points"][name], copy["current"]) for name in ("MRI", "MRC", "MRS")}}
+    network = small_signal(devices, members, rs, r2, c2 + values.get("wiring", 0.0))
+    freqs = noise.log_grid()
+    response = np.abs(network.transfer("out", freqs)[:, network.index("in")]) * SOURCE_OHM
+    network_f3db = noise.minus_3db(freqs, response)
+
     sat_pair = vdsat(point["gm_id"])
     sat_mirror = vdsat(mirror["gm_id"])
     margin = {
@@ -225,7 +244,8 @@ def evaluate(kit, design, facts, devices, values, corner):
     return {
         "corner": corner, "vdd": vdd, "in": room["v_in"], "ref": copy["ref"], "replica_error": replica_error,
         "source": source, "d1": d1, "gm": gm, "gm_id_pair": point["gm_id"], "gm_id_tail": tail["gm_id"],
-        "tau_mirror": tau_mirror, "f3db": corner_frequency(tau, tau_mirror),
+        "tau_mirror": tau_mirror, "f3db": corner_frequency(tau, tau_mirror), "network_f3db": network_f3db,
+        "network_gain": float(response[0]),
         "rs": rs, "r2": r2, "r_out": r_out, "gds_mirror": mirror_out["gds_id"] * current,
         "gds_pair": pair_out["gds_id"] * current, "source_conductance": source_conductance,
         "c2": c2, "c_out": c_out, "gain": gain, "tau": tau,
@@ -233,7 +253,46 @@ def evaluate(kit, design, facts, devices, values, corner):
         "current": 2 * current + copy["current"], "pair_current": current, "replica_current": copy["current"],
         "input_cap": point["cgg_w"] * devices["M1"]["w"] * devices["M1"]["nf"],
         "margin": margin, "swing_up": source - sat_pair - vref,
+        "devices": {"M1": operating_point(point, current), "M2": operating_point(pair_out, current),
+                    "MT1": operating_point(tail, current), "MT2": operating_point(tail, current),
+                    "MM1": operating_point(mirror, current), "MM2": operating_point(mirror_out, current),
+                    **copy["devices"]},
     }
+
+
+# the input is driven through this resistance, and the transfer scaled back by it
+SOURCE_OHM = 1.0
+
+# device terminals in the network; vbt, vcn, vbp, vref and both rails are AC ground
+NETWORK_PINS = {
+    "M1": {"d": "d1", "g": "in", "s": "s1", "b": "avdd"}, "M2": {"d": "out", "g": "ref", "s": "s2", "b": "avdd"},
+    "MT1": {"d": "s1", "g": "vbt", "s": "avdd", "b": "avdd"}, "MT2": {"d": "s2", "g": "vbt", "s": "avdd", "b": "avdd"},
+    "MM1": {"d": "d1", "g": "d1", "s": "avss", "b": "avss"}, "MM2": {"d": "out", "g": "d1", "s": "avss", "b": "avss"},
+    "MRI": {"d": "n1", "g": "ref", "s": "avss", "b": "avss"}, "MRC": {"d": "ref", "g": "vcn", "s": "n1", "b": "avss"},
+    "MRS": {"d": "ref", "g": "vbp", "s": "avdd", "b": "avdd"},
+}
+
+
+def small_signal(devices, members, rs, r2, c_load):
+    """the shaper around its operating point, every device with its table capacitances and drain junction
+
+    Left out: the capacitance of the resistors and the bottom plate of C2, and the impedance of the
+    bias lines.
+    """
+    network = noise.Network(("in", "out", "d1", "s1", "s2", "ref", "n1"))
+    for name, (point, current) in members.items():
+        width = devices[name]["w"] * devices[name]["nf"]
+        pins = NETWORK_PINS[name]
+        cgs, cgd = point["cgs_w"] * width, point["cgd_w"] * width
+        network.transistor(pins, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
+                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd,
+                           cgb=max(point["cgg_w"] * width - cgs - cgd, 0.0))
+        network.capacitor(pins["d"], pins["b"], junction(point, width, devices[name]["nf"]))
+    network.resistor("in", "avss", SOURCE_OHM)
+    network.resistor("s1", "s2", rs)
+    network.resistor("out", "vref", r2)
+    network.capacitor("out", "vref", c_load)
+    return network
 
 
 def corner_frequency(tau, tau_mirror):
@@ -377,6 +436,8 @@ def size(kit, design, sized):
     figures = {
         "gain": typical["gain"], "tau_ns": typical["tau"] * 1e9, "mirror_tau_ns": typical["tau_mirror"] * 1e9,
         "f3db_mhz": typical["f3db"] * 1e-6, "schematic_f3db_mhz": schematic["f3db"] * 1e-6,
+        "network_f3db_mhz": typical["network_f3db"] * 1e-6,
+        "schematic_network_f3db_mhz": schematic["network_f3db"] * 1e-6, "network_gain": typical["network_gain"],
         "rs_ohm": values["rs"], "r2_ohm": values["r2"], "c2_ff": values["c2"] * 1e15, "out_drain_ff": drains * 1e15,
         "out_wiring_ff": wiring * 1e15,
         "pair_current_ua": current * 1e6, "replica_current_ua": typical["replica_current"] * 1e6,
@@ -390,7 +451,9 @@ def size(kit, design, sized):
     }
     needs = [{"net": "vbt", "kind": "pmos", "l": float(spec["tail_length"]), "w": width_p, "unit_current": current
               / int(spec["tail_units"])}]
-    return {"devices": devices, "figures": figures, "corners": corners, "bias_needs": needs}
+    return {"devices": devices, "figures": figures, "operating_point": typical.pop("devices"),
+            "corners": [{key: value for key, value in entry.items() if key != "devices"} for entry in corners],
+            "bias_needs": needs}
 
 
 def check(corners, gain_low, gain_high):

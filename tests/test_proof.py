@@ -1,0 +1,313 @@
+import math
+
+import numpy as np
+import pytest
+
+from kutsizer import noise, proof, tables
+from kutsizer.circuit import Cell, Device, Instance, Port
+from kutsizer.kit import KitError, load_kit
+from kutsizer.sizing import junction
+from kutsizer.spice import SpiceError
+
+BOLTZMANN = 1.380649e-23
+
+
+# the -3 dB reading
+
+def test_one_pole_against_hand_calculation():
+    freqs = noise.log_grid()
+    corner = 37.3e6
+    found = noise.minus_3db(freqs, 2.5 / np.abs(1 + 1j * freqs / corner))
+    assert found == pytest.approx(corner, rel=2e-3)
+
+
+def test_response_that_never_falls_fails():
+    freqs = noise.log_grid()
+    with pytest.raises(ValueError, match="does not fall 3 dB"):
+        noise.minus_3db(freqs, np.ones_like(freqs))
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda f, m: (f, m[:-1]), "does not match its frequency grid"),
+    (lambda f, m: (f[::-1], m), "rising grid"),
+    (lambda f, m: (f, np.where(np.arange(len(m)) == 5, np.nan, m)), "finite magnitudes"),
+    (lambda f, m: (f, -m), "finite magnitudes"),
+])
+def test_garbled_response_fails(spoil, message):
+    freqs = noise.log_grid()
+    with pytest.raises(ValueError, match=message):
+        noise.minus_3db(*spoil(freqs, 1 / np.abs(1 + 1j * freqs / 1e8)))
+
+
+def test_csa_bandwidth_against_hand_calculation():
+    """in carries an exact RF parallel to CF, and out follows it through one more pole"""
+    rf, cf, gm, load, pole = 20e3, 1e-12, 1e-3, 1e3, 150e6
+    network = noise.Network(("in", "out"))
+    network.resistor("in", "gnd", rf)
+    network.capacitor("in", "gnd", cf)
+    network.transconductance("gnd", "out", "in", "gnd", gm)
+    network.resistor("out", "gnd", load)
+    network.capacitor("out", "gnd", 1 / (2 * math.pi * load * pole))
+    assert noise.csa_bandwidth(network, cf, rf) == pytest.approx(pole, rel=2e-3)
+
+    # judged against twice the feedback capacitance, the mid band reads 6 dB high and the corner moves up
+    assert noise.csa_bandwidth(network, 2 * cf, rf) > 1.5 * pole
+
+
+def test_shaper_transfer_without_mirror_is_one_pole():
+    freqs = np.array([1e3, 1e8, 1e9])
+    tau = 2e-9
+    expected = 4.5 / (1 + 2j * math.pi * freqs * tau)
+    assert np.allclose(noise.shaper_transfer(freqs, tau, 4.5), expected)
+    with pytest.raises(ValueError, match="mirror time constant of at least 0"):
+        noise.shaper_transfer(freqs, tau, 4.5, -1e-12)
+
+
+def test_junction_shares_drains():
+    point = {"cdd_w": 0.9e-15, "cgd_w": 0.3e-15}
+    assert junction(point, 4.0, 1) == pytest.approx(2.4e-15)
+    assert junction(point, 76.0, 19) == pytest.approx(0.6e-15 * 76 * 10 / 19)
+    assert junction({"cdd_w": 0.2e-15, "cgd_w": 0.3e-15}, 4.0, 1) == 0.0
+    with pytest.raises(ValueError, match="no junction of 0 fingers"):
+        junction(point, 4.0, 0)
+
+
+# comparison and verdicts
+
+@pytest.mark.parametrize("kind", sorted(proof.LIMITS))
+@pytest.mark.parametrize("step, met", [(-0.002, True), (0.002, False)])
+def test_limit_of_each_kind(kind, step, met):
+    limit = proof.LIMITS[kind]
+    for sign in (1, -1):
+        row = proof.figure_row("x", 100 * (1 + sign * (limit + step)), 100.0)
+        assert proof.judge(kind, [row])["met"] is met
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_row_in_both_orders(order):
+    rows = [proof.figure_row("small", 101.0, 100.0), proof.figure_row("large", 92.0, 100.0)][::order]
+    check = proof.judge("gm", rows)
+    assert check["worst"] == "large" and check["error"] == pytest.approx(-0.08) and not check["met"]
+
+
+def test_nothing_to_compare_fails():
+    with pytest.raises(proof.ProofError, match="nothing to compare"):
+        proof.judge("gm", [])
+    with pytest.raises(proof.ProofError, match="no limit for speed"):
+        proof.judge("speed", [proof.figure_row("x", 1.0, 1.0)])
+    with pytest.raises(proof.ProofError, match="cannot be compared"):
+        proof.error(1.0, 0.0)
+
+
+def checks(*kinds_met):
+    return [{"kind": kind, "met": met, "worst": "x", "error": 0.2 if not met else 0.01,
+             "limit": proof.LIMITS[kind]} for kind, met in kinds_met]
+
+
+def test_verdicts_follow_the_pending_list():
+    passed, _ = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
+    assert passed
+    passed, lines = proof.verdicts(checks(("gm", True), ("noise", False)), set())
+    assert not passed and any("noise: FAILED" in line for line in lines)
+    passed, lines = proof.verdicts(checks(("gm", True)), {"gm"})
+    assert not passed and "remove the row" in lines[0]
+    passed, lines = proof.verdicts(checks(("gm", True)), {"speed"})
+    assert not passed and "does not make" in lines[-1]
+
+
+def test_pending_rows_of_the_kit(tmp_path):
+    file = tmp_path / "pending"
+    file.write_text("sky130:proof:gm   open\nsg13g2:proof:noise   open\nsky130:fault:x   open\n\n")
+    assert proof.pending_rows(load_kit("sky130"), file) == {"gm"}
+    with pytest.raises(proof.ProofError, match="is missing"):
+        proof.pending_rows(load_kit("sky130"), tmp_path / "none")
+
+
+# reading ngspice
+
+def test_printed_value_once():
+    assert proof.printed("onoise_total = 1.5e-03\n", "onoise_total") == 1.5e-3
+    with pytest.raises(proof.ProofError, match="0 times"):
+        proof.printed("amplitude = 1\n", "onoise_total")
+    with pytest.raises(proof.ProofError, match="2 times"):
+        proof.printed("amplitude = 1\namplitude = 2\n", "amplitude")
+    with pytest.raises(proof.ProofError, match="not a number"):
+        proof.printed("amplitude = garbage\n", "amplitude")
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    with pytest.raises(SpiceError, match="wrote no proof_op.dat"):
+        proof.node_voltages(tmp_path / "proof_op.dat", ["out"])
+    (tmp_path / "proof_op.dat").write_text("v(out) v(in)\n0.5 0.2\n")
+    with pytest.raises(ValueError, match="no column v\\(mid\\)"):
+        proof.node_voltages(tmp_path / "proof_op.dat", ["mid"])
+    (tmp_path / "devices_op.dat").write_text("i(vd0) i(vd0)\n0 1e-4\n")
+    (tmp_path / "devices_ac.dat").write_text("frequency i(vd0) i(vd0)\n1e6 -1e-3 0\n1e6 -1e-3 0\n")
+    with pytest.raises(proof.ProofError, match="2 ac rows"):
+        proof.device_figures(tmp_path, 1)
+    (tmp_path / "devices_ac.dat").write_text("frequency i(vd0) i(vd0)\n1e6 -1e-3 0\n")
+    assert proof.device_figures(tmp_path, 1) == [{"id": 1e-4, "gm": 1e-3}]
+    with pytest.raises(ValueError, match="no column i\\(vd1\\)"):
+        proof.device_figures(tmp_path, 2)
+    with pytest.raises(SpiceError, match="stopped before the end"):
+        proof.finished("op done\n", tmp_path)
+
+
+@pytest.mark.parametrize("node, value, baseline, passes", [
+    ("a", -0.099, 0.6, True), ("a", -0.101, 0.6, False), ("a", 1.299, 0.6, True), ("a", 1.301, 0.6, False),
+    ("a", 0.5, 0.699, True), ("a", 0.5, 0.701, False),
+])
+def test_operating_point_just_past_its_limits(node, value, baseline, passes):
+    voltages = {node: value, "shaper_out": baseline}
+    if passes:
+        proof.check_operating_point(voltages, 1.2, 0.6, baseline)
+    else:
+        with pytest.raises(proof.ProofError, match="operating point puts"):
+            proof.check_operating_point(voltages, 1.2, 0.6, baseline)
+
+
+def test_sizes_without_an_operating_point_fail():
+    devices = [("csa.MIN", None, {}), ("csa.MRS", None, {})]
+    table = {"MIN": {"id": 1e-3, "gm": 1e-2}, "MRS": {"role": "switch"}}
+    found = proof.predictions({"csa": {"operating_point": table}}, devices)
+    assert found["csa.MRS"] is None and found["csa.MIN"]["gm"] == 1e-2
+    with pytest.raises(KitError, match="no operating point of csa.MRS"):
+        proof.predictions({"csa": {"operating_point": {"MIN": {}}}}, devices)
+    with pytest.raises(KitError, match="no operating point of the csa block"):
+        proof.predictions({"csa": {}}, devices)
+
+
+def test_transistors_take_their_instance_paths():
+    inner = Cell("amp", [Port("a"), Port("y"), Port("vss")],
+                 [Device("M1", "nmos", {"d": "y", "g": "a", "s": "mid", "b": "vss"}, w=1.0, l=0.15),
+                  Device("R1", "res", {"p": "mid", "m": "vss", "b": "vss"}, w=0.35, l=2.0)])
+    top = Cell("channel", [Port("in"), Port("out"), Port("avss")],
+               [Instance("xamp", inner, {"a": "in", "y": "out", "vss": "avss"})])
+    ((name, device, pins),) = proof.transistors(top)
+    assert name == "amp.M1" and device.name == "M1"
+    assert pins == {"d": "out", "g": "in", "s": "xdut.xamp.mid", "b": "avss"}
+
+
+# the proof's own measurement on a channel of ideal parts
+
+PORTS = ["in", "rst", "rstb", "avdd", "avss", "vref", "shaper_out", "ibias"]
+RIN, GAIN_CSA, GAIN_SHAPER = 1e3, 2.0, 3.0
+CSA_POLE, SHAPER_POLE = 400e6, 900e6
+DETECTOR = {"capacitance_pf": 5.0, "leakage_na": 0.0, "rise_ns": 0.2, "fall_ns": 1.3, "hit_fc": 4.0}
+
+
+def stand_in_netlist(path):
+    """in loaded by RIN, csa_out at -GAIN_CSA times in after one pole, shaper_out at vref plus
+    GAIN_SHAPER times csa_out after another; every other resistor is noiseless"""
+    pole = lambda name, a, b, f: [f"r{name} {a} {b} 1k noisy=0", f"c{name} {b} avss {1 / (2 * math.pi * 1e3 * f):.6g}"]
+    lines = [".subckt channel " + " ".join(PORTS), f"rin in avss {RIN:g}"]
+    lines += ["ebuf a avss in avss 1"] + pole("a", "a", "b", CSA_POLE)
+    lines += [f"ecsa csa_out avss b avss {-GAIN_CSA:g}", "rcsa csa_out avss 1meg noisy=0"]
+    lines += [f"eshape c avss csa_out avss {GAIN_SHAPER:g}"] + pole("s", "c", "d", SHAPER_POLE)
+    lines += ["eout shaper_out vref d avss 1", "rdummy avdd avss 1meg noisy=0", "ribias ibias avss 10k noisy=0",
+              "rreset rst rstb 1meg noisy=0", ".ends", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_channel_figures_against_hand_calculation(tmp_path):
+    kit = load_kit("sg13g2")
+    cell = Cell("channel", [Port(name, "output" if name == "shaper_out" else "inout") for name in PORTS],
+                [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    cdet = DETECTOR["capacitance_pf"] * 1e-12
+    sizes = {"csa": {"figures": {"rf_kohm": GAIN_CSA * RIN * 1e-3, "cf_ff": cdet / GAIN_CSA * 1e15}},
+             "shaper": {"figures": {"vref": 0.6}}}
+    design = {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}}
+    found, devices = proof.simulate_channel(kit, design, sizes, cell, stand_in_netlist(tmp_path / "stand_in.spice"),
+                                            tmp_path / "run")
+    assert devices == []
+
+    # the in node's pole is taken out by the ideal RF and CF, which leaves the csa's own
+    assert found["csa_f3db_mhz"] == pytest.approx(CSA_POLE * 1e-6, rel=0.01)
+    assert found["shaper_f3db_mhz"] == pytest.approx(SHAPER_POLE * 1e-6, rel=0.01)
+
+    # rin's noise on cdet through both poles, integrated over the proof's band
+    freqs = np.logspace(3, 10, 70001)
+    s = 2j * math.pi * freqs
+    kelvin = float(kit.corner("tt")["temp"]) + 273.15
+    density = 4 * BOLTZMANN * kelvin * RIN * np.abs(GAIN_CSA * GAIN_SHAPER / (1 + s * RIN * cdet)
+                                                    / (1 + 1j * freqs / CSA_POLE) / (1 + 1j * freqs / SHAPER_POLE)) ** 2
+    rms = math.sqrt(np.trapezoid(density, freqs))
+    assert found["noise_mv"] == pytest.approx(rms * 1e3, rel=0.01)
+
+    # the hit's peak: the triangle into rin and cdet, then both poles, by a fine time step
+    step = 1e-12
+    times = np.arange(0, 40e-9, step)
+    rise, fall = DETECTOR["rise_ns"] * 1e-9, DETECTOR["fall_ns"] * 1e-9
+    top = 2 * DETECTOR["hit_fc"] * 1e-15 / (rise + fall)
+    current = np.interp(times, [0, rise, rise + fall], [0, top, 0], right=0)
+    wave = current
+    for tau in (RIN * cdet, 1 / (2 * math.pi * CSA_POLE), 1 / (2 * math.pi * SHAPER_POLE)):
+        out = np.zeros_like(wave)
+        decay = math.exp(-step / tau)
+        for k in range(1, len(wave)):
+            out[k] = out[k - 1] * decay + wave[k] * (1 - decay)
+        wave = out
+    peak = RIN * GAIN_CSA * GAIN_SHAPER * wave.max()
+    assert found["amplitude_mv"] == pytest.approx(peak * 1e3, rel=0.02)
+    assert found["snr_4fc"] == pytest.approx(peak / rms, rel=0.03)
+
+
+def test_channel_without_csa_out_fails(tmp_path):
+    kit = load_kit("sg13g2")
+    cell = Cell("channel", [Port(name) for name in PORTS],
+                [Device("RL", "res", {"p": "other", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    with pytest.raises(proof.ProofError, match="no net csa_out"):
+        proof.channel_deck(kit, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}},
+                           {"shaper": {"figures": {"vref": 0.6}}}, cell, tmp_path / "x.spice", [])
+
+
+# the device run against the table's direct point run
+
+def test_device_gm_against_the_point_run(tmp_path):
+    kit = load_kit("sky130")
+    device = Device("M1", "nmos", {"d": "d", "g": "g", "s": "s", "b": "b"}, w=float(kit.device("nmos")["finger_width"]),
+                    l=0.15, nf=1)
+    voltages = {"d": 0.9, "g": 0.75, "s": 0.2, "b": 0.0}
+    text = proof.run_ngspice(proof.device_deck(kit, [("x.M1", device, {t: t for t in "dgsb"})], voltages),
+                             tmp_path / "devices", kit.spice_init(), name="devices")
+    proof.finished(text, tmp_path)
+    (found,) = proof.device_figures(tmp_path / "devices", 1)
+    (point,) = tables.simulate_points(kit, "tt", "nmos", [{"vgs": 0.55, "vds": 0.7, "vsb": 0.2, "l": 0.15}],
+                                      tmp_path / "points")
+    assert found["id"] == pytest.approx(point["id"], rel=1e-3)
+    assert found["gm"] == pytest.approx(point["gm"], rel=1e-3)
+
+
+# the channel prediction of the sized kits
+
+def test_prediction_rebuilds_the_sized_csa(sized_kit, sized):
+    from kutsizer.blocks import csa
+    from kutsizer.sizing import read_design
+
+    design = read_design(sized_kit)
+    predicted = sized["channel"]["predicted"]
+    assert predicted["design"]["input_fingers"] == sized["csa"]["devices"]["MIN"]["nf"]
+    assert predicted["half_width"]["input_fingers"] == sized["csa"]["half_width"]["fingers"]["MIN"]
+    assert predicted["half_width"]["input_current_ma"] == pytest.approx(
+        sized["csa"]["half_width"]["input_current_ma"], rel=1e-9)
+    assert predicted["half_width"]["snr_4fc"] < predicted["design"]["snr_4fc"]
+
+    drifted = {**sized, "csa": {**sized["csa"], "devices": {**sized["csa"]["devices"],
+                                                            "MSB": {**sized["csa"]["devices"]["MSB"], "nf": 1}}}}
+    with pytest.raises(ValueError, match="sizes of MSB do not follow"):
+        csa.schematic_prediction(sized_kit, design, drifted)
+    with pytest.raises(KitError, match="the csa sizes lack 'choice'"):
+        csa.rebuild(sized_kit, design, {"noise": {}, "devices": {}})
+
+
+def test_every_transistor_has_an_operating_point(sized):
+    from kutsizer.blocks import REGISTRY
+
+    devices = proof.transistors(REGISTRY["channel"].cell(sized))
+    found = proof.predictions(sized, devices)
+    switches = sorted(name for name, record in found.items() if record is None)
+    assert set(switches) <= {"csa.MRS", "csa.MDU", "bias.MTL"}
+    for name, record in found.items():
+        if record is not None:
+            assert record["gm"] == pytest.approx(record["gm_id"] * record["id"]) and record["id"] > 0, name

@@ -1,8 +1,10 @@
 KITS := sky130 sg13g2
 PYTHON ?= python3
 KUTSIZER := $(PYTHON) -m kutsizer
+REBUILD := $(addprefix rebuild-,$(KITS))
+HALF := $(addprefix half-,$(KITS))
 
-.PHONY: all check test signoff pending clean $(KITS)
+.PHONY: all check test signoff pending clean $(KITS) $(REBUILD) $(HALF)
 
 all: $(KITS)
 
@@ -11,6 +13,23 @@ $(KITS):
 	$(KUTSIZER) size --kit $@
 	$(KUTSIZER) views --kit $@
 	$(KUTSIZER) layout --kit $@
+
+# everything after the tables, for a copy that brings its own
+$(REBUILD): rebuild-%:
+	$(KUTSIZER) size --kit $*
+	$(KUTSIZER) views --kit $*
+	$(KUTSIZER) layout --kit $*
+
+# the half input width fault, sized in a copy that reads the main build's tables
+$(HALF): half-%:
+	test -d build/$*/tables || { echo "build/$*/tables is missing: run make $* first"; exit 1; }
+	rm -rf build/$*/half_width
+	mkdir -p build/$*/half_width/build/$*
+	cp -r kutsizer design signoff pyproject.toml build/$*/half_width/
+	patch -p1 --forward --no-backup-if-mismatch -d build/$*/half_width < tests/faults/half_input_width.patch
+	ln -s ../../../tables build/$*/half_width/build/$*/tables
+	cd build/$*/half_width && $(KUTSIZER) size --kit $*
+	cd build/$*/half_width && $(KUTSIZER) views --kit $*
 
 test:
 	$(PYTHON) -m pytest -q

@@ -4,7 +4,7 @@ KUTSIZER := $(PYTHON) -m kutsizer
 REBUILD := $(addprefix rebuild-,$(KITS))
 HALF := $(addprefix half-,$(KITS))
 
-.PHONY: all check test signoff pending clean $(KITS) $(REBUILD) $(HALF)
+.PHONY: all check test proof signoff pending clean $(KITS) $(REBUILD) $(HALF)
 
 all: $(KITS)
 
@@ -34,6 +34,9 @@ $(HALF): half-%:
 test:
 	$(PYTHON) -m pytest -q
 
+proof: all $(HALF)
+	for kit in $(KITS); do $(KUTSIZER) proof --kit $$kit || exit 1; done
+
 signoff: all
 	for kit in $(KITS); do signoff run signoff/channel_$$kit.toml || exit 1; done
 
@@ -41,7 +44,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test signoff
+check: test proof signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -75,7 +75,10 @@ extracted SKY130 channel at fast_cold in a second, unphysical solution, with the
 ``avss`` and ``csa_out`` above the supply, where the bench read an SNR far above any real one. On
 the channel of commit d024824 a hand run of that corner with gmin stepping left on found the
 working point (SNR 20.16, against 20.25 in the CI run). The check below guards every run against
-such a solution.
+such a solution. Neither method finds the working point of every netlist: source stepping alone
+lands the schematic SKY130 channel at tt with the shaper's sources about 300 V below ``avss``
+(seen in the proof's bench at commit 80c77aa), so the proof keeps gmin stepping and checks its
+own operating point.
 
 ``op_ok`` is 1 when, at the operating point, ``csa_out`` lies more than 0.05 V above ``avss`` and
 more than 0.05 V below ``avdd`` at the board, and the shaper output lies within 0.1 V of ``vref``

@@ -57,8 +57,14 @@ First review
        that the half-width copy lies under the full design.
        The sizing report prints the half-width SNR per corner (14.24 against 15.99 at slow_hot on
        SKY130, 13.07 against 14.77 on SG13G2, in the CI run of commit d024824), which stays above
-       the row's 10. Not built yet: the proof of the half-width SNR in ngspice and the
-       ``half_input_width`` fault (``sky130:proof:half_width``, ``sky130:fault:half_input_width``).
+       the row's 10. The ``half_width`` kind of ``kutsizer proof`` holds the predicted SNR of the
+       half-width copy within 10 % of ngspice on the patched schematic netlist (15.88 against
+       14.97 on SKY130, 14.66 against 14.82 on SG13G2 at tt, CI run of commit 05631ad), and
+       ``test_channel_figures_against_hand_calculation`` in ``tests/test_proof.py`` holds the
+       proof's own noise, peak and bandwidth readings against a hand calculation. The
+       ``half_input_width`` fault runs in both sign-off configurations and is not caught, because
+       the extracted copy stays above 10 at every corner (``channel_sky130:faults:half_input_width``
+       and ``channel_sg13g2:faults:half_input_width`` in ``signoff/pending`` give the figures).
    * - R4
      - Sizing for SNR alone picks about 0.17 mA. 70 % of a 6 fC charge is still on the detector
        when the reset starts, and the residue re-crosses the threshold, so each hit counts twice.

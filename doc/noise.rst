@@ -364,7 +364,13 @@ both outputs alike.
      - 6.58
 
 The test allows 10 % in the rms noise, in the CSA's own rms and in the peak, and 0.5 ns in the
-peaking time. The other corners and the half-width copy were not compared with ngspice.
+peaking time. The other corners were not compared with ngspice.
+
+The same model, joined with the sized shaper's own gain, noise and poles instead of the ideal
+one, gives the ``channel`` entry of ``sizes.json``: the figures of the schematic channel at tt, and
+those of the half-width copy. ``kutsizer proof`` holds them against the schematic netlist of the
+whole channel with its bias block, and the half-width SNR against the patched copy's netlist
+(see the proof document).
 
 After extraction
 ----------------

@@ -144,6 +144,9 @@ Arrays are shaped (length, VSB, VDS, VGS).
    * - ``cgg_w``, ``cgs_w``, ``cgd_w``
      - F/um
      - gate capacitances per width
+   * - ``cdd_w``
+     - F/um
+     - the drain's own capacitance per width, with the drain junction of the one-finger unit device
    * - ``ft``
      - Hz
      - gm / (2 pi cgg)
@@ -175,6 +178,15 @@ The SG13G2 pmos card scales its thermal noise by ``fnto = 1.85`` (the nmos card 
 ``gamma`` (below) is near 1.5 where the nmos one is near 0.8 (tt, VDS 0.4 V, VGS 0.6 V, every
 length, in
 the tables built by ``kutsizer tables --kit sg13g2`` at commit 17d4730).
+
+The drain capacitance ``cdd_w`` is the imaginary part of the drain current under the drain's own
+AC source. The unit device has one finger with a drain of its own, where a device of n fingers
+shares its drains in pairs. The sizing therefore takes the junction part (``cdd_w`` less
+``cgd_w``) times ceil(n/2)/n of the width (``sizing.junction``). The SG13G2 cards compute the
+diffusion areas from the width and finger count. The SKY130 cards get none from the instance, yet
+``cdd_w`` still lies 0.16 to 0.17 fF/um above ``cgd_w`` there (both kinds at tt, VGS 0.7 V,
+VDS 0.6 V, L 0.5 um, in the tables built at commit 80c77aa), and the sizing counts that part in the same
+way. On SG13G2 it is 0.30 to 0.33 fF/um at VGS 0.6 V and L 0.25 um.
 
 Kit descriptions
 ----------------

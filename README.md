@@ -9,7 +9,7 @@ On a fresh machine of this project's kind, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | the main job: tables, sizing, schematics, testbenches and layout for every kit, into `build/KIT/` |
-| `make check` | the unit tests, then `make` and `signoff run` for every kit, then the pending list |
+| `make check` | the unit tests, then `make`, the proof on every kit and `signoff run` for every kit, then the pending list |
 
 `bash .ci/run` installs the Python packages into `build/venv` and runs `make check`, as CI does.
 
@@ -21,12 +21,16 @@ The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 | size | `kutsizer size --kit KIT` | `build/KIT/sizes.json`, `build/KIT/sizing.md` |
 | views | `kutsizer views --kit KIT` | `build/KIT/views/CELL.{sch,sym,spice}`, `build/KIT/benches/noise.sp` |
 | layout | `kutsizer layout --kit KIT` | `build/KIT/gds/CELL.gds` |
+| half-width copy | `make half-KIT` | `build/KIT/half_width/`, a copy sized and netlisted with the `half_input_width` fault patch |
+| proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth and half-width SNR against ngspice |
+
+`make rebuild-KIT` runs the size, views and layout steps on the tables that are already built. The `half_input_width` fault in the sign-off configurations uses it.
 
 ## Tools
 
 The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A` and `ihp-sg13g2`). The SG13G2 transistor models are compiled Verilog-A (PSP 103). kutsizer loads the OSDI files that the kit description lists by absolute path from each run folder's `.spiceinit`, so no PDK variable and no `~/.spiceinit` is needed. Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
 
-`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off, so SIGNOFF PASS is the only signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, and is no sign-off. Both kits ended SIGNOFF OPEN in the CI run of commit d024824.
+`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off, so SIGNOFF PASS is the only signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, and is no sign-off. Both kits ended SIGNOFF OPEN in the CI run of commit 05631ad.
 
 ## Repository
 
@@ -35,10 +39,11 @@ The project needs these tools on PATH, as the machine image provides them: ngspi
 | `kutsizer/` | the package: kits, tables, generic sizing helpers, views, command line |
 | `kutsizer/noise.py` | the small-signal noise and pulse model of the CSA and shaper |
 | `kutsizer/benches.py` | the testbench writer (the noise bench) |
+| `kutsizer/proof.py` | the proof: the schematic channel in ngspice against the sizing report |
 | `kutsizer/blocks/` | one module a block (`csa.py`, `shaper.py`, `bias.py`, `channel.py`) with its ports, devices, sizing and layout groups, and the registry that the steps walk |
 | `kutsizer/layout/` | device primitives, placement and channel routing, and the GDS writer |
 | `kutsizer/kits/` | one description per kit: models, devices, layers and design rules |
 | `design/channel.toml` | the design choices: detector, pulse, currents and densities |
 | `signoff/` | sign-off configurations, the locked limits and package model, the pending list |
-| `tests/` | unit tests, with the inputs written here in `tests/cases/` |
-| `doc/` | the design review table and the reference documents: tables, CSA, noise sizing, shaper, bias, layout and testbenches |
+| `tests/` | unit tests, with the inputs written here in `tests/cases/` and the fault patches in `tests/faults/` |
+| `doc/` | the design review table and the reference documents: tables, CSA, noise sizing, shaper, bias, layout, testbenches and the proof |

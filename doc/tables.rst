@@ -47,9 +47,11 @@ and 1.8 V at tt) up to issue 7, whose review found lookups up to 11 % low in gm 
 tt, with VSB at 0. For each kit and device kind it draws 20 points at a fixed seed, with L among the
 lengths of the sized design, VGS from 0.35 to 1.5 V and VDS from 0.15 to 1.6 V, both at most the
 supply, and compares ``at_vgs`` with a direct ngspice run of a single device
-(``tables.simulate_points``: DC drain current, and gm and cgg from the terminal currents at 1 MHz).
-A second draw of 20 points takes gm/ID from 5 to 20 and compares ``lookup`` at the VGS that it
-returns. The limits are 2 % in ID and gm and 5 % in cgg. A point past a limit must be listed in
+(``tables.simulate_points``: DC drain current, gm and cgg from the terminal currents at 1 MHz
+under an AC gate source, and cdd under an AC drain source). A second draw of 20 points takes gm/ID
+from 5 to 20 and compares ``lookup`` at the VGS that it returns. The limits are 2 % in ID and gm
+and 5 % in cgg and cdd. The worst cdd error over the four draws of each kit was +1.19 % on SKY130
+and +3.15 % on SG13G2 (pmos, VGS draw) in a pytest run at commit 5f3b89d with the cdd check added. A point past a limit must be listed in
 ``signoff/pending`` as ``kutsizer:miss:table_KIT_KIND_DRAW_NN``, and a listed point that passes
 fails the test. No point misses. The worst errors, from the CI run of commit b758509:
 

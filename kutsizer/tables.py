@@ -812,7 +812,7 @@ def point_deck(kit, corner, kind, points, width):
         sizes = instance_sizes(kit, kind, point["l"], width)
         lines += [
             f"vg{n} g{n} 0 dc {number(sign * vgs)} ac 1",
-            f"vd{n} d{n} 0 dc {number(sign * vds)}",
+            f"vd{n} d{n} 0 dc {number(sign * vds)} ac 0",
             f"vb{n} b{n} 0 dc {number(-sign * vsb)}",
             f"xp{n} d{n} g{n} 0 b{n} {model} {sizes}",
         ]
@@ -827,6 +827,10 @@ def point_deck(kit, corner, kind, points, width):
         f"wrdata points_op.dat {currents}",
         f"ac lin 1 {number(freq)} {number(freq)}",
         f"wrdata points_ac.dat {currents} {gates}",
+        *[f"alter @vg{n}[acmag] = 0" for n in range(count)],
+        *[f"alter @vd{n}[acmag] = 1" for n in range(count)],
+        f"ac lin 1 {number(freq)} {number(freq)}",
+        f"wrdata points_drain.dat {currents}",
         "echo kutsizer points done",
         "quit",
         ".endc",
@@ -836,29 +840,33 @@ def point_deck(kit, corner, kind, points, width):
 
 
 def simulate_points(kit, corner, kind, points, folder):
-    """ID, gm and cgg of single devices at the given bias points, from their terminal currents"""
+    """ID, gm, cgg and cdd of single devices at the given bias points, from their terminal currents"""
     polarity(kind)
     if not points:
         raise ValueError("no bias point to simulate")
     width = float(kit.device(kind)["finger_width"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("points_op.dat", "points_ac.dat"):
+    for name in ("points_op.dat", "points_ac.dat", "points_drain.dat"):
         (folder / name).unlink(missing_ok=True)
     text = run_ngspice(point_deck(kit, corner, kind, points, width), folder, name="points",
                        spiceinit=kit.spice_init())
     if "kutsizer points done" not in text:
         raise SpiceError(f"ngspice stopped before the end of the point run in {folder}")
     omega = 2 * math.pi * float(setting(kit, "table_ac_freq"))
-    op_path, ac_path = folder / "points_op.dat", folder / "points_ac.dat"
+    op_path, ac_path, drain_path = folder / "points_op.dat", folder / "points_ac.dat", folder / "points_drain.dat"
     op_header, op = read_wrdata(op_path)
     ac_header, ac = read_wrdata(ac_path)
-    if len(op) != 1 or len(ac) != 1:
-        raise ValueError(f"{folder}: the point run wrote {len(op)} op and {len(ac)} ac rows, expected one each")
+    drain_header, drain_ac = read_wrdata(drain_path)
+    if len(op) != 1 or len(ac) != 1 or len(drain_ac) != 1:
+        raise ValueError(f"{folder}: the point run wrote {len(op)} op, {len(ac)} ac and {len(drain_ac)} drain rows, "
+                         f"expected one each")
     results = []
     for n in range(len(points)):
         drain = pick(op_header, op, f"i(vd{n})", op_path)[0][0]
         drain_real, _ = (part[0] for part in pick(ac_header, ac, f"i(vd{n})", ac_path, parts=2))
         _, gate_imag = (part[0] for part in pick(ac_header, ac, f"i(vg{n})", ac_path, parts=2))
-        results.append({"id": abs(drain), "gm": abs(drain_real), "cgg": abs(gate_imag) / omega, "w": width})
+        _, drain_imag = (part[0] for part in pick(drain_header, drain_ac, f"i(vd{n})", drain_path, parts=2))
+        results.append({"id": abs(drain), "gm": abs(drain_real), "cgg": abs(gate_imag) / omega,
+                        "cdd": abs(drain_imag) / omega, "w": width})
     return results

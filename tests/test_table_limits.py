@@ -248,6 +248,7 @@ def test_points_at_grid_match_the_sweep(reduced_tables, tmp_path):
         assert result["id"] == pytest.approx(stored["id_w"] * width, rel=1e-3)
         assert result["gm"] == pytest.approx(stored["gm_id"] * stored["id_w"] * width, rel=1e-3)
         assert result["cgg"] == pytest.approx(stored["cgg_w"] * width, rel=1e-3)
+        assert result["cdd"] == pytest.approx(stored["cdd_w"] * width, rel=1e-3)
 
 
 def test_points_of_nothing_fail(kit, tmp_path):

@@ -5,7 +5,7 @@ from kutsizer import tables
 
 from conftest import FIGURES, SIZED_LENGTHS, listed_misses
 
-LIMITS = {"id": 0.02, "gm": 0.02, "cgg": 0.05}
+LIMITS = {"id": 0.02, "gm": 0.02, "cgg": 0.05, "cdd": 0.05}
 COUNT = 20
 SEEDS = {("sky130", "nmos"): 130, ("sky130", "pmos"): 131, ("sg13g2", "nmos"): 1320, ("sg13g2", "pmos"): 1321}
 
@@ -39,7 +39,8 @@ def errors(predicted, simulated):
     current = predicted["id_w"] * width
     return {"id": current / simulated["id"] - 1,
             "gm": predicted["gm_id"] * current / simulated["gm"] - 1,
-            "cgg": predicted["cgg_w"] * width / simulated["cgg"] - 1}
+            "cgg": predicted["cgg_w"] * width / simulated["cgg"] - 1,
+            "cdd": predicted["cdd_w"] * width / simulated["cdd"] - 1}
 
 
 def judge(name, kit, kind, pairs, figures=FIGURES):
@@ -83,9 +84,10 @@ def test_random_gm_id_points_match_ngspice(sized_kit, kind, tmp_path):
           [(bias, point, result) for (bias, point), result in zip(drawn, simulated)])
 
 
-def made_up(id_error=0.0, gm_error=0.0, cgg_error=0.0):
-    simulated = {"id": 1.0, "gm": 1.0, "cgg": 1.0, "w": 1.0}
-    predicted = {"id_w": 1.0 + id_error, "gm_id": (1.0 + gm_error) / (1.0 + id_error), "cgg_w": 1.0 + cgg_error}
+def made_up(id_error=0.0, gm_error=0.0, cgg_error=0.0, cdd_error=0.0):
+    simulated = {"id": 1.0, "gm": 1.0, "cgg": 1.0, "cdd": 1.0, "w": 1.0}
+    predicted = {"id_w": 1.0 + id_error, "gm_id": (1.0 + gm_error) / (1.0 + id_error), "cgg_w": 1.0 + cgg_error,
+                 "cdd_w": 1.0 + cdd_error}
     return ({"l": 1.0, "vgs": 1.0, "vds": 1.0}, predicted, simulated)
 
 
@@ -94,7 +96,8 @@ class MadeUpKit:
 
 
 @pytest.mark.parametrize("errors_", [{"id_error": 0.0201}, {"id_error": -0.0201}, {"gm_error": 0.0201},
-                                     {"gm_error": -0.0201}, {"cgg_error": 0.0501}, {"cgg_error": -0.0501}])
+                                     {"gm_error": -0.0201}, {"cgg_error": 0.0501}, {"cgg_error": -0.0501},
+                                     {"cdd_error": 0.0501}, {"cdd_error": -0.0501}])
 def test_point_just_past_a_limit_is_a_miss(errors_):
     pairs = [made_up(), made_up(**errors_)]
     with pytest.raises(AssertionError, match=r"table_nokit_nmos_check_01 at L=1"):
@@ -104,7 +107,8 @@ def test_point_just_past_a_limit_is_a_miss(errors_):
 @pytest.mark.parametrize("order", [1, -1])
 def test_points_just_inside_the_limits_pass(order):
     figures = []
-    pairs = [made_up(id_error=0.0199, gm_error=-0.015), made_up(cgg_error=-0.0499), made_up(gm_error=0.0199)]
+    pairs = [made_up(id_error=0.0199, gm_error=-0.015, cdd_error=0.03), made_up(cgg_error=-0.0499),
+             made_up(gm_error=0.0199, cdd_error=-0.0499)]
     judge("table_nokit_nmos_check", MadeUpKit, "nmos", pairs[::order], figures=figures)
-    assert figures == ["table points nokit nmos check: worst id +1.99%, gm +1.99%, cgg -4.99% over 3 points, "
-                       "0 missed"]
+    assert figures == ["table points nokit nmos check: worst id +1.99%, gm +1.99%, cgg -4.99%, cdd -4.99% over 3 "
+                       "points, 0 missed"]

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from kutsizer.tables import capacitance
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 
@@ -125,7 +127,7 @@ def drain_noise(point, width, fref):
 
 
 POSITIVE_KEYS = ("gm_id", "gds_id", "cgg_w", "sth_w", "sfl_w")
-FINITE_KEYS = ("gmb_id", "cgs_w", "cgd_w", "ef")
+FINITE_KEYS = ("gmb_id", "cgs_w", "cgd_w", "cgg_e", "cgs_e", "cgd_e", "ef")
 
 
 def check_point(name, point):
@@ -153,10 +155,9 @@ def csa_network(stage, feedback=True):
     for name, device in stage["devices"].items():
         pins, point, current, width = device["pins"], device["point"], device["current"], device["width"]
         check_point(name, point)
-        cgs, cgd = point["cgs_w"] * width, point["cgd_w"] * width
+        cgs, cgd, cgg = (capacitance(point, key, width, device["fingers"]) for key in ("cgs", "cgd", "cgg"))
         network.transistor(pins, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
-                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd,
-                           cgb=max(point["cgg_w"] * width - cgs - cgd, 0.0))
+                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd, cgb=max(cgg - cgs - cgd, 0.0))
         network.current_noise(pins["d"], pins["s"], drain_noise(point, width, device["fref"]), name)
     network.capacitor("in", "avss", stage["cdet"])
     network.capacitor("in", "out", stage["cf"])

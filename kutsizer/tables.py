@@ -26,8 +26,11 @@ DEFAULTS = {
     "table_flicker_fref": 1.0e6,
 }
 
-LOOKUP_KEYS = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "ft", "sth_w", "sfl_w",
-               "vgs")
+LOOKUP_KEYS = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cgg_e", "cgs_e", "cgd_e",
+               "ft", "sth_w", "sfl_w", "vgs")
+# gate capacitances with a part that the unit device holds once per device, not per finger; the
+# drain junction goes by drains instead (sizing.junction)
+EDGE_KEYS = ("cgg", "cgs", "cgd")
 EXTRA_KEYS = ("vth", "ef")
 ARRAY_KEYS = LOOKUP_KEYS + EXTRA_KEYS
 # vgs is stored as an axis only
@@ -36,7 +39,7 @@ AXES = ("l", "vsb", "vds", "vgs")
 UNITS = {
     "l": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V",
     "gmb_id": "1/V", "cgg_w": "F/um", "cgs_w": "F/um", "cgd_w": "F/um", "cdd_w": "F/um",
-    "ft": "Hz", "sth_w": "A^2/Hz/um",
+    "cgg_e": "F", "cgs_e": "F", "cgd_e": "F", "ft": "Hz", "sth_w": "A^2/Hz/um",
     "sfl_w": "A^2/um (PSD = sfl_w*W/f at f = flicker_fref)", "vth": "V", "ef": "1",
 }
 # relative gm/ID ripple a lookup branch may cross
@@ -162,6 +165,7 @@ def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, v
             "width": width,
             "paths": [model_path(kit, kind, i) for i in range(len(chosen))],
             "sizes": [instance_sizes(kit, kind, length, width) for length in chosen],
+            "twins": [instance_sizes(kit, kind, length, 2 * width, fingers=2) for length in chosen],
             "noise": noise_names(kit, kind),
         }
     freqs = [float(f) for f in setting(kit, "table_noise_freqs")]
@@ -192,6 +196,10 @@ def number(value):
 
 def sense(terminal, kind, index):
     return f"v{terminal}{tag(kind)}{index}"
+
+
+def twin_index(index):
+    return f"{index}t"
 
 
 def bus(terminal, kind):
@@ -226,6 +234,17 @@ def make_deck(plan):
             ]
             outputs.append(sense("d", kind, i))
 
+            # a two-finger twin for the part of each capacitance that comes once per device; its
+            # drain stays out of the noise sum
+            twin = twin_index(i)
+            lines += [
+                f"{sense('g', kind, twin)} bg{letter} g{letter}{twin} 0",
+                f"{sense('d', kind, twin)} bd{letter} d{letter}{twin} 0",
+                f"{sense('s', kind, twin)} bs{letter} s{letter}{twin} 0",
+                f"{device_name(kind, twin)} d{letter}{twin} g{letter}{twin} s{letter}{twin} bb{letter} "
+                f"{device['model']} {device['twins'][i]}",
+            ]
+
     # one noise output sums every drain current at 1 V per A, and ngspice still
     # reports each device's contributions apart
     node = "0"
@@ -248,7 +267,8 @@ def make_deck(plan):
         for kind, device in plan["devices"].items()
         for i in range(len(device["lengths"]))
         for t in EXCITATIONS
-    ]
+    ] + [f"i({sense('g', kind, twin_index(i))})" for kind, device in plan["devices"].items()
+         for i in range(len(device["lengths"]))]
     f_ac = number(plan["ac_freq"])
     f1, f2 = (number(f) for f in plan["noise_freqs"])
 
@@ -433,6 +453,14 @@ def parse_run(folder, plan):
             cgs = -complex_current("s", f"i({sense('g', kind, i)})").imag / omega
             # the drain's own capacitance, with the junction of the unit device's one drain
             cdd = complex_current("d", f"i({sense('d', kind, i)})").imag / omega
+
+            # twice the unit device's capacitance less the twin's is the part that comes once a device
+            twin = twin_index(i)
+            edges = {
+                "cgg": 2 * cgg - complex_current("g", f"i({sense('g', kind, twin)})").imag / omega,
+                "cgs": 2 * cgs + complex_current("s", f"i({sense('g', kind, twin)})").imag / omega,
+                "cgd": 2 * cgd + complex_current("d", f"i({sense('g', kind, twin)})").imag / omega,
+            }
             # a source step moves vgs, vds and vbs together
             gmb = -complex_current("s", f"i({sense('d', kind, i)})").real - gm - gds
             if np.any(cgg <= 0):
@@ -473,6 +501,7 @@ def parse_run(folder, plan):
                 "cgs_w": cgs / width,
                 "cgd_w": cgd / width,
                 "cdd_w": cdd / width,
+                **{f"{key}_e": value for key, value in edges.items()},
                 "ft": gm / (2 * math.pi * cgg),
                 "sth_w": white / width,
                 "sfl_w": at_fref * fref / width,
@@ -778,6 +807,19 @@ def hermite(current, slope, step, t):
 LOADED = {}
 
 
+def capacitance(point, key, width, fingers):
+    """a capacitance of a device of this total width and finger count, from a table point
+
+    The unit finger's value per width, less the part that the one-finger unit device holds once,
+    for every finger past the first.
+    """
+    if key not in EDGE_KEYS:
+        raise ValueError(f"no capacitance {key} in the tables")
+    if fingers < 1 or width <= 0:
+        raise ValueError(f"no capacitance of {fingers} fingers and {width} um")
+    return point[f"{key}_w"] * width - (fingers - 1) * point[f"{key}_e"]
+
+
 def load_table(kit, kind, corner, folder=None):
     if isinstance(kit, str):
         kit = load_kit(kit)
@@ -798,7 +840,7 @@ def load_table(kit, kind, corner, folder=None):
     return table
 
 
-def point_deck(kit, corner, kind, points, width):
+def point_deck(kit, corner, kind, points, width, fingers=1):
     """one device per bias point, each on its own gate, drain and source"""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     model = kit.device(kind)["model"]
@@ -809,7 +851,7 @@ def point_deck(kit, corner, kind, points, width):
     lines.append(f".temp {number(float(corner['temp']))}")
     for n, point in enumerate(points):
         vgs, vds, vsb = (float(point[key]) for key in ("vgs", "vds", "vsb"))
-        sizes = instance_sizes(kit, kind, point["l"], width)
+        sizes = instance_sizes(kit, kind, point["l"], width, fingers)
         lines += [
             f"vg{n} g{n} 0 dc {number(sign * vgs)} ac 1",
             f"vd{n} d{n} 0 dc {number(sign * vds)} ac 0",
@@ -830,7 +872,7 @@ def point_deck(kit, corner, kind, points, width):
         *[f"alter @vg{n}[acmag] = 0" for n in range(count)],
         *[f"alter @vd{n}[acmag] = 1" for n in range(count)],
         f"ac lin 1 {number(freq)} {number(freq)}",
-        f"wrdata points_drain.dat {currents}",
+        f"wrdata points_drain.dat {currents} {gates}",
         "echo kutsizer points done",
         "quit",
         ".endc",
@@ -839,17 +881,20 @@ def point_deck(kit, corner, kind, points, width):
     return "\n".join(lines) + "\n"
 
 
-def simulate_points(kit, corner, kind, points, folder):
-    """ID, gm, cgg and cdd of single devices at the given bias points, from their terminal currents"""
+def simulate_points(kit, corner, kind, points, folder, fingers=1):
+    """ID, gm, cgg, cgd and cdd of single devices of the unit finger, or of several, at the given bias
+    points, from their terminal currents"""
     polarity(kind)
     if not points:
         raise ValueError("no bias point to simulate")
-    width = float(kit.device(kind)["finger_width"])
+    if fingers < 1:
+        raise ValueError(f"a device needs at least one finger, not {fingers}")
+    width = float(kit.device(kind)["finger_width"]) * fingers
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("points_op.dat", "points_ac.dat", "points_drain.dat"):
         (folder / name).unlink(missing_ok=True)
-    text = run_ngspice(point_deck(kit, corner, kind, points, width), folder, name="points",
+    text = run_ngspice(point_deck(kit, corner, kind, points, width, fingers), folder, name="points",
                        spiceinit=kit.spice_init())
     if "kutsizer points done" not in text:
         raise SpiceError(f"ngspice stopped before the end of the point run in {folder}")
@@ -867,6 +912,8 @@ def simulate_points(kit, corner, kind, points, folder):
         drain_real, _ = (part[0] for part in pick(ac_header, ac, f"i(vd{n})", ac_path, parts=2))
         _, gate_imag = (part[0] for part in pick(ac_header, ac, f"i(vg{n})", ac_path, parts=2))
         _, drain_imag = (part[0] for part in pick(drain_header, drain_ac, f"i(vd{n})", drain_path, parts=2))
+        _, miller_imag = (part[0] for part in pick(drain_header, drain_ac, f"i(vg{n})", drain_path, parts=2))
         results.append({"id": abs(drain), "gm": abs(drain_real), "cgg": abs(gate_imag) / omega,
-                        "cdd": abs(drain_imag) / omega, "w": width})
+                        "cdd": abs(drain_imag) / omega, "cgd": abs(miller_imag) / omega, "w": width,
+                        "fingers": fingers})
     return results

@@ -112,3 +112,35 @@ def test_points_just_inside_the_limits_pass(order):
     judge("table_nokit_nmos_check", MadeUpKit, "nmos", pairs[::order], figures=figures)
     assert figures == ["table points nokit nmos check: worst id +1.99%, gm +1.99%, cgg -4.99%, cdd -4.99% over 3 "
                        "points, 0 missed"]
+
+
+# the part of the gate capacitances that comes once a device, on wide devices
+
+WIDE = {"sky130": {"nmos": (66, 0.25, 0.7, 0.6), "pmos": (19, 0.5, 0.9, 0.6)},
+        "sg13g2": {"nmos": (67, 0.25, 0.36, 0.2), "pmos": (19, 0.25, 0.49, 0.43)}}
+
+
+@pytest.mark.parametrize("kind", tables.KINDS)
+def test_wide_device_capacitances_match_ngspice(sized_kit, kind, tmp_path):
+    fingers, length, vgs, vds = WIDE[sized_kit.name][kind]
+    table = tables.load_table(sized_kit, kind, "tt")
+    point = table.at_vgs(vgs=vgs, l=length, vds=vds)
+    (simulated,) = tables.simulate_points(sized_kit, "tt", kind, [{"l": length, "vgs": vgs, "vds": vds, "vsb": 0.0}],
+                                          tmp_path, fingers=fingers)
+    width = simulated["w"]
+    for key in ("cgg", "cgd"):
+        predicted = tables.capacitance(point, key, width, fingers)
+        FIGURES.append(f"wide {sized_kit.name} {kind} {fingers} fingers: {key} {predicted * 1e15:.1f} fF against "
+                       f"{simulated[key] * 1e15:.1f} fF, {point[key + '_w'] * width * 1e15:.1f} fF without the "
+                       f"device part")
+        assert predicted == pytest.approx(simulated[key], rel=0.05)
+
+
+def test_capacitance_by_hand():
+    point = {"cgd_w": 0.5e-15, "cgd_e": 0.4e-15}
+    assert tables.capacitance(point, "cgd", 4.0, 1) == pytest.approx(2.0e-15)
+    assert tables.capacitance(point, "cgd", 76.0, 19) == pytest.approx(38e-15 - 18 * 0.4e-15)
+    with pytest.raises(ValueError, match="no capacitance cdd"):
+        tables.capacitance(point, "cdd", 4.0, 1)
+    with pytest.raises(ValueError, match="no capacitance of 0 fingers"):
+        tables.capacitance(point, "cgd", 4.0, 0)

@@ -1,13 +1,12 @@
 import math
 
-
 from kutsizer import noise
 from kutsizer.circuit import Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
 from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side,
                              operating_point, vdsat, worst_swing)
-from kutsizer.tables import load_table
+from kutsizer.tables import capacitance, load_table
 
 CSA_PORTS = [
     ("in", "inout"), ("out", "output"), ("vbp", "input"), ("vcp", "input"), ("vcn", "input"),
@@ -236,7 +235,7 @@ def noise_stage(kit, design, first, room, feedback):
     for name, kind, pins in CSA_DEVICES:
         if name in counts:
             devices[name] = {"pins": pins, "point": room["points"][name], "current": currents[name],
-                             "width": counts[name] * (width_n if kind == "nmos" else width_p),
+                             "width": counts[name] * (width_n if kind == "nmos" else width_p), "fingers": counts[name],
                              "fref": float(tables[kind].meta["flicker_fref"])}
     spec = design["noise"]
     detector = design["detector"]
@@ -513,7 +512,8 @@ def entry(kit, found):
         "gm_in_ms": first["point_in"]["gm_id"] * first["current_in"] * 1e3,
         "gm_id_in": first["point_in"]["gm_id"],
         "source_gm_id": first["point_src"]["gm_id"],
-        "input_gate_pf": first["point_in"]["cgg_w"] * width_n * first["fingers_in"] * 1e12,
+        "input_gate_pf": capacitance(first["point_in"], "cgg", width_n * first["fingers_in"], first["fingers_in"])
+        * 1e12,
         "cf_ff": feedback["cf"] * 1e15,
         "rf_kohm": feedback["rf"] * 1e-3,
         "reset_ron_ohm": feedback["ron"],

@@ -9,7 +9,7 @@ from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
 from kutsizer.sizing import (at_current, corner_tables, finger_widths, junction, least_margin, mim_farad,
                              mim_side, operating_point, passive_scale, vdsat)
-from kutsizer.tables import BOLTZMANN, load_table
+from kutsizer.tables import BOLTZMANN, capacitance, load_table
 
 SHAPER_PORTS = [
     ("in", "input"), ("vref", "input"), ("out", "output"), ("vbp", "input"), ("vbt", "input"), ("vcn", "input"),
@@ -190,11 +190,12 @@ def evaluate(kit, design, facts, devices, values, corner):
     # signal passes the mirror's own pole at d1.
     width_m = devices["MM1"]["w"] * devices["MM1"]["nf"]
     width_pair = devices["M1"]["w"] * devices["M1"]["nf"]
-    c_out = (pair_out["cgd_w"] * width_pair + 2 * mirror_out["cgd_w"] * width_m
-             + junction(pair_out, width_pair, devices["M2"]["nf"])
-             + junction(mirror_out, width_m, devices["MM2"]["nf"]))
-    c_d1 = (2 * mirror["cgg_w"] * width_m + pair_in["cgd_w"] * width_pair
-            + junction(pair_in, width_pair, devices["M1"]["nf"]) + junction(mirror, width_m, devices["MM1"]["nf"]))
+    fingers_pair, fingers_m = devices["M1"]["nf"], devices["MM1"]["nf"]
+    c_out = (capacitance(pair_out, "cgd", width_pair, fingers_pair)
+             + 2 * capacitance(mirror_out, "cgd", width_m, fingers_m)
+             + junction(pair_out, width_pair, fingers_pair) + junction(mirror_out, width_m, fingers_m))
+    c_d1 = (2 * capacitance(mirror, "cgg", width_m, fingers_m) + capacitance(pair_in, "cgd", width_pair, fingers_pair)
+            + junction(pair_in, width_pair, fingers_pair) + junction(mirror, width_m, fingers_m))
     tau_mirror = c_d1 / (mirror["gm_id"] * current)
     c2 = values["c2"] * passive_scale(kit, "mim", corner)
     transconductance = 2 * gm / (2 + source_conductance * rs)
@@ -251,7 +252,7 @@ def evaluate(kit, design, facts, devices, values, corner):
         "c2": c2, "c_out": c_out, "gain": gain, "tau": tau,
         "baseline": baseline, "noise": sum(parts.values()), "noise_parts": parts,
         "current": 2 * current + copy["current"], "pair_current": current, "replica_current": copy["current"],
-        "input_cap": point["cgg_w"] * devices["M1"]["w"] * devices["M1"]["nf"],
+        "input_cap": capacitance(point, "cgg", width_pair, fingers_pair),
         "margin": margin, "swing_up": source - sat_pair - vref,
         "devices": {"M1": operating_point(point, current), "M2": operating_point(pair_out, current),
                     "MT1": operating_point(tail, current), "MT2": operating_point(tail, current),
@@ -281,13 +282,13 @@ def small_signal(devices, members, rs, r2, c_load):
     """
     network = noise.Network(("in", "out", "d1", "s1", "s2", "ref", "n1"))
     for name, (point, current) in members.items():
-        width = devices[name]["w"] * devices[name]["nf"]
+        fingers = devices[name]["nf"]
+        width = devices[name]["w"] * fingers
         pins = NETWORK_PINS[name]
-        cgs, cgd = point["cgs_w"] * width, point["cgd_w"] * width
+        cgs, cgd, cgg = (capacitance(point, key, width, fingers) for key in ("cgs", "cgd", "cgg"))
         network.transistor(pins, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
-                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd,
-                           cgb=max(point["cgg_w"] * width - cgs - cgd, 0.0))
-        network.capacitor(pins["d"], pins["b"], junction(point, width, devices[name]["nf"]))
+                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd, cgb=max(cgg - cgs - cgd, 0.0))
+        network.capacitor(pins["d"], pins["b"], junction(point, width, fingers))
     network.resistor("in", "avss", SOURCE_OHM)
     network.resistor("s1", "s2", rs)
     network.resistor("out", "vref", r2)

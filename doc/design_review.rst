@@ -59,7 +59,7 @@ First review
        SKY130, 13.07 against 14.77 on SG13G2, in the CI run of commit d024824), which stays above
        the row's 10. The ``half_width`` kind of ``kutsizer proof`` holds the predicted SNR of the
        half-width copy within 10 % of ngspice on the patched schematic netlist (15.88 against
-       14.97 on SKY130, 14.66 against 14.82 on SG13G2 at tt, CI run of commit 05631ad), and
+       14.97 on SKY130, 16.92 against 17.36 on SG13G2 at tt, CI run of commit ed042c0), and
        ``test_channel_figures_against_hand_calculation`` in ``tests/test_proof.py`` holds the
        proof's own noise, peak and bandwidth readings against a hand calculation. The
        ``half_input_width`` fault runs in both sign-off configurations and is not caught, because

@@ -169,6 +169,12 @@ Predicted figures
 The figures below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, on the tables
 built in the same run. The second pass evaluated 129 (SKY130) and 90 (SG13G2) of 190 candidates.
 
+Since commit ed042c0 the tables hold the part of each gate capacitance that comes once a device
+(see the tables document). The gate capacitance of the SG13G2 input device fell from 0.538 to
+0.433 pF, and the search now takes ``CF`` at 1.0 times the bound (634 fF) on SG13G2, with a
+predicted SNR of 19.74, 17.00 and 24.17 at tt, slow_hot and fast_cold, and 19.72, 17.12 and 23.73
+after extraction (CI run of commit ed042c0). The SKY130 design did not change.
+
 .. list-table:: Chosen design
    :header-rows: 1
 

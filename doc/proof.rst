@@ -73,12 +73,13 @@ search's choice, with the input fingers of the entry or half of them. The shaper
 is that of its small-signal network, which holds ``ref`` on the replica alone (see the shaper
 document). The noise and pulse pass the shaper as one pole with half the signal through the
 mirror's pole. Every block gives each transistor's drain current and gm at tt from the table
-points that its sizing used.
+points that its sizing used. The gate capacitances count the part that comes once a device
+(``tables.capacitance``), and the drain junction goes by drains (``sizing.junction``).
 
 Results
 -------
 
-From the CI run of commit 05631ad.
+From the CI run of commit ed042c0.
 
 .. list-table::
    :header-rows: 1
@@ -96,42 +97,50 @@ From the CI run of commit 05631ad.
    * - rms noise at ``shaper_out``
      - 1.476 / 1.564 mV
      - -5.6 %
-     - 1.044 / 1.007 mV
-     - +3.7 %
+     - 1.121 / 1.048 mV
+     - +6.9 %
    * - CSA -3 dB
      - 225.0 / 247.8 MHz
      - -9.2 %
-     - 121.7 / 123.4 MHz
-     - -1.4 %
+     - 120.3 / 113.6 MHz
+     - +5.9 %
    * - shaper -3 dB
      - 102.1 / 99.0 MHz
      - +3.1 %
-     - 117.0 / 131.4 MHz
-     - -11.0 %
+     - 124.8 / 125.4 MHz
+     - -0.4 %
    * - SNR of the half-width copy
      - 15.88 / 14.97
      - +6.1 %
-     - 14.66 / 14.82
-     - -1.0 %
+     - 16.92 / 17.36
+     - -2.5 %
    * - SNR of the design (not judged)
      - 17.96 / 16.64
      - +7.9 %
-     - 16.46 / 16.36
-     - +0.6 %
+     - 19.13 / 19.31
+     - -0.9 %
    * - peak of a 4 fC hit (not judged)
      - 26.51 / 26.02 mV
      - +1.9 %
-     - 17.19 / 16.47 mV
-     - +4.3 %
+     - 21.44 / 20.24 mV
+     - +5.9 %
 
 The gm errors of the bias block lie within 0.3 %, those of the shaper within 1.9 % and those of
-the CSA within 3.4 %. The SKY130 SNR reads 8 % under its prediction, from the noise (5.6 % over
-it) and the peak (1.9 % under it). No run has separated the causes. The model takes the bias lines
-as ideal, and the SKY130 schematic gives its drains no diffusion area, so no junction.
+the CSA within 3.4 %. The simulated SKY130 SNR lies 7.3 % under its prediction, with the
+simulated noise 6.0 % above the prediction and the simulated peak 1.8 % below it. No run has
+separated the causes. The model takes the bias lines as ideal, and the SKY130 schematic gives its
+drains no diffusion area.
 
-The -3 dB frequency of the SG13G2 shaper's one-pole estimate, 159.2 MHz, lies 21 % over ngspice.
+In the CI run of commit 05631ad, on tables of the one-finger unit device alone, the SG13G2 shaper
+network read 117.0 MHz against 131.4 MHz (-11.0 %). Those tables overstate the gate capacitances
+of wide SG13G2 devices by about a fifth (see the tables document), and the feedback through
+``ref`` multiplies the gate-drain capacitance of ``M2``. With the part that comes once a device,
+the network lies within 0.4 %. The same change lowered the SG13G2 input device's gate capacitance
+and moved the search to a smaller ``CF``, so the SG13G2 figures of that run differ from these.
+
+The -3 dB frequency of the SG13G2 shaper's one-pole estimate, 161.1 MHz, lies 28 % over ngspice.
 That estimate sizes ``C2``, so the SG13G2 shaper is slower than its design time constant of
-1.25 ns; the network puts the drawn shaper at 95.1 MHz against the 120.6 MHz of the estimate. The
+1.25 ns: the network puts the drawn shaper at 100.1 MHz against the 121.5 MHz of the estimate. The
 noise search takes the time constant as the estimate gives it.
 
 The half-width fault in sign-off
@@ -142,7 +151,7 @@ Both sign-off configurations list the ``half_input_width`` fault, whose build ru
 It is not caught, because the extracted copy stays above the row's 10 at every corner, and it
 stays on the pending list as ``channel_KIT:faults:half_input_width``. The design is not weakened to
 catch it. Predicted figures are those of the csa sizing report, extracted ones those of the noise
-bench in sign-off, from the CI run of commit 05631ad.
+bench in sign-off, from the CI run of commit ed042c0.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +174,19 @@ bench in sign-off, from the CI run of commit 05631ad.
      - 19.72 / 18.02
    * - SG13G2
      - tt
-     - 17.18 / 16.94
-     - 15.35 / 15.71
+     - 19.74 / 19.72
+     - 17.51 / 18.13
    * - SG13G2
      - slow_hot
-     - 14.77 / 14.63
-     - 13.07 / 13.67
+     - 17.00 / 17.12
+     - 14.96 / 15.86
    * - SG13G2
      - fast_cold
-     - 21.07 / 20.51
-     - 19.00 / 18.82
+     - 24.17 / 23.73
+     - 21.61 / 21.60
 
-In that CI run the fault's build, extraction and noise bench took 53 s on SKY130 and 45 s on
-SG13G2 of the run's 12 min 47 s on the 8-core machine. ``make proof`` adds the two half-width
+In that CI run the fault's build, extraction and noise bench took 49 s on SKY130 and 51 s on
+SG13G2 of the run's 16 min 52 s on the 8-core machine. ``make proof`` adds the two half-width
 copies (about 15 s each) and the proof runs (about 30 s on SKY130 and 10 s on SG13G2).
 
 Tests

@@ -220,23 +220,6 @@ than 15 %, so the test keeps it as the listed miss ``kutsizer:miss:shaper_f3db_s
 figures below are from the same deck, run by hand on the sizes of the CI run of commit d024824,
 when the drain junction was not yet counted.
 
-Counting the junction (``cdd_w`` of the tables) moved the SG13G2 estimate only from 160.5 to
-159.2 MHz, against 131.5 MHz in ngspice (pytest at commit 80c77aa). The rest is feedback through
-``ref``. The one-pole estimate holds ``ref`` at AC ground, but ``ref`` is held only by the
-replica, about 1/gm of ``MRI`` (1.7 kOhm on SG13G2). A step on ``out`` couples through the
-gate-drain capacitance of ``M2`` (37 fF on SG13G2) onto ``ref``, and ``M2`` turns it into a current
-that loads ``out`` like a further capacitance. An AC current into ``out`` of the channel bench at
-commit 80c77aa read 168 fF on ``out`` against the 142 fF of the estimate.
-
-The sizing therefore also builds the small-signal network of the whole shaper
-(``shaper.small_signal``) from the same table points: every transistor with its gm, gds, gmb, gate
-capacitances and drain junction, Rs, R2 and C2, with ``vbt``, ``vcn``, ``vbp``, ``vref`` and the
-rails at AC ground. Its -3 dB frequency (``network_f3db_mhz``, and ``schematic_network_f3db_mhz``
-without the wiring) reads 117.0 MHz on SG13G2 and 102.1 MHz on SKY130, against 131.5 and 99.2 MHz
-in ngspice. The test holds it within 15 % and its gain within 3 %, and the proof uses it. ``C2`` is
-still sized on the one-pole estimate. Sizing it on the network took ``C2`` of the SG13G2 shaper
-from 76 to 16 fF, where the network's own error grew to 15 %, so that change was not kept.
-
 .. list-table::
    :header-rows: 1
 
@@ -255,6 +238,31 @@ from 76 to 16 fF, where the network's own error grew to 15 %, so that change was
      - 160.5 / 122.8
      - 3.2 / 2.8
      - listed miss (31 %)
+
+Counting the drain junction (``cdd_w`` of the tables) moved the SG13G2 estimate only from 160.5
+to 159.2 MHz, against 131.5 MHz in ngspice (pytest at commit 80c77aa). The rest is feedback
+through ``ref``. The one-pole estimate holds ``ref`` at AC ground, but ``ref`` is held only by the
+replica, about 1/gm of ``MRI`` (1.7 kOhm on SG13G2). A step on ``out`` couples through the
+gate-drain capacitance of ``M2`` onto ``ref``, and ``M2`` turns it into a current that loads
+``out`` like a further capacitance. An AC current into ``out`` of the proof's channel bench at
+commit 80c77aa read 168 fF on ``out`` against the 142 fF of the estimate.
+
+The sizing therefore also builds the small-signal network of the whole shaper
+(``shaper.small_signal``) from the same table points: every transistor with its gm, gds, gmb, gate
+capacitances and drain junction, Rs, R2 and C2, with ``vbt``, ``vcn``, ``vbp``, ``vref`` and the
+rails at AC ground. Its -3 dB frequency is ``network_f3db_mhz``, and ``schematic_network_f3db_mhz``
+without the wiring. With the gate capacitances of the one-finger tables it read 117.0 MHz on
+SG13G2 against 131.5 MHz in ngspice, because those tables overstate the gate-drain capacitance of
+the 19-finger ``M2`` by a fifth. With the part that comes once a device (see the tables document)
+it reads 124.8 MHz against 125.4 MHz on SG13G2, and 102.1 MHz against 99.2 MHz on SKY130 (CI run
+of commit ed042c0). The test holds it within 15 % and its gain within 3 %, and the proof uses it.
+
+``C2`` is still sized on the one-pole estimate, so the drawn SG13G2 shaper is slower than its
+design time constant of 1.25 ns: the network puts it at 100.1 MHz with the wiring, against the
+121.5 MHz of the estimate. Sizing ``C2`` on the network would change the half-width copy's shaper
+too, because its replica halves with the CSA and ``ref`` moves more, so the fault's prediction
+would no longer hold the shaper fixed. That change was tried once on the tables without the device
+part, where it took the SG13G2 ``C2`` from 76 to 16 fF, and was not kept.
 
 Simulated figures at commit edeedd9
 -----------------------------------
@@ -420,7 +428,7 @@ Open items
 - ``C2`` takes the wiring on ``out`` from an earlier extraction, by hand (45 and 53 fF, against
   48.0 and 48.8 fF in the CI run of commit d024824).
 - ``C2`` is sized on the one-pole estimate, which leaves out the feedback through ``ref``. The
-  SG13G2 shaper is therefore slower than its 1.25 ns: the network puts the drawn shaper at 95 MHz
-  against the estimate's 121 MHz (``kutsizer:miss:shaper_f3db_sg13g2``). A capacitor from ``ref``
-  to ``avss`` would hold ``ref`` down and also filter the replica's noise.
+  SG13G2 shaper is therefore slower than its 1.25 ns: the network puts the drawn shaper at
+  100.1 MHz against the estimate's 121.5 MHz (``kutsizer:miss:shaper_f3db_sg13g2``). A capacitor
+  from ``ref`` to ``avss`` would hold ``ref`` down and also filter the replica's noise.
 - ``shaper_out`` is an output port of ``channel`` until the discriminator reads it.

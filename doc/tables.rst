@@ -11,8 +11,9 @@ parallel, one single-threaded ngspice process each, in ``build/KIT/tables/run/CO
 Sweep
 -----
 
-The device is one finger of the kit's finger width (4 um on both kits). The grid is VSB by VDS by
-VGS for every length of the kit. The axes are the ``table_*`` keys of the kit's ``[spice]`` table.
+The device is one finger of the kit's finger width (4 um on both kits), with a two-finger twin for
+the gate capacitances (see Contents). The grid is VSB by VDS by VGS for every length of the kit. The
+axes are the ``table_*`` keys of the kit's ``[spice]`` table.
 
 .. list-table::
    :header-rows: 1
@@ -47,11 +48,11 @@ and 1.8 V at tt) up to issue 7, whose review found lookups up to 11 % low in gm 
 tt, with VSB at 0. For each kit and device kind it draws 20 points at a fixed seed, with L among the
 lengths of the sized design, VGS from 0.35 to 1.5 V and VDS from 0.15 to 1.6 V, both at most the
 supply, and compares ``at_vgs`` with a direct ngspice run of a single device
-(``tables.simulate_points``: DC drain current, gm and cgg from the terminal currents at 1 MHz
-under an AC gate source, and cdd under an AC drain source). A second draw of 20 points takes gm/ID
-from 5 to 20 and compares ``lookup`` at the VGS that it returns. The limits are 2 % in ID and gm
-and 5 % in cgg and cdd. The worst cdd error over the four draws of each kit was +1.19 % on SKY130
-and +3.15 % on SG13G2 (pmos, VGS draw) in a pytest run at commit 5f3b89d with the cdd check added. A point past a limit must be listed in
+(``tables.simulate_points``: DC drain current, gm and cgg from the terminal currents at 1 MHz under
+an AC gate source, and cdd under an AC drain source). A second draw of 20 points takes gm/ID from 5
+to 20 and compares ``lookup`` at the VGS that it returns. The limits are 2 % in ID and gm and 5 % in
+cgg and cdd. The worst cdd error over the four draws of each kit was +1.19 % on SKY130 and +3.15 %
+on SG13G2 (pmos, VGS draw) in the CI run of commit ed042c0. A point past a limit must be listed in
 ``signoff/pending`` as ``kutsizer:miss:table_KIT_KIND_DRAW_NN``, and a listed point that passes
 fails the test. No point misses. The worst errors, from the CI run of commit b758509:
 
@@ -149,6 +150,9 @@ Arrays are shaped (length, VSB, VDS, VGS).
    * - ``cdd_w``
      - F/um
      - the drain's own capacitance per width, with the drain junction of the one-finger unit device
+   * - ``cgg_e``, ``cgs_e``, ``cgd_e``
+     - F
+     - the part of each gate capacitance that comes once a device, from the two-finger twin
    * - ``ft``
      - Hz
      - gm / (2 pi cgg)
@@ -181,14 +185,33 @@ The SG13G2 pmos card scales its thermal noise by ``fnto = 1.85`` (the nmos card 
 length, in
 the tables built by ``kutsizer tables --kit sg13g2`` at commit 17d4730).
 
-The drain capacitance ``cdd_w`` is the imaginary part of the drain current under the drain's own
-AC source. The unit device has one finger with a drain of its own, where a device of n fingers
-shares its drains in pairs. The sizing therefore takes the junction part (``cdd_w`` less
-``cgd_w``) times ceil(n/2)/n of the width (``sizing.junction``). The SG13G2 cards compute the
-diffusion areas from the width and finger count. The SKY130 cards get none from the instance, yet
-``cdd_w`` still lies 0.16 to 0.17 fF/um above ``cgd_w`` there (both kinds at tt, VGS 0.7 V,
-VDS 0.6 V, L 0.5 um, in the tables built at commit 80c77aa), and the sizing counts that part in the same
-way. On SG13G2 it is 0.30 to 0.33 fF/um at VGS 0.6 V and L 0.25 um.
+The drain capacitance ``cdd_w`` is the imaginary part of the drain current under the drain's own AC
+source. The unit device has one finger with a drain of its own, where a device of n fingers shares
+its drains in pairs. The sizing therefore takes the junction part (``cdd_w`` less ``cgd_w``) times
+ceil(n/2)/n of the width (``sizing.junction``). The SG13G2 cards compute the diffusion areas from
+the width and finger count. The SKY130 cards get none from the instance, yet ``cdd_w`` still lies
+0.16 to 0.17 fF/um above ``cgd_w`` there (both kinds at tt, VGS 0.7 V, VDS 0.6 V, L 0.5 um, in the
+tables built at commit 80c77aa), and the sizing counts that part in the same way. On SG13G2 it is
+0.30 to 0.33 fF/um at VGS 0.6 V and L 0.25 um.
+
+The gate capacitances of a multi-finger SG13G2 device do not scale with its fingers. The gate-drain
+capacitance of the shaper's pmos ``M2`` (L 0.25 um) reads 1.94 fF for one 4 um finger, 3.47 fF for
+two and 29.6 fF for 19 (hand runs of ngspice decks outside the repository, at the bias of the
+proof's channel at commit beafc64), which is 1.54 fF a finger and 0.40 fF a device. The sweep
+therefore places a two-finger twin beside every device, and stores twice the unit device's gate
+capacitance less the twin's as the part that comes once a device (``cgg_e``, ``cgs_e``, ``cgd_e``,
+in F). A device of n fingers and total width W then has ``cgg_w`` W - (n - 1) ``cgg_e``
+(``tables.capacitance``), and the same for ``cgs`` and ``cgd``. The twin's drain stays out of the
+noise sum. The SKY130 parts are zero to 0.1 fF at the points that the test below checks. The drain
+junction does not follow this rule, because two fingers share one drain, so ``sizing.junction``
+takes it from the unit device by drains; for ``M2`` it gives 11.6 fF against 12.2 fF read directly.
+
+``test_wide_device_capacitances_match_ngspice`` in ``tests/test_table_points.py`` holds cgg and
+cgd of a wide device of each kit and kind against a direct ngspice run of that device
+(``tables.simulate_points`` with its finger count), within 5 %. In the CI run of commit
+ed042c0 every one agreed to 0.1 fF. Without the device part the 67-finger SG13G2 nmos would read
+537.3 fF of gate capacitance against 431.9 fF, and 166.4 fF of gate-drain capacitance against
+113.7 fF.
 
 Kit descriptions
 ----------------

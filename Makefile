@@ -10,9 +10,7 @@ all: $(KITS)
 
 $(KITS):
 	$(KUTSIZER) tables --kit $@
-	$(KUTSIZER) size --kit $@
-	$(KUTSIZER) views --kit $@
-	$(KUTSIZER) layout --kit $@
+	$(MAKE) --no-print-directory rebuild-$@
 
 # everything after the tables, for a copy that brings its own
 $(REBUILD): rebuild-%:

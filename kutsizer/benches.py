@@ -61,20 +61,35 @@ def noise_injection(name, plus, minus, ohms):
     ]
 
 
-def stimulus(port, design, vref):
-    """board-side source of a channel pin other than the package's"""
+def stimulus(port, design, vref, node=None, vdd="{vdd}"):
+    """source of a channel pin other than the package's, on its board-side node unless another is given"""
+    node = node or f"{port}_board"
     if port == "ibias":
         current = design.get("bias", {}).get("ibias_ua")
         if current is None:
             raise BenchError("the design gives no [bias] ibias_ua")
-        return [f"iibias 0 ibias_board dc {float(current):.6g}u"]
+        return [f"iibias 0 {node} dc {float(current):.6g}u"]
     if port == "vref":
-        return [f"vvref vref_board 0 dc {vref:.6g}"]
+        return [f"vvref {node} 0 dc {vref:.6g}"]
     if port == "rst":
-        return ["vrst rst_board 0 dc 0"]
+        return [f"vrst {node} 0 dc 0"]
     if port == "rstb":
-        return ["vrstb rstb_board 0 dc {vdd}"]
-    raise BenchError(f"the noise bench has no stimulus for the channel port {port}")
+        return [f"vrstb {node} 0 dc {vdd}"]
+    raise BenchError(f"the bench has no stimulus for the channel port {port}")
+
+
+def detector_hit(design, node):
+    """the detector on a node: its capacitance, its leakage and one hit drawn out of the node"""
+    detector = design["detector"]
+    peak = hit_current(float(detector["hit_fc"]), float(detector["rise_ns"]), float(detector["fall_ns"]))
+    start = HIT_START_NS
+    rise = start + float(detector["rise_ns"])
+    end = rise + float(detector["fall_ns"])
+    return [
+        f"cdet {node} 0 {float(detector['capacitance_pf']):.6g}p",
+        f"ileak {node} 0 dc {float(detector['leakage_na']):.6g}n",
+        f"ihit {node} 0 dc 0 ac 1 pwl(0 0 {start:.4f}n 0 {rise:.4f}n {peak:.6g} {end:.4f}n 0)",
+    ]
 
 
 # widest distance of the shaper output from vref at the operating point, and of the csa output from
@@ -95,11 +110,6 @@ def noise_deck(kit, design, channel, vref):
         raise BenchError(f"the channel has no net {PROBE} to measure")
 
     charge = float(detector["hit_fc"])
-    peak = hit_current(charge, float(detector["rise_ns"]), float(detector["fall_ns"]))
-    start = HIT_START_NS
-    rise = start + float(detector["rise_ns"])
-    end = rise + float(detector["fall_ns"])
-
     lines = [
         f"* kutsizer noise bench, {kit.name} channel, {charge:g} fC hit",
         "",
@@ -121,9 +131,7 @@ def noise_deck(kit, design, channel, vref):
     lines += [
         "",
         "* detector at the board side of the input wire",
-        f"cdet in_board 0 {float(detector['capacitance_pf']):.6g}p",
-        f"ileak in_board 0 dc {float(detector['leakage_na']):.6g}n",
-        f"ihit in_board 0 dc 0 ac 1 pwl(0 0 {start:.4f}n 0 {rise:.4f}n {peak:.6g} {end:.4f}n 0)",
+        *detector_hit(design, "in_board"),
         "",
         "xdut " + " ".join(chip[port] for port in ports) + f" {channel.name}",
     ]

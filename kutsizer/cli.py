@@ -31,10 +31,8 @@ def step_layout(kit, args):
 def step_proof(kit, args):
     from kutsizer import proof
     result = proof.run(kit, REGISTRY, half_width=args.half_width)
-    if not result["passed"]:
-        raise proof.ProofError("the proof failed: " + "; ".join(line for line in result["verdicts"]
-                                                                 if "FAILED" in line or "remove" in line
-                                                                 or "does not make" in line))
+    if result["failed"]:
+        raise proof.ProofError("the proof failed: " + "; ".join(result["failed"]))
 
 
 HANDLERS = {

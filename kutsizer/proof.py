@@ -62,37 +62,18 @@ def predictions(sizes, devices):
 
 def stimulus(kit, design, sizes, channel):
     """sources of the channel's pins at tt, with the detector and one hit on in"""
-    detector = design["detector"]
     vdd = float(kit.corner(CORNER)["vdd"])
     vref = float(sizes["shaper"]["figures"]["vref"])
-    peak = benches.hit_current(float(detector["hit_fc"]), float(detector["rise_ns"]), float(detector["fall_ns"]))
-    start = benches.HIT_START_NS
-    rise = start + float(detector["rise_ns"])
-    end = rise + float(detector["fall_ns"])
-    sources = {
-        "avdd": f"vavdd avdd 0 dc {vdd:.6g}", "avss": "vavss avss 0 dc 0",
-        "vref": f"vvref vref 0 dc {vref:.6g}", "rst": "vrst rst 0 dc 0", "rstb": f"vrstb rstb 0 dc {vdd:.6g}",
-    }
     lines = []
     outputs = {port.name for port in channel.ports if port.direction in ("out", "output")}
     for port in channel.port_names():
-        if port in ("in",) or port in outputs:
-            continue
-        if port == "ibias":
-            current = design.get("bias", {}).get("ibias_ua")
-            if current is None:
-                raise ProofError("the design gives no [bias] ibias_ua")
-            lines.append(f"iibias 0 ibias dc {float(current):.6g}u")
-        elif port in sources:
-            lines.append(sources[port])
-        else:
-            raise ProofError(f"the proof has no source for the channel port {port}")
-    lines += [
-        f"cdet in 0 {float(detector['capacitance_pf']):.6g}p",
-        f"ileak in 0 dc {float(detector['leakage_na']):.6g}n",
-        f"ihit in 0 dc 0 ac 1 pwl(0 0 {start:.4f}n 0 {rise:.4f}n {peak:.6g} {end:.4f}n 0)",
-    ]
-    return lines
+        if port == "avdd":
+            lines.append(f"vavdd avdd 0 dc {vdd:.6g}")
+        elif port == "avss":
+            lines.append("vavss avss 0 dc 0")
+        elif port != "in" and port not in outputs:
+            lines += benches.stimulus(port, design, vref, node=port, vdd=f"{vdd:.6g}")
+    return lines + benches.detector_hit(design, "in")
 
 
 def channel_deck(kit, design, sizes, channel, netlist, nodes):
@@ -271,26 +252,26 @@ def pending_rows(kit, file):
 
 
 def verdicts(checks, listed):
-    """(passed, lines): a met kind must not be listed, a missed one must be"""
-    lines, passed = [], True
+    """(verdict lines, failed lines): a met kind must not be listed, a missed one must be"""
+    lines, failed = [], []
     for check in checks:
-        kind = check["kind"]
+        kind, off = check["kind"], f"{check['worst']} is {check['error']:+.1%} off"
         if check["met"] and kind in listed:
-            passed = False
-            lines.append(f"{kind}: met, but signoff/pending still lists it; remove the row")
+            line, bad = f"{kind}: met, but signoff/pending still lists it; remove the row", True
         elif not check["met"] and kind not in listed:
-            passed = False
-            lines.append(f"{kind}: FAILED, {check['worst']} is {check['error']:+.1%} off, past {check['limit']:.0%}")
+            line, bad = f"{kind}: FAILED, {off}, past {check['limit']:.0%}", True
         elif not check["met"]:
-            lines.append(f"{kind}: open (listed), {check['worst']} is {check['error']:+.1%} off, past "
-                         f"{check['limit']:.0%}")
+            line, bad = f"{kind}: open (listed), {off}, past {check['limit']:.0%}", False
         else:
-            lines.append(f"{kind}: met, worst {check['worst']} at {check['error']:+.1%} within {check['limit']:.0%}")
-    stale = sorted(listed - {check["kind"] for check in checks})
-    for kind in stale:
-        passed = False
+            line, bad = (f"{kind}: met, worst {check['worst']} at {check['error']:+.1%} within "
+                         f"{check['limit']:.0%}"), False
+        lines.append(line)
+        if bad:
+            failed.append(line)
+    for kind in sorted(listed - {check["kind"] for check in checks}):
         lines.append(f"{kind}: signoff/pending lists a proof row that the proof does not make")
-    return passed, lines
+        failed.append(lines[-1])
+    return lines, failed
 
 
 # runs
@@ -384,9 +365,9 @@ def run(kit, registry, half_width=None, pending=Path("signoff") / "pending"):
     info += [figure_row("half-width noise (mV)", predicted["half_width"]["noise_mv"], half["noise_mv"]),
              figure_row("half-width peak (mV)", predicted["half_width"]["amplitude_mv"], half["amplitude_mv"])]
 
-    passed, lines = verdicts(checks, pending_rows(kit, pending))
+    lines, failed = verdicts(checks, pending_rows(kit, pending))
     result = {"kit": kit.name, "corner": CORNER, "checks": checks, "info": info, "switches": switches,
-              "passed": passed, "verdicts": lines}
+              "passed": not failed, "verdicts": lines, "failed": failed}
     (folder / "proof.json").write_text(json.dumps(result, indent=1) + "\n")
     text = report(kit, result)
     (folder / "proof.md").write_text(text)

@@ -105,14 +105,14 @@ def checks(*kinds_met):
 
 
 def test_verdicts_follow_the_pending_list():
-    passed, _ = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
-    assert passed
-    passed, lines = proof.verdicts(checks(("gm", True), ("noise", False)), set())
-    assert not passed and any("noise: FAILED" in line for line in lines)
-    passed, lines = proof.verdicts(checks(("gm", True)), {"gm"})
-    assert not passed and "remove the row" in lines[0]
-    passed, lines = proof.verdicts(checks(("gm", True)), {"speed"})
-    assert not passed and "does not make" in lines[-1]
+    lines, failed = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
+    assert not failed and len(lines) == 2
+    lines, failed = proof.verdicts(checks(("gm", True), ("noise", False)), set())
+    assert failed == [line for line in lines if "noise: FAILED" in line] and len(failed) == 1
+    lines, failed = proof.verdicts(checks(("gm", True)), {"gm"})
+    assert failed == lines and "remove the row" in failed[0]
+    lines, failed = proof.verdicts(checks(("gm", True)), {"speed"})
+    assert len(failed) == 1 and "does not make" in failed[0] and failed[0] == lines[-1]
 
 
 def test_pending_rows_of_the_kit(tmp_path):
@@ -311,3 +311,19 @@ def test_every_transistor_has_an_operating_point(sized):
     for name, record in found.items():
         if record is not None:
             assert record["gm"] == pytest.approx(record["gm_id"] * record["id"]) and record["id"] > 0, name
+
+
+def test_channel_prediction_without_its_inputs_fails():
+    from kutsizer.blocks import channel
+
+    kit = load_kit("sky130")
+    with pytest.raises(KitError, match="needs the csa sizes first"):
+        channel.size(kit, {}, {"shaper": {}})
+    with pytest.raises(KitError, match="no half-width finger count"):
+        channel.size(kit, {}, {"csa": {"half_width": {}}, "shaper": {}})
+
+
+def test_point_run_of_no_finger_fails(tmp_path):
+    with pytest.raises(ValueError, match="at least one finger, not 0"):
+        tables.simulate_points(load_kit("sky130"), "tt", "nmos", [{"l": 0.15, "vgs": 1, "vds": 1, "vsb": 0}],
+                               tmp_path, fingers=0)

@@ -92,6 +92,12 @@ class Network:
         self.capacitor(g, d, cgd)
         self.capacitor(g, b, cgb)
 
+    def table_transistor(self, pins, point, current, width, fingers):
+        """a transistor of this total width and finger count at a table point, carrying current (A)"""
+        cgs, cgd, cgg = (capacitance(point, key, width, fingers) for key in ("cgs", "cgd", "cgg"))
+        self.transistor(pins, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
+                        gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd, cgb=max(cgg - cgs - cgd, 0.0))
+
     def current_noise(self, a, b, density, name):
         self.noise.append((name, a, b, density))
 
@@ -146,18 +152,16 @@ CSA_NODES = ("in", "n1", "out", "n2")
 def csa_network(stage, feedback=True):
     """the csa around its operating point, from the stage record that csa_stage builds
 
-    Left out: the junction capacitances of drains and sources (not in the tables), the off reset
-    switch and its dummy, the parasitics of RF and CF, gate and induced gate noise, and the impedance
-    and noise of the bias lines, which are taken as ideal. Without feedback RF is left open, for the
-    charge gain that finite open-loop gain leaves.
+    Left out: the junction capacitances of drains and sources (the tables hold the drain's, which
+    the shaper network counts), the off reset switch and its dummy, the parasitics of RF and CF, gate
+    and induced gate noise, and the impedance and noise of the bias lines, which are taken as ideal.
+    Without feedback RF is left open, for the charge gain that finite open-loop gain leaves.
     """
     network = Network(CSA_NODES)
     for name, device in stage["devices"].items():
         pins, point, current, width = device["pins"], device["point"], device["current"], device["width"]
         check_point(name, point)
-        cgs, cgd, cgg = (capacitance(point, key, width, device["fingers"]) for key in ("cgs", "cgd", "cgg"))
-        network.transistor(pins, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
-                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd, cgb=max(cgg - cgs - cgd, 0.0))
+        network.table_transistor(pins, point, current, width, device["fingers"])
         network.current_noise(pins["d"], pins["s"], drain_noise(point, width, device["fref"]), name)
     network.capacitor("in", "avss", stage["cdet"])
     network.capacitor("in", "out", stage["cf"])

@@ -285,9 +285,7 @@ def small_signal(devices, members, rs, r2, c_load):
         fingers = devices[name]["nf"]
         width = devices[name]["w"] * fingers
         pins = NETWORK_PINS[name]
-        cgs, cgd, cgg = (capacitance(point, key, width, fingers) for key in ("cgs", "cgd", "cgg"))
-        network.transistor(pins, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
-                           gmb=point["gmb_id"] * current, cgs=cgs, cgd=cgd, cgb=max(cgg - cgs - cgd, 0.0))
+        network.table_transistor(pins, point, current, width, fingers)
         network.capacitor(pins["d"], pins["b"], junction(point, width, fingers))
     network.resistor("in", "avss", SOURCE_OHM)
     network.resistor("s1", "s2", rs)

@@ -49,9 +49,9 @@ pass uses the stand-ins ``[noise] shaper_noise_nv`` (10 nV/sqrt(Hz)) and ``shape
 
 The ``MSB`` noise enters ``n1`` and adds to the input device's, and the ``MSC`` noise reaches
 ``out`` through ``MCP``. The model leaves out the drain and source junction capacitances (the
-tables hold none), the off reset switch and its dummy, the parasitics of ``RF`` and ``CF``, gate
-noise, the impedance and noise of the bias lines, and the shaper's own corner spread of gain and
-time constant.
+tables hold the drain's since commit 80c77aa, and only the shaper network counts it), the off
+reset switch and its dummy, the parasitics of ``RF`` and ``CF``, gate noise, the impedance and
+noise of the bias lines, and the shaper's own corner spread of gain and time constant.
 
 The output noise density is integrated from 1 kHz to 10 GHz on a log grid of 40 points a decade.
 The detector current is a triangle of 0.2 ns rise and 1.3 ns fall drawn from ``in``, and the pulse
@@ -142,11 +142,14 @@ little from the joined ones (19.32 against 19.66 nV/sqrt(Hz) at tt on SKY130, 12
 
 The tau_s grid holds only time constants that the shaper can make. The drain and wiring
 capacitance on the shaper output sits behind its load resistor, which is larger on SKY130
-(14.4 kOhm against 8.6 kOhm), and sets its least time constant. The tables hold no drain junction
-capacitance, so the shaper sizing alone accepts time constants down to 0.75 ns on both kits (a
-hand run of ``shaper.size`` at commit d024824 on the sizes of its CI run), while the schematic
-shaper in ngspice already reads a -3 dB frequency 24 % under the prediction at 1.25 ns on SG13G2
-(see the shaping amplifier document).
+(14.4 kOhm against 8.6 kOhm), and sets its least time constant. At commit d024824 the tables held
+no drain junction capacitance, and the shaper sizing alone accepted time constants down to 0.75 ns
+on both kits (a hand run of ``shaper.size`` on the sizes of that commit's CI run), while the
+schematic shaper in ngspice read a -3 dB frequency 24 % under the prediction at 1.25 ns on SG13G2.
+Since commit 80c77aa the shaper's one-pole estimate counts the drain junction, and the SG13G2
+estimate still reads 28 % over ngspice (161.1 against 125.4 MHz, CI run of commit ed042c0),
+because it leaves out the feedback through ``ref`` (see the shaping amplifier document). The
+least time constant was not sought again on that estimate.
 
 The peaking limit is a design choice. The reset starts about 1 ns after the threshold crossing,
 which a 6 fC pulse reaches well before its peak. With the least time constants of the grid, a

@@ -326,10 +326,10 @@ models were loaded as signoff loads them, with the passive corner sections. The 
      - 9.7
 
 The gain lies 1 to 2 % below the prediction. The corner frequency lies 7 to 13 % below it,
-because the tables hold no drain junction capacitance and the prediction leaves out the wiring on
-``d1`` and on the sources. The extracted baselines lie within 0.6 mV of the prediction, while
-the schematic CSA with the schematic shaper gave -7.5 mV at SKY130 slow_hot and 3.2 mV at fast_cold,
-against -1.8 mV and -3.2 mV predicted. The SKY130 noise in ngspice leaves out Rs and R2 (see below),
+because the tables of that commit held no drain junction capacitance and the prediction left out
+the wiring on ``d1`` and on the sources. The extracted baselines lie within 0.6 mV of the
+prediction, while the schematic CSA with the schematic shaper gave -7.5 mV at SKY130 slow_hot and
+3.2 mV at fast_cold, against -1.8 mV and -3.2 mV predicted. The SKY130 noise in ngspice leaves out Rs and R2 (see below),
 and lies within 4 % of the prediction without them. On SG13G2 it lies within 2 % of the whole
 prediction.
 

@@ -7,6 +7,9 @@ from conftest import FIGURES, SIZED_LENGTHS, listed_misses
 
 LIMITS = {"id": 0.02, "gm": 0.02, "cgg": 0.05, "cdd": 0.05}
 COUNT = 20
+# the curves reach nine in ten draws or more (the sky130 pmos at tt the fewest), so the cap only runs out
+# on a table that has lost part of its range
+DRAWS = 5 * COUNT
 SEEDS = {("sky130", "nmos"): 130, ("sky130", "pmos"): 131, ("sg13g2", "nmos"): 1320, ("sg13g2", "pmos"): 1321}
 
 
@@ -18,20 +21,22 @@ def bias_points(kit, kind):
              "vds": float(rng.uniform(0.15, min(1.6, vdd))), "vsb": 0.0} for _ in range(COUNT)]
 
 
-def gm_id_points(table, kit, kind):
+def gm_id_points(table, vdd, lengths, seed, draws=DRAWS):
     """random gm/ID of 5 to 20 at random L and VDS, each where the curve reaches it"""
-    vdd = float(kit.corner("tt")["vdd"])
-    rng = np.random.default_rng(SEEDS[(kit.name, kind)] + 7)
+    rng = np.random.default_rng(seed)
     points = []
-    while len(points) < COUNT:
-        length = float(rng.choice(SIZED_LENGTHS[kit.name]))
+    for _ in range(draws):
+        length = float(rng.choice(lengths))
         vds = float(rng.uniform(0.15, min(1.6, vdd)))
         gm_id = float(rng.uniform(5.0, 20.0))
         low, high = table.gm_id_span(l=length, vds=vds)
         if low <= gm_id <= high:
             point = table.lookup(gm_id=gm_id, l=length, vds=vds)
             points.append(({"l": length, "vgs": point["vgs"], "vds": vds, "vsb": 0.0}, point))
-    return points
+        if len(points) == COUNT:
+            return points
+    raise AssertionError(f"only {len(points)} of {COUNT} gm/ID points lie where the curves reach them after "
+                         f"{draws} draws")
 
 
 def errors(predicted, simulated):
@@ -78,7 +83,8 @@ def test_random_bias_points_match_ngspice(sized_kit, kind, tmp_path):
 @pytest.mark.parametrize("kind", tables.KINDS)
 def test_random_gm_id_points_match_ngspice(sized_kit, kind, tmp_path):
     table = tables.load_table(sized_kit, kind, "tt")
-    drawn = gm_id_points(table, sized_kit, kind)
+    drawn = gm_id_points(table, float(sized_kit.corner("tt")["vdd"]), SIZED_LENGTHS[sized_kit.name],
+                         SEEDS[(sized_kit.name, kind)] + 7)
     simulated = tables.simulate_points(sized_kit, "tt", kind, [bias for bias, _ in drawn], tmp_path)
     judge(f"table_{sized_kit.name}_{kind}_gmid", sized_kit, kind,
           [(bias, point, result) for (bias, point), result in zip(drawn, simulated)])
@@ -93,6 +99,33 @@ def made_up(id_error=0.0, gm_error=0.0, cgg_error=0.0, cdd_error=0.0):
 
 class MadeUpKit:
     name = "nokit"
+
+
+class LateTable:
+    """a table whose curves reach every gm/ID from the given call of gm_id_span on, and none before"""
+
+    def __init__(self, first):
+        self.first = first
+        self.calls = 0
+
+    def gm_id_span(self, l, vds):
+        self.calls += 1
+        return (0.0, 100.0) if self.calls >= self.first else (0.0, 0.0)
+
+    def lookup(self, gm_id, l, vds):
+        return {"vgs": 0.5, "gm_id": gm_id}
+
+
+@pytest.mark.parametrize("first, found", [(DRAWS - COUNT + 1, True), (DRAWS - COUNT + 2, False)])
+def test_gm_id_draws_stop_at_the_cap(first, found):
+    table = LateTable(first)
+    if found:
+        assert len(gm_id_points(table, 1.8, [0.15, 1.0], 1)) == COUNT and table.calls == DRAWS
+        return
+    with pytest.raises(AssertionError, match=f"only {COUNT - 1} of {COUNT} gm/ID points lie where the curves reach "
+                                             f"them after {DRAWS} draws"):
+        gm_id_points(table, 1.8, [0.15, 1.0], 1)
+    assert table.calls == DRAWS
 
 
 @pytest.mark.parametrize("errors_", [{"id_error": 0.0201}, {"id_error": -0.0201}, {"gm_error": 0.0201},

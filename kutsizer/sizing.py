@@ -1,36 +1,13 @@
 import json
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 
+from kutsizer.design import GM_ID_GREATEST, GM_ID_LEAST, read_design
 from kutsizer.kit import KitError, build_dir
 from kutsizer.tables import load_table
 
-DESIGN_FILE = Path("design") / "channel.toml"
-GM_ID_SCAN = np.arange(4.0, 26.01, 0.25)
-
-
-def read_design(kit, file=None):
-    """the design choices, with the kit's own values from [kits.NAME] over the common ones"""
-    file = Path(file) if file else kit.root / DESIGN_FILE
-    if not file.is_file():
-        raise KitError(f"design file {file} is missing")
-    try:
-        with open(file, "rb") as handle:
-            design = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"design file {file} is not valid TOML: {error}") from None
-    own = design.pop("kits", {}).get(kit.name, {})
-    for section, values in own.items():
-        if section not in design or not isinstance(values, dict):
-            raise KitError(f"design file {file}: [kits.{kit.name}.{section}] overrides no common section")
-        unknown = set(values) - set(design[section])
-        if unknown:
-            raise KitError(f"design file {file}: [kits.{kit.name}.{section}] sets unknown keys {sorted(unknown)}")
-        design[section] = {**design[section], **values}
-    return design
+GM_ID_SCAN = np.arange(GM_ID_LEAST, GM_ID_GREATEST + 0.01, 0.25)
 
 
 def mim_side(mim, farad):

@@ -221,27 +221,6 @@ def test_slow_hot_headroom_against_ngspice(sized_kit, sized, tmp_path):
         assert value == pytest.approx(room["vds"][name], abs=0.035), name
 
 
-def test_kit_values_override_common_ones(tmp_path):
-    kit = project_copy(tmp_path)
-    file = tmp_path / "design" / "channel.toml"
-    file.write_text("[csa]\ninput_length = 0.15\ninput_vds = 0.25\n"
-                    "[kits.sky130.csa]\ninput_length = 0.18\n[kits.nokit.csa]\ninput_length = 1.0\n")
-    design = sizing.read_design(kit)
-    assert design["csa"] == {"input_length": 0.18, "input_vds": 0.25}
-    assert "kits" not in design
-
-
-@pytest.mark.parametrize("text, message", [
-    ("[csa]\ninput_length = 0.15\n[kits.sky130.csa]\ninput_lenght = 0.18\n", "unknown keys"),
-    ("[csa]\ninput_length = 0.15\n[kits.sky130.shaper]\ngain = 4\n", "overrides no common section"),
-])
-def test_bad_kit_override_fails(tmp_path, text, message):
-    kit = project_copy(tmp_path)
-    (tmp_path / "design" / "channel.toml").write_text(text)
-    with pytest.raises(KitError, match=message):
-        sizing.read_design(kit)
-
-
 def test_mim_side_with_perimeter_against_hand_calculation():
     # 1.5 fF/um2 and 0.04 fF/um: 500 fF gives s = (-0.16 + sqrt(0.16^2 + 4 * 1.5 * 500)) / 3 = 18.204 um
     mim = {"density_ff_um2": 1.5, "perimeter_ff_um": 0.04, "min_side": 1.14, "size_step": 0.05}

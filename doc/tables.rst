@@ -194,6 +194,15 @@ the width and finger count. The SKY130 cards get none from the instance, yet ``c
 tables built at commit 80c77aa), and the sizing counts that part in the same way. On SG13G2 it is
 0.30 to 0.33 fF/um at VGS 0.6 V and L 0.25 um.
 
+Below saturation the long devices of both kits give a ``cdd_w`` under ``cgd_w``. In the tt tables
+built by ``make`` at commit bce2fb9 this happens at L 0.5 and 1 um on SG13G2 (by up to 20 % of
+``cgd_w``) and at L 1 um on SKY130 (by up to 4.5 %), almost all at a VDS under VGS less the
+threshold. There the models' charge partition, not a junction, sets the difference, so
+``sizing.junction`` refuses a point whose ``cdd_w`` lies more than 1 % of ``cgd_w`` under it and
+counts no junction for a smaller shortfall. A sizing of the design file's values on those tables,
+with every call of ``sizing.junction`` logged by a script outside the repository, met no such point.
+The least junction of its 156 calls was 48 % of ``cgd_w`` on both kits.
+
 The gate capacitances of a multi-finger SG13G2 device do not scale with its fingers. The gate-drain
 capacitance of the shaper's pmos ``M2`` (L 0.25 um) reads 1.94 fF for one 4 um finger, 3.47 fF for
 two and 29.6 fF for 19 (hand runs of ngspice decks outside the repository, at the bias of the

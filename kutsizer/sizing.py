@@ -9,6 +9,10 @@ from kutsizer.tables import load_table
 
 GM_ID_SCAN = np.arange(GM_ID_LEAST, GM_ID_GREATEST + 0.01, 0.25)
 
+# cdd under cgd by up to this share of cgd counts as no junction, because the blend of neighbouring
+# table points can set the two a little apart where the junction is small
+JUNCTION_TOLERANCE = 0.01
+
 
 def mim_side(mim, farad):
     """side of a square mim of this capacitance, on the kit's size step"""
@@ -76,11 +80,18 @@ def junction(point, width, fingers):
     """drain junction capacitance of a device of this total width and finger count
 
     The table's unit device has one finger and a drain of its own. Fingers share their drains in
-    pairs, so a device of n fingers has ceil(n/2) drains.
+    pairs, so a device of n fingers has ceil(n/2) drains. A point whose cdd lies clearly under its cgd
+    is refused. The long devices of both kits show this below saturation, where the models' charge
+    partition, not a junction, sets cdd - cgd.
     """
     if fingers < 1 or width <= 0:
         raise ValueError(f"no junction of {fingers} fingers and {width} um")
-    return max(point["cdd_w"] - point["cgd_w"], 0.0) * width * math.ceil(fingers / 2) / fingers
+    cdd, cgd = float(point["cdd_w"]), float(point["cgd_w"])
+    if cdd - cgd < -JUNCTION_TOLERANCE * abs(cgd):
+        where = f" at vgs {point['vgs']:.3f} V" if "vgs" in point else ""
+        raise ValueError(f"the table point{where} gives cdd {cdd * 1e15:.4g} fF/um under cgd {cgd * 1e15:.4g} fF/um, "
+                         f"which leaves no drain junction")
+    return max(cdd - cgd, 0.0) * width * math.ceil(fingers / 2) / fingers
 
 
 def corner_tables(kit, corner):

@@ -6,6 +6,7 @@ import pytest
 
 from kutsizer import design, sizing
 from kutsizer.kit import KitError
+from kutsizer.sizing import junction
 
 from conftest import ROOT, project_copy
 
@@ -272,3 +273,20 @@ def test_relation_just_broken_fails(tmp_path, section, key, value, message):
 ])
 def test_relation_at_its_end_passes(tmp_path, section, key, value):
     assert sizing.read_design(written(tmp_path, setter(section, key, value)))[section][key] == value
+
+
+# the drain junction
+
+def test_junction_just_under_the_tolerance():
+    cgd = 0.3e-15
+    inside = {"cdd_w": cgd * (1 - 0.0099), "cgd_w": cgd}
+    assert junction(inside, 4.0, 1) == 0.0
+    past = {"cdd_w": cgd * (1 - 0.0101), "cgd_w": cgd, "vgs": 0.9}
+    with pytest.raises(ValueError, match=r"the table point at vgs 0.900 V gives cdd 0.297 fF/um under cgd 0.3 fF/um, "
+                                         r"which leaves no drain junction"):
+        junction(past, 4.0, 1)
+
+
+def test_junction_far_under_cgd_fails():
+    with pytest.raises(ValueError, match="which leaves no drain junction"):
+        junction({"cdd_w": 0.2e-15, "cgd_w": 0.3e-15}, 4.0, 1)

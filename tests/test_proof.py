@@ -67,7 +67,6 @@ def test_junction_shares_drains():
     point = {"cdd_w": 0.9e-15, "cgd_w": 0.3e-15}
     assert junction(point, 4.0, 1) == pytest.approx(2.4e-15)
     assert junction(point, 76.0, 19) == pytest.approx(0.6e-15 * 76 * 10 / 19)
-    assert junction({"cdd_w": 0.2e-15, "cgd_w": 0.3e-15}, 4.0, 1) == 0.0
     with pytest.raises(ValueError, match="no junction of 0 fingers"):
         junction(point, 4.0, 0)
 

@@ -3,11 +3,12 @@ import math
 
 import numpy as np
 
-from kutsizer.design import GM_ID_GREATEST, GM_ID_LEAST, read_design
+from kutsizer.design import GM_ID_GREATEST, GM_ID_LEAST, first_change, read_design, shown_path, shown_value
 from kutsizer.kit import KitError, build_dir
 from kutsizer.tables import load_table
 
 GM_ID_SCAN = np.arange(GM_ID_LEAST, GM_ID_GREATEST + 0.01, 0.25)
+OUTPUTS = ("sizes.json", "sizing.md")
 
 # cdd under cgd by up to this share of cgd counts as no junction, because the blend of neighbouring
 # table points can set the two a little apart where the junction is small
@@ -125,16 +126,21 @@ def check_headroom(rooms):
     return corner, name, value
 
 
-def run(kit, registry, design_file=None):
-    """sizes every block of the registry that has a sizing step, into sizes.json and sizing.md"""
-    design = read_design(kit, design_file)
-    sizes = {"kit": kit.name}
+def run(kit, registry):
+    """every block of the registry that has a sizing step, into sizes.json and sizing.md"""
+    folder = build_dir(kit)
+
+    # a failed sizing leaves no sizes for the later steps to take
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+
+    design = read_design(kit)
+    sizes = {"kit": kit.name, "design": design}
     reports = []
     for block in registry.values():
         if block.size:
             sizes[block.name] = block.size(kit, design, sizes)
             reports.append(block.report(kit, sizes[block.name]))
-    folder = build_dir(kit)
     (folder / "sizes.json").write_text(json.dumps(sizes, indent=1, default=float) + "\n")
     (folder / "sizing.md").write_text("\n".join(reports))
     print(f"size: wrote {folder}/sizes.json and sizing.md")
@@ -142,10 +148,29 @@ def run(kit, registry, design_file=None):
 
 
 def read_sizes(kit):
+    """the sizes of the kit, refused when the design file no longer gives the inputs they were made from"""
     file = build_dir(kit) / "sizes.json"
+    shown = shown_path(file)
+    again = f"run kutsizer size --kit {kit.name} again"
     if not file.is_file():
-        raise KitError(f"{file} is missing: run kutsizer size --kit {kit.name} first")
+        raise KitError(f"{shown} is missing: run kutsizer size --kit {kit.name} first")
     try:
-        return json.loads(file.read_text())
+        sizes = json.loads(file.read_text())
     except json.JSONDecodeError as error:
-        raise KitError(f"{file} is not valid JSON: {error}") from None
+        raise KitError(f"{shown} is not valid JSON: {error}") from None
+    made = sizes.get("design") if isinstance(sizes, dict) else None
+    if not isinstance(made, dict) or not all(isinstance(section, dict) for section in made.values()):
+        raise KitError(f"{shown} records no design inputs: {again}")
+
+    change = first_change(made, read_design(kit))
+    if change is None:
+        return sizes
+    section, key, before, after = change
+    if before is None:
+        raise KitError(f"{shown}: the sizes were made without [{section}] {key}, which the design file now gives "
+                       f"as {shown_value(after)}: {again}")
+    if after is None:
+        raise KitError(f"{shown}: the sizes were made with [{section}] {key} = {shown_value(before)}, which the "
+                       f"design file no longer gives: {again}")
+    raise KitError(f"{shown}: the sizes were made with [{section}] {key} = {shown_value(before)}, the design file "
+                   f"now gives {shown_value(after)}: {again}")

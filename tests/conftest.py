@@ -13,8 +13,12 @@ CASES = Path(__file__).parent / "cases"
 
 
 def case_sizes(kit_name):
-    """the sizes of every block's case for the kit, as one sizes.json holds them"""
-    sizes = {"kit": kit_name}
+    """the sizes of every block's case for the kit, as one sizes.json holds them
+
+    The cases record no design inputs, so they take those of the project's design file, which every
+    project copy carries.
+    """
+    sizes = {"kit": kit_name, "design": sizing.read_design(load_kit(kit_name, root=ROOT))}
     for path in sorted(CASES.glob(f"*_sizes_{kit_name}.json")):
         sizes.update(json.loads(path.read_text()))
     return sizes

@@ -1,14 +1,17 @@
 import json
 import math
+import re
 import tomllib
 
 import pytest
 
-from kutsizer import design, sizing
-from kutsizer.kit import KitError
+from kutsizer import cli, design, proof, sizing, views
+from kutsizer.blocks import REGISTRY
+from kutsizer.kit import KitError, build_dir
+from kutsizer.layout import cells
 from kutsizer.sizing import junction
 
-from conftest import ROOT, project_copy
+from conftest import ROOT, case_sizes, project_copy
 
 KITS = ["sky130", "sg13g2"]
 
@@ -290,3 +293,88 @@ def test_junction_just_under_the_tolerance():
 def test_junction_far_under_cgd_fails():
     with pytest.raises(ValueError, match="which leaves no drain junction"):
         junction({"cdd_w": 0.2e-15, "cgd_w": 0.3e-15}, 4.0, 1)
+
+
+# sizes made from another design file
+
+@pytest.fixture
+def stale(tmp_path):
+    """a project copy whose sizes were made at 5 pF, and whose design file now gives 10 pF"""
+    kit = project_copy(tmp_path)
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes(kit.name)))
+    file = tmp_path / "design" / "channel.toml"
+    file.write_text(file.read_text().replace("capacitance_pf = 5.0", "capacitance_pf = 10.0", 1))
+    return kit
+
+
+STALE = (r"sizes.json: the sizes were made with \[detector\] capacitance_pf = 5.0, the design file now gives 10.0: "
+         r"run kutsizer size --kit sky130 again")
+
+
+@pytest.mark.parametrize("step", [
+    lambda kit: views.run(kit, REGISTRY),
+    lambda kit: cells.run(kit, REGISTRY),
+    lambda kit: proof.run(kit, REGISTRY),
+], ids=["views", "layout", "proof"])
+def test_stale_sizes_are_refused(stale, step):
+    with pytest.raises(KitError, match=STALE):
+        step(stale)
+    assert not (build_dir(stale) / "views").exists() and not (build_dir(stale) / "gds").exists()
+
+
+@pytest.mark.parametrize("command", ["views", "layout", "proof"])
+def test_command_line_refuses_stale_sizes(stale, command, monkeypatch, capsys):
+    monkeypatch.chdir(stale.root)
+    assert cli.main([command, "--kit", "sky130"]) == 1
+    error = capsys.readouterr().err
+    assert re.search(STALE, error) and "Traceback" not in error
+
+
+def test_changed_override_is_named_by_its_section(tmp_path):
+    kit = project_copy(tmp_path)
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes(kit.name)))
+    file = tmp_path / "design" / "channel.toml"
+    file.write_text(file.read_text().replace("vref = 0.79", "vref = 0.8", 1))
+    with pytest.raises(KitError, match=r"made with \[shaper\] vref = 0.79, the design file now gives 0.8"):
+        sizing.read_sizes(kit)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda sizes: sizes.pop("design"), "records no design inputs: run kutsizer size --kit sky130 again"),
+    (lambda sizes: sizes.update(design=[1, 2]), "records no design inputs"),
+    (lambda sizes: sizes["design"].update(detector=5.0), "records no design inputs"),
+    (lambda sizes: sizes["design"]["detector"].pop("leakage_na"),
+     r"made without \[detector\] leakage_na, which the design file now gives as 1.0"),
+    (lambda sizes: sizes["design"]["detector"].update(area_mm2=1.0),
+     r"made with \[detector\] area_mm2 = 1.0, which the design file no longer gives"),
+    (lambda sizes: sizes["design"].pop("review"), r"made without \[review\] rate_start"),
+])
+def test_sizes_with_a_bad_record_are_refused(tmp_path, spoil, message):
+    kit = project_copy(tmp_path)
+    sizes = case_sizes(kit.name)
+    spoil(sizes)
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(sizes))
+    with pytest.raises(KitError, match=message):
+        sizing.read_sizes(kit)
+
+
+def test_sizes_of_the_present_design_are_read(tmp_path):
+    kit = project_copy(tmp_path)
+    (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes(kit.name)))
+    assert sizing.read_sizes(kit)["design"]["detector"]["capacitance_pf"] == 5.0
+
+
+@pytest.mark.parametrize("spoil, error, message", [
+    (lambda tmp_path: None, ValueError, "no table .*nmos_tt.npz"),
+    (lambda tmp_path: (tmp_path / "design" / "channel.toml").write_text(
+        (tmp_path / "design" / "channel.toml").read_text().replace("capacitance_pf = 5.0", "capacitance_pf = -1")),
+     KitError, r"\[detector\] capacitance_pf = -1 must be at least 1"),
+], ids=["missing_tables", "bad_design"])
+def test_failed_size_leaves_no_sizes(tmp_path, spoil, error, message):
+    kit = project_copy(tmp_path)
+    for name in ("sizes.json", "sizing.md"):
+        (build_dir(kit) / name).write_text("from an earlier run\n")
+    spoil(tmp_path)
+    with pytest.raises(error, match=message):
+        sizing.run(kit, REGISTRY)
+    assert not (build_dir(kit) / "sizes.json").exists() and not (build_dir(kit) / "sizing.md").exists()

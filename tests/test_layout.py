@@ -12,7 +12,7 @@ from kutsizer.layout import cells
 from kutsizer.layout.place import TRACK, RoutingError, Spacing, route_channel
 from kutsizer.layout.primitives import Canvas, isolated_well, mim_cap, mos, poly_resistor, ring, tap
 
-from conftest import case_sizes
+from conftest import case_sizes, project_copy
 
 CASES = Path(__file__).parent / "cases"
 KITS = ["sky130", "sg13g2"]
@@ -20,7 +20,7 @@ KITS = ["sky130", "sg13g2"]
 
 @pytest.fixture(params=KITS)
 def kit(request, tmp_path):
-    return load_kit(request.param, root=tmp_path)
+    return project_copy(tmp_path, request.param)
 
 
 @pytest.fixture

@@ -24,6 +24,8 @@ The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 | half-width copy | `make half-KIT` | `build/KIT/half_width/`, a copy sized and netlisted with the `half_input_width` fault patch |
 | proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth and half-width SNR against ngspice |
 
+The size step reads `design/channel.toml` with the kit's own `[kits.KIT.SECTION]` values over the common ones. Every key is checked for its type and range when it is read, and a missing, unknown or bad one stops the step with the file, section and key named. The ranges and their reasons are kept in one table, `DESIGN_KEYS` of `kutsizer/design.py`. The size step removes `sizes.json` and `sizing.md` before it starts, so a failed sizing leaves none, and it records the design inputs in `sizes.json`. The views, layout and proof steps refuse sizes made from other inputs than the design file gives now and name the first key that differs.
+
 `make rebuild-KIT` runs the size, views and layout steps on the tables that are already built. The `half_input_width` fault in the sign-off configurations uses it.
 
 ## Tools
@@ -37,6 +39,7 @@ The project needs these tools on PATH, as the machine image provides them: ngspi
 | path | contents |
 |---|---|
 | `kutsizer/` | the package: kits, tables, generic sizing helpers, views, command line |
+| `kutsizer/design.py` | the keys of the design file with their types and ranges, and the reader that checks them |
 | `kutsizer/noise.py` | the small-signal noise and pulse model of the CSA and shaper |
 | `kutsizer/benches.py` | the testbench writer (the noise bench) |
 | `kutsizer/proof.py` | the proof: the schematic channel in ngspice against the sizing report |

@@ -1,36 +1,18 @@
 import json
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 
+from kutsizer.design import GM_ID_GREATEST, GM_ID_LEAST, first_change, read_design, shown_path, shown_value
 from kutsizer.kit import KitError, build_dir
 from kutsizer.tables import load_table
 
-DESIGN_FILE = Path("design") / "channel.toml"
-GM_ID_SCAN = np.arange(4.0, 26.01, 0.25)
+GM_ID_SCAN = np.arange(GM_ID_LEAST, GM_ID_GREATEST + 0.01, 0.25)
+OUTPUTS = ("sizes.json", "sizing.md")
 
-
-def read_design(kit, file=None):
-    """the design choices, with the kit's own values from [kits.NAME] over the common ones"""
-    file = Path(file) if file else kit.root / DESIGN_FILE
-    if not file.is_file():
-        raise KitError(f"design file {file} is missing")
-    try:
-        with open(file, "rb") as handle:
-            design = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"design file {file} is not valid TOML: {error}") from None
-    own = design.pop("kits", {}).get(kit.name, {})
-    for section, values in own.items():
-        if section not in design or not isinstance(values, dict):
-            raise KitError(f"design file {file}: [kits.{kit.name}.{section}] overrides no common section")
-        unknown = set(values) - set(design[section])
-        if unknown:
-            raise KitError(f"design file {file}: [kits.{kit.name}.{section}] sets unknown keys {sorted(unknown)}")
-        design[section] = {**design[section], **values}
-    return design
+# cdd under cgd by up to this share of cgd counts as no junction, because the blend of neighbouring
+# table points can set the two a little apart where the junction is small
+JUNCTION_TOLERANCE = 0.01
 
 
 def mim_side(mim, farad):
@@ -99,11 +81,18 @@ def junction(point, width, fingers):
     """drain junction capacitance of a device of this total width and finger count
 
     The table's unit device has one finger and a drain of its own. Fingers share their drains in
-    pairs, so a device of n fingers has ceil(n/2) drains.
+    pairs, so a device of n fingers has ceil(n/2) drains. A point whose cdd lies clearly under its cgd
+    is refused. The long devices of both kits show this below saturation, where the models' charge
+    partition, not a junction, sets cdd - cgd.
     """
     if fingers < 1 or width <= 0:
         raise ValueError(f"no junction of {fingers} fingers and {width} um")
-    return max(point["cdd_w"] - point["cgd_w"], 0.0) * width * math.ceil(fingers / 2) / fingers
+    cdd, cgd = float(point["cdd_w"]), float(point["cgd_w"])
+    if cdd - cgd < -JUNCTION_TOLERANCE * abs(cgd):
+        where = f" at vgs {point['vgs']:.3f} V" if "vgs" in point else ""
+        raise ValueError(f"the table point{where} gives cdd {cdd * 1e15:.4g} fF/um under cgd {cgd * 1e15:.4g} fF/um, "
+                         f"which leaves no drain junction")
+    return max(cdd - cgd, 0.0) * width * math.ceil(fingers / 2) / fingers
 
 
 def corner_tables(kit, corner):
@@ -137,16 +126,21 @@ def check_headroom(rooms):
     return corner, name, value
 
 
-def run(kit, registry, design_file=None):
-    """sizes every block of the registry that has a sizing step, into sizes.json and sizing.md"""
-    design = read_design(kit, design_file)
-    sizes = {"kit": kit.name}
+def run(kit, registry):
+    """every block of the registry that has a sizing step, into sizes.json and sizing.md"""
+    folder = build_dir(kit)
+
+    # a failed sizing leaves no sizes for the later steps to take
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+
+    design = read_design(kit)
+    sizes = {"kit": kit.name, "design": design}
     reports = []
     for block in registry.values():
         if block.size:
             sizes[block.name] = block.size(kit, design, sizes)
             reports.append(block.report(kit, sizes[block.name]))
-    folder = build_dir(kit)
     (folder / "sizes.json").write_text(json.dumps(sizes, indent=1, default=float) + "\n")
     (folder / "sizing.md").write_text("\n".join(reports))
     print(f"size: wrote {folder}/sizes.json and sizing.md")
@@ -154,10 +148,29 @@ def run(kit, registry, design_file=None):
 
 
 def read_sizes(kit):
+    """the sizes of the kit, refused when the design file no longer gives the inputs they were made from"""
     file = build_dir(kit) / "sizes.json"
+    shown = shown_path(file)
+    again = f"run kutsizer size --kit {kit.name} again"
     if not file.is_file():
-        raise KitError(f"{file} is missing: run kutsizer size --kit {kit.name} first")
+        raise KitError(f"{shown} is missing: run kutsizer size --kit {kit.name} first")
     try:
-        return json.loads(file.read_text())
+        sizes = json.loads(file.read_text())
     except json.JSONDecodeError as error:
-        raise KitError(f"{file} is not valid JSON: {error}") from None
+        raise KitError(f"{shown} is not valid JSON: {error}") from None
+    made = sizes.get("design") if isinstance(sizes, dict) else None
+    if not isinstance(made, dict) or not all(isinstance(section, dict) for section in made.values()):
+        raise KitError(f"{shown} records no design inputs: {again}")
+
+    change = first_change(made, read_design(kit))
+    if change is None:
+        return sizes
+    section, key, before, after = change
+    if before is None:
+        raise KitError(f"{shown}: the sizes were made without [{section}] {key}, which the design file now gives "
+                       f"as {shown_value(after)}: {again}")
+    if after is None:
+        raise KitError(f"{shown}: the sizes were made with [{section}] {key} = {shown_value(before)}, which the "
+                       f"design file no longer gives: {again}")
+    raise KitError(f"{shown}: the sizes were made with [{section}] {key} = {shown_value(before)}, the design file "
+                   f"now gives {shown_value(after)}: {again}")

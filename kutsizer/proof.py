@@ -6,7 +6,7 @@ import numpy as np
 
 from kutsizer import benches, noise
 from kutsizer.circuit import POLARITY, Instance
-from kutsizer.kit import KitError, build_dir
+from kutsizer.kit import KitError, build_dir, load_kit
 from kutsizer.sizing import read_design, read_sizes
 from kutsizer.spice import SpiceError, run_ngspice
 from kutsizer.tables import pick, read_wrdata, setting
@@ -14,14 +14,13 @@ from kutsizer.views import sizes as instance_sizes
 
 CORNER = "tt"
 
-# the limits of the proof, as fractions of the simulated figure
+# limits as fractions of the simulated figure
 LIMITS = {"gm": 0.05, "noise": 0.10, "bandwidth": 0.15, "half_width": 0.10}
 
-# the band of the noise integral and the ac grid, as the model takes them
+# band and grid of the noise model
 GRID = f"dec {noise.POINTS_PER_DECADE} {noise.NOISE_LOW:g} {noise.NOISE_HIGH:g}"
 RUN_NS = 60.0
 DONE = "kutsizer proof done"
-
 
 class ProofError(ValueError):
     pass
@@ -58,6 +57,49 @@ def predictions(sizes, devices):
     return found
 
 
+# inputs
+
+def channel_prediction(sizes, whose, needed, hint):
+    """the channel entry's predicted figures, with every part in needed"""
+    predicted = (sizes.get("channel") or {}).get("predicted")
+    if not isinstance(predicted, dict):
+        raise KitError(f"{whose} hold no channel prediction: {hint}")
+    missing = [part for part in needed if part not in predicted]
+    if missing:
+        raise KitError(f"{whose} hold no {missing[0]} part of the channel prediction: {hint}")
+    return predicted
+
+
+def channel_netlist(kit, hint):
+    path = kit.root / "build" / kit.name / "views" / "channel.spice"
+    if not path.is_file():
+        raise KitError(f"{path} is missing: {hint}")
+    return path
+
+
+def half_width_copy(kit, root=None):
+    """the copy's kit, rooted in the copy, with its sizes and netlist"""
+    root = Path(root) if root else kit.root / "build" / kit.name / "half_width"
+    hint = f"make half-{kit.name} builds the half-width copy"
+    sizes_file = root / "build" / kit.name / "sizes.json"
+    if not sizes_file.is_file():
+        raise KitError(f"{sizes_file} is missing: {hint}")
+    copy = load_kit(kit.name, root=root)
+    netlist = channel_netlist(copy, hint)
+    return copy, read_sizes(copy), netlist
+
+
+def check_fingers(copy_sizes, expected):
+    """the copy's input fingers against the main sizing's half-width count"""
+    try:
+        fingers = int(copy_sizes["csa"]["devices"]["MIN"]["nf"])
+    except (KeyError, TypeError, ValueError):
+        raise KitError("the half-width copy's sizes give no input finger count (csa MIN nf)") from None
+    if fingers != int(expected):
+        raise ProofError(f"the half-width copy has {fingers} input fingers, the prediction {int(expected)}")
+    return fingers
+
+
 # decks
 
 def stimulus(kit, design, sizes, channel):
@@ -91,6 +133,7 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
     quiet = benches.quiet_resistors(kit, channel, "xdut", {net: net for net in channel.port_names()})
     for name, plus, minus, ohms in quiet:
         lines += benches.noise_injection(name, plus, minus, ohms)
+
     probe, csa_out = f"v({benches.PROBE})", "v(xdut.csa_out)"
 
     # source stepping alone (gminsteps=0) lands the sky130 schematic in a state with the shaper's
@@ -136,10 +179,11 @@ def device_deck(kit, devices, voltages):
             f"vb{n} b{n} 0 dc {voltages[nodes['b']]:.9g}",
             f"x{n} d{n} g{n} s{n} b{n} {kit.device(device.kind)['model']} {parameters}",
         ]
-    freq = float(setting(kit, "table_ac_freq"))
+    frequency = float(setting(kit, "table_ac_freq"))
     currents = " ".join(f"i(vd{n})" for n in range(len(devices)))
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "op", f"wrdata devices_op.dat {currents}",
-              f"ac lin 1 {freq:g} {freq:g}", f"wrdata devices_ac.dat {currents}", f"echo {DONE}", ".endc", ".end"]
+              f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata devices_ac.dat {currents}", f"echo {DONE}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -151,7 +195,7 @@ def finished(text, folder):
 
 
 def printed(text, name):
-    """the value of a 'name = number' line that ngspice printed, exactly once"""
+    """the value of a 'name = number' line that ngspice printed exactly once"""
     found = []
     for line in text.splitlines():
         parts = line.split("=")
@@ -167,6 +211,15 @@ def printed(text, name):
     return found[0]
 
 
+def pulse_and_noise(text, folder):
+    """(rms noise in V, peak in V) that the channel run printed"""
+    rms = printed(text, "onoise_total")
+    amplitude = printed(text, "amplitude")
+    if not rms > 0 or not amplitude > 0:
+        raise ProofError(f"{folder}: no usable noise ({rms:g} V) or pulse ({amplitude:g} V)")
+    return rms, amplitude
+
+
 def node_voltages(path, nodes):
     header, data = read_wrdata(path)
     if len(data) != 1:
@@ -174,7 +227,7 @@ def node_voltages(path, nodes):
     return {node: float(pick(header, data, f"v({node})", path)[0][0]) for node in nodes}
 
 
-# widest excursion of a node past the rails, and of the shaper output from vref, at a working point
+# widest excursion of a node past the rails at a working point
 RAIL_LIMIT = 0.1
 
 
@@ -189,17 +242,17 @@ def check_operating_point(voltages, vdd, vref, baseline):
 
 
 def ac_response(path):
-    """frequencies, csa transimpedance and shaper gain from the ac run"""
+    """frequencies, csa transimpedance and shaper gain"""
     header, data = read_wrdata(path)
-    freqs = data[:, 0]
+    frequencies = data[:, 0]
     parts = {}
     for name in ("v(xdut.csa_out)", f"v({benches.PROBE})"):
-        real, imag = pick(header, data, name, path, parts=2)
-        parts[name] = real + 1j * imag
+        real, imaginary = pick(header, data, name, path, parts=2)
+        parts[name] = real + 1j * imaginary
     csa = parts["v(xdut.csa_out)"]
     if np.any(np.abs(csa) <= 0):
         raise ProofError(f"{path}: the csa output has no response at some frequency")
-    return freqs, csa, parts[f"v({benches.PROBE})"] / csa
+    return frequencies, csa, parts[f"v({benches.PROBE})"] / csa
 
 
 def device_figures(folder, count):
@@ -220,20 +273,23 @@ def device_figures(folder, count):
 # comparison
 
 def error(predicted, simulated):
-    if not simulated > 0 or not math.isfinite(predicted):
+    """predicted over simulated, less one"""
+    if not math.isfinite(predicted):
+        raise ProofError(f"a predicted figure of {predicted!r} cannot be compared")
+    if not simulated > 0 or not math.isfinite(simulated):
         raise ProofError(f"a simulated figure of {simulated!r} cannot be compared")
     return predicted / simulated - 1
 
 
 def worst(rows):
-    """the row with the largest error magnitude"""
+    """the row of the largest error magnitude"""
     if not rows:
         raise ProofError("nothing to compare")
     return max(rows, key=lambda row: abs(row["error"]))
 
 
 def judge(kind, rows):
-    """the verdict of one kind of figure against its limit, naming the worst"""
+    """one kind of figure against its limit, with its worst row"""
     if kind not in LIMITS:
         raise ProofError(f"the proof has no limit for {kind}")
     top = worst(rows)
@@ -242,7 +298,7 @@ def judge(kind, rows):
 
 
 def pending_rows(kit, file):
-    """kinds of the proof that signoff/pending lists as open for this kit"""
+    """kinds that signoff/pending lists as open proof rows of this kit"""
     file = Path(file)
     if not file.is_file():
         raise ProofError(f"{file} is missing")
@@ -252,52 +308,59 @@ def pending_rows(kit, file):
 
 
 def verdicts(checks, listed):
-    """(verdict lines, failed lines): a met kind must not be listed, a missed one must be"""
-    lines, failed = [], []
+    """(lines, failed, opened) of the checks against the listed kinds
+
+    A missed kind must be listed, and a met one must not be.
+    """
+    lines, failed, opened = [], [], []
     for check in checks:
         kind, off = check["kind"], f"{check['worst']} is {check['error']:+.1%} off"
         if check["met"] and kind in listed:
-            line, bad = f"{kind}: met, but signoff/pending still lists it; remove the row", True
+            line, bucket = f"{kind}: met, but signoff/pending still lists it (remove the row)", failed
         elif not check["met"] and kind not in listed:
-            line, bad = f"{kind}: FAILED, {off}, past {check['limit']:.0%}", True
+            line, bucket = f"{kind}: FAILED, {off}, past {check['limit']:.0%}", failed
         elif not check["met"]:
-            line, bad = f"{kind}: open (listed), {off}, past {check['limit']:.0%}", False
+            line, bucket = f"{kind}: open (listed), {off}, past {check['limit']:.0%}", opened
         else:
-            line, bad = (f"{kind}: met, worst {check['worst']} at {check['error']:+.1%} within "
-                         f"{check['limit']:.0%}"), False
+            line, bucket = (f"{kind}: met, worst {check['worst']} at {check['error']:+.1%} within "
+                            f"{check['limit']:.0%}"), None
         lines.append(line)
-        if bad:
-            failed.append(line)
+        if bucket is not None:
+            bucket.append(line)
     for kind in sorted(listed - {check["kind"] for check in checks}):
         lines.append(f"{kind}: signoff/pending lists a proof row that the proof does not make")
         failed.append(lines[-1])
-    return lines, failed
+    return lines, failed, opened
+
+
+def verdict(failed, opened):
+    """PASS when every limit is met, OPEN when every miss is listed, FAIL otherwise"""
+    if failed:
+        return "FAIL"
+    return "OPEN" if opened else "PASS"
 
 
 # runs
 
 def simulate_channel(kit, design, sizes, channel, netlist, folder):
-    """simulated figures of one channel netlist, with the node voltages of its transistors"""
+    """the simulated figures of one channel netlist, with the node voltages of its transistors"""
     devices = transistors(channel)
     nodes = sorted({node.lower() for _, _, pins in devices for node in pins.values()} | {benches.PROBE})
     text = run_ngspice(channel_deck(kit, design, sizes, channel, netlist, nodes), folder,
                        kit.spice_init(), name="channel")
     finished(text, folder)
-    freqs, csa, shaper = ac_response(Path(folder) / "proof_ac.dat")
+    frequencies, csa, shaper = ac_response(Path(folder) / "proof_ac.dat")
     rf = float(sizes["csa"]["figures"]["rf_kohm"]) * 1e3
     cf = float(sizes["csa"]["figures"]["cf_ff"]) * 1e-15
-    ideal = 1 / np.abs(1 / rf + 2j * math.pi * freqs * cf)
-    rms = printed(text, "onoise_total")
-    amplitude = printed(text, "amplitude")
-    if not rms > 0 or not amplitude > 0:
-        raise ProofError(f"{folder}: no usable noise ({rms:g} V) or pulse ({amplitude:g} V)")
+    ideal = 1 / np.abs(1 / rf + 2j * math.pi * frequencies * cf)
+    rms, amplitude = pulse_and_noise(text, folder)
     voltages = node_voltages(Path(folder) / "proof_op.dat", nodes)
     check_operating_point(voltages, float(kit.corner(CORNER)["vdd"]), float(sizes["shaper"]["figures"]["vref"]),
                           voltages[benches.PROBE])
     return {
         "noise_mv": rms * 1e3, "amplitude_mv": amplitude * 1e3, "snr_4fc": amplitude / rms,
-        "csa_f3db_mhz": noise.minus_3db(freqs, np.abs(csa) / ideal) * 1e-6,
-        "shaper_f3db_mhz": noise.minus_3db(freqs, np.abs(shaper)) * 1e-6,
+        "csa_f3db_mhz": noise.minus_3db(frequencies, np.abs(csa) / ideal) * 1e-6,
+        "shaper_f3db_mhz": noise.minus_3db(frequencies, np.abs(shaper)) * 1e-6,
         "voltages": voltages,
     }, devices
 
@@ -321,18 +384,22 @@ def figure_row(name, predicted, simulated):
     return {"name": name, "predicted": predicted, "simulated": simulated, "error": error(predicted, simulated)}
 
 
-def run(kit, registry, half_width=None, pending=Path("signoff") / "pending"):
+def run(kit, registry, half_width=None, pending=None):
+    # every input before the first ngspice run
     design = read_design(kit)
     sizes = read_sizes(kit)
-    if "channel" not in sizes or "predicted" not in sizes["channel"]:
-        raise KitError("the sizes hold no channel prediction: run kutsizer size again")
-    predicted = sizes["channel"]["predicted"]
-    channel = registry["channel"].cell(sizes)
-    netlist = build_dir(kit, "views") / "channel.spice"
-    if not netlist.is_file():
-        raise KitError(f"{netlist} is missing: run kutsizer views --kit {kit.name} first")
+    predicted = channel_prediction(sizes, "the sizes", ("design", "half_width"),
+                                   f"run kutsizer size --kit {kit.name} again")
+    netlist = channel_netlist(kit, f"run kutsizer views --kit {kit.name} first")
+    copy, copy_sizes, copy_netlist = half_width_copy(kit, half_width)
+    copy_predicted = channel_prediction(copy_sizes, "the half-width copy's sizes", ("design",),
+                                        f"make half-{kit.name} builds the half-width copy")
+    check_fingers(copy_sizes, predicted["half_width"]["input_fingers"])
+    listed = pending_rows(kit, pending or kit.root / "signoff" / "pending")
     folder = build_dir(kit, "proof")
 
+    # the design
+    channel = registry["channel"].cell(sizes)
     simulated, devices = simulate_channel(kit, design, sizes, channel, netlist, folder / "channel")
     rows, switches = gm_rows(kit, sizes, devices, simulated.pop("voltages"), folder / "devices")
     expected = predicted["design"]
@@ -343,31 +410,22 @@ def run(kit, registry, half_width=None, pending=Path("signoff") / "pending"):
                             figure_row("shaper -3 dB (MHz)", expected["shaper_f3db_mhz"],
                                        simulated["shaper_f3db_mhz"])]),
     ]
-    info = [figure_row("peak of a 4 fC hit (mV)", expected["amplitude_mv"], simulated["amplitude_mv"]),
-            figure_row("snr, 4 fC", expected["snr_4fc"], simulated["snr_4fc"])]
+    unjudged = [figure_row("peak of a 4 fC hit (mV)", expected["amplitude_mv"], simulated["amplitude_mv"]),
+                figure_row("snr, 4 fC", expected["snr_4fc"], simulated["snr_4fc"])]
 
-    # the half-width copy, built by its own patched sizing
-    root = Path(half_width) if half_width else build_dir(kit) / "half_width"
-    copy = root / "build" / kit.name
-    for needed in ("sizes.json", "views/channel.spice"):
-        if not (copy / needed).is_file():
-            raise KitError(f"{copy / needed} is missing: make half-{kit.name} builds the half-width copy")
-    half_sizes = json.loads((copy / "sizes.json").read_text())
-    half_channel = registry["channel"].cell(half_sizes)
-    half, _ = simulate_channel(kit, design, half_sizes, half_channel, copy / "views" / "channel.spice",
+    # the half-width copy against its own sizing
+    copy_channel = registry["channel"].cell(copy_sizes)
+    half, _ = simulate_channel(copy, read_design(copy), copy_sizes, copy_channel, copy_netlist,
                                folder / "half_width")
-    fingers = int(half_sizes["csa"]["devices"]["MIN"]["nf"])
-    if fingers != predicted["half_width"]["input_fingers"]:
-        raise ProofError(f"the half-width copy has {fingers} input fingers, the prediction "
-                         f"{predicted['half_width']['input_fingers']}")
-    checks.append(judge("half_width", [figure_row("snr of the half-width copy, 4 fC",
-                                                  predicted["half_width"]["snr_4fc"], half["snr_4fc"])]))
-    info += [figure_row("half-width noise (mV)", predicted["half_width"]["noise_mv"], half["noise_mv"]),
-             figure_row("half-width peak (mV)", predicted["half_width"]["amplitude_mv"], half["amplitude_mv"])]
+    own = copy_predicted["design"]
+    checks.append(judge("half_width", [figure_row("snr of the half-width copy, 4 fC", own["snr_4fc"],
+                                                  half["snr_4fc"])]))
+    unjudged += [figure_row("half-width noise (mV)", own["noise_mv"], half["noise_mv"]),
+                 figure_row("half-width peak (mV)", own["amplitude_mv"], half["amplitude_mv"])]
 
-    lines, failed = verdicts(checks, pending_rows(kit, pending))
-    result = {"kit": kit.name, "corner": CORNER, "checks": checks, "info": info, "switches": switches,
-              "passed": not failed, "verdicts": lines, "failed": failed}
+    lines, failed, opened = verdicts(checks, listed)
+    result = {"kit": kit.name, "corner": CORNER, "checks": checks, "unjudged": unjudged, "switches": switches,
+              "verdict": verdict(failed, opened), "verdicts": lines, "failed": failed, "open": opened}
     (folder / "proof.json").write_text(json.dumps(result, indent=1) + "\n")
     text = report(kit, result)
     (folder / "proof.md").write_text(text)
@@ -382,7 +440,7 @@ def report(kit, result):
     lines = [f"# proof, {kit.name}", "",
              f"The schematic netlist of the channel in ngspice at {result['corner']} against the sizing report. "
              "The gm of each transistor comes from its terminal currents, alone on sources at the voltages of "
-             "its nodes in the channel's operating point.", ""]
+             "its nodes in the channel's operating point. The half-width copy is held against its own sizing.", ""]
     for check in result["checks"]:
         unit, scale = UNITS.get(check["kind"], ("", 1.0))
         lines += [f"## {check['kind']} (limit {check['limit']:.0%})", "",
@@ -393,10 +451,10 @@ def report(kit, result):
                          f"{row['error']:+.1%} |")
         lines.append("")
     lines += ["## not judged", "", "| figure | predicted | simulated | error |", "|---|---|---|---|"]
-    for row in result["info"]:
+    for row in result["unjudged"]:
         lines.append(f"| {row['name']} | {row['predicted']:.4g} | {row['simulated']:.4g} | {row['error']:+.1%} |")
     if result["switches"]:
         lines += ["", "Switches, with no gm prediction: " + ", ".join(result["switches"]) + "."]
     lines += ["", "## verdict", ""] + [f"- {line}" for line in result["verdicts"]]
-    lines += ["", "PROOF PASS" if result["passed"] else "PROOF FAIL"]
+    lines += ["", f"PROOF {result['verdict']}"]
     return "\n".join(lines) + "\n"

@@ -3,11 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from kutsizer import noise, proof, tables
+from kutsizer import cli, noise, proof, tables
 from kutsizer.circuit import Cell, Device, Instance, Port
 from kutsizer.kit import KitError, load_kit
 from kutsizer.sizing import junction
 from kutsizer.spice import SpiceError
+
+from conftest import project_copy
 
 BOLTZMANN = 1.380649e-23
 
@@ -105,14 +107,59 @@ def checks(*kinds_met):
 
 
 def test_verdicts_follow_the_pending_list():
-    lines, failed = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
-    assert not failed and len(lines) == 2
-    lines, failed = proof.verdicts(checks(("gm", True), ("noise", False)), set())
-    assert failed == [line for line in lines if "noise: FAILED" in line] and len(failed) == 1
-    lines, failed = proof.verdicts(checks(("gm", True)), {"gm"})
-    assert failed == lines and "remove the row" in failed[0]
-    lines, failed = proof.verdicts(checks(("gm", True)), {"speed"})
+    lines, failed, opened = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
+    assert not failed and opened == [lines[1]] and "noise: open (listed)" in opened[0]
+    lines, failed, opened = proof.verdicts(checks(("gm", True), ("noise", False)), set())
+    assert failed == [lines[1]] and "noise: FAILED" in failed[0] and not opened
+    lines, failed, opened = proof.verdicts(checks(("gm", True)), {"gm"})
+    assert failed == lines and "remove the row" in failed[0] and not opened
+    lines, failed, opened = proof.verdicts(checks(("gm", True)), {"speed"})
     assert len(failed) == 1 and "does not make" in failed[0] and failed[0] == lines[-1]
+    lines, failed, opened = proof.verdicts(checks(("gm", True), ("noise", True)), set())
+    assert not failed and not opened and len(lines) == 2
+
+
+@pytest.mark.parametrize("failed, opened, word", [
+    ([], [], "PASS"), ([], ["noise"], "OPEN"), (["gm"], [], "FAIL"), (["gm"], ["noise"], "FAIL"),
+])
+def test_verdict_word(failed, opened, word):
+    assert proof.verdict(failed, opened) == word
+
+
+def judged_result(listed, *errors):
+    """a proof result of one noise row per error, judged against the listed kinds"""
+    checks = [proof.judge("noise", [proof.figure_row("noise", 100 * (1 + value), 100.0)]) for value in errors]
+    lines, failed, opened = proof.verdicts(checks, listed)
+    return {"corner": "tt", "checks": checks, "unjudged": [], "switches": [], "verdicts": lines,
+            "failed": failed, "open": opened, "verdict": proof.verdict(failed, opened)}
+
+
+@pytest.mark.parametrize("listed, error, last", [
+    (set(), 0.099, "PROOF PASS"), ({"noise"}, 0.101, "PROOF OPEN"), (set(), 0.101, "PROOF FAIL"),
+    ({"noise"}, 0.099, "PROOF FAIL"),
+])
+def test_report_ends_with_the_verdict(listed, error, last):
+    text = proof.report(load_kit("sky130"), judged_result(listed, error))
+    assert text.splitlines()[-1] == last
+
+
+def result_of(verdict, failed):
+    return lambda kit, registry, half_width=None: {"verdict": verdict, "failed": failed}
+
+
+@pytest.mark.parametrize("verdict, failed, status", [("OPEN", [], 0), ("PASS", [], 0), ("FAIL", ["gm: FAILED"], 1)])
+def test_proof_command_exit_status(monkeypatch, capsys, verdict, failed, status):
+    monkeypatch.setattr(proof, "run", result_of(verdict, failed))
+    assert cli.main(["proof", "--kit", "sky130"]) == status
+    if status:
+        assert "kutsizer proof: the proof failed: gm: FAILED" in capsys.readouterr().err
+
+
+def test_proof_command_without_sizes_fails(tmp_path, monkeypatch, capsys):
+    project_copy(tmp_path, "sky130")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["proof", "--kit", "sky130"]) == 1
+    assert "sizes.json is missing" in capsys.readouterr().err
 
 
 def test_pending_rows_of_the_kit(tmp_path):
@@ -133,6 +180,63 @@ def test_printed_value_once():
         proof.printed("amplitude = 1\namplitude = 2\n", "amplitude")
     with pytest.raises(proof.ProofError, match="not a number"):
         proof.printed("amplitude = garbage\n", "amplitude")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_printed_value_that_is_not_finite_fails(value):
+    with pytest.raises(proof.ProofError, match=f"ngspice printed amplitude = {value}$"):
+        proof.printed(f"amplitude = {value}\n", "amplitude")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("onoise_total = 0\namplitude = 2e-2\n", "no usable noise \\(0 V\\)"),
+    ("onoise_total = 1e-3\namplitude = -2e-2\n", "pulse \\(-0.02 V\\)"),
+    ("onoise_total = 1e-3\n", "amplitude 0 times"),
+])
+def test_unusable_noise_or_pulse_fails(text, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.pulse_and_noise(text, "run")
+
+
+def test_noise_and_pulse_as_printed():
+    assert proof.pulse_and_noise("onoise_total = 1.5e-3\namplitude = 2.4e-2\n", "run") == (1.5e-3, 2.4e-2)
+
+
+def test_figure_that_is_not_finite_fails():
+    with pytest.raises(proof.ProofError, match="a predicted figure of nan cannot be compared"):
+        proof.error(math.nan, 1.0)
+    with pytest.raises(proof.ProofError, match="a simulated figure of inf cannot be compared"):
+        proof.error(1.0, math.inf)
+
+
+AC_HEADER = "frequency v(xdut.csa_out) v(xdut.csa_out) v(shaper_out) v(shaper_out)\n"
+
+
+def test_ac_response_without_a_response_fails(tmp_path):
+    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + "1e3 1e4 0 3e4 0\n1e4 0 0 3e4 0\n")
+    with pytest.raises(proof.ProofError, match="the csa output has no response"):
+        proof.ac_response(tmp_path / "proof_ac.dat")
+
+
+def test_ac_response_as_written(tmp_path):
+    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + "1e3 2e4 -1e2 6e4 0\n")
+    frequencies, csa, shaper = proof.ac_response(tmp_path / "proof_ac.dat")
+    assert frequencies[0] == 1e3 and csa[0] == 2e4 - 1e2j
+    assert shaper[0] == pytest.approx(6e4 / (2e4 - 1e2j))
+
+
+def test_operating_point_of_two_rows_fails(tmp_path):
+    (tmp_path / "proof_op.dat").write_text("v(out) v(in)\n0.5 0.2\n0.5 0.2\n")
+    with pytest.raises(proof.ProofError, match="2 operating point rows, expected one"):
+        proof.node_voltages(tmp_path / "proof_op.dat", ["out"])
+
+
+def test_device_deck_without_a_node_voltage_fails():
+    kit = load_kit("sky130")
+    device = Device("M1", "nmos", {"d": "d", "g": "g", "s": "s", "b": "b"}, w=4.0, l=0.15, nf=1)
+    with pytest.raises(proof.ProofError, match="no voltage at xdut.s, the s of x.M1"):
+        proof.device_deck(kit, [("x.M1", device, {"d": "d", "g": "g", "s": "xdut.s", "b": "b"})],
+                          {"d": 0.9, "g": 0.75, "b": 0.0})
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
@@ -215,6 +319,7 @@ def test_channel_figures_against_hand_calculation(tmp_path):
     cell = Cell("channel", [Port(name, "output" if name == "shaper_out" else "inout") for name in PORTS],
                 [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
     cdet = DETECTOR["capacitance_pf"] * 1e-12
+
     sizes = {"csa": {"figures": {"rf_kohm": GAIN_CSA * RIN * 1e-3, "cf_ff": cdet / GAIN_CSA * 1e15}},
              "shaper": {"figures": {"vref": 0.6}}}
     design = {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}}
@@ -253,6 +358,12 @@ def test_channel_figures_against_hand_calculation(tmp_path):
     assert found["snr_4fc"] == pytest.approx(peak / rms, rel=0.03)
 
 
+def deck_inputs():
+    cell = Cell("channel", [Port(name) for name in PORTS],
+                [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    return cell, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}}, {"shaper": {"figures": {"vref": 0.6}}}
+
+
 def test_channel_without_csa_out_fails(tmp_path):
     kit = load_kit("sg13g2")
     cell = Cell("channel", [Port(name) for name in PORTS],
@@ -260,6 +371,58 @@ def test_channel_without_csa_out_fails(tmp_path):
     with pytest.raises(proof.ProofError, match="no net csa_out"):
         proof.channel_deck(kit, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}},
                            {"shaper": {"figures": {"vref": 0.6}}}, cell, tmp_path / "x.spice", [])
+
+
+def test_channel_without_a_supply_port_fails(tmp_path):
+    cell, design, sizes = deck_inputs()
+    cell = Cell("channel", [port for port in cell.ports if port.name != "avdd"], cell.devices)
+    with pytest.raises(proof.ProofError, match="the channel has no port avdd"):
+        proof.channel_deck(load_kit("sg13g2"), design, sizes, cell, stand_in_netlist(tmp_path / "x.spice"), [])
+
+
+# the proof's inputs
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"kit": "sky130"}, "the sizes hold no channel prediction: run again"),
+    ({"channel": {"predicted": None}}, "the sizes hold no channel prediction"),
+    ({"channel": {"predicted": {"design": {}}}}, "hold no half_width part of the channel prediction"),
+])
+def test_sizes_without_a_channel_prediction_fail(sizes, message):
+    with pytest.raises(KitError, match=message):
+        proof.channel_prediction(sizes, "the sizes", ("design", "half_width"), "run again")
+
+
+def test_channel_prediction_of_the_sizes():
+    sizes = {"channel": {"predicted": {"design": {"snr_4fc": 17.0}, "half_width": {"input_fingers": 33}}}}
+    assert proof.channel_prediction(sizes, "the sizes", ("design", "half_width"), "")["design"]["snr_4fc"] == 17.0
+
+
+def test_missing_netlist_fails(tmp_path):
+    kit = load_kit("sky130", root=tmp_path)
+    with pytest.raises(KitError, match="views/channel.spice is missing: run kutsizer views"):
+        proof.channel_netlist(kit, "run kutsizer views --kit sky130 first")
+
+
+def test_missing_half_width_copy_fails(tmp_path):
+    kit = load_kit("sky130", root=tmp_path)
+    with pytest.raises(KitError, match="half_width/build/sky130/sizes.json is missing: make half-sky130"):
+        proof.half_width_copy(kit)
+    copy = tmp_path / "copy" / "build" / "sky130"
+    copy.mkdir(parents=True)
+    (copy / "sizes.json").write_text("{}\n")
+    with pytest.raises(KitError, match="copy/build/sky130/views/channel.spice is missing: make half-sky130"):
+        proof.half_width_copy(kit, tmp_path / "copy")
+
+
+def test_half_width_copy_of_other_fingers_fails():
+    copy_sizes = {"csa": {"devices": {"MIN": {"nf": 34}}}}
+    assert proof.check_fingers({"csa": {"devices": {"MIN": {"nf": 33}}}}, 33) == 33
+    with pytest.raises(proof.ProofError, match="the half-width copy has 34 input fingers, the prediction 33"):
+        proof.check_fingers(copy_sizes, 33)
+    with pytest.raises(proof.ProofError, match="the half-width copy has 34 input fingers, the prediction 35"):
+        proof.check_fingers(copy_sizes, 35)
+    with pytest.raises(KitError, match="give no input finger count"):
+        proof.check_fingers({"csa": {"devices": {}}}, 33)
 
 
 # the device run against the table's direct point run

@@ -124,8 +124,10 @@ def report(kit, entry):
     lines = [f"# channel prediction, {kit.name}", "",
              "Predicted at tt for the schematic netlist of the channel, with no wiring on the csa and shaper "
              "outputs: the csa with the shaper's own input capacitance as its load, and the shaper's own gain, "
-             "input noise and poles. The half-width copy has half the input fingers and the source units derived "
-             "from them, with the same feedback and shaper. `kutsizer proof` holds these figures against ngspice.",
+             "input noise and poles. The half-width column has half the input fingers and the source units derived "
+             "from them, with this build's feedback and shaper. The proof takes only its finger count, because the "
+             "half-width copy sizes its own shaper and bias and is held against its own prediction. "
+             "`kutsizer proof` holds the design column against ngspice.",
              "", "| figure | design | half width |", "|---|---|---|"]
     for key, label, form in REPORTED:
         lines.append(f"| {label} | {design[key]:{form}} | {half[key]:{form}} |")

@@ -11,6 +11,7 @@ from kutsizer.sizing import read_design, read_sizes
 from kutsizer.spice import SpiceError, run_ngspice
 from kutsizer.tables import pick, read_wrdata, setting
 from kutsizer.views import sizes as instance_sizes
+from kutsizer.xschem import ViewError, read_netlist
 
 CORNER = "tt"
 
@@ -21,6 +22,12 @@ LIMITS = {"gm": 0.05, "noise": 0.10, "bandwidth": 0.15, "half_width": 0.10}
 GRID = f"dec {noise.POINTS_PER_DECADE} {noise.NOISE_LOW:g} {noise.NOISE_HIGH:g}"
 RUN_NS = 60.0
 DONE = "kutsizer proof done"
+
+# the feedback pair that the csa bandwidth is referred to
+FEEDBACK_CELL = "csa"
+FEEDBACK_DEVICES = ("RF", "CF")
+FEEDBACK_PORTS = ("in", "out", "avss")
+
 
 class ProofError(ValueError):
     pass
@@ -100,6 +107,15 @@ def check_fingers(copy_sizes, expected):
     return fingers
 
 
+def sized_feedback(sizes):
+    """(RF in kOhm, CF in fF) of the sizing"""
+    try:
+        figures = sizes["csa"]["figures"]
+        return float(figures["rf_kohm"]), float(figures["cf_ff"])
+    except (KeyError, TypeError, ValueError):
+        raise KitError("the sizes give no csa rf_kohm and cf_ff: run kutsizer size again") from None
+
+
 # decks
 
 def stimulus(kit, design, sizes, channel):
@@ -118,6 +134,39 @@ def stimulus(kit, design, sizes, channel):
     return lines + benches.detector_hit(design, "in")
 
 
+def feedback_pair(netlist):
+    """the csa's own RF and CF lines from the netlist, as a subcircuit on in, out and avss"""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ProofError(f"{path} is missing")
+    try:
+        subcircuits = read_netlist(path.read_text(), path.name)
+    except ViewError as error:
+        raise ProofError(str(error)) from None
+    if FEEDBACK_CELL not in subcircuits:
+        raise ProofError(f"{path} holds no .subckt {FEEDBACK_CELL}, whose RF and CF the proof copies")
+
+    found = {}
+    for element in subcircuits[FEEDBACK_CELL].elements:
+        for name in FEEDBACK_DEVICES:
+            if element.name.upper() in (name, "X" + name):
+                found[name] = element
+    for name in FEEDBACK_DEVICES:
+        if name not in found:
+            raise ProofError(f"{path}: .subckt {FEEDBACK_CELL} holds no {name}")
+        stray = sorted(set(found[name].nets) - set(FEEDBACK_PORTS))
+        if stray:
+            raise ProofError(f"{path}: {found[name].name} connects {', '.join(stray)}, "
+                             f"so it cannot be placed alone on {', '.join(FEEDBACK_PORTS)}")
+
+    lines = [f".subckt feedback_alone {' '.join(FEEDBACK_PORTS)}"]
+    for name in FEEDBACK_DEVICES:
+        element = found[name]
+        lines.append(" ".join([element.name, *element.nets, element.model]
+                              + [f"{key}={value}" for key, value in element.parameters.items()]))
+    return lines + [".ends"]
+
+
 def channel_deck(kit, design, sizes, channel, netlist, nodes):
     """the schematic channel at tt: .op with the transistor nodes, .ac, .noise at shaper_out and one hit"""
     for port in ("in", "avdd", "avss", benches.PROBE):
@@ -134,18 +183,29 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
     for name, plus, minus, ohms in quiet:
         lines += benches.noise_injection(name, plus, minus, ohms)
 
+    lines += ["", "* RF and CF alone, 1 V ac across them"] + feedback_pair(netlist) + [
+        "vfeedback_dc feedback_dc 0 dc 0",
+        "vfeedback_in feedback_in feedback_dc dc 0",
+        "vfeedback_out feedback_out feedback_dc dc 0 ac 1",
+        "xfeedback feedback_in feedback_out avss feedback_alone",
+        "",
+    ]
     probe, csa_out = f"v({benches.PROBE})", "v(xdut.csa_out)"
 
     # source stepping alone (gminsteps=0) lands the sky130 schematic in a state with the shaper's
-    # sources hundreds of volts below avss, so the default gmin stepping is kept and the result checked
+    # sources hundreds of volts below avss, so the default gmin stepping is kept and the result checked.
+    # The poly models take r from their node voltages, so the copy of RF and CF is moved to the dc
+    # voltage of in before the ac run. A low-pass from in would do the same, but its farad capacitor
+    # stalls the sg13g2 transient.
     lines += [
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
         "op",
         "wrdata proof_op.dat " + " ".join(f"v({node})" for node in nodes),
+        "alter vfeedback_dc dc = v(in)",
         f"ac {GRID}",
-        f"wrdata proof_ac.dat {csa_out} {probe}",
+        f"wrdata proof_ac.dat {csa_out} {probe} i(vfeedback_in)",
         f"noise {probe} ihit {GRID}",
         "print onoise_total",
         f"tran 5p {RUN_NS:g}n",
@@ -242,17 +302,28 @@ def check_operating_point(voltages, vdd, vref, baseline):
 
 
 def ac_response(path):
-    """frequencies, csa transimpedance and shaper gain"""
+    """frequencies, csa transimpedance, shaper gain and the admittance of RF and CF alone"""
     header, data = read_wrdata(path)
     frequencies = data[:, 0]
     parts = {}
-    for name in ("v(xdut.csa_out)", f"v({benches.PROBE})"):
+    for name in ("v(xdut.csa_out)", f"v({benches.PROBE})", "i(vfeedback_in)"):
         real, imaginary = pick(header, data, name, path, parts=2)
         parts[name] = real + 1j * imaginary
-    csa = parts["v(xdut.csa_out)"]
+    csa, feedback = parts["v(xdut.csa_out)"], parts["i(vfeedback_in)"]
     if np.any(np.abs(csa) <= 0):
         raise ProofError(f"{path}: the csa output has no response at some frequency")
-    return frequencies, csa, parts[f"v({benches.PROBE})"] / csa
+    if np.any(np.abs(feedback) <= 0):
+        raise ProofError(f"{path}: RF and CF alone carry no current at some frequency")
+    return frequencies, csa, parts[f"v({benches.PROBE})"] / csa, feedback
+
+
+def feedback_values(frequency, admittance):
+    """(RF in kOhm, CF in fF) from the admittance of RF and CF alone at one frequency"""
+    conductance, susceptance = admittance.real, admittance.imag
+    if not conductance > 0 or not susceptance > 0:
+        raise ProofError(f"RF and CF alone read {conductance:.4g} S and {susceptance:.4g} S at {frequency:g} Hz, "
+                         f"not a resistor parallel to a capacitor")
+    return 1e-3 / conductance, susceptance / (2 * math.pi * frequency) * 1e15
 
 
 def device_figures(folder, count):
@@ -349,18 +420,17 @@ def simulate_channel(kit, design, sizes, channel, netlist, folder):
     text = run_ngspice(channel_deck(kit, design, sizes, channel, netlist, nodes), folder,
                        kit.spice_init(), name="channel")
     finished(text, folder)
-    frequencies, csa, shaper = ac_response(Path(folder) / "proof_ac.dat")
-    rf = float(sizes["csa"]["figures"]["rf_kohm"]) * 1e3
-    cf = float(sizes["csa"]["figures"]["cf_ff"]) * 1e-15
-    ideal = 1 / np.abs(1 / rf + 2j * math.pi * frequencies * cf)
+    frequencies, csa, shaper, feedback = ac_response(Path(folder) / "proof_ac.dat")
     rms, amplitude = pulse_and_noise(text, folder)
+    rf_kohm, cf_ff = feedback_values(frequencies[0], feedback[0])
     voltages = node_voltages(Path(folder) / "proof_op.dat", nodes)
     check_operating_point(voltages, float(kit.corner(CORNER)["vdd"]), float(sizes["shaper"]["figures"]["vref"]),
                           voltages[benches.PROBE])
     return {
         "noise_mv": rms * 1e3, "amplitude_mv": amplitude * 1e3, "snr_4fc": amplitude / rms,
-        "csa_f3db_mhz": noise.minus_3db(frequencies, np.abs(csa) / ideal) * 1e-6,
+        "csa_f3db_mhz": noise.minus_3db(frequencies, np.abs(csa * feedback)) * 1e-6,
         "shaper_f3db_mhz": noise.minus_3db(frequencies, np.abs(shaper)) * 1e-6,
+        "rf_kohm": rf_kohm, "cf_ff": cf_ff,
         "voltages": voltages,
     }, devices
 
@@ -390,6 +460,7 @@ def run(kit, registry, half_width=None, pending=None):
     sizes = read_sizes(kit)
     predicted = channel_prediction(sizes, "the sizes", ("design", "half_width"),
                                    f"run kutsizer size --kit {kit.name} again")
+    sized_rf, sized_cf = sized_feedback(sizes)
     netlist = channel_netlist(kit, f"run kutsizer views --kit {kit.name} first")
     copy, copy_sizes, copy_netlist = half_width_copy(kit, half_width)
     copy_predicted = channel_prediction(copy_sizes, "the half-width copy's sizes", ("design",),
@@ -410,8 +481,11 @@ def run(kit, registry, half_width=None, pending=None):
                             figure_row("shaper -3 dB (MHz)", expected["shaper_f3db_mhz"],
                                        simulated["shaper_f3db_mhz"])]),
     ]
+    low = f"{noise.NOISE_LOW * 1e-3:g} kHz"
     unjudged = [figure_row("peak of a 4 fC hit (mV)", expected["amplitude_mv"], simulated["amplitude_mv"]),
-                figure_row("snr, 4 fC", expected["snr_4fc"], simulated["snr_4fc"])]
+                figure_row("snr, 4 fC", expected["snr_4fc"], simulated["snr_4fc"]),
+                figure_row(f"RF at {low} (kOhm)", sized_rf, simulated["rf_kohm"]),
+                figure_row(f"CF at {low} (fF)", sized_cf, simulated["cf_ff"])]
 
     # the half-width copy against its own sizing
     copy_channel = registry["channel"].cell(copy_sizes)
@@ -440,7 +514,8 @@ def report(kit, result):
     lines = [f"# proof, {kit.name}", "",
              f"The schematic netlist of the channel in ngspice at {result['corner']} against the sizing report. "
              "The gm of each transistor comes from its terminal currents, alone on sources at the voltages of "
-             "its nodes in the channel's operating point. The half-width copy is held against its own sizing.", ""]
+             "its nodes in the channel's operating point. The csa bandwidth is referred to the kit's RF and CF "
+             "alone in the same deck. The half-width copy is held against its own sizing.", ""]
     for check in result["checks"]:
         unit, scale = UNITS.get(check["kind"], ("", 1.0))
         lines += [f"## {check['kind']} (limit {check['limit']:.0%})", "",

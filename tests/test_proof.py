@@ -209,19 +209,40 @@ def test_figure_that_is_not_finite_fails():
         proof.error(1.0, math.inf)
 
 
-AC_HEADER = "frequency v(xdut.csa_out) v(xdut.csa_out) v(shaper_out) v(shaper_out)\n"
+def test_feedback_values_against_hand_calculation():
+    rf, cf = 37.4e3, 531e-15
+    admittance = 1 / rf + 2j * math.pi * 1e3 * cf
+    assert proof.feedback_values(1e3, admittance) == pytest.approx((37.4, 531.0), rel=1e-9)
+    with pytest.raises(proof.ProofError, match="not a resistor parallel to a capacitor"):
+        proof.feedback_values(1e3, -admittance)
+    with pytest.raises(proof.ProofError, match="not a resistor parallel to a capacitor"):
+        proof.feedback_values(1e3, admittance.real - 1j * admittance.imag)
 
 
-def test_ac_response_without_a_response_fails(tmp_path):
-    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + "1e3 1e4 0 3e4 0\n1e4 0 0 3e4 0\n")
-    with pytest.raises(proof.ProofError, match="the csa output has no response"):
+AC_HEADER = "frequency v(xdut.csa_out) v(xdut.csa_out) v(shaper_out) v(shaper_out) i(vfeedback_in) i(vfeedback_in)\n"
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("1e3 1e4 0 3e4 0 1e-4 0\n1e4 0 0 3e4 0 1e-4 0\n", "the csa output has no response"),
+    ("1e3 1e4 0 3e4 0 1e-4 0\n1e4 1e4 0 3e4 0 0 0\n", "RF and CF alone carry no current"),
+])
+def test_ac_response_without_a_response_fails(tmp_path, rows, message):
+    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + rows)
+    with pytest.raises(proof.ProofError, match=message):
+        proof.ac_response(tmp_path / "proof_ac.dat")
+
+
+def test_ac_response_without_the_feedback_column_fails(tmp_path):
+    (tmp_path / "proof_ac.dat").write_text("frequency v(xdut.csa_out) v(xdut.csa_out) v(shaper_out) v(shaper_out)\n"
+                                           "1e3 1e4 0 3e4 0\n")
+    with pytest.raises(ValueError, match="no column i\\(vfeedback_in\\)"):
         proof.ac_response(tmp_path / "proof_ac.dat")
 
 
 def test_ac_response_as_written(tmp_path):
-    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + "1e3 2e4 -1e2 6e4 0\n")
-    frequencies, csa, shaper = proof.ac_response(tmp_path / "proof_ac.dat")
-    assert frequencies[0] == 1e3 and csa[0] == 2e4 - 1e2j
+    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + "1e3 2e4 -1e2 6e4 0 5e-5 1e-9\n")
+    frequencies, csa, shaper, feedback = proof.ac_response(tmp_path / "proof_ac.dat")
+    assert frequencies[0] == 1e3 and csa[0] == 2e4 - 1e2j and feedback[0] == 5e-5 + 1e-9j
     assert shaper[0] == pytest.approx(6e4 / (2e4 - 1e2j))
 
 
@@ -300,11 +321,20 @@ CSA_POLE, SHAPER_POLE = 400e6, 900e6
 DETECTOR = {"capacitance_pf": 5.0, "leakage_na": 0.0, "rise_ns": 0.2, "fall_ns": 1.3, "hit_fc": 4.0}
 
 
-def stand_in_netlist(path):
+# the feedback pair whose ideal transimpedance has the pole of RIN and the detector
+RF = GAIN_CSA * RIN
+CF = DETECTOR["capacitance_pf"] * 1e-12 / GAIN_CSA
+
+
+def stand_in_netlist(path, feedback=(f"rf out in {RF:g}", f"cf in out {CF:.6g}")):
     """in loaded by RIN, csa_out at -GAIN_CSA times in after one pole, shaper_out at vref plus
-    GAIN_SHAPER times csa_out after another; every other resistor is noiseless"""
+    GAIN_SHAPER times csa_out after another, and a csa subcircuit that holds only the feedback pair
+
+    Every other resistor is noiseless.
+    """
     pole = lambda name, a, b, f: [f"r{name} {a} {b} 1k noisy=0", f"c{name} {b} avss {1 / (2 * math.pi * 1e3 * f):.6g}"]
-    lines = [".subckt channel " + " ".join(PORTS), f"rin in avss {RIN:g}"]
+    lines = [".subckt csa in out avss", *feedback, ".ends"]
+    lines += [".subckt channel " + " ".join(PORTS), f"rin in avss {RIN:g}"]
     lines += ["ebuf a avss in avss 1"] + pole("a", "a", "b", CSA_POLE)
     lines += [f"ecsa csa_out avss b avss {-GAIN_CSA:g}", "rcsa csa_out avss 1meg noisy=0"]
     lines += [f"eshape c avss csa_out avss {GAIN_SHAPER:g}"] + pole("s", "c", "d", SHAPER_POLE)
@@ -320,14 +350,16 @@ def test_channel_figures_against_hand_calculation(tmp_path):
                 [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
     cdet = DETECTOR["capacitance_pf"] * 1e-12
 
-    sizes = {"csa": {"figures": {"rf_kohm": GAIN_CSA * RIN * 1e-3, "cf_ff": cdet / GAIN_CSA * 1e15}},
-             "shaper": {"figures": {"vref": 0.6}}}
+    # no sized RF and CF, because the proof takes them from the netlist's own pair
+    sizes = {"shaper": {"figures": {"vref": 0.6}}}
     design = {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}}
     found, devices = proof.simulate_channel(kit, design, sizes, cell, stand_in_netlist(tmp_path / "stand_in.spice"),
                                             tmp_path / "run")
     assert devices == []
+    assert found["rf_kohm"] == pytest.approx(RF * 1e-3, rel=1e-4)
+    assert found["cf_ff"] == pytest.approx(CF * 1e15, rel=1e-4)
 
-    # the in node's pole is taken out by the ideal RF and CF, which leaves the csa's own
+    # the in node's pole is taken out by the simulated RF and CF, which leaves the csa's own
     assert found["csa_f3db_mhz"] == pytest.approx(CSA_POLE * 1e-6, rel=0.01)
     assert found["shaper_f3db_mhz"] == pytest.approx(SHAPER_POLE * 1e-6, rel=0.01)
 
@@ -358,6 +390,26 @@ def test_channel_figures_against_hand_calculation(tmp_path):
     assert found["snr_4fc"] == pytest.approx(peak / rms, rel=0.03)
 
 
+def test_csa_bandwidth_follows_the_simulated_feedback(tmp_path):
+    """a feedback pair 10 % over the ideal one, which the sizing would not see"""
+    kit = load_kit("sg13g2")
+    cell = Cell("channel", [Port(name, "output" if name == "shaper_out" else "inout") for name in PORTS],
+                [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    netlist = stand_in_netlist(tmp_path / "stand_in.spice", (f"rf out in {1.1 * RF:g}", f"cf in out {CF:.6g}"))
+    found, _ = proof.simulate_channel(kit, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}},
+                                      {"shaper": {"figures": {"vref": 0.6}}}, cell, netlist, tmp_path / "run")
+    assert found["rf_kohm"] == pytest.approx(1.1 * RF * 1e-3, rel=1e-4)
+
+    # the hand calculation of the transimpedance over the 10 % larger pair, on the proof's grid
+    frequencies = noise.log_grid()
+    s = 2j * math.pi * frequencies
+    ratio = (GAIN_CSA * RIN / (1 + s * RIN * DETECTOR["capacitance_pf"] * 1e-12) / (1 + s / (2 * math.pi * CSA_POLE))
+             * (1 / (1.1 * RF) + s * CF))
+    expected = noise.minus_3db(frequencies, np.abs(ratio)) * 1e-6
+    assert found["csa_f3db_mhz"] == pytest.approx(expected, rel=0.01)
+    assert abs(found["csa_f3db_mhz"] / (CSA_POLE * 1e-6) - 1) > 0.05
+
+
 def deck_inputs():
     cell = Cell("channel", [Port(name) for name in PORTS],
                 [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
@@ -378,6 +430,31 @@ def test_channel_without_a_supply_port_fails(tmp_path):
     cell = Cell("channel", [port for port in cell.ports if port.name != "avdd"], cell.devices)
     with pytest.raises(proof.ProofError, match="the channel has no port avdd"):
         proof.channel_deck(load_kit("sg13g2"), design, sizes, cell, stand_in_netlist(tmp_path / "x.spice"), [])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "x.spice is missing"),
+    (".subckt csa in out avss\nrf out in 2k\n", "has no .ends"),
+    (".subckt channel in out\nrf out in 2k\n.ends\n", "holds no .subckt csa"),
+    (".subckt csa in out avss\nrf out in 2k\n.ends\n", "holds no CF"),
+    (".subckt csa in out avss\ncf in out 1p\n.ends\n", "holds no RF"),
+    (".subckt csa in out avss n1\nrf out n1 2k\ncf in out 1p\n.ends\n", "rf connects n1"),
+])
+def test_feedback_pair_of_a_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "x.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(proof.ProofError, match=message):
+        proof.feedback_pair(path)
+
+
+def test_feedback_pair_keeps_the_netlist_lines(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt csa in out vbp avss\nXMIN n1 in avss avss nmos_model W=4 nf=1\n"
+                    "XRF in out avss res_model L=5.1 mult=1 m=1\nXCF in out\n+ mim_model W=16 L=16 m=1\n.ends\n")
+    assert proof.feedback_pair(path) == [".subckt feedback_alone in out avss",
+                                         "XRF in out avss res_model L=5.1 mult=1 m=1",
+                                         "XCF in out mim_model W=16 L=16 m=1", ".ends"]
 
 
 # the proof's inputs
@@ -423,6 +500,12 @@ def test_half_width_copy_of_other_fingers_fails():
         proof.check_fingers(copy_sizes, 35)
     with pytest.raises(KitError, match="give no input finger count"):
         proof.check_fingers({"csa": {"devices": {}}}, 33)
+
+
+def test_sizes_without_the_feedback_fail():
+    assert proof.sized_feedback({"csa": {"figures": {"rf_kohm": 37.6, "cf_ff": 531.4}}}) == (37.6, 531.4)
+    with pytest.raises(KitError, match="no csa rf_kohm and cf_ff"):
+        proof.sized_feedback({"csa": {"figures": {"rf_kohm": 37.6}}})
 
 
 # the device run against the table's direct point run

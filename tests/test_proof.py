@@ -12,6 +12,7 @@ from kutsizer.spice import SpiceError
 from conftest import project_copy
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 
 
 # the -3 dB reading
@@ -547,16 +548,19 @@ def test_prediction_rebuilds_the_sized_csa(sized_kit, sized):
         csa.rebuild(sized_kit, design, {"noise": {}, "devices": {}})
 
 
-def test_every_transistor_has_an_operating_point(sized):
+def test_every_transistor_has_an_operating_point(sized_kit, sized):
     from kutsizer.blocks import REGISTRY
 
     devices = proof.transistors(REGISTRY["channel"].cell(sized))
     found = proof.predictions(sized, devices)
     switches = sorted(name for name, record in found.items() if record is None)
     assert set(switches) <= {"csa.MRS", "csa.MDU", "bias.MTL"}
+
+    # gm/ID of a MOSFET stays under 1/UT, the weak-inversion bound of a slope factor of one
+    kelvin = float(sized_kit.corner("tt")["temp"]) + 273.15
     for name, record in found.items():
         if record is not None:
-            assert record["gm"] == pytest.approx(record["gm_id"] * record["id"]) and record["id"] > 0, name
+            assert 0 < record["gm"] < record["id"] * ELECTRON / (BOLTZMANN * kelvin), name
 
 
 def test_channel_prediction_without_its_inputs_fails():

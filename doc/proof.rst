@@ -1,11 +1,11 @@
 Proof
 =====
 
-``kutsizer proof --kit KIT`` runs the schematic netlist of ``channel`` in ngspice at tt and holds
-the result against the sizing report. ``make check`` runs it on both kits after the unit tests and
-before ``signoff run``. The proof passes when every figure lies within its limit, or when a figure
-outside its limit is listed as ``KIT:proof:KIND`` in ``signoff/pending``. A listed kind that meets
-its limit fails the proof, so the row must leave the list in the change that meets it.
+The proof holds the sizing's predictions against ngspice on the schematic netlist of ``channel``
+at tt. It compares the predicted gm of every sized transistor, the rms noise at ``shaper_out``,
+the -3 dB frequencies of the CSA and of the shaper, and the SNR of a 4 fC hit on the half-width
+copy with their simulated values. The predictions are the ``channel`` entry and the operating
+points of ``sizes.json`` (see Predictions). The half-width copy is held against its own sizing.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +26,44 @@ its limit fails the proof, so the row must leave the list in the change that mee
      - SNR of a 4 fC hit on the half-width copy
      - 10 %
 
-Each error is the predicted figure over the simulated one, less one. The proof prints every
-figure in a table and names the worst one of each kind. It writes the same table to
-``build/KIT/proof/proof.md`` and the figures to ``proof.json`` beside it.
+Each error is the predicted figure over the simulated one, less one. A kind is met when the worst
+error of its figures lies within its limit.
+
+Verdict
+-------
+
+The report ends with one of three lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Last line
+     - When
+     - Exit status
+   * - ``PROOF PASS``
+     - every kind meets its limit and ``signoff/pending`` lists no proof row of the kit
+     - 0
+   * - ``PROOF OPEN``
+     - a kind misses its limit, every such kind is listed as ``KIT:proof:KIND`` in
+       ``signoff/pending``, and nothing else fails
+     - 0
+   * - ``PROOF FAIL``
+     - a kind misses its limit and is not listed, a listed kind meets its limit, or a listed kind
+       is not one that the proof makes
+     - 1
+
+Only ``PROOF PASS`` proves the tool, in the way that only ``SIGNOFF PASS`` signs off. A listed kind
+that meets its limit fails the proof, so the row must leave the list in the change that meets it.
+A missing or unreadable input (the sizes, either channel prediction, either netlist, the
+half-width copy or ``signoff/pending``), a finger count of the copy other than the predicted one,
+and an ngspice run that stops early or prints a value that cannot be read end the proof with a
+message and exit status 1 before any verdict. The inputs are read and checked before the first
+ngspice run.
+
+``kutsizer proof --kit KIT`` runs the proof. ``make proof`` runs it on both kits after ``make``
+and ``make half-KIT``, and ``make check`` runs it after the unit tests and before ``signoff run``.
+The proof prints every figure in a table and names the worst one of each kind. It writes the same
+table to ``build/KIT/proof/proof.md`` and the figures to ``proof.json`` beside it.
 
 Benches
 -------
@@ -50,8 +85,15 @@ gm as the real part of the drain current. The reset switch ``MRS``, its dummy ``
 ``vcp`` tie ``MTL`` are switches and are not compared.
 
 The CSA bandwidth is the frequency at which the transimpedance from ``in`` to ``csa_out``, over
-that of an ideal ``RF`` parallel to ``CF`` of the sized values, falls 3 dB below its value at
-1 kHz. The shaper bandwidth is the -3 dB frequency of ``shaper_out`` over ``csa_out``. Both are
+the impedance of the netlist's own ``RF`` parallel to ``CF``, falls 3 dB below its value at
+1 kHz. The ``RF`` and ``CF`` lines of the ``csa`` subcircuit are copied from the netlist into a
+subcircuit of their own in the same deck. That pair has 1 V AC across it, and its current is read
+on the side that stands for ``in``, which is held at AC ground. The SKY130 poly model takes its
+resistance from its node voltages, so the pair is moved to the DC voltage of ``in`` (ngspice
+``alter`` after the operating point) before the AC run. An error of the kit's passive models
+therefore moves only the simulated reference, while the prediction keeps the sized ``RF`` and
+``CF``. The proof reports the pair's ``RF`` and ``CF`` at 1 kHz beside the sized values, without
+a limit. The shaper bandwidth is the -3 dB frequency of ``shaper_out`` over ``csa_out``. Both are
 read with straight lines in log magnitude over log frequency between the grid points of 40 a
 decade.
 
@@ -59,8 +101,11 @@ The half-width copy is built by ``make half-KIT``. It copies the package, the de
 limits to ``build/KIT/half_width/``, applies ``tests/faults/half_input_width.patch`` there and runs
 the size and views steps with the main build's tables. The patch halves the input fingers after
 the noise search, so the source units that follow them halve too, while ``CF``, ``RF``, the reset
-switch and the search's choice stay. The proof runs the channel bench on the copy's netlist and
-holds its SNR against the prediction of the unpatched sizing for the copy.
+switch and the search's choice stay. The copy's shaper and bias are sized again for the smaller
+CSA. The proof reads the copy's sizes through the kit's own reader, rooted in the copy, runs the
+channel bench on the copy's netlist and holds its SNR against the copy's own channel prediction.
+The main build's half-width prediction keeps the main shaper and bias, so the proof uses it only to
+check the copy's input finger count.
 
 Predictions
 -----------
@@ -79,7 +124,8 @@ points that its sizing used. The gate capacitances count the part that comes onc
 Results
 -------
 
-From the CI run of commit ed042c0.
+From ``kutsizer proof`` on both kits at commit 6651dfd, after ``make rebuild-KIT`` and
+``make half-KIT`` on the tables built at commit bce2fb9. Both kits ended ``PROOF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -100,20 +146,20 @@ From the CI run of commit ed042c0.
      - 1.121 / 1.048 mV
      - +6.9 %
    * - CSA -3 dB
-     - 225.0 / 247.8 MHz
-     - -9.2 %
-     - 120.3 / 113.6 MHz
-     - +5.9 %
+     - 225.0 / 244.4 MHz
+     - -7.9 %
+     - 120.3 / 113.7 MHz
+     - +5.8 %
    * - shaper -3 dB
      - 102.1 / 99.0 MHz
      - +3.1 %
      - 124.8 / 125.4 MHz
      - -0.4 %
    * - SNR of the half-width copy
-     - 15.88 / 14.97
-     - +6.1 %
-     - 16.92 / 17.36
-     - -2.5 %
+     - 15.95 / 14.97
+     - +6.6 %
+     - 17.85 / 17.36
+     - +2.8 %
    * - SNR of the design (not judged)
      - 17.96 / 16.64
      - +7.9 %
@@ -124,6 +170,30 @@ From the CI run of commit ed042c0.
      - +1.9 %
      - 21.44 / 20.24 mV
      - +5.9 %
+   * - ``RF`` at 1 kHz (not judged)
+     - 37.64 / 37.39 kOhm
+     - +0.7 %
+     - 31.56 / 31.57 kOhm
+     - -0.0 %
+   * - ``CF`` at 1 kHz (not judged)
+     - 531.4 / 531.4 fF
+     - -0.0 %
+     - 633.7 / 633.6 fF
+     - +0.0 %
+
+The SKY130 ``RF`` reads 0.7 % under its sized value at the DC voltage of ``in`` (0.72 V). An
+ngspice operating point of the same ``RF`` line alone, run by hand with 1 mV across it at 0.72 V,
+gave the same 37.39 kOhm. The CSA transimpedance at 1 kHz reads 37.22 kOhm, 1.1 % under the sized
+``RF``, and the rest of that gap is the CSA's finite loop gain. The proof at commit bce2fb9, which
+divided by an ideal pair of the sized values, read the SKY130 CSA at -9.2 % and the SG13G2 CSA at
++5.9 % on the same builds.
+
+In the same runs the SKY130 copy's shaper replica has 10 fingers on ``MRI`` (7 in the main build),
+4 on ``MRC`` (3) and 7 on ``MRS`` (5), and its bias ``RCN`` is 2.8 um long (2.7). The SG13G2 copy
+has 21 fingers on ``MRI`` (4), 7 on ``MRC`` (2) and 20 on ``MRS`` (4), with ``RCN`` at 11.5 um
+(10.85) and ``RCP`` at 10.15 um (9.9). The proof at commit bce2fb9 held the copies against the
+main build's half-width prediction and read +6.1 % (15.88 / 14.97) on SKY130 and -2.5 %
+(16.92 / 17.36) on SG13G2 on the same builds.
 
 The gm errors of the bias block lie within 0.3 %, those of the shaper within 1.9 % and those of
 the CSA within 3.4 %. The simulated SKY130 SNR lies 7.3 % under its prediction, with the
@@ -187,18 +257,29 @@ bench in sign-off, from the CI run of commit ed042c0.
 
 In that CI run the fault's build, extraction and noise bench took 49 s on SKY130 and 51 s on
 SG13G2 of the run's 16 min 52 s on the 8-core machine. ``make proof`` adds the two half-width
-copies (about 15 s each) and the proof runs (about 30 s on SKY130 and 10 s on SG13G2).
+copies (about 15 s each) and the proof runs, which took 34 s on SKY130 and 8 s on SG13G2 in the
+runs of commit 6651dfd on the shared 8-core machine.
 
 Tests
 -----
 
 ``tests/test_proof.py`` runs the bench's own measurement on a stand-in channel of ideal parts, a
 1 kOhm input load, a 400 MHz pole behind the CSA gain and a 900 MHz pole behind the shaper gain,
-and holds the result against a hand calculation: both -3 dB frequencies within 1 %, the rms noise
-within 1 % of the integral of the analytic density and the peak within 2 % of the analytic pulse.
-The device deck is held against the table's direct point run (``tables.simulate_points``) of the
-same device within 0.1 %. The other tests take each limit just inside and just outside in both
-senses, the worst figure in both orders, a missing or repeated printed value, missing files and
-columns, an operating point just past each of its limits, and the pending rows. On the sized
-kits, the CSA record must follow from the search's choice (a drifted finger count fails), and
-every transistor must have an operating point or be a switch.
+with an ideal feedback pair in its ``csa`` subcircuit, and holds the result against a hand
+calculation: both -3 dB frequencies within 1 %, the copied ``RF`` and ``CF`` within 0.01 %, the
+rms noise within 1 % of the integral of the analytic density and the peak within 2 % of the
+analytic pulse. The same stand-in with its ``RF`` 10 % over the ideal one, and no sized ``RF``
+or ``CF`` at all, must give the CSA bandwidth of the hand calculation with that ``RF``. The device
+deck is held against the table's direct point run (``tables.simulate_points``) of the same device
+within 0.1 %.
+
+The other tests take each limit just inside and just outside in both senses, the worst figure in
+both orders, the three verdict lines with the pending list and the exit status of
+``kutsizer proof`` on each. Each failure message has its own case: a missing, repeated, garbled
+or non-finite printed value, unusable noise or pulse, missing files and columns, an operating
+point just past each of its limits, a missing node voltage, a missing channel port, a netlist
+without the ``csa`` feedback pair, sizes without a channel prediction or sized feedback, a missing
+netlist, a missing half-width copy and a copy of other finger counts. On the sized kits, the CSA
+record must follow from the search's choice (a drifted finger count fails), and every transistor
+must have an operating point or be a switch, with its predicted gm under the weak-inversion bound
+ID/UT.

@@ -3,13 +3,16 @@ import math
 import numpy as np
 import pytest
 
-from kutsizer import noise, proof, tables
+from kutsizer import cli, noise, proof, tables
 from kutsizer.circuit import Cell, Device, Instance, Port
 from kutsizer.kit import KitError, load_kit
 from kutsizer.sizing import junction
 from kutsizer.spice import SpiceError
 
+from conftest import project_copy
+
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 
 
 # the -3 dB reading
@@ -104,14 +107,59 @@ def checks(*kinds_met):
 
 
 def test_verdicts_follow_the_pending_list():
-    lines, failed = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
-    assert not failed and len(lines) == 2
-    lines, failed = proof.verdicts(checks(("gm", True), ("noise", False)), set())
-    assert failed == [line for line in lines if "noise: FAILED" in line] and len(failed) == 1
-    lines, failed = proof.verdicts(checks(("gm", True)), {"gm"})
-    assert failed == lines and "remove the row" in failed[0]
-    lines, failed = proof.verdicts(checks(("gm", True)), {"speed"})
+    lines, failed, opened = proof.verdicts(checks(("gm", True), ("noise", False)), {"noise"})
+    assert not failed and opened == [lines[1]] and "noise: open (listed)" in opened[0]
+    lines, failed, opened = proof.verdicts(checks(("gm", True), ("noise", False)), set())
+    assert failed == [lines[1]] and "noise: FAILED" in failed[0] and not opened
+    lines, failed, opened = proof.verdicts(checks(("gm", True)), {"gm"})
+    assert failed == lines and "remove the row" in failed[0] and not opened
+    lines, failed, opened = proof.verdicts(checks(("gm", True)), {"speed"})
     assert len(failed) == 1 and "does not make" in failed[0] and failed[0] == lines[-1]
+    lines, failed, opened = proof.verdicts(checks(("gm", True), ("noise", True)), set())
+    assert not failed and not opened and len(lines) == 2
+
+
+@pytest.mark.parametrize("failed, opened, word", [
+    ([], [], "PASS"), ([], ["noise"], "OPEN"), (["gm"], [], "FAIL"), (["gm"], ["noise"], "FAIL"),
+])
+def test_verdict_word(failed, opened, word):
+    assert proof.verdict(failed, opened) == word
+
+
+def judged_result(listed, *errors):
+    """a proof result of one noise row per error, judged against the listed kinds"""
+    checks = [proof.judge("noise", [proof.figure_row("noise", 100 * (1 + value), 100.0)]) for value in errors]
+    lines, failed, opened = proof.verdicts(checks, listed)
+    return {"corner": "tt", "checks": checks, "unjudged": [], "switches": [], "verdicts": lines,
+            "failed": failed, "open": opened, "verdict": proof.verdict(failed, opened)}
+
+
+@pytest.mark.parametrize("listed, error, last", [
+    (set(), 0.099, "PROOF PASS"), ({"noise"}, 0.101, "PROOF OPEN"), (set(), 0.101, "PROOF FAIL"),
+    ({"noise"}, 0.099, "PROOF FAIL"),
+])
+def test_report_ends_with_the_verdict(listed, error, last):
+    text = proof.report(load_kit("sky130"), judged_result(listed, error))
+    assert text.splitlines()[-1] == last
+
+
+def result_of(verdict, failed):
+    return lambda kit, registry, half_width=None: {"verdict": verdict, "failed": failed}
+
+
+@pytest.mark.parametrize("verdict, failed, status", [("OPEN", [], 0), ("PASS", [], 0), ("FAIL", ["gm: FAILED"], 1)])
+def test_proof_command_exit_status(monkeypatch, capsys, verdict, failed, status):
+    monkeypatch.setattr(proof, "run", result_of(verdict, failed))
+    assert cli.main(["proof", "--kit", "sky130"]) == status
+    if status:
+        assert "kutsizer proof: the proof failed: gm: FAILED" in capsys.readouterr().err
+
+
+def test_proof_command_without_sizes_fails(tmp_path, monkeypatch, capsys):
+    project_copy(tmp_path, "sky130")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["proof", "--kit", "sky130"]) == 1
+    assert "sizes.json is missing" in capsys.readouterr().err
 
 
 def test_pending_rows_of_the_kit(tmp_path):
@@ -132,6 +180,84 @@ def test_printed_value_once():
         proof.printed("amplitude = 1\namplitude = 2\n", "amplitude")
     with pytest.raises(proof.ProofError, match="not a number"):
         proof.printed("amplitude = garbage\n", "amplitude")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_printed_value_that_is_not_finite_fails(value):
+    with pytest.raises(proof.ProofError, match=f"ngspice printed amplitude = {value}$"):
+        proof.printed(f"amplitude = {value}\n", "amplitude")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("onoise_total = 0\namplitude = 2e-2\n", "no usable noise \\(0 V\\)"),
+    ("onoise_total = 1e-3\namplitude = -2e-2\n", "pulse \\(-0.02 V\\)"),
+    ("onoise_total = 1e-3\n", "amplitude 0 times"),
+])
+def test_unusable_noise_or_pulse_fails(text, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.pulse_and_noise(text, "run")
+
+
+def test_noise_and_pulse_as_printed():
+    assert proof.pulse_and_noise("onoise_total = 1.5e-3\namplitude = 2.4e-2\n", "run") == (1.5e-3, 2.4e-2)
+
+
+def test_figure_that_is_not_finite_fails():
+    with pytest.raises(proof.ProofError, match="a predicted figure of nan cannot be compared"):
+        proof.error(math.nan, 1.0)
+    with pytest.raises(proof.ProofError, match="a simulated figure of inf cannot be compared"):
+        proof.error(1.0, math.inf)
+
+
+def test_feedback_values_against_hand_calculation():
+    rf, cf = 37.4e3, 531e-15
+    admittance = 1 / rf + 2j * math.pi * 1e3 * cf
+    assert proof.feedback_values(1e3, admittance) == pytest.approx((37.4, 531.0), rel=1e-9)
+    with pytest.raises(proof.ProofError, match="not a resistor parallel to a capacitor"):
+        proof.feedback_values(1e3, -admittance)
+    with pytest.raises(proof.ProofError, match="not a resistor parallel to a capacitor"):
+        proof.feedback_values(1e3, admittance.real - 1j * admittance.imag)
+
+
+AC_HEADER = "frequency v(xdut.csa_out) v(xdut.csa_out) v(shaper_out) v(shaper_out) i(vfeedback_in) i(vfeedback_in)\n"
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("1e3 1e4 0 3e4 0 1e-4 0\n1e4 0 0 3e4 0 1e-4 0\n", "the csa output has no response"),
+    ("1e3 1e4 0 3e4 0 1e-4 0\n1e4 1e4 0 3e4 0 0 0\n", "RF and CF alone carry no current"),
+])
+def test_ac_response_without_a_response_fails(tmp_path, rows, message):
+    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + rows)
+    with pytest.raises(proof.ProofError, match=message):
+        proof.ac_response(tmp_path / "proof_ac.dat")
+
+
+def test_ac_response_without_the_feedback_column_fails(tmp_path):
+    (tmp_path / "proof_ac.dat").write_text("frequency v(xdut.csa_out) v(xdut.csa_out) v(shaper_out) v(shaper_out)\n"
+                                           "1e3 1e4 0 3e4 0\n")
+    with pytest.raises(ValueError, match="no column i\\(vfeedback_in\\)"):
+        proof.ac_response(tmp_path / "proof_ac.dat")
+
+
+def test_ac_response_as_written(tmp_path):
+    (tmp_path / "proof_ac.dat").write_text(AC_HEADER + "1e3 2e4 -1e2 6e4 0 5e-5 1e-9\n")
+    frequencies, csa, shaper, feedback = proof.ac_response(tmp_path / "proof_ac.dat")
+    assert frequencies[0] == 1e3 and csa[0] == 2e4 - 1e2j and feedback[0] == 5e-5 + 1e-9j
+    assert shaper[0] == pytest.approx(6e4 / (2e4 - 1e2j))
+
+
+def test_operating_point_of_two_rows_fails(tmp_path):
+    (tmp_path / "proof_op.dat").write_text("v(out) v(in)\n0.5 0.2\n0.5 0.2\n")
+    with pytest.raises(proof.ProofError, match="2 operating point rows, expected one"):
+        proof.node_voltages(tmp_path / "proof_op.dat", ["out"])
+
+
+def test_device_deck_without_a_node_voltage_fails():
+    kit = load_kit("sky130")
+    device = Device("M1", "nmos", {"d": "d", "g": "g", "s": "s", "b": "b"}, w=4.0, l=0.15, nf=1)
+    with pytest.raises(proof.ProofError, match="no voltage at xdut.s, the s of x.M1"):
+        proof.device_deck(kit, [("x.M1", device, {"d": "d", "g": "g", "s": "xdut.s", "b": "b"})],
+                          {"d": 0.9, "g": 0.75, "b": 0.0})
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
@@ -195,11 +321,20 @@ CSA_POLE, SHAPER_POLE = 400e6, 900e6
 DETECTOR = {"capacitance_pf": 5.0, "leakage_na": 0.0, "rise_ns": 0.2, "fall_ns": 1.3, "hit_fc": 4.0}
 
 
-def stand_in_netlist(path):
+# the feedback pair whose ideal transimpedance has the pole of RIN and the detector
+RF = GAIN_CSA * RIN
+CF = DETECTOR["capacitance_pf"] * 1e-12 / GAIN_CSA
+
+
+def stand_in_netlist(path, feedback=(f"rf out in {RF:g}", f"cf in out {CF:.6g}")):
     """in loaded by RIN, csa_out at -GAIN_CSA times in after one pole, shaper_out at vref plus
-    GAIN_SHAPER times csa_out after another; every other resistor is noiseless"""
+    GAIN_SHAPER times csa_out after another, and a csa subcircuit that holds only the feedback pair
+
+    Every other resistor is noiseless.
+    """
     pole = lambda name, a, b, f: [f"r{name} {a} {b} 1k noisy=0", f"c{name} {b} avss {1 / (2 * math.pi * 1e3 * f):.6g}"]
-    lines = [".subckt channel " + " ".join(PORTS), f"rin in avss {RIN:g}"]
+    lines = [".subckt csa in out avss", *feedback, ".ends"]
+    lines += [".subckt channel " + " ".join(PORTS), f"rin in avss {RIN:g}"]
     lines += ["ebuf a avss in avss 1"] + pole("a", "a", "b", CSA_POLE)
     lines += [f"ecsa csa_out avss b avss {-GAIN_CSA:g}", "rcsa csa_out avss 1meg noisy=0"]
     lines += [f"eshape c avss csa_out avss {GAIN_SHAPER:g}"] + pole("s", "c", "d", SHAPER_POLE)
@@ -214,14 +349,17 @@ def test_channel_figures_against_hand_calculation(tmp_path):
     cell = Cell("channel", [Port(name, "output" if name == "shaper_out" else "inout") for name in PORTS],
                 [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
     cdet = DETECTOR["capacitance_pf"] * 1e-12
-    sizes = {"csa": {"figures": {"rf_kohm": GAIN_CSA * RIN * 1e-3, "cf_ff": cdet / GAIN_CSA * 1e15}},
-             "shaper": {"figures": {"vref": 0.6}}}
+
+    # no sized RF and CF, because the proof takes them from the netlist's own pair
+    sizes = {"shaper": {"figures": {"vref": 0.6}}}
     design = {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}}
     found, devices = proof.simulate_channel(kit, design, sizes, cell, stand_in_netlist(tmp_path / "stand_in.spice"),
                                             tmp_path / "run")
     assert devices == []
+    assert found["rf_kohm"] == pytest.approx(RF * 1e-3, rel=1e-4)
+    assert found["cf_ff"] == pytest.approx(CF * 1e15, rel=1e-4)
 
-    # the in node's pole is taken out by the ideal RF and CF, which leaves the csa's own
+    # the in node's pole is taken out by the simulated RF and CF, which leaves the csa's own
     assert found["csa_f3db_mhz"] == pytest.approx(CSA_POLE * 1e-6, rel=0.01)
     assert found["shaper_f3db_mhz"] == pytest.approx(SHAPER_POLE * 1e-6, rel=0.01)
 
@@ -252,6 +390,32 @@ def test_channel_figures_against_hand_calculation(tmp_path):
     assert found["snr_4fc"] == pytest.approx(peak / rms, rel=0.03)
 
 
+def test_csa_bandwidth_follows_the_simulated_feedback(tmp_path):
+    """a feedback pair 10 % over the ideal one, which the sizing would not see"""
+    kit = load_kit("sg13g2")
+    cell = Cell("channel", [Port(name, "output" if name == "shaper_out" else "inout") for name in PORTS],
+                [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    netlist = stand_in_netlist(tmp_path / "stand_in.spice", (f"rf out in {1.1 * RF:g}", f"cf in out {CF:.6g}"))
+    found, _ = proof.simulate_channel(kit, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}},
+                                      {"shaper": {"figures": {"vref": 0.6}}}, cell, netlist, tmp_path / "run")
+    assert found["rf_kohm"] == pytest.approx(1.1 * RF * 1e-3, rel=1e-4)
+
+    # the hand calculation of the transimpedance over the 10 % larger pair, on the proof's grid
+    frequencies = noise.log_grid()
+    s = 2j * math.pi * frequencies
+    ratio = (GAIN_CSA * RIN / (1 + s * RIN * DETECTOR["capacitance_pf"] * 1e-12) / (1 + s / (2 * math.pi * CSA_POLE))
+             * (1 / (1.1 * RF) + s * CF))
+    expected = noise.minus_3db(frequencies, np.abs(ratio)) * 1e-6
+    assert found["csa_f3db_mhz"] == pytest.approx(expected, rel=0.01)
+    assert abs(found["csa_f3db_mhz"] / (CSA_POLE * 1e-6) - 1) > 0.05
+
+
+def deck_inputs():
+    cell = Cell("channel", [Port(name) for name in PORTS],
+                [Device("RL", "res", {"p": "csa_out", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    return cell, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}}, {"shaper": {"figures": {"vref": 0.6}}}
+
+
 def test_channel_without_csa_out_fails(tmp_path):
     kit = load_kit("sg13g2")
     cell = Cell("channel", [Port(name) for name in PORTS],
@@ -259,6 +423,89 @@ def test_channel_without_csa_out_fails(tmp_path):
     with pytest.raises(proof.ProofError, match="no net csa_out"):
         proof.channel_deck(kit, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}},
                            {"shaper": {"figures": {"vref": 0.6}}}, cell, tmp_path / "x.spice", [])
+
+
+def test_channel_without_a_supply_port_fails(tmp_path):
+    cell, design, sizes = deck_inputs()
+    cell = Cell("channel", [port for port in cell.ports if port.name != "avdd"], cell.devices)
+    with pytest.raises(proof.ProofError, match="the channel has no port avdd"):
+        proof.channel_deck(load_kit("sg13g2"), design, sizes, cell, stand_in_netlist(tmp_path / "x.spice"), [])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "x.spice is missing"),
+    (".subckt csa in out avss\nrf out in 2k\n", "has no .ends"),
+    (".subckt channel in out\nrf out in 2k\n.ends\n", "holds no .subckt csa"),
+    (".subckt csa in out avss\nrf out in 2k\n.ends\n", "holds no CF"),
+    (".subckt csa in out avss\ncf in out 1p\n.ends\n", "holds no RF"),
+    (".subckt csa in out avss n1\nrf out n1 2k\ncf in out 1p\n.ends\n", "rf connects n1"),
+])
+def test_feedback_pair_of_a_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "x.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(proof.ProofError, match=message):
+        proof.feedback_pair(path)
+
+
+def test_feedback_pair_keeps_the_netlist_lines(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt csa in out vbp avss\nXMIN n1 in avss avss nmos_model W=4 nf=1\n"
+                    "XRF in out avss res_model L=5.1 mult=1 m=1\nXCF in out\n+ mim_model W=16 L=16 m=1\n.ends\n")
+    assert proof.feedback_pair(path) == [".subckt feedback_alone in out avss",
+                                         "XRF in out avss res_model L=5.1 mult=1 m=1",
+                                         "XCF in out mim_model W=16 L=16 m=1", ".ends"]
+
+
+# the proof's inputs
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"kit": "sky130"}, "the sizes hold no channel prediction: run again"),
+    ({"channel": {"predicted": None}}, "the sizes hold no channel prediction"),
+    ({"channel": {"predicted": {"design": {}}}}, "hold no half_width part of the channel prediction"),
+])
+def test_sizes_without_a_channel_prediction_fail(sizes, message):
+    with pytest.raises(KitError, match=message):
+        proof.channel_prediction(sizes, "the sizes", ("design", "half_width"), "run again")
+
+
+def test_channel_prediction_of_the_sizes():
+    sizes = {"channel": {"predicted": {"design": {"snr_4fc": 17.0}, "half_width": {"input_fingers": 33}}}}
+    assert proof.channel_prediction(sizes, "the sizes", ("design", "half_width"), "")["design"]["snr_4fc"] == 17.0
+
+
+def test_missing_netlist_fails(tmp_path):
+    kit = load_kit("sky130", root=tmp_path)
+    with pytest.raises(KitError, match="views/channel.spice is missing: run kutsizer views"):
+        proof.channel_netlist(kit, "run kutsizer views --kit sky130 first")
+
+
+def test_missing_half_width_copy_fails(tmp_path):
+    kit = load_kit("sky130", root=tmp_path)
+    with pytest.raises(KitError, match="half_width/build/sky130/sizes.json is missing: make half-sky130"):
+        proof.half_width_copy(kit)
+    copy = tmp_path / "copy" / "build" / "sky130"
+    copy.mkdir(parents=True)
+    (copy / "sizes.json").write_text("{}\n")
+    with pytest.raises(KitError, match="copy/build/sky130/views/channel.spice is missing: make half-sky130"):
+        proof.half_width_copy(kit, tmp_path / "copy")
+
+
+def test_half_width_copy_of_other_fingers_fails():
+    copy_sizes = {"csa": {"devices": {"MIN": {"nf": 34}}}}
+    assert proof.check_fingers({"csa": {"devices": {"MIN": {"nf": 33}}}}, 33) == 33
+    with pytest.raises(proof.ProofError, match="the half-width copy has 34 input fingers, the prediction 33"):
+        proof.check_fingers(copy_sizes, 33)
+    with pytest.raises(proof.ProofError, match="the half-width copy has 34 input fingers, the prediction 35"):
+        proof.check_fingers(copy_sizes, 35)
+    with pytest.raises(KitError, match="give no input finger count"):
+        proof.check_fingers({"csa": {"devices": {}}}, 33)
+
+
+def test_sizes_without_the_feedback_fail():
+    assert proof.sized_feedback({"csa": {"figures": {"rf_kohm": 37.6, "cf_ff": 531.4}}}) == (37.6, 531.4)
+    with pytest.raises(KitError, match="no csa rf_kohm and cf_ff"):
+        proof.sized_feedback({"csa": {"figures": {"rf_kohm": 37.6}}})
 
 
 # the device run against the table's direct point run
@@ -300,16 +547,19 @@ def test_prediction_rebuilds_the_sized_csa(sized_kit, sized):
         csa.rebuild(sized_kit, design, {"noise": {}, "devices": {}})
 
 
-def test_every_transistor_has_an_operating_point(sized):
+def test_every_transistor_has_an_operating_point(sized_kit, sized):
     from kutsizer.blocks import REGISTRY
 
     devices = proof.transistors(REGISTRY["channel"].cell(sized))
     found = proof.predictions(sized, devices)
     switches = sorted(name for name, record in found.items() if record is None)
     assert set(switches) <= {"csa.MRS", "csa.MDU", "bias.MTL"}
+
+    # gm/ID of a MOSFET stays under 1/UT, the weak-inversion bound of a slope factor of one
+    kelvin = float(sized_kit.corner("tt")["temp"]) + 273.15
     for name, record in found.items():
         if record is not None:
-            assert record["gm"] == pytest.approx(record["gm_id"] * record["id"]) and record["id"] > 0, name
+            assert 0 < record["gm"] < record["id"] * ELECTRON / (BOLTZMANN * kelvin), name
 
 
 def test_channel_prediction_without_its_inputs_fails():

@@ -131,10 +131,12 @@ after the last candidate of the first current that passes, and among those the l
 SNR wins. When nothing passes, the step fails and names the best SNR that was reached, with its
 corner and current.
 
-``size()`` in ``kutsizer/blocks/csa.py`` runs the search twice. The first pass takes the stand-in
-shaper noise and input capacitance. The shaper is then sized against the first-pass CSA at its own
-``[shaper] tau_ns`` of 2 ns (``join_shaper``), and its white input density at each corner and its
-input capacitance replace the stand-ins for the second pass (``joined``). The second pass gives
+The CSA's sizing step belongs to the channel block (``size_front_end`` in
+``kutsizer/blocks/channel.py``), so that neither the CSA nor the shaper imports the other. It runs
+the search twice. The first pass takes the stand-in shaper noise and input capacitance. The shaper
+is then sized against the first-pass CSA at its own ``[shaper] tau_ns`` of 2 ns (``join_shaper``),
+and its white input density at each corner and its input capacitance replace the stand-ins for the
+second pass (``joined`` in the CSA block reads them back from the sizes). The second pass gives
 the sizes, and the sizing report prints the joined shaper noise per corner. The channel's shaper is
 sized once more against the second pass at the tau_s that it chose, so its own figures differ a
 little from the joined ones (19.32 against 19.66 nV/sqrt(Hz) at tt on SKY130, 12.49 against

@@ -258,15 +258,6 @@ def test_sized_shaper_holds_its_gain_at_every_corner(sized):
     assert [need["net"] for need in needs] == ["vbt"] and needs[0]["kind"] == "pmos"
 
 
-def test_input_noise_is_the_corner_density(sized_kit, sized):
-    design = sizing.read_design(sized_kit)
-    density = shaper.input_noise(sized_kit, design, "slow_hot", {"csa": sized["csa"]})
-    expected = next(entry["noise"] for entry in sized["shaper"]["corners"] if entry["corner"] == "slow_hot")
-    assert density == pytest.approx(expected, rel=1e-12)
-    with pytest.raises(KitError, match="no corner named nocorner"):
-        shaper.input_noise(sized_kit, design, "nocorner", {"csa": sized["csa"]})
-
-
 # the low-threshold kind
 
 def test_lvt_kind_sweeps_under_its_own_names():

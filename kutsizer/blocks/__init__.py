@@ -1,4 +1,7 @@
+from dataclasses import replace
+
 from kutsizer.blocks import bias, channel, csa, shaper
 
 # in build order, the top cell last
-REGISTRY = {block.name: block for block in (csa.BLOCK, shaper.BLOCK, bias.BLOCK, channel.BLOCK)}
+REGISTRY = {block.name: block for block in (replace(csa.BLOCK, size=channel.size_front_end, report=csa.report),
+                                            shaper.BLOCK, bias.BLOCK, channel.BLOCK)}

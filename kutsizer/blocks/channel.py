@@ -1,5 +1,8 @@
+import math
+
 import klayout.db as db
 
+from kutsizer.blocks import csa, shaper
 from kutsizer.circuit import Block, Cell, Instance, Port
 from kutsizer.kit import KitError
 from kutsizer.layout.place import STUB, Spacing, RoutingError, block_exits, label_tracks, route_channel
@@ -95,12 +98,35 @@ def draw_channel(canvas, channel, sizes, drawn):
     return top, tracks
 
 
-# sizing
+# front end
+
+def join_shaper(kit, design, first_pass):
+    """the design with the shaper's own input noise and input capacitance in place of the stand-ins"""
+    own = shaper.size(kit, design, {"csa": {key: value for key, value in first_pass.items() if key != "noise"}})
+    spec = {**design["noise"], "shaper_noise": {row["corner"]: row["noise"] for row in own["corners"]},
+            "shaper_input_ff": own["figures"]["input_cap_ff"]}
+    return {**design, "noise": spec}
+
+
+def size_front_end(kit, design, sized=None):
+    """the csa's sizes from a second pass of its noise search, with the shaper's own figures in the design
+
+    The shaper is sized against the first pass at its design time constant, because its noise and
+    input capacitance hardly depend on either.
+    """
+    joined = join_shaper(kit, design, csa.entry(kit, csa.search(kit, design)))
+    found = csa.search(kit, joined)
+    entry = csa.entry(kit, found)
+    entry["noise"]["shaper_noise_nv"] = {corner: math.sqrt(value) * 1e9
+                                         for corner, value in joined["noise"]["shaper_noise"].items()}
+    entry["noise"]["shaper_input_ff"] = joined["noise"]["shaper_input_ff"]
+    return entry
+
+
+# prediction
 
 def size(kit, design, sized):
     """the figures that the proof holds against the schematic netlist, of the design and of its half-width copy"""
-    from kutsizer.blocks import csa
-
     for name in ("csa", "shaper"):
         if name not in (sized or {}):
             raise KitError(f"the channel prediction needs the {name} sizes first")

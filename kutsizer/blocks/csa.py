@@ -451,37 +451,12 @@ def search(kit, design):
     return best
 
 
-def join_shaper(kit, design, entry):
-    """the design with the shaper's own input noise and input capacitance in place of the stand-ins
-
-    The shaper is sized against the first pass of the csa at its own design time constant, because
-    its noise and input capacitance hardly depend on either.
-    """
-    from kutsizer.blocks import shaper
-
-    first_pass = {key: value for key, value in entry.items() if key != "noise"}
-    own = shaper.size(kit, design, {"csa": first_pass})
-    spec = {**design["noise"], "shaper_noise": {row["corner"]: row["noise"] for row in own["corners"]},
-            "shaper_input_ff": own["figures"]["input_cap_ff"]}
-    return {**design, "noise": spec}
-
-
 def joined(design, found):
     """the design with the shaper figures that a sized entry's noise record holds"""
     spec = {**design["noise"],
             "shaper_noise": {corner: (value * 1e-9) ** 2 for corner, value in found["shaper_noise_nv"].items()},
             "shaper_input_ff": found["shaper_input_ff"]}
     return {**design, "noise": spec}
-
-
-def size(kit, design, sized=None):
-    first_pass = entry(kit, search(kit, design))
-    joined = join_shaper(kit, design, first_pass)
-    sized_entry = entry(kit, search(kit, joined))
-    sized_entry["noise"]["shaper_noise_nv"] = {corner: math.sqrt(value) * 1e9
-                                               for corner, value in joined["noise"]["shaper_noise"].items()}
-    sized_entry["noise"]["shaper_input_ff"] = joined["noise"]["shaper_input_ff"]
-    return sized_entry
 
 
 def entry(kit, found):
@@ -614,5 +589,5 @@ def draw_csa(canvas, cell, sizes, drawn):
     return top, route_block(canvas, top, cell, pins)
 
 
-BLOCK = Block(name="csa", cell=csa_cell, draw=draw_csa, ports=CSA_PORTS, devices=CSA_DEVICES, groups=CSA_GROUPS,
-              size=size, report=report)
+# the registry takes the sizing step from the channel, which joins the shaper to the noise search
+BLOCK = Block(name="csa", cell=csa_cell, draw=draw_csa, ports=CSA_PORTS, devices=CSA_DEVICES, groups=CSA_GROUPS)

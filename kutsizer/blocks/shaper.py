@@ -3,7 +3,6 @@ import math
 import numpy as np
 
 from kutsizer import noise
-from kutsizer.blocks import csa
 from kutsizer.circuit import POLARITY, Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
@@ -464,15 +463,6 @@ def check(corners, gain_low, gain_high):
     if value <= 0:
         raise ValueError(f"the shaper has no headroom for {name} at {corner}: {value * 1e3:.0f} mV below "
                          f"its saturation estimate")
-
-
-def input_noise(kit, design, corner, sized=None):
-    """white noise density of the shaper referred to its input, in V^2/Hz"""
-    kit.corner(corner)
-    if sized is None:
-        sized = {"csa": csa.size(kit, design)}
-    entry = size(kit, design, sized)
-    return next(item["noise"] for item in entry["corners"] if item["corner"] == corner)
 
 
 def report(kit, entry):

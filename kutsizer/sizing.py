@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from kutsizer.kit import KitError, build_dir
-from kutsizer.tables import load_table
+from kutsizer.tables import OutsideTable, load_table
 
 DESIGN_FILE = Path("design") / "channel.toml"
 GM_ID_SCAN = np.arange(4.0, 26.01, 0.25)
@@ -80,7 +80,7 @@ def at_current(table, id_w, l, vds, vsb=0.0):
     order = np.argsort(densities[found])
     densities = densities[found][order]
     if not densities[0] <= id_w <= densities[-1]:
-        raise ValueError(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
+        raise OutsideTable(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
     gm_ids = GM_ID_SCAN[found][order]
     return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
 

@@ -49,6 +49,10 @@ LOG_KEYS = ("id_w", "ft", "sth_w", "sfl_w")
 EXCITATIONS = ("g", "d", "s")
 
 
+class OutsideTable(ValueError):
+    """a lookup past the swept range of an axis or the gm/ID that a curve reaches"""
+
+
 def setting(kit, key):
     return kit.get("spice", {}).get(key, DEFAULTS[key])
 
@@ -646,7 +650,7 @@ class Table:
         lo, hi = axis[0], axis[-1]
         tol = 1e-9 * max(1.0, abs(hi))
         if not (lo - tol <= value <= hi + tol):
-            raise ValueError(f"{name}={value} is outside the table's range {lo:g} to {hi:g}")
+            raise OutsideTable(f"{name}={value} is outside the table's range {lo:g} to {hi:g}")
         if len(axis) == 1:
             return 0, 0, 0.0
         j = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
@@ -691,7 +695,7 @@ class Table:
         low, high = values[-1], values[0]
         tol = 1e-9 * high
         if not (low - tol <= gm_id <= high + tol) or len(points) < 2:
-            raise ValueError(
+            raise OutsideTable(
                 f"gm/ID={gm_id:g} 1/V is not reached at L={self.l[i]:g} um, VSB={self.vsb[b]:g} V, "
                 f"VDS={self.vds[j]:g} V: the inversion branch of this curve spans {low:.4g} to {high:.4g} 1/V "
                 f"(VGS {self.vgs[points[0]]:g} to {self.vgs[points[-1]]:g} V)")

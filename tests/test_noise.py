@@ -7,7 +7,7 @@ from kutsizer import noise, sizing, views
 from kutsizer.blocks import csa
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import run_ngspice
-from kutsizer.tables import Table, load_table
+from kutsizer.tables import OutsideTable, Table, load_table
 
 from conftest import FIGURES, project_copy
 
@@ -290,6 +290,37 @@ def test_search_just_past_its_target_fails(sized_kit, sized):
     assert csa.worst_snr(found["rows"])["snr_4fc"] == pytest.approx(reached, abs=0.006)
 
 
+@pytest.mark.parametrize("key, value", [("input_lengths", 5.0), ("input_gm_ids", 40.0)])
+def test_grid_point_outside_the_tables_is_counted(sized_kit, sized, key, value):
+    design = small_search(sized_kit, sized)
+    inside = csa.search(sized_kit, design)
+    design["noise"][key] = design["noise"][key] + [value]
+    found = csa.search(sized_kit, design)
+    assert found["tally"]["candidates"] == inside["tally"]["candidates"] == 1
+    assert found["tally"]["dropped"] == {**inside["tally"]["dropped"], "tables": inside["tally"]["dropped"]["tables"] + 1}
+    assert found["design"]["csa"] == inside["design"]["csa"]
+
+    entry = csa.entry(sized_kit, found)
+    entry["noise"] |= {"shaper_noise_nv": {"tt": 10.0}, "shaper_input_ff": 100.0}
+    count = inside["tally"]["dropped"]["tables"] + 1
+    assert f"| choices that leave the tables | {count} |" in csa.report(sized_kit, entry)
+
+
+def test_grid_wholly_outside_the_tables_fails(sized_kit, sized):
+    design = small_search(sized_kit, sized)
+    design["noise"]["input_lengths"] = [5.0, 6.0]
+    with pytest.raises(ValueError, match="lies inside the tables with headroom: 2 outside the tables, 0 without"):
+        csa.search(sized_kit, design)
+
+
+def test_unexpected_error_of_the_search_is_raised(sized_kit, sized):
+    # no bias current leaves no unit ratio, which the search once took for a point outside the tables
+    design = small_search(sized_kit, sized)
+    design["noise"]["ibias_ua"] = 0.0
+    with pytest.raises(ValueError, match="no unit ratio of .* A to 0 A"):
+        csa.search(sized_kit, design)
+
+
 def test_search_past_the_peaking_time_fails(sized_kit, sized):
     design = small_search(sized_kit, sized)
     design["noise"]["peaking_max_ns"] = 1.0
@@ -328,6 +359,14 @@ def test_garbled_table_point_fails(sized_kit, sized, key, value, message):
     stage["devices"]["MIN"] = {**stage["devices"]["MIN"], "point": point}
     with pytest.raises(ValueError, match=message):
         noise.csa_response(stage, csa.detector_pulse(design))
+
+
+def test_current_outside_the_table_is_its_own_error(sized_kit):
+    table = load_table(sized_kit, "nmos", "tt")
+    with pytest.raises(OutsideTable, match="current density 1.000e\\+03 A/um lies outside the table at l=0.5"):
+        sizing.at_current(table, 1e3, 0.5, 0.4)
+    with pytest.raises(OutsideTable, match="l=5.0 is outside the table's range"):
+        table.lookup(gm_id=10.0, l=5.0, vds=0.4)
 
 
 def test_densities_match_lookup(sized_kit):

@@ -4,9 +4,9 @@ from kutsizer import noise
 from kutsizer.circuit import Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
-from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side,
-                             operating_point, vdsat, worst_swing)
-from kutsizer.tables import capacitance, load_table
+from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, least_margin,
+                             mim_farad, mim_side, operating_point, vdsat, worst_swing)
+from kutsizer.tables import OutsideTable, capacitance, load_table
 
 CSA_PORTS = [
     ("in", "inout"), ("out", "output"), ("vbp", "input"), ("vcp", "input"), ("vcn", "input"),
@@ -34,6 +34,10 @@ CSA_GROUPS = [
     {"name": "feedback", "devices": ["RF", "CF"], "taps": [{"kind": "p", "net": "avss", "length": 3.0}], "rings": []},
     {"name": "load", "devices": ["MCP", "MSC", "MSB"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
 ]
+
+
+class NoHeadroom(ValueError):
+    """a node voltage of the sized csa that leaves a device or the output without room"""
 
 
 # circuit
@@ -109,7 +113,7 @@ def cascode_room(n2, out, corner):
     """source-drain voltage left for the pmos cascode"""
     room = n2 - out
     if room <= 0:
-        raise ValueError(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
+        raise NoHeadroom(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
     return room
 
 
@@ -128,7 +132,7 @@ def headroom(kit, design, first, corner):
     voltages = {"MIN": n1, "MCN": v_in - n1, "MCP": n2 - v_in, "MSC": vsd_source, "MSB": vdd - n1}
     for name, value in voltages.items():
         if value <= 0:
-            raise ValueError(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
+            raise NoHeadroom(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
 
     unit = first["unit_current"] / width_p
     points = {
@@ -162,7 +166,7 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     detector = design["detector"]
     usable = swing * spec["swing_margin"]
     if usable <= 0:
-        raise ValueError(f"the csa output has no swing ({swing:.3f} V)")
+        raise NoHeadroom(f"the csa output has no swing ({swing:.3f} V)")
     mim = kit.device("mim")
     side = mim_side(mim, scale * detector["max_fc"] * 1e-15 / usable)
     cf = mim_farad(mim, side)
@@ -343,25 +347,35 @@ def settle_cascodes(kit, design, corners, tally):
         try:
             first = size_csa(kit, trial)
             rooms = [headroom(kit, trial, first, corner) for corner in corners]
-            check_headroom(rooms)
-        except ValueError:
+        except OutsideTable:
+            tally["tables"] += 1
+            continue
+        except NoHeadroom:
             tally["headroom"] += 1
             continue
+        if least_margin(rooms)[2] <= 0:
+            tally["headroom"] += 1
+            continue
+
         swing = worst_swing(rooms)["swing"]
         steps = []
         for scale in spec["cf_scales"]:
             try:
                 feedback = size_feedback(kit, trial, first, swing, float(scale))
-            except ValueError:
+            except OutsideTable:
+                tally["tables"] += 1
+                continue
+            except NoHeadroom:
                 tally["feedback"] += 1
                 continue
             stages = [noise_stage(kit, trial, first, room, feedback) for room in rooms]
             losses = [noise.charge_loss(stage) for stage in stages]
             if max(losses) < float(spec["charge_loss_max"]):
                 steps.append((feedback, stages, losses))
+            else:
+                tally["charge_loss"] += 1
         if steps:
             return trial, first, rooms, steps
-        tally["charge_loss"] += 1
     return None
 
 
@@ -373,20 +387,29 @@ def shaper_options(kit, design, rooms, steps, tally):
     for feedback, stages, losses in steps:
         kept = {float(tau) * 1e-9: [] for tau in design["noise"]["tau_s_ns"]}
 
-        # a corner past the peaking time for every tau ends the step before the other corners
+        # a step stops at the first corner that leaves no tau within the peaking time
         for room, stage, loss in zip(rooms, stages, losses):
             response = noise.csa_response(stage, pulse)
             for tau in list(kept):
                 row = corner_row(kit, design, room["corner"], response, loss, tau)
                 if row["peaking_ns"] > peaking_max:
                     del kept[tau]
+                    tally["peaking"] += 1
                 else:
                     kept[tau].append(row)
             if not kept:
-                tally["peaking"] += 1
                 break
         options += [(feedback, tau, rows) for tau, rows in kept.items()]
     return options
+
+
+# reasons that the search drops a choice
+DROPS = {"tables": "choices that leave the tables",
+         "headroom": "grid points or cascode pairs without headroom",
+         "feedback": "cf steps without output swing",
+         "charge_loss": "cf steps past the charge loss limit",
+         "peaking": "time constants past the peaking time",
+         "snr": "cf steps and time constants below the snr target"}
 
 
 def search(kit, design):
@@ -395,7 +418,9 @@ def search(kit, design):
     Candidates are taken in rising order of the current that their whole source units give, and the
     search ends after the last candidate of the first current that passes, so its run time depends
     on where that lies. Among candidates of that current the one with the largest worst-corner snr
-    wins, and so does its cf step and shaper time constant.
+    wins, and so does its cf step and shaper time constant. Only a lookup outside the tables or a
+    lack of headroom drops a choice, and the tally counts every drop by its reason. Any other error
+    stops the search.
     """
     spec = design["noise"]
     corners = [corner["name"] for corner in kit.corners()]
@@ -405,6 +430,7 @@ def search(kit, design):
     for corner in corners:
         corner_tables(kit, corner)
 
+    tally = dict.fromkeys(DROPS, 0)
     candidates = []
     for current in spec["input_currents_ma"]:
         for gm_id in spec["input_gm_ids"]:
@@ -413,20 +439,25 @@ def search(kit, design):
                                  input_length=float(length))
                 try:
                     first = size_csa(kit, trial)
-                except ValueError:
+                except OutsideTable:
+                    tally["tables"] += 1
+                    continue
+                except NoHeadroom:
+                    tally["headroom"] += 1
                     continue
                 candidates.append((first["current_in"], len(candidates), trial))
     if not candidates:
-        raise ValueError("no candidate of the noise search lies inside the tables")
+        raise ValueError(f"no candidate of the noise search lies inside the tables with headroom: "
+                         f"{tally['tables']} outside the tables, {tally['headroom']} without headroom")
     candidates.sort(key=lambda candidate: candidate[:2])
 
-    tally = {"evaluated": 0, "headroom": 0, "feedback": 0, "charge_loss": 0, "peaking": 0, "snr": 0}
+    evaluated = 0
     best = None
     closest = None
     for current, _, trial in candidates:
         if best is not None and current > best["first"]["current_in"] * (1 + 1e-9):
             break
-        tally["evaluated"] += 1
+        evaluated += 1
         settled = settle_cascodes(kit, trial, corners, tally)
         if settled is None:
             continue
@@ -447,7 +478,7 @@ def search(kit, design):
                    f"{closest['current_ma']:.3f} mA")
         raise ValueError(f"no candidate of the noise search reaches an snr of {target:.2f} at every corner: "
                          f"{reached}")
-    best["tally"] = {**tally, "candidates": len(candidates)}
+    best["tally"] = {"candidates": len(candidates), "evaluated": evaluated, "dropped": tally}
     return best
 
 
@@ -516,7 +547,8 @@ def entry(kit, found):
                   "choice": {key: spec[key] for key in ("input_current_ma", "input_gm_id", "input_length",
                                                         "nmos_cascode_length", "pmos_cascode_length")}
                   | {"cf_scale": feedback["scale"]},
-                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "corners": rows},
+                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "dropped": tally["dropped"],
+                  "corners": rows},
         "half_width": {"input_current_ma": half["current_in"] * 1e3,
                        "fingers": {"MIN": half["fingers_in"], "MCN": half["fingers_cn"], "MCP": half["fingers_cp"],
                                    "MSC": half["units_sc"], "MSB": half["units_sb"]},
@@ -570,6 +602,11 @@ def report(kit, csa):
               "| corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for row in found["corners"]:
         lines.append(f"| {row['corner']} | " + " | ".join(f"{100 * row['shares'][name]:.0f}" for name in names) + " |")
+    dropped = found["dropped"]
+    lines += ["", f"Choices that the search dropped, by reason. Grid points count over the whole grid, cascode "
+              f"pairs, cf steps and time constants over the {found['evaluated']} candidates evaluated.", "",
+              "| dropped | count |", "|---|---|"]
+    lines += [f"| {label} | {dropped[key]} |" for key, label in DROPS.items()]
     half = csa["half_width"]
     counts = ", ".join(f"{name} {count}" for name, count in half["fingers"].items())
     lines += ["", f"Predicted snr of the copy with half the input fingers and every count derived from them "

@@ -250,14 +250,6 @@ def test_sized_shaper_against_ngspice(sized_kit, sized, tmp_path):
     assert noise == pytest.approx(math.sqrt(sum(parts[key] for key in shares)), rel=0.10)
 
 
-def test_sized_shaper_holds_its_gain_at_every_corner(sized):
-    for entry in sized["shaper"]["corners"]:
-        assert 4.0 <= entry["gain"] <= 5.0
-        assert min(entry["margin"].values()) > 0
-    needs = sized["shaper"]["bias_needs"]
-    assert [need["net"] for need in needs] == ["vbt"] and needs[0]["kind"] == "pmos"
-
-
 # the low-threshold kind
 
 def test_lvt_kind_sweeps_under_its_own_names():

@@ -131,6 +131,40 @@ after the last candidate of the first current that passes, and among those the l
 SNR wins. When nothing passes, the step fails and names the best SNR that was reached, with its
 corner and current.
 
+A choice is dropped only when a lookup leaves the tables or a node leaves a device without
+headroom. Any other error stops the step. The search counts every drop by its reason, and the
+sizing report lists the counts of the second pass. Grid points count over the whole grid, and
+cascode pairs, ``CF`` steps and time constants only over the candidates that were evaluated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dropped
+     - SKY130
+     - SG13G2
+   * - choices that leave the tables
+     - 52
+     - 30
+   * - grid points or cascode pairs without headroom
+     - 0
+     - 21
+   * - ``CF`` steps without output swing
+     - 0
+     - 0
+   * - ``CF`` steps past the charge loss limit
+     - 22
+     - 8
+   * - time constants past the peaking time
+     - 855
+     - 923
+   * - ``CF`` steps and time constants below the SNR target
+     - 2
+     - 3
+
+The counts are from ``kutsizer size`` on both kits at commit 06ea0d5, on the tables that
+``make all`` built at commit bce2fb9. Every drop outside the tables in that run came from the
+headroom of a cascode pair at some corner, where a device's current density lay outside its table.
+
 The CSA's sizing step belongs to the channel block (``size_front_end`` in
 ``kutsizer/blocks/channel.py``), so that neither the CSA nor the shaper imports the other. It runs
 the search twice. The first pass takes the stand-in shaper noise and input capacitance. The shaper

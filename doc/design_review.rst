@@ -1,13 +1,13 @@
 Design review
 =============
 
-The channel plan was reviewed before design work began, and a second review of the plan was
-filed later as a list of cases. Each finding below carries its failing case, its severity, the fix
-that the design now follows and the test or run that covers it. Most tests come with blocks and
-benches that are not built yet. Each such finding names the part it waits for, and that part stands
-in ``signoff/pending``.
+The channel's design carries a fix for every finding of two reviews of its plan. Each finding
+below gives its failing case, its severity, the fix that the design now follows and the test or run
+that covers it. Most tests come with blocks and benches that are not built yet. Each such finding
+names the part it waits for, and that part stands in ``signoff/pending``.
 
-The figures in the failing cases are the reviewers'. They were not simulated here.
+The first review was made before design work began, and the second was filed later as a list of
+cases. The figures in the failing cases are the reviewers'. They were not simulated here.
 
 First review
 ------------

@@ -1,11 +1,12 @@
 gm/ID tables
 ============
 
-``kutsizer tables --kit KIT`` sweeps the kit's core NMOS and PMOS in ngspice, and on SKY130 also
-the low-threshold PMOS (kind ``pmos_lvt``) at its own lengths of 0.35, 0.5 and 1 um. It stores
-the results as compressed NumPy archives, ``build/KIT/tables/KIND_CORNER.npz``, one for each
-device kind and corner of the specification. Each corner is swept by one ngspice start that covers
-every kind and length, so the model files are loaded once per corner. The corners run in
+The sizing takes every transistor's small-signal figures from gm/ID tables, one for each device
+kind and corner of the specification. The kinds are the kit's core NMOS and PMOS, and on SKY130
+also the low-threshold PMOS (kind ``pmos_lvt``) at its own lengths of 0.35, 0.5 and 1 um. Each
+table is a compressed NumPy archive, ``build/KIT/tables/KIND_CORNER.npz``, which
+``kutsizer tables --kit KIT`` sweeps in ngspice. Each corner is swept by one ngspice start that
+covers every kind and length, so the model files are loaded once per corner. The corners run in
 parallel, one single-threaded ngspice process each, in ``build/KIT/tables/run/CORNER``.
 
 Sweep
@@ -260,7 +261,8 @@ reads off in gm where gm/ID changes fast below threshold. A one-off comparison, 
 tables of issue 7, found the SKY130 pfet (L 1 um, VGS 0.371 V, VDS 0.575 V) 3.3 % high in gm with
 linear gm/ID and 0.1 % high with the cubic. Each lookup also returns ``gamma``,
 sth / (4 k T gm), which is not a number where gm is not positive. A request outside any swept
-range raises an error, and nothing is extrapolated. Note that the SKY130 pfet has a second gm/ID
+range raises an error of its own kind (``OutsideTable``, which the noise search counts), and
+nothing is extrapolated. Note that the SKY130 pfet has a second gm/ID
 maximum in moderate inversion, so its
 usable gm/ID range ends near 15 at the shortest length (15.0 to 15.2 at tt over the VDS axis, in the
 tables built by the kutsizer steps at commit a530b38).

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from kutsizer.kit import KitError
 
-# terminal order of each device kind, as the kit symbols and models take them
+# terminal order by kind
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
     "pmos": ("d", "g", "s", "b"),
@@ -11,7 +11,7 @@ TERMINALS = {
     "mim": ("top", "bottom"),
 }
 
-# transistor kinds and the channel type of each; a kit may lack the kinds past nmos and pmos
+# channel type by transistor kind
 POLARITY = {"nmos": "nmos", "pmos": "pmos", "pmos_lvt": "pmos"}
 
 

@@ -7,12 +7,12 @@ from kutsizer.tables import capacitance
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 
-# integration band of the output noise, and the log grid over it
+# noise band and grid
 NOISE_LOW = 1.0e3
 NOISE_HIGH = 1.0e10
 POINTS_PER_DECADE = 40
 
-# time grid of the pulse response
+# pulse time grid
 TIME_STEP = 25e-12
 RECORD_FALLS = 10
 RECORD_MIN = 100e-9
@@ -183,8 +183,8 @@ def triangle_spectrum(freqs, charge, rise, fall):
     total = rise + fall
     spectrum = np.full(omega.shape, complex(charge))
 
-    # the second derivative of the triangle is three impulses; near DC the charge itself is taken
-    # to avoid the cancellation in their sum
+    # the charge itself is taken near DC, to avoid the cancellation in the sum of the three impulses
+    # that are the triangle's second derivative
     late = omega * total >= 1e-3
     s = 1j * omega[late]
     impulses = 1 / rise - (1 / rise + 1 / fall) * np.exp(-s * rise) + np.exp(-s * total) / fall
@@ -201,12 +201,14 @@ class Response:
 
     def __init__(self, network, detector, record, input="in", output="out", step=TIME_STEP,
                  per_decade=POINTS_PER_DECADE):
+        # noise
         self.freqs = log_grid(per_decade=per_decade)
         self.parts = network.noise_density(output, self.freqs)
         if not self.parts:
             raise ValueError("the network has no noise source")
         self.density = sum(self.parts.values())
 
+        # pulse
         count = int(math.ceil(record / step))
         count += count % 2
         self.step = step
@@ -246,7 +248,7 @@ def minus_3db(freqs, magnitude):
         raise ValueError(f"the response does not fall 3 dB below {freqs[-1]:.3g} Hz")
     k = int(below[0])
 
-    # straight in log magnitude over log frequency between the two samples
+    # log-log interpolation
     t = math.log(magnitude[k - 1] / level) / math.log(magnitude[k - 1] / magnitude[k])
     return float(math.exp(math.log(freqs[k - 1]) + t * math.log(freqs[k] / freqs[k - 1])))
 
@@ -308,10 +310,3 @@ def figures(response, tau, gain, shaper_density, charge, tau_mirror=0.0):
         "snr": snr, "enc_fc": enc * 1e15, "enc_e": enc / ELECTRON, "noise_mv": rms * 1e3,
         "amplitude_mv": amplitude * 1e3, "peaking_ns": when * 1e9,
     }
-
-
-def worst(corners, key="snr"):
-    """the corner record with the least value of key"""
-    if not corners:
-        raise ValueError("no corner to judge the noise at")
-    return min(corners, key=lambda corner: corner[key])

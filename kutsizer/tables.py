@@ -15,7 +15,7 @@ from kutsizer.spice import SpiceError, run_ngspice
 KINDS = ("nmos", "pmos")
 BOLTZMANN = 1.380649e-23
 
-# defaults of the kit's [spice] table_* keys
+# defaults of the table keys
 DEFAULTS = {
     "table_vgs_step": 0.02,
     "table_vds": [0.1, 0.2, 0.4],
@@ -28,12 +28,11 @@ DEFAULTS = {
 
 LOOKUP_KEYS = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cgg_e", "cgs_e", "cgd_e",
                "ft", "sth_w", "sfl_w", "vgs")
-# gate capacitances with a part that the unit device holds once per device, not per finger; the
-# drain junction goes by drains instead (sizing.junction)
+# capacitances with per-device parts
 EDGE_KEYS = ("cgg", "cgs", "cgd")
 EXTRA_KEYS = ("vth", "ef")
 ARRAY_KEYS = LOOKUP_KEYS + EXTRA_KEYS
-# vgs is stored as an axis only
+# vgs is an axis only
 STORED_KEYS = tuple(key for key in ARRAY_KEYS if key != "vgs")
 AXES = ("l", "vsb", "vds", "vgs")
 UNITS = {
@@ -42,7 +41,7 @@ UNITS = {
     "cgg_e": "F", "cgs_e": "F", "cgd_e": "F", "ft": "Hz", "sth_w": "A^2/Hz/um",
     "sfl_w": "A^2/um (PSD = sfl_w*W/f at f = flicker_fref)", "vth": "V", "ef": "1",
 }
-# relative gm/ID ripple a lookup branch may cross
+# gm/ID ripple a branch crosses
 BRANCH_TOLERANCE = 0.01
 LOG_KEYS = ("id_w", "ft", "sth_w", "sfl_w")
 
@@ -93,7 +92,6 @@ def tag(kind):
 
 
 def kit_kinds(kit):
-    """the transistor kinds that the kit describes"""
     return tuple(kind for kind in POLARITY if kind in kit.get("devices", {}))
 
 
@@ -238,8 +236,7 @@ def make_deck(plan):
             ]
             outputs.append(sense("d", kind, i))
 
-            # a two-finger twin for the part of each capacitance that comes once per device; its
-            # drain stays out of the noise sum
+            # two-finger twin
             twin = twin_index(i)
             lines += [
                 f"{sense('g', kind, twin)} bg{letter} g{letter}{twin} 0",
@@ -249,14 +246,15 @@ def make_deck(plan):
                 f"{device['model']} {device['twins'][i]}",
             ]
 
-    # one noise output sums every drain current at 1 V per A, and ngspice still
-    # reports each device's contributions apart
+    # one noise output sums every drain current at 1 V per A, and ngspice still reports each
+    # device's contributions apart
     node = "0"
     for n, source in enumerate(outputs):
         lines.append(f"hsum{n} nsum{n} {node} {source} 1")
         node = f"nsum{n}"
     out_node = node
 
+    # sweep loops
     bias = ["bias_vsb", "bias_vds", "bias_vgs"]
     bias_lets = ["let bias_vsb = $vb", "let bias_vds = $vd", "let bias_vgs = $vg"]
     op_vectors = list(bias)
@@ -283,7 +281,7 @@ def make_deck(plan):
         "set appendwrite",
         f"foreach vb {' '.join(number(v) for v in plan['vsb'])}",
     ]
-    # the bulk moves, the source stays at 0 V
+    # vsb on the bulk
     for kind in plan["devices"]:
         sign = "" if polarity(kind) == "pmos" else "-"
         control.append(f"alter {bus('b', kind)} dc = {sign}$vb")
@@ -413,10 +411,12 @@ def parse_run(folder, plan):
     low_freq, high_freq = plan["noise_freqs"]
     fref = plan["flicker_fref"]
 
+    # operating points
     op_path = folder / "op.dat"
     op_header, op = read_wrdata(op_path)
     check_bias(op_path, op_header, op, plan, 1)
 
+    # one ac run per terminal
     ac = {}
     for terminal in EXCITATIONS:
         path = folder / f"ac_{terminal}.dat"
@@ -424,6 +424,7 @@ def parse_run(folder, plan):
         check_bias(path, header, data, plan, 1)
         ac[terminal] = (header, data, path)
 
+    # noise at two frequencies
     noise_path = folder / "noise.dat"
     noise_header, noise = read_wrdata(noise_path)
     check_bias(noise_path, noise_header, noise, plan, 2)
@@ -455,17 +456,17 @@ def parse_run(folder, plan):
             gds = complex_current("d", f"i({sense('d', kind, i)})").real
             cgd = -complex_current("d", f"i({sense('g', kind, i)})").imag / omega
             cgs = -complex_current("s", f"i({sense('g', kind, i)})").imag / omega
-            # the drain's own capacitance, with the junction of the unit device's one drain
+            # drain capacitance with its junction
             cdd = complex_current("d", f"i({sense('d', kind, i)})").imag / omega
 
-            # twice the unit device's capacitance less the twin's is the part that comes once a device
+            # per-device parts from the twin
             twin = twin_index(i)
             edges = {
                 "cgg": 2 * cgg - complex_current("g", f"i({sense('g', kind, twin)})").imag / omega,
                 "cgs": 2 * cgs + complex_current("s", f"i({sense('g', kind, twin)})").imag / omega,
                 "cgd": 2 * cgd + complex_current("d", f"i({sense('g', kind, twin)})").imag / omega,
             }
-            # a source step moves vgs, vds and vbs together
+            # a source step moves vgs, vds and vbs together, so gmb is its current less gm and gds
             gmb = -complex_current("s", f"i({sense('d', kind, i)})").real - gm - gds
             if np.any(cgg <= 0):
                 raise ValueError(f"{folder}: {where} has a gate capacitance <= 0")
@@ -491,7 +492,7 @@ def parse_run(folder, plan):
                 raise ValueError(f"{noise_path}: the noise parts of {path} do not add up to its total")
             white = white_both[0::2]
 
-            # exponent from the two frequencies, density referred to flicker_fref
+            # flicker exponent and density
             flicker_low, flicker_high = flicker[0::2], flicker[1::2]
             exponent = np.log(flicker_low / flicker_high) / math.log(high_freq / low_freq)
             at_fref = flicker_low * (low_freq / fref) ** exponent
@@ -534,21 +535,21 @@ def write_table(path, plan, kind, arrays):
         "noise_freqs": plan["noise_freqs"], "flicker_fref": plan["flicker_fref"],
         "magnitudes": polarity(kind) == "pmos", "units": UNITS,
     }
-    tmp = Path(path).with_suffix(".tmp.npz")
+    partial = Path(path).with_suffix(".tmp.npz")
     np.savez_compressed(
-        tmp,
+        partial,
         l=np.array(device["lengths"]), vsb=np.array(plan["vsb"]), vds=np.array(plan["vds"]),
         vgs=np.array(plan["vgs"]), meta=np.array(json.dumps(meta)),
         **{key: arrays[key] for key in STORED_KEYS},
     )
-    os.replace(tmp, path)
+    os.replace(partial, path)
     return Path(path)
 
 
 def run_corner(kit, plan, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # appendwrite adds to whatever an earlier run left
+    # old output goes first, because appendwrite adds to whatever an earlier run left
     for name in OUTPUT_FILES:
         (folder / name).unlink(missing_ok=True)
     (folder / "plan.json").write_text(json.dumps(plan, indent=1))
@@ -581,7 +582,7 @@ def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, 
     folder = Path(out_dir) if out_dir else build_dir(kit, "tables")
     folder.mkdir(parents=True, exist_ok=True)
 
-    # a failed corner must not leave an older table behind
+    # older tables go first, so that a failed corner leaves none behind
     for plan in plans:
         for kind in plan["devices"]:
             table_path(folder, kind, plan["corner"]).unlink(missing_ok=True)
@@ -647,10 +648,10 @@ class Table:
     @staticmethod
     def _bracket(axis, value, name):
         value = float(value)
-        lo, hi = axis[0], axis[-1]
-        tol = 1e-9 * max(1.0, abs(hi))
-        if not (lo - tol <= value <= hi + tol):
-            raise OutsideTable(f"{name}={value} is outside the table's range {lo:g} to {hi:g}")
+        low, high = axis[0], axis[-1]
+        slack = 1e-9 * max(1.0, abs(high))
+        if not (low - slack <= value <= high + slack):
+            raise OutsideTable(f"{name}={value} is outside the table's range {low:g} to {high:g}")
         if len(axis) == 1:
             return 0, 0, 0.0
         j = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
@@ -693,8 +694,8 @@ class Table:
         points = self.branch(i, b, j)
         values = g[points]
         low, high = values[-1], values[0]
-        tol = 1e-9 * high
-        if not (low - tol <= gm_id <= high + tol) or len(points) < 2:
+        slack = 1e-9 * high
+        if not (low - slack <= gm_id <= high + slack) or len(points) < 2:
             raise OutsideTable(
                 f"gm/ID={gm_id:g} 1/V is not reached at L={self.l[i]:g} um, VSB={self.vsb[b]:g} V, "
                 f"VDS={self.vds[j]:g} V: the inversion branch of this curve spans {low:.4g} to {high:.4g} 1/V "
@@ -727,19 +728,19 @@ class Table:
         return max(float(s[-1]) for s in spans), min(float(s[0]) for s in spans)
 
     def _blend(self, l, vsb, vds, curve):
-        (i0, i1, tl), (b0, b1, tb), (j0, j1, tv) = self._neighbours(l, vsb, vds)
+        (i0, i1, along_l), (b0, b1, along_vsb), (j0, j1, along_vds) = self._neighbours(l, vsb, vds)
         points = {(i, b, j): curve(i, b, j) for i in {i0, i1} for b in {b0, b1} for j in {j0, j1}}
         out = {}
         for key in ARRAY_KEYS:
             def at_vds(i, b):
-                return self._mix(points[(i, b, j0)][key], points[(i, b, j1)][key], tv, key)
+                return self._mix(points[(i, b, j0)][key], points[(i, b, j1)][key], along_vds, key)
 
             def at_vsb(i):
-                return self._mix(at_vds(i, b0), at_vds(i, b1), tb, key)
+                return self._mix(at_vds(i, b0), at_vds(i, b1), along_vsb, key)
 
-            out[key] = float(self._mix(at_vsb(i0), at_vsb(i1), tl, key))
+            out[key] = float(self._mix(at_vsb(i0), at_vsb(i1), along_l, key))
 
-        # undefined where the device is off and gm is not positive
+        # gamma where gm is positive
         gm_w = out["gm_id"] * out["id_w"]
         kelvin = float(self.meta["temp"]) + 273.15
         out["gamma"] = out["sth_w"] / (4 * BOLTZMANN * kelvin * gm_w) if gm_w > 0 else math.nan
@@ -761,7 +762,7 @@ class Table:
     def densities(self, gm_ids, l, vds, vsb=0.0):
         """id_w at many gm/ID values at once, as lookup gives it, and NaN where lookup would fail"""
         gm_ids = np.asarray(gm_ids, dtype=float)
-        (i0, i1, tl), (b0, b1, tb), (j0, j1, tv) = self._neighbours(l, vsb, vds)
+        (i0, i1, along_l), (b0, b1, along_vsb), (j0, j1, along_vds) = self._neighbours(l, vsb, vds)
 
         def curve(i, b, j):
             points = self.branch(i, b, j)
@@ -772,20 +773,20 @@ class Table:
             n = np.clip(np.searchsorted(-values, -gm_ids, side="right") - 1, 0, len(points) - 2)
             t = np.clip((values[n] - gm_ids) / (values[n] - values[n + 1]), 0.0, 1.0)
             found = mix(current[n], current[n + 1], t)
-            tol = 1e-9 * values[0]
-            return np.where((gm_ids >= values[-1] - tol) & (gm_ids <= values[0] + tol), found, np.nan)
+            slack = 1e-9 * values[0]
+            return np.where((gm_ids >= values[-1] - slack) & (gm_ids <= values[0] + slack), found, np.nan)
 
         # lookup fails when any neighbour curve misses the gm/ID, even one with no weight
         curves = {(i, b, j): curve(i, b, j) for i in {i0, i1} for b in {b0, b1} for j in {j0, j1}}
         missed = np.any([np.isnan(values) for values in curves.values()], axis=0)
 
         def at_vds(i, b):
-            return mix(curves[(i, b, j0)], curves[(i, b, j1)], tv)
+            return mix(curves[(i, b, j0)], curves[(i, b, j1)], along_vds)
 
         def at_vsb(i):
-            return mix(at_vds(i, b0), at_vds(i, b1), tb)
+            return mix(at_vds(i, b0), at_vds(i, b1), along_vsb)
 
-        return np.where(missed, np.nan, mix(at_vsb(i0), at_vsb(i1), tl))
+        return np.where(missed, np.nan, mix(at_vsb(i0), at_vsb(i1), along_l))
 
 
 def mix(a, b, t):
@@ -807,7 +808,7 @@ def hermite(current, slope, step, t):
     return math.exp(value), rate / step
 
 
-# tables read so far, by file with its time stamp, because the sizing search reads them many times
+# read tables by file stamp
 LOADED = {}
 
 

@@ -267,14 +267,14 @@ def test_grid_point_outside_the_tables_is_counted(sized_kit, sized, key, value):
     inside = csa.search(sized_kit, design)
     design["noise"][key] = design["noise"][key] + [value]
     found = csa.search(sized_kit, design)
+    dropped = inside["tally"]["dropped"]
     assert found["tally"]["candidates"] == inside["tally"]["candidates"] == 1
-    assert found["tally"]["dropped"] == {**inside["tally"]["dropped"], "tables": inside["tally"]["dropped"]["tables"] + 1}
+    assert found["tally"]["dropped"] == {**dropped, "tables": dropped["tables"] + 1}
     assert found["design"]["csa"] == inside["design"]["csa"]
 
     entry = csa.entry(sized_kit, found)
     entry["noise"] |= {"shaper_noise_nv": {"tt": 10.0}, "shaper_input_ff": 100.0}
-    count = inside["tally"]["dropped"]["tables"] + 1
-    assert f"| choices that leave the tables | {count} |" in csa.report(sized_kit, entry)
+    assert f"| choices that leave the tables | {dropped['tables'] + 1} |" in csa.report(sized_kit, entry)
 
 
 def test_grid_wholly_outside_the_tables_fails(sized_kit, sized):

@@ -616,9 +616,9 @@ def size(kit, design, sized=None):
     corners = []
     for room in csa["corners"]:
         point = bias_point(kit, spec, plan, room["corner"])
-        amp = csa_point(kit, csa, room["corner"], point["gates"], room)
-        corners.append({**point, "csa": amp, "wanted": dict(room["bias"]),
-                        "margin": {**amp["margin"], **point["margin"]}})
+        amplifier = csa_point(kit, csa, room["corner"], point["gates"], room)
+        corners.append({**point, "csa": amplifier, "wanted": dict(room["bias"]),
+                        "margin": {**amplifier["margin"], **point["margin"]}})
     least = check_headroom(corners)
 
     p = plan["ratio"][0]
@@ -702,9 +702,9 @@ def report(kit, bias):
               "| corner | n1 | n2 | out dc | swing | " + " | ".join(names) + " |",
               "|---|" + "---|" * (len(names) + 4)]
     for room in bias["corners"]:
-        amp, margin = room["csa"], room["margin"]
-        lines.append(f"| {room['corner']} | {amp['n1']:.3f} | {amp['n2']:.3f} | {amp['v_in']:.3f} | "
-                     f"{amp['swing']:.3f} | " + " | ".join(f"{margin[name]:.3f}" for name in names) + " |")
+        amplifier, margin = room["csa"], room["margin"]
+        lines.append(f"| {room['corner']} | {amplifier['n1']:.3f} | {amplifier['n2']:.3f} | "
+                     f"{amplifier['v_in']:.3f} | {amplifier['swing']:.3f} | " + " | ".join(f"{margin[name]:.3f}" for name in names) + " |")
     return "\n".join(lines) + "\n"
 
 

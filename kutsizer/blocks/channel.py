@@ -7,13 +7,13 @@ from kutsizer.circuit import Block, Cell, Instance, Port
 from kutsizer.kit import KitError
 from kutsizer.layout.place import STUB, Spacing, RoutingError, block_exits, label_tracks, route_channel
 
-# block port -> channel net, where the two differ; every other port joins the channel net of its own name
+# renamed block ports
 CHANNEL_NETS = {
     "csa": {"out": "csa_out"},
     "shaper": {"in": "csa_out", "out": "shaper_out"},
 }
 
-# the channel's ports in the architecture, including those of blocks still to come
+# ports of the planned channel
 CHANNEL_PORTS = ("in", "vref", "vth", "ibias", "tick", "clr", "hit", *(f"q{bit}" for bit in range(8)),
                  "avdd", "avss", "dvdd", "dvss")
 
@@ -67,7 +67,7 @@ def draw_channel(canvas, channel, sizes, drawn):
     spacing = Spacing(canvas)
     gap = max([spacing.group, spacing.track_space] + [canvas.rule(f"{metal}_space") for metal in canvas.metals])
 
-    # blocks in a row, each port at its exit
+    # blocks in a row
     pins = []
     heights = []
     x = 0.0
@@ -81,7 +81,7 @@ def draw_channel(canvas, channel, sizes, drawn):
         heights.append(height + dy)
         x = canvas.snap_up(right + dx + gap)
 
-    # a net inside the channel joins at least two exits
+    # two exits per internal net
     ports = channel.port_names()
     internal = [net for net in channel.nets() if net not in ports]
     for net in internal:
@@ -89,7 +89,7 @@ def draw_channel(canvas, channel, sizes, drawn):
         if count < 2:
             raise RoutingError(f"channel net {net} has {'one pin only' if count else 'no pin'}")
 
-    # tracks clear of every block below on the track and stub metals
+    # tracks above the blocks
     clearance = max(spacing.track_space, canvas.rule(f"{STUB}_space"))
     bottom = canvas.snap_up(max(heights) + clearance + spacing.track_width / 2)
     tracks = route_channel(canvas, top, pins, bottom, order=ports + internal)

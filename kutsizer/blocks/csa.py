@@ -26,7 +26,7 @@ CSA_DEVICES = [
     ("CF", "mim", {"top": "in", "bottom": "out"}),
 ]
 
-# the input device and its cascode sit in a p+ ring inside an n-well ring
+# guard rings by group
 CSA_GROUPS = [
     {"name": "input", "devices": ["MIN", "MCN"],
      "rings": [{"kind": "p", "net": "avss"}, {"kind": "n", "net": "avdd"}]},
@@ -56,14 +56,14 @@ def size_csa(kit, design, corner="tt", fingers=None):
     width_n, width_p = finger_widths(kit)
     share = float(spec["cascode_share"])
 
-    # input device at the chosen density
+    # input device at its density
     vds_in = float(spec["input_vds"])
     point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
     finger_current = point_in["id_w"] * width_n
     fingers_in = fingers or max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
     v_in = point_in["vgs"]
 
-    # both sources in whole units per input finger, each unit a small fraction of ibias
+    # source units per input finger
     guess = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
     ibias = float(design["noise"]["ibias_ua"]) * 1e-6
     ratio = unit_ratio(guess["id_w"] * width_p, ibias, int(design["noise"]["ratio_denominator_max"]))
@@ -110,7 +110,6 @@ def unit_ratio(current, reference, largest):
 
 
 def cascode_room(n2, out, corner):
-    """source-drain voltage left for the pmos cascode"""
     room = n2 - out
     if room <= 0:
         raise NoHeadroom(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
@@ -134,6 +133,7 @@ def headroom(kit, design, first, corner):
         if value <= 0:
             raise NoHeadroom(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
 
+    # points at the held currents
     unit = first["unit_current"] / width_p
     points = {
         "MIN": point_in,
@@ -144,16 +144,16 @@ def headroom(kit, design, first, corner):
         "MSC": at_current(pmos, unit, spec["source_length"], voltages["MSC"]),
         "MSB": at_current(pmos, unit, spec["source_length"], voltages["MSB"]),
     }
-    sat = {name: vdsat(point["gm_id"]) for name, point in points.items()}
-    out_max = n2 - sat["MCP"]
+    saturation = {name: vdsat(point["gm_id"]) for name, point in points.items()}
+    out_max = n2 - saturation["MCP"]
 
-    # gate voltages that hold these currents, for the bias block
+    # gate voltages for the bias
     bias = {"vbp": vdd - points["MSB"]["vgs"], "vcn": n1 + points["MCN"]["vgs"], "vcp": n2 - points["MCP"]["vgs"]}
     return {
         "corner": corner, "vdd": vdd, "v_in": v_in, "n1": n1, "n2": n2, "bias": bias,
         "gm_in": point_in["gm_id"] * first["current_in"], "gm_id_in": point_in["gm_id"],
         "vds": voltages,
-        "margin": {name: voltages[name] - sat[name] for name in voltages},
+        "margin": {name: voltages[name] - saturation[name] for name in voltages},
         "out_max": out_max,
         "swing": out_max - v_in,
         "points": points,
@@ -167,6 +167,8 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     usable = swing * spec["swing_margin"]
     if usable <= 0:
         raise NoHeadroom(f"the csa output has no swing ({swing:.3f} V)")
+
+    # cf and rf
     mim = kit.device("mim")
     side = mim_side(mim, scale * detector["max_fc"] * 1e-15 / usable)
     cf = mim_farad(mim, side)
@@ -178,6 +180,7 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     step = float(res["size_step"])
     length = round(length / step) * step
 
+    # reset switch
     nmos = load_table(kit, "nmos", first["corner"])
     width_n, _ = finger_widths(kit)
     on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
@@ -270,7 +273,6 @@ def predict(kit, design, first, rooms, feedback, tau, parts=False):
 
 
 def worst_snr(rows):
-    """the corner row with the least predicted snr"""
     if not rows:
         raise ValueError("no corner to judge the snr at")
     return min(rows, key=lambda row: row["snr_4fc"])
@@ -305,8 +307,11 @@ def rebuild(kit, design, entry, fingers=None):
 
 
 def schematic_prediction(kit, design, sized, fingers=None):
-    """noise, pulse and bandwidths at tt of the csa and shaper as the schematic netlist joins them,
-    with no wiring on either output; fingers gives the input device another finger count"""
+    """noise, pulse and bandwidths at tt of the csa and shaper as the schematic netlist joins them
+
+    Neither output carries wiring. A finger count other than the entry's own is given to the input
+    device, with the source units derived from it.
+    """
     entry, shaper_entry = sized["csa"], sized["shaper"]
     trial, first = rebuild(kit, joined(design, entry["noise"]), entry, fingers)
     room = headroom(kit, trial, first, "tt")
@@ -318,7 +323,7 @@ def schematic_prediction(kit, design, sized, fingers=None):
     stage = noise_stage(kit, {**trial, "noise": spec}, first, room, feedback)
     response = noise.csa_response(stage, detector_pulse(trial))
 
-    # the shaper's own pole without the wiring that its layout adds
+    # shaper pole without wiring
     tau = typical["r_out"] * (typical["c2"] + typical["c_out"])
     hit = float(trial["detector"]["hit_fc"]) * 1e-15
     row = noise.figures(response, tau, typical["gain"], typical["noise"], hit, tau_mirror=typical["tau_mirror"])
@@ -357,6 +362,7 @@ def settle_cascodes(kit, design, corners, tally):
             tally["headroom"] += 1
             continue
 
+        # cf steps within charge loss
         swing = worst_swing(rooms)["swing"]
         steps = []
         for scale in spec["cf_scales"]:
@@ -403,7 +409,7 @@ def shaper_options(kit, design, rooms, steps, tally):
     return options
 
 
-# reasons that the search drops a choice
+# reasons for a drop
 DROPS = {"tables": "choices that leave the tables",
          "headroom": "grid points or cascode pairs without headroom",
          "feedback": "cf steps without output swing",
@@ -430,6 +436,7 @@ def search(kit, design):
     for corner in corners:
         corner_tables(kit, corner)
 
+    # grid points by rising current
     tally = dict.fromkeys(DROPS, 0)
     candidates = []
     for current in spec["input_currents_ma"]:
@@ -451,6 +458,7 @@ def search(kit, design):
                          f"{tally['tables']} outside the tables, {tally['headroom']} without headroom")
     candidates.sort(key=lambda candidate: candidate[:2])
 
+    # candidates by rising current
     evaluated = 0
     best = None
     closest = None
@@ -491,7 +499,6 @@ def joined(design, found):
 
 
 def entry(kit, found):
-    """the sizes.json entry of a search result"""
     design, first, rooms, feedback = found["design"], found["first"], found["rooms"], found["feedback"]
     least = check_headroom(rooms)
     worst = worst_swing(rooms)
@@ -499,6 +506,8 @@ def entry(kit, found):
     width_n, width_p = finger_widths(kit)
     length_min = float(kit.device("nmos")["min_length"])
     res = kit.device("res")
+
+    # devices and figures
     devices = {
         "MIN": {"kind": "nmos", "w": width_n, "l": spec["input_length"], "nf": first["fingers_in"]},
         "MCN": {"kind": "nmos", "w": width_n, "l": spec["nmos_cascode_length"], "nf": first["fingers_cn"]},
@@ -529,11 +538,13 @@ def entry(kit, found):
         "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
 
+    # tt operating point
     typical = next(room for room in rooms if room["corner"] == "tt")
     currents = branch_currents(first)
     operating = {name: operating_point(typical["points"][name], currents[name]) for name in currents}
     operating.update(MRS=SWITCH, MDU=SWITCH)
 
+    # noise, design and half width
     rows = predict(kit, design, first, rooms, feedback, found["tau"], parts=True)
     half = half_width(kit, design, first)
     half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
@@ -547,8 +558,8 @@ def entry(kit, found):
                   "choice": {key: spec[key] for key in ("input_current_ma", "input_gm_id", "input_length",
                                                         "nmos_cascode_length", "pmos_cascode_length")}
                   | {"cf_scale": feedback["scale"]},
-                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "dropped": tally["dropped"],
-                  "corners": rows},
+                  "candidates": tally["candidates"], "evaluated": tally["evaluated"],
+                  "dropped": tally["dropped"], "corners": rows},
         "half_width": {"input_current_ma": half["current_in"] * 1e3,
                        "fingers": {"MIN": half["fingers_in"], "MCN": half["fingers_cn"], "MCP": half["fingers_cp"],
                                    "MSC": half["units_sc"], "MSB": half["units_sb"]},

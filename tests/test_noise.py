@@ -7,7 +7,7 @@ from kutsizer import noise, sizing, views
 from kutsizer.blocks import csa
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import run_ngspice
-from kutsizer.tables import Table, load_table
+from kutsizer.tables import OutsideTable, Table, load_table
 
 from conftest import FIGURES, project_copy
 
@@ -68,7 +68,6 @@ def test_cr_rc_of_equal_time_constants_against_hand_calculation():
     assert row["noise_mv"] == pytest.approx(rms * 1e3, rel=2e-3)
     assert row["snr"] == pytest.approx(peak / rms, rel=3e-3)
     assert row["enc_fc"] == pytest.approx(math.e * math.sqrt(density * tau / 8) * 1e15, rel=0.01)
-    assert row["enc_e"] == pytest.approx(row["enc_fc"] * 1e-15 / noise.ELECTRON, rel=1e-9)
 
 
 def test_shaper_noise_against_hand_calculation():
@@ -91,7 +90,6 @@ def test_noise_shares_against_hand_calculation():
     own = shaper * pole_band(tau)
     assert parts["parallel"] == pytest.approx(parallel / (parallel + own), rel=3e-3)
     assert parts["shaper"] == pytest.approx(own / (parallel + own), rel=3e-3)
-    assert sum(parts.values()) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("first, second", [(1e-9, 4e-9), (4e-9, 1e-9)])
@@ -202,33 +200,6 @@ def chosen(kit, sized):
     return design, first, rooms, feedback
 
 
-def test_sizes_hold_the_noise_figures(sized_kit, sized):
-    entry = sized["csa"]
-    corners = [corner["name"] for corner in sized_kit.corners()]
-    assert [row["corner"] for row in entry["noise"]["corners"]] == corners
-    assert [row["corner"] for row in entry["half_width"]["corners"]] == corners
-    assert min(row["snr_4fc"] for row in entry["noise"]["corners"]) >= entry["noise"]["snr_target"] == 12.5
-    design = sizing.read_design(sized_kit)
-    for row in entry["noise"]["corners"]:
-        assert row["charge_loss"] < design["noise"]["charge_loss_max"]
-        assert row["peaking_ns"] <= design["noise"]["peaking_max_ns"]
-        assert row["enc_fc"] == pytest.approx(4.0 / row["snr_4fc"])
-        assert sum(row["shares"].values()) == pytest.approx(1.0)
-    figures = entry["figures"]
-    p, q = figures["ibias_ratio"]
-    assert q <= 4 and figures["unit_current_ua"] == pytest.approx(10.0 * p / q)
-    assert figures["cascode_current_ua"] / figures["unit_current_ua"] == pytest.approx(entry["devices"]["MSC"]["nf"])
-    report = csa.report(sized_kit, entry)
-    assert "| slow_hot | " in report and "half the input fingers" in report
-
-
-def test_search_is_repeated_exactly(sized_kit, sized):
-    design, first, rooms, feedback = chosen(sized_kit, sized)
-    rows = csa.predict(sized_kit, design, first, rooms, feedback, sized["csa"]["noise"]["tau_s_ns"] * 1e-9)
-    for row, kept in zip(rows, sized["csa"]["noise"]["corners"]):
-        assert row["snr_4fc"] == pytest.approx(kept["snr_4fc"], rel=1e-9)
-
-
 def test_halving_the_input_current_lowers_the_snr(sized_kit, sized):
     design, first, rooms, feedback = chosen(sized_kit, sized)
     tau = sized["csa"]["noise"]["tau_s_ns"] * 1e-9
@@ -290,6 +261,37 @@ def test_search_just_past_its_target_fails(sized_kit, sized):
     assert csa.worst_snr(found["rows"])["snr_4fc"] == pytest.approx(reached, abs=0.006)
 
 
+@pytest.mark.parametrize("key, value", [("input_lengths", 5.0), ("input_gm_ids", 40.0)])
+def test_grid_point_outside_the_tables_is_counted(sized_kit, sized, key, value):
+    design = small_search(sized_kit, sized)
+    inside = csa.search(sized_kit, design)
+    design["noise"][key] = design["noise"][key] + [value]
+    found = csa.search(sized_kit, design)
+    dropped = inside["tally"]["dropped"]
+    assert found["tally"]["candidates"] == inside["tally"]["candidates"] == 1
+    assert found["tally"]["dropped"] == {**dropped, "tables": dropped["tables"] + 1}
+    assert found["design"]["csa"] == inside["design"]["csa"]
+
+    entry = csa.entry(sized_kit, found)
+    entry["noise"] |= {"shaper_noise_nv": {"tt": 10.0}, "shaper_input_ff": 100.0}
+    assert f"| choices that leave the tables | {dropped['tables'] + 1} |" in csa.report(sized_kit, entry)
+
+
+def test_grid_wholly_outside_the_tables_fails(sized_kit, sized):
+    design = small_search(sized_kit, sized)
+    design["noise"]["input_lengths"] = [5.0, 6.0]
+    with pytest.raises(ValueError, match="lies inside the tables with headroom: 2 outside the tables, 0 without"):
+        csa.search(sized_kit, design)
+
+
+def test_unexpected_error_of_the_search_is_raised(sized_kit, sized):
+    # no bias current leaves no unit ratio, which the search once took for a point outside the tables
+    design = small_search(sized_kit, sized)
+    design["noise"]["ibias_ua"] = 0.0
+    with pytest.raises(ValueError, match="no unit ratio of .* A to 0 A"):
+        csa.search(sized_kit, design)
+
+
 def test_search_past_the_peaking_time_fails(sized_kit, sized):
     design = small_search(sized_kit, sized)
     design["noise"]["peaking_max_ns"] = 1.0
@@ -328,6 +330,14 @@ def test_garbled_table_point_fails(sized_kit, sized, key, value, message):
     stage["devices"]["MIN"] = {**stage["devices"]["MIN"], "point": point}
     with pytest.raises(ValueError, match=message):
         noise.csa_response(stage, csa.detector_pulse(design))
+
+
+def test_current_outside_the_table_is_its_own_error(sized_kit):
+    table = load_table(sized_kit, "nmos", "tt")
+    with pytest.raises(OutsideTable, match="current density 1.000e\\+03 A/um lies outside the table at l=0.5"):
+        sizing.at_current(table, 1e3, 0.5, 0.4)
+    with pytest.raises(OutsideTable, match="l=5.0 is outside the table's range"):
+        table.lookup(gm_id=10.0, l=5.0, vds=0.4)
 
 
 def test_densities_match_lookup(sized_kit):

@@ -4,9 +4,9 @@ from kutsizer import noise
 from kutsizer.circuit import Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
-from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, mim_farad, mim_side,
-                             operating_point, vdsat, worst_swing)
-from kutsizer.tables import capacitance, load_table
+from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, least_margin,
+                             mim_farad, mim_side, operating_point, vdsat, worst_swing)
+from kutsizer.tables import OutsideTable, capacitance, load_table
 
 CSA_PORTS = [
     ("in", "inout"), ("out", "output"), ("vbp", "input"), ("vcp", "input"), ("vcn", "input"),
@@ -26,7 +26,7 @@ CSA_DEVICES = [
     ("CF", "mim", {"top": "in", "bottom": "out"}),
 ]
 
-# the input device and its cascode sit in a p+ ring inside an n-well ring
+# guard rings by group
 CSA_GROUPS = [
     {"name": "input", "devices": ["MIN", "MCN"],
      "rings": [{"kind": "p", "net": "avss"}, {"kind": "n", "net": "avdd"}]},
@@ -34,6 +34,10 @@ CSA_GROUPS = [
     {"name": "feedback", "devices": ["RF", "CF"], "taps": [{"kind": "p", "net": "avss", "length": 3.0}], "rings": []},
     {"name": "load", "devices": ["MCP", "MSC", "MSB"], "rings": [{"kind": "n", "net": "avdd", "filled": True}]},
 ]
+
+
+class NoHeadroom(ValueError):
+    """a node voltage of the sized csa that leaves a device or the output without room"""
 
 
 # circuit
@@ -52,14 +56,14 @@ def size_csa(kit, design, corner="tt", fingers=None):
     width_n, width_p = finger_widths(kit)
     share = float(spec["cascode_share"])
 
-    # input device at the chosen density
+    # input device at its density
     vds_in = float(spec["input_vds"])
     point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
     finger_current = point_in["id_w"] * width_n
     fingers_in = fingers or max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
     v_in = point_in["vgs"]
 
-    # both sources in whole units per input finger, each unit a small fraction of ibias
+    # source units per input finger
     guess = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
     ibias = float(design["noise"]["ibias_ua"]) * 1e-6
     ratio = unit_ratio(guess["id_w"] * width_p, ibias, int(design["noise"]["ratio_denominator_max"]))
@@ -106,10 +110,9 @@ def unit_ratio(current, reference, largest):
 
 
 def cascode_room(n2, out, corner):
-    """source-drain voltage left for the pmos cascode"""
     room = n2 - out
     if room <= 0:
-        raise ValueError(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
+        raise NoHeadroom(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
     return room
 
 
@@ -128,8 +131,9 @@ def headroom(kit, design, first, corner):
     voltages = {"MIN": n1, "MCN": v_in - n1, "MCP": n2 - v_in, "MSC": vsd_source, "MSB": vdd - n1}
     for name, value in voltages.items():
         if value <= 0:
-            raise ValueError(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
+            raise NoHeadroom(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
 
+    # points at the held currents
     unit = first["unit_current"] / width_p
     points = {
         "MIN": point_in,
@@ -140,16 +144,16 @@ def headroom(kit, design, first, corner):
         "MSC": at_current(pmos, unit, spec["source_length"], voltages["MSC"]),
         "MSB": at_current(pmos, unit, spec["source_length"], voltages["MSB"]),
     }
-    sat = {name: vdsat(point["gm_id"]) for name, point in points.items()}
-    out_max = n2 - sat["MCP"]
+    saturation = {name: vdsat(point["gm_id"]) for name, point in points.items()}
+    out_max = n2 - saturation["MCP"]
 
-    # gate voltages that hold these currents, for the bias block
+    # gate voltages for the bias
     bias = {"vbp": vdd - points["MSB"]["vgs"], "vcn": n1 + points["MCN"]["vgs"], "vcp": n2 - points["MCP"]["vgs"]}
     return {
         "corner": corner, "vdd": vdd, "v_in": v_in, "n1": n1, "n2": n2, "bias": bias,
         "gm_in": point_in["gm_id"] * first["current_in"], "gm_id_in": point_in["gm_id"],
         "vds": voltages,
-        "margin": {name: voltages[name] - sat[name] for name in voltages},
+        "margin": {name: voltages[name] - saturation[name] for name in voltages},
         "out_max": out_max,
         "swing": out_max - v_in,
         "points": points,
@@ -162,7 +166,9 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     detector = design["detector"]
     usable = swing * spec["swing_margin"]
     if usable <= 0:
-        raise ValueError(f"the csa output has no swing ({swing:.3f} V)")
+        raise NoHeadroom(f"the csa output has no swing ({swing:.3f} V)")
+
+    # cf and rf
     mim = kit.device("mim")
     side = mim_side(mim, scale * detector["max_fc"] * 1e-15 / usable)
     cf = mim_farad(mim, side)
@@ -174,6 +180,7 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     step = float(res["size_step"])
     length = round(length / step) * step
 
+    # reset switch
     nmos = load_table(kit, "nmos", first["corner"])
     width_n, _ = finger_widths(kit)
     on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
@@ -266,7 +273,6 @@ def predict(kit, design, first, rooms, feedback, tau, parts=False):
 
 
 def worst_snr(rows):
-    """the corner row with the least predicted snr"""
     if not rows:
         raise ValueError("no corner to judge the snr at")
     return min(rows, key=lambda row: row["snr_4fc"])
@@ -301,8 +307,11 @@ def rebuild(kit, design, entry, fingers=None):
 
 
 def schematic_prediction(kit, design, sized, fingers=None):
-    """noise, pulse and bandwidths at tt of the csa and shaper as the schematic netlist joins them,
-    with no wiring on either output; fingers gives the input device another finger count"""
+    """noise, pulse and bandwidths at tt of the csa and shaper as the schematic netlist joins them
+
+    Neither output carries wiring. A finger count other than the entry's own is given to the input
+    device, with the source units derived from it.
+    """
     entry, shaper_entry = sized["csa"], sized["shaper"]
     trial, first = rebuild(kit, joined(design, entry["noise"]), entry, fingers)
     room = headroom(kit, trial, first, "tt")
@@ -314,7 +323,7 @@ def schematic_prediction(kit, design, sized, fingers=None):
     stage = noise_stage(kit, {**trial, "noise": spec}, first, room, feedback)
     response = noise.csa_response(stage, detector_pulse(trial))
 
-    # the shaper's own pole without the wiring that its layout adds
+    # shaper pole without wiring
     tau = typical["r_out"] * (typical["c2"] + typical["c_out"])
     hit = float(trial["detector"]["hit_fc"]) * 1e-15
     row = noise.figures(response, tau, typical["gain"], typical["noise"], hit, tau_mirror=typical["tau_mirror"])
@@ -343,25 +352,36 @@ def settle_cascodes(kit, design, corners, tally):
         try:
             first = size_csa(kit, trial)
             rooms = [headroom(kit, trial, first, corner) for corner in corners]
-            check_headroom(rooms)
-        except ValueError:
+        except OutsideTable:
+            tally["tables"] += 1
+            continue
+        except NoHeadroom:
             tally["headroom"] += 1
             continue
+        if least_margin(rooms)[2] <= 0:
+            tally["headroom"] += 1
+            continue
+
+        # cf steps within charge loss
         swing = worst_swing(rooms)["swing"]
         steps = []
         for scale in spec["cf_scales"]:
             try:
                 feedback = size_feedback(kit, trial, first, swing, float(scale))
-            except ValueError:
+            except OutsideTable:
+                tally["tables"] += 1
+                continue
+            except NoHeadroom:
                 tally["feedback"] += 1
                 continue
             stages = [noise_stage(kit, trial, first, room, feedback) for room in rooms]
             losses = [noise.charge_loss(stage) for stage in stages]
             if max(losses) < float(spec["charge_loss_max"]):
                 steps.append((feedback, stages, losses))
+            else:
+                tally["charge_loss"] += 1
         if steps:
             return trial, first, rooms, steps
-        tally["charge_loss"] += 1
     return None
 
 
@@ -373,20 +393,29 @@ def shaper_options(kit, design, rooms, steps, tally):
     for feedback, stages, losses in steps:
         kept = {float(tau) * 1e-9: [] for tau in design["noise"]["tau_s_ns"]}
 
-        # a corner past the peaking time for every tau ends the step before the other corners
+        # a step stops at the first corner that leaves no tau within the peaking time
         for room, stage, loss in zip(rooms, stages, losses):
             response = noise.csa_response(stage, pulse)
             for tau in list(kept):
                 row = corner_row(kit, design, room["corner"], response, loss, tau)
                 if row["peaking_ns"] > peaking_max:
                     del kept[tau]
+                    tally["peaking"] += 1
                 else:
                     kept[tau].append(row)
             if not kept:
-                tally["peaking"] += 1
                 break
         options += [(feedback, tau, rows) for tau, rows in kept.items()]
     return options
+
+
+# reasons for a drop
+DROPS = {"tables": "choices that leave the tables",
+         "headroom": "grid points or cascode pairs without headroom",
+         "feedback": "cf steps without output swing",
+         "charge_loss": "cf steps past the charge loss limit",
+         "peaking": "time constants past the peaking time",
+         "snr": "cf steps and time constants below the snr target"}
 
 
 def search(kit, design):
@@ -395,7 +424,9 @@ def search(kit, design):
     Candidates are taken in rising order of the current that their whole source units give, and the
     search ends after the last candidate of the first current that passes, so its run time depends
     on where that lies. Among candidates of that current the one with the largest worst-corner snr
-    wins, and so does its cf step and shaper time constant.
+    wins, and so does its cf step and shaper time constant. Only a lookup outside the tables or a
+    lack of headroom drops a choice, and the tally counts every drop by its reason. Any other error
+    stops the search.
     """
     spec = design["noise"]
     corners = [corner["name"] for corner in kit.corners()]
@@ -405,6 +436,8 @@ def search(kit, design):
     for corner in corners:
         corner_tables(kit, corner)
 
+    # grid points by rising current
+    tally = dict.fromkeys(DROPS, 0)
     candidates = []
     for current in spec["input_currents_ma"]:
         for gm_id in spec["input_gm_ids"]:
@@ -413,20 +446,26 @@ def search(kit, design):
                                  input_length=float(length))
                 try:
                     first = size_csa(kit, trial)
-                except ValueError:
+                except OutsideTable:
+                    tally["tables"] += 1
+                    continue
+                except NoHeadroom:
+                    tally["headroom"] += 1
                     continue
                 candidates.append((first["current_in"], len(candidates), trial))
     if not candidates:
-        raise ValueError("no candidate of the noise search lies inside the tables")
+        raise ValueError(f"no candidate of the noise search lies inside the tables with headroom: "
+                         f"{tally['tables']} outside the tables, {tally['headroom']} without headroom")
     candidates.sort(key=lambda candidate: candidate[:2])
 
-    tally = {"evaluated": 0, "headroom": 0, "feedback": 0, "charge_loss": 0, "peaking": 0, "snr": 0}
+    # candidates by rising current
+    evaluated = 0
     best = None
     closest = None
     for current, _, trial in candidates:
         if best is not None and current > best["first"]["current_in"] * (1 + 1e-9):
             break
-        tally["evaluated"] += 1
+        evaluated += 1
         settled = settle_cascodes(kit, trial, corners, tally)
         if settled is None:
             continue
@@ -447,23 +486,8 @@ def search(kit, design):
                    f"{closest['current_ma']:.3f} mA")
         raise ValueError(f"no candidate of the noise search reaches an snr of {target:.2f} at every corner: "
                          f"{reached}")
-    best["tally"] = {**tally, "candidates": len(candidates)}
+    best["tally"] = {"candidates": len(candidates), "evaluated": evaluated, "dropped": tally}
     return best
-
-
-def join_shaper(kit, design, entry):
-    """the design with the shaper's own input noise and input capacitance in place of the stand-ins
-
-    The shaper is sized against the first pass of the csa at its own design time constant, because
-    its noise and input capacitance hardly depend on either.
-    """
-    from kutsizer.blocks import shaper
-
-    first_pass = {key: value for key, value in entry.items() if key != "noise"}
-    own = shaper.size(kit, design, {"csa": first_pass})
-    spec = {**design["noise"], "shaper_noise": {row["corner"]: row["noise"] for row in own["corners"]},
-            "shaper_input_ff": own["figures"]["input_cap_ff"]}
-    return {**design, "noise": spec}
 
 
 def joined(design, found):
@@ -474,18 +498,7 @@ def joined(design, found):
     return {**design, "noise": spec}
 
 
-def size(kit, design, sized=None):
-    first_pass = entry(kit, search(kit, design))
-    joined = join_shaper(kit, design, first_pass)
-    sized_entry = entry(kit, search(kit, joined))
-    sized_entry["noise"]["shaper_noise_nv"] = {corner: math.sqrt(value) * 1e9
-                                               for corner, value in joined["noise"]["shaper_noise"].items()}
-    sized_entry["noise"]["shaper_input_ff"] = joined["noise"]["shaper_input_ff"]
-    return sized_entry
-
-
 def entry(kit, found):
-    """the sizes.json entry of a search result"""
     design, first, rooms, feedback = found["design"], found["first"], found["rooms"], found["feedback"]
     least = check_headroom(rooms)
     worst = worst_swing(rooms)
@@ -493,6 +506,8 @@ def entry(kit, found):
     width_n, width_p = finger_widths(kit)
     length_min = float(kit.device("nmos")["min_length"])
     res = kit.device("res")
+
+    # devices and figures
     devices = {
         "MIN": {"kind": "nmos", "w": width_n, "l": spec["input_length"], "nf": first["fingers_in"]},
         "MCN": {"kind": "nmos", "w": width_n, "l": spec["nmos_cascode_length"], "nf": first["fingers_cn"]},
@@ -523,11 +538,13 @@ def entry(kit, found):
         "least_margin_corner": least[0], "least_margin_device": least[1], "least_margin_v": least[2],
     }
 
+    # tt operating point
     typical = next(room for room in rooms if room["corner"] == "tt")
     currents = branch_currents(first)
     operating = {name: operating_point(typical["points"][name], currents[name]) for name in currents}
     operating.update(MRS=SWITCH, MDU=SWITCH)
 
+    # noise, design and half width
     rows = predict(kit, design, first, rooms, feedback, found["tau"], parts=True)
     half = half_width(kit, design, first)
     half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
@@ -541,7 +558,8 @@ def entry(kit, found):
                   "choice": {key: spec[key] for key in ("input_current_ma", "input_gm_id", "input_length",
                                                         "nmos_cascode_length", "pmos_cascode_length")}
                   | {"cf_scale": feedback["scale"]},
-                  "candidates": tally["candidates"], "evaluated": tally["evaluated"], "corners": rows},
+                  "candidates": tally["candidates"], "evaluated": tally["evaluated"],
+                  "dropped": tally["dropped"], "corners": rows},
         "half_width": {"input_current_ma": half["current_in"] * 1e3,
                        "fingers": {"MIN": half["fingers_in"], "MCN": half["fingers_cn"], "MCP": half["fingers_cp"],
                                    "MSC": half["units_sc"], "MSB": half["units_sb"]},
@@ -595,6 +613,11 @@ def report(kit, csa):
               "| corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for row in found["corners"]:
         lines.append(f"| {row['corner']} | " + " | ".join(f"{100 * row['shares'][name]:.0f}" for name in names) + " |")
+    dropped = found["dropped"]
+    lines += ["", f"Choices that the search dropped, by reason. Grid points count over the whole grid, cascode "
+              f"pairs, cf steps and time constants over the {found['evaluated']} candidates evaluated.", "",
+              "| dropped | count |", "|---|---|"]
+    lines += [f"| {label} | {dropped[key]} |" for key, label in DROPS.items()]
     half = csa["half_width"]
     counts = ", ".join(f"{name} {count}" for name, count in half["fingers"].items())
     lines += ["", f"Predicted snr of the copy with half the input fingers and every count derived from them "
@@ -614,5 +637,5 @@ def draw_csa(canvas, cell, sizes, drawn):
     return top, route_block(canvas, top, cell, pins)
 
 
-BLOCK = Block(name="csa", cell=csa_cell, draw=draw_csa, ports=CSA_PORTS, devices=CSA_DEVICES, groups=CSA_GROUPS,
-              size=size, report=report)
+# the registry takes the sizing step from the channel, which joins the shaper to the noise search
+BLOCK = Block(name="csa", cell=csa_cell, draw=draw_csa, ports=CSA_PORTS, devices=CSA_DEVICES, groups=CSA_GROUPS)

@@ -15,3 +15,6 @@ def test_fault_patches_say_what_they_are_and_apply(tmp_path):
         result = subprocess.run(["patch", "-p1", "--dry-run", "-d", str(tmp_path / path.stem), "-i", str(path)],
                                 capture_output=True, text=True)
         assert result.returncode == 0 and "FAILED" not in result.stdout, result.stdout + result.stderr
+
+        # a hunk that lands at an offset or with fuzz no longer names the lines it was written for
+        assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout

@@ -154,14 +154,6 @@ def test_margin_just_past_zero_names_device_and_corner():
         assert sizing.check_headroom(rooms) == ("slow_hot", "MPC", 0.001)
 
 
-def test_sizing_fails_where_the_csa_leaves_saturation(sized_kit, sized):
-    # a far lower resistance at fast_cold takes n1 and vcp down there alone
-    design = sizing.read_design(sized_kit)
-    design["bias"]["resistor_corner"]["fast_cold"] = {"sky130": 0.3, "sg13g2": 0.5}[sized_kit.name]
-    with pytest.raises(ValueError, match=r"^M[A-Z]+ is out of saturation at fast_cold: -\d+ mV below"):
-        bias.size(sized_kit, design, sized)
-
-
 def test_table_edge_names_the_device(sized_kit):
     from kutsizer.tables import load_table
     table = load_table(sized_kit, "nmos", "tt")
@@ -209,7 +201,6 @@ def test_missing_csa_sizes_fail(sized_kit, sized):
     (lambda design: design.pop("bias"), "no \\[bias\\] section"),
     (lambda design: design["bias"].update(vcp="bogus"), "vcp is 'bogus'"),
     (lambda design: design["bias"].pop("filter_pf"), "design \\[bias\\] gives no filter_pf"),
-    (lambda design: design["bias"]["resistor_corner"].pop("slow_hot"), "gives no factor for slow_hot"),
 ])
 def test_bad_bias_design_fails(sized_kit, sized, change, message):
     design = sizing.read_design(sized_kit)
@@ -290,19 +281,3 @@ def test_bias_against_ngspice_at_tt(sized_kit, sized, tmp_path):
     FIGURES.append(f"bias {sized_kit.name} tt: csa {-simulated['csa'] * 1e3:.4f} mA against "
                    f"{room['csa']['current_ma']:.4f} predicted, worst node "
                    f"{max(abs(simulated[n] - predicted[n]) for n in ('out', 'n1', 'n2', 'vbp', 'vcp', 'vcn', 'vbn')) * 1e3:.1f} mV")
-
-
-def test_sg13g2_resistor_corners_against_ngspice(tmp_path):
-    # the kit's corner decks carry the sg13g2 passive corners; the sky130 ones keep them typical
-    kit = project_copy(tmp_path, "sg13g2")
-    factors = sizing.read_design(kit)["bias"]["resistor_corner"]
-    ohms = {}
-    for corner in kit.corners():
-        deck = "\n".join(["* rhigh at a corner", f".temp {corner['temp']}"] + kit.library_lines(corner) + [
-            "xr a 0 0 rhigh w=0.5e-6 l=20e-6 b=0 m=1", "va a 0 0.3", ".control", "op", "print -0.3/i(va)",
-            ".endc", ".end", ""])
-        text = run_ngspice(deck, tmp_path / corner["name"], name="r", spiceinit=kit.spice_init())
-        (line,) = [line for line in text.splitlines() if line.strip().startswith("-0.3/i(va)")]
-        ohms[corner["name"]] = float(line.split("=")[1])
-    for name, factor in factors.items():
-        assert ohms[name] / ohms["tt"] == pytest.approx(factor, rel=0.005), name

@@ -5,7 +5,7 @@ from kutsizer.circuit import Block, Cell, Device, Port
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
 from kutsizer.sizing import (SWITCH, check_headroom, corner_tables, finger_widths, mim_farad, mim_side,
-                             operating_point, vdsat)
+                             operating_point, passive_scale, vdsat)
 
 BIAS_PORTS = [
     ("ibias", "input"), ("vbp", "output"), ("vcp", "output"), ("vcn", "output"), ("vbn", "output"),
@@ -46,7 +46,7 @@ BIAS_GROUPS = [
 
 VCP_MODES = ("tie", "drop")
 DESIGN_KEYS = ("ibias_ua", "mirror_length", "vbp_units", "vcp_units", "vcn_units", "vcp", "cascode", "filter_kohm",
-               "filter_pf", "resistor_corner")
+               "filter_pf")
 CSA_DEVICES = ("MIN", "MCN", "MCP", "MSC", "MSB")
 ITERATIONS = 60
 STEPS = 100
@@ -201,13 +201,6 @@ def resistor_ohm(kit, length):
     return float(res.get("head_ohm", 0.0)) + length * float(res["ohm_per_um"])
 
 
-def corner_factor(spec, corner):
-    factors = spec.get("resistor_corner", {})
-    if corner != "tt" and corner not in factors:
-        raise KitError(f"design [bias] resistor_corner gives no factor for {corner}")
-    return float(factors.get(corner, 1.0))
-
-
 # sizing
 
 def unit_ratio(figures, devices, ibias):
@@ -353,7 +346,7 @@ def bias_point(kit, spec, plan, corner):
     """node voltages, branch currents and mirror margins of the bias block at a corner"""
     nmos, pmos, vdd = corner_tables(kit, corner)
     width_n, width_p = finger_widths(kit)
-    factor = corner_factor(spec, corner)
+    factor = passive_scale(kit, "res", corner)
     p = plan["ratio"][0]
     l_mirror, l_source = plan["mirror_length"], plan["source_length"]
     density = plan["ibias"] / (plan["ref_fingers"] * width_n)

@@ -7,6 +7,8 @@ from kutsizer.blocks import csa
 from kutsizer.circuit import POLARITY, Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
+from kutsizer.layout.primitives import Canvas
+from kutsizer.layout.wiring import net_capacitance
 from kutsizer.sizing import (at_current, corner_tables, finger_widths, junction, least_margin, mim_farad,
                              mim_side, operating_point, passive_scale, vdsat)
 from kutsizer.tables import BOLTZMANN, capacitance, load_table
@@ -46,6 +48,9 @@ SHAPER_GROUPS = [
 ]
 
 CORNER_ITERATIONS = 5
+
+# drawings of the cell that C2 and the wiring on out get to agree
+WIRING_PASSES = 6
 
 
 # circuit
@@ -197,7 +202,8 @@ def evaluate(kit, design, facts, devices, values, corner):
     c_d1 = (2 * capacitance(mirror, "cgg", width_m, fingers_m) + capacitance(pair_in, "cgd", width_pair, fingers_pair)
             + junction(pair_in, width_pair, fingers_pair) + junction(mirror, width_m, fingers_m))
     tau_mirror = c_d1 / (mirror["gm_id"] * current)
-    c2 = values["c2"] * passive_scale(kit, "mim", corner)
+    c2 = values["c2"] * mim_at(kit, devices["C2"]["w"], corner) / mim_at(kit, devices["C2"]["w"], "tt") \
+        if "C2" in devices else values["c2"]
     transconductance = 2 * gm / (2 + source_conductance * rs)
     gain = transconductance * r_out
     tau = r_out * (c2 + c_out + values.get("wiring", 0.0))
@@ -412,20 +418,33 @@ def size(kit, design, sized):
         devices[f"RS{index}"] = {"kind": "res", "w": res["width"], "l": length, "segments": segments}
     for index in range(LOAD_UNITS):
         devices[f"RL{index}"] = {"kind": "res", "w": res["width"], "l": length, "segments": segments}
-    wiring = float(spec["out_wiring_ff"]) * 1e-15
-    values = {"rs": unit_ohm / DEGENERATION_UNITS, "r2": unit_ohm / LOAD_UNITS, "c2": 0.0, "wiring": wiring}
+    values = {"rs": unit_ohm / DEGENERATION_UNITS, "r2": unit_ohm / LOAD_UNITS, "c2": 0.0}
     typical = evaluate(kit, design, facts, devices, values, "tt")
     drains = typical["c_out"]
     mim = kit.device("mim")
     # the time constant that the csa's noise search chose, the design's own before that
     tau = float(sized["csa"].get("noise", {}).get("tau_s_ns", spec["tau_ns"])) * 1e-9
-    c2 = tau / typical["r_out"] - drains - wiring
-    if c2 <= 0:
-        raise ValueError(f"the drain and wiring capacitance on out ({(drains + wiring) * 1e15:.0f} fF) alone "
-                         f"exceeds the time constant")
-    side = mim_side(mim, c2)
+
+    # c2 from the wiring of the cell drawn with the c2 before, until it asks for a side already drawn;
+    # two sides a step apart can ask for each other, and the first of them is kept
+    wiring, drawn = 0.0, {}
+    for _ in range(WIRING_PASSES):
+        c2 = tau / typical["r_out"] - drains - wiring
+        if c2 <= 0:
+            raise ValueError(f"the drain and wiring capacitance on out ({(drains + wiring) * 1e15:.0f} fF) alone "
+                             f"exceeds the time constant")
+        side = mim_side(mim, c2)
+        if side in drawn:
+            wiring = drawn[side]
+            break
+        devices["C2"] = {"kind": "mim", "w": side, "l": side}
+        wiring = drawn[side] = drawn_wiring(kit, devices)
+    else:
+        raise ValueError(f"the wiring on the shaper's out does not settle in {WIRING_PASSES} drawings "
+                         f"(last {wiring * 1e15:.1f} fF with C2 of {side:g} um)")
     devices["C2"] = {"kind": "mim", "w": side, "l": side}
     values["c2"] = mim_farad(mim, side)
+    values["wiring"] = wiring
 
     corners = [evaluate(kit, design, facts, devices, values, corner["name"]) for corner in kit.corners()]
     check(corners, gain_low, gain_high)
@@ -453,6 +472,26 @@ def size(kit, design, sized):
     return {"devices": devices, "figures": figures, "operating_point": typical.pop("devices"),
             "corners": [{key: value for key, value in entry.items() if key != "devices"} for entry in corners],
             "bias_needs": needs}
+
+
+def mim_at(kit, side, corner):
+    """capacitance of a square mim at a corner: its density scaled by the kit's corner_scale, and
+    the growth that the kit's model adds to each side there"""
+    mim = dict(kit.device("mim"))
+    mim["density_ff_um2"] = float(mim["density_ff_um2"]) * passive_scale(kit, "mim", corner)
+    if corner != "tt" and "corner_grow_um" in mim:
+        if corner not in mim["corner_grow_um"]:
+            raise KitError(f"kit {kit.name}: the mim device gives no corner_grow_um at {corner}")
+        mim["grow_um"] = float(mim["corner_grow_um"][corner])
+    return mim_farad(mim, side)
+
+
+def drawn_wiring(kit, devices):
+    """wiring capacitance (F) on out of the shaper drawn in memory with these devices"""
+    sizes = {"shaper": {"devices": devices}}
+    canvas = Canvas(kit)
+    top, _ = draw_shaper(canvas, shaper_cell(sizes), sizes, {})
+    return net_capacitance(canvas, top, "out")
 
 
 def check(corners, gain_low, gain_high):

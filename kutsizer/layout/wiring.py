@@ -158,10 +158,11 @@ def fringe_share(area_cap, near, far):
 def net_capacitance(canvas, cell, net_name):
     """wiring capacitance (F) of a labelled net on a drawn cell, to the substrate and every other net
 
-    Magic's own model is followed in a simpler form: area and overlap figures over what lies nearest
-    below, an edge's fringe onto the nearest conductor outside it (or the substrate), and sidewall
-    coupling between facing edges of one layer. Magic's shielding of fringes by neighbours on the
-    same layer is left out, so the estimate errs high.
+    Magic's model in a simpler form: area and overlap figures onto what lies nearest below, each
+    edge's fringe spread over the halo with Magic's arctangent fall-off onto the nearest conductor
+    beside it (the substrate takes the rest), and sidewall coupling of facing edges of one layer.
+    A shape of the same layer hides what lies behind it from an edge, which is what brings the
+    substrate fringe down to Magic's. Coupling of other nets' edges onto this net is not shadowed.
     """
     kit = canvas.kit
     figures = technology(kit)

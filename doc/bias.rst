@@ -103,9 +103,9 @@ fraction with q at most 4. The noise search always gives the ratio.
 
 The operating point of every branch is solved from the gm/ID tables at each corner, with each
 device at its own drain and source-bulk voltage, so channel-length modulation and body effect are
-part of the prediction. The resistors are scaled to each corner by ``resistor_corner``, which was
-taken from an ngspice operating point of a 20 um resistor with each corner's passive models and
-temperature (1.150 and 0.850 on SKY130, 1.091 and 0.874 on SG13G2, at slow_hot and fast_cold).
+part of the prediction. The resistors are scaled to each corner by the ``corner_scale`` of the
+kit's resistor, the same factors that the shaper reads (see the shaper document, section
+Passives at the corners).
 
 ``RCN`` is chosen so that ``n1`` of the CSA lands where the CSA sizing put it at tt, and ``RCP``
 so that ``n2`` does. Both are solved at tt with the source currents that the generated ``vbp``
@@ -399,10 +399,6 @@ The CSA sizes ``CF`` from the output swing that it predicts with held ``n1`` and
 run of commit d024824, with ``vcp`` tied to ``avss``, the SKY130 swing at slow_hot is 0.231 V
 against the 0.283 V that ``CF`` was sized for, so the 120 fC stretch point would clip there.
 SG13G2 keeps 0.244 V against 0.236 V. The CSA does not read the bias block's swing yet.
-
-The ``resistor_corner`` factors are kit facts kept in the design file. ``tests/test_bias.py`` checks
-the SG13G2 ones against ngspice within 0.5 %. The SKY130 ones were measured by hand with the
-passive corners swapped in as above, and no test checks them.
 
 The project's own SKY130 corner decks keep the passives typical, while signoff applies the
 resistor and capacitor corners, so ``kutsizer`` runs on SKY130 at slow_hot and fast_cold see

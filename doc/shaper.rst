@@ -97,13 +97,13 @@ Sizing
 3. R2 and Rs. R2 is solved from the gain at tt with the drain conductances on ``out`` and with
    Rs at an eighth of it, and the unit length is rounded to the kit's step.
 4. ``C2``. The time constant over R_out, less the drain capacitance from the tables and the
-   wiring that the extraction puts on ``out`` (``out_wiring_ff``: 45 fF on SKY130, 53 fF on
-   SG13G2, from an earlier signoff extraction of this cell). The time constant is the one that
-   the noise search chose (``tau_s_ns`` in the CSA's noise record). The search's first pass
+   wiring on ``out`` of the drawn cell (see Wiring on out below). The time constant is the one
+   that the noise search chose (``tau_s_ns`` in the CSA's noise record). The search's first pass
    sizes the shaper at ``[shaper] tau_ns`` (2 ns), because the CSA sizes hold no time constant
    yet.
 5. Corners. At every corner the tail and source unit currents are held, each unit at its own
-   drain voltage against a diode-connected unit, and the passives take the kit's ``corner_scale``.
+   drain voltage against a diode-connected unit, and the passives take the kit's corner figures
+   (see Passives at the corners below).
    The sizing predicts the gain, the time constant and the corner frequency, the replica's error
    ``ref`` less the CSA output (each device at its own current and drain voltage), the
    baseline, the current, the saturation margins and the white input noise.
@@ -129,6 +129,113 @@ rule.
 The step stops with a message when the design gain lies outside 4 to 5, when a predicted gain at
 any corner lies outside that range, when any margin is at or below zero, when no R2 reaches the
 gain, or when the resistor unit is shorter than two segments of the kit's least length.
+
+Wiring on out
+-------------
+
+The wiring on ``out`` is measured on the shaper itself. ``shaper.size`` draws the cell in memory
+with the same code as ``kutsizer layout``, first with a ``C2`` sized for no wiring, and
+``wiring.net_capacitance`` measures the net labelled ``out``. ``C2`` is sized again on that
+figure and the cell redrawn until a pass asks for a side that was already drawn. Two sides one
+size step apart can ask for each other, and the first one drawn is then kept with its own
+wiring. After six drawings the sizing stops with a message. On SKY130 it took four drawings
+(9.15, 7.85, 7.95 and 7.9 um) and settled at 7.95 um. The figure is ``out_wiring_ff`` in
+``sizes.json`` and in the sizing report.
+
+The measurement follows Magic's extraction model with the figures of the kit's own Magic
+technology file (section extract, style ngspice, nominal variant), read at run time. The kit
+description names the file and maps Magic's type lists onto the drawing roles (table
+``[wiring]``). The nets are traced with KLayout's netlist extraction over diffusion, poly (less
+the resistor bodies), the metals and their cuts. A MIM cut joins the MIM's top plate and never
+the two metals around it. Each part of the net couples to the nearest conductor below it, with
+the overlap figure of the pair, or to the substrate. Each edge spreads its fringe over 8 um with
+Magic's arctangent fall-off onto the nearest conductor beside it, and the substrate takes what
+is left. Facing edges on one layer couple by the sidewall figure over their distance plus its
+offset. A shape of the same layer hides what lies behind it from an edge, and without that the
+estimate read about 60 fF on both kits, because the substrate took the whole fringe.
+One measurement takes about 1.3 s, so a shaper sizing takes 5 to 8 s more than with a typed
+figure.
+
+``test_out_wiring_against_extraction`` in ``tests/test_passives.py`` draws the shaper from the
+sizes of ``tests/fixtures/shaper_drawn_KIT.json`` and holds the estimate within 10 % of the sum
+of the capacitors on ``out`` in ``tests/fixtures/shaper_extracted_KIT.spice``. Both fixtures come
+from ``make rebuild-KIT`` and ``signoff extract signoff/channel_KIT.toml shaper`` at commit
+a5fd944. A tenth of the wiring is about 2.5 % of the capacitance on ``out``, about one size step
+of ``C2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - ``C2`` side (um)
+     - Estimate (fF)
+     - Extracted (fF)
+   * - SKY130
+     - 7.95
+     - 43.9
+     - 47.7
+   * - SG13G2
+     - 7.75
+     - 48.0
+     - 48.8
+
+The couplings to single nets agree more closely than the sum. On SKY130, with ``C2`` at 7.9 um
+in a scratch run of the same code, the estimate gave
+13.4 fF to ``s2``, 10.4 fF to ``ref`` and 7.5 fF to ``vref`` against 13.6, 10.2 and 7.6 fF
+extracted. Most of the SKY130 shortfall lies in the substrate and in ``vbt`` (2.1 fF extracted,
+under 0.3 fF estimated).
+
+Passives at the corners
+-----------------------
+
+The corner figures of the resistor and the MIM are kept once, in the kit description, and read by
+the shaper and the bias block. The resistor's ``corner_scale`` is its resistance over tt. The
+MIM's ``corner_scale`` is its density over tt, and on SKY130 ``corner_grow_um`` gives the growth
+that the kit's model adds to each side at the corner (0.245 um high, 0.055 um low, against
+0.15 um at tt). One factor alone would miss by 1.4 % between a 20 um and an 8 um square, which
+is the size of ``C2``. SKY130's ``res_xhigh_po`` has no temperature dependence in ngspice, so its
+factors are those of the kit's high and low res parameters alone.
+
+The kit's own SKY130 corner sections keep the passives typical. The test therefore loads the
+kit's ``hh`` and ``ll`` sections, which pair typical transistors with the high and low passives
+(``passive_sections`` in the kit's ``[spice]``), as the specification's runs see them. SG13G2
+loads its ``res`` and ``cap`` sections with the corner.
+
+``test_resistor_corners_against_ngspice`` and ``test_mim_corners_against_ngspice`` run an ngspice
+operating point (0.1 V across each resistor) and an AC run at 1 MHz at each corner's temperature,
+for a 20 um body or square and for every size of the recorded blocks (``tests/cases``). They hold
+each factor within 1 %, and the MIM's tt value within 1 % of the kit's density. A swapped
+corner misses by far more (``test_a_swapped_resistor_corner_is_caught``). Ranges over the sizes
+in the pytest of ``tests/test_passives.py`` at commit dbbb278:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, device
+     - slow_hot, ngspice
+     - slow_hot, kit
+     - fast_cold, ngspice
+     - fast_cold, kit
+   * - SKY130 resistor (2.7 to 67.8 um)
+     - 1.149 to 1.150
+     - 1.150
+     - 0.850
+     - 0.850
+   * - SG13G2 resistor (5.2 to 154.3 um)
+     - 1.088 to 1.092
+     - 1.091
+     - 0.873 to 0.878
+     - 0.874
+   * - SKY130 MIM (8.1 to 22.2 um)
+     - 1.125 to 1.141
+     - density 1.115 with growth
+     - 0.870 to 0.883
+     - density 0.890 with growth
+   * - SG13G2 MIM (7.7 to 25.75 um)
+     - 1.099 to 1.100
+     - 1.100
+     - 0.900 to 0.901
+     - 0.900
 
 Predicted figures
 -----------------
@@ -393,7 +500,8 @@ All ports are labelled on their tracks.
 
 The sign-off of the CI run of commit d024824 passed DRC, LVS (28 devices and 8 ports) and
 extraction for ``shaper`` on both kits. The wiring on ``out`` is the sum of the extracted
-capacitors on that net in ``build/signoff/channel_KIT/netlists/shaper.spice`` of the same run.
+capacitors on that net in ``build/signoff/channel_KIT/netlists/shaper.spice`` of the same run,
+when ``C2`` still took a typed wiring figure.
 
 .. list-table::
    :header-rows: 1
@@ -425,8 +533,9 @@ Open items
 - The white input noise is 15 to 23 nV/√Hz on SKY130, most of it from the mirror. Degenerating
   the mirror with resistor units would cut its share to about a third, at the cost of a ``d1``
   that follows the resistor corners. A low-pass on ``ref`` would remove the replica's share.
-- ``C2`` takes the wiring on ``out`` from an earlier extraction, by hand (45 and 53 fF, against
-  48.0 and 48.8 fF in the CI run of commit d024824).
+- The wiring estimate reads 8 % under the extraction on SKY130 and 2 % under on SG13G2. Other
+  nets' edges are not shadowed by the shapes beside them, and the arctangent fall-off is applied
+  in nine distance bands.
 - ``C2`` is sized on the one-pole estimate, which leaves out the feedback through ``ref``. The
   SG13G2 shaper is therefore slower than its 1.25 ns: the network puts the drawn shaper at
   100.1 MHz against the estimate's 121.5 MHz (``kutsizer:miss:shaper_f3db_sg13g2``). A capacitor

@@ -116,8 +116,8 @@ SG13G2), and the mirror runs at the gm/ID where ``d1`` moves least over the corn
 The white input noise adds the pair, Rs, the tails, the mirror, R2 and the replica. A noise current
 at ``out`` is referred to the input through the transconductance, one at a tail through the share
 that crosses Rs, and ``ref`` carries the replica's noise directly. The thermal noise of Rs and R2 is
-counted as 4kT/R at the corner's temperature. ``input_noise(kit, design, corner)`` returns this
-density in V²/Hz for the noise sizing.
+counted as 4kT/R at the corner's temperature. The channel block hands this density, per corner,
+to the CSA's second noise search.
 
 The replica has at least four input fingers, because its noise reaches the pair's reference input
 unfiltered. With the least finger count that meets the 2 % match, SG13G2 would take one finger and

@@ -80,10 +80,6 @@ def grid(item, size=None):
     return Rule("grid", item=item, size=size)
 
 
-def factors(item):
-    return Rule("factors", item=item)
-
-
 def phrase(bound, kit, section):
     limit, reason = bound.resolve(kit, section)
     return f"must be {bound.word} {limit:g}" + (f" ({reason})" if reason else "")
@@ -135,16 +131,6 @@ def check_value(rule, value, kit, section):
                 raise Refused(f"must rise, but item {index + 2} ({high:g}) is not above item {index + 1} ({low:g})")
         return items
 
-    if rule.kind == "factors":
-        if not isinstance(value, dict) or not value:
-            raise Refused("must be a table of corners that is not empty")
-        checked = {}
-        for name, item in value.items():
-            try:
-                checked[name] = check_value(rule.item, item, kit, section)
-            except Refused as refused:
-                raise Refused(f"at {name} ({shown_value(item)}) {refused}") from None
-        return checked
     raise KitError(f"no check of kind {rule.kind}")
 
 
@@ -270,15 +256,6 @@ DESIGN_KEYS = {
         "filter_pf": number(above(0.0)),
     },
 }
-
-# keys that are leaving the design file, accepted until the change that drops them is merged
-LEAVING_KEYS = {
-    "bias": {"resistor_corner": factors(number(at_least(0.5, "a poly resistor at a corner over its tt value"),
-                                               at_most(2.0, "a poly resistor at a corner over its tt value")))},
-    "shaper": {"out_wiring_ff": number(at_least(0.0))},
-}
-for leaving_section, leaving in LEAVING_KEYS.items():
-    DESIGN_KEYS[leaving_section].update(leaving)
 
 # (section, key, relation, other section, other key, reason)
 RELATIONS = [

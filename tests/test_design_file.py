@@ -106,8 +106,6 @@ def test_whole_numbers_read_as_numbers(tmp_path):
     ("noise", "input_gm_ids", [], r"\[noise\] input_gm_ids = \[\] must be a list of numbers that is not empty"),
     ("noise", "cf_scales", [1.0, "1.25"], r'\[noise\] cf_scales = .* item 2 \("1.25"\) must be a number'),
     ("shaper", "gain_range", [4.0], r"\[shaper\] gain_range = \[4.0\] must hold exactly 2 numbers"),
-    ("bias", "resistor_corner", 1.15, r"\[bias\] resistor_corner = 1.15 must be a table of corners"),
-    ("bias", "resistor_corner", {"slow_hot": "high"}, r'\[bias\] resistor_corner = .* at slow_hot \("high"\) must be a number'),
 ])
 def test_wrong_type_fails(tmp_path, section, key, value, message):
     refused(written(tmp_path, setter(section, key, value)), r"channel.toml: " + message)
@@ -175,7 +173,7 @@ def just_past(bound, kit, section):
 def bound_cases():
     for section, rules in design.DESIGN_KEYS.items():
         for key, rule in rules.items():
-            inner = rule.item if rule.kind in ("grid", "factors") else rule
+            inner = rule.item if rule.kind == "grid" else rule
             for index, bound in enumerate(inner.bounds if inner else ()):
                 for kit_name in KITS:
                     yield pytest.param(kit_name, section, key, index, id=f"{kit_name}-{section}-{key}-{bound.word}")
@@ -184,15 +182,14 @@ def bound_cases():
 @pytest.mark.parametrize("kit_name, section, key, index", list(bound_cases()))
 def test_every_bound_refuses_a_value_just_past_it(tmp_path, kit_name, section, key, index):
     rule = design.DESIGN_KEYS[section][key]
-    inner = rule.item if rule.kind in ("grid", "factors") else rule
+    inner = rule.item if rule.kind == "grid" else rule
     bound = inner.bounds[index]
     kit = project_copy(tmp_path / "read", kit_name)
     merged = sizing.read_design(kit)[section]
     value = just_past(bound, kit, merged)
     if inner.kind == "whole":
         value = int(math.floor(value) if bound.word in ("above", "at least") else math.ceil(value))
-    written_value = {"grid": [value + step for step in range(rule.size or 1)],
-                     "factors": {"slow_hot": value}}.get(rule.kind, value)
+    written_value = [value + step for step in range(rule.size or 1)] if rule.kind == "grid" else value
 
     def change(data):
         own = data.get("kits", {}).get(kit_name, {}).get(section, {})

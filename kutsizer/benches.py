@@ -1,5 +1,8 @@
-from kutsizer.circuit import Instance
+from dataclasses import dataclass, replace
+
+from kutsizer.circuit import TERMINALS, Instance
 from kutsizer.kit import build_dir
+from kutsizer.sizing import read_sizes
 
 # chip pins that the package model carries, in its subcircuit's order
 PACKAGE_PINS = ("in", "avss", "avdd", "dvdd", "dvss")
@@ -9,6 +12,13 @@ PROBE = "shaper_out"
 
 # hit start, off any round time step
 HIT_START_NS = 5.0137
+
+# volts added in quadrature to a replica's bias, so the replica of a resistor that carries no
+# current still draws some
+READ_OFFSET = 1e-3
+
+# widest factor between a replica's reading and the sized tt value
+READ_FACTOR = 2.0
 
 
 class BenchError(ValueError):
@@ -29,25 +39,101 @@ def node(net, path, nets):
     return f"{path}.{net}"
 
 
+# poly resistors that the kit model leaves without thermal noise
+
+@dataclass(frozen=True)
+class QuietResistor:
+    path: str
+    plus: str
+    minus: str
+    body: str
+    device: object
+    segments: int
+
+    @property
+    def name(self):
+        return self.path.replace(".", "_")
+
+
 def resistor_ohms(kit, device):
     """tt resistance, as the sizing counts it"""
     res = kit.device("res")
     return float(res["ohm_per_um"]) * device.l + float(res.get("head_ohm", 0.0))
 
 
-def quiet_resistors(kit, cell, path, nets):
-    """(name, node p, node m, ohms) of every poly resistor whose model gives no thermal noise"""
+def drawn_segments(sizes):
+    """(block, device) -> the series segments that the layout draws of each poly resistor"""
+    found = {}
+    for block, entry in sizes.items():
+        if not isinstance(entry, dict):
+            continue
+        for name, device in entry.get("devices", {}).items():
+            if device.get("kind") == "res":
+                if "segments" not in device:
+                    raise BenchError(f"the sizes give no segments of {block}.{name}")
+                found[(block, name)] = device["segments"]
+    return found
+
+
+def quiet_resistors(kit, cell, path, nets, segments=None):
+    """every poly resistor whose model gives no thermal noise, in its drawn segments, or whole where
+    segments is None as the schematic has it"""
     if kit.device("res").get("model_noise", True):
         return []
     found = []
     for member in cell.devices:
         if isinstance(member, Instance):
             inner = {port: node(net, path, nets) for port, net in member.pins.items()}
-            found += quiet_resistors(kit, member.cell, f"{path}.{member.name}", inner)
+            found += quiet_resistors(kit, member.cell, f"{path}.{member.name}", inner, segments)
         elif member.kind == "res":
-            found.append((f"{path}.{member.name}".replace(".", "_"), node(member.pins["p"], path, nets),
-                          node(member.pins["m"], path, nets), resistor_ohms(kit, member)))
+            count = 1 if segments is None else segments.get((cell.name, member.name))
+            if count is None:
+                raise BenchError(f"the sizes give no segments of {cell.name}.{member.name}")
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise BenchError(f"{cell.name}.{member.name} has {count!r} segments, not a positive whole number")
+            pins = {terminal: node(net, path, nets) for terminal, net in member.pins.items()}
+            found.append(QuietResistor(f"{path}.{member.name}", pins["p"], pins["m"], pins["b"], member, count))
     return found
+
+
+def replica_groups(quiet):
+    """resistors of one size and segments on the same nodes share a replica, named after the first"""
+    groups = {}
+    for resistor in quiet:
+        key = (resistor.plus, resistor.minus, resistor.body, resistor.device.w, resistor.device.l, resistor.segments)
+        groups.setdefault(key, []).append(resistor)
+    return list(groups.values())
+
+
+def replica(kit, resistor):
+    """the kit resistor in its drawn segments, biased from the real one's nodes and read through vread"""
+    # views imports this module, so its instance sizes are fetched here
+    from kutsizer.views import sizes as instance_sizes
+
+    res = kit.device("res")
+    terminals = [terminal for terminal in TERMINALS["res"] if terminal in res["pins"]]
+    segment = replace(resistor.device, l=resistor.device.l / resistor.segments)
+    parameters = " ".join(f"{key}={value:.9g}" if isinstance(value, float) else f"{key}={value}"
+                          for key, value in instance_sizes(kit, segment, "netlist").items())
+    name = resistor.name
+
+    # the replica sits at the real one's m and body voltages with the magnitude of its p to m
+    # voltage across, because the model's r depends on both
+    lines = [
+        f"eread_p_{name} read_p_{name} 0 {resistor.plus} 0 1",
+        f"eread_m_{name} read_m_{name} 0 {resistor.minus} 0 1",
+        f"eread_b_{name} read_b_{name} 0 {resistor.body} 0 1",
+        f"bread_{name} read_top_{name} 0 v = v(read_m_{name}) + "
+        f"sqrt(v(read_p_{name}, read_m_{name})^2 + {READ_OFFSET ** 2:g})",
+        f"vread_{name} read_top_{name} read_0_{name} dc 0",
+    ]
+    for index in range(resistor.segments):
+        last = index == resistor.segments - 1
+        ends = {"p": f"read_{index}_{name}", "m": f"read_m_{name}" if last else f"read_{index + 1}_{name}",
+                "b": f"read_b_{name}"}
+        lines.append(f"xread{index}_{name} " + " ".join(ends[terminal] for terminal in terminals)
+                     + f" {res['model']} {parameters}")
+    return lines
 
 
 def noise_injection(name, plus, minus, ohms):
@@ -59,6 +145,44 @@ def noise_injection(name, plus, minus, ohms):
         f"vq_{name} q_{name} 0 dc 0",
         f"fq_{name} {plus} {minus} vq_{name} 1",
     ]
+
+
+def resistor_noise(kit, quiet):
+    """netlist lines: the replicas and a noise source across every quiet resistor, at its sized value
+    until resistor_reads sets it"""
+    lines = []
+    for group in replica_groups(quiet):
+        lines += replica(kit, group[0])
+    for resistor in quiet:
+        lines += noise_injection(resistor.name, resistor.plus, resistor.minus, resistor_ohms(kit, resistor.device))
+    return lines
+
+
+def resistor_reads(kit, quiet):
+    """control lines after op: each replica's resistance into the noise sources it serves, or a stop"""
+    lines = []
+    for group in replica_groups(quiet):
+        first = group[0]
+        name = first.name
+        sized = resistor_ohms(kit, first.device)
+        low, high = sized / READ_FACTOR, sized * READ_FACTOR
+
+        # ok starts at 0, so a reading that cannot be made (no op, no current) stops the run
+        lines += [
+            f"let ok_{name} = 0",
+            f"let amps_{name} = i(vread_{name})",
+            f"if amps_{name} gt 0",
+            f"let ohm_{name} = v(read_top_{name}, read_m_{name}) / amps_{name}",
+            f"let ok_{name} = (ohm_{name} gt {low:.6g}) and (ohm_{name} lt {high:.6g})",
+            "end",
+            f"if ok_{name} eq 0",
+            f"echo error: the replica of {first.path} reads no resistance within {low:.6g} to {high:.6g} ohm",
+            "quit 1",
+            "end",
+            f"echo replica of {first.path}: $&ohm_{name} ohm",
+        ]
+        lines += [f"alter rq_{resistor.name} = ohm_{name}" for resistor in group]
+    return lines
 
 
 def stimulus(port, design, vref, node=None, vdd="{vdd}"):
@@ -98,8 +222,8 @@ BASELINE_LIMIT = 0.1
 RAIL_LIMIT = 0.05
 
 
-def noise_deck(kit, design, channel, vref):
-    """the noise testbench of the channel: .op, .noise at the shaper output and one hit"""
+def noise_deck(kit, design, channel, vref, segments):
+    """the noise testbench of the extracted channel: .op, .noise at the shaper output and one hit"""
     detector = design["detector"]
     ports = channel.port_names()
     outputs = {port.name for port in channel.ports if port.direction in ("out", "output")}
@@ -135,11 +259,10 @@ def noise_deck(kit, design, channel, vref):
         "",
         "xdut " + " ".join(chip[port] for port in ports) + f" {channel.name}",
     ]
-    quiet = quiet_resistors(kit, channel, "xdut", {net: chip[net] for net in ports})
+    quiet = quiet_resistors(kit, channel, "xdut", {net: chip[net] for net in ports}, segments)
     if quiet:
-        lines += ["", "* thermal noise of the poly resistors, which the kit model leaves out"]
-        for name, plus, minus, ohms in quiet:
-            lines += noise_injection(name, plus, minus, ohms)
+        lines += ["", "* thermal noise of the poly resistors, which the kit model leaves out",
+                  *resistor_noise(kit, quiet)]
     ibias_ma = float(design.get("bias", {}).get("ibias_ua", 0.0)) * 1e-3 if "ibias" in ports else 0.0
     probe = f"v({chip[PROBE]})" if PROBE in ports else f"v(xdut.{PROBE})"
     csa_out = f"v({chip['csa_out']})" if "csa_out" in ports else "v(xdut.csa_out)"
@@ -152,6 +275,7 @@ def noise_deck(kit, design, channel, vref):
         "",
         ".control",
         "op",
+        *resistor_reads(kit, quiet),
         f"let op_ok = ({csa_out} gt {RAIL_LIMIT}) and ({csa_out} lt v(avdd_board) - {RAIL_LIMIT})"
         f" and (abs({probe} - v(vref_chip)) lt {BASELINE_LIMIT})",
         "print op_ok",
@@ -175,5 +299,5 @@ def noise_deck(kit, design, channel, vref):
 def write(kit, design, channel, vref):
     folder = build_dir(kit, "benches")
     path = folder / "noise.sp"
-    path.write_text(noise_deck(kit, design, channel, vref))
+    path.write_text(noise_deck(kit, design, channel, vref, drawn_segments(read_sizes(kit))))
     return path

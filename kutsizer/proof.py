@@ -89,8 +89,7 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
     lines += [f".include {netlist}", ""] + stimulus(kit, design, sizes, channel)
     lines.append("xdut " + " ".join(channel.port_names()) + f" {channel.name}")
     quiet = benches.quiet_resistors(kit, channel, "xdut", {net: net for net in channel.port_names()})
-    for name, plus, minus, ohms in quiet:
-        lines += benches.noise_injection(name, plus, minus, ohms)
+    lines += benches.resistor_noise(kit, quiet)
     probe, csa_out = f"v({benches.PROBE})", "v(xdut.csa_out)"
 
     # source stepping alone (gminsteps=0) lands the sky130 schematic in a state with the shaper's
@@ -100,6 +99,7 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
         "set wr_vecnames",
         "set wr_singlescale",
         "op",
+        *benches.resistor_reads(kit, quiet),
         "wrdata proof_op.dat " + " ".join(f"v({node})" for node in nodes),
         f"ac {GRID}",
         f"wrdata proof_ac.dat {csa_out} {probe}",

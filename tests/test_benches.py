@@ -7,7 +7,7 @@ import pytest
 from kutsizer import benches
 from kutsizer.circuit import Cell, Device, Instance, Port
 from kutsizer.kit import load_kit
-from kutsizer.spice import run_ngspice
+from kutsizer.spice import SpiceError, run_ngspice
 
 from conftest import ROOT
 
@@ -28,9 +28,20 @@ def stand_in(resistor_um=None):
     return Cell("channel", [Port(name) for name in PORTS], members)
 
 
+# the stand-in's resistor is drawn whole
+WHOLE = {("amp", "RA"): 1}
+
+
+def stand_in_model(factor=1.0, body=None):
+    """a plain resistor under the sky130 model's name, factor times the sized value, for the replicas"""
+    ohm_per_um = load_kit("sky130").device("res")["ohm_per_um"]
+    return [".subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 sub l=1",
+            body or f"rbody r0 r1 {{{factor:.9g} * {ohm_per_um:g} * l}}", ".ends"]
+
+
 def subcircuits(ohms, csa_level=0.9):
     """the stand-in's netlist: a noiseless resistor (a B source) where the cell has a poly resistor"""
-    return "\n".join([
+    return "\n".join(stand_in_model() + [
         ".subckt amp a c y vss",
         f"bra a vss i = v(a, vss) / {ohms:.6g}",
         f"vlevel c follow {csa_level:.6g}",
@@ -64,7 +75,7 @@ def test_figures_against_hand_calculation(tmp_path):
     kit = load_kit("sky130")
     resistor = 1.0e6
     length = (resistor - float(kit.device("res").get("head_ohm", 0.0))) / float(kit.device("res")["ohm_per_um"])
-    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=1.0)
+    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=1.0, segments=WHOLE)
     figures = run(deck, subcircuits(resistor), tmp_path)
     capacitance = 5e-12
     noise = 1000 * math.sqrt(BOLTZMANN * 300.15 / capacitance) * math.sqrt(1 - 2 / math.pi * math.atan(1e3 * 2 * math.pi * resistor * capacitance))
@@ -81,7 +92,7 @@ def test_deck_without_the_resistor_noise_reads_far_less(tmp_path):
     data["devices"]["res"]["model_noise"] = True
     noisy = type(kit)(name=kit.name, data=data, root=kit.root)
     length = 1.0e6 / float(kit.device("res")["ohm_per_um"])
-    figures = run(benches.noise_deck(noisy, DESIGN, stand_in(length), vref=1.0), subcircuits(1.0e6), tmp_path)
+    figures = run(benches.noise_deck(noisy, DESIGN, stand_in(length), vref=1.0, segments=WHOLE), subcircuits(1.0e6), tmp_path)
     assert figures["noise_mv"] < 3.0
 
 
@@ -93,7 +104,7 @@ def test_hit_carries_its_charge():
 
 
 def test_hit_is_drawn_from_the_input_off_the_grid():
-    deck = benches.noise_deck(load_kit("sky130"), DESIGN, stand_in(), vref=1.0)
+    deck = benches.noise_deck(load_kit("sky130"), DESIGN, stand_in(), vref=1.0, segments=WHOLE)
     line = next(line for line in deck.splitlines() if line.startswith("ihit"))
     assert line.startswith("ihit in_board 0 ")
     times = [float(value[:-1]) for value in re.findall(r"(\d+\.\d+n)", line)]
@@ -103,9 +114,11 @@ def test_hit_is_drawn_from_the_input_off_the_grid():
 
 def test_quiet_resistors_follow_the_kit():
     cell = stand_in(10.0)
-    quiet = benches.quiet_resistors(load_kit("sky130"), cell, "xdut", {net: f"{net}_chip" for net in PORTS})
-    assert [(plus, minus) for _, plus, minus, _ in quiet] == [("in_chip", "avss_chip")]
-    assert quiet[0][3] == pytest.approx(10.0 * load_kit("sky130").device("res")["ohm_per_um"])
+    quiet = benches.quiet_resistors(load_kit("sky130"), cell, "xdut", {net: f"{net}_chip" for net in PORTS}, WHOLE)
+    assert [(item.plus, item.minus, item.body, item.segments) for item in quiet] == [
+        ("in_chip", "avss_chip", "avss_chip", 1)]
+    assert benches.resistor_ohms(load_kit("sky130"), quiet[0].device) == pytest.approx(
+        10.0 * load_kit("sky130").device("res")["ohm_per_um"])
     assert benches.quiet_resistors(load_kit("sg13g2"), cell, "xdut", {}) == []
 
 
@@ -114,28 +127,30 @@ def test_inner_nets_take_the_instance_path():
     inner = Cell("channel", [Port("in"), Port("avss")],
                  [Instance("xamp", amplifier, {"a": "in", "c": "csa_out", "y": "shaper_out", "vss": "avss"}),
                   Device("RB", "res", {"p": "shaper_out", "m": "mid", "b": "avss"}, w=0.35, l=2.0)])
-    quiet = benches.quiet_resistors(load_kit("sky130"), inner, "xdut", {"in": "in_chip", "avss": "avss_chip"})
-    assert [(plus, minus) for _, plus, minus, _ in quiet] == [("in_chip", "avss_chip"),
-                                                              ("xdut.shaper_out", "xdut.mid")]
+    quiet = benches.quiet_resistors(load_kit("sky130"), inner, "xdut", {"in": "in_chip", "avss": "avss_chip"},
+                                    {("amp", "RA"): 2, ("channel", "RB"): 4})
+    assert [(item.plus, item.minus, item.segments) for item in quiet] == [("in_chip", "avss_chip", 2),
+                                                                          ("xdut.shaper_out", "xdut.mid", 4)]
 
 
 def test_unknown_port_fails():
     cell = stand_in()
     cell.ports.append(Port("tick"))
     with pytest.raises(benches.BenchError, match="no stimulus for the channel port tick"):
-        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0)
+        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0, segments=WHOLE)
 
 
 def test_channel_without_probe_fails():
     cell = Cell("channel", [Port(name) for name in PORTS],
                 [Device("RA", "res", {"p": "in", "m": "avss", "b": "avss"}, w=0.35, l=1.0)])
     with pytest.raises(benches.BenchError, match="no net shaper_out"):
-        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0)
+        benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0, segments=WHOLE)
 
 
 def test_missing_bias_current_fails():
     with pytest.raises(benches.BenchError, match="no \\[bias\\] ibias_ua"):
-        benches.noise_deck(load_kit("sky130"), {"detector": DESIGN["detector"]}, stand_in(), vref=1.0)
+        benches.noise_deck(load_kit("sky130"), {"detector": DESIGN["detector"]}, stand_in(), vref=1.0,
+                           segments=WHOLE)
 
 
 @pytest.mark.parametrize("name, expected", [("sky130", False), ("sg13g2", True)])
@@ -158,7 +173,7 @@ def test_output_port_is_probed_at_the_pad():
     amplifier = stand_in().devices[0].cell
     cell = Cell("channel", [Port(name) for name in PORTS] + [Port("shaper_out", "output")],
                 [Instance("xamp", amplifier, {"a": "in", "c": "csa_out", "y": "shaper_out", "vss": "avss"})])
-    deck = benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0)
+    deck = benches.noise_deck(load_kit("sky130"), DESIGN, cell, vref=1.0, segments=WHOLE)
     assert "noise v(shaper_out_chip) ihit" in deck
     assert "xbw_shaper_out" not in deck and "shaper_out_board" not in deck
     assert deck.splitlines()[[line.startswith("xdut ") for line in deck.splitlines()].index(True)].split()[-2] == "shaper_out_chip"
@@ -173,7 +188,7 @@ def test_output_port_is_probed_at_the_pad():
 def test_operating_point_check_just_past_its_limits(tmp_path, vref, csa_level, passes):
     kit = load_kit("sky130")
     length = 1.0e6 / float(kit.device("res")["ohm_per_um"])
-    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=vref)
+    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=vref, segments=WHOLE)
     figures = run(deck, subcircuits(1.0e6, csa_level), tmp_path, names=("op_ok", "snr_4fc"))
     assert figures["op_ok"] == (1.0 if passes else 0.0)
     assert (figures["snr_4fc"] > 20) == passes
@@ -183,6 +198,145 @@ def test_supply_current_against_hand_calculation(tmp_path):
     # 1.8 V over the stand-in's 1.8 kOhm load, and the 10 uA into ibias
     kit = load_kit("sky130")
     length = 1.0e6 / float(kit.device("res")["ohm_per_um"])
-    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=1.0)
+    deck = benches.noise_deck(kit, DESIGN, stand_in(length), vref=1.0, segments=WHOLE)
     figures = run(deck, subcircuits(1.0e6), tmp_path, names=("idd_ma",))
     assert figures["idd_ma"] == pytest.approx(1.0 + 0.01, rel=1e-3)
+
+
+# the replicas that read each poly resistor at the deck's own corner
+
+# lib sections with the corner's res and cap parameters; their tt transistors leave the resistor
+# model alone, which reads only the res parameters and the temperature
+RES_SECTIONS = {"tt": "tt", "slow_hot": "hh", "fast_cold": "ll"}
+
+# a plain op of a 20 um body at 0.1 V (issue 14, item 6)
+PLAIN_KOHM = {"tt": 147.3, "slow_hot": 169.4, "fast_cold": 125.2}
+
+
+def resistor_cell(length, name="R1"):
+    device = Device(name, "res", {"p": "a", "m": "b", "b": "vss"}, w=0.35, l=length)
+    return Cell("top", [Port("a"), Port("b"), Port("vss")], [device])
+
+
+def replica_run(kit, header, quiet, circuit, folder, control=()):
+    """the written replica and noise lines around a circuit; returns ngspice's output"""
+    deck = "\n".join(["* replica reading", *header, *circuit, *benches.resistor_noise(kit, quiet),
+                      ".control", "op", *benches.resistor_reads(kit, quiet), *control, ".endc", ".end", ""])
+    return run_ngspice(deck, folder, name="replica", spiceinit=kit.spice_init())
+
+
+def printed_value(text, name):
+    found = re.findall(rf"^{re.escape(name)}\s+=\s+(\S+)", text, flags=re.M | re.I)
+    assert len(found) == 1, text[-2000:]
+    return float(found[0])
+
+
+def corner_header(kit, corner):
+    return [f'.lib "{kit.path(kit.spice("lib"))}" {RES_SECTIONS[corner]}', f".temp {kit.corner(corner)['temp']}"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+@pytest.mark.parametrize("plus, minus", [(1.0, 0.6), (0.9, 0.9), (0.6, 1.0)])
+def test_replica_reads_the_corner_resistance(tmp_path, corner, plus, minus):
+    # a 20 um body on its own bias, and beside it the plain op of a second one at 0.1 V
+    kit = load_kit("sky130")
+    model = kit.device("res")["model"]
+    quiet = benches.quiet_resistors(kit, resistor_cell(20.0), "xdut", {"a": "a", "b": "b", "vss": "0"})
+    circuit = [f"va a 0 dc {plus}", f"vb b 0 dc {minus}", f"xr1 a b 0 {model} L=20 m=1",
+               "vplain plain 0 dc 0.1", f"xplain plain 0 0 {model} L=20 m=1"]
+    text = replica_run(kit, corner_header(kit, corner), quiet, circuit, tmp_path,
+                       ["let plain_ohm = -0.1 / i(vplain)", "print plain_ohm", "print @rq_xdut_R1[resistance]"])
+    plain = printed_value(text, "plain_ohm")
+    assert plain == pytest.approx(PLAIN_KOHM[corner] * 1e3, rel=1e-3)
+    assert printed_value(text, "@rq_xdut_r1[resistance]") == pytest.approx(plain, rel=1e-3)
+
+
+def test_segmented_replica_reads_the_drawn_resistor(tmp_path):
+    # the layout draws 3.9 um as two segments of 1.95 um, each with its own heads, which the whole
+    # body does not have
+    kit = load_kit("sky130")
+    model = kit.device("res")["model"]
+    nets = {"a": "a", "b": "b", "vss": "0"}
+    drawn = benches.quiet_resistors(kit, resistor_cell(3.9), "xdut", nets, {("top", "R1"): 2})
+    whole = benches.quiet_resistors(kit, resistor_cell(3.9, "R2"), "xdut", nets)
+    circuit = ["va a 0 dc 1.0", "vb b 0 dc 0.8", f"xr1 a mid 0 {model} L=1.95 m=1", f"xr2 mid b 0 {model} L=1.95 m=1",
+               "vplain plain 0 dc 0.2", f"xp1 plain pmid 0 {model} L=1.95 m=1", f"xp2 pmid 0 0 {model} L=1.95 m=1",
+               "vwhole whole 0 dc 0.2", f"xw1 whole 0 0 {model} L=3.9 m=1"]
+    text = replica_run(kit, corner_header(kit, "fast_cold"), drawn + whole, circuit, tmp_path,
+                       ["let plain_ohm = -0.2 / i(vplain)", "let whole_ohm = -0.2 / i(vwhole)",
+                        "print plain_ohm", "print whole_ohm",
+                        "print @rq_xdut_R1[resistance]", "print @rq_xdut_R2[resistance]"])
+    plain, whole_ohm = printed_value(text, "plain_ohm"), printed_value(text, "whole_ohm")
+    assert whole_ohm / plain - 1 > 5e-3
+    assert printed_value(text, "@rq_xdut_r1[resistance]") == pytest.approx(plain, rel=1e-3)
+    assert printed_value(text, "@rq_xdut_r2[resistance]") == pytest.approx(whole_ohm, rel=1e-3)
+
+
+def test_parallel_resistors_share_a_replica():
+    kit = load_kit("sky130")
+    devices = [Device(f"R{index}", "res", {"p": "a", "m": "b", "b": "vss"}, w=0.35, l=3.9) for index in range(3)]
+    devices.append(Device("R3", "res", {"p": "a", "m": "c", "b": "vss"}, w=0.35, l=3.9))
+    cell = Cell("top", [Port("a"), Port("b"), Port("c"), Port("vss")], devices)
+    quiet = benches.quiet_resistors(kit, cell, "xdut", {net: net for net in ("a", "b", "c", "vss")})
+    reads = benches.resistor_reads(kit, quiet)
+    assert [line for line in reads if line.startswith("alter")] == [
+        "alter rq_xdut_R0 = ohm_xdut_R0", "alter rq_xdut_R1 = ohm_xdut_R0", "alter rq_xdut_R2 = ohm_xdut_R0",
+        "alter rq_xdut_R3 = ohm_xdut_R3"]
+
+
+# the sized 10 um value is 73.76 kOhm, and a reading must lie within a factor of 2 of it
+
+@pytest.mark.parametrize("factor, passes", [(1.99, True), (2.01, False), (0.501, True), (0.499, False),
+                                            (-1.0, False)])
+def test_replica_reading_just_past_its_limits(tmp_path, factor, passes):
+    kit = load_kit("sky130")
+    quiet = benches.quiet_resistors(kit, resistor_cell(10.0), "xdut", {"a": "a", "b": "b", "vss": "0"})
+    circuit = stand_in_model(factor) + ["va a 0 dc 0.5", "vb b 0 dc 0.2", f"xr1 a b 0 {kit.device('res')['model']} L=10"]
+    control = ["print @rq_xdut_R1[resistance]"]
+    sized = 10.0 * kit.device("res")["ohm_per_um"]
+    if passes:
+        text = replica_run(kit, [], quiet, circuit, tmp_path, control)
+        assert printed_value(text, "@rq_xdut_r1[resistance]") == pytest.approx(factor * sized, rel=1e-6)
+    else:
+        with pytest.raises(SpiceError, match="the replica of xdut.R1 reads no resistance within 36880 to 147520 ohm"):
+            replica_run(kit, [], quiet, circuit, tmp_path, control)
+
+
+def test_replica_that_draws_no_current_stops_the_run(tmp_path):
+    # a model that is open at DC leaves the reading a division by zero
+    kit = load_kit("sky130")
+    quiet = benches.quiet_resistors(kit, resistor_cell(10.0), "xdut", {"a": "a", "b": "b", "vss": "0"})
+    circuit = stand_in_model(body="cbody r0 r1 1p") + ["va a 0 dc 0.5", "vb b 0 dc 0.2", "rr1 a b 10k"]
+    with pytest.raises(SpiceError, match="the replica of xdut.R1 reads no resistance within"):
+        replica_run(kit, [], quiet, circuit, tmp_path, ["echo noise would run here"])
+
+
+def test_unknown_resistor_model_fails(tmp_path):
+    kit = load_kit("sky130")
+    data = copy.deepcopy(kit.data)
+    data["devices"]["res"]["model"] = "nokit_res"
+    garbled = type(kit)(name=kit.name, data=data, root=kit.root)
+    quiet = benches.quiet_resistors(garbled, resistor_cell(10.0), "xdut", {"a": "a", "b": "b", "vss": "0"})
+    with pytest.raises(SpiceError, match="nokit_res"):
+        replica_run(garbled, corner_header(kit, "tt"), quiet, ["va a 0 dc 0.5", "rr1 a 0 10k"], tmp_path)
+
+
+@pytest.mark.parametrize("segments, message", [
+    ({}, "the sizes give no segments of amp.RA"),
+    ({("amp", "RA"): 0}, "amp.RA has 0 segments"),
+    ({("amp", "RA"): 1.5}, "amp.RA has 1.5 segments"),
+    ({("amp", "RA"): "2"}, "amp.RA has '2' segments"),
+])
+def test_missing_or_garbled_segments_fail(segments, message):
+    with pytest.raises(benches.BenchError, match=re.escape(message)):
+        benches.noise_deck(load_kit("sky130"), DESIGN, stand_in(), vref=1.0, segments=segments)
+
+
+def test_drawn_segments_from_the_sizes():
+    sizes = {"kit": "sky130", "csa": {"devices": {"RF": {"kind": "res", "l": 5.1, "segments": 2},
+                                                  "M1": {"kind": "nmos", "w": 4.0, "l": 0.5}}},
+             "bias": {"devices": {"RBN": {"kind": "res", "l": 67.8, "segments": 4}}}}
+    assert benches.drawn_segments(sizes) == {("csa", "RF"): 2, ("bias", "RBN"): 4}
+    del sizes["bias"]["devices"]["RBN"]["segments"]
+    with pytest.raises(benches.BenchError, match="the sizes give no segments of bias.RBN"):
+        benches.drawn_segments(sizes)

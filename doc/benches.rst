@@ -110,22 +110,109 @@ Resistor noise
 --------------
 
 The SKY130 poly resistor model computes its resistance from the node voltages, so ngspice's
-``.noise`` gives it no thermal noise (a one-resistor run gave 2.5 uV rms into 1 pF, where kT/C is
-64 uV). The bench therefore places a current noise of 4kT/R across every poly resistor of the
-channel: a plain resistor of the sized tt value sits across a 0 V source, and a current-controlled
-current source copies that source's current between the resistor's nodes. It carries no DC or
-signal current. The SG13G2 ``rhigh`` model (``r3_cmc``) gives the full kT/C in the same run, so no
-source is added on that kit. The kit key ``[devices.res] model_noise`` records this, and
-``tests/test_benches.py`` holds it against that one-resistor run on both kits. The added noise uses
-the tt resistance at every corner, which leaves the resistor noise up to about 10 % off at the
-corners where the resistance moves by 20 %.
+``.noise`` gives its body no thermal noise (a one-resistor run gave 2.5 uV rms into 1 pF, where
+kT/C is 64 uV). The bench therefore places a current noise of 4kT/R across every poly resistor of
+the channel: a plain resistor sits across a 0 V source, and a current-controlled current source
+copies that source's current between the resistor's nodes. It carries no DC or signal current. The
+SG13G2 ``rhigh`` model (``r3_cmc``) gives the full kT/C in the same run, so no source is added on
+that kit. The kit key ``[devices.res] model_noise`` records this, and ``tests/test_benches.py``
+holds it against that one-resistor run on both kits.
 
-``tests/test_benches.py`` runs the bench on a stand-in channel of ideal parts: 1 Mohm (a noiseless
-behavioural resistor plus the added noise source) at the input and a gain of -1000 behind a 1 ns
-pole. The hand calculation gives 28.50 mV rms (kT/C of the 5 pF detector, less the 2 % below
-1 kHz) and a peak of 800 mV (Q/C times 1000). The bench printed 28.52 mV, 798.6 mV and an SNR of
-28.00 against 28.07 (pytest at commit daf5ae1). Without the added source the same stand-in reads
-under 3 mV, the package wires alone.
+R must be the kit's resistance at the corner of the run, which the bench cannot know when it is
+written, because ``signoff`` supplies the models and the temperature. An ngspice op of a 20 um
+``xhigh_po_0p35`` body at 0.1 V gives the following (the plain op in
+``test_replica_reads_the_corner_resistance``, pytest at commit c76a6e0), so the resistance moves by
+15 % either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Library section
+     - Resistance
+     - Over tt
+   * - tt
+     - ``tt``, 27 C
+     - 147.31 kOhm
+     - 1
+   * - slow_hot
+     - ``hh`` (high res), 85 C
+     - 169.38 kOhm
+     - 1.150
+   * - fast_cold
+     - ``ll`` (low res), -40 C
+     - 125.21 kOhm
+     - 0.850
+
+The deck therefore reads every resistance at run time. Each poly resistor has a replica: the kit
+resistor in the series segments that the layout draws, so as extraction reports it, with its m end
+and body on E sources that follow the real resistor's nodes. A B source raises its p end above m by
+the magnitude of the real p to m voltage, added in quadrature to 1 mV, so that a resistor that
+carries no current still gives a reading. Resistors of one size on the same nodes (the 16 units of
+the shaper's RS) share one replica. After ``op`` the control block divides each replica's voltage by
+the current in its 0 V source and sets the noise resistors with ``alter`` before ``noise``. The proof
+uses the same lines on the schematic, where every resistor is one whole body.
+
+A reading must lie between half and twice the sized tt value. A reading outside that range, or one
+that cannot be made (no operating point, no current in the replica), makes the deck echo
+``error: the replica of ... reads no resistance within ...`` and quit with exit code 1 before the
+noise run, so sign-off gets no figures and fails the SNR row.
+
+The replica follows the voltage across the resistor because the model's body resistance falls with
+it. A hand run of single segments at tt gave -0.14 % at 0.5 V and -1.25 % at 1.5 V across a
+1.35 um segment, and -0.03 % at 1.5 V across 16.95 um. The substrate term moves the resistance by
+0.09 % with the body 1.8 V below the m end. Extraction may orient a segment either way, so the
+replica matches this term only to that 0.09 %. The segments matter more, because each carries its
+own two heads. In a hand op at tt the extracted 3.9 um unit (two segments of 1.95 um) read
+28.34 kOhm against 28.55 kOhm for one whole body, and the sizing's tt value is 28.77 kOhm.
+
+Two residual errors remain. The heads are plain resistors with their own noise (about 112 Ohm each
+at tt), so the added source counts their share twice, 1.6 % of the shaper unit's resistor noise
+power and 1.2 % of the feedback resistor's. Under mismatch sampling the replica draws its own
+mismatch, so the noise follows the corner and not the sample. Run with ``signoff sim --schematic``,
+the segmented replicas read up to 1.1 % below the whole schematic bodies (``RCN`` read 19.49 kOhm
+at tt in the extracted run of the table below and 19.70 kOhm in ``kutsizer proof``).
+
+``tests/test_benches.py`` runs the written lines at tt, slow_hot and fast_cold with the resistor at
+1.0 V to 0.6 V, at 0.9 V on both ends and reversed, and holds the set noise resistance within 0.1 %
+of the plain op. It holds a two-segment replica against two 1.95 um bodies in series at fast_cold,
+each limit of the range with a stand-in model just inside and just past it, and the stop of the
+run where the replica draws no current.
+
+The bench's own figures are tested on a stand-in channel of ideal parts: 1 Mohm (a noiseless
+behavioural resistor, its replica a plain resistor under the kit model's name, and the added noise
+source) at the input and a gain of -1000 behind a 1 ns pole. The hand calculation gives 28.50 mV
+rms (kT/C of the 5 pF detector, less the 2 % below 1 kHz) and a peak of 800 mV (Q/C times 1000).
+The bench printed 28.52 mV, 798.6 mV and an SNR of 28.00 against 28.07 (pytest at commit c76a6e0).
+Without the added source the same stand-in reads under 3 mV, the package wires alone.
+
+The replicas move the SKY130 figures of ``signoff sim signoff/channel_sky130.toml noise`` on the
+extracted channel as follows (commit bce2fb9 before, c76a6e0 after). The SG13G2 figures are
+unchanged, because that kit adds no source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``noise_mv`` before
+     - ``noise_mv`` after
+     - ``snr_4fc`` before
+     - ``snr_4fc`` after
+   * - tt
+     - 1.3279
+     - 1.3290
+     - 17.071
+     - 17.056
+   * - slow_hot
+     - 1.3689
+     - 1.3567
+     - 14.866
+     - 15.045
+   * - fast_cold
+     - 1.2797
+     - 1.2925
+     - 20.141
+     - 19.944
 
 Extracted figures
 -----------------

@@ -440,5 +440,7 @@ The SNR row (at least 10) is met at every corner, least at slow_hot with 15.00 (
 both lie up to 19 % under it at slow_hot. On SKY130 it reads 6 to 10 % low. The model holds the
 shaper's gain and time constant at every corner, while the shaper sizing predicts the longest time
 constant at slow_hot (2.47 ns on SKY130, 1.43 ns on SG13G2), where the extracted peak falls
-furthest under the prediction. The SKY130 bench adds the poly resistor noise at the tt resistance.
-No run has separated these causes.
+furthest under the prediction. The SKY130 bench of that run added the poly resistor noise at the tt
+resistance. Reading the resistance at the corner moved the extracted SNR by -1.0 to +1.2 %
+(Testbenches, Resistor noise), so that accounts for little of the gap. No run has separated the
+other causes.

@@ -180,8 +180,7 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
     lines += [f".include {netlist}", ""] + stimulus(kit, design, sizes, channel)
     lines.append("xdut " + " ".join(channel.port_names()) + f" {channel.name}")
     quiet = benches.quiet_resistors(kit, channel, "xdut", {net: net for net in channel.port_names()})
-    for name, plus, minus, ohms in quiet:
-        lines += benches.noise_injection(name, plus, minus, ohms)
+    lines += benches.resistor_noise(kit, quiet)
 
     lines += ["", "* RF and CF alone, 1 V ac across them"] + feedback_pair(netlist) + [
         "vfeedback_dc feedback_dc 0 dc 0",
@@ -202,6 +201,7 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
         "set wr_vecnames",
         "set wr_singlescale",
         "op",
+        *benches.resistor_reads(kit, quiet),
         "wrdata proof_op.dat " + " ".join(f"v({node})" for node in nodes),
         "alter vfeedback_dc dc = v(in)",
         f"ac {GRID}",

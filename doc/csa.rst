@@ -79,7 +79,7 @@ the noise sizing document. The reset width is not part of the search yet.
 Sizes
 -----
 
-The values below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, where the noise
+The values below are from ``build/KIT/sizing.md`` of ``make`` at commit bcc37c5, where the noise
 search set the input current, the input device, ``MCN``'s length, ``CF`` and ``RF``.
 
 .. list-table::
@@ -137,13 +137,13 @@ search set the input current, the input device, ``MCN``'s length, ``CF`` and ``R
      - 0.35 (SKY130), 0.5 (SG13G2)
      - 5.1
      - 2 segments
-     - 7.7
+     - 9.65
      - 2 segments
    * - CF
      - square, side as length
      - 16.15
      - 1
-     - 22.95
+     - 20.5
      - 1
 
 ``RF`` is ``res_xhigh_po_0p35`` on SKY130 and ``rhigh`` on SG13G2, and ``CF`` is ``cap_mim_m3_1``
@@ -166,13 +166,13 @@ and ``cap_cmim``.
      - 10.05 mS at gm/ID 20
    * - input gate capacitance
      - 0.46 pF
-     - 0.54 pF
+     - 0.43 pF
    * - CF
      - 531 fF
-     - 794 fF
+     - 634 fF
    * - RF
      - 37.6 kOhm
-     - 25.2 kOhm
+     - 31.6 kOhm
    * - reset switch on-resistance
      - 187 Ohm
      - 120 Ohm
@@ -283,5 +283,5 @@ capacitance between ``in`` and ``out`` is 35.1 fF on SKY130 and 21.4 fF on SG13G
 ``CF`` of 531 fF and 794 fF. The layout of commit f8f236e, without exits, gave 34.7 fF and 12.0 fF.
 
 The SG13G2 cell is the larger, with 60 second-branch source fingers at 1 um against 42 and a
-``CF`` of 794 fF against 531 fF, although its input current is the smaller (0.503 mA against
+``CF`` of 634 fF against 531 fF, although its input current is the smaller (0.503 mA against
 0.705 mA).

@@ -205,14 +205,11 @@ feedback and shaper. Its bias again holds its own currents.
 Predicted figures
 -----------------
 
-The figures below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, on the tables
-built in the same run. The second pass evaluated 129 (SKY130) and 90 (SG13G2) of 190 candidates.
-
-Since commit ed042c0 the tables hold the part of each gate capacitance that comes once a device
-(see the tables document). The gate capacitance of the SG13G2 input device fell from 0.538 to
-0.433 pF, and the search now takes ``CF`` at 1.0 times the bound (634 fF) on SG13G2, with a
-predicted SNR of 19.74, 17.00 and 24.17 at tt, slow_hot and fast_cold, and 19.72, 17.12 and 23.73
-after extraction (CI run of commit ed042c0). The SKY130 design did not change.
+The figures below are from ``build/KIT/sizing.md`` of ``make`` at commit bcc37c5, on tables
+built at commit bce2fb9 with the same sweep. The second pass evaluated 129 (SKY130) and 90 (SG13G2)
+of 190 candidates. Since commit ed042c0 the tables hold the part of each gate capacitance that comes
+once a device (see the tables document), which lowered the gate capacitance of the SG13G2 input
+device from 0.538 to 0.433 pF, so that the search takes ``CF`` at 1.0 times the bound there.
 
 .. list-table:: Chosen design
    :header-rows: 1
@@ -237,19 +234,19 @@ after extraction (CI run of commit ed042c0). The SKY130 design did not change.
      - 7.5 uA (3/4 of ``ibias``)
    * - ``CF``
      - 531 fF (1.0 times the bound)
-     - 794 fF (1.25 times the bound)
+     - 634 fF (1.0 times the bound)
    * - ``RF``
      - 37.6 kOhm
-     - 25.2 kOhm
+     - 31.6 kOhm
    * - tau_s
      - 2 ns
      - 1.25 ns
    * - shaper input noise, tt / slow_hot / fast_cold (nV/sqrt(Hz))
      - 19.7 / 23.5 / 15.5
-     - 12.1 / 14.0 / 9.9
+     - 12.5 / 14.4 / 10.2
    * - shaper input capacitance
      - 118 fF
-     - 158 fF
+     - 144 fF
 
 .. list-table:: Predicted figures for 4 fC
    :header-rows: 1
@@ -292,31 +289,31 @@ after extraction (CI run of commit ed042c0). The SKY130 design did not change.
      - 19.72
    * - SG13G2
      - tt
-     - 17.18
-     - 1453
-     - 0.980
-     - 16.83
-     - 0.077
-     - 6.62
-     - 15.35
+     - 19.74
+     - 1265
+     - 1.063
+     - 20.98
+     - 0.085
+     - 6.54
+     - 17.51
    * - SG13G2
      - slow_hot
-     - 14.77
-     - 1690
-     - 1.116
-     - 16.48
-     - 0.086
-     - 6.97
-     - 13.07
+     - 17.00
+     - 1469
+     - 1.208
+     - 20.53
+     - 0.096
+     - 6.89
+     - 14.96
    * - SG13G2
      - fast_cold
-     - 21.07
-     - 1185
-     - 0.820
-     - 17.29
-     - 0.061
-     - 6.23
-     - 19.00
+     - 24.17
+     - 1033
+     - 0.893
+     - 21.58
+     - 0.067
+     - 6.16
+     - 21.61
 
 On both kits the peaking time binds, not the SNR. A hand run of both passes at commit d024824 on
 the tables of its CI run chose the same design in each pass. The first pass, with the stand-in
@@ -328,7 +325,7 @@ the full design at every corner, and it stays above the 10 of the specification,
 alone cannot catch the half-width fault.
 
 The shaper's own noise is the largest source at every corner on both kits, with 47 to 54 % of the
-output noise power on SKY130 and 59 to 63 % on SG13G2.
+output noise power on SKY130 and 53 to 57 % on SG13G2.
 
 .. list-table:: Share of the output noise power at tt, in %
    :header-rows: 1
@@ -348,12 +345,12 @@ output noise power on SKY130 and 59 to 63 % on SG13G2.
      - 7
      - 51
    * - SG13G2
-     - 13
+     - 16
      - 1
-     - 4
+     - 5
+     - 12
      - 10
-     - 10
-     - 62
+     - 55
 
 ``MCP`` and the leakage give less than 0.5 %.
 

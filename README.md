@@ -22,7 +22,7 @@ The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 | views | `kutsizer views --kit KIT` | `build/KIT/views/CELL.{sch,sym,spice}`, `build/KIT/benches/noise.sp` |
 | layout | `kutsizer layout --kit KIT` | `build/KIT/gds/CELL.gds` |
 | half-width copy | `make half-KIT` | `build/KIT/half_width/`, a copy sized and netlisted with the `half_input_width` fault patch |
-| proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth and half-width SNR against ngspice |
+| proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth and half-width SNR against ngspice, ending PROOF PASS, PROOF OPEN (every miss listed in `signoff/pending`, exit 0) or PROOF FAIL (exit 1) |
 
 The size step reads `design/channel.toml` with the kit's own `[kits.KIT.SECTION]` values over the common ones. Every key is checked for its type and range when it is read, and a missing, unknown or bad one stops the step with the file, section and key named. The ranges and their reasons are kept in one table, `DESIGN_KEYS` of `kutsizer/design.py`. The size step removes `sizes.json` and `sizing.md` before it starts, so a failed sizing leaves none, and it records the design inputs in `sizes.json`. The views, layout and proof steps refuse sizes made from other inputs than the design file gives now and name the first key that differs.
 
@@ -32,7 +32,7 @@ The size step reads `design/channel.toml` with the kit's own `[kits.KIT.SECTION]
 
 The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A` and `ihp-sg13g2`). The SG13G2 transistor models are compiled Verilog-A (PSP 103). kutsizer loads the OSDI files that the kit description lists by absolute path from each run folder's `.spiceinit`, so no PDK variable and no `~/.spiceinit` is needed. Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used.
 
-`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off, so SIGNOFF PASS is the only signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, and is no sign-off. Both kits ended SIGNOFF OPEN in the CI run of commit ed042c0.
+`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off, so SIGNOFF PASS is the only signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, and is no sign-off. Both kits ended SIGNOFF OPEN in the signoff run at commit bcc37c5.
 
 ## Repository
 

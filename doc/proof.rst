@@ -124,7 +124,7 @@ points that its sizing used. The gate capacitances count the part that comes onc
 Results
 -------
 
-From ``kutsizer proof`` on both kits at commit 6651dfd, after ``make rebuild-KIT`` and
+From ``kutsizer proof`` on both kits at commit bcc37c5, after ``make rebuild-KIT`` and
 ``make half-KIT`` on the tables built at commit bce2fb9. Both kits ended ``PROOF PASS``.
 
 .. list-table::
@@ -141,34 +141,34 @@ From ``kutsizer proof`` on both kits at commit 6651dfd, after ``make rebuild-KIT
      - ``shaper.MRC``, 0.514 / 0.524 mS
      - -1.9 %
    * - rms noise at ``shaper_out``
-     - 1.476 / 1.564 mV
-     - -5.6 %
-     - 1.121 / 1.048 mV
-     - +6.9 %
+     - 1.470 / 1.559 mV
+     - -5.7 %
+     - 1.107 / 1.037 mV
+     - +6.8 %
    * - CSA -3 dB
      - 225.0 / 244.4 MHz
      - -7.9 %
      - 120.3 / 113.7 MHz
      - +5.8 %
    * - shaper -3 dB
-     - 102.1 / 99.0 MHz
+     - 101.0 / 98.0 MHz
      - +3.1 %
-     - 124.8 / 125.4 MHz
+     - 121.6 / 122.0 MHz
      - -0.4 %
    * - SNR of the half-width copy
-     - 15.95 / 14.97
+     - 15.95 / 14.96
      - +6.6 %
      - 17.85 / 17.36
      - +2.8 %
    * - SNR of the design (not judged)
-     - 17.96 / 16.64
-     - +7.9 %
-     - 19.13 / 19.31
-     - -0.9 %
+     - 18.00 / 16.67
+     - +8.0 %
+     - 19.33 / 19.48
+     - -0.8 %
    * - peak of a 4 fC hit (not judged)
-     - 26.51 / 26.02 mV
+     - 26.47 / 25.99 mV
      - +1.9 %
-     - 21.44 / 20.24 mV
+     - 21.40 / 20.20 mV
      - +5.9 %
    * - ``RF`` at 1 kHz (not judged)
      - 37.64 / 37.39 kOhm
@@ -196,7 +196,7 @@ main build's half-width prediction and read +6.1 % (15.88 / 14.97) on SKY130 and
 (16.92 / 17.36) on SG13G2 on the same builds.
 
 The gm errors of the bias block lie within 0.3 %, those of the shaper within 1.9 % and those of
-the CSA within 3.4 %. The simulated SKY130 SNR lies 7.3 % under its prediction, with the
+the CSA within 3.4 %. The simulated SKY130 SNR lies 7.4 % under its prediction, with the
 simulated noise 6.0 % above the prediction and the simulated peak 1.8 % below it. No run has
 separated the causes. The model takes the bias lines as ideal, and the SKY130 schematic gives its
 drains no diffusion area.
@@ -208,9 +208,11 @@ of wide SG13G2 devices by about a fifth (see the tables document), and the feedb
 the network lies within 0.4 %. The same change lowered the SG13G2 input device's gate capacitance
 and moved the search to a smaller ``CF``, so the SG13G2 figures of that run differ from these.
 
-The -3 dB frequency of the SG13G2 shaper's one-pole estimate, 161.1 MHz, lies 28 % over ngspice.
-That estimate sizes ``C2``, so the SG13G2 shaper is slower than its design time constant of
-1.25 ns: the network puts the drawn shaper at 100.1 MHz against the 121.5 MHz of the estimate. The
+The -3 dB frequency of the SG13G2 shaper's one-pole estimate, 155.7 MHz, lies 28 % over ngspice
+(pytest of tests/test_shaper.py at commit bcc37c5). That estimate sizes ``C2``, so the SG13G2
+shaper is slower than its design time constant of 1.25 ns: with the wiring on ``out`` the network
+puts the drawn shaper at 99.8 MHz against the 121.1 MHz of the estimate (shaper sizing report of
+``make`` at commit bcc37c5). The
 noise search takes the time constant as the estimate gives it.
 
 The half-width fault in sign-off

@@ -365,8 +365,8 @@ it reads 124.8 MHz against 125.4 MHz on SG13G2, and 102.1 MHz against 99.2 MHz o
 of commit ed042c0). The test holds it within 15 % and its gain within 3 %, and the proof uses it.
 
 ``C2`` is still sized on the one-pole estimate, so the drawn SG13G2 shaper is slower than its
-design time constant of 1.25 ns: the network puts it at 100.1 MHz with the wiring, against the
-121.5 MHz of the estimate. Sizing ``C2`` on the network would change the half-width copy's shaper
+design time constant of 1.25 ns: the network puts it at 99.8 MHz with the wiring, against the
+121.1 MHz of the estimate (shaper sizing report of ``make`` at commit bcc37c5). Sizing ``C2`` on the network would change the half-width copy's shaper
 too, because its replica halves with the CSA and ``ref`` moves more, so the fault's prediction
 would no longer hold the shaper fixed. That change was tried once on the tables without the device
 part, where it took the SG13G2 ``C2`` from 76 to 16 fF, and was not kept.
@@ -538,6 +538,7 @@ Open items
   in nine distance bands.
 - ``C2`` is sized on the one-pole estimate, which leaves out the feedback through ``ref``. The
   SG13G2 shaper is therefore slower than its 1.25 ns: the network puts the drawn shaper at
-  100.1 MHz against the estimate's 121.5 MHz (``kutsizer:miss:shaper_f3db_sg13g2``). A capacitor
+  99.8 MHz against the estimate's 121.1 MHz (shaper sizing report of ``make`` at commit bcc37c5,
+  ``kutsizer:miss:shaper_f3db_sg13g2``). A capacitor
   from ``ref`` to ``avss`` would hold ``ref`` down and also filter the replica's noise.
 - ``shaper_out`` is an output port of ``channel`` until the discriminator reads it.

@@ -157,10 +157,11 @@ One measurement takes about 1.3 s, so a shaper sizing takes 5 to 8 s more than w
 figure.
 
 ``test_out_wiring_against_extraction`` in ``tests/test_passives.py`` draws the shaper from the
-sizes of ``tests/fixtures/shaper_drawn_KIT.json`` and holds the estimate within 10 % of the sum
-of the capacitors on ``out`` in ``tests/fixtures/shaper_extracted_KIT.spice``. Both fixtures come
-from ``make rebuild-KIT`` and ``signoff extract signoff/channel_KIT.toml shaper`` at commit
-a5fd944. A tenth of the wiring is about 2.5 % of the capacitance on ``out``, about one size step
+sizes of ``tests/fixtures/shaper_drawn_KIT.json`` and holds the estimate within 10 % of the
+extracted capacitance on ``out`` that ``tests/fixtures/shaper_extracted_wiring.json`` records. Both
+fixtures come from ``make rebuild-KIT`` and ``signoff extract signoff/channel_KIT.toml shaper`` at
+commit a5fd944, the second as the sum of the capacitors on ``out`` in the extracted netlist, which
+is not committed. A tenth of the wiring is about 2.5 % of the capacitance on ``out``, about one size step
 of ``C2``.
 
 .. list-table::

@@ -169,24 +169,9 @@ def test_out_wiring_against_extraction(kit_name):
     # 10 % of the wiring is 2.5 % of the capacitance on out, about the size step of C2 on either kit
     kit, canvas, top = drawn(kit_name)
     estimate = wiring.net_capacitance(canvas, top, "out")
-    extracted = wiring.sum_on_net((FIXTURES / f"shaper_extracted_{kit_name}.spice").read_text(), "out")
+    extracted = json.loads((FIXTURES / "shaper_extracted_wiring.json").read_text())[kit_name]["out_ff"] * 1e-15
     FIGURES.append(f"out wiring {kit_name}: {estimate * 1e15:.2f} fF estimated, {extracted * 1e15:.2f} fF extracted")
     assert estimate == pytest.approx(extracted, rel=0.10)
-
-
-def test_wiring_sums_only_the_net():
-    text = "* x\nC1 out avss 1e-15\nC2 avss in 5e-15\nCw3 vref out 2.5e-15\nX1 out in avss res l=1\n"
-    assert wiring.sum_on_net(text, "out") == pytest.approx(3.5e-15)
-    assert wiring.sum_on_net(text, "in") == pytest.approx(5e-15)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("C1 in avss 1e-15\n", "the netlist holds no capacitor on out"),
-    ("C1 out avss 1f5\n", "cannot read the capacitor line 'C1 out avss 1f5'"),
-])
-def test_wiring_sum_of_a_bad_netlist_fails(text, message):
-    with pytest.raises(KitError, match=message):
-        wiring.sum_on_net(text, "out")
 
 
 def test_wiring_of_an_unlabelled_net_fails():

@@ -245,22 +245,3 @@ def net_capacitance(canvas, cell, net_name):
             span = min(pair.first.length(), pair.second.length()) * dbu
             total += cap * span / (gap + offset)
     return total * 1e-18
-
-
-def sum_on_net(netlist_text, net_name):
-    """the capacitors on a net in an extracted SPICE netlist, in F"""
-    total, found = 0.0, 0
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words or not words[0][0] in "cC" or len(words) < 4:
-            continue
-        if net_name in words[1:3]:
-            try:
-                total += float(words[3])
-            except ValueError:
-                raise KitError(f"cannot read the capacitor line {line.strip()!r}") from None
-            found += 1
-    if not found:
-        raise KitError(f"the netlist holds no capacitor on {net_name}")
-    return total
-

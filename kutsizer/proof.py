@@ -6,6 +6,7 @@ import numpy as np
 
 from kutsizer import benches, noise
 from kutsizer.circuit import POLARITY, Instance
+from kutsizer.design import first_change, shown_value
 from kutsizer.kit import KitError, build_dir, load_kit
 from kutsizer.sizing import read_design, read_sizes
 from kutsizer.spice import SpiceError, run_ngspice
@@ -94,6 +95,15 @@ def half_width_copy(kit, root=None):
     copy = load_kit(kit.name, root=root)
     netlist = channel_netlist(copy, hint)
     return copy, read_sizes(copy), netlist
+
+
+def check_same_design(kit, sizes, copy_sizes):
+    """the copy must be sized from the design inputs of the main build"""
+    change = first_change(sizes["design"], copy_sizes["design"])
+    if change is not None:
+        section, key, main, copied = change
+        raise ProofError(f"the half-width copy was sized with [{section}] {key} = {shown_value(copied)}, the main "
+                         f"build with {shown_value(main)}: make half-{kit.name} builds the copy again")
 
 
 def check_fingers(copy_sizes, expected):
@@ -465,6 +475,7 @@ def run(kit, registry, half_width=None, pending=None):
     copy, copy_sizes, copy_netlist = half_width_copy(kit, half_width)
     copy_predicted = channel_prediction(copy_sizes, "the half-width copy's sizes", ("design",),
                                         f"make half-{kit.name} builds the half-width copy")
+    check_same_design(kit, sizes, copy_sizes)
     check_fingers(copy_sizes, predicted["half_width"]["input_fingers"])
     listed = pending_rows(kit, pending or kit.root / "signoff" / "pending")
     folder = build_dir(kit, "proof")

@@ -502,6 +502,21 @@ def test_half_width_copy_of_other_fingers_fails():
         proof.check_fingers({"csa": {"devices": {}}}, 33)
 
 
+def test_half_width_copy_of_another_design_fails():
+    kit = load_kit("sky130")
+    main = {"design": {"detector": {"capacitance_pf": 5.0, "leakage_na": 1.0}}}
+    proof.check_same_design(kit, main, {"design": {"detector": {"capacitance_pf": 5.0, "leakage_na": 1.0}}})
+    copied = {"design": {"detector": {"capacitance_pf": 10.0, "leakage_na": 1.0}}}
+    with pytest.raises(proof.ProofError, match=r"sized with \[detector\] capacitance_pf = 10.0, the main build "
+                                               r"with 5.0: make half-sky130"):
+        proof.check_same_design(kit, main, copied)
+    with pytest.raises(proof.ProofError, match=r"sized with \[detector\] capacitance_pf = 5.0, the main build "
+                                               r"with 10.0"):
+        proof.check_same_design(kit, copied, main)
+    with pytest.raises(proof.ProofError, match=r"\[detector\] leakage_na = null, the main build with 1.0"):
+        proof.check_same_design(kit, main, {"design": {"detector": {"capacitance_pf": 5.0}}})
+
+
 def test_sizes_without_the_feedback_fail():
     assert proof.sized_feedback({"csa": {"figures": {"rf_kohm": 37.6, "cf_ff": 531.4}}}) == (37.6, 531.4)
     with pytest.raises(KitError, match="no csa rf_kohm and cf_ff"):

@@ -269,7 +269,7 @@ def noise_deck(kit, design, channel, vref, segments):
 
     # gmin stepping can land the operating point in a second, unphysical solution with the csa input
     # below avss and nodes above the supply (seen on an intermediate extracted sky130 channel at
-    # fast_cold); source stepping ramps the supplies as a power-up does and finds the working point
+    # fast_cold). Source stepping ramps the supplies as a power-up does and finds the working point.
     lines += ["", ".options gminsteps=0"]
     lines += [
         "",

@@ -35,9 +35,9 @@ BIAS_DEVICES = [
     ("CCN", "mim", {"top": "vcn", "bottom": "avss"}, None),
 ]
 
-# matched diodes and mirror units side by side; every resistor and capacitor in a group of its own,
-# because the group space clears the resistor implant and the capacitor plate rules that the device
-# space does not
+# matched diodes and mirror units side by side, and every resistor and capacitor in a group of its
+# own, because the group space clears the resistor implant and the capacitor plate rules that the
+# device space does not
 BIAS_GROUPS = [
     {"name": "nmos", "kind": "nmos", "rings": [{"kind": "p", "net": "avss"}]},
     {"name": "pmos", "kind": "pmos", "rings": [{"kind": "n", "net": "avdd", "filled": True}]},

@@ -269,7 +269,7 @@ def evaluate(kit, design, facts, devices, values, corner):
 # the input is driven through this resistance, and the transfer scaled back by it
 SOURCE_OHM = 1.0
 
-# device terminals in the network; vbt, vcn, vbp, vref and both rails are AC ground
+# device terminals in the network, with vbt, vcn, vbp, vref and both rails at AC ground
 NETWORK_PINS = {
     "M1": {"d": "d1", "g": "in", "s": "s1", "b": "avdd"}, "M2": {"d": "out", "g": "ref", "s": "s2", "b": "avdd"},
     "MT1": {"d": "s1", "g": "vbt", "s": "avdd", "b": "avdd"}, "MT2": {"d": "s2", "g": "vbt", "s": "avdd", "b": "avdd"},
@@ -424,8 +424,8 @@ def size(kit, design, sized):
     # the time constant that the csa's noise search chose, the design's own before that
     tau = float(sized["csa"].get("noise", {}).get("tau_s_ns", spec["tau_ns"])) * 1e-9
 
-    # c2 from the wiring of the cell drawn with the c2 before, until it asks for a side already drawn;
-    # two sides a step apart can ask for each other, and the first of them is kept
+    # c2 from the wiring of the cell drawn with the c2 before, until it asks for a side already
+    # drawn. Two sides a step apart can ask for each other, and the first of them is kept.
     wiring, drawn = 0.0, {}
     for _ in range(WIRING_PASSES):
         c2 = tau / typical["r_out"] - drains - wiring

@@ -251,8 +251,8 @@ def mos(canvas, kind, w, l, nf):
     gate_x = max(drains[-1] + clear, drain_x + canvas.pin_pitch)
     local_pad = canvas.snap_up(cut + 2 * rule("cut1_enclosure"))
 
-    # source strap on local, up to its pin on route1; with one finger the pin lies past the last
-    # source column, so the strap reaches out to it
+    # source strap on local, up to its pin on route1. With one finger the pin lies past the last
+    # source column, so the strap reaches out to it.
     source_y = (source_bottom + source_top) / 2
     canvas.rect(cell, "local", min(source_x - local_pad / 2, columns[0] - local_column / 2), source_bottom,
            max(source_x + local_pad / 2, columns[0::2][-1] + local_column / 2), source_top)

@@ -219,8 +219,7 @@ Extracted figures
 
 ``signoff run`` runs the noise bench on the extracted ``channel`` (``csa``, ``shaper`` and ``bias``)
 at every corner. The figures below are from ``build/signoff/channel_KIT/spec/noise/CORNER/run.log``
-of the CI run of commit d024824. The SNR row (at least 10) is met on both kits, so its pending rows
-are gone.
+of a clean-clone run of ``.ci/run`` at commit d288317. The SNR row (at least 10) is met on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -235,45 +234,45 @@ are gone.
    * - SKY130
      - tt
      - 1
-     - 17.17
-     - 0.233
-     - 1.313
-     - 22.55
+     - 17.08
+     - 0.234
+     - 1.325
+     - 22.64
    * - SKY130
      - slow_hot
      - 1
-     - 15.00
-     - 0.267
+     - 15.02
+     - 0.266
      - 1.353
-     - 20.30
+     - 20.32
    * - SKY130
      - fast_cold
      - 1
-     - 20.25
-     - 0.198
-     - 1.266
-     - 25.65
+     - 19.97
+     - 0.200
+     - 1.289
+     - 25.75
    * - SG13G2
      - tt
      - 1
-     - 17.24
-     - 0.232
-     - 0.871
-     - 15.02
+     - 19.85
+     - 0.202
+     - 0.920
+     - 18.25
    * - SG13G2
      - slow_hot
      - 1
-     - 14.90
-     - 0.268
-     - 0.899
-     - 13.39
+     - 17.23
+     - 0.232
+     - 0.945
+     - 16.29
    * - SG13G2
      - fast_cold
      - 1
-     - 20.84
-     - 0.192
-     - 0.816
-     - 17.01
+     - 23.87
+     - 0.168
+     - 0.866
+     - 20.68
 
-The spec check took 38.5 s (SKY130) and 37.5 s (SG13G2) of that run. The noise sizing document
+The spec check took 43 s (SKY130) and 36 s (SG13G2) in the same run. The noise sizing document
 sets these figures against the prediction.

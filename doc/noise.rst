@@ -420,7 +420,8 @@ After extraction
 Sign-off runs the noise bench on the extracted channel at every corner (see the testbench
 document). The channel there carries the drawn shaper and the bias block, and reaches the board
 through the package model. The predicted figures are from ``build/KIT/sizing.md`` and the
-extracted ones from ``build/signoff/channel_KIT/spec/``, both of the CI run of commit d024824.
+extracted ones from ``build/signoff/channel_KIT/spec/``, both of a clean-clone run of ``.ci/run``
+at commit d288317.
 
 .. list-table:: Predicted against extracted, 4 fC
    :header-rows: 1
@@ -434,46 +435,46 @@ extracted ones from ``build/signoff/channel_KIT/spec/``, both of the CI run of c
    * - SKY130
      - tt
      - 18.54
-     - 17.17
-     - 1.376 / 1.313
-     - 25.50 / 22.55
+     - 17.08
+     - 1.376 / 1.325
+     - 25.50 / 22.64
    * - SKY130
      - slow_hot
      - 15.99
-     - 15.00
+     - 15.02
      - 1.598 / 1.353
-     - 25.55 / 20.30
+     - 25.55 / 20.32
    * - SKY130
      - fast_cold
      - 22.43
-     - 20.25
-     - 1.134 / 1.266
-     - 25.44 / 25.65
+     - 19.97
+     - 1.134 / 1.289
+     - 25.44 / 25.75
    * - SG13G2
      - tt
-     - 17.18
-     - 17.24
-     - 0.980 / 0.871
-     - 16.83 / 15.02
+     - 19.74
+     - 19.85
+     - 1.063 / 0.920
+     - 20.98 / 18.25
    * - SG13G2
      - slow_hot
-     - 14.77
-     - 14.90
-     - 1.116 / 0.899
-     - 16.48 / 13.39
+     - 17.00
+     - 17.23
+     - 1.208 / 0.945
+     - 20.53 / 16.29
    * - SG13G2
      - fast_cold
-     - 21.07
-     - 20.84
-     - 0.820 / 0.816
-     - 17.29 / 17.01
+     - 24.17
+     - 23.87
+     - 0.893 / 0.866
+     - 21.58 / 20.68
 
-The SNR row (at least 10) is met at every corner, least at slow_hot with 15.00 (SKY130) and 14.90
-(SG13G2). On SG13G2 the extracted SNR lies within 1.1 % of the prediction, although noise and peak
-both lie up to 19 % under it at slow_hot. On SKY130 it reads 6 to 10 % low. The model holds the
+The SNR row (at least 10) is met at every corner, least at slow_hot with 15.02 (SKY130) and 17.23
+(SG13G2). On SG13G2 the extracted SNR lies within 1.4 % of the prediction, although noise and peak
+both lie up to 22 % under it at slow_hot. On SKY130 it reads 6 to 11 % low. The model holds the
 shaper's gain and time constant at every corner, while the shaper sizing predicts the longest time
-constant at slow_hot (2.47 ns on SKY130, 1.43 ns on SG13G2), where the extracted peak falls
-furthest under the prediction. The SKY130 bench of that run added the poly resistor noise at the tt
-resistance. Reading the resistance at the corner moved the extracted SNR by -1.0 to +1.2 %
+constant at slow_hot (2.51 ns on SKY130, 1.45 ns on SG13G2), where the extracted peak falls
+furthest under the prediction. The SKY130 bench reads each poly resistor at its own corner since
+commit c76a6e0, which moved the extracted SNR by -1.0 to +1.2 % against the tt resistance
 (Testbenches, Resistor noise), so that accounts for little of the gap. No run has separated the
 other causes.

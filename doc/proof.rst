@@ -223,7 +223,7 @@ Both sign-off configurations list the ``half_input_width`` fault, whose build ru
 It is not caught, because the extracted copy stays above the row's 10 at every corner, and it
 stays on the pending list as ``channel_KIT:faults:half_input_width``. The design is not weakened to
 catch it. Predicted figures are those of the csa sizing report, extracted ones those of the noise
-bench in sign-off, from the CI run of commit ed042c0.
+bench in sign-off, from a clean-clone run of ``.ci/run`` at commit d288317.
 
 .. list-table::
    :header-rows: 1
@@ -234,33 +234,34 @@ bench in sign-off, from the CI run of commit ed042c0.
      - Half-width copy, predicted / extracted
    * - SKY130
      - tt
-     - 18.54 / 17.07
-     - 16.45 / 15.48
+     - 18.54 / 17.08
+     - 16.45 / 15.47
    * - SKY130
      - slow_hot
-     - 15.99 / 14.87
-     - 14.24 / 13.69
+     - 15.99 / 15.02
+     - 14.24 / 13.80
    * - SKY130
      - fast_cold
-     - 22.43 / 20.14
-     - 19.72 / 18.02
+     - 22.43 / 19.97
+     - 19.72 / 17.87
    * - SG13G2
      - tt
-     - 19.74 / 19.72
+     - 19.74 / 19.85
      - 17.51 / 18.13
    * - SG13G2
      - slow_hot
-     - 17.00 / 17.12
+     - 17.00 / 17.23
      - 14.96 / 15.86
    * - SG13G2
      - fast_cold
-     - 24.17 / 23.73
+     - 24.17 / 23.87
      - 21.61 / 21.60
 
-In that CI run the fault's build, extraction and noise bench took 49 s on SKY130 and 51 s on
-SG13G2 of the run's 16 min 52 s on the 8-core machine. ``make proof`` adds the two half-width
-copies (about 15 s each) and the proof runs, which took 34 s on SKY130 and 8 s on SG13G2 in the
-runs of commit 6651dfd on the shared 8-core machine.
+In that run, pinned to six cores, the fault's build, extraction and noise bench took 60 s on
+SKY130 and 50 s on SG13G2 of the run's 16 min 1 s, and in a second run pinned to two cores at the
+same time, 93 s and 82 s of 21 min 16 s. ``make proof`` adds the two half-width copies (about 15 s
+each) and the proof runs, which took 34 s on SKY130 and 8 s on SG13G2 in the runs of commit
+6651dfd on the shared 8-core machine.
 
 Tests
 -----

@@ -138,8 +138,10 @@ with the same code as ``kutsizer layout``, first with a ``C2`` sized for no wiri
 ``wiring.net_capacitance`` measures the net labelled ``out``. ``C2`` is sized again on that
 figure and the cell redrawn until a pass asks for a side that was already drawn. Two sides one
 size step apart can ask for each other, and the first one drawn is then kept with its own
-wiring. After six drawings the sizing stops with a message. On SKY130 it took four drawings
-(9.15, 7.85, 7.95 and 7.9 um) and settled at 7.95 um. The figure is ``out_wiring_ff`` in
+wiring. After six drawings the sizing stops with a message. In ``kutsizer size`` at commit
+ed6b0e5, traced by a script outside the repository, the channel's shaper was drawn with sides of
+9.2, 7.85 and 7.95 um on SKY130 and 9.6, 7.65 and 7.75 um on SG13G2, and the shaper of the
+search's first pass took four drawings on SKY130. The figure is ``out_wiring_ff`` in
 ``sizes.json`` and in the sizing report.
 
 The measurement follows Magic's extraction model with the figures of the kit's own Magic
@@ -151,18 +153,18 @@ the two metals around it. Each part of the net couples to the nearest conductor 
 the overlap figure of the pair, or to the substrate. Each edge spreads its fringe over 8 um with
 Magic's arctangent fall-off onto the nearest conductor beside it, and the substrate takes what
 is left. Facing edges on one layer couple by the sidewall figure over their distance plus its
-offset. A shape of the same layer hides what lies behind it from an edge, and without that the
-estimate read about 60 fF on both kits, because the substrate took the whole fringe.
-One measurement takes about 1.3 s, so a shaper sizing takes 5 to 8 s more than with a typed
-figure.
+offset. A shape of the same layer hides what lies behind it from an edge. A development run of
+the estimate without that shadowing, not kept, read about 60 fF on both kits, because the
+substrate took the whole fringe. One measurement took 1.2 to 1.3 s in the traced run above, so
+the 7 (SKY130) and 6 (SG13G2) drawings of one ``kutsizer size`` add about 9 and 8 s.
 
 ``test_out_wiring_against_extraction`` in ``tests/test_passives.py`` draws the shaper from the
 sizes of ``tests/fixtures/shaper_drawn_KIT.json`` and holds the estimate within 10 % of the
 extracted capacitance on ``out`` that ``tests/fixtures/shaper_extracted_wiring.json`` records. Both
 fixtures come from ``make rebuild-KIT`` and ``signoff extract signoff/channel_KIT.toml shaper`` at
 commit a5fd944, the second as the sum of the capacitors on ``out`` in the extracted netlist, which
-is not committed. A tenth of the wiring is about 2.5 % of the capacitance on ``out``, about one size step
-of ``C2``.
+is not committed. A tenth of the wiring is about 2.5 % of the capacitance on ``out``, about one
+size step of ``C2``. The table gives the test's figures in the pytest run at commit bcc37c5.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +183,7 @@ of ``C2``.
      - 48.8
 
 The couplings to single nets agree more closely than the sum. On SKY130, with ``C2`` at 7.9 um
-in a scratch run of the same code, the estimate gave
+in a development run of the same code, not kept, the estimate gave
 13.4 fF to ``s2``, 10.4 fF to ``ref`` and 7.5 fF to ``vref`` against 13.6, 10.2 and 7.6 fF
 extracted. Most of the SKY130 shortfall lies in the substrate and in ``vbt`` (2.1 fF extracted,
 under 0.3 fF estimated).
@@ -534,7 +536,8 @@ Open items
 - The white input noise is 15 to 23 nV/√Hz on SKY130, most of it from the mirror. Degenerating
   the mirror with resistor units would cut its share to about a third, at the cost of a ``d1``
   that follows the resistor corners. A low-pass on ``ref`` would remove the replica's share.
-- The wiring estimate reads 8 % under the extraction on SKY130 and 2 % under on SG13G2. Other
+- The wiring estimate reads 8 % under the extraction on SKY130 and 2 % under on SG13G2 (pytest of
+  tests/test_passives.py at commit bcc37c5). Other
   nets' edges are not shadowed by the shapes beside them, and the arctangent fall-off is applied
   in nine distance bands.
 - ``C2`` is sized on the one-pole estimate, which leaves out the feedback through ``ref``. The

@@ -53,8 +53,8 @@ def vdsat(gm_id):
     return max(2.0 / gm_id, 0.1)
 
 
-def at_current(table, id_w, l, vds, vsb=0.0):
-    """operating point of a device that carries id_w (A/um), found along the gm/ID axis"""
+def at_current(table, id_w, l, vds, vsb=0.0, fingers=1):
+    """operating point of a device of this finger count that carries id_w (A/um), found along the gm/ID axis"""
     densities = table.densities(GM_ID_SCAN, l, vds, vsb)
     found = ~np.isnan(densities)
     if np.count_nonzero(found) < 2:
@@ -64,7 +64,7 @@ def at_current(table, id_w, l, vds, vsb=0.0):
     if not densities[0] <= id_w <= densities[-1]:
         raise OutsideTable(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
     gm_ids = GM_ID_SCAN[found][order]
-    return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
+    return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb, fingers=fingers)
 
 
 def operating_point(point, current):

@@ -2,6 +2,8 @@ import json
 import math
 import os
 import re
+import threading
+import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,17 +37,29 @@ ARRAY_KEYS = LOOKUP_KEYS + EXTRA_KEYS
 # vgs is an axis only
 STORED_KEYS = tuple(key for key in ARRAY_KEYS if key != "vgs")
 AXES = ("l", "vsb", "vds", "vgs")
+SHIFT_KEYS = ("fingers", "vth_shift", "shift_spread")
 UNITS = {
     "l": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V",
     "gmb_id": "1/V", "cgg_w": "F/um", "cgs_w": "F/um", "cgd_w": "F/um", "cdd_w": "F/um",
     "cgg_e": "F", "cgs_e": "F", "cgd_e": "F", "ft": "Hz", "sth_w": "A^2/Hz/um",
-    "sfl_w": "A^2/um (PSD = sfl_w*W/f at f = flicker_fref)", "vth": "V", "ef": "1",
+    "sfl_w": "A^2/um (PSD = sfl_w*W/f at f = flicker_fref)", "vth": "V", "ef": "1", "fingers": "1",
+    "vth_shift": "V (gate voltage over the one-finger unit's at the same density, by l and fingers)",
+    "shift_spread": "V",
 }
 # gm/ID ripple a branch crosses
 BRANCH_TOLERANCE = 0.01
 LOG_KEYS = ("id_w", "ft", "sth_w", "sfl_w")
 
 EXCITATIONS = ("g", "d", "s")
+
+# finger counts at which the threshold shift against the one-finger unit is measured
+FINGER_COUNTS = (1, 2, 4, 8, 16, 32, 64, 128)
+SHIFT_VGS_STEP = 0.005
+# the shift is read where the unit conducts at least SHIFT_FLOOR with a gm/ID of at least SHIFT_GM_ID,
+# because leakage flattens the curve below that
+SHIFT_FLOOR = 1e-9
+SHIFT_GM_ID = 5.0
+SHIFT_POINTS = 5
 
 
 class OutsideTable(ValueError):
@@ -168,6 +182,9 @@ def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, v
             "paths": [model_path(kit, kind, i) for i in range(len(chosen))],
             "sizes": [instance_sizes(kit, kind, length, width) for length in chosen],
             "twins": [instance_sizes(kit, kind, length, 2 * width, fingers=2) for length in chosen],
+            "fingers": list(FINGER_COUNTS),
+            "wide": [[instance_sizes(kit, kind, length, count * width, fingers=count) for count in FINGER_COUNTS]
+                     for length in chosen],
             "noise": noise_names(kit, kind),
         }
     freqs = [float(f) for f in setting(kit, "table_noise_freqs")]
@@ -186,6 +203,7 @@ def make_plan(kit, corner, kinds=KINDS, lengths=None, vds=None, vgs_step=None, v
         "vds": vds_list.tolist(),
         "vsb": vsb_list.tolist(),
         "ac_freq": float(setting(kit, "table_ac_freq")),
+        "shift_vds": round(vdd / 2, 9),
         "noise_freqs": freqs,
         "flicker_fref": float(setting(kit, "table_flicker_fref")),
         "devices": devices,
@@ -325,6 +343,97 @@ def make_deck(plan):
 
 
 OUTPUT_FILES = ("op.dat",) + tuple(f"ac_{t}.dat" for t in EXCITATIONS) + ("noise.dat",)
+
+
+def wide_name(kind, index, count):
+    return f"x{tag(kind)}{index}w{count}"
+
+
+def shift_deck(plan):
+    """every length at every finger count on one gate and drain, swept in VGS at VSB 0"""
+    lines = [
+        f"* kutsizer finger shift: kit {plan['kit']}, corner {plan['corner']}",
+        f'.lib "{plan["lib"]}" {plan["section"]}',
+        f".temp {number(plan['temp'])}",
+    ]
+    control = [".control", "set wr_vecnames", "set wr_singlescale"]
+    step = SHIFT_VGS_STEP
+    for kind, device in plan["devices"].items():
+        letter = tag(kind)
+        sign = -1.0 if polarity(kind) == "pmos" else 1.0
+        lines += [f"vfg{letter} fg{letter} 0 dc 0", f"vfd{letter} fd{letter} 0 dc {number(sign * plan['shift_vds'])}"]
+        currents = []
+        for i, sizes in enumerate(device["wide"]):
+            for count, size in zip(device["fingers"], sizes):
+                name = wide_name(kind, i, count)
+                lines += [f"v{name} fd{letter} d{name} 0",
+                          f"{name} d{name} fg{letter} 0 0 {device['model']} {size}"]
+                currents.append(f"i(v{name})")
+        control += [f"dc vfg{letter} 0 {number(sign * plan['vdd'])} {number(sign * step)}",
+                    f"wrdata shift_{kind}.dat {' '.join(currents)}", "destroy all"]
+    control += ["echo kutsizer shift done", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def finger_shift(vgs, unit, wide, where):
+    """(median, spread) of the gate voltage that a wide device needs over the unit for the same density
+
+    Both densities come from one VGS sweep. The shift is read at every point where the unit conducts
+    above the floor on a steep, rising curve.
+    """
+    log_unit = np.log(np.maximum(unit, 1e-300))
+    slope = np.gradient(log_unit, vgs)
+    usable = (unit >= SHIFT_FLOOR) & (slope >= SHIFT_GM_ID)
+    if np.count_nonzero(usable) < SHIFT_POINTS:
+        raise ValueError(f"{where}: the unit conducts above {SHIFT_FLOOR:g} A/um with a gm/ID of at least "
+                         f"{SHIFT_GM_ID:g} at only {np.count_nonzero(usable)} sweep points")
+
+    # longest rising run of usable points
+    runs, start = [], None
+    for k, ok in enumerate(list(usable) + [False]):
+        if ok and start is None:
+            start = k
+        elif not ok and start is not None:
+            runs.append((start, k))
+            start = None
+    first, last = max(runs, key=lambda run: run[1] - run[0])
+    if last - first < SHIFT_POINTS:
+        raise ValueError(f"{where}: the unit's steep part holds only {last - first} sweep points in a row")
+    axis, curve = vgs[first:last], log_unit[first:last]
+    target = np.log(np.maximum(wide[first:last], 1e-300))
+    inside = (target >= curve[0]) & (target <= curve[-1])
+    if np.count_nonzero(inside) < SHIFT_POINTS:
+        raise ValueError(f"{where}: the wide device's density leaves the unit's curve at all but "
+                         f"{np.count_nonzero(inside)} points")
+    shifts = axis[inside] - np.interp(target[inside], curve, axis)
+    return float(np.median(shifts)), float(np.ptp(shifts))
+
+
+def parse_shift(folder, plan):
+    """kind -> (shift, spread) arrays over (length, finger count) in V"""
+    folder = Path(folder)
+    results = {}
+    for kind, device in plan["devices"].items():
+        path = folder / f"shift_{kind}.dat"
+        header, data = read_wrdata(path)
+        vgs = np.abs(data[:, 0])
+        expected = int(round(plan["vdd"] / SHIFT_VGS_STEP)) + 1
+        if len(vgs) != expected or abs(vgs[-1] - plan["vdd"]) > 1e-6:
+            raise ValueError(f"{path}: {len(vgs)} rows up to {vgs[-1]:g} V where the sweep has {expected} up to "
+                             f"{plan['vdd']:g} V (truncated output?)")
+        counts = device["fingers"]
+        shift = np.empty((len(device["lengths"]), len(counts)))
+        spread = np.empty_like(shift)
+        for i, length in enumerate(device["lengths"]):
+            width = device["width"]
+            unit = np.abs(pick(header, data, f"i(v{wide_name(kind, i, counts[0])})", path)[0]) / (width * counts[0])
+            for n, count in enumerate(counts):
+                wide = np.abs(pick(header, data, f"i(v{wide_name(kind, i, count)})", path)[0]) / (width * count)
+                shift[i, n], spread[i, n] = finger_shift(vgs, unit, wide, f"{path}: {kind} L={length:g} {count} fingers")
+        # to the microvolt, so that a kit without the effect reads none
+        shift = np.round(shift, 6)
+        results[kind] = (shift, spread)
+    return results
 
 
 def read_wrdata(path):
@@ -532,14 +641,15 @@ def write_table(path, plan, kind, arrays):
         "kit": plan["kit"], "kind": kind, "model": device["model"], "corner": plan["corner"],
         "process": plan["process"], "section": plan["section"], "temp": plan["temp"], "vdd": plan["vdd"],
         "finger_width": device["width"], "nf": 1, "ac_freq": plan["ac_freq"],
-        "noise_freqs": plan["noise_freqs"], "flicker_fref": plan["flicker_fref"],
+        "noise_freqs": plan["noise_freqs"], "flicker_fref": plan["flicker_fref"], "shift_vds": plan["shift_vds"],
         "magnitudes": polarity(kind) == "pmos", "units": UNITS,
     }
     partial = Path(path).with_suffix(".tmp.npz")
     np.savez_compressed(
         partial,
         l=np.array(device["lengths"]), vsb=np.array(plan["vsb"]), vds=np.array(plan["vds"]),
-        vgs=np.array(plan["vgs"]), meta=np.array(json.dumps(meta)),
+        vgs=np.array(plan["vgs"]), meta=np.array(json.dumps(meta)), fingers=np.array(device["fingers"], dtype=float),
+        vth_shift=arrays["vth_shift"], shift_spread=arrays["shift_spread"],
         **{key: arrays[key] for key in STORED_KEYS},
     )
     os.replace(partial, path)
@@ -556,7 +666,18 @@ def run_corner(kit, plan, folder):
     text = run_ngspice(make_deck(plan), folder, name="sweep", spiceinit=plan["spiceinit"])
     if "kutsizer sweep done" not in text:
         raise SpiceError(f"ngspice stopped before the end of the sweep in {folder}")
-    return parse_run(folder, plan)
+    arrays = parse_run(folder, plan)
+
+    # threshold shift of wide devices
+    for kind in plan["devices"]:
+        (folder / f"shift_{kind}.dat").unlink(missing_ok=True)
+    text = run_ngspice(shift_deck(plan), folder, name="shift", spiceinit=plan["spiceinit"])
+    if "kutsizer shift done" not in text:
+        raise SpiceError(f"ngspice stopped before the end of the finger shift sweep in {folder}")
+    for kind, (shift, spread) in parse_shift(folder, plan).items():
+        arrays[kind]["vth_shift"] = shift
+        arrays[kind]["shift_spread"] = spread
+    return arrays
 
 
 def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, out_dir=None, jobs=None,
@@ -564,7 +685,8 @@ def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, 
     """write the tables of the given corners, all by default, and return their paths
 
     Without kinds, every transistor kind of the kit is swept, or only nmos and pmos where one list
-    of lengths is given, as a kind of its own may not take those lengths.
+    of lengths is given, as a kind of its own may not take those lengths. Each kind at each corner is
+    one ngspice run, and the runs share the cores.
     """
     if isinstance(kit, str):
         kit = load_kit(kit)
@@ -572,26 +694,38 @@ def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, 
         raise KitError(f"not a kit: {kit!r}")
     if kinds is None:
         kinds = KINDS if isinstance(lengths, (list, tuple)) else kit_kinds(kit)
-    all_corners = kit.corners()
-    names = [c["name"] for c in all_corners]
+    names = [c["name"] for c in kit.corners()]
     chosen = list(corners) if corners else names
     for name in chosen:
         if name not in names:
             raise KitError(f"kit {kit.name}: no corner named {name}; the corners are {', '.join(names)}")
-    plans = [make_plan(kit, kit.corner(name), kinds, lengths, vds, vgs_step, vsb) for name in chosen]
+    plans = [make_plan(kit, kit.corner(name), (kind,), lengths, vds, vgs_step, vsb) for name in chosen
+             for kind in kinds]
     folder = Path(out_dir) if out_dir else build_dir(kit, "tables")
     folder.mkdir(parents=True, exist_ok=True)
 
-    # older tables go first, so that a failed corner leaves none behind
+    # older tables go first, so that a failed run leaves none behind
     for plan in plans:
         for kind in plan["devices"]:
             table_path(folder, kind, plan["corner"]).unlink(missing_ok=True)
     workers = max(1, min(len(plans), jobs or os.cpu_count() or 1))
+    lock = threading.Lock()
+    finished = []
 
     def one(plan):
-        arrays = run_corner(kit, plan, folder / "run" / plan["corner"])
-        return [write_table(table_path(folder, kind, plan["corner"]), plan, kind, arrays[kind])
-                for kind in plan["devices"]]
+        (kind, device), = plan["devices"].items()
+        label = f"{kit.name} {kind} {plan['corner']}"
+        with lock:
+            print(f"tables: {label}: {len(device['lengths'])} lengths x {len(plan['vsb'])} vsb x "
+                  f"{len(plan['vds'])} vds x {len(plan['vgs'])} vgs", flush=True)
+        started = time.monotonic()
+        arrays = run_corner(kit, plan, folder / "run" / plan["corner"] / kind)
+        path = write_table(table_path(folder, kind, plan["corner"]), plan, kind, arrays[kind])
+        with lock:
+            finished.append(path)
+            print(f"tables: {label} done in {time.monotonic() - started:.0f} s ({len(finished)} of {len(plans)})",
+                  flush=True)
+        return path
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(one, plan) for plan in plans]
@@ -599,9 +733,9 @@ def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, 
         errors = []
         for plan, future in zip(plans, futures):
             try:
-                written += future.result()
+                written.append(future.result())
             except (SpiceError, ValueError, KitError) as error:
-                errors.append(f"corner {plan['corner']}: {error}")
+                errors.append(f"{', '.join(plan['devices'])} at corner {plan['corner']}: {error}")
     if errors:
         raise SpiceError("; ".join(errors))
     for path in written:
@@ -619,7 +753,7 @@ class Table:
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise ValueError(f"{self.path} is not a readable table ({error}): run 'kutsizer tables' again") from None
         with archive as data:
-            missing = [k for k in AXES + ("meta",) + STORED_KEYS if k not in data]
+            missing = [k for k in AXES + ("meta",) + SHIFT_KEYS + STORED_KEYS if k not in data]
             if missing:
                 raise ValueError(f"{self.path}: missing arrays {', '.join(missing)} "
                                  f"(written by an older kutsizer? run 'kutsizer tables' again)")
@@ -629,6 +763,9 @@ class Table:
             self.vgs = data["vgs"].astype(float)
             self.meta = json.loads(str(data["meta"]))
             self.arrays = {key: data[key].astype(float) for key in STORED_KEYS}
+            self.fingers = data["fingers"].astype(float)
+            self.vth_shift = data["vth_shift"].astype(float)
+            self.shift_spread = data["shift_spread"].astype(float)
         shape = (len(self.l), len(self.vsb), len(self.vds), len(self.vgs))
         self.arrays["vgs"] = np.broadcast_to(self.vgs, shape).copy()
         for key, array in self.arrays.items():
@@ -636,6 +773,12 @@ class Table:
                 raise ValueError(f"{self.path}: {key} has shape {array.shape}, expected {shape}")
             if not np.all(np.isfinite(array)):
                 raise ValueError(f"{self.path}: {key} holds values that are not finite")
+        if (len(self.fingers) < 2 or self.fingers[0] != 1 or np.any(np.diff(self.fingers) <= 0)
+                or self.vth_shift.shape != (len(self.l), len(self.fingers))
+                or self.shift_spread.shape != self.vth_shift.shape
+                or not np.all(np.isfinite(self.vth_shift)) or np.any(self.vth_shift[:, 0] != 0.0)):
+            raise ValueError(f"{self.path}: the finger shift must rise from one finger, with no shift there, over "
+                             f"{len(self.l)} lengths")
         self._branches = {}
         for name in AXES:
             axis = getattr(self, name)
@@ -720,6 +863,27 @@ class Table:
         return (self._bracket(self.l, l, "l"), self._bracket(self.vsb, vsb, "vsb"),
                 self._bracket(self.vds, vds, "vds"))
 
+    def shift(self, l, fingers):
+        """gate voltage that a device of this finger count needs over the one-finger unit at the same density
+
+        Linear in 1/fingers between the swept counts, and past the largest count along its last step.
+        """
+        fingers = float(fingers)
+        if not math.isfinite(fingers) or fingers < 1:
+            raise ValueError(f"a device needs at least one finger, not {fingers:g}")
+        i0, i1, along_l = self._bracket(self.l, l, "l")
+        inverse = 1 / self.fingers[::-1]
+        x = 1 / fingers
+
+        def at(i):
+            values = self.vth_shift[i, ::-1]
+            if x >= inverse[0]:
+                return float(np.interp(x, inverse, values))
+            rate = (values[1] - values[0]) / (inverse[1] - inverse[0])
+            return float(values[0] + rate * (x - inverse[0]))
+
+        return (1 - along_l) * at(i0) + along_l * at(i1)
+
     def gm_id_span(self, l, vds, vsb=0.0):
         """(lowest, highest) gm/ID that lookup accepts here"""
         (i0, i1, _), (b0, b1, _), (j0, j1, _) = self._neighbours(l, vsb, vds)
@@ -746,18 +910,29 @@ class Table:
         out["gamma"] = out["sth_w"] / (4 * BOLTZMANN * kelvin * gm_w) if gm_w > 0 else math.nan
         return out
 
-    def lookup(self, gm_id, l, vds, vsb=0.0):
-        """every stored quantity at this gm/ID (1/V), L (um), VDS and VSB (V)"""
+    def lookup(self, gm_id, l, vds, vsb=0.0, fingers=1):
+        """every stored quantity at this gm/ID (1/V), L (um), VDS and VSB (V), for a device of this finger count"""
         gm_id = float(gm_id)
         if not math.isfinite(gm_id) or gm_id <= 0:
             raise ValueError(f"gm/ID={gm_id} must be a positive number")
+        shift = self.shift(l, fingers)
         values = self._blend(l, vsb, vds, lambda i, b, j: self._curve_at_gm_id(i, b, j, gm_id))
         values["gm_id"] = gm_id
+        values["vgs"] += shift
         return values
 
-    def at_vgs(self, vgs, l, vds, vsb=0.0):
-        """every stored quantity at this VGS, L (um), VDS and VSB (V)"""
-        return self._blend(l, vsb, vds, lambda i, b, j: self._curve_at_vgs(i, b, j, vgs))
+    def at_vgs(self, vgs, l, vds, vsb=0.0, fingers=1):
+        """every stored quantity at this VGS, L (um), VDS and VSB (V), for a device of this finger count
+
+        The unit is read at VGS less the shift, held inside the swept VGS range, so a device of any finger
+        count takes the same VGS range.
+        """
+        self._bracket(self.vgs, vgs, "vgs")
+        shift = self.shift(l, fingers)
+        unit = min(max(float(vgs) - shift, self.vgs[0]), self.vgs[-1])
+        values = self._blend(l, vsb, vds, lambda i, b, j: self._curve_at_vgs(i, b, j, unit))
+        values["vgs"] = float(vgs)
+        return values
 
     def densities(self, gm_ids, l, vds, vsb=0.0):
         """id_w at many gm/ID values at once, as lookup gives it, and NaN where lookup would fail"""
@@ -829,6 +1004,7 @@ def load_table(kit, kind, corner, folder=None):
     if isinstance(kit, str):
         kit = load_kit(kit)
     polarity(kind)
+    folder_given = folder is not None
     folder = Path(folder) if folder else kit.root / "build" / kit.name / "tables"
     path = table_path(folder, kind, corner)
     if not path.is_file():
@@ -842,11 +1018,37 @@ def load_table(kit, kind, corner, folder=None):
     if table.meta.get("kit") != kit.name or table.meta.get("kind") != kind or table.meta.get("corner") != corner:
         raise ValueError(f"{path} holds kit {table.meta.get('kit')}, {table.meta.get('kind')}, "
                          f"corner {table.meta.get('corner')}, not {kit.name}, {kind}, {corner}")
+    if not folder_given:
+        check_plan(kit, table, path)
     return table
 
 
-def point_deck(kit, corner, kind, points, width, fingers=1):
-    """one device per bias point, each on its own gate, drain and source"""
+def check_plan(kit, table, path):
+    """the kit's own tables must hold the axes that the kit gives now, and no length the kit lacks"""
+    plan = make_plan(kit, table.meta["corner"], (table.meta["kind"],))
+    device = plan["devices"][table.meta["kind"]]
+    wanted = {"vsb": plan["vsb"], "vds": plan["vds"], "vgs": plan["vgs"], "fingers": device["fingers"]}
+    for name, values in wanted.items():
+        held = getattr(table, name)
+        if len(held) != len(values) or not np.allclose(held, values, rtol=0, atol=1e-9):
+            raise ValueError(f"{path} was swept at {name} {format_axis(held)}, the kit now gives "
+                             f"{format_axis(values)}: run 'kutsizer tables --kit {kit.name}' again")
+    extra = [length for length in table.l if not any(abs(length - x) < 1e-9 for x in device["lengths"])]
+    if extra:
+        raise ValueError(f"{path} holds the length {extra[0]:g} um, which the kit no longer gives: "
+                         f"run 'kutsizer tables --kit {kit.name}' again")
+
+
+def format_axis(values):
+    values = [float(v) for v in values]
+    if len(values) > 8:
+        return f"{values[0]:g} to {values[-1]:g} in {len(values)} points"
+    return "[" + ", ".join(f"{v:g}" for v in values) + "]"
+
+
+def point_deck(kit, corner, kind, points, finger_width, fingers=1):
+    """one device per bias point, each on its own gate, drain and source, of the point's own finger count
+    or the given one"""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     model = kit.device(kind)["model"]
     sign = -1.0 if polarity(kind) == "pmos" else 1.0
@@ -856,7 +1058,8 @@ def point_deck(kit, corner, kind, points, width, fingers=1):
     lines.append(f".temp {number(float(corner['temp']))}")
     for n, point in enumerate(points):
         vgs, vds, vsb = (float(point[key]) for key in ("vgs", "vds", "vsb"))
-        sizes = instance_sizes(kit, kind, point["l"], width, fingers)
+        count = int(point.get("fingers", fingers))
+        sizes = instance_sizes(kit, kind, point["l"], finger_width * count, count)
         lines += [
             f"vg{n} g{n} 0 dc {number(sign * vgs)} ac 1",
             f"vd{n} d{n} 0 dc {number(sign * vds)} ac 0",
@@ -887,19 +1090,23 @@ def point_deck(kit, corner, kind, points, width, fingers=1):
 
 
 def simulate_points(kit, corner, kind, points, folder, fingers=1):
-    """ID, gm, cgg, cgd and cdd of single devices of the unit finger, or of several, at the given bias
-    points, from their terminal currents"""
+    """ID, gm, cgg, cgd and cdd of single devices at the given bias points, from their terminal currents
+
+    A device has the point's own finger count where it gives one, and the given count otherwise.
+    """
     polarity(kind)
     if not points:
         raise ValueError("no bias point to simulate")
-    if fingers < 1:
-        raise ValueError(f"a device needs at least one finger, not {fingers}")
-    width = float(kit.device(kind)["finger_width"]) * fingers
+    counts = [point.get("fingers", fingers) for point in points]
+    for count in counts:
+        if count != int(count) or count < 1:
+            raise ValueError(f"a device needs a whole count of at least one finger, not {count}")
+    finger_width = float(kit.device(kind)["finger_width"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("points_op.dat", "points_ac.dat", "points_drain.dat"):
         (folder / name).unlink(missing_ok=True)
-    text = run_ngspice(point_deck(kit, corner, kind, points, width, fingers), folder, name="points",
+    text = run_ngspice(point_deck(kit, corner, kind, points, finger_width, fingers), folder, name="points",
                        spiceinit=kit.spice_init())
     if "kutsizer points done" not in text:
         raise SpiceError(f"ngspice stopped before the end of the point run in {folder}")
@@ -919,6 +1126,6 @@ def simulate_points(kit, corner, kind, points, folder, fingers=1):
         _, drain_imag = (part[0] for part in pick(drain_header, drain_ac, f"i(vd{n})", drain_path, parts=2))
         _, miller_imag = (part[0] for part in pick(drain_header, drain_ac, f"i(vg{n})", drain_path, parts=2))
         results.append({"id": abs(drain), "gm": abs(drain_real), "cgg": abs(gate_imag) / omega,
-                        "cdd": abs(drain_imag) / omega, "cgd": abs(miller_imag) / omega, "w": width,
-                        "fingers": fingers})
+                        "cdd": abs(drain_imag) / omega, "cgd": abs(miller_imag) / omega,
+                        "w": finger_width * int(counts[n]), "fingers": int(counts[n])})
     return results

@@ -40,10 +40,15 @@ OWN_LENGTHS = {"sky130": {"pmos_lvt": [0.35, 0.5]}, "sg13g2": {}}
 
 @pytest.fixture(scope="session", params=sorted(SIZED_LENGTHS))
 def sized_kit(request, tmp_path_factory):
-    """tables of every corner over the lengths the kit's design uses"""
-    kit = project_copy(tmp_path_factory.mktemp(f"sized_{request.param}"), request.param)
-    lengths = dict.fromkeys(tables.KINDS, SIZED_LENGTHS[request.param]) | OWN_LENGTHS[request.param]
-    tables.build(kit, lengths=lengths)
+    """a project copy on the project's own tables of every corner, built first where they are missing"""
+    name = request.param
+    own = ROOT / "build" / name / "tables"
+    if not all(tables.table_path(own, kind, corner["name"]).is_file()
+               for kind in tables.kit_kinds(load_kit(name, root=ROOT)) for corner in load_kit(name, root=ROOT).corners()):
+        tables.build(load_kit(name, root=ROOT))
+    kit = project_copy(tmp_path_factory.mktemp(f"sized_{name}"), name)
+    (kit.root / "build" / name).mkdir(parents=True, exist_ok=True)
+    (kit.root / "build" / name / "tables").symlink_to(own)
     return kit
 
 

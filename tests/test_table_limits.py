@@ -75,7 +75,8 @@ def synthetic_table(folder, curves, kit_name="sky130", kind="nmos", corner="tt",
     meta = {"kit": kit_name, "kind": kind, "corner": corner, "temp": 27.0}
     path = tables.table_path(folder, kind, corner)
     np.savez_compressed(path, l=lengths, vsb=np.array([0.0]), vds=np.array(vds), vgs=vgs,
-                        meta=np.array(json.dumps(meta)), **arrays)
+                        meta=np.array(json.dumps(meta)), fingers=np.array([1.0, 2.0]),
+                        vth_shift=np.zeros((len(lengths), 2)), shift_spread=np.zeros((len(lengths), 2)), **arrays)
     return path
 
 
@@ -109,6 +110,11 @@ def rewrite(path, change):
     (lambda a: a.update(l=np.array([0.4, 0.2])), "axis l is not strictly rising"),
     (lambda a: a["ft"].__setitem__((0, 0, 0, 3), np.nan), "ft holds values that are not finite"),
     (lambda a: a.pop("sth_w"), "missing arrays sth_w"),
+    (lambda a: a.update(fingers=np.array([2.0, 4.0])), "the finger shift must rise from one finger"),
+    (lambda a: a.update(fingers=np.array([1.0, 1.0])), "the finger shift must rise from one finger"),
+    (lambda a: a.update(vth_shift=a["vth_shift"][:1]), "the finger shift must rise from one finger"),
+    (lambda a: a["vth_shift"].__setitem__((1, 0), 1e-6), "with no shift there"),
+    (lambda a: a["vth_shift"].__setitem__((1, 1), np.inf), "the finger shift must rise from one finger"),
 ])
 def test_damaged_archive_fails(tmp_path, change, message):
     path = rewrite(synthetic_table(tmp_path, [(20.0, 2.0), (25.0, 3.0)]), change)

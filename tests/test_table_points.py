@@ -7,45 +7,72 @@ from conftest import FIGURES, SIZED_LENGTHS, listed_misses
 
 LIMITS = {"id": 0.02, "gm": 0.02, "cgg": 0.05, "cdd": 0.05}
 COUNT = 20
+CORNERS = ("tt", "slow_hot", "fast_cold")
+# swept finger counts of the shift and counts between them, up to the size of a csa input device
+FINGERS = (1, 3, 4, 16, 24, 66)
+VSB_MAX = 0.4
+# under this density leakage sets the drain current, and no device of the design is biased there
+FLOOR = 1e-9
 # the curves reach nine in ten draws or more (the sky130 pmos at tt the fewest), so the cap only runs out
 # on a table that has lost part of its range
 DRAWS = 5 * COUNT
 SEEDS = {("sky130", "nmos"): 130, ("sky130", "pmos"): 131, ("sg13g2", "nmos"): 1320, ("sg13g2", "pmos"): 1321}
 
 
-def bias_points(kit, kind):
-    """random points off the grid at tt: VGS 0.35 to 1.5 V, VDS 0.15 to 1.6 V, both at most vdd"""
-    vdd = float(kit.corner("tt")["vdd"])
-    rng = np.random.default_rng(SEEDS[(kit.name, kind)])
+def seed(kit, kind, corner):
+    return SEEDS[(kit.name, kind)] * 10 + CORNERS.index(corner)
+
+
+def bias_points(kit, kind, corner, count=2 * COUNT):
+    """random points off the grid: VGS 0.35 to 1.5 V, VDS 0.15 to 1.6 V, both at most vdd, VSB up to 0.4 V and
+    a drawn finger count"""
+    vdd = float(kit.corner(corner)["vdd"])
+    rng = np.random.default_rng(seed(kit, kind, corner))
     return [{"l": float(rng.choice(SIZED_LENGTHS[kit.name])), "vgs": float(rng.uniform(0.35, min(1.5, vdd))),
-             "vds": float(rng.uniform(0.15, min(1.6, vdd))), "vsb": 0.0} for _ in range(COUNT)]
+             "vds": float(rng.uniform(0.15, min(1.6, vdd))), "vsb": float(rng.uniform(0.0, VSB_MAX)),
+             "fingers": int(rng.choice(FINGERS))} for _ in range(count)]
 
 
-def gm_id_points(table, vdd, lengths, seed, draws=DRAWS):
-    """random gm/ID of 5 to 20 at random L and VDS, each where the curve reaches it"""
-    rng = np.random.default_rng(seed)
+def gm_id_points(table, vdd, lengths, seed_, draws=DRAWS):
+    """random gm/ID of 5 to 20 at random L, VDS, VSB and finger count, each where the curve reaches it"""
+    rng = np.random.default_rng(seed_)
     points = []
     for _ in range(draws):
         length = float(rng.choice(lengths))
         vds = float(rng.uniform(0.15, min(1.6, vdd)))
+        vsb = float(rng.uniform(0.0, VSB_MAX))
+        fingers = int(rng.choice(FINGERS))
         gm_id = float(rng.uniform(5.0, 20.0))
-        low, high = table.gm_id_span(l=length, vds=vds)
+        low, high = table.gm_id_span(l=length, vds=vds, vsb=vsb)
         if low <= gm_id <= high:
-            point = table.lookup(gm_id=gm_id, l=length, vds=vds)
-            points.append(({"l": length, "vgs": point["vgs"], "vds": vds, "vsb": 0.0}, point))
+            point = table.lookup(gm_id=gm_id, l=length, vds=vds, vsb=vsb, fingers=fingers)
+            points.append(({"l": length, "vgs": point["vgs"], "vds": vds, "vsb": vsb, "fingers": fingers}, point))
         if len(points) == COUNT:
             return points
     raise AssertionError(f"only {len(points)} of {COUNT} gm/ID points lie where the curves reach them after "
                          f"{draws} draws")
 
 
+def above_floor(points, simulated, count=COUNT):
+    """the first count drawn points whose simulated density lies at the floor or above"""
+    kept = [(point, result) for point, result in zip(points, simulated) if result["id"] / result["w"] >= FLOOR]
+    if len(kept) < count:
+        raise AssertionError(f"only {len(kept)} of {len(points)} drawn points conduct {FLOOR:g} A/um or more, "
+                             f"{count} are needed")
+    return kept[:count]
+
+
 def errors(predicted, simulated):
-    width = simulated["w"]
+    """relative errors of a table point against a simulated device of its own finger count; cdd only for one
+    finger, because wider devices share their drains"""
+    width, fingers = simulated["w"], simulated["fingers"]
     current = predicted["id_w"] * width
-    return {"id": current / simulated["id"] - 1,
-            "gm": predicted["gm_id"] * current / simulated["gm"] - 1,
-            "cgg": predicted["cgg_w"] * width / simulated["cgg"] - 1,
-            "cdd": predicted["cdd_w"] * width / simulated["cdd"] - 1}
+    found = {"id": current / simulated["id"] - 1,
+             "gm": predicted["gm_id"] * current / simulated["gm"] - 1,
+             "cgg": tables.capacitance(predicted, "cgg", width, fingers) / simulated["cgg"] - 1}
+    if fingers == 1:
+        found["cdd"] = predicted["cdd_w"] * width / simulated["cdd"] - 1
+    return found
 
 
 def judge(name, kit, kind, pairs, figures=FIGURES):
@@ -58,12 +85,13 @@ def judge(name, kit, kind, pairs, figures=FIGURES):
         for key, value in error.items():
             if abs(value) > abs(worst[key]):
                 worst[key] = value
-        if any(abs(error[key]) > LIMITS[key] for key in LIMITS):
+        if any(abs(value) > LIMITS[key] for key, value in error.items()):
             label = f"{name}_{n:02d}"
             missed.add(label)
-            lines.append(f"{label} at L={bias['l']:g} VGS={bias['vgs']:.3f} VDS={bias['vds']:.3f}: "
+            lines.append(f"{label} at L={bias['l']:g} VGS={bias['vgs']:.3f} VDS={bias['vds']:.3f} "
+                         f"VSB={bias.get('vsb', 0.0):.3f} {simulated['fingers']} fingers: "
                          + ", ".join(f"{key} {value:+.2%}" for key, value in error.items()))
-    figures.append(f"table points {kit.name} {kind} {name.split('_')[-1]}: worst "
+    figures.append(f"table points {kit.name} {kind} {name.split('_', 3)[-1]}: worst "
                    + ", ".join(f"{key} {worst[key]:+.2%}" for key in LIMITS)
                    + f" over {len(pairs)} points, {len(missed)} missed")
     listed = listed_misses(f"{name}_")
@@ -71,29 +99,42 @@ def judge(name, kit, kind, pairs, figures=FIGURES):
                               "that now pass: " + "; ".join(lines) + f" (listed: {sorted(listed)})")
 
 
+# one point run for both tests of a kit, kind and corner
+RUNS = {}
+
+
+def point_run(kit, kind, corner, folder):
+    key = (str(kit.root), kind, corner)
+    if key not in RUNS:
+        table = tables.load_table(kit, kind, corner)
+        drawn = bias_points(kit, kind, corner)
+        by_gm_id = gm_id_points(table, float(kit.corner(corner)["vdd"]), SIZED_LENGTHS[kit.name],
+                                seed(kit, kind, corner) + 7)
+        simulated = tables.simulate_points(kit, corner, kind, drawn + [bias for bias, _ in by_gm_id], folder)
+        kept = above_floor(drawn, simulated[:len(drawn)])
+        RUNS[key] = {"vgs": [(bias, table.at_vgs(**bias), result) for bias, result in kept],
+                     "gmid": [(bias, point, result) for (bias, point), result in zip(by_gm_id, simulated[len(drawn):])]}
+    return RUNS[key]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("kind", tables.KINDS)
-def test_random_bias_points_match_ngspice(sized_kit, kind, tmp_path):
-    table = tables.load_table(sized_kit, kind, "tt")
-    points = bias_points(sized_kit, kind)
-    simulated = tables.simulate_points(sized_kit, "tt", kind, points, tmp_path)
-    predicted = [table.at_vgs(**point) for point in points]
-    judge(f"table_{sized_kit.name}_{kind}_vgs", sized_kit, kind, list(zip(points, predicted, simulated)))
+def test_random_bias_points_match_ngspice(sized_kit, kind, corner, tmp_path):
+    pairs = point_run(sized_kit, kind, corner, tmp_path)["vgs"]
+    judge(f"table_{sized_kit.name}_{kind}_{corner}_vgs", sized_kit, kind, pairs)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("kind", tables.KINDS)
-def test_random_gm_id_points_match_ngspice(sized_kit, kind, tmp_path):
-    table = tables.load_table(sized_kit, kind, "tt")
-    drawn = gm_id_points(table, float(sized_kit.corner("tt")["vdd"]), SIZED_LENGTHS[sized_kit.name],
-                         SEEDS[(sized_kit.name, kind)] + 7)
-    simulated = tables.simulate_points(sized_kit, "tt", kind, [bias for bias, _ in drawn], tmp_path)
-    judge(f"table_{sized_kit.name}_{kind}_gmid", sized_kit, kind,
-          [(bias, point, result) for (bias, point), result in zip(drawn, simulated)])
+def test_random_gm_id_points_match_ngspice(sized_kit, kind, corner, tmp_path):
+    pairs = point_run(sized_kit, kind, corner, tmp_path)["gmid"]
+    judge(f"table_{sized_kit.name}_{kind}_{corner}_gmid", sized_kit, kind, pairs)
 
 
-def made_up(id_error=0.0, gm_error=0.0, cgg_error=0.0, cdd_error=0.0):
-    simulated = {"id": 1.0, "gm": 1.0, "cgg": 1.0, "cdd": 1.0, "w": 1.0}
+def made_up(id_error=0.0, gm_error=0.0, cgg_error=0.0, cdd_error=0.0, fingers=1):
+    simulated = {"id": 1.0, "gm": 1.0, "cgg": 1.0, "cdd": 1.0, "w": 1.0, "fingers": fingers}
     predicted = {"id_w": 1.0 + id_error, "gm_id": (1.0 + gm_error) / (1.0 + id_error), "cgg_w": 1.0 + cgg_error,
-                 "cdd_w": 1.0 + cdd_error}
+                 "cgg_e": 0.0, "cdd_w": 1.0 + cdd_error}
     return ({"l": 1.0, "vgs": 1.0, "vds": 1.0}, predicted, simulated)
 
 
@@ -108,11 +149,11 @@ class LateTable:
         self.first = first
         self.calls = 0
 
-    def gm_id_span(self, l, vds):
+    def gm_id_span(self, l, vds, vsb):
         self.calls += 1
         return (0.0, 100.0) if self.calls >= self.first else (0.0, 0.0)
 
-    def lookup(self, gm_id, l, vds):
+    def lookup(self, gm_id, l, vds, vsb, fingers):
         return {"vgs": 0.5, "gm_id": gm_id}
 
 
@@ -177,3 +218,22 @@ def test_capacitance_by_hand():
         tables.capacitance(point, "cdd", 4.0, 1)
     with pytest.raises(ValueError, match="no capacitance of 0 fingers"):
         tables.capacitance(point, "cgd", 4.0, 0)
+
+
+def test_floor_keeps_points_in_draw_order():
+    points = [{"n": n} for n in range(4)]
+    simulated = [{"id": FLOOR * 0.999, "w": 1.0}, {"id": FLOOR * 2.0, "w": 2.0}, {"id": FLOOR * 1.001, "w": 1.0},
+                 {"id": 1e-3, "w": 1.0}]
+    kept = above_floor(points, simulated, count=2)
+    assert [point["n"] for point, _ in kept] == [1, 2]
+    with pytest.raises(AssertionError, match="only 3 of 4 drawn points conduct 1e-09 A/um or more, 4 are needed"):
+        above_floor(points, simulated, count=4)
+
+
+def test_wide_points_judge_no_drain_capacitance():
+    (_, predicted, simulated) = made_up(cdd_error=0.5, fingers=4)
+    assert set(errors(predicted, simulated)) == {"id", "gm", "cgg"}
+    judge("table_nokit_nmos_check", MadeUpKit, "nmos", [made_up(cdd_error=0.5, fingers=4)], figures=[])
+    with pytest.raises(AssertionError, match="table_nokit_nmos_check_00 at L=1 .* 4 fingers: id \\+0.00%, gm "
+                                             "\\+0.00%, cgg -5.01%"):
+        judge("table_nokit_nmos_check", MadeUpKit, "nmos", [made_up(cgg_error=-0.0501, fingers=4)], figures=[])

@@ -355,8 +355,8 @@ def test_bad_spice_template_fails(tmp_path):
 
 # damaged sweep output
 
-def damaged_copy(built, tmp_path, name, change):
-    source = built / "run" / "tt"
+def damaged_copy(built, tmp_path, name, change, kind="nmos"):
+    source = built / "run" / "tt" / kind
     folder = tmp_path / "run"
     shutil.copytree(source, folder)
     plan = json.loads((folder / "plan.json").read_text())
@@ -410,9 +410,10 @@ DAMAGES = {
 
 def test_undamaged_output_parses(any_built):
     kit, built = any_built
-    plan = json.loads((built / "run" / "tt" / "plan.json").read_text())
-    arrays = tables.parse_run(built / "run" / "tt", plan)
-    assert set(arrays) == {"nmos", "pmos"}
+    for kind in ("nmos", "pmos"):
+        folder = built / "run" / "tt" / kind
+        arrays = tables.parse_run(folder, json.loads((folder / "plan.json").read_text()))
+        assert set(arrays) == {kind}
 
 
 @pytest.mark.parametrize("damage", sorted(DAMAGES))

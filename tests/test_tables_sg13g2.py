@@ -34,7 +34,7 @@ def table(kit, built, kind):
 # the kit's spice set-up
 
 def test_run_folder_loads_the_osdi_files_by_absolute_path(kit, built):
-    folder = built / "run" / "tt"
+    folder = built / "run" / "tt" / "nmos"
     lines = (folder / ".spiceinit").read_text().splitlines()
     osdi = [line for line in lines if line.startswith("osdi")]
     assert len(osdi) == len(kit["spice"]["osdi"])

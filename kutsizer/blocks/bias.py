@@ -147,26 +147,26 @@ def inside(table, vds, vsb, what):
         raise ValueError(f"{what} has a source-bulk voltage of {vsb:.3f} V, outside the table")
 
 
-def gate_voltage(table, id_w, l, vds=None, vsb=0.0, what="device"):
-    """operating point at which a device carries id_w (A/um), vds=None for a diode"""
+def gate_voltage(table, id_w, l, vds=None, vsb=0.0, what="device", fingers=1):
+    """operating point at which a device of this finger count carries id_w (A/um), vds=None for a diode"""
     low, high = float(table.vgs[0]), float(table.vgs[-1])
     if vds is None:
         low, high = max(low, float(table.vds[0])), min(high, float(table.vds[-1]))
     inside(table, low if vds is None else vds, vsb, what)
 
     def excess(vgs):
-        return math.log(max(table.at_vgs(vgs, l, vgs if vds is None else vds, vsb)["id_w"], 1e-30) / id_w)
+        return math.log(max(table.at_vgs(vgs, l, vgs if vds is None else vds, vsb, fingers)["id_w"], 1e-30) / id_w)
 
     vgs = solve(excess, low, high, f"the gate voltage of {what}")
-    point = table.at_vgs(vgs, l, vgs if vds is None else vds, vsb)
+    point = table.at_vgs(vgs, l, vgs if vds is None else vds, vsb, fingers)
     point["vgs"] = vgs
     return point
 
 
-def drain_current(table, vgs, l, vds, vsb=0.0, what="device"):
-    """operating point of a device at its gate and drain voltages, id_w in A/um"""
+def drain_current(table, vgs, l, vds, vsb=0.0, what="device", fingers=1):
+    """operating point of a device of this finger count at its gate and drain voltages, id_w in A/um"""
     inside(table, vds, vsb, what)
-    point = table.at_vgs(vgs, l, vds, vsb)
+    point = table.at_vgs(vgs, l, vds, vsb, fingers)
     point["vgs"] = vgs
     return point
 
@@ -324,22 +324,22 @@ def plan_bias(kit, design, sized):
     return spec, plan
 
 
-def sink_point(nmos, plan, gates, drain, lower, upper):
-    """drain node of an nmos mirror device under its cascode, and both operating points"""
+def sink_point(nmos, plan, gates, drain, lower, upper, fingers):
+    """drain node of an nmos mirror device of this finger count under its cascode, and both operating points"""
     l = plan["mirror_length"]
     if not plan["cascode"]:
-        return drain, drain_current(nmos, gates["vbn"], l, drain, what=lower), None
+        return drain, drain_current(nmos, gates["vbn"], l, drain, what=lower, fingers=fingers), None
     top = gates["ibias"]
 
     def excess(x):
-        below = drain_current(nmos, gates["vbn"], l, x, what=lower)["id_w"]
-        above = drain_current(nmos, top - x, l, drain - x, vsb=x, what=upper)["id_w"]
+        below = drain_current(nmos, gates["vbn"], l, x, what=lower, fingers=fingers)["id_w"]
+        above = drain_current(nmos, top - x, l, drain - x, vsb=x, what=upper, fingers=fingers)["id_w"]
         return math.log(below / above)
 
     floor = float(nmos.vds[0]) + 1e-6
     x = solve(excess, floor, min(top, drain) - floor, f"the drain of {lower}")
-    return (x, drain_current(nmos, gates["vbn"], l, x, what=lower),
-            drain_current(nmos, top - x, l, drain - x, vsb=x, what=upper))
+    return (x, drain_current(nmos, gates["vbn"], l, x, what=lower, fingers=fingers),
+            drain_current(nmos, top - x, l, drain - x, vsb=x, what=upper, fingers=fingers))
 
 
 def bias_point(kit, spec, plan, corner):
@@ -353,12 +353,12 @@ def bias_point(kit, spec, plan, corner):
     margins = {}
 
     # reference, with its cascode diode on top
-    reference = gate_voltage(nmos, density, l_mirror, what="MREF")
+    reference = gate_voltage(nmos, density, l_mirror, what="MREF", fingers=plan["ref_fingers"])
     vbn = reference["vgs"]
     devices = {"MREF": operating_point(reference, plan["ibias"])}
     pin = vbn
     if plan["cascode"]:
-        upper = gate_voltage(nmos, density, l_mirror, vsb=vbn, what="MREFC")
+        upper = gate_voltage(nmos, density, l_mirror, vsb=vbn, what="MREFC", fingers=plan["ref_fingers"])
         devices["MREFC"] = operating_point(upper, plan["ibias"])
         pin += upper["vgs"]
     gates = {"ibias": pin, "vbn": vbn}
@@ -368,19 +368,21 @@ def bias_point(kit, spec, plan, corner):
 
     def vbp_branch(nodes):
         (pd,) = nodes
-        _, lower, _ = sink_point(nmos, plan, gates, pd, "MNP", "MNPC")
+        _, lower, _ = sink_point(nmos, plan, gates, pd, "MNP", "MNPC", fingers)
         current = fingers * width_n * lower["id_w"]
-        return (vdd - gate_voltage(pmos, current / (plan["units"]["vbp"] * width_p), l_source, what="MBP")["vgs"],)
+        return (vdd - gate_voltage(pmos, current / (plan["units"]["vbp"] * width_p), l_source, what="MBP",
+                                   fingers=plan["units"]["vbp"])["vgs"],)
 
     (pd,) = settle(vbp_branch, (vdd / 2,), f"the vbp branch at {corner}")
-    sink, lower, upper = sink_point(nmos, plan, gates, pd, "MNP", "MNPC")
+    sink, lower, upper = sink_point(nmos, plan, gates, pd, "MNP", "MNPC", fingers)
     current_bp = fingers * width_n * lower["id_w"]
     margins["MNP"] = sink - vdsat(lower["gm_id"])
     devices["MNP"] = operating_point(lower, current_bp)
     if upper:
         margins["MNPC"] = pd - sink - vdsat(upper["gm_id"])
         devices["MNPC"] = operating_point(upper, current_bp)
-    diode = gate_voltage(pmos, current_bp / (plan["units"]["vbp"] * width_p), l_source, what="MBP")
+    diode = gate_voltage(pmos, current_bp / (plan["units"]["vbp"] * width_p), l_source, what="MBP",
+                         fingers=plan["units"]["vbp"])
     devices["MBP"] = operating_point(diode, current_bp)
     vbp = pd
 
@@ -392,15 +394,18 @@ def bias_point(kit, spec, plan, corner):
 
         def vcp_branch(nodes):
             (vcp,) = nodes
-            current = fingers_q * width_n * drain_current(nmos, vbn, l_mirror, vcp, what="MNQ")["id_w"]
-            diode = gate_voltage(pmos, current / (plan["units"]["vcp"] * width_p), l_source, what="MBQ")
+            current = fingers_q * width_n * drain_current(nmos, vbn, l_mirror, vcp, what="MNQ",
+                                                          fingers=fingers_q)["id_w"]
+            diode = gate_voltage(pmos, current / (plan["units"]["vcp"] * width_p), l_source, what="MBQ",
+                                 fingers=plan["units"]["vcp"])
             return (vdd - diode["vgs"] - current * drop,)
 
         (vcp,) = settle(vcp_branch, (vdd / 4,), f"the vcp branch at {corner}")
-        point = drain_current(nmos, vbn, l_mirror, vcp, what="MNQ")
+        point = drain_current(nmos, vbn, l_mirror, vcp, what="MNQ", fingers=fingers_q)
         currents["vcp"] = fingers_q * width_n * point["id_w"]
         margins["MNQ"] = vcp - vdsat(point["gm_id"])
-        diode = gate_voltage(pmos, currents["vcp"] / (plan["units"]["vcp"] * width_p), l_source, what="MBQ")
+        diode = gate_voltage(pmos, currents["vcp"] / (plan["units"]["vcp"] * width_p), l_source, what="MBQ",
+                             fingers=plan["units"]["vcp"])
         devices["MNQ"] = operating_point(point, currents["vcp"])
         devices["MBQ"] = operating_point(diode, currents["vcp"])
     else:
@@ -412,19 +417,19 @@ def bias_point(kit, spec, plan, corner):
 
     def vcn_branch(nodes):
         (vcn,) = nodes
-        current = plan["units"]["vcn"] * width_p * drain_current(pmos, vdd - vbp, l_source, vdd - vcn,
-                                                                 what="MPC")["id_w"]
+        current = plan["units"]["vcn"] * width_p * drain_current(pmos, vdd - vbp, l_source, vdd - vcn, what="MPC",
+                                                                 fingers=plan["units"]["vcn"])["id_w"]
         low = current * rcn
         diode = gate_voltage(nmos, current / (plan["vcn_fingers"] * width_n), plan["vcn_length"], vsb=low,
-                             what="MCB")
+                             what="MCB", fingers=plan["vcn_fingers"])
         return (low + diode["vgs"],)
 
     (vcn,) = settle(vcn_branch, (vdd / 2,), f"the vcn branch at {corner}")
-    point = drain_current(pmos, vdd - vbp, l_source, vdd - vcn, what="MPC")
+    point = drain_current(pmos, vdd - vbp, l_source, vdd - vcn, what="MPC", fingers=plan["units"]["vcn"])
     currents["vcn"] = plan["units"]["vcn"] * width_p * point["id_w"]
     margins["MPC"] = vdd - vcn - vdsat(point["gm_id"])
     diode = gate_voltage(nmos, currents["vcn"] / (plan["vcn_fingers"] * width_n), plan["vcn_length"],
-                         vsb=currents["vcn"] * rcn, what="MCB")
+                         vsb=currents["vcn"] * rcn, what="MCB", fingers=plan["vcn_fingers"])
     devices["MPC"] = operating_point(point, currents["vcn"])
     devices["MCB"] = operating_point(diode, currents["vcn"])
 
@@ -449,7 +454,8 @@ def need_point(tables, widths, plan, need, index, gates, corner):
         mirror, diode, diode_table, width = f"MPN{index}", f"MDN{index}", nmos, width_p
 
         def source(gate):
-            return drain_current(pmos, vdd - gates["vbp"], plan["source_length"], vdd - gate, what=mirror)
+            return drain_current(pmos, vdd - gates["vbp"], plan["source_length"], vdd - gate, what=mirror,
+                                 fingers=need["units"])
 
         def level(vgs):
             return vgs
@@ -460,7 +466,7 @@ def need_point(tables, widths, plan, need, index, gates, corner):
         mirror, diode, diode_table, width = f"MNN{index}", f"MDP{index}", pmos, width_n
 
         def source(gate):
-            return sink_point(nmos, plan, gates, gate, mirror, f"MNC{index}")[1]
+            return sink_point(nmos, plan, gates, gate, mirror, f"MNC{index}", need["units"])[1]
 
         def level(vgs):
             return vdd - vgs
@@ -471,16 +477,18 @@ def need_point(tables, widths, plan, need, index, gates, corner):
     def branch(nodes):
         (gate,) = nodes
         flow = need["units"] * width * source(gate)["id_w"]
-        return (level(gate_voltage(diode_table, flow / (need["fingers"] * need["w"]), need["l"], what=diode)["vgs"]),)
+        return (level(gate_voltage(diode_table, flow / (need["fingers"] * need["w"]), need["l"], what=diode,
+                                   fingers=need["fingers"])["vgs"]),)
 
     (gate,) = settle(branch, (vdd / 2,), f"the {need['net']} branch at {corner}")
     point = source(gate)
     current = need["units"] * width * point["id_w"]
     margins = {mirror: room(gate) - vdsat(point["gm_id"])}
-    held = gate_voltage(diode_table, current / (need["fingers"] * need["w"]), need["l"], what=diode)
+    held = gate_voltage(diode_table, current / (need["fingers"] * need["w"]), need["l"], what=diode,
+                        fingers=need["fingers"])
     points = {mirror: operating_point(point, current), diode: operating_point(held, current)}
     if need["kind"] == "pmos" and plan["cascode"]:
-        drain, lower, upper = sink_point(nmos, plan, gates, gate, mirror, f"MNC{index}")
+        drain, lower, upper = sink_point(nmos, plan, gates, gate, mirror, f"MNC{index}", need["units"])
         margins = {mirror: drain - vdsat(lower["gm_id"]), f"MNC{index}": gate - drain - vdsat(upper["gm_id"])}
         points[f"MNC{index}"] = operating_point(upper, current)
     return gate, current, margins, points
@@ -499,12 +507,16 @@ def csa_gates(kit, csa, corner, vbp, n1, n2):
     nmos, pmos, vdd = corner_tables(kit, corner)
     width_n, width_p = finger_widths(kit)
     length, nf = csa_sizes(csa)
-    current_sb = nf["MSB"] * width_p * drain_current(pmos, vdd - vbp, length["MSB"], vdd - n1, what="MSB")["id_w"]
-    current_sc = nf["MSC"] * width_p * drain_current(pmos, vdd - vbp, length["MSC"], vdd - n2, what="MSC")["id_w"]
-    v_in = gate_voltage(nmos, (current_sb + current_sc) / (nf["MIN"] * width_n), length["MIN"], n1, what="MIN")["vgs"]
-    cascode_n = gate_voltage(nmos, current_sc / (nf["MCN"] * width_n), length["MCN"], v_in - n1, vsb=n1, what="MCN")
+    current_sb = nf["MSB"] * width_p * drain_current(pmos, vdd - vbp, length["MSB"], vdd - n1, what="MSB",
+                                                     fingers=nf["MSB"])["id_w"]
+    current_sc = nf["MSC"] * width_p * drain_current(pmos, vdd - vbp, length["MSC"], vdd - n2, what="MSC",
+                                                     fingers=nf["MSC"])["id_w"]
+    v_in = gate_voltage(nmos, (current_sb + current_sc) / (nf["MIN"] * width_n), length["MIN"], n1, what="MIN",
+                        fingers=nf["MIN"])["vgs"]
+    cascode_n = gate_voltage(nmos, current_sc / (nf["MCN"] * width_n), length["MCN"], v_in - n1, vsb=n1, what="MCN",
+                             fingers=nf["MCN"])
     cascode_p = gate_voltage(pmos, current_sc / (nf["MCP"] * width_p), length["MCP"], n2 - v_in, vsb=vdd - n2,
-                             what="MCP")
+                             what="MCP", fingers=nf["MCP"])
     return n1 + cascode_n["vgs"], n2 - cascode_p["vgs"]
 
 
@@ -517,24 +529,25 @@ def csa_point(kit, csa, corner, gates, start):
     floor = float(nmos.vds[0]) + 1e-6
 
     def sources(n1, n2):
-        sb = drain_current(pmos, vsg, length["MSB"], vdd - n1, what="MSB")
-        sc = drain_current(pmos, vsg, length["MSC"], vdd - n2, what="MSC")
+        sb = drain_current(pmos, vsg, length["MSB"], vdd - n1, what="MSB", fingers=nf["MSB"])
+        sc = drain_current(pmos, vsg, length["MSC"], vdd - n2, what="MSC", fingers=nf["MSC"])
         return sb, sc, nf["MSB"] * width_p * sb["id_w"], nf["MSC"] * width_p * sc["id_w"]
 
     def step(nodes):
         n1, n2, _ = nodes
         _, _, current_sb, current_sc = sources(n1, n2)
         v_in = gate_voltage(nmos, (current_sb + current_sc) / (nf["MIN"] * width_n), length["MIN"], n1,
-                            what="MIN")["vgs"]
+                            what="MIN", fingers=nf["MIN"])["vgs"]
         density_n = current_sc / (nf["MCN"] * width_n)
         density_p = current_sc / (nf["MCP"] * width_p)
 
         def under(x):
-            return x + gate_voltage(nmos, density_n, length["MCN"], v_in - x, vsb=x, what="MCN")["vgs"] - gates["vcn"]
+            return x + gate_voltage(nmos, density_n, length["MCN"], v_in - x, vsb=x, what="MCN",
+                                    fingers=nf["MCN"])["vgs"] - gates["vcn"]
 
         def over(x):
             return x - gate_voltage(pmos, density_p, length["MCP"], x - v_in, vsb=vdd - x,
-                                    what="MCP")["vgs"] - gates["vcp"]
+                                    what="MCP", fingers=nf["MCP"])["vgs"] - gates["vcp"]
 
         n1 = solve(under, floor, v_in - floor, f"n1 under MCN at {corner}")
         n2 = solve(over, max(v_in + floor, vdd - float(pmos.vsb[-1]) + 1e-6), vdd - floor, f"n2 over MCP at {corner}")
@@ -543,10 +556,12 @@ def csa_point(kit, csa, corner, gates, start):
     n1, n2, v_in = settle(step, (start["n1"], start["n2"], start["v_in"]), f"the csa operating point at {corner}")
     sb, sc, current_sb, current_sc = sources(n1, n2)
     points = {
-        "MIN": gate_voltage(nmos, (current_sb + current_sc) / (nf["MIN"] * width_n), length["MIN"], n1, what="MIN"),
-        "MCN": gate_voltage(nmos, current_sc / (nf["MCN"] * width_n), length["MCN"], v_in - n1, vsb=n1, what="MCN"),
+        "MIN": gate_voltage(nmos, (current_sb + current_sc) / (nf["MIN"] * width_n), length["MIN"], n1, what="MIN",
+                            fingers=nf["MIN"]),
+        "MCN": gate_voltage(nmos, current_sc / (nf["MCN"] * width_n), length["MCN"], v_in - n1, vsb=n1, what="MCN",
+                            fingers=nf["MCN"]),
         "MCP": gate_voltage(pmos, current_sc / (nf["MCP"] * width_p), length["MCP"], n2 - v_in, vsb=vdd - n2,
-                            what="MCP"),
+                            what="MCP", fingers=nf["MCP"]),
         "MSC": sc, "MSB": sb,
     }
     voltages = {"MIN": n1, "MCN": v_in - n1, "MCP": n2 - v_in, "MSC": vdd - n2, "MSB": vdd - n1}
@@ -567,11 +582,12 @@ def size_resistors(kit, spec, plan, csa):
 
     # vcn: the diode over its resistor, at the current of its source units
     current = plan["units"]["vcn"] * width_p * drain_current(pmos, vdd - gates["vbp"], plan["source_length"],
-                                                             vdd - vcn, what="MPC")["id_w"]
+                                                             vdd - vcn, what="MPC", fingers=plan["units"]["vcn"])["id_w"]
     density = current / (plan["vcn_fingers"] * width_n)
 
     def above(low):
-        return low + gate_voltage(nmos, density, plan["vcn_length"], vsb=low, what="MCB")["vgs"] - vcn
+        return low + gate_voltage(nmos, density, plan["vcn_length"], vsb=low, what="MCB",
+                                  fingers=plan["vcn_fingers"])["vgs"] - vcn
 
     if above(0.0) >= 0:
         raise ValueError(f"the vcn diode alone sits above the {vcn:.3f} V that the csa needs at tt")
@@ -580,8 +596,10 @@ def size_resistors(kit, spec, plan, csa):
     # vcp: a drop below its own diode, at the sink current
     if plan["vcp"] == "drop":
         fingers = plan["ratio"][0] * plan["units"]["vcp"]
-        sink = fingers * width_n * drain_current(nmos, gates["vbn"], plan["mirror_length"], vcp, what="MNQ")["id_w"]
-        diode = gate_voltage(pmos, sink / (plan["units"]["vcp"] * width_p), plan["source_length"], what="MBQ")
+        sink = fingers * width_n * drain_current(nmos, gates["vbn"], plan["mirror_length"], vcp, what="MNQ",
+                                                 fingers=fingers)["id_w"]
+        diode = gate_voltage(pmos, sink / (plan["units"]["vcp"] * width_p), plan["source_length"], what="MBQ",
+                             fingers=plan["units"]["vcp"])
         if vdd - diode["vgs"] <= vcp:
             raise ValueError(f"the vcp diode sits at {vdd - diode['vgs']:.3f} V, under the {vcp:.3f} V that the "
                              f"csa needs on vcp at tt")

@@ -61,6 +61,7 @@ def size_csa(kit, design, corner="tt", fingers=None):
     point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
     finger_current = point_in["id_w"] * width_n
     fingers_in = fingers or max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
+    point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in, fingers=fingers_in)
     v_in = point_in["vgs"]
 
     # source units per input finger
@@ -68,10 +69,10 @@ def size_csa(kit, design, corner="tt", fingers=None):
     ibias = float(design["noise"]["ibias_ua"]) * 1e-6
     ratio = unit_ratio(guess["id_w"] * width_p, ibias, int(design["noise"]["ratio_denominator_max"]))
     unit_current = ibias * ratio[0] / ratio[1]
-    point_src = at_current(pmos, unit_current / width_p, spec["source_length"], vdd - vds_in)
     units_per_finger = finger_current / unit_current
     units_sb = max(1, round(fingers_in * (1 - share) * units_per_finger))
     units_sc = max(1, round(fingers_in * share * units_per_finger))
+    point_src = at_current(pmos, unit_current / width_p, spec["source_length"], vdd - vds_in, fingers=units_sb)
     current_sc = units_sc * unit_current
     current_in = (units_sb + units_sc) * unit_current
 
@@ -79,11 +80,15 @@ def size_csa(kit, design, corner="tt", fingers=None):
     vds_cn = v_in - vds_in
     point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn, vsb=vds_in)
     fingers_cn = max(1, round(current_sc / (point_cn["id_w"] * width_n)))
+    point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn, vsb=vds_in,
+                           fingers=fingers_cn)
     vsd_sc = vdsat(point_src["gm_id"]) + 0.1
     n2 = vdd - vsd_sc
     vsd_cp = cascode_room(n2, v_in, corner)
     point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp, vsb=vsd_sc)
     fingers_cp = max(1, round(current_sc / (point_cp["id_w"] * width_p)))
+    point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp, vsb=vsd_sc,
+                           fingers=fingers_cp)
 
     return {
         "corner": corner, "vdd": vdd, "v_in": v_in, "n1": vds_in, "n2": n2,
@@ -126,7 +131,8 @@ def headroom(kit, design, first, corner):
     n1 = first["n1"]
     vsd_source = first["vdd"] - first["n2"]
     n2 = vdd - vsd_source
-    point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], n1)
+    point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], n1,
+                          fingers=first["fingers_in"])
     v_in = point_in["vgs"]
     voltages = {"MIN": n1, "MCN": v_in - n1, "MCP": n2 - v_in, "MSC": vsd_source, "MSB": vdd - n1}
     for name, value in voltages.items():
@@ -138,11 +144,11 @@ def headroom(kit, design, first, corner):
     points = {
         "MIN": point_in,
         "MCN": at_current(nmos, first["current_sc"] / (first["fingers_cn"] * width_n), spec["nmos_cascode_length"],
-                          voltages["MCN"], vsb=n1),
+                          voltages["MCN"], vsb=n1, fingers=first["fingers_cn"]),
         "MCP": at_current(pmos, first["current_sc"] / (first["fingers_cp"] * width_p), spec["pmos_cascode_length"],
-                          voltages["MCP"], vsb=vsd_source),
-        "MSC": at_current(pmos, unit, spec["source_length"], voltages["MSC"]),
-        "MSB": at_current(pmos, unit, spec["source_length"], voltages["MSB"]),
+                          voltages["MCP"], vsb=vsd_source, fingers=first["fingers_cp"]),
+        "MSC": at_current(pmos, unit, spec["source_length"], voltages["MSC"], fingers=first["units_sc"]),
+        "MSB": at_current(pmos, unit, spec["source_length"], voltages["MSB"], fingers=first["units_sb"]),
     }
     saturation = {name: vdsat(point["gm_id"]) for name, point in points.items()}
     out_max = n2 - saturation["MCP"]
@@ -183,11 +189,15 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     # reset switch
     nmos = load_table(kit, "nmos", first["corner"])
     width_n, _ = finger_widths(kit)
-    on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
-                     vsb=first["v_in"])
-    ohm_um = 0.1 / on["id_w"]
-    width = ohm_um * cf * spec["reset_settle"] / (spec["reset_ns"] * 1e-9)
-    fingers_rs = max(1, math.ceil(width / width_n))
+
+    # the on-resistance per width depends a little on the finger count at the corners
+    fingers_rs = 1
+    for _ in range(2):
+        on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
+                         vsb=first["v_in"], fingers=fingers_rs)
+        ohm_um = 0.1 / on["id_w"]
+        width = ohm_um * cf * spec["reset_settle"] / (spec["reset_ns"] * 1e-9)
+        fingers_rs = max(1, math.ceil(width / width_n))
     return {"cf": cf, "cf_side": side, "scale": scale, "rf": rf, "rf_length": length, "rf_segments": segments,
             "fingers_rs": fingers_rs, "ron": ohm_um / (fingers_rs * width_n)}
 

@@ -110,26 +110,28 @@ def replica_point(kit, facts, replica, room, corner):
     n1, vbp, vcn = room["n1"], room["bias"]["vbp"], room["bias"]["vcn"]
 
     # a source unit's current follows its own drain voltage, and the csa's second branch sets the unit
-    def unit_share(vsd):
-        point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vsd)
-        held = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - n1)
+    def unit_share(vsd, fingers):
+        point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vsd, fingers=fingers)
+        held = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - n1, fingers=facts["units_sb"])
         return point["id_w"] / held["id_w"]
 
     unit = facts["unit_current"]
-    csa_current = unit * (facts["units_sb"] + facts["units_sc"] * unit_share(room["vds"]["MSC"]))
-    out_dc = at_current(nmos, csa_current / (facts["fingers_in"] * width_n), facts["l_in"], n1)["vgs"]
+    csa_current = unit * (facts["units_sb"] + facts["units_sc"] * unit_share(room["vds"]["MSC"], facts["units_sc"]))
+    out_dc = at_current(nmos, csa_current / (facts["fingers_in"] * width_n), facts["l_in"], n1,
+                        fingers=facts["fingers_in"])["vgs"]
 
     ref, n1_replica = out_dc, n1
     for _ in range(CORNER_ITERATIONS):
-        current = replica["units"] * unit * unit_share(vdd - ref)
+        current = replica["units"] * unit * unit_share(vdd - ref, replica["units"])
         cascode = at_current(nmos, current / (replica["fingers_cn"] * width_n), facts["l_cn"],
-                             max(ref - n1_replica, 0.05), vsb=n1_replica)
+                             max(ref - n1_replica, 0.05), vsb=n1_replica, fingers=replica["fingers_cn"])
         n1_replica = vcn - cascode["vgs"]
         if n1_replica <= 0:
             raise ValueError(f"the replica input device has no drain voltage at {corner} ({n1_replica:.3f} V)")
-        point = at_current(nmos, current / (replica["fingers_in"] * width_n), facts["l_in"], n1_replica)
+        point = at_current(nmos, current / (replica["fingers_in"] * width_n), facts["l_in"], n1_replica,
+                           fingers=replica["fingers_in"])
         ref = point["vgs"]
-    source_point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - ref)
+    source_point = pmos.at_vgs(vgs=vdd - vbp, l=facts["l_src"], vds=vdd - ref, fingers=replica["units"])
 
     # ref carries the noise of the replica's input device and its sources, over the input's gm
     noise = (point["sth_w"] * replica["fingers_in"] * width_n + source_point["sth_w"] * replica["units"]
@@ -163,23 +165,25 @@ def evaluate(kit, design, facts, devices, values, corner):
     current = devices["MT1"]["nf"] * tail_unit
     d1, source = 0.5, room["v_in"] + 0.5
     for _ in range(CORNER_ITERATIONS):
-        mirror = at_current(nmos, current / (devices["MM1"]["nf"] * devices["MM1"]["w"]), devices["MM1"]["l"], d1)
+        mirror = at_current(nmos, current / (devices["MM1"]["nf"] * devices["MM1"]["w"]), devices["MM1"]["l"], d1,
+                            fingers=devices["MM1"]["nf"])
         d1 = mirror["vgs"]
         if source - d1 <= 0:
             raise ValueError(f"the shaper pair has no source-drain voltage at {corner} ({source - d1:.3f} V)")
         point = at_current(pair, current / (devices["M1"]["nf"] * devices["M1"]["w"]), devices["M1"]["l"],
-                           source - d1, vsb=max(vdd - source, 0.0))
+                           source - d1, vsb=max(vdd - source, 0.0), fingers=devices["M1"]["nf"])
         source = room["v_in"] + point["vgs"]
-        tail = pmos.at_vgs(vgs=diode["vgs"], l=devices["MT1"]["l"], vds=vdd - source)
+        tail = pmos.at_vgs(vgs=diode["vgs"], l=devices["MT1"]["l"], vds=vdd - source, fingers=devices["MT1"]["nf"])
         current = tail["id_w"] * devices["MT1"]["w"] * devices["MT1"]["nf"]
     gm = point["gm_id"] * current
     source_conductance = (point["gm_id"] + point["gmb_id"] + point["gds_id"]) * current
 
     # both halves apart, with the mirror output and M2 at vref and the mirror input and M1 at d1
     vsg = source - room["v_in"]
-    pair_out = pair.at_vgs(vgs=vsg, l=devices["M2"]["l"], vds=source - vref, vsb=vdd - source)
-    pair_in = pair.at_vgs(vgs=vsg, l=devices["M1"]["l"], vds=source - d1, vsb=vdd - source)
-    mirror_out = nmos.at_vgs(vgs=d1, l=devices["MM2"]["l"], vds=vref)
+    pair_out = pair.at_vgs(vgs=vsg, l=devices["M2"]["l"], vds=source - vref, vsb=vdd - source,
+                           fingers=devices["M2"]["nf"])
+    pair_in = pair.at_vgs(vgs=vsg, l=devices["M1"]["l"], vds=source - d1, vsb=vdd - source, fingers=devices["M1"]["nf"])
+    mirror_out = nmos.at_vgs(vgs=d1, l=devices["MM2"]["l"], vds=vref, fingers=devices["MM2"]["nf"])
     pair_skew = pair_out["id_w"] / pair_in["id_w"] - 1
     mirror_skew = mirror_out["id_w"] / mirror["id_w"] - 1
 

@@ -5,9 +5,15 @@ The sizing takes every transistor's small-signal figures from gm/ID tables, one 
 kind and corner of the specification. The kinds are the kit's core NMOS and PMOS, and on SKY130
 also the low-threshold PMOS (kind ``pmos_lvt``) at its own lengths of 0.35, 0.5 and 1 um. Each
 table is a compressed NumPy archive, ``build/KIT/tables/KIND_CORNER.npz``, which
-``kutsizer tables --kit KIT`` sweeps in ngspice. Each corner is swept by one ngspice start that
-covers every kind and length, so the model files are loaded once per corner. The corners run in
-parallel, one single-threaded ngspice process each, in ``build/KIT/tables/run/CORNER``.
+``kutsizer tables --kit KIT`` sweeps in ngspice. Each kind at each corner is one single-threaded
+ngspice run in ``build/KIT/tables/run/CORNER/KIND``, and the runs share the machine's cores (nine
+runs on SKY130, six on SG13G2). The step prints a line when each run starts, with its grid, and
+when it ends, with its time and count:
+
+.. code-block:: text
+
+   tables: sky130 nmos slow_hot: 5 lengths x 7 vsb x 20 vds x 82 vgs
+   tables: sky130 nmos slow_hot done in 136 s (3 of 9)
 
 Sweep
 -----
@@ -26,7 +32,7 @@ axes are the ``table_*`` keys of the kit's ``[spice]`` table.
      - 0.15, 0.18, 0.25, 0.5 and 1 um
      - 0.13, 0.18, 0.25, 0.5 and 1 um
    * - ``vsb``
-     - 0, 0.4 and 0.8 V
+     - 0, 0.1, 0.2, 0.3, 0.4, 0.6 and 0.8 V
      - 0, 0.2, 0.4, 0.6 and 0.8 V
    * - ``vds``
      - 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.2,
@@ -45,79 +51,104 @@ the strong-inversion knee bend the drain current most. SKY130 had five points (0
 and 1.8 V at tt) up to issue 7, whose review found lookups up to 11 % low in gm between 0.4 and
 0.9 V.
 
-``tests/test_table_points.py`` holds the lookups against ngspice at random points off the grid at
-tt, with VSB at 0. For each kit and device kind it draws 20 points at a fixed seed, with L among the
-lengths of the sized design, VGS from 0.35 to 1.5 V and VDS from 0.15 to 1.6 V, both at most the
-supply, and compares ``at_vgs`` with a direct ngspice run of a single device
+``tests/test_table_points.py`` holds the lookups against ngspice at random points off the grid, at
+tt, slow_hot and fast_cold. For each kit, device kind and corner it draws points at a fixed seed,
+with L among the lengths of the sized design, VGS from 0.35 to 1.5 V and VDS from 0.15 to 1.6 V
+(both at most the supply), VSB from 0 to 0.4 V and a finger count among 1, 3, 4, 16, 24 and 66. It
+compares ``at_vgs`` with a direct ngspice run of a single device of that finger count
 (``tables.simulate_points``: DC drain current, gm and cgg from the terminal currents at 1 MHz under
-an AC gate source, and cdd under an AC drain source). A second draw of 20 points takes gm/ID from 5
-to 20 and compares ``lookup`` at the VGS that it returns. The limits are 2 % in ID and gm and 5 % in
-cgg and cdd. The worst cdd error over the four draws of each kit was +1.19 % on SKY130 and +3.15 %
-on SG13G2 (pmos, VGS draw) in the CI run of commit ed042c0. A point past a limit must be listed in
-``signoff/pending`` as ``kutsizer:miss:table_KIT_KIND_DRAW_NN``, and a listed point that passes
-fails the test. No point misses. The worst errors, from the CI run of commit b758509:
+an AC gate source, and cdd under an AC drain source). Of 40 drawn points the first 20 that conduct
+1 nA/um or more are judged, because below that junction leakage sets the drain current and no
+device of the design is biased there. A second draw of 20 points takes gm/ID from 5 to 20 at a
+drawn L, VDS, VSB and finger count, and compares ``lookup`` at the VGS that it returns. The limits
+are 2 % in ID and gm and 5 % in cgg (``tables.capacitance`` for the drawn finger count) and, for
+one-finger points only, in cdd, because wider devices share their drains. Both draws of a kit, kind
+and corner run in one ngspice start. A point past a limit must be listed in ``signoff/pending`` as
+``kutsizer:miss:table_KIT_KIND_CORNER_DRAW_NN``, and a listed point that passes fails the test. No
+point misses. The SKY130 ``pmos_lvt`` kind is not drawn. The worst errors, from pytest of the whole suite at commit
+1607ace on the tables built at that commit:
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
      - Kind
-     - Draw
-     - ID
-     - gm
-     - cgg
+     - Corner
+     - VGS draw: ID, gm, cgg
+     - gm/ID draw: ID, gm, cgg
    * - SKY130
      - nmos
-     - VGS
-     - -0.13 %
-     - -0.32 %
-     - +0.15 %
-   * - SKY130
-     - pmos
-     - VGS
-     - -1.05 %
-     - -0.98 %
-     - -0.06 %
+     - tt
+     - -0.60 %, -0.54 %, +0.23 %
+     - -0.26 %, -0.44 %, +0.29 %
    * - SKY130
      - nmos
-     - gm/ID
-     - -0.41 %
-     - -0.37 %
-     - +0.04 %
+     - slow_hot
+     - -0.31 %, -0.75 %, +0.34 %
+     - -0.78 %, -1.07 %, +0.42 %
+   * - SKY130
+     - nmos
+     - fast_cold
+     - -0.35 %, -0.65 %, -0.32 %
+     - -0.59 %, -0.59 %, -0.21 %
    * - SKY130
      - pmos
-     - gm/ID
-     - -0.24 %
-     - -0.27 %
-     - +0.03 %
+     - tt
+     - +0.35 %, +0.36 %, +0.17 %
+     - -0.38 %, -0.75 %, +0.18 %
+   * - SKY130
+     - pmos
+     - slow_hot
+     - -0.52 %, -1.43 %, +0.48 %
+     - -0.21 %, -0.40 %, +0.24 %
+   * - SKY130
+     - pmos
+     - fast_cold
+     - -0.96 %, -0.67 %, -0.23 %
+     - +0.48 %, +0.25 %, -0.11 %
    * - SG13G2
      - nmos
-     - VGS
-     - -0.62 %
-     - -0.74 %
-     - +0.06 %
-   * - SG13G2
-     - pmos
-     - VGS
-     - -0.32 %
-     - -0.58 %
-     - +0.33 %
+     - tt
+     - -0.61 %, -0.59 %, +0.41 %
+     - -0.46 %, -0.51 %, +0.15 %
    * - SG13G2
      - nmos
-     - gm/ID
-     - -0.44 %
-     - -0.38 %
-     - -0.14 %
+     - slow_hot
+     - +0.24 %, -0.36 %, +0.25 %
+     - +0.39 %, +0.24 %, +0.24 %
+   * - SG13G2
+     - nmos
+     - fast_cold
+     - -0.50 %, -0.81 %, +0.46 %
+     - -0.66 %, -0.46 %, -0.16 %
    * - SG13G2
      - pmos
-     - gm/ID
-     - -0.57 %
-     - -0.70 %
-     - -0.15 %
+     - tt
+     - -0.66 %, -0.88 %, +0.56 %
+     - +0.37 %, -0.27 %, -0.08 %
+   * - SG13G2
+     - pmos
+     - slow_hot
+     - -0.63 %, -0.88 %, +0.55 %
+     - +0.53 %, -0.53 %, +0.15 %
+   * - SG13G2
+     - pmos
+     - fast_cold
+     - -0.42 %, -0.80 %, +0.23 %
+     - -0.51 %, -0.39 %, +0.23 %
 
-VSB is not drawn. A one-off comparison, run outside the repository on the SG13G2 tables of commit
-17d4730, found ID and gm within 1.3 % at a fixed VGS between VSB points 0.2 V apart, and within
-4.8 % at 0.4 V apart, as SKY130 still has.
+Without the finger shift the same draws read up to -6.2 % in ID on the SKY130 nmos at slow_hot and
++7.0 % at fast_cold (a script outside the repository that set the shift to zero, on the tables of
+the same commit).
+
+The SKY130 body effect bends ln ID too much near threshold for VSB steps of 0.4 V. A script run
+outside the repository on the SKY130 tt tables of commit bea0008 simulated 25 curves of each kind
+from VSB 0 to 0.8 V in 25 mV steps (L 0.15 to 1 um, VGS 0.35 to 1.2 V, VDS 0.15 to 1.2 V) and
+interpolated ln ID linearly between grid points, keeping the points with a gm/ID of 3 to 28 and VSB
+up to 0.4 V. The worst errors of the nmos were 7.1 % in ID with 0.4 V steps, 1.9 % with 0.2 V
+steps and 0.49 % with 0.1 V steps. The pmos points that missed with 0.1 V steps all lay at
+densities near 0.2 pA/um, where junction leakage sets the current. SKY130 therefore takes 0.1 V
+steps up to 0.4 V. This costs about twice the sweep time of the former three points.
 
 On this 8-core machine the SG13G2 sweep of one corner took 54 s with one ngspice thread, and the
 three corners side by side 61 s (commit 17d4730).
@@ -131,7 +162,7 @@ and \|ID\|).
 Contents
 --------
 
-Arrays are shaped (length, VSB, VDS, VGS).
+Arrays are shaped (length, VSB, VDS, VGS), the shift arrays (length, fingers).
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +200,12 @@ Arrays are shaped (length, VSB, VDS, VGS).
    * - ``vth``
      - V
      - model threshold
+   * - ``fingers``
+     - 1
+     - finger counts of the shift
+   * - ``vth_shift``, ``shift_spread``
+     - V
+     - gate voltage over the unit's at the same density, and its range, by length and finger count
 
 The flicker drain current density of a device of total width W (um) is
 S(f) = ``sfl_w`` W / f (1 MHz / f)^(``ef`` - 1). The exponent is fitted from the two noise
@@ -223,6 +260,66 @@ ed042c0 every one agreed to 0.1 fF. Without the device part the 67-finger SG13G2
 537.3 fF of gate capacitance against 431.9 fF, and 166.4 fF of gate-drain capacitance against
 113.7 fF.
 
+Wide devices at the corners
+---------------------------
+
+The SKY130 corner cards shift the threshold of ``nfet_01v8``, ``pfet_01v8`` and
+``pfet_01v8_lvt`` by an amount that falls with the device's total width and length (the
+``delvto`` term of each subcircuit, zero at tt). A wide device therefore sits a few millivolts off
+the one-finger unit that the table sweeps, which is worth several per cent of current in weak
+inversion. The sweep measures this shift. Next to each kind's grid it runs every length at 1, 2,
+4, 8, 16, 32, 64 and 128 fingers on one gate, at VSB 0 and half the supply on the drain, and sweeps
+VGS over the supply in 5 mV steps. At every point where the unit conducts 1 nA/um or more with a
+gm/ID of 5 or more, it reads the gate voltage that the unit needs for the wide device's density.
+The median over those points is stored as ``vth_shift`` (rounded to 1 uV), and the range as
+``shift_spread``.
+
+``lookup`` and ``at_vgs`` take the device's finger count (``fingers``, 1 by default). Between the
+swept counts the shift is linear in 1/fingers, and past 128 fingers it follows the last step.
+``lookup`` adds the shift to the VGS it returns, and ``at_vgs`` reads the unit at VGS less the
+shift. ID/W, gm/ID and the capacitances per width at a given gm/ID do not change. Every sizing call
+passes the finger count of the device it sizes.
+
+Shift over the one-finger unit, in the tables built by ``kutsizer tables`` at commit 1607ace (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - L (um)
+     - slow_hot, 4 fingers
+     - slow_hot, 66 fingers
+     - fast_cold, 4 fingers
+     - fast_cold, 66 fingers
+   * - nmos
+     - 0.15
+     - -2.54
+     - -3.30
+     - +2.39
+     - +3.11
+   * - nmos
+     - 0.25
+     - -1.66
+     - -2.17
+     - +1.60
+     - +2.10
+   * - pmos
+     - 0.5
+     - -0.64
+     - -0.84
+     - +0.64
+     - +0.83
+   * - pmos_lvt
+     - 0.5
+     - -2.03
+     - -2.66
+     - +1.96
+     - +2.58
+
+The spread is at most 0.24 mV for nmos and pmos. For ``pmos_lvt`` it reaches 0.90 mV at L 0.35 um,
+because the shift of its larger corner offset falls from weak to strong inversion. The SG13G2
+tables read no shift at any count.
+
 Kit descriptions
 ----------------
 
@@ -260,8 +357,11 @@ the MOS library also defines the ``_rf`` cards, which ngspice would report as an
 Lookup
 ------
 
-``load_table(kit, kind, corner)`` returns a table with ``lookup(gm_id, l, vds, vsb=0)`` and
-``at_vgs(vgs, l, vds, vsb=0)``. Both interpolate linearly in length, VSB and VDS, and ``lookup``
+``load_table(kit, kind, corner)`` returns a table with ``lookup(gm_id, l, vds, vsb=0, fingers=1)``
+and ``at_vgs(vgs, l, vds, vsb=0, fingers=1)``. It refuses the kit's own tables when their VSB, VDS,
+VGS or finger axes differ from what the kit file gives now, or when they hold a length that the kit
+no longer gives, and asks for ``kutsizer tables`` to be run again. Tables read from a folder given
+by the caller are not held to the kit file. Both interpolate linearly in length, VSB and VDS, and ``lookup``
 moves along VGS in gm/ID on the branch above the gm/ID peak. ``id_w``, ``ft``, ``sth_w`` and
 ``sfl_w`` are interpolated on a log scale. Between two VGS points ``at_vgs`` takes ln ID as the
 cubic

@@ -9,7 +9,7 @@ from kutsizer.kit import KitError, known_kits, load_kit
 
 DESIGN_FILE = Path("design") / "channel.toml"
 
-# gm/ID span of the sizing, from strong inversion to just under the weak-inversion ceiling of 1/(n kT/q)
+# sanity range of a gm/ID that the design file chooses, not the span of the tables, which the lookups check
 GM_ID_LEAST = 4.0
 GM_ID_GREATEST = 26.0
 
@@ -162,8 +162,9 @@ def pmos_kinds(kit, section):
     return tuple(kind for kind, polarity in POLARITY.items() if polarity == "pmos" and kind in kit.get("devices", {}))
 
 
-GM_ID = number(at_least(GM_ID_LEAST, "the gm/ID span that the sizing scans"),
-               at_most(GM_ID_GREATEST, "the gm/ID span that the sizing scans"))
+GM_ID = number(at_least(GM_ID_LEAST, "a sanity range for a bias choice, from strong inversion on"),
+               at_most(GM_ID_GREATEST, "a sanity range for a bias choice, under the weak-inversion ceiling "
+                                       "1/(n kT/q) of about 30 at 27 C"))
 DETECTORS = "the detector range that the tool sizes"
 SPECIFIED_CHARGE = "the largest charge that the specification names, at its dead-time row"
 SUPPLY_ROW = "the supply_current row allows 2 mA for the whole channel"

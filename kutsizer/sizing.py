@@ -3,11 +3,13 @@ import math
 
 import numpy as np
 
-from kutsizer.design import GM_ID_GREATEST, GM_ID_LEAST, first_change, read_design, shown_path, shown_value
+from kutsizer.design import first_change, read_design, shown_path, shown_value
 from kutsizer.kit import KitError, build_dir
 from kutsizer.tables import OutsideTable, load_table
 
-GM_ID_SCAN = np.arange(GM_ID_LEAST, GM_ID_GREATEST + 0.01, 0.25)
+# gm/ID scan of at_current, in 1/V
+SCAN_STEP = 0.25
+TOP_GAPS = np.geomspace(SCAN_STEP, 1e-3, 40)
 OUTPUTS = ("sizes.json", "sizing.md")
 
 # cdd under cgd by up to this share of cgd counts as no junction, because the blend of neighbouring
@@ -53,17 +55,32 @@ def vdsat(gm_id):
     return max(2.0 / gm_id, 0.1)
 
 
+def gm_id_scan(table, l, vds, vsb=0.0):
+    """gm/ID values from the lowest to the highest that the table reaches here
+
+    The step is even, and it closes in on the top of the span, because in weak inversion the density
+    falls by decades over the last tenth of a unit of gm/ID.
+    """
+    low, high = table.gm_id_span(l, vds, vsb)
+    if not high > low:
+        return np.array([low])
+    top = high - TOP_GAPS[TOP_GAPS < high - low]
+    return np.unique(np.concatenate([np.arange(low, high, SCAN_STEP), top, [high]]))
+
+
 def at_current(table, id_w, l, vds, vsb=0.0):
     """operating point of a device that carries id_w (A/um), found along the gm/ID axis"""
-    densities = table.densities(GM_ID_SCAN, l, vds, vsb)
+    scan = gm_id_scan(table, l, vds, vsb)
+    densities = table.densities(scan, l, vds, vsb)
     found = ~np.isnan(densities)
     if np.count_nonzero(found) < 2:
         raise ValueError(f"no table points for l={l} vds={vds}")
     order = np.argsort(densities[found])
     densities = densities[found][order]
     if not densities[0] <= id_w <= densities[-1]:
-        raise OutsideTable(f"current density {id_w:.3e} A/um lies outside the table at l={l}")
-    gm_ids = GM_ID_SCAN[found][order]
+        raise OutsideTable(f"current density {id_w:.3e} A/um lies outside the table at l={l} vds={vds:.3f} "
+                           f"vsb={vsb:.3f}, which spans {densities[0]:.3e} to {densities[-1]:.3e} A/um")
+    gm_ids = scan[found][order]
     return table.lookup(gm_id=float(np.interp(id_w, densities, gm_ids)), l=l, vds=vds, vsb=vsb)
 
 

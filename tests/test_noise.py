@@ -342,9 +342,10 @@ def test_current_outside_the_table_is_its_own_error(sized_kit):
 
 def test_densities_match_lookup(sized_kit):
     table = load_table(sized_kit, "nmos", "slow_hot")
+    scan = np.arange(1.0, 45.0, 0.25)
     for l, vds, vsb in ((0.15, 0.25, 0.0), (0.2, 0.47, 0.25), (0.5, 0.81, 0.33)):
-        found = table.densities(sizing.GM_ID_SCAN, l, vds, vsb)
-        for gm_id, density in zip(sizing.GM_ID_SCAN, found):
+        found = table.densities(scan, l, vds, vsb)
+        for gm_id, density in zip(scan, found):
             try:
                 expected = table.lookup(gm_id=float(gm_id), l=l, vds=vds, vsb=vsb)["id_w"]
             except ValueError:

@@ -153,12 +153,7 @@ def test_current_density_outside_table_fails(sized_kit):
 def test_current_density_just_past_the_table_fails(sized_kit):
     from kutsizer.tables import load_table
     table = load_table(sized_kit, "nmos", "tt")
-    densities = []
-    for gm_id in sizing.GM_ID_SCAN:
-        try:
-            densities.append(table.lookup(gm_id=float(gm_id), l=0.5, vds=0.4)["id_w"])
-        except ValueError:
-            continue
+    densities = [table.lookup(gm_id=gm_id, l=0.5, vds=0.4)["id_w"] for gm_id in table.gm_id_span(l=0.5, vds=0.4)]
     low, high = min(densities), max(densities)
     for inside in (low * 1.001, high * 0.999):
         assert sizing.at_current(table, inside, 0.5, 0.4)["id_w"] == pytest.approx(inside, rel=0.01)

@@ -249,12 +249,12 @@ def small_search(kit, sized):
 def test_search_just_past_its_target_fails(sized_kit, sized):
     design = small_search(sized_kit, sized)
     design["noise"]["snr_spec"] = 1000.0
-    with pytest.raises(ValueError, match="reaches an snr of 1250.00 at every corner: the best reached") as failure:
+    with pytest.raises(ValueError, match="passes every limit: the closest was the snr, .* against 1250.00") as failure:
         csa.search(sized_kit, design)
-    reached = float(str(failure.value).split("the best reached ")[1].split()[0])
+    reached = float(str(failure.value).split("the closest was the snr, ")[1].split()[0])
 
     design["noise"]["snr_spec"] = reached * 1.002 / 1.25
-    with pytest.raises(ValueError, match="no candidate of the noise search reaches an snr"):
+    with pytest.raises(ValueError, match="no candidate of the noise search passes every limit: the closest was the snr"):
         csa.search(sized_kit, design)
     design["noise"]["snr_spec"] = reached * 0.998 / 1.25
     found = csa.search(sized_kit, design)
@@ -295,7 +295,7 @@ def test_unexpected_error_of_the_search_is_raised(sized_kit, sized):
 def test_search_past_the_peaking_time_fails(sized_kit, sized):
     design = small_search(sized_kit, sized)
     design["noise"]["peaking_max_ns"] = 1.0
-    with pytest.raises(ValueError, match="no candidate met the headroom, charge loss and peaking time"):
+    with pytest.raises(ValueError, match="the closest was the peaking time, [0-9.]+ ns against 1.00 ns at "):
         csa.search(sized_kit, design)
 
 

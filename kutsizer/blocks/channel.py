@@ -134,8 +134,10 @@ def size(kit, design, sized):
         half = int(sized["csa"]["half_width"]["fingers"]["MIN"])
     except (KeyError, TypeError, ValueError):
         raise KitError("the csa sizes give no half-width finger count") from None
-    return {"predicted": {"design": csa.schematic_prediction(kit, design, sized),
-                          "half_width": csa.schematic_prediction(kit, design, sized, fingers=half)}}
+    design_row = csa.schematic_prediction(kit, design, sized)
+    with csa.half_width_copy(half, "channel prediction"):
+        half_row = csa.schematic_prediction(kit, design, sized, fingers=half)
+    return {"predicted": {"design": design_row, "half_width": half_row}}
 
 
 REPORTED = [("input_current_ma", "input current (mA)", ".3f"), ("input_fingers", "input fingers", "d"),

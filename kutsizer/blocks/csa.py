@@ -1,4 +1,5 @@
 import math
+from contextlib import contextmanager
 
 from kutsizer import noise
 from kutsizer.circuit import Block, sized_cell
@@ -37,7 +38,25 @@ CSA_GROUPS = [
 
 
 class NoHeadroom(ValueError):
-    """a node voltage of the sized csa that leaves a device or the output without room"""
+    """a node voltage of the sized csa that leaves a device or the output without room, with the device,
+    the corner and the voltage (V) that is short"""
+
+    def __init__(self, message, device, corner, volts):
+        super().__init__(message)
+        self.device, self.corner, self.volts = device, corner, volts
+
+
+@contextmanager
+def asking(device, corner):
+    """a lookup of this device at this corner, named in the OutsideTable that it raises"""
+    try:
+        yield
+    except OutsideTable as error:
+        if hasattr(error, "device"):
+            raise
+        named = OutsideTable(f"{device} at {corner}: {error}")
+        named.device, named.corner = device, corner
+        raise named from None
 
 
 # circuit
@@ -58,17 +77,20 @@ def size_csa(kit, design, corner="tt", fingers=None):
 
     # input device at its density
     vds_in = float(spec["input_vds"])
-    point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
+    with asking("MIN", corner):
+        point_in = nmos.lookup(gm_id=spec["input_gm_id"], l=spec["input_length"], vds=vds_in)
     finger_current = point_in["id_w"] * width_n
     fingers_in = fingers or max(2, round(spec["input_current_ma"] * 1e-3 / finger_current))
     v_in = point_in["vgs"]
 
     # source units per input finger
-    guess = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
+    with asking("MSB", corner):
+        guess = pmos.lookup(gm_id=spec["source_gm_id"], l=spec["source_length"], vds=vdd - vds_in)
     ibias = float(design["noise"]["ibias_ua"]) * 1e-6
     ratio = unit_ratio(guess["id_w"] * width_p, ibias, int(design["noise"]["ratio_denominator_max"]))
     unit_current = ibias * ratio[0] / ratio[1]
-    point_src = at_current(pmos, unit_current / width_p, spec["source_length"], vdd - vds_in)
+    with asking("MSB", corner):
+        point_src = at_current(pmos, unit_current / width_p, spec["source_length"], vdd - vds_in)
     units_per_finger = finger_current / unit_current
     units_sb = max(1, round(fingers_in * (1 - share) * units_per_finger))
     units_sc = max(1, round(fingers_in * share * units_per_finger))
@@ -77,12 +99,16 @@ def size_csa(kit, design, corner="tt", fingers=None):
 
     # cascodes
     vds_cn = v_in - vds_in
-    point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn, vsb=vds_in)
+    with asking("MCN", corner):
+        point_cn = nmos.lookup(gm_id=spec["nmos_cascode_gm_id"], l=spec["nmos_cascode_length"], vds=vds_cn,
+                               vsb=vds_in)
     fingers_cn = max(1, round(current_sc / (point_cn["id_w"] * width_n)))
     vsd_sc = vdsat(point_src["gm_id"]) + 0.1
     n2 = vdd - vsd_sc
     vsd_cp = cascode_room(n2, v_in, corner)
-    point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp, vsb=vsd_sc)
+    with asking("MCP", corner):
+        point_cp = pmos.lookup(gm_id=spec["pmos_cascode_gm_id"], l=spec["pmos_cascode_length"], vds=vsd_cp,
+                               vsb=vsd_sc)
     fingers_cp = max(1, round(current_sc / (point_cp["id_w"] * width_p)))
 
     return {
@@ -112,7 +138,8 @@ def unit_ratio(current, reference, largest):
 def cascode_room(n2, out, corner):
     room = n2 - out
     if room <= 0:
-        raise NoHeadroom(f"no headroom for the pmos cascode at {corner}: n2={n2:.3f} V, out={out:.3f} V")
+        raise NoHeadroom(f"MCP at {corner}: no headroom for the pmos cascode, n2={n2:.3f} V, out={out:.3f} V",
+                         "MCP", corner, room)
     return room
 
 
@@ -126,24 +153,27 @@ def headroom(kit, design, first, corner):
     n1 = first["n1"]
     vsd_source = first["vdd"] - first["n2"]
     n2 = vdd - vsd_source
-    point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], n1)
+    with asking("MIN", corner):
+        point_in = at_current(nmos, first["current_in"] / (first["fingers_in"] * width_n), spec["input_length"], n1)
     v_in = point_in["vgs"]
     voltages = {"MIN": n1, "MCN": v_in - n1, "MCP": n2 - v_in, "MSC": vsd_source, "MSB": vdd - n1}
     for name, value in voltages.items():
         if value <= 0:
-            raise NoHeadroom(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)")
+            raise NoHeadroom(f"{name} has no drain-source voltage at {corner} ({value:.3f} V)", name, corner, value)
 
     # points at the held currents
     unit = first["unit_current"] / width_p
-    points = {
-        "MIN": point_in,
-        "MCN": at_current(nmos, first["current_sc"] / (first["fingers_cn"] * width_n), spec["nmos_cascode_length"],
-                          voltages["MCN"], vsb=n1),
-        "MCP": at_current(pmos, first["current_sc"] / (first["fingers_cp"] * width_p), spec["pmos_cascode_length"],
-                          voltages["MCP"], vsb=vsd_source),
-        "MSC": at_current(pmos, unit, spec["source_length"], voltages["MSC"]),
-        "MSB": at_current(pmos, unit, spec["source_length"], voltages["MSB"]),
+    asked = {
+        "MCN": (nmos, first["current_sc"] / (first["fingers_cn"] * width_n), spec["nmos_cascode_length"], n1),
+        "MCP": (pmos, first["current_sc"] / (first["fingers_cp"] * width_p), spec["pmos_cascode_length"],
+                vsd_source),
+        "MSC": (pmos, unit, spec["source_length"], 0.0),
+        "MSB": (pmos, unit, spec["source_length"], 0.0),
     }
+    points = {"MIN": point_in}
+    for name, (table, density, length, vsb) in asked.items():
+        with asking(name, corner):
+            points[name] = at_current(table, density, length, voltages[name], vsb=vsb)
     saturation = {name: vdsat(point["gm_id"]) for name, point in points.items()}
     out_max = n2 - saturation["MCP"]
 
@@ -166,7 +196,7 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     detector = design["detector"]
     usable = swing * spec["swing_margin"]
     if usable <= 0:
-        raise NoHeadroom(f"the csa output has no swing ({swing:.3f} V)")
+        raise NoHeadroom(f"the csa output has no swing ({swing:.3f} V)", "out", None, swing)
 
     # cf and rf
     mim = kit.device("mim")
@@ -183,8 +213,9 @@ def size_feedback(kit, design, first, swing, scale=1.0):
     # reset switch
     nmos = load_table(kit, "nmos", first["corner"])
     width_n, _ = finger_widths(kit)
-    on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
-                     vsb=first["v_in"])
+    with asking("MRS", first["corner"]):
+        on = nmos.at_vgs(vgs=first["vdd"] - first["v_in"], l=kit.device("nmos")["min_length"], vds=0.1,
+                         vsb=first["v_in"])
     ohm_um = 0.1 / on["id_w"]
     width = ohm_um * cf * spec["reset_settle"] / (spec["reset_ns"] * 1e-9)
     fingers_rs = max(1, math.ceil(width / width_n))
@@ -283,6 +314,30 @@ def half_width(kit, design, first):
     return size_csa(kit, design, fingers=max(1, first["fingers_in"] // 2))
 
 
+@contextmanager
+def half_width_copy(fingers, step):
+    """a step of the half-width copy, whose lookup or headroom failure names the copy, device and corner"""
+    try:
+        yield
+    except (OutsideTable, NoHeadroom) as error:
+        device, corner = getattr(error, "device", None), getattr(error, "corner", None)
+        if device is None or corner is None:
+            raise
+        text = str(error).removeprefix(f"{device} at {corner}: ")
+        raise ValueError(f"the half-width copy ({fingers} input fingers) fails its {step}, {device} at {corner}: "
+                         f"{text}") from None
+
+
+def half_width_rows(kit, design, first, rooms, feedback, tau):
+    """the half-width copy's sizing and its predicted rows at the corners of rooms"""
+    fingers = max(1, first["fingers_in"] // 2)
+    with half_width_copy(fingers, "sizing"):
+        half = half_width(kit, design, first)
+    with half_width_copy(fingers, "headroom check"):
+        half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
+    return half, predict(kit, design, half, half_rooms, feedback, tau)
+
+
 CHOICE_KEYS = ("input_current_ma", "input_gm_id", "input_length", "nmos_cascode_length", "pmos_cascode_length")
 
 
@@ -347,75 +402,161 @@ def settle_cascodes(kit, design, corners, tally):
     every corner, or None.
     """
     spec = design["noise"]
+    current = float(design["csa"]["input_current_ma"])
     for nmos_length, pmos_length in cascode_options(design):
         trial = with_csa(design, nmos_cascode_length=nmos_length, pmos_cascode_length=pmos_length)
         try:
             first = size_csa(kit, trial)
             rooms = [headroom(kit, trial, first, corner) for corner in corners]
-        except OutsideTable:
-            tally["tables"] += 1
+        except OutsideTable as error:
+            tally.drop("tables", current, where=str(error))
             continue
-        except NoHeadroom:
-            tally["headroom"] += 1
+        except NoHeadroom as error:
+            tally.drop("headroom", current, error.volts, f"{error.device} at {error.corner}")
             continue
-        if least_margin(rooms)[2] <= 0:
-            tally["headroom"] += 1
+        corner, device, margin = least_margin(rooms)
+        if margin <= 0:
+            tally.drop("headroom", current, margin, f"{device} at {corner}")
             continue
 
         # cf steps within charge loss
-        swing = worst_swing(rooms)["swing"]
+        worst = worst_swing(rooms)
         steps = []
         for scale in spec["cf_scales"]:
             try:
-                feedback = size_feedback(kit, trial, first, swing, float(scale))
-            except OutsideTable:
-                tally["tables"] += 1
+                feedback = size_feedback(kit, trial, first, worst["swing"], float(scale))
+            except OutsideTable as error:
+                tally.drop("tables", current, where=str(error))
                 continue
-            except NoHeadroom:
-                tally["feedback"] += 1
+            except NoHeadroom as error:
+                tally.drop("feedback", current, error.volts, worst["corner"])
                 continue
             stages = [noise_stage(kit, trial, first, room, feedback) for room in rooms]
             losses = [noise.charge_loss(stage) for stage in stages]
             if max(losses) < float(spec["charge_loss_max"]):
                 steps.append((feedback, stages, losses))
             else:
-                tally["charge_loss"] += 1
+                tally.drop("charge_loss", current, max(losses), corners[losses.index(max(losses))])
         if steps:
             return trial, first, rooms, steps
     return None
 
 
 def shaper_options(kit, design, rooms, steps, tally):
-    """(feedback, tau, corner rows) of every cf step and shaper time constant within the peaking time"""
+    """(feedback, tau, corner rows) of every cf step and shaper time constant within the peaking time
+
+    A step stops at the first corner that leaves every time constant past the peaking time, unless
+    one of them may still improve the closest peaking time that the tally holds, so that the tally
+    gets the worst corner of that one.
+    """
     peaking_max = float(design["noise"]["peaking_max_ns"])
+    current = float(design["csa"]["input_current_ma"])
     pulse = detector_pulse(design)
     options = []
     for feedback, stages, losses in steps:
-        kept = {float(tau) * 1e-9: [] for tau in design["noise"]["tau_s_ns"]}
-
-        # a step stops at the first corner that leaves no tau within the peaking time
+        found = {float(tau) * 1e-9: [] for tau in design["noise"]["tau_s_ns"]}
         for room, stage, loss in zip(rooms, stages, losses):
-            response = noise.csa_response(stage, pulse)
-            for tau in list(kept):
-                row = corner_row(kit, design, room["corner"], response, loss, tau)
-                if row["peaking_ns"] > peaking_max:
-                    del kept[tau]
-                    tally["peaking"] += 1
-                else:
-                    kept[tau].append(row)
-            if not kept:
+            slowest = [max(row["peaking_ns"] for row in rows) for rows in found.values() if rows]
+            if slowest and min(slowest) > peaking_max and not tally.improves("peaking", current, min(slowest)):
                 break
-        options += [(feedback, tau, rows) for tau, rows in kept.items()]
+            response = noise.csa_response(stage, pulse)
+            for tau, rows in found.items():
+                rows.append(corner_row(kit, design, room["corner"], response, loss, tau))
+        for tau, rows in found.items():
+            slowest = max(rows, key=lambda row: row["peaking_ns"])
+            if slowest["peaking_ns"] > peaking_max:
+                tally.drop("peaking", current, slowest["peaking_ns"], slowest["corner"])
+            else:
+                options.append((feedback, tau, rows))
     return options
 
 
-# reasons for a drop
+# limits of the search in the order that a choice meets them, with the choices that each drops
 DROPS = {"tables": "choices that leave the tables",
          "headroom": "grid points or cascode pairs without headroom",
          "feedback": "cf steps without output swing",
          "charge_loss": "cf steps past the charge loss limit",
          "peaking": "time constants past the peaking time",
          "snr": "cf steps and time constants below the snr target"}
+LOWER_BETTER = ("charge_loss", "peaking")
+
+
+class Tally:
+    """the drops of the search by limit, with the best figure that each limit turned away, over the
+    whole search and by grid current"""
+
+    def __init__(self):
+        self.counts = dict.fromkeys(DROPS, 0)
+        self.best = {}
+        self.by_current = {}
+
+    def marks(self, current):
+        return self.best, self.by_current.setdefault(float(current), {})
+
+    @staticmethod
+    def beats(limit, figure, held):
+        if held is None:
+            return True
+        if figure is None or held["figure"] is None:
+            return False
+        return figure < held["figure"] if limit in LOWER_BETTER else figure > held["figure"]
+
+    def improves(self, limit, current, figure):
+        """whether a figure would replace the best of its limit over the search or at its grid current"""
+        return any(self.beats(limit, figure, best.get(limit)) for best in self.marks(current))
+
+    def drop(self, limit, current, figure=None, where=""):
+        self.counts[limit] += 1
+        mark = {"limit": limit, "figure": figure, "where": where, "current_ma": float(current)}
+        for best in self.marks(current):
+            if self.beats(limit, figure, best.get(limit)):
+                best[limit] = mark
+
+
+def closest(marks):
+    """the mark of the limit that the search meets last, of those that turned a choice away"""
+    if not marks:
+        raise ValueError("no limit turned a choice away")
+    return max(marks.values(), key=lambda mark: list(DROPS).index(mark["limit"]))
+
+
+def bound(design, limit):
+    """the figure of the design that a limit holds a choice to"""
+    spec = design["noise"]
+    return {"headroom": 0.0, "feedback": 0.0, "charge_loss": float(spec["charge_loss_max"]),
+            "peaking": float(spec["peaking_max_ns"]), "snr": snr_target(design)}.get(limit)
+
+
+def told(mark, design):
+    """a limit's mark in words, its figure against its bound at its grid current"""
+    figure, limit = mark["figure"], bound(design, mark["limit"])
+    said = {"tables": lambda: "the tables",
+            "headroom": lambda: f"the headroom, a margin of {figure * 1e3:.0f} mV against {limit:.0f} mV",
+            "feedback": lambda: f"the output swing, {figure * 1e3:.0f} mV against {limit:.0f} mV",
+            "charge_loss": lambda: f"the charge loss, {figure:.3f} against {limit:.3f}",
+            "peaking": lambda: f"the peaking time, {figure:.2f} ns against {limit:.2f} ns",
+            "snr": lambda: f"the snr, {figure:.2f} against {limit:.2f}"}[mark["limit"]]()
+    return f"{said} at {mark['current_ma']:.3f} mA ({mark['where']})"
+
+
+def setting_limit(design, tally, chosen, counted):
+    """what turned away the grid current just below the chosen one
+
+    counted gives (candidates, evaluated, passed) by grid current. A candidate of that current that
+    passed or was never reached carries no less current than the chosen one in whole source units.
+    """
+    below = [float(value) for value in design["noise"]["input_currents_ma"] if float(value) < chosen]
+    if not below:
+        return {"limit": "grid", "text": f"the lowest current of the grid, {chosen:.3f} mA"}
+    current = below[-1]
+    candidates, evaluated, passed = counted.get(current, (0, 0, 0))
+    if passed or evaluated < candidates:
+        return {"limit": "units", "current_ma": current,
+                "text": f"the whole source units, which give candidates of {current:.3f} mA no less current "
+                        f"than the chosen one"}
+    mark = closest(tally.by_current.get(current, {}))
+    return {"limit": mark["limit"], "figure": mark["figure"], "bound": bound(design, mark["limit"]),
+            "current_ma": current, "where": mark["where"], "text": told(mark, design)}
 
 
 def search(kit, design):
@@ -427,17 +568,25 @@ def search(kit, design):
     wins, and so does its cf step and shaper time constant. Only a lookup outside the tables or a
     lack of headroom drops a choice, and the tally counts every drop by its reason. Any other error
     stops the search.
+
+    The tally keeps, for every limit, the best figure that it turned away over the search and at
+    each grid current. The limit that came closest is the one that the search meets last (tables,
+    headroom, output swing, charge loss, peaking time, snr, in this order) of those that turned a
+    choice away, with the best figure that it turned away. A failed search names it with the end of
+    the current grid. A found design records it for the grid current just below its own as the
+    limit that set the current.
     """
     spec = design["noise"]
     corners = [corner["name"] for corner in kit.corners()]
     target = snr_target(design)
+    grid_end = float(spec["input_currents_ma"][-1])
 
     # a missing table stops the search here, not as a candidate outside the tables
     for corner in corners:
         corner_tables(kit, corner)
 
     # grid points by rising current
-    tally = dict.fromkeys(DROPS, 0)
+    tally = Tally()
     candidates = []
     for current in spec["input_currents_ma"]:
         for gm_id in spec["input_gm_ids"]:
@@ -446,47 +595,50 @@ def search(kit, design):
                                  input_length=float(length))
                 try:
                     first = size_csa(kit, trial)
-                except OutsideTable:
-                    tally["tables"] += 1
+                except OutsideTable as error:
+                    tally.drop("tables", current, where=str(error))
                     continue
-                except NoHeadroom:
-                    tally["headroom"] += 1
+                except NoHeadroom as error:
+                    tally.drop("headroom", current, error.volts, f"{error.device} at {error.corner}")
                     continue
                 candidates.append((first["current_in"], len(candidates), trial))
     if not candidates:
         raise ValueError(f"no candidate of the noise search lies inside the tables with headroom: "
-                         f"{tally['tables']} outside the tables, {tally['headroom']} without headroom")
+                         f"{tally.counts['tables']} outside the tables, {tally.counts['headroom']} without "
+                         f"headroom, the closest was {told(closest(tally.best), design)}, the grid ends at "
+                         f"{grid_end:.3f} mA")
     candidates.sort(key=lambda candidate: candidate[:2])
 
     # candidates by rising current
-    evaluated = 0
+    counted = {}
     best = None
-    closest = None
     for current, _, trial in candidates:
+        grid = float(trial["csa"]["input_current_ma"])
+        count = counted.setdefault(grid, [0, 0, 0])
+        count[0] += 1
         if best is not None and current > best["first"]["current_in"] * (1 + 1e-9):
-            break
-        evaluated += 1
+            continue
+        count[1] += 1
         settled = settle_cascodes(kit, trial, corners, tally)
         if settled is None:
             continue
         trial, first, rooms, steps = settled
         for feedback, tau, rows in shaper_options(kit, trial, rooms, steps, tally):
             low = worst_snr(rows)
-            if closest is None or low["snr_4fc"] > closest["snr_4fc"]:
-                closest = {**low, "current_ma": current * 1e3}
             if low["snr_4fc"] < target:
-                tally["snr"] += 1
+                tally.drop("snr", grid, low["snr_4fc"], low["corner"])
                 continue
+            count[2] += 1
             if best is None or low["snr_4fc"] > worst_snr(best["rows"])["snr_4fc"]:
                 best = {"design": trial, "first": first, "rooms": rooms, "feedback": feedback, "tau": tau,
                         "rows": rows}
     if best is None:
-        reached = ("no candidate met the headroom, charge loss and peaking time" if closest is None else
-                   f"the best reached {closest['snr_4fc']:.2f} at {closest['corner']} with "
-                   f"{closest['current_ma']:.3f} mA")
-        raise ValueError(f"no candidate of the noise search reaches an snr of {target:.2f} at every corner: "
-                         f"{reached}")
-    best["tally"] = {"candidates": len(candidates), "evaluated": evaluated, "dropped": tally}
+        raise ValueError(f"no candidate of the noise search passes every limit: the closest was "
+                         f"{told(closest(tally.best), design)}, the grid ends at {grid_end:.3f} mA")
+    evaluated = sum(count[1] for count in counted.values())
+    best["tally"] = {"candidates": len(candidates), "evaluated": evaluated, "dropped": dict(tally.counts)}
+    best["set_by"] = setting_limit(design, tally, float(best["design"]["csa"]["input_current_ma"]),
+                                   {grid: tuple(count) for grid, count in counted.items()})
     return best
 
 
@@ -546,9 +698,7 @@ def entry(kit, found):
 
     # noise, design and half width
     rows = predict(kit, design, first, rooms, feedback, found["tau"], parts=True)
-    half = half_width(kit, design, first)
-    half_rooms = [headroom(kit, design, half, room["corner"]) for room in rooms]
-    half_rows = predict(kit, design, half, half_rooms, feedback, found["tau"])
+    half, half_rows = half_width_rows(kit, design, first, rooms, feedback, found["tau"])
     tally = found["tally"]
     return {
         "devices": devices, "figures": figures, "operating_point": operating,
@@ -559,7 +709,7 @@ def entry(kit, found):
                                                         "nmos_cascode_length", "pmos_cascode_length")}
                   | {"cf_scale": feedback["scale"]},
                   "candidates": tally["candidates"], "evaluated": tally["evaluated"],
-                  "dropped": tally["dropped"], "corners": rows},
+                  "dropped": tally["dropped"], "set_by": found["set_by"], "corners": rows},
         "half_width": {"input_current_ma": half["current_in"] * 1e3,
                        "fingers": {"MIN": half["fingers_in"], "MCN": half["fingers_cn"], "MCP": half["fingers_cp"],
                                    "MSC": half["units_sc"], "MSB": half["units_sb"]},
@@ -601,7 +751,7 @@ def report(kit, csa):
               f"of {found['snr_target']:g}. The shaper's own input noise (nV/sqrt(Hz): {shaper_noise}) and "
               f"input capacitance ({found['shaper_input_ff']:.0f} fF) come from the shaper sized against a first "
               f"pass of the search. The search evaluated {found['evaluated']} of {found['candidates']} "
-              f"candidates.", "",
+              f"candidates. The input current is set by {found['set_by']['text']}.", "",
               "| corner | snr | enc (e) | enc (fC) | noise (mV) | amplitude (mV) | charge loss | peaking (ns) |",
               "|---|---|---|---|---|---|---|---|"]
     for row in found["corners"]:

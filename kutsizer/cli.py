@@ -15,7 +15,9 @@ def step_tables(kit, args):
 
 def step_size(kit, args):
     from kutsizer import sizing
-    sizing.run(kit, REGISTRY)
+    from kutsizer.blocks.channel import summary
+    sizes = sizing.run(kit, REGISTRY)
+    print("\n".join(summary(sizes)))
 
 
 def step_views(kit, args):

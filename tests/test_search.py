@@ -1,8 +1,8 @@
 import pytest
 
-from kutsizer import sizing
-from kutsizer.blocks import csa
-from kutsizer.kit import load_kit
+from kutsizer import cli, sizing
+from kutsizer.blocks import channel, csa
+from kutsizer.kit import KitError, load_kit
 from kutsizer.tables import OutsideTable, load_table
 
 from conftest import ROOT
@@ -230,3 +230,34 @@ def test_half_width_failure_without_a_device_is_raised_unchanged():
         with csa.half_width_copy(10, "sizing"):
             raise OutsideTable("l=5 is outside")
 
+
+# the summary of kutsizer size
+
+def test_summary_lines(sized):
+    typical = next(row for row in sized["bias"]["corners"] if row["corner"] == "tt")
+    total = (typical["csa"]["current_ma"] + sized["shaper"]["figures"]["supply_current_ua"] / 1e3
+             + typical["supply_ua"] / 1e3 + typical["currents"]["ibias"] * 1e3)
+    worst = min(sized["csa"]["noise"]["corners"], key=lambda row: row["snr_4fc"])
+    lines = channel.summary(sized)
+    figures = sized["csa"]["figures"]
+    assert lines[0] == f"chosen design of {sized['kit']}:"
+    assert [line.split("  ")[1] for line in lines[1:]] == ["input current", "input gm/ID", "input length", "CF", "RF",
+                                                           "tau_s", "channel current", "worst snr", "current set by"]
+    assert lines[1].endswith(f"{figures['input_current_ma']:.3f} mA")
+    assert lines[3].endswith(f"{sized['csa']['devices']['MIN']['l']:g} um")
+    assert lines[4].endswith(f"{figures['cf_ff']:.0f} fF")
+    assert f"  {total:.3f} mA at tt (csa as biased " in lines[7]
+    assert lines[8].endswith(f"{worst['snr_4fc']:.2f} at {worst['corner']} against 12.50")
+    assert lines[9].endswith(sized["csa"]["noise"]["set_by"]["text"])
+
+
+def test_summary_without_the_bias_fails(sized):
+    with pytest.raises(KitError, match="the sizes lack 'bias', which the summary of the chosen design reads"):
+        channel.summary({key: value for key, value in sized.items() if key != "bias"})
+
+
+def test_size_step_prints_the_summary(monkeypatch, capsys, sized):
+    monkeypatch.setattr(sizing, "run", lambda kit, registry: sized)
+    assert cli.main(["size", "--kit", sized["kit"]]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == channel.summary(sized)

@@ -162,4 +162,35 @@ def report(kit, entry):
     return "\n".join(lines) + "\n"
 
 
+# summary
+
+def summary(sizes):
+    """the chosen design in a few lines, for the end of kutsizer size"""
+    try:
+        entry, found = sizes["csa"], sizes["csa"]["noise"]
+        figures = entry["figures"]
+        typical = next((row for row in sizes["bias"]["corners"] if row["corner"] == "tt"), None)
+        if typical is None:
+            raise KitError("the bias sizes hold no tt corner, which the summary reads the channel current at")
+        parts = {"csa as biased": typical["csa"]["current_ma"],
+                 "shaper": sizes["shaper"]["figures"]["supply_current_ua"] * 1e-3,
+                 "bias": typical["supply_ua"] * 1e-3, "ibias": typical["currents"]["ibias"] * 1e3}
+        worst = min(found["corners"], key=lambda row: row["snr_4fc"])
+        rows = [("input current", f"{figures['input_current_ma']:.3f} mA"),
+                ("input gm/ID", f"{figures['gm_id_in']:.1f} at tt"),
+                ("input length", f"{entry['devices']['MIN']['l']:g} um"),
+                ("CF", f"{figures['cf_ff']:.0f} fF"),
+                ("RF", f"{figures['rf_kohm']:.1f} kOhm"),
+                ("tau_s", f"{found['tau_s_ns']:.2f} ns"),
+                ("channel current", f"{sum(parts.values()):.3f} mA at tt ("
+                                    + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()) + ")"),
+                ("worst snr", f"{worst['snr_4fc']:.2f} at {worst['corner']} against {found['snr_target']:.2f}"),
+                ("current set by", found["set_by"]["text"])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"the sizes lack {error}, which the summary of the chosen design reads") from None
+    width = max(len(name) for name, _ in rows)
+    lines = [f"  {name:<{width}}  {value}" for name, value in rows]
+    return [f"chosen design of {sizes.get('kit', 'the kit')}:"] + lines
+
+
 BLOCK = Block(name="channel", cell=registry_cell, draw=draw_channel, size=size, report=report)

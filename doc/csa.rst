@@ -57,7 +57,12 @@ hold ``n1`` and to hold ``n2`` at a fixed drop below ``avdd``, so the DC level o
 ``out`` is the input device's gate voltage at that corner, and the drain-source voltage of each of
 the five devices follows from these node voltages. Each device's margin is that voltage above the
 saturation estimate 2/(gm/ID) (at least 0.1 V), taken from the tables at the device's own bias.
-A margin at or below zero stops the step with the device and the corner named. The output swing
+The operating point of a held current is found by scanning gm/ID over the span that the table
+reaches at the device's length and voltages, in steps of 0.25 that close in on the top of the span,
+where the density falls fastest. The span follows the kit and the corner (about 37 at fast_cold on
+SG13G2 at 0.25 um). A density past it counts as a lookup outside the tables. The gm/ID keys of the
+design file stay within 4 to 26 as a sanity range for a bias choice. A margin at or below zero
+stops the step with the device and the corner named, and so does a lookup outside the tables. The output swing
 runs from the DC level up to ``n2`` less the saturation estimate of ``MCP``.
 
 The least ``CF`` is set by the largest charge of the specification (120 fC) over the output swing

@@ -128,8 +128,7 @@ every corner for some ``CF`` step are kept. Every ``CF`` step and tau_s is then 
 corner. A candidate passes when the shaped pulse peaks within 7 ns and the SNR at the worst corner
 is at least 12.5 (the 10 of the specification with the design margin of 25 %). The search stops
 after the last candidate of the first current that passes, and among those the largest worst-corner
-SNR wins. When nothing passes, the step fails and names the best SNR that was reached, with its
-corner and current.
+SNR wins.
 
 A choice is dropped only when a lookup leaves the tables or a node leaves a device without
 headroom. Any other error stops the step. The search counts every drop by its reason, and the
@@ -143,27 +142,30 @@ cascode pairs, ``CF`` steps and time constants only over the candidates that wer
      - SKY130
      - SG13G2
    * - choices that leave the tables
-     - 52
-     - 30
+     - 0
+     - 0
    * - grid points or cascode pairs without headroom
      - 0
-     - 21
+     - 39
    * - ``CF`` steps without output swing
      - 0
      - 0
    * - ``CF`` steps past the charge loss limit
-     - 22
-     - 8
+     - 63
+     - 13
    * - time constants past the peaking time
-     - 855
-     - 923
+     - 1083
+     - 988
    * - ``CF`` steps and time constants below the SNR target
      - 2
      - 3
 
-The counts are from ``kutsizer size`` on both kits at commit 06ea0d5, on the tables that
-``make all`` built at commit bce2fb9. Every drop outside the tables in that run came from the
-headroom of a cascode pair at some corner, where a device's current density lay outside its table.
+The counts are from ``kutsizer size`` on both kits at commit cfbb356, on the tables of the main
+build (made at commit bea0008). On the same tables the code of commit bea0008 counted 52 (SKY130)
+and 30 (SG13G2) choices outside the tables. These were cascode pairs whose current density at some
+corner needed a gm/ID above 26, where the operating point of a held current was then no longer
+sought (CSA, section Sizing). Those pairs now meet the later limits. The chosen design and its
+predicted figures did not change on either kit.
 
 The CSA's sizing step belongs to the channel block (``size_front_end`` in
 ``kutsizer/blocks/channel.py``), so that neither the CSA nor the shaper imports the other. It runs
@@ -201,6 +203,69 @@ taken on a log scale, and the source gm/ID is moved to give that current. The si
 The sizes also hold, for every corner, the predicted SNR of a copy with half the input fingers
 and every count derived from them (the source units and the cascode fingers), with the same
 feedback and shaper. Its bias again holds its own currents.
+
+Limits and their figures
+------------------------
+
+The search meets its limits in a fixed order: the tables, the headroom, the output swing of the
+feedback, the charge loss, the peaking time and the SNR. Every drop keeps a figure with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Figure of a drop
+     - Bound
+   * - tables
+     - the message of the lookup, with the device and corner
+     - the span of the table
+   * - headroom
+     - the least saturation margin over the corners, or the missing drain-source voltage
+     - 0 mV
+   * - output swing
+     - the swing at the worst corner
+     - 0 mV
+   * - charge loss
+     - the largest charge loss over the corners
+     - ``[noise] charge_loss_max``
+   * - peaking time
+     - the longest peaking time over the corners
+     - ``[noise] peaking_max_ns``
+   * - SNR
+     - the least SNR over the corners
+     - ``snr_spec`` with the design margin
+
+For every limit the search keeps the best figure that it turned away, over the whole search and
+at each grid current. The limit that came closest is the one met last of those that turned a choice
+away, with the best figure that it turned away. A choice whose SNR was judged has passed every other
+limit, so an SNR short of the target counts as closer than any peaking time, however near. When
+nothing passes, the step fails with that limit, its figure against its bound, the grid current where
+it was reached and the last current of the grid (SKY130 at 10 pF)::
+
+   no candidate of the noise search passes every limit: the closest was the peaking time, 7.27 ns
+   against 7.00 ns at 1.000 mA (slow_hot), the grid ends at 1.000 mA
+
+When a design is found, the same rule at the grid current just below the chosen one gives the limit
+that set the current. The sizing report prints it, and ``sizes.json`` keeps it as ``set_by`` in the
+CSA's noise record. At the lowest current of the grid, that is said instead. Rounded to whole source
+units, a candidate of the lower grid current can carry as much current as the chosen one or more.
+If one of them passed or was never reached, the whole source units are named as the limit.
+
+``kutsizer size`` ends by printing the chosen design: the input current, gm/ID and length, ``CF``,
+``RF``, tau_s, the channel current at tt, the worst-corner SNR with its corner, and the limit that set
+the current. The channel current is the sum of the CSA current that the bias block's tt gate
+voltages give, the shaper's supply current, the bias block's own branches and ``ibias``.
+
+The peaking time of every shaper time constant is taken at every corner. A ``CF`` step stops early
+only when every time constant is past the limit and none of them can improve the closest peaking
+time that the search holds, so the figure kept is always that of the worst corner. With this and
+the wider gm/ID scan, which lets more cascode pairs reach the noise model, ``kutsizer size`` on
+SKY130 took 38.6 s at commit cfbb356 against 30.7 s at commit bea0008 (single runs on the shared
+machine, same tables).
+
+The half-width copy is sized and judged after the search. A lookup outside the tables or a lack of
+headroom there stops the step with the copy, its input finger count, the device and the corner
+named, and so does a failure of its channel prediction.
 
 Predicted figures
 -----------------
@@ -478,3 +543,49 @@ furthest under the prediction. The SKY130 bench reads each poly resistor at its 
 commit c76a6e0, which moved the extracted SNR by -1.0 to +1.2 % against the tt resistance
 (Testbenches, Resistor noise), so that accounts for little of the gap. No run has separated the
 other causes.
+
+Away from the design point
+--------------------------
+
+The table below gives the outcome of ``kutsizer size`` with only ``[detector] capacitance_pf``
+changed, in copies of the project at commit cfbb356 on the tables of the main build (made at commit
+bea0008). A sized run gives the input current, the worst-corner SNR and the limit that set the
+current. A failed run gives the closest limit of the pass that failed (the message does not say
+which of the two passes it was).
+In every failed run the closest figure was reached at the end of the grid (1.000 mA).
+
+.. list-table:: Outcome by detector capacitance
+   :header-rows: 1
+
+   * - Detector
+     - SKY130
+     - SG13G2
+   * - 2 pF
+     - 0.345 mA, SNR 18.39, peaking time 7.01 ns at 0.300 mA
+     - 0.240 mA, SNR 17.50, peaking time 7.05 ns at 0.200 mA
+   * - 4 pF
+     - 0.555 mA, SNR 16.43, peaking time 7.15 ns at 0.500 mA
+     - 0.397 mA, SNR 13.81, peaking time 7.11 ns at 0.350 mA
+   * - 5 pF (design point)
+     - 0.705 mA, SNR 15.99, peaking time 7.04 ns at 0.650 mA
+     - 0.502 mA, SNR 17.00, peaking time 7.15 ns at 0.450 mA
+   * - 8 pF
+     - fails, closest the SNR, 11.25
+     - 0.802 mA, SNR 12.65, SNR 12.21 at 0.750 mA
+   * - 10 pF
+     - fails, closest the peaking time, 7.27 ns
+     - fails, closest the SNR, 10.91
+   * - 15 pF
+     - fails, closest the peaking time, 7.99 ns
+     - fails, closest the peaking time, 8.04 ns
+
+The worst corner was slow_hot in every run, for the SNR and for the peaking time. The sized runs chose
+the same current as the code of commit bea0008, which stopped SG13G2 at 2 pF after its search with
+"current density 1.219e-06 A/um lies outside the table at l=0.25" in the half-width copy's headroom
+check at fast_cold, and named no figure for the failed runs whose SNR was never judged. At 4 pF on
+SG13G2 the first pass of commit cfbb356 chose another CSA, against which the shaper came out quieter
+(11.5 against 12.5 nV/sqrt(Hz) at tt), so the worst SNR rose from 13.04 to 13.81 with the same choice.
+
+A misspelt key (``capacitance_pff``), a value with its unit (``"10 pF"``) and a misspelt section
+(``[kits.sky130.noize]``) each stopped the step while the design file was read, with the file, the
+section and the key named.

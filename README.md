@@ -18,7 +18,7 @@ The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 | step | command | writes |
 |---|---|---|
 | tables | `kutsizer tables --kit KIT` | `build/KIT/tables/{nmos,pmos}_CORNER.npz`, and `pmos_lvt_CORNER.npz` on SKY130 |
-| size | `kutsizer size --kit KIT` | `build/KIT/sizes.json`, `build/KIT/sizing.md` |
+| size | `kutsizer size --kit KIT` | `build/KIT/sizes.json`, `build/KIT/sizing.md`, and a short table of the chosen design on the terminal |
 | views | `kutsizer views --kit KIT` | `build/KIT/views/CELL.{sch,sym,spice}`, `build/KIT/benches/noise.sp` |
 | layout | `kutsizer layout --kit KIT` | `build/KIT/gds/CELL.gds` |
 | half-width copy | `make half-KIT` | `build/KIT/half_width/`, a copy sized and netlisted with the `half_input_width` fault patch |

@@ -12,13 +12,14 @@ PASSING = {"margin": 0.1, "loss": 0.05, "peaking": 6.5, "snr": 15.0}
 GRID = [0.2, 0.4, 0.6]
 
 
-def made_up(monkeypatch, figures, gm_ids=(16.0,), outside=(), short=(), swingless=()):
+def made_up(monkeypatch, figures, gm_ids=(16.0,), outside=(), short=(), swingless=(), past=()):
     """the kit and design of a search whose sizing and noise model are replaced by a table of figures
 
     figures maps (current in mA, gm/ID) to the figures at slow_hot that differ from PASSING, and to
     the current in mA that the whole source units give as "units" where it differs from the grid's.
-    A grid point in outside leaves the tables, one in short lacks headroom at tt, and a current in
-    swingless leaves the feedback without swing.
+    A grid point in outside leaves the tables, one in short lacks headroom at tt, one in past needs
+    a density past the table at fast_cold, and a current in swingless leaves the feedback without
+    swing.
     """
     kit = load_kit("sky130", root=ROOT)
     design = sizing.read_design(kit)
@@ -41,6 +42,9 @@ def made_up(monkeypatch, figures, gm_ids=(16.0,), outside=(), short=(), swingles
         return {"current_in": figures.get(point, {}).get("units", point[0]) * 1e-3, "trial": trial}
 
     def headroom(kit, trial, first, corner):
+        if (trial["csa"]["input_current_ma"], trial["csa"]["input_gm_id"]) in past and corner == "fast_cold":
+            with csa.asking("MCN", corner):
+                raise OutsideTable("current density 1.219e-06 A/um lies outside the table at l=0.25")
         return {"corner": corner, "margin": {"MCN": figure(trial, corner, "margin")}, "swing": 0.5}
 
     def size_feedback(kit, trial, first, swing, scale=1.0):
@@ -123,6 +127,15 @@ def test_grid_point_below_that_leaves_the_tables_sets_the_current(monkeypatch):
     found = csa.search(kit, design)
     assert found["design"]["csa"]["input_current_ma"] == 0.4
     assert found["set_by"]["text"] == "the tables at 0.200 mA (MIN at tt: gm/ID=40 1/V is not reached)"
+
+
+def test_density_past_the_table_in_the_headroom_check_counts_as_tables(monkeypatch):
+    kit, design = made_up(monkeypatch, {}, past={(0.2, 16.0)})
+    found = csa.search(kit, design)
+    assert found["design"]["csa"]["input_current_ma"] == 0.4
+    assert (found["tally"]["dropped"]["tables"], found["tally"]["dropped"]["headroom"]) == (1, 0)
+    assert found["set_by"]["text"] == ("the tables at 0.200 mA (MCN at fast_cold: current density 1.219e-06 A/um "
+                                       "lies outside the table at l=0.25)")
 
 
 # limits just past

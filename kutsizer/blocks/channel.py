@@ -134,8 +134,10 @@ def size(kit, design, sized):
         half = int(sized["csa"]["half_width"]["fingers"]["MIN"])
     except (KeyError, TypeError, ValueError):
         raise KitError("the csa sizes give no half-width finger count") from None
-    return {"predicted": {"design": csa.schematic_prediction(kit, design, sized),
-                          "half_width": csa.schematic_prediction(kit, design, sized, fingers=half)}}
+    design_row = csa.schematic_prediction(kit, design, sized)
+    with csa.half_width_copy(half, "channel prediction"):
+        half_row = csa.schematic_prediction(kit, design, sized, fingers=half)
+    return {"predicted": {"design": design_row, "half_width": half_row}}
 
 
 REPORTED = [("input_current_ma", "input current (mA)", ".3f"), ("input_fingers", "input fingers", "d"),
@@ -158,6 +160,37 @@ def report(kit, entry):
     for key, label, form in REPORTED:
         lines.append(f"| {label} | {design[key]:{form}} | {half[key]:{form}} |")
     return "\n".join(lines) + "\n"
+
+
+# summary
+
+def summary(sizes):
+    """the chosen design in a few lines, for the end of kutsizer size"""
+    try:
+        entry, found = sizes["csa"], sizes["csa"]["noise"]
+        figures = entry["figures"]
+        typical = next((row for row in sizes["bias"]["corners"] if row["corner"] == "tt"), None)
+        if typical is None:
+            raise KitError("the bias sizes hold no tt corner, which the summary reads the channel current at")
+        parts = {"csa as biased": typical["csa"]["current_ma"],
+                 "shaper": sizes["shaper"]["figures"]["supply_current_ua"] * 1e-3,
+                 "bias": typical["supply_ua"] * 1e-3, "ibias": typical["currents"]["ibias"] * 1e3}
+        worst = min(found["corners"], key=lambda row: row["snr_4fc"])
+        rows = [("input current", f"{figures['input_current_ma']:.3f} mA"),
+                ("input gm/ID", f"{figures['gm_id_in']:.1f} at tt"),
+                ("input length", f"{entry['devices']['MIN']['l']:g} um"),
+                ("CF", f"{figures['cf_ff']:.0f} fF"),
+                ("RF", f"{figures['rf_kohm']:.1f} kOhm"),
+                ("tau_s", f"{found['tau_s_ns']:.2f} ns"),
+                ("channel current", f"{sum(parts.values()):.3f} mA at tt ("
+                                    + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()) + ")"),
+                ("worst snr", f"{worst['snr_4fc']:.2f} at {worst['corner']} against {found['snr_target']:.2f}"),
+                ("current set by", found["set_by"]["text"])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"the sizes lack {error}, which the summary of the chosen design reads") from None
+    width = max(len(name) for name, _ in rows)
+    lines = [f"  {name:<{width}}  {value}" for name, value in rows]
+    return [f"chosen design of {sizes.get('kit', 'the kit')}:"] + lines
 
 
 BLOCK = Block(name="channel", cell=registry_cell, draw=draw_channel, size=size, report=report)

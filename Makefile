@@ -42,7 +42,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test proof signoff
+# the tests read the tables that all builds, so all comes first
+check: all test proof signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

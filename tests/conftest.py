@@ -1,3 +1,4 @@
+import fcntl
 import json
 import shutil
 from pathlib import Path
@@ -35,15 +36,31 @@ def project_copy(folder, kit_name="sky130"):
 
 # the lengths that each kit's csa, its noise search and the shaper use
 SIZED_LENGTHS = {"sky130": [0.15, 0.25, 0.5, 1.0], "sg13g2": [0.13, 0.25, 0.5, 1.0]}
-OWN_LENGTHS = {"sky130": {"pmos_lvt": [0.35, 0.5]}, "sg13g2": {}}
+
+
+def project_tables(name, lock_folder):
+    """build/KIT/tables of the project, swept as 'kutsizer tables --kit KIT' does where any table is missing"""
+    kit = load_kit(name, root=ROOT)
+    folder = ROOT / "build" / name / "tables"
+
+    # the workers of one run share the lock's folder, so only the first one sweeps
+    with open(lock_folder / f"tables_{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not all(tables.table_path(folder, kind, corner["name"]).is_file()
+                   for kind in tables.kit_kinds(kit) for corner in kit.corners()):
+            tables.build(kit)
+    return folder
 
 
 @pytest.fixture(scope="session", params=sorted(SIZED_LENGTHS))
 def sized_kit(request, tmp_path_factory):
-    """tables of every corner over the lengths the kit's design uses"""
-    kit = project_copy(tmp_path_factory.mktemp(f"sized_{request.param}"), request.param)
-    lengths = dict.fromkeys(tables.KINDS, SIZED_LENGTHS[request.param]) | OWN_LENGTHS[request.param]
-    tables.build(kit, lengths=lengths)
+    """a project copy that reads the project's own tables of every corner"""
+    name = request.param
+    folder = tmp_path_factory.mktemp(f"sized_{name}")
+    kit = project_copy(folder, name)
+    source = project_tables(name, tmp_path_factory.getbasetemp().parent)
+    (folder / "build" / name).mkdir(parents=True)
+    (folder / "build" / name / "tables").symlink_to(source, target_is_directory=True)
     return kit
 
 

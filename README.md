@@ -9,9 +9,11 @@ On a fresh machine of this project's kind, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | the main job: tables, sizing, schematics, testbenches and layout for every kit, into `build/KIT/` |
-| `make check` | the unit tests, then `make`, the proof on every kit and `signoff run` for every kit, then the pending list |
+| `make check` | `make`, then the unit tests, the proof on every kit and `signoff run` for every kit, then the pending list |
 
 `bash .ci/run` installs the Python packages into `build/venv` and runs `make check`, as CI does.
+
+The unit tests read the tables in `build/KIT/tables` that `make` builds. Where a table of a kit is missing, the first test that needs the kit's tables sweeps them all as `kutsizer tables --kit KIT` does, so the tests also run on a fresh clone, only slower.
 
 The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 

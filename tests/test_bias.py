@@ -16,11 +16,6 @@ from conftest import case_sizes, project_copy
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def sized(sized_kit):
-    return sizing.run(sized_kit, REGISTRY)
-
-
 def case(kit_name):
     return case_sizes(kit_name)
 

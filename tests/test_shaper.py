@@ -18,11 +18,6 @@ from conftest import FIGURES, case_sizes, listed_misses
 SPICE_RESISTOR_NOISE = {"sky130": False, "sg13g2": True}
 
 
-@pytest.fixture(scope="module")
-def sized(sized_kit):
-    return sizing.run(sized_kit, REGISTRY)
-
-
 # record and cell
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])

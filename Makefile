@@ -29,8 +29,9 @@ $(HALF): half-%:
 	cd build/$*/half_width && $(KUTSIZER) size --kit $*
 	cd build/$*/half_width && $(KUTSIZER) views --kit $*
 
+# two workers, each running one ngspice at a time
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2 --dist loadgroup --durations=10
 
 proof: all $(HALF)
 	for kit in $(KITS); do $(KUTSIZER) proof --kit $$kit || exit 1; done

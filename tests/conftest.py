@@ -94,6 +94,19 @@ def reduced_tables(tmp_path_factory):
     return get
 
 
+# the tests of each costly fixture, and of each of its kits, go to one worker, which makes it once
+SHARED_FIXTURES = ("sized_kit", "reduced_tables")
+
+
+def pytest_collection_modifyitems(items):
+    for item in items:
+        name = next((name for name in SHARED_FIXTURES if name in item.fixturenames), None)
+        if name:
+            params = getattr(item, "callspec", None)
+            kit = params.params.get(name) if params else None
+            item.add_marker(pytest.mark.xdist_group(f"{name}_{kit}" if kit else name))
+
+
 def listed_misses(prefix):
     """names of the kutsizer:miss rows of signoff/pending that start with prefix"""
     rows = (ROOT / "signoff" / "pending").read_text().splitlines()
@@ -105,8 +118,19 @@ def listed_misses(prefix):
 FIGURES = []
 
 
+def pytest_sessionfinish(session):
+    if hasattr(session.config, "workeroutput"):
+        session.config.workeroutput["figures"] = list(FIGURES)
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_testnodedown(node, error):
+    FIGURES.extend(getattr(node, "workeroutput", {}).get("figures", []))
+
+
 def pytest_terminal_summary(terminalreporter):
+    # sorted, as the workers finish in any order
     if FIGURES:
         terminalreporter.section("figures")
-        for line in FIGURES:
+        for line in sorted(FIGURES):
             terminalreporter.write_line(line)

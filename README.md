@@ -13,7 +13,7 @@ On a fresh machine of this project's kind, from the repository root:
 
 `bash .ci/run` installs the Python packages into `build/venv` and runs `make check`, as CI does.
 
-The unit tests read the tables in `build/KIT/tables` that `make` builds. Where a table of a kit is missing, the first test that needs the kit's tables sweeps them all as `kutsizer tables --kit KIT` does, so the tests also run on a fresh clone, only slower.
+The unit tests (`make test`) run in two pytest-xdist workers and end with the ten slowest tests. They read the tables in `build/KIT/tables` that `make` builds. Where a table of a kit is missing, the first test that needs the kit's tables sweeps them all as `kutsizer tables --kit KIT` does, so the tests also run on a fresh clone, only slower.
 
 The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -11,17 +12,27 @@ from kutsizer.spice import run_ngspice
 from conftest import project_copy
 
 
-def spice_value(kit, folder, lines, expression, analysis="op", corner="tt"):
-    command = "op" if analysis == "op" else "ac lin 1 1e6 1e6"
+ANALYSES = {"op": "op", "ac": "ac lin 1 1e6 1e6"}
+
+
+def spice_values(kit, folder, lines, probes, corner="tt"):
+    """name -> value of each probe, given as (analysis, expression), from one ngspice run"""
     temp = f".temp {kit.corner(corner)['temp']}"
-    deck = "\n".join([f"* {expression}", temp] + kit.library_lines(corner) + lines + [
-        ".control", command, f"print {expression}", ".endc", ".end", ""])
+    control = []
+    for analysis, command in ANALYSES.items():
+        printed = [expression for kind, expression in probes.values() if kind == analysis]
+        if printed:
+            control += [command] + [f"print {expression}" for expression in printed]
+    deck = "\n".join([f"* {', '.join(probes)}", temp] + kit.library_lines(corner) + lines + [
+        ".control", *control, ".endc", ".end", ""])
     text = run_ngspice(deck, folder, name="check", spiceinit=kit.spice_init())
-    for line in text.splitlines():
-        if line.strip().startswith(expression) and "=" in line:
-            parts = [float(part) for part in line.split("=")[1].split(",")]
-            return complex(*parts)
-    raise AssertionError(f"no value of {expression} in the ngspice output")
+    values = {}
+    for name, (_, expression) in probes.items():
+        found = re.findall(rf"^\s*{re.escape(expression)}\s*=\s*(.+)$", text, flags=re.M)
+        if len(found) != 1:
+            raise AssertionError(f"ngspice printed {len(found)} values of {expression}, not one")
+        values[name] = complex(*(float(part) for part in found[0].split(",")))
+    return values
 
 
 def element(kit, name, nets, size):
@@ -52,39 +63,45 @@ def test_sources_follow_the_input_fingers(sized_kit, sized):
     assert units["MSB"]["nf"] == first["units_sb"] and units["MIN"]["nf"] == first["fingers_in"]
 
 
-def test_input_gm_against_ngspice(sized_kit, sized, tmp_path):
-    # gm from the drain current that a 1 V gate signal drives, as the models' own gm can be off
-    figures = sized["csa"]["figures"]
-    current = spice_value(sized_kit, tmp_path, [
-        element(sized_kit, "m", ["d", "g", "0", "0"], sized["csa"]["devices"]["MIN"]),
-        f"vg g 0 dc {figures['out_dc']} ac 1", f"vd d 0 dc {figures['n1']}"], "vd#branch", analysis="ac")
-    assert abs(current.real) * 1e3 == pytest.approx(figures["gm_in_ms"], rel=0.05)
-
-
-def test_feedback_capacitor_against_ngspice(sized_kit, sized, tmp_path):
-    current = spice_value(sized_kit, tmp_path, [
-        element(sized_kit, "c", ["a", "0"], sized["csa"]["devices"]["CF"]), "va a 0 dc 0 ac 1"],
-        "va#branch", analysis="ac")
-    farad = abs(current.imag) / (2 * math.pi * 1e6)
-    assert farad * 1e15 == pytest.approx(sized["csa"]["figures"]["cf_ff"], rel=0.02)
-
-
-def test_feedback_resistor_against_ngspice(sized_kit, sized, tmp_path):
-    current = spice_value(sized_kit, tmp_path, [
-        element(sized_kit, "r", ["a", "0", "0"], sized["csa"]["devices"]["RF"]), "va a 0 dc 0.1"], "va#branch")
-    ohm = 0.1 / abs(current.real)
-    assert ohm / 1e3 == pytest.approx(sized["csa"]["figures"]["rf_kohm"], rel=0.03)
-
-
-def test_reset_resistance_against_ngspice(sized_kit, sized, tmp_path):
-    device = sized["csa"]["devices"]["MRS"]
+@pytest.fixture(scope="module")
+def device_checks(sized_kit, sized, tmp_path_factory):
+    """the input pair's gm, CF, RF and the reset switch of the sized csa, side by side in one tt run"""
+    devices = sized["csa"]["devices"]
     figures = sized["csa"]["figures"]
     vdd = sized_kit.corner("tt")["vdd"]
     level = figures["out_dc"]
-    current = spice_value(sized_kit, tmp_path, [
-        element(sized_kit, "m", ["d", "g", "s", "0"], device), f"vg g 0 {vdd}", f"vs s 0 {level}", f"vd d 0 {level + 0.1}"], "vd#branch")
-    ohm = 0.1 / abs(current.real)
-    assert ohm == pytest.approx(figures["reset_ron_ohm"], rel=0.1)
+    lines = [
+        element(sized_kit, "min", ["gm_d", "gm_g", "0", "0"], devices["MIN"]),
+        f"vgm gm_g 0 dc {figures['out_dc']} ac 1", f"vdgm gm_d 0 dc {figures['n1']}",
+        element(sized_kit, "cf", ["cf_a", "0"], devices["CF"]), "vcf cf_a 0 dc 0 ac 1",
+        element(sized_kit, "rf", ["rf_a", "0", "0"], devices["RF"]), "vrf rf_a 0 dc 0.1",
+        element(sized_kit, "mrs", ["rs_d", "rs_g", "rs_s", "0"], devices["MRS"]),
+        f"vgrs rs_g 0 {vdd}", f"vsrs rs_s 0 {level}", f"vdrs rs_d 0 {level + 0.1}",
+    ]
+    probes = {"input_gm": ("ac", "vdgm#branch"), "feedback_capacitor": ("ac", "vcf#branch"),
+              "feedback_resistor": ("op", "vrf#branch"), "reset": ("op", "vdrs#branch")}
+    return spice_values(sized_kit, tmp_path_factory.mktemp(f"devices_{sized_kit.name}"), lines, probes)
+
+
+def test_input_gm_against_ngspice(sized, device_checks):
+    # gm from the drain current that a 1 V gate signal drives, as the models' own gm can be off
+    current = device_checks["input_gm"]
+    assert abs(current.real) * 1e3 == pytest.approx(sized["csa"]["figures"]["gm_in_ms"], rel=0.05)
+
+
+def test_feedback_capacitor_against_ngspice(sized, device_checks):
+    farad = abs(device_checks["feedback_capacitor"].imag) / (2 * math.pi * 1e6)
+    assert farad * 1e15 == pytest.approx(sized["csa"]["figures"]["cf_ff"], rel=0.02)
+
+
+def test_feedback_resistor_against_ngspice(sized, device_checks):
+    ohm = 0.1 / abs(device_checks["feedback_resistor"].real)
+    assert ohm / 1e3 == pytest.approx(sized["csa"]["figures"]["rf_kohm"], rel=0.03)
+
+
+def test_reset_resistance_against_ngspice(sized, device_checks):
+    ohm = 0.1 / abs(device_checks["reset"].real)
+    assert ohm == pytest.approx(sized["csa"]["figures"]["reset_ron_ohm"], rel=0.1)
 
 
 def test_worst_swing_in_both_orders():
@@ -192,9 +209,8 @@ def csa_operating_point(kit, sizes, folder, corner, bias):
     vdd = kit.corner(corner)["vdd"]
     lines = [f".include {netlist}", "xcsa in out vbp vcp vcn 0 vdd vdd 0 csa", f"vdd vdd 0 {vdd}",
              f"vbp vbp 0 {bias['vbp']}", f"vcp vcp 0 {bias['vcp']}", f"vcn vcn 0 {bias['vcn']}"]
-    return {name: spice_value(kit, folder / name, lines, expression, corner=corner).real
-            for name, expression in (("out", "v(out)"), ("n1", "v(xcsa.n1)"), ("n2", "v(xcsa.n2)"),
-                                     ("idd", "i(vdd)"))}
+    probes = {"out": ("op", "v(out)"), "n1": ("op", "v(xcsa.n1)"), "n2": ("op", "v(xcsa.n2)"), "idd": ("op", "i(vdd)")}
+    return {name: value.real for name, value in spice_values(kit, folder, lines, probes, corner=corner).items()}
 
 
 def test_csa_operating_point_against_ngspice(sized_kit, sized, tmp_path):

@@ -235,20 +235,43 @@ def corner_header(kit, corner):
     return [f'.lib "{kit.path(kit.spice("lib"))}" {RES_SECTIONS[corner]}', f".temp {kit.corner(corner)['temp']}"]
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-@pytest.mark.parametrize("plus, minus", [(1.0, 0.6), (0.9, 0.9), (0.6, 1.0)])
-def test_replica_reads_the_corner_resistance(tmp_path, corner, plus, minus):
-    # a 20 um body on its own bias, and beside it the plain op of a second one at 0.1 V
+REPLICA_BIASES = [(1.0, 0.6), (0.9, 0.9), (0.6, 1.0)]
+
+
+@pytest.fixture(scope="module")
+def corner_readings(tmp_path_factory):
+    """corner -> ngspice's output of one run that holds a 20 um body on each of REPLICA_BIASES, each with
+    its own replica, and beside them the plain op of another at 0.1 V"""
     kit = load_kit("sky130")
     model = kit.device("res")["model"]
-    quiet = benches.quiet_resistors(kit, resistor_cell(20.0), "xdut", {"a": "a", "b": "b", "vss": "0"})
-    circuit = [f"va a 0 dc {plus}", f"vb b 0 dc {minus}", f"xr1 a b 0 {model} L=20 m=1",
-               "vplain plain 0 dc 0.1", f"xplain plain 0 0 {model} L=20 m=1"]
-    text = replica_run(kit, corner_header(kit, corner), quiet, circuit, tmp_path,
-                       ["let plain_ohm = -0.1 / i(vplain)", "print plain_ohm", "print @rq_xdut_R1[resistance]"])
+    outputs = {}
+
+    def read(corner):
+        if corner not in outputs:
+            quiet = []
+            circuit = ["vplain plain 0 dc 0.1", f"xplain plain 0 0 {model} L=20 m=1"]
+            for index, (plus, minus) in enumerate(REPLICA_BIASES):
+                nets = {"a": f"a{index}", "b": f"b{index}", "vss": "0"}
+                quiet += benches.quiet_resistors(kit, resistor_cell(20.0, f"R{index}"), "xdut", nets)
+                circuit += [f"va{index} a{index} 0 dc {plus}", f"vb{index} b{index} 0 dc {minus}",
+                            f"xr{index} a{index} b{index} 0 {model} L=20 m=1"]
+            control = ["let plain_ohm = -0.1 / i(vplain)", "print plain_ohm"]
+            control += [f"print @rq_xdut_R{index}[resistance]" for index in range(len(REPLICA_BIASES))]
+            outputs[corner] = replica_run(kit, corner_header(kit, corner), quiet, circuit,
+                                          tmp_path_factory.mktemp(f"replica_{corner}"), control)
+        return outputs[corner]
+
+    return read
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+@pytest.mark.parametrize("plus, minus", REPLICA_BIASES)
+def test_replica_reads_the_corner_resistance(corner_readings, corner, plus, minus):
+    text = corner_readings(corner)
     plain = printed_value(text, "plain_ohm")
     assert plain == pytest.approx(PLAIN_KOHM[corner] * 1e3, rel=1e-3)
-    assert printed_value(text, "@rq_xdut_r1[resistance]") == pytest.approx(plain, rel=1e-3)
+    index = REPLICA_BIASES.index((plus, minus))
+    assert printed_value(text, f"@rq_xdut_r{index}[resistance]") == pytest.approx(plain, rel=1e-3)
 
 
 def test_segmented_replica_reads_the_drawn_resistor(tmp_path):

@@ -71,80 +71,98 @@ def test_archive_layout(any_built):
 DIRECT_FREQ = 1.0e5   # neither of the table's noise frequencies
 
 
-def direct_run(kit, kind, length, vgs, vds, vsb, folder):
-    """ID, gm and gmb by finite differences, and the drain noise at DIRECT_FREQ"""
-    model = kit.device(kind)["model"]
-    s = -1 if kind == "pmos" else 1
-    lib = kit.path(kit["spice"]["lib"])
-
-    # source raised and bulk at 0 V, unlike the tables, which move the bulk
-    deck = f"""* direct check of one {kind}
-.lib "{lib}" tt
-.temp 27
-vg g 0 dc {s * (vsb + vgs)} ac 1
-vd d 0 dc {s * (vsb + vds)}
-vs src 0 dc {s * vsb}
-vb bulk 0 dc 0
-vsense d dd 0
-xm dd g src bulk {model} l={length} w=4 nf=1
-hout out 0 vsense 1
-.control
-op
-let id0 = i(vsense)
-let gmint = @m.xm.m{model}[gm]
-print id0 gmint
-alter vg dc = {s * (vsb + vgs) + 0.001}
-op
-let idup = i(vsense)
-print idup
-alter vg dc = {s * (vsb + vgs) - 0.001}
-op
-let iddown = i(vsense)
-print iddown
-alter vg dc = {s * (vsb + vgs)}
-alter vb dc = 0.001
-op
-let idbup = i(vsense)
-print idbup
-alter vb dc = -0.001
-op
-let idbdown = i(vsense)
-print idbdown
-alter vb dc = 0
-noise v(out) vg lin 1 {DIRECT_FREQ} {DIRECT_FREQ}
-let sout = onoise_spectrum
-print sout
-.endc
-.end
-"""
-    text = run_ngspice(deck, folder, name="direct", spiceinit=kit.spice_init())
-    found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, flags=re.M))
-    names = ("id0", "gmint", "idup", "iddown", "idbup", "idbdown", "sout")
-    missing = [name for name in names if name not in found]
-    assert not missing, f"ngspice printed no {', '.join(missing)}"
-    values = {name: float(found[name]) for name in names}
-    return {
-        "id": abs(values["id0"]),
-        "gm": abs(values["idup"] - values["iddown"]) / 0.002,
-        "gmb": abs(values["idbup"] - values["idbdown"]) / 0.002,
-        "gm_intrinsic": abs(values["gmint"]),
-        "noise": values["sout"] ** 2,   # A^2/Hz
-    }
-
-
-@pytest.mark.parametrize("kind, length, vgs, vds, vsb", [
+# kind, length, vgs, vds, vsb
+DIRECT_POINTS = [
     ("nmos", 0.15, 0.8, 0.9, 0.0),
     ("pmos", 1.0, 1.0, 0.4, 0.0),
     ("nmos", 0.15, 1.05, 0.1, 0.8),
     ("pmos", 0.15, 0.9, 0.4, 0.4),
-])
-def test_point_matches_direct_simulation(kit, built, tmp_path, kind, length, vgs, vds, vsb):
+]
+DIRECT_NAMES = ("id0", "gmint", "idup", "iddown", "idbup", "idbdown", "sout")
+
+
+def direct_lines(kit, n, kind, length, vgs, vds, vsb):
+    """one device on its own sources, and the control lines that step its gate and bulk one at a time"""
+    model = kit.device(kind)["model"]
+    s = -1 if kind == "pmos" else 1
+    gate = s * (vsb + vgs)
+
+    # source raised and bulk at 0 V, unlike the tables, which move the bulk
+    circuit = [
+        f"vg{n} g{n} 0 dc {gate} ac 1",
+        f"vd{n} d{n} 0 dc {s * (vsb + vds)}",
+        f"vs{n} src{n} 0 dc {s * vsb}",
+        f"vb{n} bulk{n} 0 dc 0",
+        f"vsense{n} d{n} dd{n} 0",
+        f"xm{n} dd{n} g{n} src{n} bulk{n} {model} l={length} w=4 nf=1",
+        f"hout{n} out{n} 0 vsense{n} 1",
+    ]
+    control = [
+        "op",
+        f"let id0_{n} = i(vsense{n})",
+        f"let gmint_{n} = @m.xm{n}.m{model}[gm]",
+        f"print id0_{n} gmint_{n}",
+        f"alter vg{n} dc = {gate + 0.001}",
+        "op",
+        f"let idup_{n} = i(vsense{n})",
+        f"print idup_{n}",
+        f"alter vg{n} dc = {gate - 0.001}",
+        "op",
+        f"let iddown_{n} = i(vsense{n})",
+        f"print iddown_{n}",
+        f"alter vg{n} dc = {gate}",
+        f"alter vb{n} dc = 0.001",
+        "op",
+        f"let idbup_{n} = i(vsense{n})",
+        f"print idbup_{n}",
+        f"alter vb{n} dc = -0.001",
+        "op",
+        f"let idbdown_{n} = i(vsense{n})",
+        f"print idbdown_{n}",
+        f"alter vb{n} dc = 0",
+        f"noise v(out{n}) vg{n} lin 1 {DIRECT_FREQ} {DIRECT_FREQ}",
+        f"let sout_{n} = onoise_spectrum",
+        f"print sout_{n}",
+    ]
+    return circuit, control
+
+
+@pytest.fixture(scope="module")
+def direct_points(kit, tmp_path_factory):
+    """ID, gm and gmb by finite differences, and the drain noise at DIRECT_FREQ, of every point of
+    DIRECT_POINTS, each device on its own nodes in one ngspice run"""
+    circuit, control = [], []
+    for n, point in enumerate(DIRECT_POINTS):
+        lines = direct_lines(kit, n, *point)
+        circuit += lines[0]
+        control += lines[1]
+    deck = "\n".join(["* direct check of single devices", f'.lib "{kit.path(kit["spice"]["lib"])}" tt', ".temp 27",
+                      *circuit, ".control", *control, ".endc", ".end", ""])
+    text = run_ngspice(deck, tmp_path_factory.mktemp("direct"), name="direct", spiceinit=kit.spice_init())
+    found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, flags=re.M))
+    results = []
+    for n in range(len(DIRECT_POINTS)):
+        missing = [f"{name}_{n}" for name in DIRECT_NAMES if f"{name}_{n}" not in found]
+        assert not missing, f"ngspice printed no {', '.join(missing)}"
+        values = {name: float(found[f"{name}_{n}"]) for name in DIRECT_NAMES}
+        results.append({
+            "id": abs(values["id0"]),
+            "gm": abs(values["idup"] - values["iddown"]) / 0.002,
+            "gmb": abs(values["idbup"] - values["idbdown"]) / 0.002,
+            "gm_intrinsic": abs(values["gmint"]),
+            "noise": values["sout"] ** 2,   # A^2/Hz
+        })
+    return results
+
+
+@pytest.mark.parametrize("kind, length, vgs, vds, vsb", DIRECT_POINTS)
+def test_point_matches_direct_simulation(kit, built, direct_points, kind, length, vgs, vds, vsb):
     t = table(kit, built, kind)
     i, b, j, k = LENGTHS.index(length), VSB.index(vsb), VDS.index(vds), int(round(vgs / STEP))
     assert t.vgs[k] == pytest.approx(vgs)
     width = t.meta["finger_width"]
     stored = {key: t.arrays[key][i, b, j, k] for key in tables.ARRAY_KEYS}
-    direct = direct_run(kit, kind, length, vgs, vds, vsb, tmp_path)
+    direct = direct_points[DIRECT_POINTS.index((kind, length, vgs, vds, vsb))]
     id_table = stored["id_w"] * width
     gm_table = stored["gm_id"] * id_table
     assert id_table == pytest.approx(direct["id"], rel=0.01)

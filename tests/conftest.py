@@ -95,7 +95,7 @@ def reduced_tables(tmp_path_factory):
 
 
 # the tests of each costly fixture, and of each of its kits, go to one worker, which makes it once
-SHARED_FIXTURES = ("sized_kit", "reduced_tables", "corner_readings")
+SHARED_FIXTURES = ("sized_kit", "reduced_tables", "corner_readings", "corner_passives")
 
 
 def pytest_collection_modifyitems(items):

@@ -48,40 +48,62 @@ def instance(kit, index, kind, length, nodes):
         device.w = float(kit.device("res")["width"])
     parameters = " ".join(f"{key}={value:.9g}" if isinstance(value, float) else f"{key}={value}"
                           for key, value in views.sizes(kit, device, "netlist").items())
-    return f"x{index} {' '.join(nodes)} {kit.device(kind)['model']} {parameters}"
+    return f"x{kind}{index} {' '.join(nodes)} {kit.device(kind)['model']} {parameters}"
 
 
-def simulate(kit, kind, sizes, corner, folder):
-    """resistance (ohm) or capacitance (F) of each size at the corner"""
-    lines = [f"* {kind} at {corner['name']}", f".temp {corner['temp']}"] + passive_lines(kit, corner)
-    probes = []
-    for index, size in enumerate(sizes):
-        if kind == "res":
-            lines += [instance(kit, index, "res", size, [f"a{index}", "0", "0"][:len(TERMINALS["res"])]),
-                      f"v{index} a{index} 0 0.1"]
-            probes.append(f"-0.1/i(v{index})")
-        else:
-            lines += [instance(kit, index, "mim", size, [f"a{index}", "0"]), f"v{index} a{index} 0 dc 0 ac 1"]
-            probes.append(f"abs(imag(i(v{index})))/{2 * math.pi * FREQUENCY:.9g}")
-    analysis = "op" if kind == "res" else f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
-    lines += [".control", analysis] + [f"print {probe}" for probe in probes] + [".endc", ".end", ""]
-    text = run_ngspice("\n".join(lines), folder / corner["name"], kit.spice_init(), name=kind)
-    values = []
-    for probe in probes:
-        found = [line for line in text.splitlines() if line.strip().startswith(probe)]
-        if len(found) != 1:
-            raise AssertionError(f"ngspice printed no single {probe} in {folder}")
-        values.append(float(found[0].split("=")[1].split()[0]))
+def simulate(kit, sizes, corner, folder):
+    """kind -> resistance (ohm) or capacitance (F) of each of its sizes at the corner, from one run"""
+    lines = [f"* passives at {corner['name']}", f".temp {corner['temp']}"] + passive_lines(kit, corner)
+    probes = {kind: [] for kind in sizes}
+    for index, size in enumerate(sizes.get("res", [])):
+        lines += [instance(kit, index, "res", size, [f"ra{index}", "0", "0"][:len(TERMINALS["res"])]),
+                  f"vres{index} ra{index} 0 0.1"]
+        probes["res"].append(f"-0.1/i(vres{index})")
+    for index, size in enumerate(sizes.get("mim", [])):
+        lines += [instance(kit, index, "mim", size, [f"ca{index}", "0"]), f"vmim{index} ca{index} 0 dc 0 ac 1"]
+        probes["mim"].append(f"abs(imag(i(vmim{index})))/{2 * math.pi * FREQUENCY:.9g}")
+    control = []
+    if probes.get("res"):
+        control += ["op"] + [f"print {probe}" for probe in probes["res"]]
+    if probes.get("mim"):
+        control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"] + [f"print {probe}" for probe in probes["mim"]]
+    lines += [".control", *control, ".endc", ".end", ""]
+    text = run_ngspice("\n".join(lines), folder / corner["name"], kit.spice_init(), name="passives")
+    values = {}
+    for kind, printed in probes.items():
+        values[kind] = []
+        for probe in printed:
+            found = [line for line in text.splitlines() if line.split("=")[0].strip() == probe]
+            if len(found) != 1:
+                raise AssertionError(f"ngspice printed no single {probe} in {folder}")
+            values[kind].append(float(found[0].split("=")[1].split()[0]))
     return values
+
+
+@pytest.fixture(scope="module")
+def corner_passives(tmp_path_factory):
+    """kit name -> (sizes, corner -> values) of the kit's resistors and mims, one run a corner"""
+    found = {}
+
+    def get(kit_name):
+        if kit_name not in found:
+            kit = load_kit(kit_name)
+            sizes = {kind: sorted({REPRESENTATIVE_UM, *design_sizes(kit_name, kind)}) for kind in ("res", "mim")}
+            folder = tmp_path_factory.mktemp(f"passives_{kit_name}")
+            found[kit_name] = sizes, {corner["name"]: simulate(kit, sizes, corner, folder) for corner in kit.corners()}
+        return found[kit_name]
+
+    return get
 
 
 # corner factors against ngspice
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_resistor_corners_against_ngspice(kit_name, tmp_path):
+def test_resistor_corners_against_ngspice(kit_name, corner_passives):
     kit = load_kit(kit_name)
-    lengths = sorted({REPRESENTATIVE_UM, *design_sizes(kit_name, "res")})
-    ohms = {corner["name"]: simulate(kit, "res", lengths, corner, tmp_path) for corner in kit.corners()}
+    sizes, values = corner_passives(kit_name)
+    lengths = sizes["res"]
+    ohms = {name: found["res"] for name, found in values.items()}
     for name in ohms:
         factor = sizing.passive_scale(kit, "res", name)
         for length, typical, value in zip(lengths, ohms["tt"], ohms[name]):
@@ -93,10 +115,11 @@ def test_resistor_corners_against_ngspice(kit_name, tmp_path):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_mim_corners_against_ngspice(kit_name, tmp_path):
+def test_mim_corners_against_ngspice(kit_name, corner_passives):
     kit = load_kit(kit_name)
-    sides = sorted({REPRESENTATIVE_UM, *design_sizes(kit_name, "mim")})
-    farads = {corner["name"]: simulate(kit, "mim", sides, corner, tmp_path) for corner in kit.corners()}
+    sizes, values = corner_passives(kit_name)
+    sides = sizes["mim"]
+    farads = {name: found["mim"] for name, found in values.items()}
     for side, value in zip(sides, farads["tt"]):
         assert value == pytest.approx(sizing.mim_farad(kit.device("mim"), side), rel=0.01), f"{side} um at tt"
     for name in farads:
@@ -114,7 +137,8 @@ def test_a_swapped_resistor_corner_is_caught(tmp_path):
     kit.data = copy.deepcopy(kit.data)
     scale = kit.data["devices"]["res"]["corner_scale"]
     scale["slow_hot"], scale["fast_cold"] = scale["fast_cold"], scale["slow_hot"]
-    ohms = {corner["name"]: simulate(kit, "res", [REPRESENTATIVE_UM], corner, tmp_path) for corner in kit.corners()}
+    ohms = {corner["name"]: simulate(kit, {"res": [REPRESENTATIVE_UM]}, corner, tmp_path)["res"]
+            for corner in kit.corners()}
     misses = [name for name in ohms
               if abs(ohms[name][0] / ohms["tt"][0] / sizing.passive_scale(kit, "res", name) - 1) > 0.01]
     assert misses == ["slow_hot", "fast_cold"]

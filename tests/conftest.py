@@ -98,7 +98,9 @@ def reduced_tables(tmp_path_factory):
 SHARED_FIXTURES = ("sized_kit", "reduced_tables", "corner_readings", "corner_passives")
 
 
-def pytest_collection_modifyitems(items):
+def pytest_collection_modifyitems(config, items):
+    if not config.pluginmanager.hasplugin("xdist"):
+        return
     for item in items:
         name = next((name for name in SHARED_FIXTURES if name in item.fixturenames), None)
         if name:

@@ -29,8 +29,9 @@ $(HALF): half-%:
 	cd build/$*/half_width && $(KUTSIZER) size --kit $*
 	cd build/$*/half_width && $(KUTSIZER) views --kit $*
 
+# two workers, each running one ngspice at a time
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2 --dist loadgroup --durations=10
 
 proof: all $(HALF)
 	for kit in $(KITS); do $(KUTSIZER) proof --kit $$kit || exit 1; done
@@ -42,7 +43,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test proof signoff
+# the tests read the tables that all builds, so all comes first
+check: all test proof signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

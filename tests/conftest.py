@@ -1,3 +1,4 @@
+import fcntl
 import json
 import shutil
 from pathlib import Path
@@ -35,20 +36,31 @@ def project_copy(folder, kit_name="sky130"):
 
 # the lengths that each kit's csa, its noise search and the shaper use
 SIZED_LENGTHS = {"sky130": [0.15, 0.25, 0.5, 1.0], "sg13g2": [0.13, 0.25, 0.5, 1.0]}
-OWN_LENGTHS = {"sky130": {"pmos_lvt": [0.35, 0.5]}, "sg13g2": {}}
+
+
+def project_tables(name, lock_folder):
+    """build/KIT/tables of the project, swept as 'kutsizer tables --kit KIT' does where any table is missing"""
+    kit = load_kit(name, root=ROOT)
+    folder = ROOT / "build" / name / "tables"
+
+    # the workers of one run share the lock's folder, so only the first one sweeps
+    with open(lock_folder / f"tables_{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not all(tables.table_path(folder, kind, corner["name"]).is_file()
+                   for kind in tables.kit_kinds(kit) for corner in kit.corners()):
+            tables.build(kit)
+    return folder
 
 
 @pytest.fixture(scope="session", params=sorted(SIZED_LENGTHS))
 def sized_kit(request, tmp_path_factory):
-    """a project copy on the project's own tables of every corner, built first where they are missing"""
+    """a project copy that reads the project's own tables of every corner"""
     name = request.param
-    own = ROOT / "build" / name / "tables"
-    if not all(tables.table_path(own, kind, corner["name"]).is_file()
-               for kind in tables.kit_kinds(load_kit(name, root=ROOT)) for corner in load_kit(name, root=ROOT).corners()):
-        tables.build(load_kit(name, root=ROOT))
-    kit = project_copy(tmp_path_factory.mktemp(f"sized_{name}"), name)
-    (kit.root / "build" / name).mkdir(parents=True, exist_ok=True)
-    (kit.root / "build" / name / "tables").symlink_to(own)
+    folder = tmp_path_factory.mktemp(f"sized_{name}")
+    kit = project_copy(folder, name)
+    source = project_tables(name, tmp_path_factory.getbasetemp().parent)
+    (folder / "build" / name).mkdir(parents=True)
+    (folder / "build" / name / "tables").symlink_to(source, target_is_directory=True)
     return kit
 
 
@@ -82,6 +94,21 @@ def reduced_tables(tmp_path_factory):
     return get
 
 
+# the tests of each costly fixture, and of each of its kits, go to one worker, which makes it once
+SHARED_FIXTURES = ("sized_kit", "reduced_tables", "corner_readings", "corner_passives")
+
+
+def pytest_collection_modifyitems(config, items):
+    if not config.pluginmanager.hasplugin("xdist"):
+        return
+    for item in items:
+        name = next((name for name in SHARED_FIXTURES if name in item.fixturenames), None)
+        if name:
+            params = getattr(item, "callspec", None)
+            kit = params.params.get(name) if params else None
+            item.add_marker(pytest.mark.xdist_group(f"{name}_{kit}" if kit else name))
+
+
 def listed_misses(prefix):
     """names of the kutsizer:miss rows of signoff/pending that start with prefix"""
     rows = (ROOT / "signoff" / "pending").read_text().splitlines()
@@ -93,8 +120,19 @@ def listed_misses(prefix):
 FIGURES = []
 
 
+def pytest_sessionfinish(session):
+    if hasattr(session.config, "workeroutput"):
+        session.config.workeroutput["figures"] = list(FIGURES)
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_testnodedown(node, error):
+    FIGURES.extend(getattr(node, "workeroutput", {}).get("figures", []))
+
+
 def pytest_terminal_summary(terminalreporter):
+    # sorted, as the workers finish in any order
     if FIGURES:
         terminalreporter.section("figures")
-        for line in FIGURES:
+        for line in sorted(FIGURES):
             terminalreporter.write_line(line)

@@ -84,7 +84,8 @@ the noise sizing document. The reset width is not part of the search yet.
 Sizes
 -----
 
-The values below are from ``build/KIT/sizing.md`` of ``make`` at commit bcc37c5, where the noise
+The values below are from ``build/KIT/sizing.md`` of ``make rebuild-KIT`` at commit 6bbf1c3, on the
+tables with the finger shift of commit 1607ace, where the noise
 search set the input current, the input device, ``MCN``'s length, ``CF`` and ``RF``.
 
 .. list-table::
@@ -140,13 +141,13 @@ search set the input current, the input device, ``MCN``'s length, ``CF`` and ``R
      - 4
    * - RF
      - 0.35 (SKY130), 0.5 (SG13G2)
-     - 5.1
+     - 5.15
      - 2 segments
      - 9.65
      - 2 segments
    * - CF
      - square, side as length
-     - 16.15
+     - 16.05
      - 1
      - 20.5
      - 1
@@ -173,10 +174,10 @@ and ``cap_cmim``.
      - 0.46 pF
      - 0.43 pF
    * - CF
-     - 531 fF
+     - 525 fF
      - 634 fF
    * - RF
-     - 37.6 kOhm
+     - 38.1 kOhm
      - 31.6 kOhm
    * - reset switch on-resistance
      - 187 Ohm
@@ -185,7 +186,7 @@ and ``cap_cmim``.
      - 0.723 V
      - 0.361 V
    * - output swing at slow_hot
-     - 0.283 V
+     - 0.285 V
      - 0.236 V
 
 The headroom at slow_hot, in V above the saturation estimate, from the same run:
@@ -203,10 +204,10 @@ The headroom at slow_hot, in V above the saturation estimate, from the same run:
      - MSB
    * - SKY130
      - 1.62
-     - 0.710
+     - 0.708
      - 0.123
-     - 0.320
-     - 0.283
+     - 0.318
+     - 0.285
      - 0.045
      - 0.994
    * - SG13G2

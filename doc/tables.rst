@@ -6,7 +6,7 @@ kind and corner of the specification. The kinds are the kit's core NMOS and PMOS
 also the low-threshold PMOS (kind ``pmos_lvt``) at its own lengths of 0.35, 0.5 and 1 um. Each
 table is a compressed NumPy archive, ``build/KIT/tables/KIND_CORNER.npz``, which
 ``kutsizer tables --kit KIT`` sweeps in ngspice. Each kind at each corner is one single-threaded
-ngspice run in ``build/KIT/tables/run/CORNER/KIND``, and the runs share the machine's cores (nine
+ngspice run in ``build/KIT/tables/run/CORNER/KIND``, and the runs share the cores that the process may use (nine
 runs on SKY130, six on SG13G2). The step prints a line when each run starts, with its grid, and
 when it ends, with its time and count:
 

@@ -708,7 +708,8 @@ def build(kit, corners=None, kinds=None, lengths=None, vds=None, vgs_step=None, 
     for plan in plans:
         for kind in plan["devices"]:
             table_path(folder, kind, plan["corner"]).unlink(missing_ok=True)
-    workers = max(1, min(len(plans), jobs or os.cpu_count() or 1))
+    # the cores this process may run on, which taskset can limit
+    workers = max(1, min(len(plans), jobs or len(os.sched_getaffinity(0))))
     lock = threading.Lock()
     finished = []
 

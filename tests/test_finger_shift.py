@@ -112,3 +112,78 @@ def test_truncated_shift_sweep_fails(reduced_tables, tmp_path):
     (tmp_path / "shift_nmos.dat").write_text("".join(lines[:-3]))
     with pytest.raises(ValueError, match="rows up to .* where the sweep has 361 up to 1.8 V"):
         tables.parse_shift(tmp_path, plan)
+
+
+def steep(count, rate=30.0, scale=1e-6):
+    vgs = np.arange(count) * tables.SHIFT_VGS_STEP
+    return vgs, scale * np.exp(rate * vgs)
+
+
+@pytest.mark.parametrize("count, passes", [(tables.SHIFT_POINTS, True), (tables.SHIFT_POINTS - 1, False)])
+def test_shift_needs_its_count_of_points(count, passes):
+    vgs, unit = steep(count)
+    if passes:
+        assert tables.finger_shift(vgs, unit, unit, "made-up") == (0.0, 0.0)
+        return
+    with pytest.raises(ValueError, match=f"at only {count} sweep points"):
+        tables.finger_shift(vgs, unit, unit, "made-up")
+
+
+@pytest.mark.parametrize("scale, rate, passes", [(1.0e-9, 30.0, True), (0.999e-9, 30.0, False),
+                                                 (1e-6, 5.01, True), (1e-6, 4.99, False)])
+def test_shift_floor_and_slope_just_past(scale, rate, passes):
+    vgs, unit = steep(tables.SHIFT_POINTS, rate, scale)
+    if passes:
+        assert tables.finger_shift(vgs, unit, unit, "made-up")[0] == 0.0
+        return
+    with pytest.raises(ValueError, match="sweep points"):
+        tables.finger_shift(vgs, unit, unit, "made-up")
+
+
+def test_shift_of_a_broken_steep_part_fails():
+    vgs, unit = steep(2 * tables.SHIFT_POINTS)
+    unit[tables.SHIFT_POINTS] = 1e-12
+    with pytest.raises(ValueError, match="the unit's steep part holds only 4 sweep points in a row"):
+        tables.finger_shift(vgs, unit, unit, "made-up")
+
+
+class HeldTable:
+    def __init__(self, plan, kind, **changes):
+        device = plan["devices"][kind]
+        self.meta = {"corner": plan["corner"], "kind": kind}
+        self.vsb, self.vds, self.vgs = (np.array(plan[name]) for name in ("vsb", "vds", "vgs"))
+        self.fingers, self.l = np.array(device["fingers"]), np.array(device["lengths"])
+        for name, value in changes.items():
+            setattr(self, name, np.array(value))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"l": [0.15, 0.2]}, "holds the length 0.2 um, which the kit no longer gives"),
+    ({"vds": [0.1, 0.4]}, r"was swept at vds \[0.1, 0.4\], the kit now gives 0.05 to 1.8 in 20 points"),
+    ({"fingers": [1, 2, 4]}, r"was swept at fingers \[1, 2, 4\]"),
+])
+def test_kit_plan_check(tmp_path, changes, message):
+    kit = project_copy(tmp_path, "sky130")
+    table = HeldTable(tables.make_plan(kit, "tt", ("nmos",)), "nmos", **changes)
+    if message is None:
+        tables.check_plan(kit, table, "made-up.npz")
+        return
+    with pytest.raises(ValueError, match=message):
+        tables.check_plan(kit, table, "made-up.npz")
+
+
+def test_point_run_of_part_of_a_finger_fails(tmp_path):
+    kit = project_copy(tmp_path, "sky130")
+    with pytest.raises(ValueError, match="whole count of at least one finger, not 1.5"):
+        tables.simulate_points(kit, "tt", "nmos", [{"l": 0.15, "vgs": 1, "vds": 1, "vsb": 0, "fingers": 1.5}],
+                               tmp_path)
+
+
+def test_shift_sweep_without_its_sentinel_fails(tmp_path, monkeypatch):
+    kit = project_copy(tmp_path, "sky130")
+    plan = tables.make_plan(kit, "tt", ("nmos",), lengths=[0.15], vds=[0.4], vsb=[0.0])
+    monkeypatch.setattr(tables, "run_ngspice", lambda *args, **kwargs: "kutsizer sweep done")
+    monkeypatch.setattr(tables, "parse_run", lambda folder, plan: {"nmos": {}})
+    with pytest.raises(tables.SpiceError, match="stopped before the end of the finger shift sweep"):
+        tables.run_corner(kit, plan, tmp_path / "run")

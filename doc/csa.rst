@@ -84,7 +84,7 @@ the noise sizing document. The reset width is not part of the search yet.
 Sizes
 -----
 
-The values below are from ``build/KIT/sizing.md`` of ``make rebuild-KIT`` at commit 6bbf1c3, on the
+The values below are from ``build/KIT/sizing.md`` of ``make rebuild-KIT`` at commit b443072, on the
 tables with the finger shift of commit 1607ace, where the noise
 search set the input current, the input device, ``MCN``'s length, ``CF`` and ``RF``.
 

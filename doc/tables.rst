@@ -8,12 +8,12 @@ table is a compressed NumPy archive, ``build/KIT/tables/KIND_CORNER.npz``, which
 ``kutsizer tables --kit KIT`` sweeps in ngspice. Each kind at each corner is one single-threaded
 ngspice run in ``build/KIT/tables/run/CORNER/KIND``, and the runs share the cores that the process may use (nine
 runs on SKY130, six on SG13G2). The step prints a line when each run starts, with its grid, and
-when it ends, with its time and count:
+when it ends, with its time and count. Two lines of the two-core CI run of commit 7cbc10e:
 
 .. code-block:: text
 
    tables: sky130 nmos slow_hot: 5 lengths x 7 vsb x 20 vds x 82 vgs
-   tables: sky130 nmos slow_hot done in 136 s (3 of 9)
+   tables: sky130 nmos slow_hot done in 107 s (4 of 9)
 
 Sweep
 -----

@@ -5,7 +5,7 @@ from kutsizer.blocks import REGISTRY
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import SpiceError
 
-STEPS = ("tables", "size", "views", "layout", "proof")
+STEPS = ("tables", "size", "views", "layout", "proof", "matching")
 
 
 def step_tables(kit, args):
@@ -37,12 +37,18 @@ def step_proof(kit, args):
         raise proof.ProofError("the proof failed: " + "; ".join(result["failed"]))
 
 
+def step_matching(kit, args):
+    from kutsizer import matching
+    matching.run(kit)
+
+
 HANDLERS = {
     "tables": step_tables,
     "size": step_size,
     "views": step_views,
     "layout": step_layout,
     "proof": step_proof,
+    "matching": step_matching,
 }
 
 

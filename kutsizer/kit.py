@@ -10,6 +10,10 @@ class KitError(Exception):
     pass
 
 
+# ranges of the matching keys of a transistor; a value in V um or as a fraction falls below them
+MATCHING_KEYS = {"avt_mv_um": (0.5, 50.0), "abeta_pct_um": (0.0, 10.0), "vt_beta_correlation": (-1.0, 1.0)}
+
+
 def known_kits():
     return sorted(p.stem for p in KIT_DIR.glob("*.toml"))
 
@@ -96,13 +100,17 @@ class Kit:
             lines.append(f"osdi '{path}'")
         return lines
 
-    def library_lines(self, corner):
-        """.lib lines of a corner: the transistors by process, each passive by its own corner key"""
+    def library_lines(self, corner, mismatch=False):
+        """.lib lines of a corner: the transistors by process, each passive by its own corner key
+
+        With mismatch, the transistors come from the kit's section with local mismatch switched on.
+        """
         if isinstance(corner, str):
             corner = self.corner(corner)
-        sections = self.spice("sections")
+        sections = self.spice("mismatch_sections" if mismatch else "sections")
         if corner["process"] not in sections:
-            raise KitError(f"kit {self.name}: no .lib section for process {corner['process']}")
+            what = "mismatch section" if mismatch else ".lib section"
+            raise KitError(f"kit {self.name}: no {what} for process {corner['process']}")
         lines = [f'.lib "{self.path(self.spice("lib"))}" {sections[corner["process"]]}']
         for key, passive in self.data["spice"].get("passives", {}).items():
             level = corner.get(key, "typ")
@@ -116,6 +124,21 @@ class Kit:
             return self.data["devices"][kind]
         except KeyError:
             raise KitError(f"kit {self.name}: no device of kind {kind}") from None
+
+    def matching(self, kind):
+        """(A_VT in mV um, A_beta in % um, their correlation) of a pair of the kind's devices"""
+        device = self.device(kind)
+        values = []
+        for key, (low, high) in MATCHING_KEYS.items():
+            if key not in device:
+                raise KitError(f"kit {self.name}: device {kind} has no matching data ({key}); "
+                               f"run 'kutsizer matching --kit {self.name}' and enter its figures")
+            value = device[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise KitError(f"kit {self.name}: device {kind} {key} = {value!r} is not a number "
+                               f"from {low:g} to {high:g}")
+            values.append(float(value))
+        return tuple(values)
 
     def rule(self, name):
         try:

@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 
 import numpy as np
 import pytest
@@ -57,6 +58,38 @@ def test_helper_inputs_past_their_limits_fail(w_total, l, gm_id, passes):
 
 
 # matching data of the kits
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_every_transistor_of_the_kits_has_matching_data(name):
+    kit = load_kit(name)
+    for kind in kit_kinds(kit):
+        avt, abeta, correlation = kit.matching(kind)
+        assert avt > 0 and abeta >= 0 and -1 <= correlation <= 1
+
+
+
+# per-device vth0 sigma in V um of each kind's mismatch card
+CARDS = {
+    "sky130": ("sky130A/libs.tech/combined/continuous/models_global.spice", r"sw_mm_vth0_{model} = ([0-9.e+-]+)"),
+    "sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib",
+               r"sg13g2_{model}_delvto_mm *= *([0-9.e+-]+)"),
+}
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_avt_against_the_model_cards(name):
+    # a pair differs by sqrt(2) device sigmas; the SKY130 nfet scales its draw by 4 to 18 % at the
+    # fitted sizes, and the SG13G2 l draw adds to VT, so 10 % holds a slip of sqrt(2) or 2 out
+    kit = load_kit(name)
+    relative, pattern = CARDS[name]
+    text = kit.path(relative).read_text()
+    for kind in kit_kinds(kit):
+        model = kit.device(kind)["model"].removeprefix("sg13_")
+        found = re.search(pattern.format(model=model), text)
+        assert found, f"no mismatch card of {model} in {relative}"
+        card = math.sqrt(2) * float(found[1]) * 1e3
+        assert kit.matching(kind)[0] == pytest.approx(card, rel=0.10), kind
+
 
 @pytest.mark.parametrize("key", ["avt_mv_um", "abeta_pct_um", "vt_beta_correlation"])
 def test_missing_matching_data_fails_with_kit_and_device(key):

@@ -25,6 +25,7 @@ The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 | layout | `kutsizer layout --kit KIT` | `build/KIT/gds/CELL.gds` |
 | half-width copy | `make half-KIT` | `build/KIT/half_width/`, a copy sized and netlisted with the `half_input_width` fault patch |
 | proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth and half-width SNR against ngspice, ending PROOF PASS, PROOF OPEN (every miss listed in `signoff/pending`, exit 0) or PROOF FAIL (exit 1) |
+| matching | `kutsizer matching --kit KIT` | `build/KIT/matching/matching.{json,md}`: the Pelgrom coefficients of every transistor kind from ngspice mismatch runs at tt, checked on one more size. It takes about 100 s on SKY130 on one core and is not part of `make`, as the kit descriptions hold the committed figures |
 
 The size step reads `design/channel.toml` with the kit's own `[kits.KIT.SECTION]` values over the common ones. Every key is checked for its type and range when it is read, and a missing, unknown or bad one stops the step with the file, section and key named. The ranges and their reasons are kept in one table, `DESIGN_KEYS` of `kutsizer/design.py`. The size step removes `sizes.json` and `sizing.md` before it starts, so a failed sizing leaves none, and it records the design inputs in `sizes.json`. The views, layout and proof steps refuse sizes made from other inputs than the design file gives now and name the first key that differs.
 
@@ -43,6 +44,7 @@ The project needs these tools on PATH, as the machine image provides them: ngspi
 | `kutsizer/` | the package: kits, tables, generic sizing helpers, views, command line |
 | `kutsizer/design.py` | the keys of the design file with their types and ranges, and the reader that checks them |
 | `kutsizer/noise.py` | the small-signal noise and pulse model of the CSA and shaper |
+| `kutsizer/matching.py` | the mismatch measurement and the offset and mirror error helpers |
 | `kutsizer/benches.py` | the testbench writer (the noise bench) |
 | `kutsizer/proof.py` | the proof: the schematic channel in ngspice against the sizing report |
 | `kutsizer/blocks/` | one module a block (`csa.py`, `shaper.py`, `bias.py`, `channel.py`) with its ports, devices, sizing and layout groups, and the registry that the steps walk |
@@ -51,4 +53,4 @@ The project needs these tools on PATH, as the machine image provides them: ngspi
 | `design/channel.toml` | the design choices: detector, pulse, currents and densities |
 | `signoff/` | sign-off configurations, the locked limits and package model, the pending list |
 | `tests/` | unit tests, with the inputs written here in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the design review table and the reference documents: tables, CSA, noise sizing, shaper, bias, layout, testbenches and the proof |
+| `doc/` | the design review table and the reference documents: tables, device matching, CSA, noise sizing, shaper, bias, layout, testbenches and the proof |

@@ -16,8 +16,9 @@ from kutsizer.xschem import ViewError, read_netlist
 
 CORNER = "tt"
 
-# limits as fractions of the simulated figure
-LIMITS = {"gm": 0.05, "noise": 0.10, "bandwidth": 0.15, "half_width": 0.10}
+# limits as fractions of the simulated figure, or as shares of the noise power for the kinds in POINTS
+LIMITS = {"gm": 0.05, "noise": 0.10, "bandwidth": 0.15, "half_width": 0.10, "noise_share": 0.05}
+POINTS = {"noise_share"}
 
 # band and grid of the noise model
 GRID = f"dec {noise.POINTS_PER_DECADE} {noise.NOISE_LOW:g} {noise.NOISE_HIGH:g}"
@@ -28,6 +29,13 @@ DONE = "kutsizer proof done"
 FEEDBACK_CELL = "csa"
 FEEDBACK_DEVICES = ("RF", "CF")
 FEEDBACK_PORTS = ("in", "out", "avss")
+
+# ngspice's integrated noise of every generator, and how closely their powers must add up to onoise_total
+NOISE_SUMMARY = "proof_noise.txt"
+SUMMARY_TOLERANCE = 1e-3
+
+# the input device whose share of the output noise power is judged
+INPUT_DEVICE = ("csa", "MIN")
 
 
 class ProofError(ValueError):
@@ -177,6 +185,11 @@ def feedback_pair(netlist):
     return lines + [".ends"]
 
 
+def channel_quiet(kit, channel):
+    """the poly resistors of the channel that get their thermal noise from an explicit source"""
+    return benches.quiet_resistors(kit, channel, "xdut", {net: net for net in channel.port_names()})
+
+
 def channel_deck(kit, design, sizes, channel, netlist, nodes):
     """the schematic channel at tt: .op with the transistor nodes, .ac, .noise at shaper_out and one hit"""
     for port in ("in", "avdd", "avss", benches.PROBE):
@@ -189,7 +202,7 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
     lines += kit.library_lines(corner)
     lines += [f".include {netlist}", ""] + stimulus(kit, design, sizes, channel)
     lines.append("xdut " + " ".join(channel.port_names()) + f" {channel.name}")
-    quiet = benches.quiet_resistors(kit, channel, "xdut", {net: net for net in channel.port_names()})
+    quiet = channel_quiet(kit, channel)
     lines += benches.resistor_noise(kit, quiet)
 
     lines += ["", "* RF and CF alone, 1 V ac across them"] + feedback_pair(netlist) + [
@@ -216,7 +229,8 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
         "alter vfeedback_dc dc = v(in)",
         f"ac {GRID}",
         f"wrdata proof_ac.dat {csa_out} {probe} i(vfeedback_in)",
-        f"noise {probe} ihit {GRID}",
+        f"noise {probe} ihit {GRID} 1",
+        f"print all > {NOISE_SUMMARY}",
         "print onoise_total",
         f"tran 5p {RUN_NS:g}n",
         f"let amplitude = vecmax({probe}) - {probe}[0]",
@@ -351,6 +365,178 @@ def device_figures(folder, count):
     return found
 
 
+def noise_summary(path):
+    """(onoise_total in V, [(source, rms in V)]) of the integrated noise that ngspice printed
+
+    A source is a device or one of its generators, named as ngspice names it below onoise_total.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path.name} in {path.parent}")
+    totals, sources = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.strip().rpartition(" = ")
+        kind = name[:len("onoise_total")]
+        rest = name[len("onoise_total"):]
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or kind not in ("inoise_total", "onoise_total") or (rest and (rest[0] not in "._" or
+                                                                                   len(rest) < 2)):
+            raise ProofError(f"{path}: line {number} is no integrated noise figure: {line.strip()!r}")
+        if not math.isfinite(value) or value < 0:
+            raise ProofError(f"{path}: line {number} gives {name} as {text!r}, not a finite figure of at least 0")
+        if kind == "onoise_total":
+            if rest:
+                sources.append((rest[1:], value))
+            else:
+                totals.append(value)
+    if len(totals) != 1:
+        raise ProofError(f"{path} gives onoise_total {len(totals)} times, expected once")
+    if not totals[0] > 0:
+        raise ProofError(f"{path} gives no output noise (onoise_total = {totals[0]:g} V)")
+    if not sources:
+        raise ProofError(f"{path} gives no noise source: the noise run needs a points-per-summary argument")
+    return totals[0], sources
+
+
+def device_powers(total, sources, path="the noise summary"):
+    """device -> integrated output noise power (V^2), from the generators below each device
+
+    ngspice prints each device and then each of its generators as device_generator or
+    device.generator. The generators are added, not the device's own line, because ngspice 45 prints
+    a device line of some OSDI devices (sg13g2) well over the sum of its generators, while the
+    generators of every device add up to onoise_total.
+    """
+    names = {name for name, _ in sources}
+
+    def parent(name):
+        for cut in range(len(name) - 1, 0, -1):
+            if name[cut] in "._" and name[:cut] in names:
+                return name[:cut]
+        return None
+
+    parents = {name: parent(name) for name in names}
+    inner = set(parents.values())
+    powers = {}
+    for name, value in sources:
+        if name in inner:
+            continue
+        device = name
+        while parents[device] is not None:
+            device = parents[device]
+        powers[device] = powers.get(device, 0.0) + value ** 2
+
+    # a source left out or counted twice shows here
+    added = sum(powers.values())
+    if abs(added / total ** 2 - 1) > SUMMARY_TOLERANCE:
+        raise ProofError(f"{path}: the noise sources add up to {math.sqrt(added) * 1e3:.6g} mV rms, onoise_total "
+                         f"is {total * 1e3:.6g} mV, more than {SUMMARY_TOLERANCE:.1%} apart in power")
+    return powers
+
+
+def source_path(device, quiet):
+    """the lower-case instance path of a device in the noise summary, ending with its element
+
+    The explicit noise source of a poly resistor stands for that resistor.
+    """
+    replaced = {f"rq_{resistor.name}".lower(): resistor.path.lower() for resistor in quiet}
+    if device.lower() in replaced:
+        return tuple(replaced[device.lower()].split("."))
+    parts = device.lower().split(".")
+    return tuple(parts[1:]) if len(parts) > 1 else (parts[0],)
+
+
+def cell_device(cell, element):
+    """the device of a cell that a netlist element or instance name stands for, or None"""
+    for device in cell.devices:
+        if element in (device.name.lower(), "x" + device.name.lower()):
+            return device
+    return None
+
+
+def share_group(channel, path, device):
+    """the group of a noise source: the input device, the rest of its block by device kind, other blocks by
+    name, and the bench outside the channel as the rest"""
+    if path[0] != "xdut":
+        return "rest"
+    blocks = {member.name.lower(): member for member in channel.devices if isinstance(member, Instance)}
+    if len(path) < 3 or path[1] not in blocks:
+        raise ProofError(f"the noise summary names {device}, which lies in no block of the channel")
+    block = blocks[path[1]]
+    cell_name, input_name = INPUT_DEVICE
+    if block.cell_name != cell_name:
+        return block.cell_name
+    member = cell_device(block.cell, path[2])
+    if member is None:
+        raise ProofError(f"the noise summary names {device}, which the {cell_name} cell does not hold")
+    return predicted_group(block.cell, member.name)
+
+
+def predicted_group(cell, name):
+    """the group of a source of the input device's block, by its device name"""
+    if name == INPUT_DEVICE[1]:
+        return name
+    member = next((device for device in cell.devices if device.name == name), None)
+    if member is None:
+        return "rest"
+    if member.kind in POLARITY:
+        return f"other {cell.name} transistors"
+    return name if name == FEEDBACK_DEVICES[0] else "rest"
+
+
+def input_block(channel):
+    cell_name, _ = INPUT_DEVICE
+    for member in channel.devices:
+        if isinstance(member, Instance) and member.cell_name == cell_name:
+            return member
+    raise ProofError(f"the channel holds no {cell_name} block, whose input device's noise share the proof judges")
+
+
+def simulated_shares(path, channel, quiet):
+    """(share of the input device, {group: share}) of the output noise power in the noise summary"""
+    total, sources = noise_summary(path)
+    powers = device_powers(total, sources, path)
+    block = input_block(channel)
+    cell_name, input_name = INPUT_DEVICE
+    groups = {}
+    for device, power in powers.items():
+        group = share_group(channel, source_path(device, quiet), device)
+        groups[group] = groups.get(group, 0.0) + power
+    if groups.get(input_name, 0.0) <= 0:
+        raise ProofError(f"{path} gives no noise of {cell_name} {input_name} (xdut.{block.name.lower()}."
+                         f"x{input_name.lower()})")
+    added = sum(powers.values())
+    return groups[input_name] / added, {group: power / added for group, power in groups.items()}
+
+
+def predicted_shares(sizes, channel):
+    """(share of the input device, {group: share}) of the sizing's noise model at tt"""
+    cell_name, input_name = INPUT_DEVICE
+    try:
+        rows = sizes[cell_name]["noise"]["corners"]
+    except (KeyError, TypeError):
+        raise KitError(f"the sizes give no {cell_name} noise corners: run kutsizer size again") from None
+    row = next((row for row in rows if isinstance(row, dict) and row.get("corner") == CORNER), None)
+    shares = (row or {}).get("shares")
+    if not isinstance(shares, dict) or input_name not in shares:
+        raise KitError(f"the sizes give no {CORNER} noise share of {cell_name} {input_name}: run kutsizer size again")
+    block = input_block(channel)
+    others = {member.cell_name for member in channel.devices if isinstance(member, Instance)} - {cell_name}
+    groups = {}
+    for name, value in shares.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise KitError(f"the sizes give the {CORNER} noise share of {name} as {value!r}")
+        group = name if name in others else predicted_group(block.cell, name)
+        groups[group] = groups.get(group, 0.0) + float(value)
+    if abs(sum(groups.values()) - 1) > 1e-6:
+        raise KitError(f"the {CORNER} noise shares of the sizes add up to {sum(groups.values()):.6g}, not 1")
+    return float(shares[input_name]), groups
+
+
 # comparison
 
 def error(predicted, simulated):
@@ -360,6 +546,23 @@ def error(predicted, simulated):
     if not simulated > 0 or not math.isfinite(simulated):
         raise ProofError(f"a simulated figure of {simulated!r} cannot be compared")
     return predicted / simulated - 1
+
+
+def share_row(name, predicted, simulated):
+    """a row of two shares of the noise power, whose error is their difference"""
+    for which, value in (("predicted", predicted), ("simulated", simulated)):
+        if not (isinstance(value, (int, float)) and 0 <= value <= 1):
+            raise ProofError(f"a {which} share of {value!r} cannot be compared")
+    return {"name": name, "predicted": predicted, "simulated": simulated, "error": predicted - simulated}
+
+
+def off(kind, value):
+    """an error as the report gives it: in points for shares, in percent otherwise"""
+    return f"{100 * value:+.1f} points" if kind in POINTS else f"{value:+.1%}"
+
+
+def bound(kind, limit):
+    return f"{100 * limit:g} points" if kind in POINTS else f"{limit:.0%}"
 
 
 def worst(rows):
@@ -395,16 +598,16 @@ def verdicts(checks, listed):
     """
     lines, failed, opened = [], [], []
     for check in checks:
-        kind, off = check["kind"], f"{check['worst']} is {check['error']:+.1%} off"
+        kind = check["kind"]
+        error, limit = off(kind, check["error"]), bound(kind, check["limit"])
         if check["met"] and kind in listed:
             line, bucket = f"{kind}: met, but signoff/pending still lists it (remove the row)", failed
         elif not check["met"] and kind not in listed:
-            line, bucket = f"{kind}: FAILED, {off}, past {check['limit']:.0%}", failed
+            line, bucket = f"{kind}: FAILED, {check['worst']} is {error} off, past {limit}", failed
         elif not check["met"]:
-            line, bucket = f"{kind}: open (listed), {off}, past {check['limit']:.0%}", opened
+            line, bucket = f"{kind}: open (listed), {check['worst']} is {error} off, past {limit}", opened
         else:
-            line, bucket = (f"{kind}: met, worst {check['worst']} at {check['error']:+.1%} within "
-                            f"{check['limit']:.0%}"), None
+            line, bucket = f"{kind}: met, worst {check['worst']} at {error} within {limit}", None
         lines.append(line)
         if bucket is not None:
             bucket.append(line)
@@ -423,8 +626,9 @@ def verdict(failed, opened):
 
 # runs
 
-def simulate_channel(kit, design, sizes, channel, netlist, folder):
-    """the simulated figures of one channel netlist, with the node voltages of its transistors"""
+def simulate_channel(kit, design, sizes, channel, netlist, folder, shares=False):
+    """the simulated figures of one channel netlist, with the node voltages of its transistors, and the
+    noise shares by source group if asked"""
     devices = transistors(channel)
     nodes = sorted({node.lower() for _, _, pins in devices for node in pins.values()} | {benches.PROBE})
     text = run_ngspice(channel_deck(kit, design, sizes, channel, netlist, nodes), folder,
@@ -436,7 +640,11 @@ def simulate_channel(kit, design, sizes, channel, netlist, folder):
     voltages = node_voltages(Path(folder) / "proof_op.dat", nodes)
     check_operating_point(voltages, float(kit.corner(CORNER)["vdd"]), float(sizes["shaper"]["figures"]["vref"]),
                           voltages[benches.PROBE])
-    return {
+    found = {}
+    if shares:
+        found["input_share"], found["shares"] = simulated_shares(Path(folder) / NOISE_SUMMARY, channel,
+                                                                 channel_quiet(kit, channel))
+    return found | {
         "noise_mv": rms * 1e3, "amplitude_mv": amplitude * 1e3, "snr_4fc": amplitude / rms,
         "csa_f3db_mhz": noise.minus_3db(frequencies, np.abs(csa * feedback)) * 1e-6,
         "shaper_f3db_mhz": noise.minus_3db(frequencies, np.abs(shaper)) * 1e-6,
@@ -480,9 +688,11 @@ def run(kit, registry, half_width=None, pending=None):
     listed = pending_rows(kit, pending or kit.root / "signoff" / "pending")
     folder = build_dir(kit, "proof")
 
-    # the design
     channel = registry["channel"].cell(sizes)
-    simulated, devices = simulate_channel(kit, design, sizes, channel, netlist, folder / "channel")
+    input_share, share_groups = predicted_shares(sizes, channel)
+
+    # the design
+    simulated, devices = simulate_channel(kit, design, sizes, channel, netlist, folder / "channel", shares=True)
     rows, switches = gm_rows(kit, sizes, devices, simulated.pop("voltages"), folder / "devices")
     expected = predicted["design"]
     checks = [
@@ -491,7 +701,13 @@ def run(kit, registry, half_width=None, pending=None):
         judge("bandwidth", [figure_row("csa -3 dB (MHz)", expected["csa_f3db_mhz"], simulated["csa_f3db_mhz"]),
                             figure_row("shaper -3 dB (MHz)", expected["shaper_f3db_mhz"],
                                        simulated["shaper_f3db_mhz"])]),
+        judge("noise_share", [share_row(f"{' '.join(INPUT_DEVICE)} share of the noise power", input_share,
+                                        simulated["input_share"])]),
     ]
+    groups = list(share_groups) + [group for group in simulated["shares"] if group not in share_groups]
+    groups.sort(key=lambda group: group == "rest")
+    shares = [share_row(group, share_groups.get(group, 0.0), simulated["shares"].get(group, 0.0))
+              for group in groups]
     low = f"{noise.NOISE_LOW * 1e-3:g} kHz"
     unjudged = [figure_row("peak of a 4 fC hit (mV)", expected["amplitude_mv"], simulated["amplitude_mv"]),
                 figure_row("snr, 4 fC", expected["snr_4fc"], simulated["snr_4fc"]),
@@ -509,7 +725,8 @@ def run(kit, registry, half_width=None, pending=None):
                  figure_row("half-width peak (mV)", own["amplitude_mv"], half["amplitude_mv"])]
 
     lines, failed, opened = verdicts(checks, listed)
-    result = {"kit": kit.name, "corner": CORNER, "checks": checks, "unjudged": unjudged, "switches": switches,
+    result = {"kit": kit.name, "corner": CORNER, "checks": checks, "unjudged": unjudged, "shares": shares,
+              "switches": switches,
               "verdict": verdict(failed, opened), "verdicts": lines, "failed": failed, "open": opened}
     (folder / "proof.json").write_text(json.dumps(result, indent=1) + "\n")
     text = report(kit, result)
@@ -518,7 +735,7 @@ def run(kit, registry, half_width=None, pending=None):
     return result
 
 
-UNITS = {"gm": ("mS", 1e3)}
+UNITS = {"gm": ("mS", 1e3), "noise_share": ("%", 100.0)}
 
 
 def report(kit, result):
@@ -529,16 +746,24 @@ def report(kit, result):
              "alone in the same deck. The half-width copy is held against its own sizing.", ""]
     for check in result["checks"]:
         unit, scale = UNITS.get(check["kind"], ("", 1.0))
-        lines += [f"## {check['kind']} (limit {check['limit']:.0%})", "",
+        lines += [f"## {check['kind']} (limit {bound(check['kind'], check['limit'])})", "",
                   f"| figure | predicted{' (' + unit + ')' if unit else ''} | simulated | error |",
                   "|---|---|---|---|"]
         for row in check["rows"]:
             lines.append(f"| {row['name']} | {row['predicted'] * scale:.4g} | {row['simulated'] * scale:.4g} | "
-                         f"{row['error']:+.1%} |")
+                         f"{off(check['kind'], row['error'])} |")
         lines.append("")
     lines += ["## not judged", "", "| figure | predicted | simulated | error |", "|---|---|---|---|"]
     for row in result["unjudged"]:
         lines.append(f"| {row['name']} | {row['predicted']:.4g} | {row['simulated']:.4g} | {row['error']:+.1%} |")
+    if result.get("shares"):
+        lines += ["", "## noise shares by group, not judged", "",
+                  "Shares of the output noise power at the shaper output, the prediction from the sizing's noise "
+                  "model with its one-pole shaper, the simulation from ngspice's noise generators of each device.", "",
+                  "| group | predicted (%) | simulated (%) | difference |", "|---|---|---|---|"]
+        for row in result["shares"]:
+            lines.append(f"| {row['name']} | {100 * row['predicted']:.1f} | {100 * row['simulated']:.1f} | "
+                         f"{off('noise_share', row['error'])} |")
     if result["switches"]:
         lines += ["", "Switches, with no gm prediction: " + ", ".join(result["switches"]) + "."]
     lines += ["", "## verdict", ""] + [f"- {line}" for line in result["verdicts"]]

@@ -3,13 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from kutsizer import cli, noise, proof, tables
+from kutsizer import benches, cli, noise, proof, tables
 from kutsizer.circuit import Cell, Device, Instance, Port
 from kutsizer.kit import KitError, load_kit
 from kutsizer.sizing import junction
 from kutsizer.spice import SpiceError
 
-from conftest import project_copy
+from conftest import CASES, project_copy
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -591,3 +591,248 @@ def test_point_run_of_no_finger_fails(tmp_path):
     with pytest.raises(ValueError, match="at least one finger, not 0"):
         tables.simulate_points(load_kit("sky130"), "tt", "nmos", [{"l": 0.15, "vgs": 1, "vds": 1, "vsb": 0}],
                                tmp_path, fingers=0)
+
+
+# the input device's share of the noise power
+
+def share_channel():
+    """a channel of csa, shaper and bias blocks with the device names of the summary cases"""
+    mos = lambda name, kind: Device(name, kind, {"d": "out", "g": "in", "s": "avss", "b": "avss"}, w=4.0, l=0.15)
+    csa = Cell("csa", [Port("in"), Port("out"), Port("avss")],
+               [mos("MIN", "nmos"), mos("MCN", "nmos"), mos("MCP", "pmos"), mos("MSC", "pmos"), mos("MSB", "pmos"),
+                Device("RF", "res", {"p": "in", "m": "out", "b": "avss"}, w=0.35, l=5.0),
+                Device("CF", "mim", {"top": "in", "bottom": "out"}, w=16.0, l=16.0)])
+    shaper = Cell("shaper", [Port("in"), Port("out"), Port("avss")], [mos("M1", "pmos_lvt"), mos("M2", "pmos")])
+    bias = Cell("bias", [Port("avss")], [mos("MNN1", "nmos"), mos("MBP", "pmos")])
+    return Cell("channel", [Port("in"), Port("shaper_out", "output"), Port("avss")],
+                [Instance("xcsa", csa, {"in": "in", "out": "csa_out", "avss": "avss"}),
+                 Instance("xshaper", shaper, {"in": "csa_out", "out": "shaper_out", "avss": "avss"}),
+                 Instance("xbias", bias, {"avss": "avss"})])
+
+
+def rf_source():
+    device = Device("RF", "res", {"p": "in", "m": "out", "b": "avss"}, w=0.35, l=5.0)
+    return [benches.QuietResistor("xdut.xcsa.RF", "in", "csa_out", "avss", device, 1)]
+
+
+SUMMARY_CASES = {
+    "sky130": (rf_source, {"MIN": 0.36, "other csa transistors": 0.04, "RF": 0.09, "shaper": 0.49, "bias": 0.02,
+                           "rest": 0.0}),
+    "sg13g2": (list, {"MIN": 0.09, "RF": 0.16, "shaper": 0.72, "bias": 0.03, "rest": 0.0}),
+}
+
+
+@pytest.mark.parametrize("kit_name", sorted(SUMMARY_CASES))
+def test_noise_shares_of_the_summary_cases(kit_name):
+    """sky130: generators after a dot and the explicit RF source; sg13g2: a device line over its generators,
+    generator names with spaces and a repeated one"""
+    quiet, expected = SUMMARY_CASES[kit_name]
+    share, groups = proof.simulated_shares(CASES / f"noise_summary_{kit_name}.txt", share_channel(), quiet())
+    assert share == pytest.approx(expected["MIN"], abs=1e-6)
+    assert groups == pytest.approx(expected, abs=1e-6)
+
+
+def test_explicit_resistor_source_without_its_resistor_goes_to_the_rest():
+    share, groups = proof.simulated_shares(CASES / "noise_summary_sky130.txt", share_channel(), [])
+    assert share == pytest.approx(0.36, abs=1e-6) and groups["rest"] == pytest.approx(0.09, abs=1e-6)
+    assert groups["RF"] == 0
+
+
+def spoiled(tmp_path, name, change):
+    lines = (CASES / f"noise_summary_{name}.txt").read_text().splitlines()
+    path = tmp_path / "proof_noise.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("name", sorted(SUMMARY_CASES))
+def test_summary_without_the_input_device_fails(tmp_path, name):
+    # the total keeps to the sum of what is left, so only the missing device fails
+    lines = [line for line in (CASES / f"noise_summary_{name}.txt").read_text().splitlines() if ".xmin." not in line]
+    rest = 0.64 if name == "sky130" else 0.91
+    path = tmp_path / "proof_noise.txt"
+    path.write_text("\n".join(line if not line.startswith("onoise_total =") else
+                              f"onoise_total = {math.sqrt(rest) * 1e-3:.7e}" for line in lines) + "\n")
+    with pytest.raises(proof.ProofError, match="gives no noise of csa MIN \\(xdut.xcsa.xmin\\)"):
+        proof.simulated_shares(path, share_channel(), SUMMARY_CASES[name][0]())
+
+
+@pytest.mark.parametrize("scale, passes", [(1 / math.sqrt(1.0009), True), (1 / math.sqrt(1.0011), False),
+                                           (math.sqrt(1.0009), True), (math.sqrt(1.0011), False)])
+def test_sum_of_the_sources_against_onoise_total(tmp_path, scale, passes):
+    path = spoiled(tmp_path, "sky130", lambda lines: [f"onoise_total = {1e-3 * scale:.9e}"
+                                                      if line.startswith("onoise_total =") else line
+                                                      for line in lines])
+    if passes:
+        proof.simulated_shares(path, share_channel(), rf_source())
+    else:
+        with pytest.raises(proof.ProofError, match="the noise sources add up to 1 mV rms, onoise_total is"):
+            proof.simulated_shares(path, share_channel(), rf_source())
+
+
+def test_device_lines_in_place_of_their_generators_disagree():
+    """the sg13g2 case prints a shaper device line over its generators, as ngspice 45 does"""
+    total, sources = proof.noise_summary(CASES / "noise_summary_sg13g2.txt")
+    devices = [(name, value) for name, value in sources
+               if any(other.startswith(name + "_") for other, _ in sources)]
+    assert len(devices) == 6
+    with pytest.raises(proof.ProofError, match="add up to 1.20416 mV rms, onoise_total is 1 mV"):
+        proof.device_powers(total, devices)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("onoise_total_m.xdut.xcsa.xmin.m1_id = garbage", "gives onoise_total_m.xdut.xcsa.xmin.m1_id as 'garbage'"),
+    ("onoise_total_m.xdut.xcsa.xmin.m1_id = nan", "as 'nan', not a finite figure"),
+    ("onoise_total_m.xdut.xcsa.xmin.m1_id = -1e-5", "as '-1e-5'"),
+    ("onoise_totalm.xdut.xcsa.xmin.m1 = 1e-5", "line 31 is no integrated noise figure"),
+    ("onoise_total_ = 1e-5", "line 31 is no integrated noise figure"),
+    ("Reference value : 1.00000e+03", "line 31 is no integrated noise figure"),
+    ("v(shaper_out) = 0.6", "line 31 is no integrated noise figure"),
+    ("onoise_total = 1e-3", "gives onoise_total 2 times, expected once"),
+])
+def test_garbled_summary_fails(tmp_path, line, message):
+    path = spoiled(tmp_path, "sky130", lambda lines: lines + [line])
+    with pytest.raises(proof.ProofError, match=message):
+        proof.noise_summary(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("onoise_total =")], "onoise_total 0 times"),
+    (lambda lines: ["onoise_total = 0"], "no output noise"),
+    (lambda lines: ["onoise_total = 1e-3", "inoise_total = 1e-7"], "gives no noise source"),
+    (lambda lines: [], "onoise_total 0 times"),
+])
+def test_summary_without_its_figures_fails(tmp_path, change, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.noise_summary(spoiled(tmp_path, "sky130", change))
+
+
+def test_missing_summary_fails(tmp_path):
+    with pytest.raises(SpiceError, match="ngspice wrote no proof_noise.txt"):
+        proof.noise_summary(tmp_path / "proof_noise.txt")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".xcsa.xmsb.", ".xcsa.xmzz.", "names m.xdut.xcsa.xmzz.msky130_fd_pr__pfet_01v8, which the csa cell does not hold"),
+    (".xbias.xmnn1.", ".xdisc.xm1.", "names m.xdut.xdisc.xm1.msky130_fd_pr__nfet_01v8, which lies in no block"),
+    (".xbias.xmnn1.", ".xmnn1.", "names m.xdut.xmnn1.msky130_fd_pr__nfet_01v8, which lies in no block"),
+])
+def test_source_outside_the_known_devices_fails(tmp_path, old, new, message):
+    path = spoiled(tmp_path, "sky130", lambda lines: [line.replace(old, new) for line in lines])
+    with pytest.raises(proof.ProofError, match=message):
+        proof.simulated_shares(path, share_channel(), rf_source())
+
+
+def test_channel_without_the_input_block_fails():
+    channel = share_channel()
+    channel = Cell("channel", channel.ports, [member for member in channel.devices if member.name != "xcsa"])
+    with pytest.raises(proof.ProofError, match="holds no csa block"):
+        proof.input_block(channel)
+
+
+@pytest.mark.parametrize("points, met", [(4.9, True), (5.1, False)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_share_limit_in_points_in_both_orders(points, met, order):
+    simulated = 0.32
+    row = proof.share_row("MIN", simulated + order * points / 100, simulated)
+    check = proof.judge("noise_share", [row])
+    assert check["met"] is met and check["error"] == pytest.approx(order * points / 100)
+
+    # the limit is in points of the share, not relative to it: 5.1 points over 32 % is 16 % relative
+    lines, failed, _ = proof.verdicts([check], set())
+    word = "met" if met else "FAILED"
+    sign = "+" if order > 0 else "-"
+    assert lines[0].startswith(f"noise_share: {word}") and f"{sign}{points:.1f} points" in lines[0]
+    assert lines[0].endswith("5 points") and bool(failed) is not met
+
+
+@pytest.mark.parametrize("predicted, simulated", [(1.2, 0.3), (0.3, -0.1), (math.nan, 0.3), ("0.3", 0.3)])
+def test_share_out_of_range_fails(predicted, simulated):
+    with pytest.raises(proof.ProofError, match="share of .* cannot be compared"):
+        proof.share_row("MIN", predicted, simulated)
+
+
+def share_sizes(shares, corner="tt"):
+    return {"csa": {"noise": {"corners": [{"corner": "slow_hot", "shares": {"MIN": 0.9}},
+                                          {"corner": corner, "shares": shares}]}}}
+
+
+def test_predicted_shares_by_group():
+    shares = {"MIN": 0.35, "MCN": 0.01, "MCP": 0.0, "MSC": 0.01, "MSB": 0.04, "RF": 0.07, "leakage": 0.01,
+              "shaper": 0.51}
+    share, groups = proof.predicted_shares(share_sizes(shares), share_channel())
+    assert share == 0.35
+    assert groups == pytest.approx({"MIN": 0.35, "other csa transistors": 0.06, "RF": 0.07, "rest": 0.01,
+                                    "shaper": 0.51})
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"csa": {}}, "give no csa noise corners"),
+    (share_sizes({"MIN": 0.4, "shaper": 0.6}, corner="fast_cold"), "no tt noise share of csa MIN"),
+    (share_sizes({"RF": 0.4, "shaper": 0.6}), "no tt noise share of csa MIN"),
+    (share_sizes({"MIN": 0.4, "shaper": 0.5}), "add up to 0.9, not 1"),
+    (share_sizes({"MIN": 0.4, "shaper": None}), "share of shaper as None"),
+])
+def test_predicted_shares_without_their_inputs_fail(sizes, message):
+    with pytest.raises(KitError, match=message):
+        proof.predicted_shares(sizes, share_channel())
+
+
+def test_share_rows_in_the_report():
+    result = judged_result(set(), 0.05)
+    result["checks"].append(proof.judge("noise_share", [proof.share_row("csa MIN share", 0.3558, 0.3276)]))
+    result["shares"] = [proof.share_row("MIN", 0.3558, 0.3276), proof.share_row("bias", 0.0, 0.011)]
+    text = proof.report(load_kit("sky130"), result)
+    assert "## noise_share (limit 5 points)" in text
+    assert "| csa MIN share | 35.58 | 32.76 | +2.8 points |" in text
+    assert "| bias | 0.0 | 1.1 | -1.1 points |" in text
+
+
+# a stand-in channel whose input device and shaper are noisy resistors, against a hand calculation
+
+SHARE_RF, SHARE_CF, SHARE_GM, SHARE_CS = 2e3, 2.5e-12, 3e-3, 3.2e-12
+
+
+def share_netlist(path):
+    lines = [".subckt stand_in_device a b", "r1 a b 1k", ".ends",
+             ".subckt csa in out avss", "xmin in avss stand_in_device", f"rf out in {SHARE_RF:g} noisy=0",
+             f"cf in out {SHARE_CF:g}", "ebuf a avss in avss 1", "ra a b 1k noisy=0",
+             f"ca b avss {1 / (2 * math.pi * 1e3 * CSA_POLE):.6g}", "ecsa out avss b avss -2", ".ends",
+             ".subckt shaper in out vref avss", f"gsh avss c in avss {SHARE_GM:g}", "rs c avss 1k",
+             f"cs c avss {SHARE_CS:g}", "eout out vref c avss 1", ".ends",
+             ".subckt channel " + " ".join(PORTS), "xcsa in csa_out avss csa", "xshaper csa_out shaper_out vref avss shaper",
+             "rdummy avdd avss 1meg noisy=0", "ribias ibias avss 10k noisy=0", "rreset rst rstb 1meg noisy=0", ".ends", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_noise_share_against_hand_calculation(tmp_path):
+    kit = load_kit("sg13g2")
+    pins = {"d": "in", "g": "in", "s": "avss", "b": "avss"}
+    csa = Cell("csa", [Port("in"), Port("out"), Port("avss")],
+               [Device("MIN", "nmos", pins, w=4.0, l=0.15), Device("RF", "res", {"p": "in", "m": "out", "b": "avss"},
+                                                                  w=0.5, l=5.0)])
+    shaper = Cell("shaper", [Port("in"), Port("out"), Port("vref"), Port("avss")],
+                  [Device("RS", "res", {"p": "in", "m": "avss", "b": "avss"}, w=0.5, l=5.0)])
+    channel = Cell("channel", [Port(name, "output" if name == "shaper_out" else "inout") for name in PORTS],
+                   [Instance("xcsa", csa, {"in": "in", "out": "csa_out", "avss": "avss"}),
+                    Instance("xshaper", shaper, {"in": "csa_out", "out": "shaper_out", "vref": "vref",
+                                                 "avss": "avss"})])
+    found, devices = proof.simulate_channel(kit, {"detector": DETECTOR, "bias": {"ibias_ua": 10.0}},
+                                            {"shaper": {"figures": {"vref": 0.6}}}, channel,
+                                            share_netlist(tmp_path / "stand_in.spice"), tmp_path / "run", shares=True)
+    assert [name for name, _, _ in devices] == ["csa.MIN"]
+
+    # both 1 kOhm resistors at one temperature, so 4kT drops out
+    freqs = np.logspace(3, 10, 70001)
+    s = 2j * math.pi * freqs
+    cdet = DETECTOR["capacitance_pf"] * 1e-12
+    gain = 2 / (1 + 1j * freqs / CSA_POLE)
+    inner = 1 / (1 / 1e3 + s * cdet + (1 + gain) * (1 / SHARE_RF + s * SHARE_CF))
+    shaped = 1e3 / (1 + s * 1e3 * SHARE_CS)
+    input_power = np.trapezoid(np.abs(gain * inner * SHARE_GM * shaped) ** 2 / 1e3, freqs)
+    shaper_power = np.trapezoid(np.abs(shaped) ** 2 / 1e3, freqs)
+    expected = input_power / (input_power + shaper_power)
+    assert 0.6 < expected < 0.8
+    assert found["input_share"] == pytest.approx(expected, abs=0.001)
+    assert found["shares"] == pytest.approx({"MIN": expected, "shaper": 1 - expected}, abs=0.001)

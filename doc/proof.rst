@@ -3,8 +3,9 @@ Proof
 
 The proof holds the sizing's predictions against ngspice on the schematic netlist of ``channel``
 at tt. It compares the predicted gm of every sized transistor, the rms noise at ``shaper_out``,
-the -3 dB frequencies of the CSA and of the shaper, and the SNR of a 4 fC hit on the half-width
-copy with their simulated values. The predictions are the ``channel`` entry and the operating
+the -3 dB frequencies of the CSA and of the shaper, the share of the output noise power that comes
+from the input device ``MIN``, and the SNR of a 4 fC hit on the half-width copy with their
+simulated values. The predictions are the ``channel`` entry and the operating
 points of ``sizes.json`` (see Predictions). The half-width copy is held against its own sizing.
 
 .. list-table::
@@ -22,12 +23,16 @@ points of ``sizes.json`` (see Predictions). The half-width copy is held against 
    * - ``bandwidth``
      - -3 dB frequency of the CSA and of the shaper
      - 15 %
+   * - ``noise_share``
+     - share of ``csa`` ``MIN`` in the output noise power at ``shaper_out``
+     - 5 points
    * - ``half_width``
      - SNR of a 4 fC hit on the half-width copy
      - 10 %
 
-Each error is the predicted figure over the simulated one, less one. A kind is met when the worst
-error of its figures lies within its limit.
+Each error is the predicted figure over the simulated one, less one. The error of ``noise_share``
+is the predicted share less the simulated one, in percentage points, so a share of 35 % against
+32 % is 3 points off. A kind is met when the worst error of its figures lies within its limit.
 
 Verdict
 -------
@@ -73,7 +78,9 @@ the shaper's design value, ``rst`` low, ``rstb`` high and ``ibias`` from a curre
 5 pF detector, its leakage and one 4 fC hit sit on ``in``. On SKY130 each poly resistor gets a
 4kT/R current source beside it, as in the noise bench, because the kit's model gives it no noise.
 The bench runs ``.op``, ``.ac`` and ``.noise`` with a unit AC current on ``in``, and a transient
-of 60 ns for the peak. It keeps ngspice's default gmin stepping. With source stepping alone
+of 60 ns for the peak. The noise analysis has a points-per-summary argument of 1, so ngspice
+also integrates every noise generator of every device over the band, and the bench prints that
+summary to ``proof_noise.txt``. It keeps ngspice's default gmin stepping. With source stepping alone
 (``gminsteps=0``, as in the noise bench) the SKY130 schematic settles with the shaper's sources far
 below ``avss``. The proof fails when any transistor node lies more than 0.1 V past a rail, or when
 ``shaper_out`` lies more than 0.1 V from ``vref``.
@@ -96,6 +103,28 @@ therefore moves only the simulated reference, while the prediction keeps the siz
 a limit. The shaper bandwidth is the -3 dB frequency of ``shaper_out`` over ``csa_out``. Both are
 read with straight lines in log magnitude over log frequency between the grid points of 40 a
 decade.
+
+The noise share is read from ``proof_noise.txt``. ngspice prints each device there, followed by
+its generators (``.id`` and ``.1overf`` of a BSIM4 device, ``_idid``, ``_igig`` and ``_flicker`` of
+a PSP device, ``_thermal`` of a plain resistor). The power of a device is the sum of the squared
+integrals of its generators. The device's own line is not used, because ngspice 45 prints it well
+over the sum of its generators for some OSDI devices. In the SG13G2 run of the results below the
+device lines add up to 15.9 % more power than ``onoise_total`` (``xshaper.xm2`` reads 0.428 mV
+against 0.285 mV from its generators), while the generators add up to it within 0.0001 % on both
+kits. The generators of all devices must
+add up to the square of ``onoise_total`` within 0.1 %, or the proof fails. The explicit source
+``rq_PATH`` of a SKY130 poly resistor counts for that resistor.
+
+Each device is placed in a group by its instance path below ``xdut``. Within the ``csa`` instance
+the device named ``MIN`` is its own group, the other transistors form one group, ``RF`` is one, and
+every other ``csa`` device goes to the rest. The devices of every other block form one group named
+after the block, whatever their names, and everything outside the channel (the copy of ``RF`` and
+``CF``, the resistor replicas) goes to the rest. A device below ``xcsa`` that the ``csa`` cell does
+not hold, a device below ``xdut`` in no block, a line that is not ``NAME = VALUE`` under
+``inoise_total`` or ``onoise_total``, a value that is not a finite number of at least 0, a missing
+or repeated ``onoise_total``, a missing file and a ``MIN`` without noise end the proof with a message
+that names the file and the line or device. The group shares are reported beside the predicted ones
+without a limit.
 
 The half-width copy is built by ``make half-KIT``. It copies the package, the design file and the
 limits to ``build/KIT/half_width/``, applies ``tests/faults/half_input_width.patch`` there and runs
@@ -120,6 +149,14 @@ document). The noise and pulse pass the shaper as one pole with half the signal 
 mirror's pole. Every block gives each transistor's drain current and gm at tt from the table
 points that its sizing used. The gate capacitances count the part that comes once a device
 (``tables.capacitance``), and the drain junction goes by drains (``sizing.junction``).
+
+The predicted noise shares are not those of the ``channel`` entry. They are the tt shares of the
+noise sizing (``csa.noise.corners``), which pass the design's shaper gain and tau_s as one pole,
+without the mirror's pole, with 50 fF of wiring on the CSA output and the input noise of the
+shaper that was sized against the first pass of the search. ``MCN``, ``MCP``, ``MSC`` and ``MSB``
+form the other CSA transistors, the shaper's input noise is the shaper group, and the detector
+leakage goes to the rest. The model takes the bias lines as ideal, so the bias group has no
+predicted share. ngspice gives the leakage source no shot noise, which the model puts at 0.01 %.
 
 Results
 -------
@@ -215,6 +252,56 @@ puts the drawn shaper at 99.8 MHz against the 121.1 MHz of the estimate (shaper 
 ``make`` at commit bcc37c5). The
 noise search takes the time constant as the estimate gives it.
 
+Noise share
+~~~~~~~~~~~
+
+From ``kutsizer proof`` on both kits at commit 140e715, after ``make rebuild-KIT`` and
+``make half-KIT`` at commit df21d2a on the tables of the main build at commit df21d2a. Both kits
+ended ``PROOF PASS``, and the worst errors of the other kinds lie within 0.2 percentage points of
+those above. The proof took 33.5 s on SKY130 and 8.4 s on SG13G2, pinned to two cores.
+
+.. list-table:: Share of the output noise power at tt, in %, predicted / ngspice
+   :header-rows: 1
+
+   * - Group
+     - SKY130
+     - SG13G2
+   * - ``MIN`` (judged)
+     - 35.58 / 32.76
+     - 15.89 / 15.22
+   * - other CSA transistors
+     - 6.1 / 6.0
+     - 18.6 / 16.5
+   * - ``RF``
+     - 7.4 / 5.8
+     - 10.1 / 10.0
+   * - shaper
+     - 50.9 / 54.4
+     - 55.5 / 57.0
+   * - bias
+     - 0.0 / 1.1
+     - 0.0 / 1.3
+   * - rest
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+
+``MIN`` lies 2.8 points over ngspice on SKY130 and 0.7 points over it on SG13G2. The simulated
+shares were integrated a second time by hand from ngspice's noise spectra of every generator
+(``noise1`` of the same decks, written out as raw files), trapezoids in ln f on the 40-a-decade
+grid, which gave the same 32.76 % and 15.22 %.
+
+The one-pole shaper of the prediction does not explain the SKY130 gap. A hand run of the noise
+model at tt with the schematic's CSA load (no wiring), the sized shaper's own gain, time constant
+and input noise (1.544 ns on SKY130, 0.943 ns on SG13G2) puts ``MIN`` at 35.3 % (SKY130) and 15.2 %
+(SG13G2) with one pole, and at 36.8 % and 16.6 % with the mirror's pole as ``noise.figures`` takes
+it. The mirror's pole lets more of the CSA noise through, so it moves the prediction away from
+ngspice on SKY130. The simulated shaper takes 3.5 points more than predicted there and the bias
+block 1.1 points, which the model leaves out. No run has separated the rest of the gap.
+
+On SKY130 each poly resistor's model also gives its two end resistors (``rend1``, ``rend2``) thermal
+noise, while the explicit source carries 4kT/R of the whole resistance read from its replica, so the
+end resistances count twice. For ``RF`` that adds 0.6 % to its power (0.03 points).
+
 The half-width fault in sign-off
 --------------------------------
 
@@ -275,6 +362,17 @@ analytic pulse. The same stand-in with its ``RF`` 10 % over the ideal one, and n
 or ``CF`` at all, must give the CSA bandwidth of the hand calculation with that ``RF``. The device
 deck is held against the table's direct point run (``tables.simulate_points``) of the same device
 within 0.1 %.
+
+The noise share is held against a hand calculation on a stand-in channel whose ``csa`` holds
+a 1 kOhm resistor as ``MIN`` and whose shaper holds a 1 kOhm resistor behind a transconductance.
+The share that the proof reads from ngspice must lie within 0.1 points of the integral of the
+analytic densities (69.2 %). Two summary cases in ``tests/cases/`` give the SKY130 form (generators
+after a dot, the explicit ``RF`` source) and the SG13G2 form (a device line over its generators,
+generator names with spaces, a repeated generator name), each with shares known by hand. Their
+variants hold ``onoise_total`` just inside and just outside 0.1 % on both sides, leave ``MIN`` out,
+add a garbled, negative or non-finite line or a second ``onoise_total``, and name a device in no
+block and one that the ``csa`` cell does not hold. The limit of 5 points is taken at 4.9 and 5.1 points with
+the prediction above and below the simulation.
 
 The other tests take each limit just inside and just outside in both senses, the worst figure in
 both orders, the three verdict lines with the pending list and the exit status of

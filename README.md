@@ -24,7 +24,7 @@ The steps can be run alone, with KIT one of `sky130` and `sg13g2`:
 | views | `kutsizer views --kit KIT` | `build/KIT/views/CELL.{sch,sym,spice}`, `build/KIT/benches/noise.sp` |
 | layout | `kutsizer layout --kit KIT` | `build/KIT/gds/CELL.gds` |
 | half-width copy | `make half-KIT` | `build/KIT/half_width/`, a copy sized and netlisted with the `half_input_width` fault patch |
-| proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth and half-width SNR against ngspice, ending PROOF PASS, PROOF OPEN (every miss listed in `signoff/pending`, exit 0) or PROOF FAIL (exit 1) |
+| proof | `kutsizer proof --kit KIT` | `build/KIT/proof/proof.md` and `proof.json`: the predicted gm, noise, bandwidth, noise share of the input device and half-width SNR against ngspice, ending PROOF PASS, PROOF OPEN (every miss listed in `signoff/pending`, exit 0) or PROOF FAIL (exit 1) |
 
 The size step reads `design/channel.toml` with the kit's own `[kits.KIT.SECTION]` values over the common ones. Every key is checked for its type and range when it is read, and a missing, unknown or bad one stops the step with the file, section and key named. The ranges and their reasons are kept in one table, `DESIGN_KEYS` of `kutsizer/design.py`. The size step removes `sizes.json` and `sizing.md` before it starts, so a failed sizing leaves none, and it records the design inputs in `sizes.json`. The views, layout and proof steps refuse sizes made from other inputs than the design file gives now and name the first key that differs.
 

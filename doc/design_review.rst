@@ -130,12 +130,11 @@ because each one needs a block or bench that is not built. Each rule is written 
        bench ends after 714 ns, when only 7 % of the shift has appeared.
      - The rate bench starts from the settled 70 MHz baseline, or the shaper is coupled by DC.
        Step 5 of the sizing subtracts the shift from the headroom.
-     - partly built: the shaper is DC-coupled, with a replica of the CSA input branch as its
-       reference, in ``kutsizer/blocks/shaper.py``. In ``tests/test_shaper.py``,
-       ``test_sized_shaper_against_ngspice`` holds the baseline with the CSA driving the shaper
-       within 5 mV of ``vref`` and within 3 mV of the prediction at tt, and
-       ``test_replica_ratio_of_both_kits`` and ``test_replica_ratio_just_past_the_match`` hold the
-       replica's match to the CSA's current per input finger. The rate bench is not built yet
+     - partly built: the shaper is AC-coupled and a baseline holder takes the mean out of its
+       output, so the baseline sinks with the rate. The sizing report prints the settled shift of
+       a 70 MHz train of 4 fC hits per corner (``train_shift`` in the shaper's corners, checked
+       against the rate times Q R_F A by ``test_train_shift_by_hand`` in ``tests/test_shaper.py``).
+       The rate bench that starts from it is not built yet
        (``kutsizer:miss:review_baseline_shift``)
    * - 2
      - A channel that counts each ion twice passes every binding row, because surplus edges go to
@@ -163,3 +162,73 @@ because each one needs a block or bench that is not built. Each rule is written 
      - The benches take ``avdd`` and ``dvdd`` apart, and the crossings include both opposite
        extremes, run with the pair and rate benches.
      - not built yet: discriminator and benches (``kutsizer:miss:review_split_supplies``)
+
+Third review
+------------
+
+The third review worked its cases by hand from figures measured on the CSA, shaper and bias at
+commit bce2fb9, before the discriminator and the reset loop. Its findings T1 to T4 and the two
+measured faults are below, with the part of the design that answers each and its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - T1
+     - The DC-coupled shaper multiplies the CSA's DC mismatch and its own offset by its gain of
+       4.5: 30 mismatch samples spread ``shaper_out`` by 18.4 mV (SKY130) and 14.6 mV (SG13G2)
+       rms, against a window of 10 to 18 mV.
+     - high
+     - The shaper is AC-coupled, and a baseline holder returns its output to ``vref``, so every
+       offset ahead of it passes with a gain of at most 1. The holder's own offset is sized from
+       the kit's matching data, and its pair's drains are held alike.
+     - Shaper part built: ``test_sized_shaper_against_ngspice`` in ``tests/test_shaper.py`` holds
+       the baseline within 1 mV of ``vref`` and within 0.5 mV of the prediction at tt, the noise
+       bench prints ``baseline_mv`` at every corner in ``signoff run``, and the spread over 30
+       mismatch samples is recorded in the shaping amplifier document. The spread misses 1 mV on
+       both kits (``kutsizer:miss:shaper_offset``). The window rows wait for the discriminator
+       (``channel_KIT:spec:threshold_floor``).
+   * - T2
+     - A reset residue at a quarter of the threshold that decays with R_F C_F still holds
+       1.85 rms noise units when the next hit peaks 14.3 ns later.
+     - medium
+     - The residue must also be below half an rms noise unit one 70 MHz period after the reset,
+       and the window bench's hit follows a reset by one period.
+     - not built yet: reset loop, pair and window benches (``sky130:cell:reset_loop``,
+       ``channel_sky130:spec:two_pulse_6fc``)
+   * - T3
+     - A fixed 3.5 ns recovery fires on an ordinary 6 fC hit at slow_hot with the threshold at the
+       floor of the window.
+     - medium
+     - The recovery delay follows the longest predicted ``hit`` width of a 6 fC pulse with margin,
+       or is timed from the end of the first reset.
+     - not built yet: reset loop and pair bench (``sky130:cell:reset_loop``)
+   * - T4
+     - With 50 hits, 98 % allows one miss, so a fixed seed can record a poor channel as met.
+     - medium
+     - The sizing predicts the miss probability at the worst corner and the three-sigma offset and
+       holds it to 1.5 %. The rate bench runs 200 hits.
+     - not built yet: discriminator sizing and rate bench (``sky130:step:discriminator_sizing``,
+       ``channel_sky130:spec:efficiency_4fc_70mhz``)
+   * - noise lead
+     - The input device carried 32 % (SKY130) and 15 % (SG13G2) of the output noise, the shaper
+       about 55 %.
+     - measured
+     - The input device leads the noise and the shaper carries at most a quarter at every corner.
+       The noise search drops every choice that breaks this (limit ``budget``).
+     - Built: the search's budget limit (``test_budget_*`` in ``tests/test_search.py``), the shares
+       per corner in the sizing report, and the ``noise_share`` kind of ``kutsizer proof``, which
+       holds the input device's predicted share within 5 points of ngspice at tt.
+   * - half width
+     - Halving the input fingers doubles only the CSA transistors' noise power, so the copy keeps
+       about SNR / sqrt(1 + s) of the design's SNR, above the row's 10.
+     - measured
+     - Every attempt to catch the fault without weakening the design is recorded, and the fault
+       stays listed with its best figure.
+     - The half-width figures per corner beside SNR / sqrt(1 + s) in the noise sizing document;
+       ``channel_KIT:faults:half_input_width`` in ``signoff/pending``.

@@ -3,50 +3,80 @@ Shaping amplifier
 
 The shaper amplifies the CSA output by about 4.5 and band-limits it with one pole, set by a poly
 resistor and a MIM capacitor. The time constant is chosen by the noise search (2 ns on SKY130 and
-1.25 ns on SG13G2). The shaper is DC-coupled to the CSA, and its output rests at ``vref`` when no
-charge arrives.
+1.25 ns on SG13G2). The shaper is AC-coupled to the CSA, and a baseline holder returns its output to
+``vref``, so every DC offset ahead of the output (the CSA's output level, the pair's and the mirror's
+mismatch, the drift over the corners) reaches ``shaper_out`` with a gain of at most 1.
 
-The amplifier is a degenerated transconductor with a passive load. The PMOS pair ``M1`` and ``M2``
-has a tail source on each side (``MT1``, ``MT2``) and the degeneration resistor Rs between the two
-sources, so no DC current flows in Rs. ``in`` drives the gate of ``M1`` only, so the CSA's
-open-loop gain is not loaded. The NMOS mirror ``MM1`` and ``MM2`` turns the pair's output into a
-single-ended current on ``out``, where R2 in parallel with ``C2`` returns to ``vref``. When the CSA
-output rises, ``out`` rises. At low frequency the gain is
+The amplifier is a PMOS pair ``M1`` and ``M2`` on one tail ``MT`` with an NMOS mirror ``MM1`` and
+``MM2``. The mirror turns the pair's output into a single-ended current on ``out``, where the load
+``R2`` (``LOAD_UNITS`` poly units in parallel) and ``C2`` return to ``vref``. ``CC`` couples the CSA
+output onto the gate of ``M1`` (net ``g1``), and ``RB`` holds that gate at ``hb``. ``M2``'s gate is
+``ref``, which the holder drives. When the CSA output rises, ``out`` rises. In the pass band the gain
+is
 
 .. math::
 
-   A = \frac{2 g_m}{2 + (g_m + g_{mb} + g_{ds}) R_s} \, R_{out},
-   \qquad R_{out} = R_2 \parallel \frac{1}{g_{ds,MM2} + 2 g_{ds,M2} / \left(2 + (g_m + g_{mb} + g_{ds}) R_s\right)}
+   A = \frac{C_C}{C_C + C_{g1}} \, g_m R_{out}, \qquad R_{out} = R_2 \parallel
+   \frac{1}{g_{ds,MM2} + g_{ds,M2}}
 
-and the pole is R_out times the capacitance on ``out``. Half of the signal also passes the
-mirror's own pole at ``d1``, a few tenths of a nanosecond.
+and the pole is R_out times the capacitance on ``out``. Half of the signal also passes the mirror's
+own pole at ``d1``. The pair has no degeneration, because its resistor and the tails' noise behind
+it took a quarter of the shaper's noise power (see Noise below); the gain holds its range over the
+corners without it. The sizing takes the gain from the small-signal network of the shaper (every
+device with its table capacitances), which counts the mirror's losses. R2 is sized on the
+one-line formula first and then scaled by the ratio of the two.
 
-Rs and R2 are made of one resistor unit of the kit's poly resistor: R2 is two units in parallel
-and Rs sixteen, so their ratio is 8 at every corner. Both kits' poly resistors are too resistive
-for single devices of 1 to 2 kOhm. The MIM capacitor's bottom plate is on ``vref``.
+Baseline holder
+---------------
 
-The gate of ``M2`` is ``ref``, a net inside the cell. It is made by a replica of the CSA input
-branch: input fingers ``MRI`` of the CSA's input type and length, an NMOS cascode ``MRC`` of
-``MCN``'s type at ``vcn``, and PMOS source units ``MRS`` of the CSA's type at ``vbp``. The cascode's
-drain is tied to the input device's gate, so ``ref`` settles at the gate voltage that carries the
-CSA's current per input finger, which is the CSA's output DC level. The output baseline is therefore
-``vref`` plus the gain times the replica's error.
+The holder is a five-transistor transconductor on a few hundred nA. Its pair ``MH1`` (gate
+``out``) and ``MH2`` (gate ``vref``) share the tail ``MHT`` and their own n-well at ``hs``. The
+NMOS mirror ``MH3``, ``MH4`` returns ``MH1``'s current, and the difference charges ``CH`` on ``ref``.
+The loop is an integrator: ``out`` settles where the holder's pair is balanced, that is at ``vref``
+less the holder's own offset, and the shaper's response to the CSA becomes a high-pass at the loop's
+unity-gain frequency
+
+.. math::
+
+   f_{loop} = \frac{A_{g1} \, g_{m,MH}}{2 \pi C_H}
+
+where A_g1 is the gain from ``g1`` and g_m,MH the transconductance of one side of the holder's pair.
+``CH`` is sized for ``holder_loop_khz`` (500 kHz on SKY130, 1 MHz on SG13G2), ``RB`` for a coupling
+corner of ``coupling_khz`` (100 kHz) with ``CC`` plus the gate, and ``CC`` is ``coupling_ratio``
+(20) times the gate capacitance of ``M1``.
+
+A five-transistor transconductor has an offset of its own wherever its two drains sit apart. Here
+``MH2``'s drain is ``ref``, which the loop takes to ``g1`` plus the shaper's own input offset, so
+``g1`` is held at a copy of the mirror's gate: ``MHS`` feeds ``MHB`` at the mirror's current
+density, and ``RB`` ties ``g1`` to their node ``hb``. ``RB`` does not go to ``hd`` itself, because
+``hd`` carries the loop's signal, which ``RB`` would pass onto the pair's gate. Both drains of the
+holder's pair then sit within a few mV of each other, and the offset that remains is that of
+the shaper's own mismatch over the holder's intrinsic gain (under 0.5 mV at every corner).
+
+On SG13G2 the mirror's gate sits near 0.15 V in weak inversion, too low for the pair's gates, so
+the mirror is stacked (``holder_stack = 2``): ``MH5`` lifts ``hd`` by a second diode and ``MH6``
+cascodes ``MH4``, whose drain then sits at ``MH3``'s; ``MHC`` does the same for the copy.
+
+The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the
+baseline by the rate times the area of one pulse. With no reset the area is Q R_F A, and a 70 MHz
+train of 4 fC hits sinks the baseline by 44 mV (SKY130) and 40 mV (SG13G2) at tt, more than the
+4 fC peak. The sizing report prints this settled shift per corner (``train_shift``) for the
+discriminator's headroom to subtract. The reset loop shortens the pulse and the shift with it.
 
 Pair per kit
 ------------
 
-The pair is PMOS on both kits. The plan's NMOS pair on SKY130 has no room for its tail: the CSA
-output sits near 0.75 V, which is the gate voltage of the CSA's own ``nfet_01v8`` input, and a pair
-of that device at gm/ID 18 and L = 1 um needs 0.64 V (tt) to 0.70 V (fast_cold) of gate voltage,
-which leaves 0.11 V and 0.05 V for the tail. A pair of ``nfet_01v8_lvt`` at L = 0.5 um leaves
-0.15 V and 0.10 V, and a ``pfet_01v8`` pair would need a source above the supply. SKY130 therefore
-uses ``pfet_01v8_lvt`` (kind ``pmos_lvt``), whose source sits about 0.56 V above its gate and
-leaves 0.31 V for the tail at slow_hot. SG13G2 uses ``sg13_lv_pmos`` as planned. The choice is ``pair_kind`` in
-``[shaper]`` and ``[kits.sky130.shaper]`` of ``design/channel.toml``.
+Both kits use the standard PMOS for the pair. With the pair's gates at the holder's copy of the
+mirror gate (0.39 V on SKY130, 0.41 V on SG13G2 at tt), the standard pfet of SKY130 lifts the
+common source to about 1.4 V, clear of the mirror's gate at ``d1``, where the low-threshold pfet of
+the earlier DC-coupled shaper left too little. The holder's pair is ``holder_kind``: the
+low-threshold pfet on SKY130, whose tables reach the holder's current density of about 1 nA/um
+(the standard pfet's gm/ID branch ends near 48 nA/um), and the standard pmos on SG13G2, at one
+finger a side, because the SG13G2 branches end near 20 nA/um.
 
-The tails are PMOS units of 2.5 uA each at the gate net ``vbt``, which the sizing lists as a bias
-need. They are not the CSA's source units at ``vbp``, because those need 0.22 V (SG13G2) and 0.33 V
-(SKY130) of drain voltage, more than the pair leaves at slow_hot on SG13G2.
+The mirror runs in strong inversion (gm/ID 5 on SKY130, 6 on SG13G2), because its noise current,
+referred through the pair's gm, was the largest part of the shaper's noise. ``vref`` is 0.6 V on
+SKY130 and 0.48 V on SG13G2, which leaves ``MM2`` its saturation at every corner.
 
 Ports
 -----
@@ -59,76 +89,77 @@ Ports
      - Function
    * - ``in``
      - input
-     - CSA output (channel net ``csa_out``), a gate only
+     - CSA output (channel net ``csa_out``), the bottom plate of ``CC``
    * - ``vref``
      - input
-     - output baseline, and the return of R2 and ``C2``
+     - output baseline, the return of R2 and ``C2``, and the holder's reference
    * - ``out``
      - output
      - shaper output (channel net ``shaper_out``, a port of ``channel``)
-   * - ``vbp``
-     - input
-     - gate of the replica's source units, the CSA's ``vbp``
    * - ``vbt``
      - input
      - gate of the tail units, from the bias block
-   * - ``vcn``
+   * - ``vbh``
      - input
-     - gate of the replica's cascode, the CSA's ``vcn``
+     - gate of the holder's tail and of the copy's feed, from the bias block
    * - ``avdd``, ``avss``
      - supply
      - analog supply and ground
 
-The bias need is given in ``sizes["shaper"]["bias_needs"]``: net ``vbt``, kind ``pmos``, length
-0.5 um, finger width 4 um and 2.5 uA per finger (a quarter of ``ibias``).
+The bias needs are given in ``sizes["shaper"]["bias_needs"]``: net ``vbt`` (pmos, 0.5 um, 2.5 uA a
+finger) and net ``vbh`` (pmos, 1 um, 0.3125 uA a finger, a sixteenth of the bias block's pmos
+unit).
 
 Sizing
 ------
 
 ``kutsizer size`` sizes the shaper after the CSA, from the CSA's sizes and the gm/ID tables.
 
-1. Replica. The smallest number of input fingers, at least ``replica_fingers_min`` (4), whose
-   nearest whole number of source units lies within 2 % of the CSA's source units per input
-   finger: 7 fingers and 5 units on SKY130 (47 units over 66 fingers), 4 fingers and 4 units on
-   SG13G2 (67 over 67). The cascode gets the finger count that gives it ``MCN``'s current per
-   finger.
-2. Pair and mirror. The pair current is the tail units times 2.5 uA (28 units, 70 uA). The pair's
-   finger count follows from its gm/ID, the mirror's from its own gm/ID at L = 1 um.
-3. R2 and Rs. R2 is solved from the gain at tt with the drain conductances on ``out`` and with
-   Rs at an eighth of it, and the unit length is rounded to the kit's step.
-4. ``C2``. The time constant over R_out, less the drain capacitance from the tables and the
-   wiring on ``out`` of the drawn cell (see Wiring on out below). The time constant is the one
-   that the noise search chose (``tau_s_ns`` in the CSA's noise record). The search's first pass
-   sizes the shaper at ``[shaper] tau_ns`` (2 ns), because the CSA sizes hold no time constant
-   yet.
-5. Corners. At every corner the tail and source unit currents are held, each unit at its own
-   drain voltage against a diode-connected unit, and the passives take the kit's corner figures
-   (see Passives at the corners below).
-   The sizing predicts the gain, the time constant and the corner frequency, the replica's error
-   ``ref`` less the CSA output (each device at its own current and drain voltage), the
-   baseline, the current, the saturation margins and the white input noise.
+1. Holder. The pair, the mirror and the tail take their finger counts from the design file. The
+   tail carries the bias need's unit per finger, and the mirror's gate follows from the tables at
+   half of it. The copy ``MHB`` carries one feed finger's current at the mirror's density.
+2. Pair and mirror. The pair current is half of the tail units times 2.5 uA (72 units, 90 uA a side
+   on SG13G2; 64 units, 80 uA on SKY130). The pair's finger count follows from its gm/ID with its
+   gates at the copy's node, the mirror's from its own gm/ID at L = 1 um.
+3. ``CC``, ``RB``, R2 and ``CH`` as described above, then ``C2`` from the time constant that the
+   noise search chose, less the drain capacitance and the wiring on ``out`` of the drawn cell (see
+   Wiring on out below). The search's first pass sizes the shaper at ``[shaper] tau_ns`` (2 ns).
+4. Corners. At every corner the tail, holder and unit currents are held, each device at its own
+   drain voltage, and the passives take the kit's corner figures (see Passives at the corners
+   below). The sizing predicts the gain from the network, the time constant, the loop and coupling
+   corners, the baseline, its spread under mismatch, the train shift, the current, the saturation
+   margins and the input noise. The CSA's load is the input capacitance of the network with ``in``
+   left open at 10 MHz, which counts the mirror's multiplication of ``M1``'s gate-drain capacitance.
 
-The baseline prediction adds the replica's error times the gain, an input offset from the pair's
-two drain voltages and an error current of the mirror. The latter two vanish when ``vref`` equals
-the mirror's gate voltage ``d1``, so ``vref`` is set there at tt (0.79 V on SKY130, 0.42 V on
-SG13G2), and the mirror runs at the gm/ID where ``d1`` moves least over the corners (9 and 10).
-
-The white input noise adds the pair, Rs, the tails, the mirror, R2 and the replica. A noise current
-at ``out`` is referred to the input through the transconductance, one at a tail through the share
-that crosses Rs, and ``ref`` carries the replica's noise directly. The thermal noise of Rs and R2 is
-counted as 4kT/R at the corner's temperature. The channel block hands this density, per corner,
-to the CSA's second noise search.
-
-The replica has at least four input fingers, because its noise reaches the pair's reference input
-unfiltered. With the least finger count that meets the 2 % match, SG13G2 would take one finger and
-one unit, and the replica's part would be 12.3 nV/√Hz at tt, the largest of the shaper, for a total
-of 16.4 against 12.5 nV/√Hz with four fingers (a hand run of ``shaper.size`` at commit d024824 on
-the sizes of its CI run). SKY130 needs seven fingers for the match and is not changed by the
-rule.
-
-The step stops with a message when the design gain lies outside 4 to 5, when a predicted gain at
+The step stops with a message when the design gain lies outside 4 to 5, when the network gain at
 any corner lies outside that range, when any margin is at or below zero, when no R2 reaches the
-gain, or when the resistor unit is shorter than two segments of the kit's least length.
+gain, or when a resistor is shorter than two segments of the kit's least length.
+
+Baseline and its spread
+-----------------------
+
+The baseline is ``out`` less ``vref`` with no hit. The prediction is the shaper's own input offset
+(the drain voltages of both halves of the pair and of the mirror, from the tables) times the
+holder's drain conductance over its transconductance. The spread under mismatch is the holder's
+input offset from the kit's matching data (``kutsizer matching``, see the matching document): the
+pair's offset and the mirror's current error over the pair's gm/ID, added in quadrature. The
+shaper's own mismatch reaches the output only through the same ratio and is left out.
+
+The holder runs at the top of the tables' weak-inversion branch, so its area, and with it its
+offset, is bound by the current that ``CH`` can integrate: a tenfold area needs a tenfold current
+or a tenfold lower density, and ``CH`` grows with the transconductance. At the chosen sizes the
+predicted spread is above the 1 mV that the issue asks for (see the table below and
+``kutsizer:miss:shaper_offset``).
+
+Noise
+-----
+
+The input noise is referred to the CSA output through the network's transconductance and the
+coupling share. Its parts are the pair, the mirror and R2 (white), and two parts that fall with
+frequency: the holder's output current into ``CH``, and the thermal noise of ``RB`` with the copy's
+noise through the coupling pole. The latter two are counted from the loop's corner up, as the white
+density that gives the same power through the shaper's pole. The tail's noise is common to both
+halves and leaves out.
 
 Wiring on out
 -------------

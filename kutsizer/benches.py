@@ -269,8 +269,9 @@ def noise_deck(kit, design, channel, vref, segments):
 
     # gmin stepping can land the operating point in a second, unphysical solution with the csa input
     # below avss and nodes above the supply (seen on an intermediate extracted sky130 channel at
-    # fast_cold). Source stepping ramps the supplies as a power-up does and finds the working point.
-    lines += ["", ".options gminsteps=0"]
+    # fast_cold), and so can the first plain iteration (seen on a sky130 mismatch sample). Source
+    # stepping alone ramps the supplies as a power-up does and finds the working point.
+    lines += ["", ".options noopiter gminsteps=0"]
     lines += [
         "",
         ".control",
@@ -281,6 +282,8 @@ def noise_deck(kit, design, channel, vref, segments):
         "print op_ok",
         f"let idd_ma = -1000 * (i(vavdd) + i(vdvdd)) + {ibias_ma:.6g}",
         "print idd_ma",
+        f"let baseline_mv = 1000 * ({probe} - v(vref_chip))",
+        "print baseline_mv",
         "noise " + probe + " ihit dec 40 1k 10g",
         "tran 5p 60n",
         f"let amplitude = vecmax({probe}) - {probe}[0]",

@@ -136,18 +136,18 @@ def check_value(rule, value, kit, section):
 
 # bounds from the kit
 
-def table_length(end, kind=None):
-    """the shortest or longest table length of a device kind, or of the section's pair_kind"""
+def table_length(end, kind=None, key="pair_kind"):
+    """the shortest or longest table length of a device kind, or of the kind that the section's key names"""
     def bound(kit, section):
-        chosen = kind or section["pair_kind"]
+        chosen = kind or section[key]
         lengths = [float(length) for length in kit.device(chosen)["lengths"]]
         limit = min(lengths) if end == "shortest" else max(lengths)
         return limit, f"the {end} {chosen} length of the {kit.name} tables"
     return bound
 
 
-def length(kind=None):
-    return number(at_least(table_length("shortest", kind)), at_most(table_length("longest", kind)))
+def length(kind=None, key="pair_kind"):
+    return number(at_least(table_length("shortest", kind, key)), at_most(table_length("longest", kind, key)))
 
 
 def least_table_vds(kit, section):
@@ -218,6 +218,7 @@ DESIGN_KEYS = {
         "wiring_ff": number(at_least(0.0)),
         "charge_loss_max": number(above(0.0), below(1.0, SHARE)),
         "peaking_max_ns": number(above(0.0), at_most(10.0, TWO_PULSE)),
+        "shaper_share_max": number(above(0.0), below(1.0, SHARE)),
         "input_currents_ma": grid(number(above(0.0), at_most(2.0, SUPPLY_ROW))),
         "input_gm_ids": grid(GM_ID),
         "input_lengths": grid(length("nmos")),
@@ -239,8 +240,17 @@ DESIGN_KEYS = {
         "tail_length": length("pmos"),
         "mirror_length": length("nmos"),
         "mirror_gm_id": GM_ID,
-        "replica_match": number(above(0.0), below(1.0, SHARE)),
-        "replica_fingers_min": whole(at_least(1)),
+        "holder_kind": text(pmos_kinds),
+        "holder_length": length(key="holder_kind"),
+        "holder_stack": whole(at_least(1), at_most(2, "one diode or a diode with a cascoded output")),
+        "holder_fingers": whole(at_least(1)),
+        "holder_mirror_fingers": whole(at_least(1)),
+        "holder_tail_fingers": whole(at_least(1)),
+        "holder_unit_ua": number(above(0.0)),
+        "holder_loop_khz": number(above(0.0), at_most(2000.0, "the loop must lie far below the shaped pulse")),
+        "coupling_ratio": number(at_least(2.0, "cc must carry most of the signal onto the pair's gate")),
+        "coupling_khz": number(above(0.0), at_most(2000.0, "the coupling corner must lie far below the shaped "
+                                                          "pulse")),
     },
     "review": {key: text() for key in ("rate_start", "efficiency_edges", "pair_edges", "counter_read",
                                        "sg13g2_isolation", "split_supplies")},

@@ -253,6 +253,18 @@ def minus_3db(freqs, magnitude):
     return float(math.exp(math.log(freqs[k - 1]) + t * math.log(freqs[k] / freqs[k - 1])))
 
 
+def upper_3db(freqs, magnitude):
+    """the first frequency above a band-pass response's largest value at which it falls 3 dB under it"""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if freqs.ndim != 1 or len(freqs) < 2 or magnitude.shape != freqs.shape:
+        raise ValueError("the response does not match its frequency grid")
+    top = int(np.argmax(magnitude))
+    if top == len(freqs) - 1:
+        raise ValueError(f"the response still rises at {freqs[-1]:.3g} Hz")
+    return minus_3db(freqs[top:], magnitude[top:])
+
+
 def csa_bandwidth(network, cf, rf, input="in", output="out", freqs=None):
     """-3 dB frequency of the csa's transimpedance over that of an ideal RF parallel to CF"""
     freqs = log_grid() if freqs is None else np.asarray(freqs, dtype=float)

@@ -214,12 +214,13 @@ def channel_deck(kit, design, sizes, channel, netlist, nodes):
     ]
     probe, csa_out = f"v({benches.PROBE})", "v(xdut.csa_out)"
 
-    # source stepping alone (gminsteps=0) lands the sky130 schematic in a state with the shaper's
-    # sources hundreds of volts below avss, so the default gmin stepping is kept and the result checked.
+    # The operating point comes from source stepping alone, which ramps the supplies as a power-up
+    # does; gmin stepping and a plain first iteration can land a channel in a false state.
     # The poly models take r from their node voltages, so the copy of RF and CF is moved to the dc
     # voltage of in before the ac run. A low-pass from in would do the same, but its farad capacitor
     # stalls the sg13g2 transient.
     lines += [
+        ".options noopiter gminsteps=0",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
@@ -647,7 +648,7 @@ def simulate_channel(kit, design, sizes, channel, netlist, folder, shares=False)
     return found | {
         "noise_mv": rms * 1e3, "amplitude_mv": amplitude * 1e3, "snr_4fc": amplitude / rms,
         "csa_f3db_mhz": noise.minus_3db(frequencies, np.abs(csa * feedback)) * 1e-6,
-        "shaper_f3db_mhz": noise.minus_3db(frequencies, np.abs(shaper)) * 1e-6,
+        "shaper_f3db_mhz": noise.upper_3db(frequencies, np.abs(shaper)) * 1e-6,
         "rf_kohm": rf_kohm, "cf_ff": cf_ff,
         "voltages": voltages,
     }, devices

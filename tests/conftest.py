@@ -21,7 +21,7 @@ def case_sizes(kit_name):
     """
     sizes = {"kit": kit_name, "design": sizing.read_design(load_kit(kit_name, root=ROOT))}
     for path in sorted(CASES.glob(f"*_sizes_{kit_name}.json")):
-        sizes.update(json.loads(path.read_text()))
+        sizes.update({key: value for key, value in json.loads(path.read_text()).items() if key != "note"})
     return sizes
 
 

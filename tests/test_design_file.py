@@ -75,7 +75,8 @@ def test_kit_values_override_common_ones(tmp_path):
     sky130 = sizing.read_design(project_copy(tmp_path / "sky130", "sky130"))
     sg13g2 = sizing.read_design(project_copy(tmp_path / "sg13g2", "sg13g2"))
     assert (sky130["csa"]["input_length"], sg13g2["csa"]["input_length"]) == (0.15, 0.25)
-    assert (sky130["shaper"]["pair_kind"], sg13g2["shaper"]["pair_kind"]) == ("pmos_lvt", "pmos")
+    assert (sky130["shaper"]["holder_kind"], sg13g2["shaper"]["holder_kind"]) == ("pmos_lvt", "pmos")
+    assert (sky130["shaper"]["vref"], sg13g2["shaper"]["vref"]) == (0.6, 0.48)
     assert (sky130["noise"]["tau_s_ns"], sg13g2["noise"]["tau_s_ns"]) == ([2.0, 2.5, 3.0], [1.25, 1.5, 2.0, 2.5, 3.0])
     assert "kits" not in sky130
 
@@ -157,11 +158,19 @@ def test_value_just_past_a_range_end_fails(tmp_path, section, key, value, messag
 
 def test_pair_length_follows_the_pair_kind(tmp_path):
     # the sky130 low-threshold pfet has no table under 0.35 um, the plain pfet has one at 0.15 um
-    kit = written(tmp_path, lambda data: data["kits"]["sky130"]["shaper"].update(pair_length=0.34))
+    kit = written(tmp_path, lambda data: data["kits"]["sky130"]["shaper"].update(pair_length=0.34,
+                                                                              pair_kind="pmos_lvt"))
     refused(kit, r"\[kits.sky130.shaper\] pair_length = 0.34 must be at least 0.35 \(the shortest pmos_lvt length")
-    kit = written(tmp_path / "plain", lambda data: data["kits"]["sky130"]["shaper"].update(pair_length=0.34,
-                                                                                        pair_kind="pmos"))
+    kit = written(tmp_path / "plain", lambda data: data["kits"]["sky130"]["shaper"].update(pair_length=0.34))
     assert sizing.read_design(kit)["shaper"]["pair_length"] == 0.34
+
+
+def test_holder_length_follows_the_holder_kind(tmp_path):
+    kit = written(tmp_path, lambda data: data["kits"]["sky130"]["shaper"].update(holder_length=0.34))
+    refused(kit, r"\[kits.sky130.shaper\] holder_length = 0.34 must be at least 0.35 \(the shortest pmos_lvt")
+    kit = written(tmp_path / "plain", lambda data: data["kits"]["sky130"]["shaper"].update(holder_length=0.34,
+                                                                                        holder_kind="pmos"))
+    assert sizing.read_design(kit)["shaper"]["holder_length"] == 0.34
 
 
 def just_past(bound, kit, section):
@@ -331,8 +340,8 @@ def test_changed_override_is_named_by_its_section(tmp_path):
     kit = project_copy(tmp_path)
     (build_dir(kit) / "sizes.json").write_text(json.dumps(case_sizes(kit.name)))
     file = tmp_path / "design" / "channel.toml"
-    file.write_text(file.read_text().replace("vref = 0.79", "vref = 0.8", 1))
-    with pytest.raises(KitError, match=r"made with \[shaper\] vref = 0.79, the design file now gives 0.8"):
+    file.write_text(file.read_text().replace("vref = 0.6", "vref = 0.61", 1))
+    with pytest.raises(KitError, match=r"made with \[shaper\] vref = 0.6, the design file now gives 0.61"):
         sizing.read_sizes(kit)
 
 

@@ -237,8 +237,9 @@ def test_grids_are_fine_enough(sized_kit, sized):
 
 
 def small_search(kit, sized):
-    """the design with only the search's choice and one longer shaper time constant as candidates"""
-    design = sizing.read_design(kit)
+    """the design with only the search's choice and one longer shaper time constant as candidates, with
+    the shaper's own noise and load, as the search's second pass has them"""
+    design = csa.joined(sizing.read_design(kit), sized["csa"]["noise"])
     choice = sized["csa"]["noise"]["choice"]
     design["noise"] = {**design["noise"], "input_currents_ma": [choice["input_current_ma"]],
                        "input_gm_ids": [choice["input_gm_id"]], "input_lengths": [choice["input_length"]],

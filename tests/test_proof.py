@@ -42,6 +42,29 @@ def test_garbled_response_fails(spoil, message):
         noise.minus_3db(*spoil(freqs, 1 / np.abs(1 + 1j * freqs / 1e8)))
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_upper_corner_of_a_band_pass_against_hand_calculation(order):
+    # a high-pass at 100 kHz and a low-pass at 37.3 MHz: the upper corner lies within 1 % of the
+    # low-pass alone; the corners given in either order must not swap the edge that is read
+    freqs = noise.log_grid()
+    low, high = (1e5, 37.3e6)[::order]
+    low, high = min(low, high), max(low, high)
+    magnitude = np.abs(1j * freqs / low / (1 + 1j * freqs / low) / (1 + 1j * freqs / high))
+    assert noise.upper_3db(freqs, magnitude) == pytest.approx(high, rel=1e-2)
+
+
+def test_band_pass_that_still_rises_fails():
+    freqs = noise.log_grid()
+    with pytest.raises(ValueError, match="still rises"):
+        noise.upper_3db(freqs, freqs / freqs[-1])
+
+
+def test_garbled_band_pass_fails():
+    freqs = noise.log_grid()
+    with pytest.raises(ValueError, match="does not match its frequency grid"):
+        noise.upper_3db(freqs, np.ones(3))
+
+
 def test_csa_bandwidth_against_hand_calculation():
     """in carries an exact RF parallel to CF, and out follows it through one more pole"""
     rf, cf, gm, load, pole = 20e3, 1e-12, 1e-3, 1e3, 150e6

@@ -274,3 +274,40 @@ def test_size_step_prints_the_summary(monkeypatch, capsys, sized):
     assert cli.main(["size", "--kit", sized["kit"]]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed == channel.summary(sized)
+
+
+# the noise budget
+
+def budget_row(corner, input_share, shaper_share, other=0.1):
+    rest = (1 - input_share - shaper_share - other) / 2
+    return {"corner": corner, "shares": {"MIN": input_share, "shaper": shaper_share, "RF": other, "MSB": rest,
+                                         "MSC": rest}}
+
+
+@pytest.mark.parametrize("shaper_share, passes", [(0.249, True), (0.251, False)])
+def test_budget_shaper_share_just_past(shaper_share, passes):
+    margin, corner = csa.budget_margin([budget_row("tt", 0.5, shaper_share)], 0.25)
+    assert (margin >= 0) == passes and corner == "tt"
+
+
+@pytest.mark.parametrize("input_share, passes", [(0.241, True), (0.239, False)])
+def test_budget_input_device_must_lead(input_share, passes):
+    # the shaper takes 0.24 and the input device must carry more
+    margin, _ = csa.budget_margin([budget_row("tt", input_share, 0.24, other=0.2)], 0.25)
+    assert (margin >= 0) == passes
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_takes_the_worst_corner_in_both_orders(order):
+    rows = [budget_row("slow_hot", 0.5, 0.24), budget_row("fast_cold", 0.5, 0.20)][::order]
+    margin, corner = csa.budget_margin(rows, 0.25)
+    assert corner == "slow_hot" and margin == pytest.approx(0.01)
+
+
+def test_budget_without_the_input_device_fails():
+    row = budget_row("tt", 0.5, 0.2)
+    del row["shares"]["MIN"]
+    with pytest.raises(ValueError, match="the noise shares at tt lack the input device or the shaper"):
+        csa.budget_margin([row], 0.25)
+    with pytest.raises(ValueError, match="no corner"):
+        csa.budget_margin([], 0.25)

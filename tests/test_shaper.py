@@ -23,11 +23,14 @@ SPICE_RESISTOR_NOISE = {"sky130": False, "sg13g2": True}
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_record_matches_its_cell(kit_name):
     block = REGISTRY["shaper"]
-    cell = block.cell(case_sizes(kit_name))
+    sizes = case_sizes(kit_name)
+    cell = block.cell(sizes)
+    stack = 2 if "MH5" in sizes["shaper"]["devices"] else 1
     assert [(port.name, port.direction) for port in cell.ports] == block.ports
-    assert [device.name for device in cell.devices] == [name for name, _, _ in block.devices]
-    grouped = [name for group in block.groups for name in group["devices"]]
-    assert sorted(grouped) == sorted(device.name for device in cell.devices)
+    assert [device.name for device in cell.devices] == [name for name, _, _ in shaper.shaper_members(stack)]
+    names = {device.name for device in cell.devices}
+    grouped = [name for group in block.groups for name in group["devices"] if name in names]
+    assert sorted(grouped) == sorted(names)
     assert "ref" not in cell.port_names() and "ref" in cell.nets()
 
 
@@ -43,8 +46,8 @@ def test_missing_shaper_sizes_fail():
 
 def test_sizes_without_a_device_fail():
     sizes = case_sizes("sg13g2")
-    del sizes["shaper"]["devices"]["MRC"]
-    with pytest.raises(KitError, match="the sizes give no MRC for the shaper"):
+    del sizes["shaper"]["devices"]["MH4"]
+    with pytest.raises(KitError, match="the sizes give no MH4 for the shaper"):
         shaper.shaper_cell(sizes)
 
 
@@ -58,30 +61,25 @@ def test_pair_of_the_wrong_polarity_fails():
 # hand calculations
 
 def test_load_for_gain_by_hand():
-    # 1 mS, no body effect and no drain conductance: r2 = 2 * 4.5 / (2 mS - 4.5 * 1 mS / 8)
-    r2 = shaper.load_for_gain(4.5, 1e-3, 1e-3, 0.0, 8)
-    assert r2 == pytest.approx(9 / 1.4375e-3, rel=1e-9)
-    assert 2 * 1e-3 / (2 + 1e-3 * r2 / 8) * r2 == pytest.approx(4.5, rel=1e-9)
+    # 1 mS and no drain conductance: r2 = 4.5 / 1 mS
+    assert shaper.load_for_gain(4.5, 1e-3, 0.0) == pytest.approx(4500.0, rel=1e-12)
 
 
 def test_load_for_gain_with_drain_conductance_by_hand():
     conductance = 20e-6
-    r2 = shaper.load_for_gain(4.5, 1e-3, 1.2e-3, conductance, 8)
-    r_out = r2 / (1 + r2 * conductance)
-    assert 2 * 1e-3 / (2 + 1.2e-3 * r2 / 8) * r_out == pytest.approx(4.5, rel=1e-9)
-    assert r2 > shaper.load_for_gain(4.5, 1e-3, 1.2e-3, 0.0, 8)
+    r2 = shaper.load_for_gain(4.5, 1e-3, conductance)
+    assert 1e-3 * r2 / (1 + r2 * conductance) == pytest.approx(4.5, rel=1e-12)
+    assert r2 > shaper.load_for_gain(4.5, 1e-3, 0.0)
 
 
-def test_gain_out_of_reach_fails():
-    with pytest.raises(ValueError, match="no load resistance gives a gain of 4.5 with rs at 1/2 of it"):
-        shaper.load_for_gain(4.5, 1e-3, 1e-3, 0.0, 2)
-    with pytest.raises(ValueError, match=r"and 300\.0 uS on out"):
-        shaper.load_for_gain(4.5, 1e-3, 1e-3, 300e-6, 8)
-
-
-def test_output_conductance_by_hand():
-    # 10 uS of M2 through a source network of 2 + 1 mS * 1 kOhm, twice, beside 5 uS of the mirror
-    assert shaper.output_conductance(5e-6, 10e-6, 1e-3, 1e3) == pytest.approx(5e-6 + 20e-6 / 3, rel=1e-12)
+@pytest.mark.parametrize("conductance, passes", [(221e-6, True), (223e-6, False)])
+def test_gain_just_out_of_reach_fails(conductance, passes):
+    # 4.5 * 222.2 uS takes the whole 1 mS
+    if passes:
+        assert shaper.load_for_gain(4.5, 1e-3, conductance) > 0
+    else:
+        with pytest.raises(ValueError, match=r"no load resistance gives a gain of 4.5 with 1.000 mS and 223.0 uS"):
+            shaper.load_for_gain(4.5, 1e-3, conductance)
 
 
 def test_corner_frequency_of_one_pole():
@@ -94,23 +92,47 @@ def test_mirror_pole_lowers_the_corner_frequency(order):
     assert min(frequencies) == shaper.corner_frequency(2e-9, 0.3e-9) < 1 / (2 * math.pi * 2e-9)
 
 
-def test_replica_ratio_of_both_kits():
-    assert shaper.replica_ratio(23, 34, 0.02) == (2, 3)
-    assert shaper.replica_ratio(45, 70, 0.02) == (7, 11)
+def test_white_equivalent_of_a_falling_density_by_hand():
+    # S0 (f0/f)^2 from f1 up through a pole of tau: with 2 pi f tau << 1 over most of the power the
+    # integral is S0 f0^2 / f1, and 4 tau times that is the white density of equal power
+    tau, floor = 1e-9, 1e5
+    found = shaper.white_equivalent(lambda f: 1e-16 * (1e6 / f) ** 2, tau, floor)
+    assert found == pytest.approx(4 * tau * 1e-16 * 1e12 / floor, rel=0.02)
 
 
-def test_replica_ratio_just_past_the_match():
-    # one finger and one unit lie 1.96 % from 51 units over 50 fingers
-    assert shaper.replica_ratio(50, 51, 0.0197) == (1, 1)
-    assert shaper.replica_ratio(50, 51, 0.0195)[0] > 1
+def test_white_equivalent_falls_with_its_floor():
+    density = (lambda f: 1e-16 * (1e6 / f) ** 2)
+    assert shaper.white_equivalent(density, 2e-9, 2e5) < shaper.white_equivalent(density, 2e-9, 1e5)
 
 
-def test_replica_takes_its_least_size():
-    # 1 finger and 1 unit would match 51 units over 50 fingers; the least size asks for 4 and 4
-    assert shaper.replica_ratio(50, 51, 0.0197, least=4) == (4, 4)
-    assert shaper.replica_ratio(50, 51, 0.0197, least=3) == (3, 3)
-    # a csa with fewer fingers than the least size is copied whole
-    assert shaper.replica_ratio(2, 3, 0.02, least=4) == (2, 3)
+def test_train_shift_by_hand(sized_kit, sized):
+    # the holder's loop takes the mean out, so 70 MHz of hits sink out by the rate times Q RF gain
+    entry = next(row for row in sized["shaper"]["corners"] if row["corner"] == "tt")
+    rf = sized["csa"]["figures"]["rf_kohm"] * 1e3
+    charge = float(sizing.read_design(sized_kit)["detector"]["hit_fc"]) * 1e-15
+    assert entry["train_shift"] == pytest.approx(-70e6 * charge * rf * entry["gain"], rel=1e-9)
+
+
+def test_holder_stack_of_three_fails():
+    with pytest.raises(KitError, match="the holder stack is 1 or 2 diodes, not 3"):
+        shaper.shaper_members(3)
+
+
+def test_stacked_holder_cascodes_its_output():
+    pins = {name: terminals for name, _, terminals in shaper.shaper_members(2)}
+    assert pins["MH4"]["d"] == pins["MH6"]["s"] == "hn" and pins["MH6"]["d"] == "ref"
+    assert pins["MH3"]["g"] == pins["MH4"]["g"] == "hm" and pins["MH5"]["d"] == pins["MH6"]["g"] == "hd"
+    assert pins["RB"]["m"] == "hb" and "MHC" in pins
+
+
+def test_single_resistor_by_hand():
+    kit = load_kit("sky130")
+    res = kit.device("res")
+    length, segments, ohm = shaper.single_resistor(kit, 1e6)
+    assert length == pytest.approx(round(1e6 / res["ohm_per_um"] / 0.05) * 0.05)
+    assert segments == 2 * math.ceil(length / res["max_segment"]) and ohm == pytest.approx(res["ohm_per_um"] * length)
+    with pytest.raises(ValueError, match="too short"):
+        shaper.single_resistor(kit, 7000.0)
 
 
 # limits of the sizing
@@ -153,8 +175,8 @@ def test_shaper_without_a_sized_csa_fails():
 
 def test_csa_sizes_without_corners_fail(sized_kit, sized):
     broken = copy.deepcopy(sized["csa"])
-    del broken["corners"][1]["bias"]["vcn"]
-    with pytest.raises(KitError, match="the csa sizes lack bias/vcn"):
+    del broken["corners"][1]["v_in"]
+    with pytest.raises(KitError, match="the csa sizes lack v_in"):
         shaper.csa_facts(broken)
 
 
@@ -187,23 +209,27 @@ def subcircuit(kit, cell):
 def bench(kit, sized):
     """the csa feeds one shaper for the baseline, and a source at the csa's dc level feeds a copy"""
     typical = next(room for room in sized["csa"]["corners"] if room["corner"] == "tt")
-    need = sized["shaper"]["bias_needs"][0]
-    diode = Device("MB", need["kind"], {"d": "vbt", "g": "vbt", "s": "vdd", "b": "vdd"}, w=need["w"], l=need["l"])
     bias = typical["bias"]
     lines = ["* sized shaper at tt", f".temp {kit.corner('tt')['temp']}"] + kit.library_lines("tt")
     lines += subcircuit(kit, csa.csa_cell(sized)) + subcircuit(kit, shaper.shaper_cell(sized))
+    for need in sized["shaper"]["bias_needs"]:
+        net = need["net"]
+        diode = Device(f"MB{net}", need["kind"], {"d": net, "g": net, "s": "vdd", "b": "vdd"}, w=need["w"],
+                       l=need["l"])
+        lines += [f"xmb{net} {net} {net} vdd vdd {kit.device(need['kind'])['model']} "
+                  + " ".join(f"{key}={value:.9g}" for key, value in views.sizes(kit, diode, "netlist").items()),
+                  f"ib{net} {net} 0 {need['unit_current']}", f"c{net} {net} 0 1u"]
     lines += [
         f"vdd vdd 0 {typical['vdd']}", f"vbp vbp 0 {bias['vbp']}", f"vcp vcp 0 {bias['vcp']}",
         f"vcn vcn 0 {bias['vcn']}", f"vref vref 0 {sized['shaper']['figures']['vref']}",
-        f"xmb vbt vbt vdd vdd {kit.device(need['kind'])['model']} "
-        + " ".join(f"{key}={value:.9g}" for key, value in views.sizes(kit, diode, "netlist").items()),
-        f"ib vbt 0 {need['unit_current']}", "cbt vbt 0 1u",
         "xc det csa_out vbp vcp vcn 0 vdd vdd 0 csa", "cdet det 0 5p",
-        "xs csa_out vref out vbp vbt vcn vdd 0 shaper",
-        f"vin in2 0 dc {typical['v_in']} ac 1", "xs2 in2 vref out2 vbp vbt vcn vdd 0 shaper",
+        "xs csa_out vref out vbt vbh vdd 0 shaper",
+        f"vin in2 0 dc {typical['v_in']} ac 1", "xs2 in2 vref out2 vbt vbh vdd 0 shaper",
+        ".options noopiter gminsteps=0",
         ".control", "op", "let baseline = v(out) - v(vref)", "print baseline",
-        "ac dec 40 1e5 1e10", "meas ac gain find vm(out2) at=1e5", "let half = gain / sqrt(2)",
-        "meas ac corner when vm(out2)=half fall=1",
+        "ac dec 40 1e5 1e10", "meas ac gain find vm(out2) at=1e7", "meas ac most max vm(out2)",
+        "let half = gain / sqrt(2)",
+        "meas ac corner when vm(out2)=half fall=last",
         "noise v(out2) vin lin 1 2e8 2e8 1", "setplot noise1", "print inoise_spectrum",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -228,19 +254,24 @@ def test_sized_shaper_against_ngspice(sized_kit, sized, tmp_path):
     listed = f"shaper_f3db_{sized_kit.name}" in listed_misses("shaper_f3db_")
     assert missed == listed, (f"the -3 dB frequency is {error:+.1%} off the prediction, and signoff/pending "
                               f"{'lists' if listed else 'does not list'} kutsizer:miss:shaper_f3db_{sized_kit.name}")
-    # the small-signal network holds ref on the replica alone, and so counts the feedback through
-    # M2's gate-drain capacitance that the one-pole estimate leaves out
+    # the small-signal network counts the feedback through M2's gate-drain capacitance that the
+    # one-pole estimate leaves out
     network = sized["shaper"]["figures"]["schematic_network_f3db_mhz"] * 1e6
     FIGURES.append(f"shaper -3 dB {sized_kit.name} tt: network {network * 1e-6:.1f} MHz, one pole "
                    f"{schematic * 1e-6:.1f} MHz, ngspice {measured(text, 'corner') * 1e-6:.1f} MHz")
     assert network == pytest.approx(measured(text, "corner"), rel=0.15)
     assert sized["shaper"]["figures"]["network_gain"] == pytest.approx(measured(text, "gain"), rel=0.03)
 
-    baseline = measured(text, "baseline")
-    assert abs(baseline) < 5e-3 and baseline == pytest.approx(typical["baseline"], abs=3e-3)
+    # the holder's mirror pole near the loop's corner lifts the response a little below the band
+    assert measured(text, "most") < 1.1 * measured(text, "gain")
 
+    # the holder returns out to vref, less its own offset
+    baseline = measured(text, "baseline")
+    assert abs(baseline) < 1e-3 and baseline == pytest.approx(typical["baseline"], abs=0.5e-3)
+
+    # the holder's and rb's parts fall with frequency and are gone at 200 MHz
     parts = typical["noise_parts"]
-    shares = [key for key in parts if SPICE_RESISTOR_NOISE[sized_kit.name] or key not in ("rs", "r2")]
+    shares = [key for key in ("pair", "mirror", "r2") if SPICE_RESISTOR_NOISE[sized_kit.name] or key != "r2"]
     noise = measured(text, "inoise_spectrum")
     assert noise == pytest.approx(math.sqrt(sum(parts[key] for key in shares)), rel=0.10)
 
@@ -272,7 +303,7 @@ def test_neighbouring_resistors_keep_their_covers_apart(kit_name):
     kit = load_kit(kit_name)
     canvas = Canvas(kit)
     top = canvas.layout.create_cell("t")
-    group = {"name": "r", "devices": ["RS0", "RS1", "RS2"], "rings": []}
+    group = {"name": "r", "devices": ["RL0", "RL1", "RL2"], "rings": []}
     build_row(canvas, top, shaper.shaper_cell(case_sizes(kit_name)), [group])
     roles = [role for role in list(kit["resistor"]["cover"]) + ["salicide_block"] if canvas.has(role)]
     space = round(kit.rule("res_cover_space") / canvas.layout.dbu)

@@ -317,6 +317,27 @@ def predict(kit, design, first, rooms, feedback, tau, parts=False):
     return rows
 
 
+def budget_margin(rows, shaper_most):
+    """(least margin, its corner) of the noise budget over the corners
+
+    At each corner the input device must carry more of the output noise power than any other source,
+    the shaper taken whole, and the shaper at most shaper_most of it. The margin is the smaller of the
+    input device's lead and the shaper's room, as a fraction of the power.
+    """
+    if not rows:
+        raise ValueError("no corner to judge the noise budget at")
+    least = None
+    for row in rows:
+        shares = row.get("shares")
+        if not shares or "MIN" not in shares or "shaper" not in shares:
+            raise ValueError(f"the noise shares at {row.get('corner')} lack the input device or the shaper")
+        others = [value for name, value in shares.items() if name != "MIN"]
+        margin = min(shares["MIN"] - max(others), shaper_most - shares["shaper"])
+        if least is None or margin < least[0]:
+            least = (margin, row["corner"])
+    return least
+
+
 def worst_snr(rows):
     if not rows:
         raise ValueError("no corner to judge the snr at")
@@ -474,8 +495,13 @@ def shaper_options(kit, design, rooms, steps, tally):
             if slowest and min(slowest) > peaking_max and not tally.improves("peaking", current, min(slowest)):
                 break
             response = noise.csa_response(stage, pulse)
+            # the budget is judged only on the shaper's own noise, which the first pass does not hold
+            judged = "shaper_noise" in design["noise"]
+            density = shaper_density(kit, design, room["corner"])
             for tau, rows in found.items():
                 rows.append(corner_row(kit, design, room["corner"], response, loss, tau))
+                if judged:
+                    rows[-1]["shares"] = noise.shares(response, tau, shaper_gain(design), density)
         for tau, rows in found.items():
             slowest = max(rows, key=lambda row: row["peaking_ns"])
             if slowest["peaking_ns"] > peaking_max:
@@ -491,7 +517,8 @@ DROPS = {"tables": "choices that leave the tables",
          "feedback": "cf steps without output swing",
          "charge_loss": "cf steps past the charge loss limit",
          "peaking": "time constants past the peaking time",
-         "snr": "cf steps and time constants below the snr target"}
+         "snr": "cf steps and time constants below the snr target",
+         "budget": "cf steps and time constants whose noise the input device does not lead"}
 LOWER_BETTER = ("charge_loss", "peaking")
 
 
@@ -538,7 +565,7 @@ def bound(design, limit):
     """the figure of the design that a limit holds a choice to"""
     spec = design["noise"]
     return {"headroom": 0.0, "feedback": 0.0, "charge_loss": float(spec["charge_loss_max"]),
-            "peaking": float(spec["peaking_max_ns"]), "snr": snr_target(design)}.get(limit)
+            "peaking": float(spec["peaking_max_ns"]), "snr": snr_target(design), "budget": 0.0}.get(limit)
 
 
 def told(mark, design):
@@ -549,7 +576,9 @@ def told(mark, design):
             "feedback": lambda: f"the output swing, {figure * 1e3:.0f} mV against {limit:.0f} mV",
             "charge_loss": lambda: f"the charge loss, {figure:.3f} against {limit:.3f}",
             "peaking": lambda: f"the peaking time, {figure:.2f} ns against {limit:.2f} ns",
-            "snr": lambda: f"the snr, {figure:.2f} against {limit:.2f}"}[mark["limit"]]()
+            "snr": lambda: f"the snr, {figure:.2f} against {limit:.2f}",
+            "budget": lambda: f"the noise budget, a margin of {figure * 100:.1f} points against {limit:.0f}"}[
+        mark["limit"]]()
     return f"{said} at {mark['current_ma']:.3f} mA ({mark['where']})"
 
 
@@ -642,6 +671,12 @@ def search(kit, design):
             if low["snr_4fc"] < target:
                 tally.drop("snr", grid, low["snr_4fc"], low["corner"])
                 continue
+            # the first pass sizes the shaper on a stand-in for its noise, so only the second judges the budget
+            if "shaper_noise" in trial["noise"]:
+                margin, corner = budget_margin(rows, float(trial["noise"]["shaper_share_max"]))
+                if margin < 0:
+                    tally.drop("budget", grid, margin, corner)
+                    continue
             count[2] += 1
             if best is None or low["snr_4fc"] > worst_snr(best["rows"])["snr_4fc"]:
                 best = {"design": trial, "first": first, "rooms": rooms, "feedback": feedback, "tau": tau,

@@ -4,7 +4,16 @@ KUTSIZER := $(PYTHON) -m kutsizer
 REBUILD := $(addprefix rebuild-,$(KITS))
 HALF := $(addprefix half-,$(KITS))
 
-.PHONY: all check test proof signoff pending clean $(KITS) $(REBUILD) $(HALF)
+# detector capacitances (pF) of make range, and the one of each kit that make check sizes and proves
+RANGE_PF := 2 5 10
+RANGE := $(foreach kit,$(KITS),$(addprefix range-$(kit)-,$(RANGE_PF)))
+RANGE_CHECK := range-sky130-2 range-sg13g2-8
+range_kit = $(word 1,$(subst -, ,$(1)))
+range_pf = $(word 2,$(subst -, ,$(1)))
+range_items = $(foreach copy,$(1:range-%=%),$(call range_kit,$(copy)):$(call range_pf,$(copy)):build/range/$(copy))
+
+.PHONY: all check test proof signoff pending clean range range-check $(KITS) $(REBUILD) $(HALF) \
+	$(sort $(RANGE) $(RANGE_CHECK))
 
 all: $(KITS)
 
@@ -28,6 +37,24 @@ $(HALF): half-%:
 	ln -s ../../../tables build/$*/half_width/build/$*/tables
 	cd build/$*/half_width && $(KUTSIZER) size --kit $*
 	cd build/$*/half_width && $(KUTSIZER) views --kit $*
+
+# a copy at another detector capacitance on the main build's tables: sized, netlisted, its own
+# half-width copy and the proof. A failed size step leaves its message in size.log for the table.
+# PYTHON must be an absolute path or on PATH, because the steps run inside the copy.
+$(sort $(RANGE) $(RANGE_CHECK)): range-%:
+	$(PYTHON) -m kutsizer.detector_range copy --kit $(call range_kit,$*) --pf $(call range_pf,$*) build/range/$*
+	cd build/range/$* && if $(KUTSIZER) size --kit $(call range_kit,$*) > size.log 2>&1; then \
+		$(KUTSIZER) views --kit $(call range_kit,$*) > views.log 2>&1 || { cat views.log; exit 1; }; \
+		$(MAKE) --no-print-directory half-$(call range_kit,$*) PYTHON=$(PYTHON) > half.log 2>&1 || { cat half.log; exit 1; }; \
+		$(KUTSIZER) proof --kit $(call range_kit,$*) > proof.log 2>&1; grep -h '^PROOF \|^kutsizer ' proof.log; \
+	else grep -h '^kutsizer ' size.log; fi
+
+# outside make check: the table of every kit and capacitance of RANGE_PF in the noise sizing document
+range: $(RANGE)
+	$(PYTHON) -m kutsizer.detector_range table --doc doc/noise.rst --command "make range" $(call range_items,$(RANGE))
+
+range-check: $(RANGE_CHECK)
+	$(PYTHON) -m kutsizer.detector_range check $(call range_items,$(RANGE_CHECK))
 
 # two workers, each running one ngspice at a time
 test:

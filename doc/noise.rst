@@ -586,6 +586,9 @@ check at fast_cold, and named no figure for the failed runs whose SNR was never 
 SG13G2 the first pass of commit cfbb356 chose another CSA, against which the shaper came out quieter
 (11.5 against 12.5 nV/sqrt(Hz) at tt), so the worst SNR rose from 13.04 to 13.81 with the same choice.
 
+.. detector range table start
+.. detector range table end
+
 A misspelt key (``capacitance_pff``), a value with its unit (``"10 pF"``) and a misspelt section
 (``[kits.sky130.noize]``) each stopped the step while the design file was read, with the file, the
 section and the key named.

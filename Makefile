@@ -4,7 +4,9 @@ KUTSIZER := $(PYTHON) -m kutsizer
 REBUILD := $(addprefix rebuild-,$(KITS))
 HALF := $(addprefix half-,$(KITS))
 
-# detector capacitances (pF) of make range, and the one of each kit that make check sizes and proves
+# detector capacitances (pF) of make range, and the one of each kit that make check sizes and proves:
+# sky130 at 2 pF, where its csa bandwidth error lay furthest from the design point, and sg13g2 at 8 pF,
+# the largest detector that it sizes, where the snr sets the current
 RANGE_PF := 2 5 10
 RANGE := $(foreach kit,$(KITS),$(addprefix range-$(kit)-,$(RANGE_PF)))
 RANGE_CHECK := range-sky130-2 range-sg13g2-8
@@ -71,7 +73,7 @@ pending:
 	@cat signoff/pending
 
 # the tests read the tables that all builds, so all comes first
-check: all test proof signoff
+check: all test proof range-check signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

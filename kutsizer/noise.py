@@ -145,24 +145,33 @@ def check_point(name, point):
             raise ValueError(f"the table point of {name} gives {key} = {value}, which the noise model cannot use")
 
 
-# every other csa net is AC ground with an ideal bias
-CSA_NODES = ("in", "n1", "out", "n2")
+# every other csa net is AC ground with an ideal bias, but for the source gates on vbp
+CSA_NODES = ("in", "n1", "out", "n2", "vbp")
 
 
 def csa_network(stage, feedback=True):
-    """the csa around its operating point, from the stage record that csa_stage builds
+    """the csa around its operating point, from the record that csa.noise_stage builds
 
-    Left out: the junction capacitances of drains and sources (the tables hold the drain's, which
-    the shaper network counts), the off reset switch and its dummy, the parasitics of RF and CF, gate
-    and induced gate noise, and the impedance and noise of the bias lines, which are taken as ideal.
-    Without feedback RF is left open, for the charge gain that finite open-loop gain leaves.
+    Each device carries its drain's own capacitance beyond cgd, from drain to bulk, and the source
+    gates sit on the vbp line with the bias block's filter to avdd. Both set how fast the input
+    device's cgd, which n1 multiplies by about gm_in / gm_cn, stops loading in at high frequencies.
+
+    Left out: the source junctions, the transcapacitance of the drain current from the gate (the
+    tables hold only cgd), the off reset switch and its dummy, the parasitics of RF and CF, gate and
+    induced gate noise, the noise of the vbp filter and the impedance and noise of the other bias
+    lines, which are taken as ideal. Without feedback RF is left open, for the charge gain that finite
+    open-loop gain leaves.
     """
     network = Network(CSA_NODES)
     for name, device in stage["devices"].items():
         pins, point, current, width = device["pins"], device["point"], device["current"], device["width"]
         check_point(name, point)
         network.table_transistor(pins, point, current, width, device["fingers"])
+        network.capacitor(pins["d"], pins["b"], device["drain"])
         network.current_noise(pins["d"], pins["s"], drain_noise(point, width, device["fref"]), name)
+    line = stage["vbp_line"]
+    network.capacitor("vbp", "avdd", line["farad"])
+    network.resistor("vbp", "avdd", line["ohm"])
     network.capacitor("in", "avss", stage["cdet"])
     network.capacitor("in", "out", stage["cf"])
     network.capacitor("out", "avss", stage["c_out"])

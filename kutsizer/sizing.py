@@ -112,6 +112,20 @@ def junction(point, width, fingers):
     return max(cdd - cgd, 0.0) * width * math.ceil(fingers / 2) / fingers
 
 
+def drain_capacitance(kit, kind, point, width, fingers):
+    """the drain's own capacitance beyond cgd, of a device of this total width and finger count
+
+    Where the kit's instances carry drain area, the unit device's cdd_w less cgd_w is mostly its
+    junction and goes by drains (junction). Where they carry none, it is channel charge, which grows
+    with the whole width.
+    """
+    spec = kit.device(kind)
+    if not isinstance(spec.get("drain_area"), bool):
+        raise KitError(f"kit {kit.name}: device kind {kind} does not say whether its instances carry drain area "
+                       f"(drain_area = true or false)")
+    return junction(point, width, fingers if spec["drain_area"] else 1)
+
+
 def corner_tables(kit, corner):
     return load_table(kit, "nmos", corner), load_table(kit, "pmos", corner), float(kit.corner(corner)["vdd"])
 

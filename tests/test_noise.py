@@ -7,7 +7,7 @@ from kutsizer import noise, sizing, views
 from kutsizer.blocks import csa
 from kutsizer.kit import KitError, load_kit
 from kutsizer.spice import run_ngspice
-from kutsizer.tables import OutsideTable, Table, load_table
+from kutsizer.tables import OutsideTable, Table, capacitance, load_table
 
 from conftest import FIGURES, project_copy
 
@@ -187,6 +187,27 @@ def test_unit_ratio_of_no_current_fails():
         csa.unit_ratio(0.0, 10e-6, 4)
 
 
+@pytest.mark.parametrize("area, fingers, expected", [(False, 10, 12.0), (True, 10, 6.0), (True, 9, 6.0 * 10 / 9),
+                                                      (False, 1, 12.0), (True, 1, 12.0)])
+def test_drain_capacitance_against_hand_calculation(area, fingers, expected):
+    # (cdd_w - cgd_w) W = 0.3 fF/um x 40 um, by the whole width without drain area, by ceil(n/2) drains with it
+    kit = load_kit("sky130")
+    kit.data["devices"]["nmos"]["drain_area"] = area
+    point = {"cdd_w": 0.5e-15, "cgd_w": 0.2e-15}
+    assert sizing.drain_capacitance(kit, "nmos", point, 40.0, fingers) * 1e15 == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", [None, "false", 0])
+def test_drain_capacitance_without_its_kit_key_fails(value):
+    kit = load_kit("sky130")
+    if value is None:
+        del kit.data["devices"]["pmos"]["drain_area"]
+    else:
+        kit.data["devices"]["pmos"]["drain_area"] = value
+    with pytest.raises(KitError, match="device kind pmos does not say whether its instances carry drain area"):
+        sizing.drain_capacitance(kit, "pmos", {"cdd_w": 0.5e-15, "cgd_w": 0.2e-15}, 40.0, 10)
+
+
 # the sized csa
 
 def chosen(kit, sized):
@@ -213,6 +234,36 @@ def test_halving_the_input_current_lowers_the_snr(sized_kit, sized):
         assert after["snr_4fc"] < 0.97 * before["snr_4fc"], before["corner"]
     for before, after in zip(full, sized["csa"]["half_width"]["corners"]):
         assert after["snr_4fc"] < before["snr_4fc"], before["corner"]
+
+
+def test_csa_network_nodes_against_hand_sums(sized_kit, sized):
+    # n1 holds the input device's cgd and both drains there, and vbp the source gates and the bias filter
+    design, first, rooms, feedback = chosen(sized_kit, sized)
+    stage = csa.noise_stage(sized_kit, design, first, rooms[0], feedback)
+    network = noise.csa_network(stage)
+    devices = stage["devices"]
+
+    def part(name, key):
+        device = devices[name]
+        return capacitance(device["point"], key, device["width"], device["fingers"])
+
+    # the sky130 drains grow with the width, the sg13g2 ones go by shared drains
+    drain_area = sized_kit.device("nmos")["drain_area"]
+    for name in ("MIN", "MSB"):
+        device = devices[name]
+        shared = math.ceil(device["fingers"] / 2) / device["fingers"] if drain_area else 1.0
+        own = (device["point"]["cdd_w"] - device["point"]["cgd_w"]) * device["width"] * shared
+        assert device["drain"] == pytest.approx(own, rel=1e-12) and own > 0
+
+    n1, vbp = network.index("n1"), network.index("vbp")
+    at_n1 = (part("MIN", "cgd") + devices["MIN"]["drain"] + part("MCN", "cgs") + part("MSB", "cgd")
+             + devices["MSB"]["drain"])
+    assert network.capacitance[n1, n1] == pytest.approx(at_n1, rel=1e-12)
+    filter_farad = float(design["bias"]["filter_pf"]) * 1e-12
+    assert stage["vbp_line"]["farad"] == filter_farad
+    at_vbp = filter_farad + part("MSB", "cgg") + part("MSC", "cgg")
+    assert network.capacitance[vbp, vbp] == pytest.approx(at_vbp, rel=1e-12)
+    assert network.conductance[vbp, vbp] == pytest.approx(1e-3 / float(design["bias"]["filter_kohm"]), rel=1e-12)
 
 
 def test_grids_are_fine_enough(sized_kit, sized):
@@ -363,6 +414,8 @@ HIT_DELAY = 2.0137e-9
 def check_deck(kit, netlist, sized, corner="tt"):
     """the sized csa with an ideal detector, bias, load and one-pole shaper, for .noise and one hit
 
+    vbp reaches the sources through the bias block's filter, as in the model.
+
     The shaper's own noise is the thermal noise of a resistor in series with its input, and where the
     kit's resistor model gives no thermal noise, a noise-only copy of RF is placed across it: a resistor
     across a 0 V source whose current a CCCS drives from in to out.
@@ -387,7 +440,9 @@ def check_deck(kit, netlist, sized, corner="tt"):
         f".include {netlist}",
         "xcsa in out vbp vcp vcn 0 vdd vdd 0 csa",
         f"vdd vdd 0 {spec['vdd']}",
-        f"vbp vbp 0 {bias['vbp']:.6f}", f"vcp vcp 0 {bias['vcp']:.6f}", f"vcn vcn 0 {bias['vcn']:.6f}",
+        f"vbp vbias 0 {bias['vbp']:.6f}", f"vcp vcp 0 {bias['vcp']:.6f}", f"vcn vcn 0 {bias['vcn']:.6f}",
+        # the bias block's vbp filter, without noise as in the model
+        f"rfilter vbias vbp {design['bias']['filter_kohm']}k noisy=0", f"cfilter vbp vdd {design['bias']['filter_pf']}p",
         f"cdet in 0 {detector['capacitance_pf']}p",
         f"cload out 0 {design['noise']['shaper_input_ff'] + design['noise']['wiring_ff']}f",
         f"idet in 0 dc 0 ac 1 pwl(0 0 {HIT_DELAY:.6g} 0 {HIT_DELAY + rise:.6g} {top:.6g} "

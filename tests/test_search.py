@@ -168,14 +168,22 @@ def test_failed_search_names_the_closest_limit(monkeypatch, figures, closest):
     with pytest.raises(ValueError) as failure:
         csa.search(kit, design)
     assert str(failure.value) == (f"no candidate of the noise search passes every limit: the closest was {closest}, "
-                                  f"the grid ends at 0.600 mA")
+                                  f"the grid ends at 0.600 mA (first pass, stand-in shaper)")
 
 
 def test_failed_search_names_the_output_swing(monkeypatch):
     kit, design = made_up(monkeypatch, {}, swingless=set(GRID))
     with pytest.raises(ValueError, match="the closest was the output swing, -10 mV against 0 mV at 0.200 mA "
-                                         "\\(tt\\), the grid ends at 0.600 mA$"):
+                                         "\\(tt\\), the grid ends at 0.600 mA \\(first pass, stand-in shaper\\)$"):
         csa.search(kit, design)
+
+
+def test_failed_second_pass_says_so(monkeypatch):
+    kit, design = made_up(monkeypatch, {(current, 16.0): {"snr": 11.0} for current in GRID})
+    joined = csa.joined(design, {"shaper_noise_nv": {"tt": 12.0, "slow_hot": 14.0, "fast_cold": 10.0},
+                                 "shaper_input_ff": 120.0})
+    with pytest.raises(ValueError, match="the grid ends at 0.600 mA \\(second pass, joined shaper\\)$"):
+        csa.search(kit, joined)
 
 
 def test_search_with_every_grid_point_outside_names_the_closest(monkeypatch):
@@ -184,7 +192,8 @@ def test_search_with_every_grid_point_outside_names_the_closest(monkeypatch):
         csa.search(kit, design)
     assert str(failure.value) == ("no candidate of the noise search lies inside the tables with headroom: 2 outside "
                                   "the tables, 1 without headroom, the closest was the headroom, a margin of -30 mV "
-                                  "against 0 mV at 0.600 mA (MCP at tt), the grid ends at 0.600 mA")
+                                  "against 0 mV at 0.600 mA (MCP at tt), the grid ends at 0.600 mA (first pass, "
+                                  "stand-in shaper)")
 
 
 def test_closest_of_no_mark_fails():

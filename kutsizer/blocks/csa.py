@@ -5,8 +5,8 @@ from kutsizer import noise
 from kutsizer.circuit import Block, sized_cell
 from kutsizer.kit import KitError
 from kutsizer.layout.place import build_row, route_block
-from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, finger_widths, least_margin,
-                             mim_farad, mim_side, operating_point, vdsat, worst_swing)
+from kutsizer.sizing import (SWITCH, at_current, check_headroom, corner_tables, drain_capacitance, finger_widths,
+                             least_margin, mim_farad, mim_side, operating_point, vdsat, worst_swing)
 from kutsizer.tables import OutsideTable, capacitance, load_table
 
 CSA_PORTS = [
@@ -286,13 +286,17 @@ def noise_stage(kit, design, first, room, feedback):
     devices = {}
     for name, kind, pins in CSA_DEVICES:
         if name in counts:
-            devices[name] = {"pins": pins, "point": room["points"][name], "current": currents[name],
-                             "width": counts[name] * (width_n if kind == "nmos" else width_p), "fingers": counts[name],
-                             "fref": float(tables[kind].meta["flicker_fref"])}
+            width = counts[name] * (width_n if kind == "nmos" else width_p)
+            point = room["points"][name]
+            devices[name] = {"pins": pins, "point": point, "current": currents[name], "width": width,
+                             "fingers": counts[name], "fref": float(tables[kind].meta["flicker_fref"]),
+                             "drain": drain_capacitance(kit, kind, point, width, counts[name])}
     spec = design["noise"]
     detector = design["detector"]
-    return {"devices": devices, "cdet": float(detector["capacitance_pf"]) * 1e-12, "cf": feedback["cf"],
-            "rf": feedback["rf"], "c_out": (float(spec["shaper_input_ff"]) + float(spec["wiring_ff"])) * 1e-15,
+    line = {"farad": float(design["bias"]["filter_pf"]) * 1e-12, "ohm": float(design["bias"]["filter_kohm"]) * 1e3}
+    return {"devices": devices, "vbp_line": line, "cdet": float(detector["capacitance_pf"]) * 1e-12,
+            "cf": feedback["cf"], "rf": feedback["rf"],
+            "c_out": (float(spec["shaper_input_ff"]) + float(spec["wiring_ff"])) * 1e-15,
             "leakage": float(detector["leakage_na"]) * 1e-9,
             "kelvin": float(kit.corner(room["corner"])["temp"]) + 273.15}
 
@@ -594,6 +598,7 @@ def search(kit, design):
     corners = [corner["name"] for corner in kit.corners()]
     target = snr_target(design)
     grid_end = float(spec["input_currents_ma"][-1])
+    which = "second pass, joined shaper" if "shaper_noise" in spec else "first pass, stand-in shaper"
 
     # a missing table stops the search here, not as a candidate outside the tables
     for corner in corners:
@@ -620,7 +625,7 @@ def search(kit, design):
         raise ValueError(f"no candidate of the noise search lies inside the tables with headroom: "
                          f"{tally.counts['tables']} outside the tables, {tally.counts['headroom']} without "
                          f"headroom, the closest was {told(closest(tally.best), design)}, the grid ends at "
-                         f"{grid_end:.3f} mA")
+                         f"{grid_end:.3f} mA ({which})")
     candidates.sort(key=lambda candidate: candidate[:2])
 
     # candidates by rising current
@@ -648,7 +653,7 @@ def search(kit, design):
                         "rows": rows}
     if best is None:
         raise ValueError(f"no candidate of the noise search passes every limit: the closest was "
-                         f"{told(closest(tally.best), design)}, the grid ends at {grid_end:.3f} mA")
+                         f"{told(closest(tally.best), design)}, the grid ends at {grid_end:.3f} mA ({which})")
     evaluated = sum(count[1] for count in counted.values())
     best["tally"] = {"candidates": len(candidates), "evaluated": evaluated, "dropped": dict(tally.counts)}
     best["set_by"] = setting_limit(design, tally, float(best["design"]["csa"]["input_current_ma"]),

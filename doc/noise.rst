@@ -10,10 +10,16 @@ with the charge loss, the peaking time and every headroom check of the CSA.
 Model
 -----
 
-The CSA is a nodal network of its four inner nodes (``in``, ``n1``, ``out`` and ``n2``), solved in
-the frequency domain. Every other net is AC ground, as it is with an ideal bias. Each of ``MIN``,
-``MCN``, ``MCP``, ``MSC`` and ``MSB`` contributes its gm, gds and gmb and its gate capacitances
-(cgs, cgd, and cgg less both as cgb), taken from the tables at its operating point at the corner.
+The CSA is a nodal network of its four inner nodes (``in``, ``n1``, ``out`` and ``n2``) and the
+source gate line ``vbp``, solved in the frequency domain. Every other net is AC ground, as it is
+with an ideal bias. Each of ``MIN``, ``MCN``, ``MCP``, ``MSC`` and ``MSB`` contributes its gm, gds
+and gmb, its gate capacitances (cgs, cgd, and cgg less both as cgb) and its drain's own
+capacitance beyond cgd (``cdd_w`` less ``cgd_w``, from drain to bulk), taken from the tables at its
+operating point at the corner. The drain part grows with the whole width on SKY130, whose
+instances carry no drain area, so that the tables' part is channel charge, and goes by shared
+drains on SG13G2, whose model cards compute the diffusion areas (``drain_area`` of the kit's
+devices, ``sizing.drain_capacitance``). ``vbp`` reaches avdd through the bias block's filter,
+``[bias] filter_pf`` and ``filter_kohm``.
 The operating points are those of the headroom check: the currents of the typical sizing are held
 by the bias, ``n1`` is held, and ``n2`` sits at a fixed drop below the supply. So the open-loop
 gain follows from the input device's gm and the output resistance of both cascodes, and the
@@ -48,10 +54,11 @@ pass uses the stand-ins ``[noise] shaper_noise_nv`` (10 nV/sqrt(Hz)) and ``shape
      - the shaper block's white input density at the corner
 
 The ``MSB`` noise enters ``n1`` and adds to the input device's, and the ``MSC`` noise reaches
-``out`` through ``MCP``. The model leaves out the drain and source junction capacitances (the
-tables hold the drain's since commit 80c77aa, and only the shaper network counts it), the off
-reset switch and its dummy, the parasitics of ``RF`` and ``CF``, gate noise, the impedance and
-noise of the bias lines, and the shaper's own corner spread of gain and time constant.
+``out`` through ``MCP``. The model leaves out the source junctions, the part of the drain current
+that the gate drives through the transcapacitance (the tables hold cgd, not the drain's cdg), the
+off reset switch and its dummy, the parasitics of ``RF`` and ``CF``, gate noise, the noise of the
+``vbp`` filter, the impedance and noise of the other bias lines, and the shaper's own corner spread
+of gain and time constant.
 
 The output noise density is integrated from 1 kHz to 10 GHz on a log grid of 40 points a decade.
 The detector current is a triangle of 0.2 ns rise and 1.3 ns fall drawn from ``in``, and the pulse
@@ -547,48 +554,105 @@ other causes.
 Away from the design point
 --------------------------
 
-The table below gives the outcome of ``kutsizer size`` with only ``[detector] capacitance_pf``
-changed, in copies of the project at commit cfbb356 on the tables of the main build (made at commit
-bea0008). A sized run gives the input current, the worst-corner SNR and the limit that set the
-current. A failed run gives the closest limit of the pass that failed (the message does not say
-which of the two passes it was).
-In every failed run the closest figure was reached at the end of the grid (1.000 mA).
+``make range`` sizes and proves the channel at the detector capacitances of ``RANGE_PF`` (2, 5 and
+10 pF) on both kits. It is not part of ``make check``. Each copy of the project lies in
+``build/range/KIT-PF`` with only ``[detector] capacitance_pf`` changed and reads the main build's
+tables through a link. It runs the size and views steps, its own half-width copy and the proof,
+and ``python -m kutsizer.detector_range table`` then writes the table below between its marker
+comments. The shares are those of ``MIN`` and of the shaper in the output noise power at the
+worst corner, and each error is the proof's predicted figure over the simulated one, less one. A
+copy whose size step fails gets a row with the step's message. ``PYTHON`` must be an absolute
+path, because the steps run inside the copies. With ``make -j3`` the six copies took 2 min 20 s
+on three cores of the shared machine.
 
-.. list-table:: Outcome by detector capacitance
+.. detector range table start
+.. detector range table end
+
+The same copies at 1, 8 and 15 pF (``make range-KIT-PF RANGE_PF="1 8 15"`` at commit 6841326):
+
+.. list-table:: Other detector capacitances
    :header-rows: 1
 
    * - Detector
      - SKY130
      - SG13G2
-   * - 2 pF
-     - 0.345 mA, SNR 18.39, peaking time 7.01 ns at 0.300 mA
-     - 0.240 mA, SNR 17.50, peaking time 7.05 ns at 0.200 mA
-   * - 4 pF
-     - 0.555 mA, SNR 16.43, peaking time 7.15 ns at 0.500 mA
-     - 0.397 mA, SNR 13.81, peaking time 7.11 ns at 0.350 mA
-   * - 5 pF (design point)
-     - 0.705 mA, SNR 15.99, peaking time 7.04 ns at 0.650 mA
-     - 0.502 mA, SNR 17.00, peaking time 7.15 ns at 0.450 mA
+   * - 1 pF
+     - 0.195 mA, SNR 21.90, PROOF FAIL (CSA -3 dB -18.5 %)
+     - 0.142 mA, SNR 19.66, PROOF FAIL (CSA -3 dB -22.6 %)
    * - 8 pF
-     - fails, closest the SNR, 11.25
-     - 0.802 mA, SNR 12.65, SNR 12.21 at 0.750 mA
-   * - 10 pF
-     - fails, closest the peaking time, 7.27 ns
-     - fails, closest the SNR, 10.91
+     - fails, closest the peaking time, 7.01 ns (second pass)
+     - 0.840 mA, SNR 12.60, set by the SNR, PROOF PASS (CSA -3 dB +1.8 %)
    * - 15 pF
-     - fails, closest the peaking time, 7.99 ns
-     - fails, closest the peaking time, 8.04 ns
+     - fails, closest the peaking time, 8.04 ns (first pass)
+     - fails, closest the peaking time, 8.35 ns (first pass)
 
-The worst corner was slow_hot in every run, for the SNR and for the peaking time. The sized runs chose
-the same current as the code of commit bea0008, which stopped SG13G2 at 2 pF after its search with
-"current density 1.219e-06 A/um lies outside the table at l=0.25" in the half-width copy's headroom
-check at fast_cold, and named no figure for the failed runs whose SNR was never judged. At 4 pF on
-SG13G2 the first pass of commit cfbb356 chose another CSA, against which the shaper came out quieter
-(11.5 against 12.5 nV/sqrt(Hz) at tt), so the worst SNR rose from 13.04 to 13.81 with the same choice.
+Every figure of a failed run was reached at the end of the grid (1.000 mA), and every worst
+corner was slow_hot. A failed search names its closest limit with the figure, the grid current,
+the corner and the pass: the first with the stand-in shaper, or the second with the joined one.
+The proof misses at 1 pF and the failed sizings at 10 pF are listed in ``signoff/pending``.
 
-.. detector range table start
-.. detector range table end
+``make check`` runs ``make range-check``, which sizes and proves SKY130 at 2 pF and SG13G2 at 8 pF
+and fails unless both size and end PROOF PASS or PROOF OPEN. SKY130 at 2 pF is where its CSA
+bandwidth error lay furthest from the design point, and SG13G2 at 8 pF is the largest detector
+that it sizes, where the SNR sets the current. Pinned to two cores of the shared machine
+(``taskset -c 2,3 make range-check`` at commit 6841326), the two copies took 2 min 50 s.
 
 A misspelt key (``capacitance_pff``), a value with its unit (``"10 pF"``) and a misspelt section
 (``[kits.sky130.noize]``) each stopped the step while the design file was read, with the file, the
 section and the key named.
+
+CSA bandwidth and the detector
+------------------------------
+
+The input device's cgd lies between ``in`` and ``n1``. ``MCN`` carries a tenth of the input current,
+so its gm is about a tenth of the input device's, and ``n1`` swings several times the input voltage
+(seven times at 100 MHz on SKY130 at 2 pF). That cgd therefore loads ``in`` several times over at
+low frequencies, and less above the pole of ``n1``. The model gave ``n1`` only the gate capacitances
+of its three devices (88 fF on SKY130), while in ngspice the input device's drain holds 124.6 fF
+against its cgd of 67.1 fF and the drain of ``MSB`` 32.6 fF against 11.9 fF. The multiplied cgd
+weighs most against a small detector, where the loop also crosses over at the highest frequency, so
+the model's CSA fell furthest behind the schematic at small detectors. On SG13G2 the gate-drain
+capacitance of ``MSB`` (84 fF) also couples ``n1`` into ``vbp``, whose filter and gate capacitance
+divide it, and ``MSB`` turns that into a current at ``n1``. With the bias block's ``vbp`` in place
+of an ideal source the SG13G2 schematic read 10 to 12 % slower at every capacitance (SKY130 about 2
+%). That offset hid the trend at the SG13G2 design point.
+
+Each device's four-terminal admittance was measured by ngspice at its operating point in the
+channel and put into the model's network in place of its table stamp. With the load on ``out``
+that ngspice reads at the shaper input, that network gave the CSA bandwidth of the schematic with
+ideal bias and without the reset switch and its dummy within 1.3 % at 2, 5 and 10 pF on both kits.
+Replacing the input device's stamp alone moved the SKY130 figure at 2 pF from 565 to 671 MHz,
+against 685 MHz with every device replaced. These were hand runs outside the repository on the
+5 pF sizes of commit df21d2a.
+
+The model now counts each drain's own capacitance and the ``vbp`` filter. On those sizes, with
+only the detector changed in the model and in the proof's deck, the CSA -3 dB error moved as
+below (hand runs outside the repository).
+
+.. list-table:: CSA -3 dB error on the 5 pF sizes of commit df21d2a
+   :header-rows: 1
+
+   * - Model
+     - SKY130, 2 / 5 / 10 pF
+     - SG13G2, 2 / 5 / 10 pF
+   * - commit df21d2a
+     - -20.6 / -7.9 / -3.6 %
+     - -2.4 / +5.8 / +10.9 %
+   * - commit 6841326
+     - -11.3 / -5.6 / -4.0 %
+     - -4.3 / -1.0 / +0.5 %
+
+On copies sized at each capacitance (``make range`` and the copies above), the error moved from
+-33.1, -16.1 (PROOF FAIL) and -7.9 % to -18.5, -10.8 and -7.1 % at 1, 2 and 5 pF on SKY130, and
+from -31.5, -2.8 and +5.8 % to -22.6, -6.4 and -1.2 % on SG13G2 (commit df5d192 against 6841326).
+
+The rest of the trend comes from the load on ``out``. The model takes the shaper block's
+``input_cap_ff``, the cgg of its pair input (118 fF on SKY130, 144 fF on SG13G2), but the pair's
+source follows its gate through the degeneration, and ngspice reads 73 to 79 fF and 92 to 103 fF
+at ``csa_out`` from 1 MHz to 1 GHz. With those values the model of the same sizes reads 0.0, +2.5
+and +3.0 % (SKY130) and +6.6, +6.2 and +6.1 % (SG13G2) at 2, 5 and 10 pF. That figure belongs to
+the shaper block and is not changed here. The tables hold no cdg, so the drain's response to the
+gate is still taken as cgd. The reset switch and its dummy, also left out, slow the schematic by 1
+to 5 %. At 1 pF the transimpedance ratio falls slowly through its -3 dB level (0.73 at 316 MHz and
+0.66 at 562 MHz on SG13G2 in ngspice), so a level error of a few percent moves the -3 dB frequency
+by a fifth, and there the switches alone slow the SG13G2 schematic by 24 %.

@@ -198,8 +198,10 @@ main build's half-width prediction and read +6.1 % (15.88 / 14.97) on SKY130 and
 The gm errors of the bias block lie within 0.3 %, those of the shaper within 1.9 % and those of
 the CSA within 3.4 %. The simulated SKY130 SNR lies 7.4 % under its prediction, with the
 simulated noise 6.0 % above the prediction and the simulated peak 1.8 % below it. No run has
-separated the causes. The model takes the bias lines as ideal, and the SKY130 schematic gives its
-drains no diffusion area.
+separated the causes. The model takes the bias lines other than ``vbp`` as ideal, and the SKY130
+schematic gives its drains no diffusion area. The CSA bandwidth against the detector capacitance,
+and the figures of copies sized at 1 to 15 pF, are in the noise sizing document (sections Away
+from the design point and CSA bandwidth and the detector).
 
 In the CI run of commit 05631ad, on tables of the one-finger unit device alone, the SG13G2 shaper
 network read 117.0 MHz against 131.4 MHz (-11.0 %). Those tables overstate the gate capacitances

@@ -229,8 +229,10 @@ its drains in pairs. The sizing therefore takes the junction part (``cdd_w`` les
 ceil(n/2)/n of the width (``sizing.junction``). The SG13G2 cards compute the diffusion areas from
 the width and finger count. The SKY130 cards get none from the instance, yet ``cdd_w`` still lies
 0.16 to 0.17 fF/um above ``cgd_w`` there (both kinds at tt, VGS 0.7 V, VDS 0.6 V, L 0.5 um, in the
-tables built at commit 80c77aa), and the sizing counts that part in the same way. On SG13G2 it is
-0.30 to 0.33 fF/um at VGS 0.6 V and L 0.25 um.
+tables built at commit 80c77aa). That part is channel charge, which grows with the whole width, so
+the CSA noise model counts it by width on SKY130 (``drain_area = false`` in the kit file,
+``sizing.drain_capacitance``), while the shaper network counts it by drains on both kits. On
+SG13G2 it is 0.30 to 0.33 fF/um at VGS 0.6 V and L 0.25 um.
 
 Below saturation the long devices of both kits give a ``cdd_w`` under ``cgd_w``. In the tt tables
 built by ``make`` at commit bce2fb9 this happens at L 0.5 and 1 um on SG13G2 (by up to 20 % of

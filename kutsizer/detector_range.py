@@ -174,7 +174,7 @@ HEADER = ["Kit", "Cdet (pF)", "Input current (mA)", "gm/ID", "CF (fF)", "tau_s (
 def cells(row):
     kit = KIT_NAMES.get(row["kit"], row["kit"])
     if "failed" in row:
-        return [kit, f"{row['pf']:g}", "fails"] + ["-"] * (len(HEADER) - 4) + [row["failed"]]
+        return [kit, f"{row['pf']:g}", "fails"] + ["n/a"] * (len(HEADER) - 4) + [row["failed"]]
     device, error = row["gm"]
     return [kit, f"{row['pf']:g}", f"{row['current_ma']:.3f}", f"{row['gm_id']:.1f}", f"{row['cf_ff']:.0f}",
             f"{row['tau_ns']:.2f}", f"{row['snr']:.2f} ({row['corner']})", f"{100 * row['input_share']:.0f} %",

@@ -9,7 +9,8 @@ On a fresh machine of this project's kind, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | the main job: tables, sizing, schematics, testbenches and layout for every kit, into `build/KIT/` |
-| `make check` | `make`, then the unit tests, the proof on every kit and `signoff run` for every kit, then the pending list |
+| `make check` | `make`, then the unit tests, the proof on every kit, the sizing and proof of SKY130 at 2 pF and SG13G2 at 8 pF of detector capacitance (`make range-check`) and `signoff run` for every kit, then the pending list |
+| `make range` | not part of `make check`: sizes and proves copies of the project at 2, 5 and 10 pF of detector capacitance on both kits in `build/range/KIT-PF`, and writes their table into `doc/noise.rst` |
 
 `bash .ci/run` installs the Python packages into `build/venv` and runs `make check`, as CI does.
 

@@ -69,16 +69,17 @@ stand-in channel.
 Operating point
 ---------------
 
-The bench sets ``.options gminsteps=0``, so ngspice skips gmin stepping and finds the operating
-point by source stepping, which ramps the supplies as a power-up does. Gmin stepping landed the
-extracted SKY130 channel at fast_cold in a second, unphysical solution, with the CSA input below
-``avss`` and ``csa_out`` above the supply, where the bench read an SNR far above any real one. On
-the channel of commit d024824 a hand run of that corner with gmin stepping left on found the
-working point (SNR 20.16, against 20.25 in the CI run). The check below guards every run against
-such a solution. Neither method finds the working point of every netlist: source stepping alone
-lands the schematic SKY130 channel at tt with the shaper's sources about 300 V below ``avss``
-(seen in the proof's bench at commit 80c77aa), so the proof keeps gmin stepping and checks its
-own operating point.
+The bench sets ``.options noopiter gminsteps=0``, so ngspice skips both its first plain iteration
+and gmin stepping and finds the operating point by source stepping alone, which ramps the supplies
+as a power-up does. Gmin stepping landed the extracted SKY130 channel at fast_cold in a second,
+unphysical solution, with the CSA input below ``avss`` and ``csa_out`` above the supply, where the
+bench read an SNR far above any real one. In a run of the third review, a plain first iteration
+with ``gminsteps=0`` found a false solution in one SKY130 mismatch sample of the DC-coupled shaper
+(``shaper_out`` 775 mV low), where source stepping found the right one. The proof's bench finds its operating point the same
+way. The check below guards every run against a false solution.
+
+The bench prints ``baseline_mv``, ``shaper_out`` less ``vref`` at the operating point in mV, which
+the baseline holder keeps within a fraction of a mV at every corner.
 
 ``op_ok`` is 1 when, at the operating point, ``csa_out`` lies more than 0.05 V above ``avss`` and
 more than 0.05 V below ``avdd`` at the board, and the shaper output lies within 0.1 V of ``vref``

@@ -775,3 +775,140 @@ gate is still taken as cgd. The reset switch and its dummy, also left out, slow 
 to 5 %. At 1 pF the transimpedance ratio falls slowly through its -3 dB level (0.73 at 316 MHz and
 0.66 at 562 MHz on SG13G2 in ngspice), so a level error of a few percent moves the -3 dB frequency
 by a fifth, and there the switches alone slow the SG13G2 schematic by 24 %.
+
+Noise budget
+------------
+
+The input device must carry more of the output noise power than any other source at every corner,
+the shaper taken whole, and the shaper at most ``[noise] shaper_share_max`` (a quarter) of it. The
+search's second pass, which holds the shaper's own noise, drops every choice that breaks the rule
+(limit ``budget``, after the SNR), so a design whose current a later stage's noise would waste is
+never chosen. The first pass sizes the shaper on a stand-in for its noise and does not judge the
+rule. The sizing report prints the share of every source per corner, and the shaper's report the
+parts of its own noise.
+
+The rule set the shaper's design: the DC-coupled shaper with a replica took about 55 % of the power.
+Its mirror ran in moderate inversion, its pair was degenerated, and the replica's noise reached the
+pair's second input unfiltered. The redesigned shaper drops the replica and the degeneration, runs
+the mirror in strong inversion and spends the replica's current on the pair (see the shaping
+amplifier document). The shares at the chosen designs, from ``kutsizer size`` on the work tree of
+this change:
+
+.. list-table:: Share of the output noise power (%)
+   :header-rows: 1
+
+   * - Kit, corner
+     - ``MIN``
+     - ``MSB``
+     - ``RF``
+     - shaper
+     - CSA transistors together
+   * - SKY130 tt
+     - 54.4
+     - 6.8
+     - 14.3
+     - 22.0
+     - 63.7
+   * - SKY130 slow_hot
+     - 53.5
+     - 7.3
+     - 13.4
+     - 23.2
+     - 63.4
+   * - SKY130 fast_cold
+     - 56.0
+     - 6.2
+     - 15.3
+     - 20.0
+     - 64.7
+   * - SG13G2 tt
+     - 27.8
+     - 21.2
+     - 17.7
+     - 20.4
+     - 61.9
+   * - SG13G2 slow_hot
+     - 27.2
+     - 20.5
+     - 16.4
+     - 22.6
+     - 61.0
+   * - SG13G2 fast_cold
+     - 28.3
+     - 21.7
+     - 19.3
+     - 18.1
+     - 62.6
+
+On SG13G2 the input device leads by a few points only, because the second branch's sources run at
+gm/ID 9, which the 1.2 V supply leaves them, and carry a fifth of the power. The ``noise_share`` kind
+of ``kutsizer proof`` holds the input device's predicted share at tt against ngspice's per-device
+contributions (see the proof document).
+
+Half-width study
+----------------
+
+Halving the input fingers, and the source units with them, doubles the noise power of the CSA
+transistors and leaves the rest, so the copy keeps about SNR / sqrt(1 + s) of the design's SNR,
+where s is the CSA transistors' share. The SNR row of 10 can catch the fault only where the design's
+worst-corner SNR lies below 10 sqrt(1 + s), about 12.8 at these shares. The chosen designs sit far
+above that, because the 7 ns peaking limit, a stand-in for the pair resolution, sets their current,
+and the quieter shaper lifted their SNR further (worst corner 18.7 on SKY130 and 22.6 on SG13G2,
+against 16.1 and 17.0 before).
+
+.. list-table:: Half-width copy, predicted by the sizing
+   :header-rows: 1
+
+   * - Kit, corner
+     - design SNR
+     - s
+     - SNR / sqrt(1 + s)
+     - copy's own sizing
+   * - SKY130 tt
+     - 21.11
+     - 0.637
+     - 16.50
+     - 17.72
+   * - SKY130 slow_hot
+     - 18.66
+     - 0.634
+     - 14.60
+     - 15.72
+   * - SKY130 fast_cold
+     - 24.81
+     - 0.647
+     - 19.33
+     - 20.65
+   * - SG13G2 tt
+     - 26.09
+     - 0.619
+     - 20.51
+     - 22.56
+   * - SG13G2 slow_hot
+     - 22.63
+     - 0.610
+     - 17.83
+     - 19.48
+   * - SG13G2 fast_cold
+     - 31.45
+     - 0.626
+     - 24.67
+     - 27.31
+
+The copy's own sizing reads higher than SNR / sqrt(1 + s) because its halved input device also
+halves its gate capacitance, which lowers the CSA's noise gain. The extracted figures of the
+``half_input_width`` fault in ``signoff run`` are given in ``signoff/pending``.
+
+Attempts to catch the fault without weakening the design, and their figures:
+
+1. A shaper with a passive time constant after the CSA and the source units following the input
+   fingers (first review, R3): the copy's predicted worst corner read 14.24 against the design's
+   15.99 on SKY130 and 13.07 against 14.77 on SG13G2 (CI run of commit d024824), 11 % down.
+2. A noise budget led by the input device (this section): s rose from 0.38 (SKY130) and 0.31
+   (SG13G2) in the third review's runs to 0.61 to 0.65, which takes the copy to 0.78 of the
+   design's SNR, but the quieter shaper raised the design's SNR by more, so the copy's predicted
+   worst corner rose from 14.24 to 15.72 on SKY130 and from 14.96 to 19.48 on SG13G2 (the
+   pending rows at commit bcc37c5 against ``kutsizer size`` on the work tree of this change).
+
+The limit that keeps the design's SNR above the level at which the fault can be caught is the
+peaking time. The fault stays listed with its best figure.

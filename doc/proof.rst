@@ -80,9 +80,11 @@ the shaper's design value, ``rst`` low, ``rstb`` high and ``ibias`` from a curre
 The bench runs ``.op``, ``.ac`` and ``.noise`` with a unit AC current on ``in``, and a transient
 of 60 ns for the peak. The noise analysis has a points-per-summary argument of 1, so ngspice
 also integrates every noise generator of every device over the band, and the bench prints that
-summary to ``proof_noise.txt``. It keeps ngspice's default gmin stepping. With source stepping alone
-(``gminsteps=0``, as in the noise bench) the SKY130 schematic settles with the shaper's sources far
-below ``avss``. The proof fails when any transistor node lies more than 0.1 V past a rail, or when
+summary to ``proof_noise.txt``. The operating point comes from source stepping alone
+(``.options noopiter gminsteps=0``, as in the noise bench), which ramps the supplies as a power-up
+does. The earlier DC-coupled shaper settled by source stepping with its sources far below ``avss``
+on SKY130, and the proof then kept gmin stepping; the AC-coupled shaper with its holder settles at
+its working point on both kits. The proof fails when any transistor node lies more than 0.1 V past a rail, or when
 ``shaper_out`` lies more than 0.1 V from ``vref``.
 
 The gm of a transistor is read from its terminal currents, not from the model's internal gm. Each

@@ -59,8 +59,8 @@ cascodes ``MH4``, whose drain then sits at ``MH3``'s; ``MHC`` does the same for 
 
 The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the
 baseline by the rate times the area of one pulse. With no reset the area is Q R_F A, and a 70 MHz
-train of 4 fC hits sinks the baseline by 44 mV (SKY130) and 40 mV (SG13G2) at tt, more than the
-4 fC peak. The sizing report prints this settled shift per corner (``train_shift``) for the
+train of 4 fC hits sinks the baseline by 32 mV (SKY130) and 41 mV (SG13G2) at tt, more than the
+4 fC peak (``kutsizer size`` on the work tree of this change). The sizing report prints this settled shift per corner (``train_shift``) for the
 discriminator's headroom to subtract. The reset loop shortens the pulse and the shift with it.
 
 Pair per kit
@@ -118,8 +118,8 @@ Sizing
 1. Holder. The pair, the mirror and the tail take their finger counts from the design file. The
    tail carries the bias need's unit per finger, and the mirror's gate follows from the tables at
    half of it. The copy ``MHB`` carries one feed finger's current at the mirror's density.
-2. Pair and mirror. The pair current is half of the tail units times 2.5 uA (72 units, 90 uA a side
-   on SG13G2; 64 units, 80 uA on SKY130). The pair's finger count follows from its gm/ID with its
+2. Pair and mirror. The pair current is half of the tail units times 2.5 uA (80 units, 100 uA a
+   side on SG13G2; 64 units, 80 uA on SKY130). The pair's finger count follows from its gm/ID with its
    gates at the copy's node, the mirror's from its own gm/ID at L = 1 um.
 3. ``CC``, ``RB``, R2 and ``CH`` as described above, then ``C2`` from the time constant that the
    noise search chose, less the drain capacitance and the wiring on ``out`` of the drawn cell (see
@@ -145,11 +145,41 @@ input offset from the kit's matching data (``kutsizer matching``, see the matchi
 pair's offset and the mirror's current error over the pair's gm/ID, added in quadrature. The
 shaper's own mismatch reaches the output only through the same ratio and is left out.
 
+The predicted baseline, the noise bench's ``baseline_mv`` on the extracted channel (``signoff run``
+on the tree committed with this document), and the spread at tt against 30 mismatch samples of
+the schematic channel (``signoff sim signoff/channel_KIT.toml noise --schematic --samples 30``,
+operating point by source stepping, every sample with ``op_ok`` = 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - baseline predicted, tt / slow_hot / fast_cold (mV)
+     - +0.39 / +0.49 / +0.35
+     - +0.03 / +0.05 / +0.02
+   * - ``baseline_mv`` extracted, tt / slow_hot / fast_cold
+     - +0.40 / +0.48 / +0.35
+     - +0.06 / +0.10 / +0.03
+   * - spread at tt, predicted (mV)
+     - 1.91
+     - 3.46
+   * - spread over 30 samples, schematic (mV)
+     - 2.10
+     - 3.13
+   * - least and greatest sample (mV)
+     - -3.44 / +4.25
+     - -6.43 / +6.23
+   * - DC-coupled shaper, review run of 30 samples (mV)
+     - 18.4
+     - 14.6
+
 The holder runs at the top of the tables' weak-inversion branch, so its area, and with it its
 offset, is bound by the current that ``CH`` can integrate: a tenfold area needs a tenfold current
 or a tenfold lower density, and ``CH`` grows with the transconductance. At the chosen sizes the
-predicted spread is above the 1 mV that the issue asks for (see the table below and
-``kutsizer:miss:shaper_offset``).
+spread stays above the 1 mV that the third review's test for T1 sets (``kutsizer:miss:shaper_offset``);
+the threshold trim of the next release is the plan's answer to what remains.
 
 Noise
 -----
@@ -192,10 +222,11 @@ the 7 (SKY130) and 6 (SG13G2) drawings of one ``kutsizer size`` add about 9 and 
 ``test_out_wiring_against_extraction`` in ``tests/test_passives.py`` draws the shaper from the
 sizes of ``tests/fixtures/shaper_drawn_KIT.json`` and holds the estimate within 10 % of the
 extracted capacitance on ``out`` that ``tests/fixtures/shaper_extracted_wiring.json`` records. Both
-fixtures come from ``make rebuild-KIT`` and ``signoff extract signoff/channel_KIT.toml shaper`` at
-commit a5fd944, the second as the sum of the capacitors on ``out`` in the extracted netlist, which
-is not committed. A tenth of the wiring is about 2.5 % of the capacitance on ``out``, about one
-size step of ``C2``. The table gives the test's figures in the pytest run at commit bcc37c5.
+fixtures come from ``make rebuild-KIT`` and ``signoff extract signoff/channel_KIT.toml shaper`` on
+the tree of the baseline holder, the second as the sum of the capacitors on ``out`` in the
+extracted netlist, which is not committed. The holder's pair hangs its gate on ``out``, so the
+wiring there is about three times that of the DC-coupled shaper. The table gives the test's
+figures in the pytest run on that tree.
 
 .. list-table::
    :header-rows: 1
@@ -205,19 +236,17 @@ size step of ``C2``. The table gives the test's figures in the pytest run at com
      - Estimate (fF)
      - Extracted (fF)
    * - SKY130
-     - 7.95
-     - 43.9
-     - 47.7
+     - 8.75
+     - 145.8
+     - 139.9
    * - SG13G2
-     - 7.75
-     - 48.0
-     - 48.8
+     - 11.7
+     - 164.7
+     - 161.1
 
-The couplings to single nets agree more closely than the sum. On SKY130, with ``C2`` at 7.9 um
-in a development run of the same code, not kept, the estimate gave
-13.4 fF to ``s2``, 10.4 fF to ``ref`` and 7.5 fF to ``vref`` against 13.6, 10.2 and 7.6 fF
-extracted. Most of the SKY130 shortfall lies in the substrate and in ``vbt`` (2.1 fF extracted,
-under 0.3 fF estimated).
+The couplings to single nets of the earlier DC-coupled shaper were compared once in a development
+run (SKY130, ``C2`` at 7.9 um): 13.4 fF to ``s2``, 10.4 fF to ``ref`` and 7.5 fF to ``vref`` against
+13.6, 10.2 and 7.6 fF extracted. That run was not repeated on the present shaper.
 
 Passives at the corners
 -----------------------

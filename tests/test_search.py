@@ -67,7 +67,12 @@ def made_up(monkeypatch, figures, gm_ids=(16.0,), outside=(), short=(), swingles
     monkeypatch.setattr(csa, "corner_row", corner_row)
     monkeypatch.setattr(csa.noise, "csa_response", lambda stage, pulse: stage)
     monkeypatch.setattr(csa.noise, "charge_loss", lambda stage: figure(stage["trial"], stage["corner"], "loss"))
+    monkeypatch.setattr(csa.noise, "shares", lambda response, tau, gain, density: dict(LEADING))
     return kit, design
+
+
+# shares of a noise budget that the input device leads
+LEADING = {"MIN": 0.6, "RF": 0.2, "shaper": 0.2}
 
 
 # the limit that set the current
@@ -320,3 +325,15 @@ def test_budget_without_the_input_device_fails():
         csa.budget_margin([row], 0.25)
     with pytest.raises(ValueError, match="no corner"):
         csa.budget_margin([], 0.25)
+
+
+def test_failed_budget_names_the_noise_budget(monkeypatch):
+    kit, design = made_up(monkeypatch, {})
+    monkeypatch.setattr(csa.noise, "shares", lambda response, tau, gain, density: {"MIN": 0.3, "RF": 0.3,
+                                                                                   "shaper": 0.4})
+    joined = csa.joined(design, {"shaper_noise_nv": {"tt": 12.0, "slow_hot": 14.0, "fast_cold": 10.0},
+                                 "shaper_input_ff": 120.0})
+    with pytest.raises(ValueError, match=r"the closest was the noise budget, a margin of -15.0 points against 0"):
+        csa.search(kit, joined)
+    # the first pass holds a stand-in for the shaper's noise and does not judge the budget
+    assert csa.search(kit, design)["first"]["current_in"] > 0

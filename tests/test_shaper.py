@@ -228,7 +228,8 @@ def bench(kit, sized):
         ".options noopiter gminsteps=0",
         ".control", "op", "let baseline = v(out) - v(vref)", "print baseline",
         "ac dec 40 1e5 1e10", "meas ac gain find vm(out2) at=1e7", "meas ac most max vm(out2)",
-        "let half = gain / sqrt(2)",
+        # the corner is read below the largest gain, as the proof reads it
+        "let half = most / sqrt(2)",
         "meas ac corner when vm(out2)=half fall=last",
         "noise v(out2) vin lin 1 2e8 2e8 1", "setplot noise1", "print inoise_spectrum",
         ".endc", ".end", ""]

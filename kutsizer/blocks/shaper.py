@@ -262,11 +262,8 @@ def evaluate(kit, design, facts, devices, values, corner):
     fingers_pair, fingers_m = devices["M1"]["nf"], devices["MM1"]["nf"]
     width_h = devices["MH1"]["w"] * devices["MH1"]["nf"]
 
-    # MH1's source and well (hs) follow half of out, so its gate loads out with its gate-drain
-    # capacitance and half of the rest
-    gate_h = capacitance(holder["pair"], "cgg", width_h, devices["MH1"]["nf"])
-    drain_h = capacitance(holder["pair"], "cgd", width_h, devices["MH1"]["nf"])
-    holder_load = drain_h + (gate_h - drain_h) / 2
+    # the holder's pair loads out with MH1's whole gate
+    holder_load = capacitance(holder["pair"], "cgg", width_h, devices["MH1"]["nf"])
     c_out = (capacitance(pair_out, "cgd", width_pair, fingers_pair)
              + 2 * capacitance(mirror_out, "cgd", width_m, fingers_m)
              + junction(pair_out, width_pair, fingers_pair) + junction(mirror_out, width_m, fingers_m)
@@ -291,10 +288,11 @@ def evaluate(kit, design, facts, devices, values, corner):
     loop_hz = gain_g1 * holder["gm"] / (2 * math.pi * c_hold)
     coupling_hz = 1 / (2 * math.pi * rb * (c_couple + c_gate))
 
-    # The loop returns out to vref less the holder's own offset. The shaper's own offset moves ref off
-    # hd by its input-referred value, which unbalances the holder's drains.
+    # The loop returns out to vref plus the holder's own offset. The shaper's own offset moves ref off
+    # hd by its input-referred value; a higher ref starves MH2 and lets MH4 sink more, which the loop
+    # answers with a higher out.
     open_offset = pair_skew / point["gm_id"] - r_out * current * mirror_skew / gain_g1
-    baseline = -open_offset * holder["gds"] / holder["gm"]
+    baseline = open_offset * holder["gds"] / holder["gm"]
 
     # White noise at the csa output. A current at out is referred through the transconductance and
     # the coupling share. The tail's noise is common to both halves and leaves out.

@@ -24,6 +24,9 @@ class Spacing:
         self.double_ring = max(self.ring, canvas.snap_up(canvas.tap_well_margin() + rule("well_ptap_space")))
         self.group = max(self.ring, self.device, canvas.snap_up(rule("well_space")))
         self.resistor = max(self.device, canvas.snap_up(rule("res_cover_space")))
+        # a mim's plate keeps the bottom plate space from its neighbour's plate and the plate's
+        # enclosure beyond it, which the cap-to-metal rules of both kits ask for
+        self.mim = max(self.device, canvas.snap_up(rule("mim_bottom_space") + rule("mim_bottom_enclosure")))
         self.track_width = max(canvas.pad, canvas.pad_side(TRACK, area=False))
         self.track_space = rule(f"{TRACK}_space")
 
@@ -84,9 +87,11 @@ def build_row(canvas, top, cell, groups, segments=None):
         placed = []
         previous = None
         for nets, part, kind in parts:
-            # neighbouring resistors keep their covers apart
+            # neighbouring resistors keep their covers apart, and neighbouring mims their plates
             if previous == "res" and kind == "res":
                 x += spacing.resistor - spacing.device
+            if previous == "mim" and kind == "mim":
+                x += spacing.mim - spacing.device
             previous = kind
             dx, dy = place(canvas, top, part, x, 0.0)
             box = (part.box[0] + dx, part.box[1] + dy, part.box[2] + dx, part.box[3] + dy)

@@ -9,7 +9,7 @@ import numpy as np
 
 from kutsizer.kit import KitError, build_dir
 from kutsizer.spice import SpiceError, run_ngspice
-from kutsizer.tables import instance_sizes, kit_kinds, number, pick, polarity, read_wrdata
+from kutsizer.tables import instance_sizes, kit_kinds, number, pick, polarity, read_wrdata, swept_vgs
 
 CORNER = "tt"
 SAMPLES = 200
@@ -154,11 +154,7 @@ def make_deck(plan):
 def read_pairs(path, plan):
     """(vgs, currents of the a devices, of the b devices), each current array by row and sample"""
     header, data = read_wrdata(path)
-    vgs = np.abs(data[:, 0])
-    expected = int(round(plan["vdd"] / VGS_STEP)) + 1
-    if len(vgs) != expected or abs(vgs[-1] - plan["vdd"]) > 1e-6:
-        raise MatchingError(f"{path}: {len(vgs)} rows up to {vgs[-1]:g} V where the sweep has {expected} up to "
-                            f"{plan['vdd']:g} V (truncated output?)")
+    vgs = swept_vgs(path, data, plan["vdd"], VGS_STEP, MatchingError)
     sides = {side: np.column_stack([np.abs(pick(header, data, f"i(v{side}{n})", path)[0])
                                     for n in range(plan["samples"])]) for side in "ab"}
     return vgs, sides["a"], sides["b"]

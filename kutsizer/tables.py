@@ -409,6 +409,16 @@ def finger_shift(vgs, unit, wide, where):
     return float(np.median(shifts)), float(np.ptp(shifts))
 
 
+def swept_vgs(path, data, vdd, step, error=ValueError):
+    """the gate voltages of a sweep from 0 to vdd in steps of step, refused when rows are missing"""
+    vgs = np.abs(data[:, 0])
+    expected = int(round(vdd / step)) + 1
+    if len(vgs) != expected or abs(vgs[-1] - vdd) > 1e-6:
+        raise error(f"{path}: {len(vgs)} rows up to {vgs[-1]:g} V where the sweep has {expected} up to "
+                    f"{vdd:g} V (truncated output?)")
+    return vgs
+
+
 def parse_shift(folder, plan):
     """kind -> (shift, spread) arrays over (length, finger count) in V"""
     folder = Path(folder)
@@ -416,11 +426,7 @@ def parse_shift(folder, plan):
     for kind, device in plan["devices"].items():
         path = folder / f"shift_{kind}.dat"
         header, data = read_wrdata(path)
-        vgs = np.abs(data[:, 0])
-        expected = int(round(plan["vdd"] / SHIFT_VGS_STEP)) + 1
-        if len(vgs) != expected or abs(vgs[-1] - plan["vdd"]) > 1e-6:
-            raise ValueError(f"{path}: {len(vgs)} rows up to {vgs[-1]:g} V where the sweep has {expected} up to "
-                             f"{plan['vdd']:g} V (truncated output?)")
+        vgs = swept_vgs(path, data, plan["vdd"], SHIFT_VGS_STEP)
         counts = device["fingers"]
         shift = np.empty((len(device["lengths"]), len(counts)))
         spread = np.empty_like(shift)

@@ -796,8 +796,8 @@ The rule set the shaper's design: the DC-coupled shaper with a replica took abou
 Its mirror ran in moderate inversion, its pair was degenerated, and the replica's noise reached the
 pair's second input unfiltered. The redesigned shaper drops the replica and the degeneration, runs
 the mirror in strong inversion and spends the replica's current on the pair (see the shaping
-amplifier document). The shares at the chosen designs, from ``kutsizer size`` on the work tree of
-this change:
+amplifier document). The shares at the chosen designs, from ``kutsizer size`` on the tree committed
+with this document:
 
 .. list-table:: Share of the output noise power (%)
    :header-rows: 1
@@ -913,7 +913,8 @@ Attempts to catch the fault without weakening the design, and their figures:
    (SG13G2) in the third review's runs to 0.61 to 0.65, which takes the copy to 0.78 of the
    design's SNR, but the quieter shaper raised the design's SNR by more, so the copy's predicted
    worst corner rose from 14.24 to 15.72 on SKY130 and from 14.96 to 19.48 on SG13G2 (the
-   pending rows at commit bcc37c5 against ``kutsizer size`` on the work tree of this change).
+   pending rows at commit bcc37c5 against ``kutsizer size`` on the tree committed with this
+   document).
 
 The limit that keeps the design's SNR above the level at which the fault can be caught is the
 peaking time. The fault stays listed with its best figure.

@@ -146,8 +146,9 @@ computes after the other blocks for the schematic netlist: no wiring on ``csa_ou
 ``shaper_out``, the shaper's own input capacitance as the CSA load, and the shaper's own gain,
 input noise and poles at tt. The CSA part is the noise model of the noise sizing, rebuilt from the
 search's choice, with the input fingers of the entry or half of them. The shaper's -3 dB frequency
-is that of its small-signal network, which holds ``ref`` on the replica alone (see the shaper
-document). The noise and pulse pass the shaper as one pole with half the signal through the
+is that of its small-signal network, with ``ref`` and the holder at AC ground (see the shaper
+document), and the proof reads the simulated one below the shaper's largest gain, because the
+AC-coupled shaper is a band-pass. The noise and pulse pass the shaper as one pole with half the signal through the
 mirror's pole. Every block gives each transistor's drain current and gm at tt from the table
 points that its sizing used. The gate capacitances count the part that comes once a device
 (``tables.capacitance``), and the drain junction goes by drains (``sizing.junction``).
@@ -227,7 +228,8 @@ gave the same 37.39 kOhm. The CSA transimpedance at 1 kHz reads 37.22 kOhm, 1.1 
 divided by an ideal pair of the sized values, read the SKY130 CSA at -9.2 % and the SG13G2 CSA at
 +5.9 % on the same builds.
 
-In the same runs the SKY130 copy's shaper replica has 10 fingers on ``MRI`` (7 in the main build),
+In the same runs, made before the shaper's redesign, the SKY130 copy's shaper replica had 10 fingers
+on ``MRI`` (7 in the main build),
 4 on ``MRC`` (3) and 7 on ``MRS`` (5), and its bias ``RCN`` is 2.8 um long (2.7). The SG13G2 copy
 has 21 fingers on ``MRI`` (4), 7 on ``MRC`` (2) and 20 on ``MRS`` (4), with ``RCN`` at 11.5 um
 (10.85) and ``RCP`` at 10.15 um (9.9). The proof at commit bce2fb9 held the copies against the

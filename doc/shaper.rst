@@ -60,7 +60,7 @@ cascodes ``MH4``, whose drain then sits at ``MH3``'s; ``MHC`` does the same for 
 The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the
 baseline by the rate times the area of one pulse. With no reset the area is Q R_F A, and a 70 MHz
 train of 4 fC hits sinks the baseline by 32 mV (SKY130) and 41 mV (SG13G2) at tt, more than the
-4 fC peak (``kutsizer size`` on the work tree of this change). The sizing report prints this settled shift per corner (``train_shift``) for the
+4 fC peak (``kutsizer size`` on the tree committed with this document). The sizing report prints this settled shift per corner (``train_shift``) for the
 discriminator's headroom to subtract. The reset loop shortens the pulse and the shift with it.
 
 Pair per kit
@@ -303,8 +303,9 @@ in the pytest of ``tests/test_passives.py`` at commit dbbb278:
 Predicted figures
 -----------------
 
-From ``build/KIT/sizing.md`` of the CI run of commit d024824. The baseline is ``out`` less
-``vref``. Noise is the white input density.
+From ``build/KIT/sizing.md`` of ``kutsizer size`` on the tree committed with this document. The
+gain is the network's, noise the input density referred to the CSA output, the train shift that of
+70 MHz of 4 fC hits with no reset.
 
 .. list-table::
    :header-rows: 1
@@ -312,209 +313,97 @@ From ``build/KIT/sizing.md`` of the CI run of commit d024824. The baseline is ``
    * - Kit, corner
      - Gain
      - Time constant (ns)
+     - Loop (kHz)
      - Baseline (mV)
-     - ``ref`` error (mV)
+     - Spread (mV)
+     - Train shift (mV)
      - Noise (nV/√Hz)
      - Current (uA)
      - Least margin (V)
    * - SKY130 tt
      - 4.50
      - 2.00
-     - -0.5
-     - -0.2
-     - 19.3
-     - 206
-     - 0.140 (``MRI``)
+     - 500
+     - +0.39
+     - 1.91
+     - -31.9
+     - 7.60
+     - 148
+     - MM2 0.178
    * - SKY130 slow_hot
-     - 4.48
-     - 2.47
-     - 1.3
-     - -0.3
-     - 23.1
-     - 204
-     - 0.124 (``MRI``)
+     - 4.40
+     - 2.39
+     - 390
+     - +0.49
+     - 1.89
+     - -35.8
+     - 8.84
+     - 151
+     - MM2 0.103
    * - SKY130 fast_cold
-     - 4.63
-     - 1.58
-     - -0.6
-     - -0.1
-     - 15.3
-     - 205
-     - 0.150 (``MRI``)
+     - 4.62
+     - 1.62
+     - 639
+     - +0.35
+     - 1.96
+     - -27.8
+     - 6.17
+     - 143
+     - MM2 0.264
    * - SG13G2 tt
-     - 4.50
+     - 4.61
      - 1.25
-     - 3.2
-     - -0.7
-     - 12.5
-     - 168
-     - 0.037 (``MRC``)
+     - 1000
+     - +0.03
+     - 3.46
+     - -40.7
+     - 5.54
+     - 197
+     - MM2 0.088
    * - SG13G2 slow_hot
-     - 4.38
-     - 1.43
-     - 11.3
-     - -0.9
-     - 14.4
-     - 164
-     - 0.045 (``MRC``)
+     - 4.32
+     - 1.45
+     - 737
+     - +0.05
+     - 3.43
+     - -41.6
+     - 6.58
+     - 190
+     - MM2 0.017
    * - SG13G2 fast_cold
-     - 4.59
-     - 1.04
-     - -5.3
-     - -0.4
-     - 10.2
-     - 173
-     - 0.037 (``MRC``)
-
-The mirror gives most of the SKY130 noise (15.2 of 19.3 nV/√Hz at tt), because the SKY130 NMOS
-drain noise is about twice 4kT·gm in the tables. The other parts at tt lie between 2.5 and
-6.7 nV/√Hz on SKY130 and between 2.0 and 6.2 nV/√Hz on SG13G2, where the replica's part is the
-largest. The pair loads the CSA output with 118 fF (SKY130) and 158 fF (SG13G2). The predicted
--3 dB frequency at tt is 102.8 MHz (SKY130) and 160.5 MHz (SG13G2) without the wiring on ``out``,
-and 78.9 MHz and 121.1 MHz with it.
+     - 4.76
+     - 1.03
+     - 1425
+     - +0.02
+     - 3.51
+     - -36.7
+     - 4.47
+     - 202
+     - MH3 0.106
 
 Against ngspice
 ---------------
 
 ``test_sized_shaper_against_ngspice`` in ``tests/test_shaper.py`` runs the sized CSA and shaper in
 ngspice at tt on the schematic netlists, with ideal sources on ``vbp``, ``vcp``, ``vcn`` and
-``vref`` and a diode-connected tail unit for ``vbt``. The CSA drives one shaper from a 5 pF
-detector for the baseline, and a source at the CSA's DC level drives a copy for the gain, the
--3 dB frequency and the input noise at 200 MHz. The test holds the gain within 10 %, the baseline
-within 5 mV of zero and within 3 mV of the prediction, the noise within 10 % (on SKY130 without
-Rs and R2, whose model gives no noise), and the -3 dB frequency within 15 %.
+``vref`` and a diode-connected unit for each bias need (``vbt``, ``vbh``). The operating point
+comes from source stepping. The CSA drives one shaper from a 5 pF detector for the baseline, and a
+source at the CSA's DC level drives a copy for the gain at 10 MHz, the -3 dB frequency below the
+largest gain and the input noise at 200 MHz. The test holds the gain within 10 % of the prediction
+and within 3 % of the network's, the baseline within 1 mV of zero and within 0.5 mV of the
+prediction, the largest gain within 10 % of the gain at 10 MHz, the noise of the pair, the mirror
+and R2 within 10 % (on SKY130 without R2, whose model gives no noise), and both -3 dB estimates
+within 15 %. The lower -3 dB frequency is held within 30 % of the one that the loop and the
+coupling corner give together as two first-order high-passes (519 against 431 kHz on SKY130, 1010
+against 875 kHz on SG13G2, in the pytest run on the tree committed with this document). A miss of
+the one-pole estimate is kept as a listed miss. In the pytest run on the
+tree committed with this document, the network read 116.3 and 192.7 MHz (SKY130, SG13G2), the
+one-pole estimate 115.8 and 190.2 MHz, and ngspice 125.1 and 193.2 MHz. An earlier version of the
+test read the SKY130 corner against the gain at 10 MHz and found 143.1 MHz, because the response
+falls slowly above the holder's peak.
 
-At 1.25 ns the SG13G2 one-pole estimate of the -3 dB frequency lies above the simulation by more
-than 15 %, so the test keeps it as the listed miss ``kutsizer:miss:shaper_f3db_sg13g2`` in
-``signoff/pending``. The test fails when a miss is not listed, and when a listed miss passes. The
-figures below are from the same deck, run by hand on the sizes of the CI run of commit d024824,
-when the drain junction was not yet counted.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Kit
-     - Gain, predicted / ngspice
-     - -3 dB (MHz), predicted / ngspice
-     - Baseline (mV), predicted / ngspice
-     - Test
-   * - SKY130
-     - 4.50 / 4.45
-     - 102.8 / 95.1
-     - -0.5 / 0.5
-     - passes (8 %)
-   * - SG13G2
-     - 4.50 / 4.40
-     - 160.5 / 122.8
-     - 3.2 / 2.8
-     - listed miss (31 %)
-
-Counting the drain junction (``cdd_w`` of the tables) moved the SG13G2 estimate only from 160.5
-to 159.2 MHz, against 131.5 MHz in ngspice (pytest at commit 80c77aa). The rest is feedback
-through ``ref``. The one-pole estimate holds ``ref`` at AC ground, but ``ref`` is held only by the
-replica, about 1/gm of ``MRI`` (1.7 kOhm on SG13G2). A step on ``out`` couples through the
-gate-drain capacitance of ``M2`` onto ``ref``, and ``M2`` turns it into a current that loads
-``out`` like a further capacitance. An AC current into ``out`` of the proof's channel bench at
-commit 80c77aa read 168 fF on ``out`` against the 142 fF of the estimate.
-
-The sizing therefore also builds the small-signal network of the whole shaper
-(``shaper.small_signal``) from the same table points: every transistor with its gm, gds, gmb, gate
-capacitances and drain junction, Rs, R2 and C2, with ``vbt``, ``vcn``, ``vbp``, ``vref`` and the
-rails at AC ground. Its -3 dB frequency is ``network_f3db_mhz``, and ``schematic_network_f3db_mhz``
-without the wiring. With the gate capacitances of the one-finger tables it read 117.0 MHz on
-SG13G2 against 131.5 MHz in ngspice, because those tables overstate the gate-drain capacitance of
-the 19-finger ``M2`` by a fifth. With the part that comes once a device (see the tables document)
-it reads 124.8 MHz against 125.4 MHz on SG13G2, and 102.1 MHz against 99.2 MHz on SKY130 (CI run
-of commit ed042c0). The test holds it within 15 % and its gain within 3 %, and the proof uses it.
-
-``C2`` is still sized on the one-pole estimate, so the drawn SG13G2 shaper is slower than its
-design time constant of 1.25 ns: the network puts it at 99.8 MHz with the wiring, against the
-121.1 MHz of the estimate (shaper sizing report of ``make`` at commit bcc37c5). Sizing ``C2`` on the network would change the half-width copy's shaper
-too, because its replica halves with the CSA and ``ref`` moves more, so the fault's prediction
-would no longer hold the shaper fixed. That change was tried once on the tables without the device
-part, where it took the SG13G2 ``C2`` from 76 to 16 fF, and was not kept.
-
-Simulated figures at commit edeedd9
------------------------------------
-
-The figures in this section belong to the shaper of commit edeedd9, sized at 2 ns on both kits
-against the CSA of that branch (23 input fingers on SKY130, 45 on SG13G2), before the noise search
-chose the present design. They were not repeated on the present sizes.
-
-The circuit was run in ngspice with scratch decks outside the repository, on the schematic
-netlists written by ``kutsizer views`` and on the netlists of the signoff extraction, all at
-commit edeedd9. ``vbp``, ``vcp`` and ``vcn`` were ideal sources at the CSA's sized gate voltages
-for each corner, and ``vbt`` a diode-connected tail unit fed by an ideal 2.5 uA source. The
-models were loaded as signoff loads them, with the passive corner sections. The gain is read at
-100 kHz from a source at the CSA's predicted DC level, and the baseline with the CSA itself driving
-``in`` from a 5 pF detector.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Kit, corner
-     - Gain (schematic)
-     - -3 dB (MHz), schematic / predicted
-     - -3 dB (MHz), extracted / predicted
-     - Baseline (mV), extracted
-     - Input noise at 200 MHz (nV/√Hz), extracted
-   * - SKY130 tt
-     - 4.46
-     - 93.4 / 102.2
-     - 69.2 / 78.4
-     - -2.6
-     - 18.7
-   * - SKY130 slow_hot
-     - 4.47
-     - 72.6
-     - 55.2 / 63.3
-     - -1.2
-     - 22.0
-   * - SKY130 fast_cold
-     - 4.56
-     - 123.6
-     - 88.8 / 99.6
-     - -2.7
-     - 15.1
-   * - SG13G2 tt
-     - 4.40
-     - 85.4 / 92.8
-     - 72.5 / 77.8
-     - -2.9
-     - 11.8
-   * - SG13G2 slow_hot
-     - 4.28
-     - 72.1
-     - 61.7 / 66.3
-     - 4.7
-     - 13.6
-   * - SG13G2 fast_cold
-     - 4.49
-     - 105.7
-     - 88.9 / 95.6
-     - -10.3
-     - 9.7
-
-The gain lies 1 to 2 % below the prediction. The corner frequency lies 7 to 13 % below it,
-because the tables of that commit held no drain junction capacitance and the prediction left out
-the wiring on ``d1`` and on the sources. The extracted baselines lie within 0.6 mV of the
-prediction, while the schematic CSA with the schematic shaper gave -7.5 mV at SKY130 slow_hot and
-3.2 mV at fast_cold, against -1.8 mV and -3.2 mV predicted. The SKY130 noise in ngspice leaves out Rs and R2 (see below),
-and lies within 4 % of the prediction without them. On SG13G2 it lies within 2 % of the whole
-prediction.
-
-The input range was found by sweeping ``in`` and ``ref`` together on the schematic, with ``ref``
-driven from outside: the baseline stays within 5 mV and the gain within 10 % of their values at the
-CSA's level from 0.55 to 1.0 V on SKY130 (slow_hot; 0.4 to 1.4 V at fast_cold) and from 0.15 to
-0.55 V on SG13G2 (slow_hot; 0.1 to 0.85 V at fast_cold). The CSA output sits at 0.75 V and 0.40 V.
-
-The same decks gave the cost of the shaper's noise. With the extracted CSA and shaper, a 4 fC
-hit of 0.2 ns rise and 1.3 ns fall and ``.noise`` integrated from 1 kHz to 10 GHz at ``out``, the
-peak over the rms noise was 13.9 at tt and 12.8 at slow_hot on SKY130, and 21.3 and 18.6 on
-SG13G2. A noiseless copy of the CSA output with the same gain and a single pole at the shaper's
-measured corner frequency gave 21.2, 20.5, 29.0 and 26.0. These runs have no package model and no
-leakage, and SKY130's ``res_xhigh_po`` adds no noise in them, so they are not the SNR row. They show
-that the shaper's noise is about as large as the CSA's on SKY130 and about half of it on SG13G2.
+On SKY130 the holder's mirror gate ``hd`` has its pole near the loop's corner (16 fingers a side on
+78 nA), so the response rises about 4 % above the band near 1.5 MHz.
 
 Resistor noise in ngspice
 -------------------------
@@ -554,55 +443,25 @@ Layout
 ------
 
 The cell is one row of groups drawn with ``build_row`` and routed with ``route_channel``: the
-pair in a filled n-well with an n+ ring on ``avdd``, the tails and the replica's source units in a
-second such well, the mirror and the replica's NMOS devices in a p+ ring on ``avss``, and the
-resistor units, ``C2`` and a p+ tap in the last group. On SKY130 the pair lies under lvtn, which
-the transistor primitive draws over the whole active of a ``pmos_lvt`` device with 0.18 um to
-spare. Neighbouring resistor units keep their covers 0.84 um (urpm.2) or 0.42 um (Sal.b) apart.
-All ports are labelled on their tracks.
+pair in a filled n-well with an n+ ring on ``avdd``, the holder's pair in a filled n-well of its
+own on ``hs``, the tails and the feed of the copy in a third such well, the NMOS devices of the
+mirror, the holder and the copy in a p+ ring on ``avss``, and the load group with R2, ``RB``,
+``C2``, ``CC``, ``CH`` and a p+ tap. Neighbouring resistor units keep their covers 0.84 um (urpm.2)
+or 0.42 um (Sal.b) apart, and neighbouring MIMs keep their bottom plates the plate space plus the
+plate's enclosure apart (1.34 um on SKY130, 0.84 um on SG13G2), which the cap-to-metal rules ask
+for. All ports are labelled on their tracks.
 
-The sign-off of the CI run of commit d024824 passed DRC, LVS (28 devices and 8 ports) and
-extraction for ``shaper`` on both kits. The wiring on ``out`` is the sum of the extracted
-capacitors on that net in ``build/signoff/channel_KIT/netlists/shaper.spice`` of the same run,
-when ``C2`` still took a typed wiring figure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Kit
-     - Area (um²)
-     - Wiring capacitance (fF)
-     - Of which on ``out`` (fF)
-   * - SKY130
-     - 3645
-     - 385
-     - 48.0
-   * - SG13G2
-     - 3460
-     - 325
-     - 48.8
-
-The pair is drawn as two devices side by side, not interleaved, and the replica's input fingers
-are not placed beside the CSA's input device, so neither is drawn for matching yet.
+The three MIMs dominate the cell: in the signoff run on the tree committed with this document the
+shaper took 22784 um² on SKY130 and 24135 um² on SG13G2, and passed DRC, LVS and extraction on both.
 
 Open items
 ----------
 
-- Mismatch is not predicted. The replica's input device is 7 fingers on SKY130 and 4 on SG13G2,
-  and its threshold mismatch against the CSA's input device reaches the baseline times the gain.
-  The window rows will show it with their mismatch samples.
-- The baseline moves with ``d1`` over the corners on SG13G2, from 11.3 mV at slow_hot to -5.3 mV
-  at fast_cold.
-- The white input noise is 15 to 23 nV/√Hz on SKY130, most of it from the mirror. Degenerating
-  the mirror with resistor units would cut its share to about a third, at the cost of a ``d1``
-  that follows the resistor corners. A low-pass on ``ref`` would remove the replica's share.
-- The wiring estimate reads 8 % under the extraction on SKY130 and 2 % under on SG13G2 (pytest of
-  tests/test_passives.py at commit bcc37c5). Other
-  nets' edges are not shadowed by the shapes beside them, and the arctangent fall-off is applied
-  in nine distance bands.
-- ``C2`` is sized on the one-pole estimate, which leaves out the feedback through ``ref``. The
-  SG13G2 shaper is therefore slower than its 1.25 ns: the network puts the drawn shaper at
-  99.8 MHz against the estimate's 121.1 MHz (shaper sizing report of ``make`` at commit bcc37c5,
-  ``kutsizer:miss:shaper_f3db_sg13g2``). A capacitor
-  from ``ref`` to ``avss`` would hold ``ref`` down and also filter the replica's noise.
+- The spread of the baseline under mismatch is about 2 mV (SKY130) and 3 mV (SG13G2), above the
+  1 mV of the third review's test (``kutsizer:miss:shaper_offset``).
+- The holder takes the mean of ``shaper_out``, so the baseline sinks with the hit rate until the
+  reset loop shortens the pulse (``train_shift``; ``kutsizer:miss:review_baseline_shift``).
+- The holder, ``RB`` and the copy are counted as white densities of equal power through the
+  shaper's pole, from the loop's corner up; the high-pass of the loop and of ``CC`` is not in the
+  CSA's noise and pulse model, which therefore keeps the low-frequency noise of the CSA.
 - ``shaper_out`` is an output port of ``channel`` until the discriminator reads it.

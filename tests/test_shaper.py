@@ -230,7 +230,7 @@ def bench(kit, sized):
         "ac dec 40 1e5 1e10", "meas ac gain find vm(out2) at=1e7", "meas ac most max vm(out2)",
         # the corner is read below the largest gain, as the proof reads it
         "let half = most / sqrt(2)",
-        "meas ac corner when vm(out2)=half fall=last",
+        "meas ac corner when vm(out2)=half fall=last", "meas ac low when vm(out2)=half rise=1",
         "noise v(out2) vin lin 1 2e8 2e8 1", "setplot noise1", "print inoise_spectrum",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -265,6 +265,15 @@ def test_sized_shaper_against_ngspice(sized_kit, sized, tmp_path):
 
     # the holder's mirror pole near the loop's corner lifts the response a little below the band
     assert measured(text, "most") < 1.1 * measured(text, "gain")
+
+    # two first-order high-passes, the holder's loop and cc with rb: |H| = 1/sqrt(2) where
+    # f^4 = (f^2 + a^2)(f^2 + b^2) / 2
+    a = typical["loop_hz"]
+    b = typical["coupling_hz"]
+    low = math.sqrt((a * a + b * b + math.sqrt((a * a + b * b) ** 2 + 4 * a * a * b * b)) / 2)
+    FIGURES.append(f"shaper lower -3 dB {sized_kit.name} tt: {low * 1e-3:.0f} kHz from the loop and cc, "
+                   f"ngspice {measured(text, 'low') * 1e-3:.0f} kHz")
+    assert measured(text, "low") == pytest.approx(low, rel=0.3)
 
     # the holder returns out to vref, less its own offset
     baseline = measured(text, "baseline")

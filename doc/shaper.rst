@@ -51,7 +51,8 @@ A five-transistor transconductor has an offset of its own wherever its two drain
 density, and ``RB`` ties ``g1`` to their node ``hb``. ``RB`` does not go to ``hd`` itself, because
 ``hd`` carries the loop's signal, which ``RB`` would pass onto the pair's gate. Both drains of the
 holder's pair then sit within a few mV of each other, and the offset that remains is that of
-the shaper's own mismatch over the holder's intrinsic gain (under 0.5 mV at every corner).
+the shaper's own mismatch over the holder's intrinsic gain (under 0.5 mV at every corner in the
+predicted figures below).
 
 On SG13G2 the mirror's gate sits near 0.15 V in weak inversion, too low for the pair's gates, so
 the mirror is stacked (``holder_stack = 2``): ``MH5`` lifts ``hd`` by a second diode and ``MH6``
@@ -67,12 +68,14 @@ Pair per kit
 ------------
 
 Both kits use the standard PMOS for the pair. With the pair's gates at the holder's copy of the
-mirror gate (0.39 V on SKY130, 0.41 V on SG13G2 at tt), the standard pfet of SKY130 lifts the
+mirror gate (0.39 V on SKY130, 0.41 V on SG13G2 at tt, ``kutsizer size`` on the tree committed with
+this document), the standard pfet of SKY130 lifts the
 common source to about 1.4 V, clear of the mirror's gate at ``d1``, where the low-threshold pfet of
 the earlier DC-coupled shaper left too little. The holder's pair is ``holder_kind``: the
 low-threshold pfet on SKY130, whose tables reach the holder's current density of about 1 nA/um
 (the standard pfet's gm/ID branch ends near 48 nA/um), and the standard pmos on SG13G2, at one
-finger a side, because the SG13G2 branches end near 20 nA/um.
+finger a side, because the SG13G2 branches end near 20 nA/um (the top of ``gm_id_span`` at
+L = 1 um and VDS 0.4 V in the tables of this build, read by a script outside the repository).
 
 The mirror runs in strong inversion (gm/ID 5 on SKY130, 6 on SG13G2), because its noise current,
 referred through the pair's gm, was the largest part of the shaper's noise. ``vref`` is 0.6 V on

@@ -180,6 +180,21 @@ def test_csa_sizes_without_corners_fail(sized_kit, sized):
         shaper.csa_facts(broken)
 
 
+@pytest.mark.parametrize("tail, passes", [(2, True), (3, False)])
+def test_copy_of_the_mirror_gate_needs_whole_fingers(sized_kit, sized, tail, passes):
+    # the copy takes twice the mirror's fingers over the tail's, 32 / 2 or 32 / 3 on sky130
+    design = sizing.read_design(sized_kit)
+    design["shaper"] = {**design["shaper"], "holder_tail_fingers": tail, "holder_mirror_fingers": 16}
+    if passes:
+        try:
+            shaper.size(sized_kit, design, {"csa": sized["csa"]})
+        except ValueError as error:
+            assert "whole" not in str(error) and "divides" not in str(error)
+    else:
+        with pytest.raises(ValueError, match="takes 32 / 3 fingers: give the tail a number of fingers that divides"):
+            shaper.size(sized_kit, design, {"csa": sized["csa"]})
+
+
 def test_resistor_unit_too_short_fails():
     kit = load_kit("sky130")
     with pytest.raises(ValueError, match="too short for 2 segments"):

@@ -250,6 +250,11 @@ def shaper_gain(design):
     return float(design["noise"]["shaper_gain"])
 
 
+def joined_shaper(design):
+    """whether the design holds the shaper block's own noise, as the search's second pass does"""
+    return "shaper_noise" in design["noise"]
+
+
 def shaper_density(kit, design, corner):
     """white input noise of the shaper (V^2/Hz), the shaper block's own once joined, the stand-in until then"""
     joined = design["noise"].get("shaper_noise")
@@ -500,7 +505,7 @@ def shaper_options(kit, design, rooms, steps, tally):
                 break
             response = noise.csa_response(stage, pulse)
             # the budget is judged only on the shaper's own noise, which the first pass does not hold
-            judged = "shaper_noise" in design["noise"]
+            judged = joined_shaper(design)
             density = shaper_density(kit, design, room["corner"])
             for tau, rows in found.items():
                 rows.append(corner_row(kit, design, room["corner"], response, loss, tau))
@@ -627,7 +632,7 @@ def search(kit, design):
     corners = [corner["name"] for corner in kit.corners()]
     target = snr_target(design)
     grid_end = float(spec["input_currents_ma"][-1])
-    which = "second pass, joined shaper" if "shaper_noise" in spec else "first pass, stand-in shaper"
+    which = "second pass, joined shaper" if joined_shaper(design) else "first pass, stand-in shaper"
 
     # a missing table stops the search here, not as a candidate outside the tables
     for corner in corners:
@@ -676,8 +681,7 @@ def search(kit, design):
             if low["snr_4fc"] < target:
                 tally.drop("snr", grid, low["snr_4fc"], low["corner"])
                 continue
-            # the first pass sizes the shaper on a stand-in for its noise, so only the second judges the budget
-            if "shaper_noise" in trial["noise"]:
+            if joined_shaper(trial):
                 margin, corner = budget_margin(rows, float(trial["noise"]["shaper_share_max"]))
                 if margin < 0:
                     tally.drop("budget", grid, margin, corner)

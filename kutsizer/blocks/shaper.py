@@ -106,6 +106,24 @@ def csa_facts(entry):
     return {"corners": {room["corner"]: room for room in corners}}
 
 
+def unit_diode(table, unit, device):
+    """the point of a diode-connected finger of device's width and length that carries unit (A), which the
+    bias block copies a need from"""
+    diode = at_current(table, unit / device["w"], device["l"], 0.5)
+    for _ in range(CORNER_ITERATIONS):
+        diode = at_current(table, unit / device["w"], device["l"], diode["vgs"])
+    return diode
+
+
+def upper_diode(table, current, device, vsb):
+    """the point of a diode-connected device that carries current (A) on a source at vsb"""
+    density = current / (device["w"] * device["nf"])
+    point = at_current(table, density, device["l"], 0.3, vsb=vsb, fingers=device["nf"])
+    for _ in range(CORNER_ITERATIONS):
+        point = at_current(table, density, device["l"], point["vgs"], vsb=vsb, fingers=device["nf"])
+    return point
+
+
 def holder_point(kit, design, devices, corner):
     """the baseline holder at a corner: its tail from the bias need's diode, the mirror's gate hd and both
     halves of its pair, with out at vref"""
@@ -117,9 +135,7 @@ def holder_point(kit, design, devices, corner):
     tail, top, low = devices["MHT"], devices["MH1"], devices["MH3"]
 
     # the bias block copies the unit from a diode of the tail's kind and length
-    diode = at_current(pmos, unit / tail["w"], tail["l"], 0.5)
-    for _ in range(CORNER_ITERATIONS):
-        diode = at_current(pmos, unit / tail["w"], tail["l"], diode["vgs"])
+    diode = unit_diode(pmos, unit, tail)
 
     current = tail["nf"] * unit
     hd, hm, source = 0.4, 0.2, vref + 0.4
@@ -129,12 +145,7 @@ def holder_point(kit, design, devices, corner):
         mirror = at_current(nmos, half / (low["w"] * low["nf"]), low["l"], hm if stacked else hd, fingers=low["nf"])
         hd = hm = mirror["vgs"]
         if stacked:
-            upper = devices["MH5"]
-            top_point = at_current(nmos, half / (upper["w"] * upper["nf"]), upper["l"], 0.3, vsb=hm,
-                                   fingers=upper["nf"])
-            for _ in range(CORNER_ITERATIONS):
-                top_point = at_current(nmos, half / (upper["w"] * upper["nf"]), upper["l"], top_point["vgs"], vsb=hm,
-                                       fingers=upper["nf"])
+            top_point = upper_diode(nmos, half, devices["MH5"], hm)
             hd = hm + top_point["vgs"]
         if source - hd <= 0:
             raise ValueError(f"the holder pair has no source-drain voltage at {corner} ({source - hd:.3f} V)")
@@ -167,9 +178,7 @@ def holder_point(kit, design, devices, corner):
         lower = at_current(nmos, branch / (copy["w"] * copy["nf"]), copy["l"], hc, fingers=copy["nf"])
         hb = hc = lower["vgs"]
         if stacked:
-            upper = devices["MHC"]
-            raised = at_current(nmos, branch / (upper["w"] * upper["nf"]), upper["l"], max(hd - hm, 0.05), vsb=hc,
-                                fingers=upper["nf"])
+            raised = upper_diode(nmos, branch, devices["MHC"], hc)
             hb = hc + raised["vgs"]
         supply = pmos.at_vgs(vgs=diode["vgs"], l=feed["l"], vds=vdd - hb, fingers=feed["nf"])
         branch = supply["id_w"] * feed["w"] * feed["nf"]
@@ -179,8 +188,9 @@ def holder_point(kit, design, devices, corner):
         found["MHC"] = operating_point(raised, branch)
     copy_noise = (lower["sth_w"] * copy["w"] * copy["nf"] + supply["sth_w"] * feed["w"] * feed["nf"]) \
         / (lower["gm_id"] * branch) ** 2
-    return {"hd": hd, "hb": hb, "branch": branch, "copy_noise": copy_noise, "hm": hm, "source": source, "current": current, "gm": point["gm_id"] * half,
-            "gds": drains, "pair": point, "mirror": mirror, "tail": bottom, "margin": margin, "devices": found}
+    return {"hd": hd, "hb": hb, "branch": branch, "copy_noise": copy_noise, "current": current,
+            "gm": point["gm_id"] * half, "gds": drains, "pair": point, "mirror": mirror, "margin": margin,
+            "devices": found}
 
 
 def holder_noise(holder, devices):
@@ -216,9 +226,7 @@ def evaluate(kit, design, facts, devices, values, corner):
 
     # the bias block copies the tail unit from a diode of its own kind, so the tails carry the unit
     # current at their own drain voltage
-    diode = at_current(pmos, tail_unit / devices["MT"]["w"], devices["MT"]["l"], 0.5)
-    for _ in range(CORNER_ITERATIONS):
-        diode = at_current(pmos, tail_unit / devices["MT"]["w"], devices["MT"]["l"], diode["vgs"])
+    diode = unit_diode(pmos, tail_unit, devices["MT"])
 
     # mirror, pair and tail settle together, each half of the pair on half the tail
     current = devices["MT"]["nf"] * tail_unit / 2

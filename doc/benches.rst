@@ -149,10 +149,11 @@ The deck therefore reads every resistance at run time. Each poly resistor has a 
 resistor in the series segments that the layout draws, so as extraction reports it, with its m end
 and body on E sources that follow the real resistor's nodes. A B source raises its p end above m by
 the magnitude of the real p to m voltage, added in quadrature to 1 mV, so that a resistor that
-carries no current still gives a reading. Resistors of one size on the same nodes (the 16 units of
-the shaper's RS) share one replica. After ``op`` the control block divides each replica's voltage by
-the current in its 0 V source and sets the noise resistors with ``alter`` before ``noise``. The proof
-uses the same lines on the schematic, where every resistor is one whole body.
+carries no current still gives a reading. Resistors of one size on the same nodes (the four units
+``RL0`` to ``RL3`` of the shaper's load) share one replica. After ``op`` the control block divides
+each replica's voltage by the current in its 0 V source and sets the noise resistors with ``alter``
+before ``noise``. The proof uses the same lines on the schematic, where every resistor is one whole
+body.
 
 A reading must lie between half and twice the sized tt value. A reading outside that range, or one
 that cannot be made (no operating point, no current in the replica), makes the deck echo
@@ -164,15 +165,18 @@ it. A hand run of single segments at tt gave -0.14 % at 0.5 V and -1.25 % at 1.5
 1.35 um segment, and -0.03 % at 1.5 V across 16.95 um. The substrate term moves the resistance by
 0.09 % with the body 1.8 V below the m end. Extraction may orient a segment either way, so the
 replica matches this term only to that 0.09 %. The segments matter more, because each carries its
-own two heads. In a hand op at tt the extracted 3.9 um unit (two segments of 1.95 um) read
-28.34 kOhm against 28.55 kOhm for one whole body, and the sizing's tt value is 28.77 kOhm.
+own two heads. In a hand op at tt at commit df80f72, the extracted 3.9 um unit of the shaper's
+load of that time (two segments of 1.95 um) read 28.34 kOhm against 28.55 kOhm for one whole body,
+and the sizing's tt value was 28.77 kOhm.
 
 Two residual errors remain. The heads are plain resistors with their own noise (about 112 Ohm each
-at tt), so the added source counts their share twice, 1.6 % of the shaper unit's resistor noise
-power and 1.2 % of the feedback resistor's. Under mismatch sampling the replica draws its own
-mismatch, so the noise follows the corner and not the sample. Run with ``signoff sim --schematic``,
-the segmented replicas read up to 1.1 % below the whole schematic bodies (``RCN`` read 19.49 kOhm
-at tt in the extracted run of the table below and 19.70 kOhm in ``kutsizer proof``).
+at tt), so the added source counts their share twice. On the sizes of ``make`` at commit a9d8707,
+where ``RF`` and each load unit have two segments, that is about 1.8 % of the noise power of ``RF``
+(25.25 kOhm) and 2.2 % of a load unit's (20.65 kOhm), by hand from 112 Ohm a head. Under mismatch
+sampling the replica draws its own mismatch, so the noise follows the corner and not the sample. Run
+with ``signoff sim --schematic``, the segmented replicas read up to 1.1 % below the whole schematic
+bodies (``RCN`` read 19.49 kOhm at tt in the extracted run at commit c76a6e0 of the table below and
+19.70 kOhm in ``kutsizer proof`` at that commit).
 
 ``tests/test_benches.py`` runs the written lines at tt, slow_hot and fast_cold with the resistor at
 1.0 V to 0.6 V, at 0.9 V on both ends and reversed, and holds the set noise resistance within 0.1 %
@@ -187,9 +191,9 @@ rms (kT/C of the 5 pF detector, less the 2 % below 1 kHz) and a peak of 800 mV (
 The bench printed 28.52 mV, 798.6 mV and an SNR of 28.00 against 28.07 (pytest at commit c76a6e0).
 Without the added source the same stand-in reads under 3 mV, the package wires alone.
 
-The replicas move the SKY130 figures of ``signoff sim signoff/channel_sky130.toml noise`` on the
-extracted channel as follows (commit bce2fb9 before, c76a6e0 after). The SG13G2 figures are
-unchanged, because that kit adds no source.
+The replicas moved the SKY130 figures of ``signoff sim signoff/channel_sky130.toml noise`` on the
+extracted channel of those commits as follows (commit bce2fb9 before, c76a6e0 after). The SG13G2
+figures are unchanged, because that kit adds no source.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +224,7 @@ Extracted figures
 
 ``signoff run`` runs the noise bench on the extracted ``channel`` (``csa``, ``shaper`` and ``bias``)
 at every corner. The figures below are from ``build/signoff/channel_KIT/spec/noise/CORNER/run.log``
-of a clean-clone run of ``.ci/run`` at commit d288317. The SNR row (at least 10) is met on both kits.
+of ``signoff run`` at commit a9d8707. The SNR row (at least 10) is met on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -235,45 +239,46 @@ of a clean-clone run of ``.ci/run`` at commit d288317. The SNR row (at least 10)
    * - SKY130
      - tt
      - 1
-     - 17.08
-     - 0.234
-     - 1.325
-     - 22.64
+     - 18.99
+     - 0.211
+     - 0.793
+     - 15.05
    * - SKY130
      - slow_hot
      - 1
-     - 15.02
-     - 0.266
-     - 1.353
-     - 20.32
+     - 17.07
+     - 0.234
+     - 0.788
+     - 13.46
    * - SKY130
      - fast_cold
      - 1
-     - 19.97
-     - 0.200
-     - 1.289
-     - 25.75
+     - 22.23
+     - 0.180
+     - 0.784
+     - 17.44
    * - SG13G2
      - tt
      - 1
-     - 19.85
-     - 0.202
-     - 0.920
-     - 18.25
+     - 24.30
+     - 0.165
+     - 0.762
+     - 18.51
    * - SG13G2
      - slow_hot
      - 1
-     - 17.23
-     - 0.232
-     - 0.945
-     - 16.29
+     - 21.22
+     - 0.189
+     - 0.753
+     - 15.97
    * - SG13G2
      - fast_cold
      - 1
-     - 23.87
-     - 0.168
-     - 0.866
-     - 20.68
+     - 28.76
+     - 0.139
+     - 0.734
+     - 21.13
 
-The spec check took 43 s (SKY130) and 36 s (SG13G2) in the same run. The noise sizing document
-sets these figures against the prediction.
+The spec check took 93 s (SKY130) and 65 s (SG13G2) in the same run, unpinned on the 8-core
+machine with other runs beside it. The noise sizing document sets these figures against the
+prediction.

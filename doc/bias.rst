@@ -76,10 +76,10 @@ Circuit
      - 1 pF filter capacitors, ``CBP`` to ``avdd`` and the others to ``avss``
 
 The two kits differ in the design file, each choice with its reason beside it. On SKY130 the PMOS
-threshold is near 1 V, so the gate voltage that holds the CSA's ``n2`` at slow_hot lies 67 mV
-above ``avss`` (CI run of commit d024824). A sink at that node would leave saturation, so ``vcp``
+threshold is near 1 V, so the gate voltage that holds the CSA's ``n2`` at slow_hot lies 65 mV
+above ``avss`` (``make`` at commit a9d8707). A sink at that node would leave saturation, so ``vcp``
 is tied to ``avss`` through ``MTL`` (an NMOS with its gate on ``avdd``). The PMOS cascode then
-sits at ``n2`` equal to its own source-gate voltage, which leaves 122 mV of margin on ``MSC`` at
+sits at ``n2`` equal to its own source-gate voltage, which leaves 121 mV of margin on ``MSC`` at
 slow_hot in the same run, against 45 mV with the CSA's own assumption, at the cost of output swing
 (see the limits below).
 
@@ -87,10 +87,10 @@ On SG13G2 the NMOS at 1 um loses 6 to 9 % of its current for every 0.1 V of drai
 inversion, where the 2.5 uA reference fingers sit. The ``vbp`` sink is therefore cascoded, with the
 cascode gates on the ``ibias`` pin above the cascode diode ``MREFC``, and its drain is held at the
 reference's drain voltage. ``vcp`` has its own branch, because the cascoded sink cannot reach down
-to ``vcp``. In the CI run of commit d024824 the current of that branch moves by -11 % to +13 % from
-its tt value over the corners, which the prediction carries, and ``vcp`` stays within 13 mV of the
-gate voltage that the CSA needs. The sinks of other blocks' PMOS needs are cascoded in the same
-way.
+to ``vcp``. In the sizing of ``make`` at commit a9d8707 the current of that branch moves by -11 % to
++13 % from its tt value over the corners, which the prediction carries, and ``vcp`` stays within 13
+mV of the gate voltage that the CSA needs. The sinks of other blocks' PMOS needs are cascoded in the
+same way.
 
 Sizing
 ------
@@ -136,8 +136,8 @@ a finger) and reuses ``vbn`` without a new device. The finger width must be the 
 Predicted operating points
 --------------------------
 
-The predictions below are from ``build/KIT/sizing.md`` of the CI run of commit d024824, for the
-CSA that the noise search chose.
+The predictions below are from ``build/KIT/sizing.md`` of ``make`` at commit a9d8707, for the CSA
+that the noise search chose. The bias current includes the shaper's ``vbt`` and ``vbh`` branches.
 
 .. list-table:: SKY130, ratio 3/2, ``vcp`` tied to ``avss``
    :header-rows: 1
@@ -151,29 +151,29 @@ CSA that the noise search chose.
      - ``vbp`` (V)
      - Bias current with ``ibias`` (uA)
    * - tt
-     - 0.6913
-     - 0.248
+     - 0.6326
+     - 0.249
      - 1.215
      - 0.721
-     - 1.030
+     - 1.018
      - 0.484
-     - 44.2
+     - 49.3
    * - slow_hot
-     - 0.6787
-     - 0.280
+     - 0.6250
+     - 0.284
      - 1.124
-     - 0.707
-     - 1.078
+     - 0.704
+     - 1.066
      - 0.354
-     - 43.6
+     - 48.6
    * - fast_cold
-     - 0.7008
-     - 0.216
+     - 0.6364
+     - 0.215
      - 1.314
-     - 0.745
-     - 0.972
+     - 0.746
+     - 0.962
      - 0.608
-     - 44.7
+     - 49.8
 
 .. list-table:: SG13G2, ratio 3/4, cascoded ``vbp`` sink, ``vcp`` from its own branch
    :header-rows: 1
@@ -193,7 +193,7 @@ CSA that the noise search chose.
      - 0.362
      - 0.719
      - 0.370
-     - 35.6
+     - 38.1
    * - slow_hot
      - 0.5056
      - 0.211
@@ -201,7 +201,7 @@ CSA that the noise search chose.
      - 0.375
      - 0.753
      - 0.238
-     - 34.5
+     - 37.0
    * - fast_cold
      - 0.5210
      - 0.180
@@ -209,14 +209,14 @@ CSA that the noise search chose.
      - 0.355
      - 0.678
      - 0.523
-     - 36.9
+     - 39.4
 
 The CSA current stays within 2 % of its tt value over the corners on both kits. At tt it lies
-1.9 % under the CSA's own figure on SKY130 (0.705 mA) and 2.1 % over it on SG13G2 (0.503 mA).
+1.9 % under the CSA's own figure on SKY130 (0.645 mA) and 2.1 % over it on SG13G2 (0.5025 mA).
 ``test_bias_against_ngspice_at_tt`` in ``tests/test_bias.py`` runs the tt case in ngspice and
-holds it within 5 % in current and 30 mV in node voltages. In the CI run of commit d024824 it
-printed a CSA current of 0.6913 mA against 0.6913 mA predicted on SKY130 and 0.5119 mA against
-0.5131 mA on SG13G2, with the worst node 3.1 mV and 0.8 mV off.
+holds it within 5 % in current and 30 mV in node voltages. In a pytest run at commit a9d8707 it
+printed a CSA current of 0.6327 mA against 0.6326 mA predicted on SKY130 and 0.5119 mA against
+0.5131 mA on SG13G2, with the worst node 3.5 mV and 0.8 mV off.
 
 The saturation margins from the same sizing run, least over the three corners, in V:
 
@@ -231,12 +231,12 @@ The saturation margins from the same sizing run, least over the three corners, i
      - MSB
      - least bias device
    * - SKY130
-     - 0.116 (fast_cold)
+     - 0.115 (fast_cold)
      - 0.289 (slow_hot)
-     - 0.231 (slow_hot)
-     - 0.122 (slow_hot)
-     - 0.970 (slow_hot)
-     - ``MPC`` 0.169 (slow_hot)
+     - 0.233 (slow_hot)
+     - 0.121 (slow_hot)
+     - 0.965 (slow_hot)
+     - ``MPC`` 0.181 (slow_hot)
    * - SG13G2
      - 0.080 (fast_cold)
      - 0.038 (slow_hot)
@@ -248,7 +248,7 @@ The saturation margins from the same sizing run, least over the three corners, i
 With the CSA's own assumption of held ``n1`` and ``n2`` the least margins are 45 mV (``MSC`` at
 slow_hot on SKY130) and 40 mV (``MCN`` at fast_cold on SG13G2). On SG13G2 ``MCN`` keeps the least
 margin, 38 mV at slow_hot. ``MPC``, the source unit that feeds the ``vcn`` diode, is the thinnest
-bias device because ``vcn`` rises to 0.753 V at slow_hot.
+bias device because ``vcn`` rises to 1.066 V (SKY130) and 0.753 V (SG13G2) at slow_hot.
 
 Operating points against ngspice at commit bde3b02
 --------------------------------------------------
@@ -372,8 +372,8 @@ spacing and the MIM plate spacing, which the device space does not. A p+ tap bes
 resistor ties the substrate under the passives. The tracks, stubs and port labels follow the CSA
 layout.
 
-The sign-off of the CI run of commit d024824 passed DRC, LVS (15 devices on SKY130 and 20 on
-SG13G2, 8 ports) and extraction for ``bias``.
+The ``signoff run`` at commit a9d8707 passed DRC, LVS (17 devices on SKY130 and 23 on SG13G2,
+9 ports) and extraction for ``bias``.
 
 .. list-table::
    :header-rows: 1
@@ -382,11 +382,11 @@ SG13G2, 8 ports) and extraction for ``bias``.
      - Area (um²)
      - Wiring capacitance (fF)
    * - SKY130
-     - 4282
-     - 320
+     - 5312
+     - 400
    * - SG13G2
-     - 7471
-     - 390
+     - 8393
+     - 475
 
 The three MIM capacitors and the three 500 kOhm resistors take most of the area, above all on
 SG13G2, where ``rhigh`` has less than half the resistance per length of SKY130's
@@ -395,10 +395,11 @@ SG13G2, where ``rhigh`` has less than half the resistance per length of SKY130's
 Limits
 ------
 
-The CSA sizes ``CF`` from the output swing that it predicts with held ``n1`` and ``n2``. In the CI
-run of commit d024824, with ``vcp`` tied to ``avss``, the SKY130 swing at slow_hot is 0.231 V
-against the 0.283 V that ``CF`` was sized for, so the 120 fC stretch point would clip there.
-SG13G2 keeps 0.244 V against 0.236 V. The CSA does not read the bias block's swing yet.
+The CSA sizes the least ``CF`` from the output swing that it predicts with held ``n1`` and ``n2``.
+In the sizing of ``make`` at commit a9d8707, with ``vcp`` tied to ``avss``, the SKY130 swing at
+slow_hot is 0.233 V against the 0.284 V that the bound on ``CF`` was taken from. The search chose
+``CF`` at 1.5 times that bound (792 fF), so 120 fC needs 0.152 V there. SG13G2 keeps 0.244 V against
+0.236 V. The CSA does not read the bias block's swing yet.
 
 The project's own SKY130 corner decks keep the passives typical, while signoff applies the
 resistor and capacitor corners, so ``kutsizer`` runs on SKY130 at slow_hot and fast_cold see

@@ -84,8 +84,7 @@ the noise sizing document. The reset width is not part of the search yet.
 Sizes
 -----
 
-The values below are from ``build/KIT/sizing.md`` of ``make rebuild-KIT`` at commit b443072, on the
-tables with the finger shift of commit 1607ace, where the noise
+The values below are from ``build/KIT/sizing.md`` of ``make`` at commit a9d8707, where the noise
 search set the input current, the input device, ``MCN``'s length, ``CF`` and ``RF``.
 
 .. list-table::
@@ -100,7 +99,7 @@ search set the input current, the input device, ``MCN``'s length, ``CF`` and ``R
    * - MIN
      - 4
      - 0.25
-     - 66
+     - 61
      - 0.25
      - 67
    * - MCN
@@ -112,42 +111,42 @@ search set the input current, the input device, ``MCN``'s length, ``CF`` and ``R
    * - MCP
      - 4
      - 0.5
-     - 14
+     - 11
      - 0.25
      - 10
    * - MSC
      - 4
      - 1
-     - 5
+     - 4
      - 1
      - 7
    * - MSB
      - 4
      - 1
-     - 42
+     - 39
      - 1
      - 60
    * - MRS
      - 4
      - 0.15
-     - 4
+     - 6
      - 0.13
      - 4
    * - MDU
      - 2
      - 0.15
-     - 4
+     - 6
      - 0.13
      - 4
    * - RF
      - 0.35 (SKY130), 0.5 (SG13G2)
-     - 5.15
+     - 3.4
      - 2 segments
      - 9.65
      - 2 segments
    * - CF
      - square, side as length
-     - 16.05
+     - 19.75
      - 1
      - 20.5
      - 1
@@ -162,31 +161,31 @@ and ``cap_cmim``.
      - SKY130
      - SG13G2
    * - input current
-     - 0.705 mA
-     - 0.503 mA
+     - 0.645 mA
+     - 0.5025 mA
    * - cascode branch current
-     - 75.0 uA
+     - 60.0 uA
      - 52.5 uA
    * - gm of the input device
-     - 12.69 mS at gm/ID 18
+     - 11.61 mS at gm/ID 18
      - 10.05 mS at gm/ID 20
    * - input gate capacitance
-     - 0.46 pF
+     - 0.42 pF
      - 0.43 pF
    * - CF
-     - 525 fF
+     - 792 fF
      - 634 fF
    * - RF
-     - 38.1 kOhm
-     - 31.6 kOhm
+     - 25.25 kOhm
+     - 31.56 kOhm
    * - reset switch on-resistance
-     - 187 Ohm
+     - 125 Ohm
      - 120 Ohm
    * - DC level of ``in`` and ``out`` at tt
      - 0.723 V
      - 0.361 V
    * - output swing at slow_hot
-     - 0.285 V
+     - 0.284 V
      - 0.236 V
 
 The headroom at slow_hot, in V above the saturation estimate, from the same run:
@@ -204,10 +203,10 @@ The headroom at slow_hot, in V above the saturation estimate, from the same run:
      - MSB
    * - SKY130
      - 1.62
-     - 0.708
+     - 0.707
      - 0.123
-     - 0.318
-     - 0.285
+     - 0.324
+     - 0.284
      - 0.045
      - 0.994
    * - SG13G2
@@ -251,8 +250,8 @@ net, packed by left edge. Each port's track runs on to an exit at the right edge
 where the port is labelled on route2. The primitives, the exits and the layer roles are described
 in the layout primitives document.
 
-The sign-off of the CI run of commit d024824 passed DRC, LVS and extraction for every cell on both
-kits. Areas and extracted wiring capacitance from its ``report.json``:
+The ``signoff run`` at commit a9d8707 passed DRC, LVS and extraction for every cell on both kits.
+Areas and extracted wiring capacitance from its ``report.json``:
 
 .. list-table::
    :header-rows: 1
@@ -263,31 +262,30 @@ kits. Areas and extracted wiring capacitance from its ``report.json``:
      - SG13G2 area (um²)
      - SG13G2 wiring (fF)
    * - ``csa``
-     - 4644
-     - 387
-     - 7189
-     - 416
+     - 5244
+     - 388
+     - 6620
+     - 408
    * - ``shaper``
-     - 3645
-     - 385
-     - 3460
-     - 325
+     - 22784
+     - 1127
+     - 24135
+     - 897
    * - ``bias``
-     - 4282
-     - 320
-     - 7471
-     - 390
+     - 5312
+     - 400
+     - 8393
+     - 475
    * - ``channel``
-     - 18960
-     - 1273
-     - 26075
-     - 1386
+     - 47559
+     - 2255
+     - 62146
+     - 2253
 
 The exits cost a track row for every port, and lengthen the ``in`` and ``out`` tracks, which run
-side by side to the right edge. In the extracted ``csa`` of the CI run of commit d024824 the
-capacitance between ``in`` and ``out`` is 35.1 fF on SKY130 and 21.4 fF on SG13G2, against a
-``CF`` of 531 fF and 794 fF. The layout of commit f8f236e, without exits, gave 34.7 fF and 12.0 fF.
+side by side to the right edge. In the extracted ``csa`` of the same run the capacitance between
+``in`` and ``out`` is 47.4 fF on SKY130 and 20.7 fF on SG13G2, against a ``CF`` of 792 fF and
+634 fF.
 
-The SG13G2 cell is the larger, with 60 second-branch source fingers at 1 um against 42 and a
-``CF`` of 634 fF against 531 fF, although its input current is the smaller (0.503 mA against
-0.705 mA).
+The SG13G2 cell is the larger, with 60 second-branch source fingers at 1 um against 39, although
+its input current (0.5025 mA against 0.645 mA) and its ``CF`` are the smaller.

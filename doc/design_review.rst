@@ -55,11 +55,12 @@ First review
        ``test_halving_the_input_current_lowers_the_snr`` in ``tests/test_noise.py`` holds that
        halving the input current lowers the predicted SNR by more than 3 % at every corner, and
        that the half-width copy lies under the full design.
-       The sizing report prints the half-width SNR per corner (14.24 against 15.99 at slow_hot on
-       SKY130, 13.07 against 14.77 on SG13G2, in the CI run of commit d024824), which stays above
+       The sizing report prints the half-width SNR per corner (15.72 against 18.66 at slow_hot on
+       SKY130, 19.48 against 22.63 on SG13G2, in ``make`` at commit a9d8707), which stays above
        the row's 10. The ``half_width`` kind of ``kutsizer proof`` holds the predicted SNR of the
-       half-width copy within 10 % of ngspice on the patched schematic netlist (15.88 against
-       14.97 on SKY130, 16.92 against 17.36 on SG13G2 at tt, CI run of commit ed042c0), and
+       half-width copy within 10 % of ngspice on the patched schematic netlist (16.66 against
+       15.41 on SKY130, 21.21 against 20.35 on SG13G2 at tt, ``kutsizer proof`` at commit
+       a9d8707), and
        ``test_channel_figures_against_hand_calculation`` in ``tests/test_proof.py`` holds the
        proof's own noise, peak and bandwidth readings against a hand calculation. The
        ``half_input_width`` fault runs in both sign-off configurations and is not caught, because
@@ -74,8 +75,8 @@ First review
      - A sizing unit case in which noise alone would pick less current than the residue needs,
        and ``residue_mv`` at slow_hot. Partly built: the noise search chooses the input current,
        ``CF`` (``RF`` follows) and the shaping time, with a peaking time within 7 ns as the stand-in
-       for the residue, and picks 0.705 mA (SKY130) and 0.503 mA (SG13G2) in the CI run of commit
-       d024824. The reset width, the residue and the unit case are not built yet
+       for the residue, and picks 0.645 mA (SKY130) and 0.5025 mA (SG13G2) in ``make`` at commit
+       a9d8707. The reset width, the residue and the unit case are not built yet
        (``sky130:step:discriminator_sizing``, ``channel_sky130:spec:two_pulse_6fc``).
    * - R5
      - An offset rule of a third of the rms noise needs pair devices of 227 um² and 0.75 pF on the
@@ -95,9 +96,10 @@ First review
      - Mismatch runs on the short window bench. The rate bench runs 50 hits, the aggressor bench
        300 ns from a preset counter, the pair bench bisects, and the noise step is 0.25 to 0.5 ns.
      - ``bash .ci/run`` timed on two cores and a table of CPU time per bench. Only the noise bench
-       exists. Its spec check took about 38 s per kit at three corners in the CI run of commit
-       d024824, which took 9 min 0 s on the 8-core machine with other work running. The other
-       benches and the two-core timing are not built yet.
+       exists. Its spec check took 93 s (SKY130) and 65 s (SG13G2) at three corners in
+       ``signoff run`` at commit a9d8707, unpinned beside other runs. ``.ci/run`` on a clean clone
+       of commit a9d8707, pinned to two cores with nothing else running, took 31 min 58 s. The other
+       benches and the table per bench are not built yet.
    * - R7
      - A source edge that falls on the ``trnoise`` grid stops ngspice with a time step too small,
        and signoff voids a run on any ngspice error.
@@ -131,11 +133,12 @@ because each one needs a block or bench that is not built. Each rule is written 
      - The rate bench starts from the settled 70 MHz baseline, or the shaper is coupled by DC.
        Step 5 of the sizing subtracts the shift from the headroom.
      - partly built: the shaper is AC-coupled and a baseline holder takes the mean out of its
-       output, so the baseline sinks with the rate. The sizing report prints the settled shift of
-       a 70 MHz train of 4 fC hits per corner (``train_shift`` in the shaper's corners, checked
-       against the rate times Q R_F A by ``test_train_shift_by_hand`` in ``tests/test_shaper.py``).
-       The rate bench that starts from it is not built yet
-       (``kutsizer:miss:review_baseline_shift``)
+       output, so the level under the pulses sinks with the rate. The sizing report prints the rate
+       times Q R_F A of a 70 MHz train of 4 fC hits per corner (``train_shift`` in the shaper's
+       corners, held against the hand formula by ``test_train_shift_by_hand`` in
+       ``tests/test_shaper.py``), an upper bound on that sinking and not the height that a hit loses
+       in a train. The rate bench that starts from the settled baseline and measures that height is
+       not built yet (``kutsizer:miss:review_baseline_shift``)
    * - 2
      - A channel that counts each ion twice passes every binding row, because surplus edges go to
        ``extra_counts``, which no row limits.
@@ -232,3 +235,19 @@ measured faults are below, with the part of the design that answers each and its
        stays listed with its best figure.
      - The half-width figures per corner beside SNR / sqrt(1 + s) in the noise sizing document;
        ``channel_KIT:faults:half_input_width`` in ``signoff/pending``.
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Id
+     - Finding
+     - Fix
+   * - D1
+     - Reference sections kept the DC-coupled design's sizes and figures, and called the train
+       shift a hit's lost height.
+     - Figures retaken from runs at commit a9d8707, each naming its run; the train shift stated
+       as an upper bound.

@@ -211,6 +211,6 @@ block cell yet.
 ``signoff run --only drc,lvs,pex`` with a configuration in ``build/`` passed DRC, LVS and
 extraction for that three-block channel (the csa, and two cells of two transistors each) on both
 kits at commit 17a56c3. Its area was 5095 um² on SKY130 and 8235 um² on SG13G2. The channel of
-``csa``, ``shaper`` and ``bias`` passed DRC, LVS (9 ports) and extraction in the sign-off of the CI
-run of commit d024824, at 18960 um² on SKY130 and 26075 um² on SG13G2 (the CSA document gives
-every cell's area and wiring).
+``csa``, ``shaper`` and ``bias`` passed DRC, LVS (46 devices on SKY130 and 55 on SG13G2, 9 ports)
+and extraction in ``signoff run`` at commit a9d8707, at 47559 um² on SKY130 and 62146 um² on
+SG13G2 (the CSA document gives every cell's area and wiring).

@@ -27,12 +27,13 @@ closed-loop pole of the CSA is part of the response. The input node carries the 
 and ``CF`` and ``RF`` run from ``in`` to ``out``. The output node is loaded by the shaper input and
 50 fF of wiring (``[noise] wiring_ff``) on top of the device capacitances.
 
-The shaper is a gain G (``[shaper] gain``, 4.5) with one pole at tau_s. It is DC-coupled, so the
-only differentiation is the ``RF`` ``CF`` decay of the CSA (20 ns). The shaper's white input
-noise is added at its input. Its density at each corner and its input capacitance are the shaper
-block's own, from a shaper sized against a first pass of the search (see below). The first
-pass uses the stand-ins ``[noise] shaper_noise_nv`` (10 nV/sqrt(Hz)) and ``shaper_input_ff``
-(100 fF). G and tau_s are the same at every corner.
+The shaper is a gain G (``[shaper] gain``, 4.5 on SKY130 and 4.6 on SG13G2) with one pole at tau_s.
+The model leaves out the shaper's AC coupling and its baseline holder (see the shaping amplifier
+document), so the only differentiation in it is the ``RF`` ``CF`` decay of the CSA (20 ns). The
+shaper's white input noise is added at its input. Its density at each corner and its input
+capacitance are the shaper block's own, from a shaper sized against a first pass of the search (see
+below). The first pass uses the stand-ins ``[noise] shaper_noise_nv`` (10 nV/sqrt(Hz)) and
+``shaper_input_ff`` (100 fF). G and tau_s are the same at every corner.
 
 .. list-table:: Noise sources
    :header-rows: 1
@@ -153,26 +154,25 @@ cascode pairs, ``CF`` steps and time constants only over the candidates that wer
      - 0
    * - grid points or cascode pairs without headroom
      - 0
-     - 39
+     - 0
    * - ``CF`` steps without output swing
      - 0
      - 0
    * - ``CF`` steps past the charge loss limit
-     - 63
-     - 13
+     - 56
+     - 9
    * - time constants past the peaking time
-     - 1083
-     - 988
+     - 1019
+     - 623
    * - ``CF`` steps and time constants below the SNR target
-     - 2
-     - 3
+     - 0
+     - 0
+   * - ``CF`` steps and time constants whose noise the input device does not lead
+     - 0
+     - 5
 
-The counts are from ``kutsizer size`` on both kits at commit cfbb356, on the tables of the main
-build (made at commit bea0008). On the same tables the code of commit bea0008 counted 52 (SKY130)
-and 30 (SG13G2) choices outside the tables. These were cascode pairs whose current density at some
-corner needed a gm/ID above 26, where the operating point of a held current was then no longer
-sought (CSA, section Sizing). Those pairs now meet the later limits. The chosen design and its
-predicted figures did not change on either kit.
+The counts are from ``build/KIT/sizing.md`` of ``make`` at commit a9d8707. The last row is the
+noise budget (see Noise budget below).
 
 The CSA's sizing step belongs to the channel block (``size_front_end`` in
 ``kutsizer/blocks/channel.py``), so that neither the CSA nor the shaper imports the other. It runs
@@ -182,25 +182,22 @@ and its white input density at each corner and its input capacitance replace the
 second pass (``joined`` in the CSA block reads them back from the sizes). The second pass gives
 the sizes, and the sizing report prints the joined shaper noise per corner. The channel's shaper is
 sized once more against the second pass at the tau_s that it chose, so its own figures differ a
-little from the joined ones (19.32 against 19.66 nV/sqrt(Hz) at tt on SKY130, 12.49 against
-12.13 on SG13G2, in the CI run of commit d024824).
+little from the joined ones where that tau_s is not 2 ns (5.54 against 5.67 nV/sqrt(Hz) at tt on
+SG13G2, in the sizes of ``make`` at commit a9d8707; SKY130 chose 2 ns, and both read 7.60).
 
 The tau_s grid holds only time constants that the shaper can make. The drain and wiring
-capacitance on the shaper output sits behind its load resistor, which is larger on SKY130
-(14.4 kOhm against 8.6 kOhm), and sets its least time constant. At commit d024824 the tables held
-no drain junction capacitance, and the shaper sizing alone accepted time constants down to 0.75 ns
-on both kits (a hand run of ``shaper.size`` on the sizes of that commit's CI run), while the
-schematic shaper in ngspice read a -3 dB frequency 24 % under the prediction at 1.25 ns on SG13G2.
-Since commit 80c77aa the shaper's one-pole estimate counts the drain junction, and the SG13G2
-estimate still reads 28 % over ngspice (161.1 against 125.4 MHz, CI run of commit ed042c0),
-because it leaves out the feedback through ``ref`` (see the shaping amplifier document). The
-least time constant was not sought again on that estimate.
+capacitance on the shaper output sits behind its load ``R2`` and sets its least time constant:
+``R2`` times that capacitance is 5.16 kOhm times 294 fF, about 1.5 ns, on SKY130 and 4.45 kOhm
+times 239 fF, about 1.1 ns, on SG13G2 (``r2_ohm``, ``out_drain_ff`` and ``out_wiring_ff`` of the
+shaper sizing report of ``make`` at commit a9d8707). The SKY130 grid starts at 2 ns, a bound set
+for the earlier DC-coupled shaper, whose load was larger, and not sought again for the present one.
 
 The peaking limit is a design choice. The reset starts about 1 ns after the threshold crossing,
-which a 6 fC pulse reaches well before its peak. With the least time constants of the grid, a
-limit of 6 ns leaves no candidate on SKY130 and needs 0.89 mA on SG13G2 (a hand run of the second
-pass at commit d024824 on the tables of its CI run), so the limit is 7 ns on both kits. The pair
-bench, not built yet, decides whether this choice holds the 10 ns pair resolution.
+which a 6 fC pulse reaches well before its peak. A limit of 6 ns leaves no candidate on either kit:
+on SKY130 the closest was the peaking time, 6.53 ns at 1.000 mA (first pass), and on SG13G2 the
+noise budget, -3.9 points at 0.900 mA (second pass), in ``kutsizer size`` on a copy of commit
+a9d8707 with ``peaking_max_ns = 6.0``, made outside the repository. So the limit is 7 ns on both
+kits. The pair bench, not built yet, decides whether this choice holds the 10 ns pair resolution.
 
 The source unit is a fraction p/q of the 10 uA ``ibias`` with q at most 4, so the bias block can
 mirror it exactly. The fraction nearest to the unit current at the source gm/ID of ``[csa]`` is
@@ -247,10 +244,11 @@ at each grid current. The limit that came closest is the one met last of those t
 away, with the best figure that it turned away. A choice whose SNR was judged has passed every other
 limit, so an SNR short of the target counts as closer than any peaking time, however near. When
 nothing passes, the step fails with that limit, its figure against its bound, the grid current where
-it was reached and the last current of the grid (SKY130 at 10 pF)::
+it was reached, the last current of the grid and the pass (SKY130 at 10 pF, ``make range`` at
+commit 55ea8d0)::
 
-   no candidate of the noise search passes every limit: the closest was the peaking time, 7.27 ns
-   against 7.00 ns at 1.000 mA (slow_hot), the grid ends at 1.000 mA
+   no candidate of the noise search passes every limit: the closest was the peaking time, 7.30 ns
+   against 7.00 ns at 1.000 mA (slow_hot), the grid ends at 1.000 mA (first pass, stand-in shaper)
 
 When a design is found, the same rule at the grid current just below the chosen one gives the limit
 that set the current. The sizing report prints it, and ``sizes.json`` keeps it as ``set_by`` in the
@@ -277,11 +275,9 @@ named, and so does a failure of its channel prediction.
 Predicted figures
 -----------------
 
-The figures below are from ``build/KIT/sizing.md`` of ``make`` at commit bcc37c5, on tables
-built at commit bce2fb9 with the same sweep. The second pass evaluated 129 (SKY130) and 90 (SG13G2)
-of 190 candidates. Since commit ed042c0 the tables hold the part of each gate capacitance that comes
-once a device (see the tables document), which lowered the gate capacitance of the SG13G2 input
-device from 0.538 to 0.433 pF, so that the search takes ``CF`` at 1.0 times the bound there.
+The figures below are from ``build/KIT/sizing.md`` of ``make`` at commit a9d8707. The second pass
+evaluated 120 of 190 candidates on SKY130 and 45 of 95 on SG13G2, whose grid holds one input
+length.
 
 .. list-table:: Chosen design
    :header-rows: 1
@@ -290,13 +286,13 @@ device from 0.538 to 0.433 pF, so that the search takes ``CF`` at 1.0 times the 
      - SKY130
      - SG13G2
    * - input current
-     - 0.705 mA
-     - 0.503 mA
+     - 0.645 mA
+     - 0.5025 mA
    * - input gm/ID at tt
      - 18
      - 20
    * - ``MIN`` length and fingers
-     - 0.25 um, 66
+     - 0.25 um, 61
      - 0.25 um, 67
    * - ``MCN`` length and fingers
      - 0.15 um, 3
@@ -305,20 +301,20 @@ device from 0.538 to 0.433 pF, so that the search takes ``CF`` at 1.0 times the 
      - 15 uA (3/2 of ``ibias``)
      - 7.5 uA (3/4 of ``ibias``)
    * - ``CF``
-     - 531 fF (1.0 times the bound)
+     - 792 fF (1.5 times the bound)
      - 634 fF (1.0 times the bound)
    * - ``RF``
-     - 37.6 kOhm
-     - 31.6 kOhm
+     - 25.25 kOhm
+     - 31.56 kOhm
    * - tau_s
      - 2 ns
      - 1.25 ns
    * - shaper input noise, tt / slow_hot / fast_cold (nV/sqrt(Hz))
-     - 19.7 / 23.5 / 15.5
-     - 12.5 / 14.4 / 10.2
+     - 7.6 / 8.8 / 6.2
+     - 5.7 / 6.7 / 4.6
    * - shaper input capacitance
-     - 118 fF
-     - 144 fF
+     - 87 fF
+     - 104 fF
 
 .. list-table:: Predicted figures for 4 fC
    :header-rows: 1
@@ -334,102 +330,71 @@ device from 0.538 to 0.433 pF, so that the search takes ``CF`` at 1.0 times the 
      - Half-width SNR
    * - SKY130
      - tt
-     - 18.54
-     - 1347
-     - 1.376
-     - 25.50
-     - 0.026
-     - 6.79
-     - 16.45
+     - 21.11
+     - 1183
+     - 0.813
+     - 17.17
+     - 0.018
+     - 6.80
+     - 17.72
    * - SKY130
      - slow_hot
-     - 15.99
-     - 1561
-     - 1.598
-     - 25.55
-     - 0.021
-     - 6.98
-     - 14.24
+     - 18.66
+     - 1338
+     - 0.920
+     - 17.17
+     - 0.014
+     - 6.99
+     - 15.72
    * - SKY130
      - fast_cold
-     - 22.43
-     - 1113
-     - 1.134
-     - 25.44
-     - 0.032
+     - 24.81
+     - 1006
+     - 0.692
+     - 17.17
+     - 0.021
      - 6.61
-     - 19.72
+     - 20.65
    * - SG13G2
      - tt
-     - 19.74
-     - 1265
-     - 1.063
-     - 20.98
+     - 26.09
+     - 957
+     - 0.814
+     - 21.23
      - 0.085
-     - 6.54
-     - 17.51
+     - 6.57
+     - 22.56
    * - SG13G2
      - slow_hot
-     - 17.00
-     - 1469
-     - 1.208
-     - 20.53
+     - 22.63
+     - 1103
+     - 0.918
+     - 20.77
      - 0.096
-     - 6.89
-     - 14.96
+     - 6.91
+     - 19.48
    * - SG13G2
      - fast_cold
-     - 24.17
-     - 1033
-     - 0.893
-     - 21.58
+     - 31.45
+     - 794
+     - 0.695
+     - 21.87
      - 0.067
-     - 6.16
-     - 21.61
+     - 6.19
+     - 27.31
 
-On both kits the peaking time binds, not the SNR. A hand run of both passes at commit d024824 on
-the tables of its CI run chose the same design in each pass. The first pass, with the stand-in
-shaper, predicted a worst SNR of 21.64 (SKY130) and 18.54 (SG13G2) at slow_hot. In the second pass
-the SNR target turned away 2 (SKY130) and 1 (SG13G2) of the options that met the peaking time.
+On both kits the peaking time sets the current, not the SNR: the sizing report names the peaking
+time at the grid current below the chosen one (7.06 ns at 0.600 mA on SKY130, 7.19 ns at 0.450 mA
+on SG13G2, both at slow_hot). In the second pass the SNR target turned away no option on either
+kit, and the noise budget turned away 5 on SG13G2.
 
-The half-width copy carries 0.345 mA (SKY130) and 0.240 mA (SG13G2). Its SNR lies 10 to 12 % under
-the full design at every corner, and it stays above the 10 of the specification, so the SNR row
-alone cannot catch the half-width fault.
+The half-width copy carries 0.315 mA (SKY130) and 0.240 mA (SG13G2). Its SNR lies 16 to 17 % under
+the full design on SKY130 and 13 to 14 % on SG13G2 at every corner, and it stays above the 10 of
+the specification, so the SNR row alone cannot catch the half-width fault.
 
-The shaper's own noise is the largest source at every corner on both kits, with 47 to 54 % of the
-output noise power on SKY130 and 53 to 57 % on SG13G2.
-
-.. list-table:: Share of the output noise power at tt, in %
-   :header-rows: 1
-
-   * - Kit
-     - ``MIN``
-     - ``MCN``
-     - ``MSC``
-     - ``MSB``
-     - ``RF``
-     - shaper
-   * - SKY130
-     - 35
-     - 1
-     - 1
-     - 4
-     - 7
-     - 51
-   * - SG13G2
-     - 16
-     - 1
-     - 5
-     - 12
-     - 10
-     - 55
-
-``MCP`` and the leakage give less than 0.5 %.
-
-Earlier figures, at commit 17ac687, came from the stand-in shaper of 10 nV/sqrt(Hz), a peaking
-limit of 5 ns and a tau_s grid from 0.5 ns. That search chose 0.450 mA (SKY130) and 0.698 mA
-(SG13G2) at tau_s = 0.5 ns, and the stand-in was the largest source at every corner but the SKY130
-slow corner. None of these figures holds for the present design.
+The input device is the largest source of the output noise at every corner on both kits, and the
+shaper carries at most a quarter; the shares per corner are in Noise budget below. ``MCP`` and the
+leakage give less than 0.5 %.
 
 Comparison with ngspice
 -----------------------
@@ -437,16 +402,16 @@ Comparison with ngspice
 The model is compared at tt with an ngspice run of the sized schematic netlist
 (``build/KIT/views/csa.spice``). The deck drives the bias gates with ideal sources at the voltages
 that the headroom step gives for tt, puts an ideal 5 pF detector and the joined shaper input
-capacitance plus 50 fF on the CSA, and shapes ``out`` with a VCVS of gain 4.5 into a noiseless RC
-of tau_s. The shaper noise is the thermal noise of a resistor in series with the VCVS input, sized
-to the joined density at tt. On SKY130 a noise-only copy of ``RF`` (a resistor across a 0 V source
-whose current a CCCS drives from ``in`` to ``out``) adds the missing thermal noise. ``.noise`` runs
-from 1 kHz to 10 GHz at 40 points a decade, and one 4 fC hit runs in ``.tran``.
+capacitance plus 50 fF on the CSA, and shapes ``out`` with a VCVS of the design's shaper gain into a
+noiseless RC of tau_s. The shaper noise is the thermal noise of a resistor in series with the VCVS
+input, sized to the joined density at tt. On SKY130 a noise-only copy of ``RF`` (a resistor across a
+0 V source whose current a CCCS drives from ``in`` to ``out``) adds the missing thermal noise.
+``.noise`` runs from 1 kHz to 10 GHz at 40 points a decade, and one 4 fC hit runs in ``.tran``.
 
 The figures below are those that ``test_model_against_ngspice_at_tt`` in ``tests/test_noise.py``
-printed in the CI run of commit d024824. The test sizes on tables of the design's lengths only,
-and chose the same designs. The CSA's own noise is the total less the shaper's part, which reaches
-both outputs alike.
+printed in a pytest run at commit a9d8707. The test sizes on tables of the design's lengths only,
+and chose the same designs as ``make``. The CSA's own noise is the total less the shaper's part,
+which reaches both outputs alike.
 
 .. list-table:: Model against ngspice at tt
    :header-rows: 1
@@ -457,25 +422,25 @@ both outputs alike.
      - SG13G2 model
      - SG13G2 ngspice
    * - rms noise (mV)
-     - 1.376
-     - 1.382
-     - 0.980
-     - 0.978
+     - 0.813
+     - 0.817
+     - 0.814
+     - 0.792
    * - rms noise of the CSA alone (mV)
-     - 0.959
-     - 0.968
-     - 0.607
-     - 0.605
+     - 0.718
+     - 0.722
+     - 0.726
+     - 0.702
    * - 4 fC peak (mV)
-     - 25.50
-     - 25.52
-     - 16.83
-     - 16.99
+     - 17.17
+     - 17.12
+     - 21.23
+     - 21.17
    * - peaking time (ns)
-     - 6.79
      - 6.80
-     - 6.62
-     - 6.58
+     - 6.80
+     - 6.57
+     - 6.67
 
 The test allows 10 % in the rms noise, in the CSA's own rms and in the peak, and 0.5 ns in the
 peaking time. The other corners were not compared with ngspice.
@@ -491,9 +456,9 @@ After extraction
 
 Sign-off runs the noise bench on the extracted channel at every corner (see the testbench
 document). The channel there carries the drawn shaper and the bias block, and reaches the board
-through the package model. The predicted figures are from ``build/KIT/sizing.md`` and the
-extracted ones from ``build/signoff/channel_KIT/spec/``, both of a clean-clone run of ``.ci/run``
-at commit d288317.
+through the package model. The predicted figures are from ``build/KIT/sizing.md`` of ``make`` and
+the extracted ones from ``build/signoff/channel_KIT/spec/noise/CORNER/run.log`` of ``signoff run``
+on that build, both at commit a9d8707.
 
 .. list-table:: Predicted against extracted, 4 fC
    :header-rows: 1
@@ -506,50 +471,47 @@ at commit d288317.
      - Peak (mV), predicted / extracted
    * - SKY130
      - tt
-     - 18.54
-     - 17.08
-     - 1.376 / 1.325
-     - 25.50 / 22.64
+     - 21.11
+     - 18.99
+     - 0.813 / 0.793
+     - 17.17 / 15.05
    * - SKY130
      - slow_hot
-     - 15.99
-     - 15.02
-     - 1.598 / 1.353
-     - 25.55 / 20.32
+     - 18.66
+     - 17.07
+     - 0.920 / 0.788
+     - 17.17 / 13.46
    * - SKY130
      - fast_cold
-     - 22.43
-     - 19.97
-     - 1.134 / 1.289
-     - 25.44 / 25.75
+     - 24.81
+     - 22.23
+     - 0.692 / 0.784
+     - 17.17 / 17.44
    * - SG13G2
      - tt
-     - 19.74
-     - 19.85
-     - 1.063 / 0.920
-     - 20.98 / 18.25
+     - 26.09
+     - 24.30
+     - 0.814 / 0.762
+     - 21.23 / 18.51
    * - SG13G2
      - slow_hot
-     - 17.00
-     - 17.23
-     - 1.208 / 0.945
-     - 20.53 / 16.29
+     - 22.63
+     - 21.22
+     - 0.918 / 0.753
+     - 20.77 / 15.97
    * - SG13G2
      - fast_cold
-     - 24.17
-     - 23.87
-     - 0.893 / 0.866
-     - 21.58 / 20.68
+     - 31.45
+     - 28.76
+     - 0.695 / 0.734
+     - 21.87 / 21.13
 
-The SNR row (at least 10) is met at every corner, least at slow_hot with 15.02 (SKY130) and 17.23
-(SG13G2). On SG13G2 the extracted SNR lies within 1.4 % of the prediction, although noise and peak
-both lie up to 22 % under it at slow_hot. On SKY130 it reads 6 to 11 % low. The model holds the
-shaper's gain and time constant at every corner, while the shaper sizing predicts the longest time
-constant at slow_hot (2.51 ns on SKY130, 1.45 ns on SG13G2), where the extracted peak falls
-furthest under the prediction. The SKY130 bench reads each poly resistor at its own corner since
-commit c76a6e0, which moved the extracted SNR by -1.0 to +1.2 % against the tt resistance
-(Testbenches, Resistor noise), so that accounts for little of the gap. No run has separated the
-other causes.
+The SNR row (at least 10) is met at every corner, least at slow_hot with 17.07 (SKY130) and 21.22
+(SG13G2). The extracted SNR reads 8 to 10 % under the prediction on SKY130 and 6 to 9 % under it
+on SG13G2. The extracted peak falls furthest under the prediction at slow_hot (22 % on SKY130, 23 %
+on SG13G2), where the shaper sizing predicts its longest time constant (2.39 ns and 1.45 ns) while
+the model holds the shaper's gain and time constant at every corner, and the extracted noise falls
+with it. The model also leaves out the shaper's high-pass. No run has separated the causes.
 
 Away from the design point
 --------------------------
@@ -687,10 +649,9 @@ Generated by ``make range`` at commit 55ea8d0.
 
 .. detector range table end
 
-The same copies at 1, 8 and 15 pF. The 1 pF copies and the SG13G2 copy at 8 pF were run again at
-commit 55ea8d0 (``make range-KIT-1 RANGE_PF=1`` and ``make range-check``); the other cells are from
-``make range-KIT-PF RANGE_PF="1 8 15"`` at commit 6841326, before the shaper's redesign, and were not
-run again.
+The same copies at 1 and 8 pF, from ``make range-KIT-1 RANGE_PF=1`` and ``make range-check`` at
+commit 55ea8d0. The SKY130 copy at 8 pF and both copies at 15 pF were not run on the present
+shaper, so their cells are empty.
 
 .. list-table:: Other detector capacitances
    :header-rows: 1
@@ -702,11 +663,11 @@ run again.
      - 0.405 mA, SNR 36.28, PROOF PASS (CSA -3 dB -0.4 %), commit 55ea8d0
      - fails, closest the noise budget, -18.2 points at 0.150 mA (second pass), commit 55ea8d0
    * - 8 pF
-     - fails, closest the peaking time, 7.01 ns (second pass), commit 6841326
+     - not run
      - 0.892 mA, SNR 17.22, PROOF PASS (CSA -3 dB +10.0 %), commit 55ea8d0
    * - 15 pF
-     - fails, closest the peaking time, 8.04 ns (first pass), commit 6841326
-     - fails, closest the peaking time, 8.35 ns (first pass), commit 6841326
+     - not run
+     - not run
 
 Every figure of a failed run was reached at the slow_hot corner. A failed search names its closest
 limit with the figure, the grid current, the corner and the pass: the first with the stand-in
@@ -772,10 +733,10 @@ from -31.5, -2.8 and +5.8 % to -22.6, -6.4 and -1.2 % on SG13G2 (commit df5d192 
 The rest of the trend came from the load on ``out``. The model took the shaper block's
 ``input_cap_ff``, the cgg of the DC-coupled shaper's pair input (118 fF on SKY130, 144 fF on
 SG13G2), but the pair's source followed its gate through the degeneration, and ngspice read 73 to
-79 fF and 92 to 103 fF at ``csa_out`` from 1 MHz to 1 GHz. The AC-coupled shaper reads its input
-capacitance from its own network with ``in`` left open (see the shaping amplifier document). With those values the model of the same sizes reads 0.0, +2.5
-and +3.0 % (SKY130) and +6.6, +6.2 and +6.1 % (SG13G2) at 2, 5 and 10 pF. That figure belongs to
-the shaper block and is not changed here. The tables hold no cdg, so the drain's response to the
+79 fF and 92 to 103 fF at ``csa_out`` from 1 MHz to 1 GHz. With those values the model of the same
+sizes reads 0.0, +2.5 and +3.0 % (SKY130) and +6.6, +6.2 and +6.1 % (SG13G2) at 2, 5 and 10 pF.
+The AC-coupled shaper reads its input capacitance from its own network with ``in`` left open (see
+the shaping amplifier document). The tables hold no cdg, so the drain's response to the
 gate is still taken as cgd. The reset switch and its dummy, also left out, slow the schematic by 1
 to 5 %. At 1 pF the transimpedance ratio falls slowly through its -3 dB level (0.73 at 316 MHz and
 0.66 at 562 MHz on SG13G2 in ngspice), so a level error of a few percent moves the -3 dB frequency
@@ -796,8 +757,8 @@ The rule set the shaper's design: the DC-coupled shaper with a replica took abou
 Its mirror ran in moderate inversion, its pair was degenerated, and the replica's noise reached the
 pair's second input unfiltered. The redesigned shaper drops the replica and the degeneration, runs
 the mirror in strong inversion and spends the replica's current on the pair (see the shaping
-amplifier document). The shares at the chosen designs, from ``kutsizer size`` on the tree committed
-with this document:
+amplifier document). The shares at the chosen designs, from ``sizes.json`` of ``make`` at commit
+a9d8707:
 
 .. list-table:: Share of the output noise power (%)
    :header-rows: 1
@@ -861,7 +822,7 @@ above that, because the 7 ns peaking limit, a stand-in for the pair resolution, 
 and the quieter shaper lifted their SNR further (worst corner 18.7 on SKY130 and 22.6 on SG13G2,
 against 16.1 and 17.0 before).
 
-.. list-table:: Half-width copy, predicted by the sizing
+.. list-table:: Half-width copy, predicted by the sizing of ``make`` at commit a9d8707
    :header-rows: 1
 
    * - Kit, corner
@@ -913,8 +874,7 @@ Attempts to catch the fault without weakening the design, and their figures:
    (SG13G2) in the third review's runs to 0.61 to 0.65, which takes the copy to 0.78 of the
    design's SNR, but the quieter shaper raised the design's SNR by more, so the copy's predicted
    worst corner rose from 14.24 to 15.72 on SKY130 and from 14.96 to 19.48 on SG13G2 (the
-   pending rows at commit bcc37c5 against ``kutsizer size`` on the tree committed with this
-   document).
+   pending rows at commit bcc37c5 against ``make`` at commit a9d8707).
 
 The limit that keeps the design's SNR above the level at which the fault can be caught is the
 peaking time. The fault stays listed with its best figure.

@@ -164,8 +164,8 @@ predicted share. ngspice gives the leakage source no shot noise, which the model
 Results
 -------
 
-From ``kutsizer proof`` on both kits at commit bcc37c5, after ``make rebuild-KIT`` and
-``make half-KIT`` on the tables built at commit bce2fb9. Both kits ended ``PROOF PASS``.
+From ``kutsizer proof`` on both kits after ``make`` and ``make half-KIT`` at commit a9d8707. Both
+kits ended ``PROOF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -176,95 +176,68 @@ From ``kutsizer proof`` on both kits at commit bcc37c5, after ``make rebuild-KIT
      - SG13G2, predicted / ngspice
      - Error
    * - worst gm
-     - ``csa.MCN``, 1.180 / 1.142 mS
-     - +3.4 %
-     - ``shaper.MRC``, 0.514 / 0.524 mS
-     - -1.9 %
+     - ``csa.MCN``, 0.991 / 0.956 mS
+     - +3.7 %
+     - ``shaper.M2``, 1.915 / 1.975 mS
+     - -3.0 %
    * - rms noise at ``shaper_out``
-     - 1.470 / 1.559 mV
-     - -5.7 %
-     - 1.107 / 1.037 mV
-     - +6.8 %
+     - 0.917 / 0.997 mV
+     - -8.0 %
+     - 0.899 / 0.885 mV
+     - +1.6 %
    * - CSA -3 dB
-     - 225.0 / 244.4 MHz
-     - -7.9 %
-     - 120.3 / 113.7 MHz
-     - +5.8 %
+     - 245.4 / 237.5 MHz
+     - +3.3 %
+     - 119.4 / 110.4 MHz
+     - +8.2 %
    * - shaper -3 dB
-     - 101.0 / 98.0 MHz
-     - +3.1 %
-     - 121.6 / 122.0 MHz
-     - -0.4 %
-   * - SNR of the half-width copy
-     - 15.95 / 14.96
-     - +6.6 %
-     - 17.85 / 17.36
-     - +2.8 %
-   * - SNR of the design (not judged)
-     - 18.00 / 16.67
-     - +8.0 %
-     - 19.33 / 19.48
-     - -0.8 %
-   * - peak of a 4 fC hit (not judged)
-     - 26.47 / 25.99 mV
-     - +1.9 %
-     - 21.40 / 20.20 mV
-     - +5.9 %
-   * - ``RF`` at 1 kHz (not judged)
-     - 37.64 / 37.39 kOhm
+     - 116.3 / 124.6 MHz
+     - -6.7 %
+     - 192.7 / 191.4 MHz
      - +0.7 %
+   * - SNR of the half-width copy
+     - 16.66 / 15.41
+     - +8.1 %
+     - 21.21 / 20.35
+     - +4.2 %
+   * - SNR of the design (not judged)
+     - 19.77 / 17.77
+     - +11.2 %
+     - 24.39 / 23.53
+     - +3.6 %
+   * - peak of a 4 fC hit (not judged)
+     - 18.13 / 17.72 mV
+     - +2.3 %
+     - 21.92 / 20.82 mV
+     - +5.3 %
+   * - ``RF`` at 1 kHz (not judged)
+     - 25.25 / 24.86 kOhm
+     - +1.6 %
      - 31.56 / 31.57 kOhm
      - -0.0 %
    * - ``CF`` at 1 kHz (not judged)
-     - 531.4 / 531.4 fF
+     - 792.0 / 792.0 fF
      - -0.0 %
      - 633.7 / 633.6 fF
      - +0.0 %
 
-The SKY130 ``RF`` reads 0.7 % under its sized value at the DC voltage of ``in`` (0.72 V). An
-ngspice operating point of the same ``RF`` line alone, run by hand with 1 mV across it at 0.72 V,
-gave the same 37.39 kOhm. The CSA transimpedance at 1 kHz reads 37.22 kOhm, 1.1 % under the sized
-``RF``, and the rest of that gap is the CSA's finite loop gain. The proof at commit bce2fb9, which
-divided by an ideal pair of the sized values, read the SKY130 CSA at -9.2 % and the SG13G2 CSA at
-+5.9 % on the same builds.
+The SKY130 ``RF`` reads 1.6 % under its sized value at the DC voltage of ``in`` (0.72 V). The
+half-width copies size their own shaper and bias: the shaper equals the main build's on both kits,
+and the bias differs in ``RCN`` (2.8 against 2.6 um on SKY130, 11.5 against 10.85 um on SG13G2)
+and in ``RCP`` on SG13G2 (10.15 against 9.9 um).
 
-In the same runs, made before the shaper's redesign, the SKY130 copy's shaper replica had 10 fingers
-on ``MRI`` (7 in the main build),
-4 on ``MRC`` (3) and 7 on ``MRS`` (5), and its bias ``RCN`` is 2.8 um long (2.7). The SG13G2 copy
-has 21 fingers on ``MRI`` (4), 7 on ``MRC`` (2) and 20 on ``MRS`` (4), with ``RCN`` at 11.5 um
-(10.85) and ``RCP`` at 10.15 um (9.9). The proof at commit bce2fb9 held the copies against the
-main build's half-width prediction and read +6.1 % (15.88 / 14.97) on SKY130 and -2.5 %
-(16.92 / 17.36) on SG13G2 on the same builds.
-
-The gm errors of the bias block lie within 0.3 %, those of the shaper within 1.9 % and those of
-the CSA within 3.4 %. The simulated SKY130 SNR lies 7.4 % under its prediction, with the
-simulated noise 6.0 % above the prediction and the simulated peak 1.8 % below it. No run has
-separated the causes. The model takes the bias lines other than ``vbp`` as ideal, and the SKY130
-schematic gives its drains no diffusion area. The CSA bandwidth against the detector capacitance,
-and the figures of copies sized at 1 to 15 pF, are in the noise sizing document (sections Away
-from the design point and CSA bandwidth and the detector).
-
-In the CI run of commit 05631ad, on tables of the one-finger unit device alone, the SG13G2 shaper
-network read 117.0 MHz against 131.4 MHz (-11.0 %). Those tables overstate the gate capacitances
-of wide SG13G2 devices by about a fifth (see the tables document), and the feedback through
-``ref`` multiplies the gate-drain capacitance of ``M2``. With the part that comes once a device,
-the network lies within 0.4 %. The same change lowered the SG13G2 input device's gate capacitance
-and moved the search to a smaller ``CF``, so the SG13G2 figures of that run differ from these.
-
-The -3 dB frequency of the SG13G2 shaper's one-pole estimate, 155.7 MHz, lies 28 % over ngspice
-(pytest of tests/test_shaper.py at commit bcc37c5). That estimate sizes ``C2``, so the SG13G2
-shaper is slower than its design time constant of 1.25 ns: with the wiring on ``out`` the network
-puts the drawn shaper at 99.8 MHz against the 121.1 MHz of the estimate (shaper sizing report of
-``make`` at commit bcc37c5). The
-noise search takes the time constant as the estimate gives it.
+The gm errors of the bias block lie within 0.2 %, those of the shaper within 3.0 % and those of the
+CSA within 3.7 %. The simulated SKY130 SNR lies 10.1 % under its prediction, with the simulated
+noise 8.7 % above the prediction and the simulated peak 2.3 % below it. No run has separated the
+causes. The model takes the bias lines other than ``vbp`` as ideal, leaves out the shaper's
+high-pass, and the SKY130 schematic gives its drains no diffusion area. The CSA bandwidth against
+the detector capacitance, and the figures of copies sized at 1 to 10 pF, are in the noise sizing
+document (sections Away from the design point and CSA bandwidth and the detector).
 
 Noise share
 ~~~~~~~~~~~
 
-From ``kutsizer proof`` on both kits at commit 140e715, after ``make rebuild-KIT`` and
-``make half-KIT`` at commit df21d2a on the tables of the main build at commit df21d2a. Both kits
-ended ``PROOF PASS``, and the worst errors of the other kinds lie within 0.2 percentage points of
-those above. The proof took 33.5 s on SKY130 and 8.4 s on SG13G2, pinned to two cores.
+From the same proof runs at commit a9d8707.
 
 .. list-table:: Share of the output noise power at tt, in %, predicted / ngspice
    :header-rows: 1
@@ -273,40 +246,39 @@ those above. The proof took 33.5 s on SKY130 and 8.4 s on SG13G2, pinned to two 
      - SKY130
      - SG13G2
    * - ``MIN`` (judged)
-     - 35.58 / 32.76
-     - 15.89 / 15.22
+     - 54.38 / 51.80
+     - 27.76 / 26.89
    * - other CSA transistors
-     - 6.1 / 6.0
-     - 18.6 / 16.5
+     - 9.3 / 9.6
+     - 34.1 / 29.2
    * - ``RF``
-     - 7.4 / 5.8
-     - 10.1 / 10.0
+     - 14.3 / 9.6
+     - 17.7 / 13.4
    * - shaper
-     - 50.9 / 54.4
-     - 55.5 / 57.0
+     - 22.0 / 26.9
+     - 20.4 / 26.2
    * - bias
-     - 0.0 / 1.1
-     - 0.0 / 1.3
+     - 0.0 / 2.2
+     - 0.0 / 4.4
    * - rest
      - 0.0 / 0.0
      - 0.0 / 0.0
 
-``MIN`` lies 2.8 points over ngspice on SKY130 and 0.7 points over it on SG13G2. The simulated
-shares were integrated a second time by hand from ngspice's noise spectra of every generator
-(``noise1`` of the same decks, written out as raw files), trapezoids in ln f on the 40-a-decade
-grid, which gave the same 32.76 % and 15.22 %.
+``MIN`` lies 2.6 points over ngspice on SKY130 and 0.9 points over it on SG13G2. The simulated
+shaper takes 4.9 and 5.8 points more than predicted and the bias block 2.2 and 4.4 points, which
+the model leaves out. No run has separated the rest of the gaps.
 
-The one-pole shaper of the prediction does not explain the SKY130 gap. A hand run of the noise
-model at tt with the schematic's CSA load (no wiring), the sized shaper's own gain, time constant
-and input noise (1.544 ns on SKY130, 0.943 ns on SG13G2) puts ``MIN`` at 35.3 % (SKY130) and 15.2 %
-(SG13G2) with one pole, and at 36.8 % and 16.6 % with the mirror's pole as ``noise.figures`` takes
-it. The mirror's pole lets more of the CSA noise through, so it moves the prediction away from
-ngspice on SKY130. The simulated shaper takes 3.5 points more than predicted there and the bias
-block 1.1 points, which the model leaves out. No run has separated the rest of the gap.
+The proof's reading was checked once by a second integration, at commit 140e715 on the channel of
+the earlier DC-coupled shaper: the simulated shares integrated by hand from ngspice's noise spectra
+of every generator (``noise1`` of the same decks, written out as raw files), trapezoids in ln f on
+the 40-a-decade grid, gave the same 32.76 % (SKY130) and 15.22 % (SG13G2) for ``MIN`` as the proof
+read then. That check was not repeated on the present design.
 
 On SKY130 each poly resistor's model also gives its two end resistors (``rend1``, ``rend2``) thermal
 noise, while the explicit source carries 4kT/R of the whole resistance read from its replica, so the
-end resistances count twice. For ``RF`` that adds 0.6 % to its power (0.03 points).
+end resistances count twice. With about 112 Ohm an end at tt (see the testbench document), that
+adds about 0.9 % to the power of the 25.25 kOhm ``RF`` (0.09 points), a hand calculation on the
+sizes of commit a9d8707.
 
 The half-width fault in sign-off
 --------------------------------
@@ -315,8 +287,8 @@ Both sign-off configurations list the ``half_input_width`` fault, whose build ru
 ``make rebuild-KIT`` on the patched copy and which must turn ``spec:snr_4fc`` from pass to fail.
 It is not caught, because the extracted copy stays above the row's 10 at every corner, and it
 stays on the pending list as ``channel_KIT:faults:half_input_width``. The design is not weakened to
-catch it. Predicted figures are those of the csa sizing report, extracted ones those of the noise
-bench in sign-off, from a clean-clone run of ``.ci/run`` at commit d288317.
+catch it. Predicted figures are those of the csa sizing report of ``make`` at commit a9d8707,
+extracted ones those of the noise bench in ``signoff run`` on that build.
 
 .. list-table::
    :header-rows: 1
@@ -327,34 +299,31 @@ bench in sign-off, from a clean-clone run of ``.ci/run`` at commit d288317.
      - Half-width copy, predicted / extracted
    * - SKY130
      - tt
-     - 18.54 / 17.08
-     - 16.45 / 15.47
+     - 21.11 / 18.99
+     - 17.72 / 16.23
    * - SKY130
      - slow_hot
-     - 15.99 / 15.02
-     - 14.24 / 13.80
+     - 18.66 / 17.07
+     - 15.72 / 14.69
    * - SKY130
      - fast_cold
-     - 22.43 / 19.97
-     - 19.72 / 17.87
+     - 24.81 / 22.23
+     - 20.65 / 18.75
    * - SG13G2
      - tt
-     - 19.74 / 19.85
-     - 17.51 / 18.13
+     - 26.09 / 24.30
+     - 22.56 / 21.07
    * - SG13G2
      - slow_hot
-     - 17.00 / 17.23
-     - 14.96 / 15.86
+     - 22.63 / 21.22
+     - 19.48 / 18.43
    * - SG13G2
      - fast_cold
-     - 24.17 / 23.87
-     - 21.61 / 21.60
+     - 31.45 / 28.76
+     - 27.31 / 24.81
 
-In that run, pinned to six cores, the fault's build, extraction and noise bench took 60 s on
-SKY130 and 50 s on SG13G2 of the run's 16 min 1 s, and in a second run pinned to two cores at the
-same time, 93 s and 82 s of 21 min 16 s. ``make proof`` adds the two half-width copies (about 15 s
-each) and the proof runs, which took 34 s on SKY130 and 8 s on SG13G2 in the runs of commit
-6651dfd on the shared 8-core machine.
+In that run, unpinned on the 8-core machine with other runs beside it, the fault's build,
+extraction and noise bench took 402 s on SKY130 and 90 s on SG13G2.
 
 Tests
 -----

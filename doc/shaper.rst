@@ -58,24 +58,27 @@ On SG13G2 the mirror's gate sits near 0.15 V in weak inversion, too low for the 
 the mirror is stacked (``holder_stack = 2``): ``MH5`` lifts ``hd`` by a second diode and ``MH6``
 cascodes ``MH4``, whose drain then sits at ``MH3``'s; ``MHC`` does the same for the copy.
 
-The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the
-baseline by the rate times the area of one pulse. With no reset the area is Q R_F A, and a 70 MHz
-train of 4 fC hits sinks the baseline by 32 mV (SKY130) and 41 mV (SG13G2) at tt, more than the
-4 fC peak (``kutsizer size`` on the tree committed with this document). The sizing report prints this settled shift per corner (``train_shift``) for the
-discriminator's headroom to subtract. The reset loop shortens the pulse and the shift with it.
+The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the level
+under the pulses. With no reset one pulse's area at the shaper input is at most Q R_F A, and the
+sizing report prints the rate times Q R_F A of a 70 MHz train of 4 fC hits per corner
+(``train_shift``: -31.9 mV on SKY130 and -40.7 mV on SG13G2 at tt, ``make`` at commit a9d8707).
+That is an upper bound on how far the level under the pulses sinks, because the holder's high-pass
+trims each pulse. It is not the height that a hit loses in a train, because the tails of earlier
+pulses still stand under each new hit; only the rate bench, not built yet, can measure that
+height. The reset loop shortens the pulse and the shift with it.
 
 Pair per kit
 ------------
 
 Both kits use the standard PMOS for the pair. With the pair's gates at the holder's copy of the
-mirror gate (0.39 V on SKY130, 0.41 V on SG13G2 at tt, ``kutsizer size`` on the tree committed with
-this document), the standard pfet of SKY130 lifts the
-common source to about 1.4 V, clear of the mirror's gate at ``d1``, where the low-threshold pfet of
-the earlier DC-coupled shaper left too little. The holder's pair is ``holder_kind``: the
-low-threshold pfet on SKY130, whose tables reach the holder's current density of about 1 nA/um
-(the standard pfet's gm/ID branch ends near 48 nA/um), and the standard pmos on SG13G2, at one
-finger a side, because the SG13G2 branches end near 20 nA/um (the top of ``gm_id_span`` at
-L = 1 um and VDS 0.4 V in the tables of this build, read by a script outside the repository).
+mirror gate (0.39 V on SKY130, 0.41 V on SG13G2 at tt, ``make`` at commit a9d8707), the standard
+pfet of SKY130 lifts the common source to about 1.4 V, clear of the mirror's gate at ``d1``, where
+the low-threshold pfet of the earlier DC-coupled shaper left too little. The holder's pair is
+``holder_kind``: the low-threshold pfet on SKY130, whose tables reach the holder's current density
+of about 1 nA/um (the standard pfet's gm/ID branch ends near 48 nA/um), and the standard pmos on
+SG13G2, at one finger a side, because the SG13G2 branches end near 20 nA/um (the top of
+``gm_id_span`` at L = 1 um and VDS 0.4 V in the tables of this build, read by a script outside the
+repository).
 
 The mirror runs in strong inversion (gm/ID 5 on SKY130, 6 on SG13G2), because its noise current,
 referred through the pair's gm, was the largest part of the shaper's noise. ``vref`` is 0.6 V on
@@ -148,10 +151,11 @@ input offset from the kit's matching data (``kutsizer matching``, see the matchi
 pair's offset and the mirror's current error over the pair's gm/ID, added in quadrature. The
 shaper's own mismatch reaches the output only through the same ratio and is left out.
 
-The predicted baseline, the noise bench's ``baseline_mv`` on the extracted channel (``signoff run``
-on the tree committed with this document), and the spread at tt against 30 mismatch samples of
-the schematic channel (``signoff sim signoff/channel_KIT.toml noise --schematic --samples 30``,
-operating point by source stepping, every sample with ``op_ok`` = 1):
+The predicted baseline (``make`` at commit a9d8707), the noise bench's ``baseline_mv`` on the
+extracted channel (``signoff run`` at commit a9d8707), and the spread at tt against 30 mismatch
+samples of the schematic channel (``signoff sim signoff/channel_KIT.toml noise --schematic --samples
+30`` on the build of commit 55ea8d0, whose shaper sizes equal those of a9d8707; operating point by
+source stepping, every sample with ``op_ok`` = 1):
 
 .. list-table::
    :header-rows: 1
@@ -306,9 +310,9 @@ in the pytest of ``tests/test_passives.py`` at commit dbbb278:
 Predicted figures
 -----------------
 
-From ``build/KIT/sizing.md`` of ``kutsizer size`` on the tree committed with this document. The
-gain is the network's, noise the input density referred to the CSA output, the train shift that of
-70 MHz of 4 fC hits with no reset.
+From ``build/KIT/sizing.md`` of ``make`` at commit a9d8707. The
+gain is the network's, noise the input density referred to the CSA output, the train shift the rate
+times Q R_F A of 70 MHz of 4 fC hits with no reset (see Baseline holder).
 
 .. list-table::
    :header-rows: 1
@@ -398,9 +402,8 @@ prediction, the largest gain within 10 % of the gain at 10 MHz, the noise of the
 and R2 within 10 % (on SKY130 without R2, whose model gives no noise), and both -3 dB estimates
 within 15 %. The lower -3 dB frequency is held within 30 % of the one that the loop and the
 coupling corner give together as two first-order high-passes (519 against 431 kHz on SKY130, 1010
-against 875 kHz on SG13G2, in the pytest run on the tree committed with this document). A miss of
-the one-pole estimate is kept as a listed miss. In the pytest run on the
-tree committed with this document, the network read 116.3 and 192.7 MHz (SKY130, SG13G2), the
+against 875 kHz on SG13G2, in a pytest run at commit a9d8707). A miss of the one-pole estimate is
+kept as a listed miss. In the same run, the network read 116.3 and 192.7 MHz (SKY130, SG13G2), the
 one-pole estimate 115.8 and 190.2 MHz, and ngspice 125.1 and 193.2 MHz. An earlier version of the
 test read the SKY130 corner against the gain at 10 MHz and found 143.1 MHz, because the response
 falls slowly above the holder's peak.
@@ -438,9 +441,10 @@ A 20 um resistor fed by 1 uA DC and 1 A AC gave these ``.noise`` densities at 0.
      - 18.60
      - 18.60
 
-The SG13G2 resistors carry their thermal noise (``rhigh`` a little more at 100 kHz, from its
-flicker part). SKY130's ``res_xhigh_po``, the kit resistor of both blocks, gives almost none, so a
-SKY130 bench must add the thermal noise of ``RF``, Rs and R2 itself. ``res_high_po`` gives it.
+The SG13G2 resistors carry their thermal noise (``rhigh`` a little more at 100 kHz, from its flicker
+part). SKY130's ``res_xhigh_po``, the kit resistor of both blocks, gives almost none, so a SKY130
+bench must add the thermal noise of ``RF``, ``RB``, R2 and the bias block's resistors itself.
+``res_high_po`` gives it.
 
 Layout
 ------
@@ -454,8 +458,8 @@ or 0.42 um (Sal.b) apart, and neighbouring MIMs keep their bottom plates the pla
 plate's enclosure apart (1.34 um on SKY130, 0.84 um on SG13G2), which the cap-to-metal rules ask
 for. All ports are labelled on their tracks.
 
-The three MIMs dominate the cell: in the signoff run on the tree committed with this document the
-shaper took 22784 um² on SKY130 and 24135 um² on SG13G2, and passed DRC, LVS and extraction on both.
+The three MIMs dominate the cell: in ``signoff run`` at commit a9d8707 the shaper took 22784 um² on
+SKY130 and 24135 um² on SG13G2, and passed DRC, LVS and extraction on both.
 
 Open items
 ----------

@@ -71,7 +71,7 @@ CORNER_ITERATIONS = 5
 # drawings of the cell that C2 and the wiring on out get to agree
 WIRING_PASSES = 6
 
-# the 70 MHz train of 4 fC hits whose settled baseline shift the sizing predicts
+# the 70 MHz train of 4 fC hits whose rate times Q RF A bounds the sinking of the level under its pulses
 TRAIN_HZ = 70e6
 
 
@@ -257,7 +257,7 @@ def evaluate(kit, design, facts, devices, values, corner):
     pair_skew = pair_out["id_w"] / pair_in["id_w"] - 1
     mirror_skew = mirror_out["id_w"] / mirror["id_w"] - 1
 
-    # passives at the corner, and both drains beside r2 on out, M2's raised by its degenerated source
+    # passives at the corner, and both drains beside r2 on out
     r2 = values["r2"] * passive_scale(kit, "res", corner)
     rb = values["rb"] * passive_scale(kit, "res", corner)
     drains = (mirror_out["gds_id"] + pair_out["gds_id"]) * current
@@ -591,8 +591,8 @@ def size(kit, design, sized):
 
 
 def baseline_figures(kit, design, csa, devices, entry):
-    """the spread of out - vref under mismatch, from the holder's pair and mirror, and the settled shift
-    of a 70 MHz train of hits, which the holder's loop takes out of the mean"""
+    """the spread of out - vref under mismatch, from the holder's pair and mirror, and the rate times
+    Q RF A of a 70 MHz train of hits, a bound on how far the holder's loop sinks the level under them"""
     pair, mirror = entry["devices"]["MH1"], entry["devices"]["MH3"]
     sigma_pair = matching.offset_sigma(kit, devices["MH1"]["kind"], devices["MH1"]["w"] * devices["MH1"]["nf"],
                                        devices["MH1"]["l"], pair["gm_id"])
@@ -666,7 +666,10 @@ def report(kit, entry):
         for need in entry["bias_needs"]), "",
         "Per corner, with the tail and unit currents held. Noise is the white density referred to the csa output. "
         "The baseline is the settled output less vref with no hit, sigma its spread under mismatch, and the train "
-        "shift the settled baseline of a 70 MHz train of hits of the detector's hit charge, with no reset. Margins "
+        "shift the rate times Q RF A of a 70 MHz train of hits of the detector's hit charge with no reset. It "
+        "bounds how far the level under the pulses sinks, because the holder's high-pass trims each pulse. It is "
+        "not the height that a hit loses in a train, because the tails of earlier pulses still stand under it; "
+        "only the rate bench can measure that height. Margins "
         "are drain-source voltages above 2/(gm/ID), at least 0.1 V.", "",
         "| corner | in dc | pair gates | gain | tau (ns) | loop (kHz) | baseline (mV) | sigma (mV) | "
         "train shift (mV) | noise (nV/rtHz) | current (uA) | least margin | swing up (V) |",

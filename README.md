@@ -36,7 +36,7 @@ The size step reads `design/channel.toml` with the kit's own `[kits.KIT.SECTION]
 
 The project needs these tools on PATH, as the machine image provides them: ngspice, xschem, Magic, Netgen, KLayout and `signoff`. PDK_ROOT must name the folder that holds the process kits (`sky130A` and `ihp-sg13g2`). The SG13G2 transistor models are compiled Verilog-A (PSP 103). kutsizer loads the OSDI files that the kit description lists by absolute path from each run folder's `.spiceinit`, so no PDK variable and no `~/.spiceinit` is needed. Python 3.11 or newer, with NumPy and the klayout module, runs the tool itself. SciPy is not used. The unit tests need pytest and pytest-xdist, which `.ci/run` installs from PyPI into `build/venv`.
 
-`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off, so SIGNOFF PASS is the only signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, and is no sign-off. Both kits ended SIGNOFF OPEN in the signoff run on the tree of commit 55ea8d0.
+`signoff` is the project's sign-off command. It runs DRC, LVS and extraction on the built layouts and simulates the specification's benches on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off, so SIGNOFF PASS is the only signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, and is no sign-off. Both kits ended SIGNOFF OPEN in `signoff run` at commit a9d8707.
 
 ## Repository
 

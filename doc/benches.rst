@@ -165,8 +165,8 @@ it. A hand run of single segments at tt gave -0.14 % at 0.5 V and -1.25 % at 1.5
 1.35 um segment, and -0.03 % at 1.5 V across 16.95 um. The substrate term moves the resistance by
 0.09 % with the body 1.8 V below the m end. Extraction may orient a segment either way, so the
 replica matches this term only to that 0.09 %. The segments matter more, because each carries its
-own two heads. In a hand op at tt at commit df80f72, the extracted 3.9 um unit of the shaper's
-load of that time (two segments of 1.95 um) read 28.34 kOhm against 28.55 kOhm for one whole body,
+own two heads. In a hand op at tt at commit df80f72, an extracted 3.9 um resistor unit of the
+shaper of that time (two segments of 1.95 um) read 28.34 kOhm against 28.55 kOhm for one whole body,
 and the sizing's tt value was 28.77 kOhm.
 
 Two residual errors remain. The heads are plain resistors with their own noise (about 112 Ohm each

@@ -59,7 +59,7 @@ the mirror is stacked (``holder_stack = 2``): ``MH5`` lifts ``hd`` by a second d
 cascodes ``MH4``, whose drain then sits at ``MH3``'s; ``MHC`` does the same for the copy.
 
 The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the level
-under the pulses. With no reset one pulse's area at the shaper input is at most Q R_F A, and the
+under the pulses. With no reset one pulse's area at the shaper output is at most Q R_F A, and the
 sizing report prints the rate times Q R_F A of a 70 MHz train of 4 fC hits per corner
 (``train_shift``: -31.9 mV on SKY130 and -40.7 mV on SG13G2 at tt, ``make`` at commit a9d8707).
 That is an upper bound on how far the level under the pulses sinks, because the holder's high-pass
@@ -154,7 +154,7 @@ shaper's own mismatch reaches the output only through the same ratio and is left
 The predicted baseline (``make`` at commit a9d8707), the noise bench's ``baseline_mv`` on the
 extracted channel (``signoff run`` at commit a9d8707), and the spread at tt against 30 mismatch
 samples of the schematic channel (``signoff sim signoff/channel_KIT.toml noise --schematic --samples
-30`` on the build of commit 55ea8d0, whose shaper sizes equal those of a9d8707; operating point by
+30`` on the build of commit 55ea8d0, whose shaper devices equal those of a9d8707; operating point by
 source stepping, every sample with ``op_ok`` = 1):
 
 .. list-table::
@@ -310,9 +310,9 @@ in the pytest of ``tests/test_passives.py`` at commit dbbb278:
 Predicted figures
 -----------------
 
-From ``build/KIT/sizing.md`` of ``make`` at commit a9d8707. The
-gain is the network's, noise the input density referred to the CSA output, the train shift the rate
-times Q R_F A of 70 MHz of 4 fC hits with no reset (see Baseline holder).
+From ``build/KIT/sizing.md`` of ``make`` at commit a9d8707. The gain is the network's, noise the
+input density referred to the CSA output, the train shift the rate times Q R_F A of 70 MHz of 4 fC
+hits with no reset (see Baseline holder).
 
 .. list-table::
    :header-rows: 1

@@ -193,7 +193,7 @@ Without the added source the same stand-in reads under 3 mV, the package wires a
 
 The replicas moved the SKY130 figures of ``signoff sim signoff/channel_sky130.toml noise`` on the
 extracted channel of those commits as follows (commit bce2fb9 before, c76a6e0 after). The SG13G2
-figures are unchanged, because that kit adds no source.
+figures were unchanged, because that kit adds no source.
 
 .. list-table::
    :header-rows: 1

@@ -87,9 +87,9 @@ On SG13G2 the NMOS at 1 um loses 6 to 9 % of its current for every 0.1 V of drai
 inversion, where the 2.5 uA reference fingers sit. The ``vbp`` sink is therefore cascoded, with the
 cascode gates on the ``ibias`` pin above the cascode diode ``MREFC``, and its drain is held at the
 reference's drain voltage. ``vcp`` has its own branch, because the cascoded sink cannot reach down
-to ``vcp``. In the sizing of ``make`` at commit a9d8707 the current of that branch moves by -11 % to
-+13 % from its tt value over the corners, which the prediction carries, and ``vcp`` stays within 13
-mV of the gate voltage that the CSA needs. The sinks of other blocks' PMOS needs are cascoded in the
+to ``vcp``. In the sizing of ``make`` at commit a9d8707 the current of that branch moves by
+-11 % to +13 % from its tt value over the corners, which the prediction carries, and ``vcp`` stays
+within 13 mV of the gate voltage that the CSA needs. The sinks of other blocks' PMOS needs are cascoded in the
 same way.
 
 Sizing

@@ -287,5 +287,6 @@ side by side to the right edge. In the extracted ``csa`` of the same run the cap
 ``in`` and ``out`` is 47.4 fF on SKY130 and 20.7 fF on SG13G2, against a ``CF`` of 792 fF and
 634 fF.
 
-The SG13G2 cell is the larger, with 60 second-branch source fingers at 1 um against 39, although
-its input current (0.5025 mA against 0.645 mA) and its ``CF`` are the smaller.
+The SG13G2 cell is the larger, with 60 second-branch source fingers at 1 um against 39 and a ``CF``
+side of 20.5 um against 19.75 um, although its input current is the smaller (0.5025 mA against
+0.645 mA).

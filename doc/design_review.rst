@@ -99,7 +99,7 @@ First review
        exists. Its spec check took 93 s (SKY130) and 65 s (SG13G2) at three corners in
        ``signoff run`` at commit a9d8707, unpinned beside other runs. ``.ci/run`` on a clean clone
        of commit a9d8707, pinned to two cores with nothing else running, took 31 min 58 s. The other
-       benches and the table per bench are not built yet.
+       benches and the table per bench do not exist yet.
    * - R7
      - A source edge that falls on the ``trnoise`` grid stops ngspice with a time step too small,
        and signoff voids a run on any ngspice error.

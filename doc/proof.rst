@@ -221,9 +221,9 @@ kits ended ``PROOF PASS``.
      - 633.7 / 633.6 fF
      - +0.0 %
 
-The SKY130 ``RF`` reads 1.6 % under its sized value at the DC voltage of ``in`` (0.72 V). The
-half-width copies size their own shaper and bias: the shaper equals the main build's on both kits,
-and the bias differs in ``RCN`` (2.8 against 2.6 um on SKY130, 11.5 against 10.85 um on SG13G2)
+The SKY130 ``RF`` reads 1.5 % under its sized value at the DC voltage of ``in`` (0.72 V). The
+half-width copies size their own shaper and bias: the shaper's devices equal the main build's on
+both kits, and the bias differs in ``RCN`` (2.8 against 2.6 um on SKY130, 11.5 against 10.85 um on SG13G2)
 and in ``RCP`` on SG13G2 (10.15 against 9.9 um).
 
 The gm errors of the bias block lie within 0.2 %, those of the shaper within 3.0 % and those of the

@@ -61,7 +61,7 @@ cascodes ``MH4``, whose drain then sits at ``MH3``'s; ``MHC`` does the same for 
 The loop takes the mean out of ``shaper_out``, so a train of hits of one polarity sinks the level
 under the pulses. With no reset one pulse's area at the shaper output is at most Q R_F A, and the
 sizing report prints the rate times Q R_F A of a 70 MHz train of 4 fC hits per corner
-(``train_shift``: -31.9 mV on SKY130 and -40.7 mV on SG13G2 at tt, ``make`` at commit a9d8707).
+(``train_shift``, in Predicted figures below).
 That is an upper bound on how far the level under the pulses sinks, because the holder's high-pass
 trims each pulse. It is not the height that a hit loses in a train, because the tails of earlier
 pulses still stand under each new hit; only the rate bench, not built yet, can measure that
@@ -466,8 +466,9 @@ Open items
 
 - The spread of the baseline under mismatch is about 2 mV (SKY130) and 3 mV (SG13G2), above the
   1 mV of the third review's test (``kutsizer:miss:shaper_offset``).
-- The holder takes the mean of ``shaper_out``, so the baseline sinks with the hit rate until the
-  reset loop shortens the pulse (``train_shift``; ``kutsizer:miss:review_baseline_shift``).
+- The holder takes the mean of ``shaper_out``, so the level under the pulses sinks with the hit
+  rate until the reset loop shortens the pulse (bounded by ``train_shift``; no bench measures it,
+  ``kutsizer:miss:review_baseline_shift``).
 - The holder, ``RB`` and the copy are counted as white densities of equal power through the
   shaper's pole, from the loop's corner up; the high-pass of the loop and of ``CC`` is not in the
   CSA's noise and pulse model, which therefore keeps the low-frequency noise of the CSA.
